@@ -1,0 +1,1 @@
+"""doorail: benches, measurements and model fitting for the doorail clock generator."""

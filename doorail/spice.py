@@ -1,0 +1,71 @@
+"""ngspice runs for the command benches."""
+
+import concurrent.futures
+import os
+import pathlib
+import shutil
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT = "ihp-sg13g2"
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that did not finish cleanly."""
+
+
+def signoff_paths():
+    """Return the header and cell netlist that signoff gives a command bench."""
+    try:
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+    return header, netlist, folder
+
+
+def prepare(folder):
+    """Make a run folder with the kit's .spiceinit beside the deck."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech/ngspice/.spiceinit"
+    if not source.is_file():
+        raise SimulationError(f"{source} is missing: the kit's ngspice set-up is needed")
+    shutil.copy(source, folder / ".spiceinit")
+    return folder
+
+
+def run(deck, folder, name="run"):
+    """Write DECK into FOLDER as NAME.sp, run ngspice in batch on one thread and return its log."""
+    folder = prepare(folder)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    # ngspice can exit 0 after a failed analysis, so the log is read too
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed in {folder / name}.sp: " + "; ".join(bad[:3] or [f"exit {result.returncode}"]))
+    return text
+
+
+def run_all(jobs, workers=2):
+    """Run (deck, folder, name) jobs, WORKERS at a time; return their logs in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def deck(title, header, netlist, body):
+    """Assemble a deck: title line, the corner's header, the cells and the bench body."""
+    return f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
