@@ -1,0 +1,42 @@
+# doorail
+
+CORNER ?= tt
+CORNERS := tt ss ff
+CONFIG := signoff/doorail.toml
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all loop osc psr duty logic bench cosim test check clean
+
+all: cosim
+
+# refuse corners the limits do not define
+ifneq ($(filter $(CORNER),$(CORNERS)),$(CORNER))
+$(error CORNER=$(CORNER) is not a corner of this design: use one of $(CORNERS))
+endif
+
+# closed loop on transistors at one corner
+loop: cosim
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# one block bench at one corner
+osc psr duty:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic
+
+# Verilator model of the logic for d_cosim
+cosim: $(BUILD)/cosim/doorail_cosim.so
+
+$(BUILD)/cosim/doorail_cosim.so: $(wildcard rtl/*.sv rtl/*.v)
+	$(PYTHON) -m doorail.cosim $(BUILD)/cosim
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: cosim test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,255 @@
+"""Edge, frequency, duty, phase error, tone and spur measurements."""
+
+import math
+import pathlib
+import re
+import warnings
+
+import numpy as np
+
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+EDGES = ("rise", "fall")
+
+
+# input checks
+
+def _series(name, values, minimum=2):
+    """Return VALUES as a finite 1-D float array of at least MINIMUM points."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a series of numbers") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name} has {array.size} points; at least {minimum} are needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _increasing(name, values, minimum=2):
+    """Return VALUES as a finite, strictly increasing 1-D float array."""
+    array = _series(name, values, minimum)
+    if np.any(np.diff(array) <= 0):
+        index = int(np.argmax(np.diff(array) <= 0))
+        raise ValueError(f"{name} is not strictly increasing at index {index + 1}")
+    return array
+
+
+def _positive(name, value):
+    """Return VALUE as a finite float above zero."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number") from None
+    if not math.isfinite(number) or number <= 0:
+        raise ValueError(f"{name} must be finite and above zero, not {value!r}")
+    return number
+
+
+def _waveform(t, v):
+    """Return a time axis and its waveform as checked float arrays of one length."""
+    t = _increasing("time", t)
+    v = _series("waveform", v)
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} points but the waveform has {v.size}")
+    return t, v
+
+
+# ngspice wrdata files
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into a dict name -> array."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+
+    # find the header of vector names
+    with open(path, errors="replace") as lines:
+        header = next(((number, line) for number, line in enumerate(lines, 1) if line.strip()), None)
+    if header is None:
+        raise ValueError(f"{path}: empty file")
+    header_line, names = header[0], header[1].split()
+    if any(re.fullmatch(NUMBER, name) for name in names) or names[0] != "time":
+        raise ValueError(f"{path}: no header of vector names starting with 'time' "
+                         "(the deck needs `set wr_vecnames`)")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"{path}: column {repeated[0]} appears twice "
+                         "(the deck needs `set wr_singlescale`)")
+
+    # read the rows, or find the first garbled one
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, skiprows=header_line, comments=None, ndmin=2, dtype=float)
+    except ValueError:
+        table = None
+    if table is None or (table.size and table.shape[1] != len(names)):
+        _garbled(path, header_line, len(names))
+    if table.shape[0] < 2:
+        raise ValueError(f"{path}: {table.shape[0]} rows of data; at least 2 are needed")
+    if not np.all(np.isfinite(table)):
+        row, column = np.argwhere(~np.isfinite(table))[0]
+        raise ValueError(f"{path}: row {row + 1} of data holds {table[row, column]} in {names[column]}")
+
+    # check that time increases
+    step = np.diff(table[:, 0])
+    if np.any(step <= 0):
+        # ngspice prints 9 digits by default; `set numdgt=12` before wrdata prints more
+        row = int(np.argmax(step <= 0))
+        raise ValueError(f"{path}: row {row + 2} of data, time {table[row + 1, 0]:.9e} "
+                         f"does not increase on {table[row, 0]:.9e}")
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def _garbled(path, header_line, count):
+    """Raise a ValueError naming the first row of PATH that is not COUNT numbers."""
+    with open(path, errors="replace") as lines:
+        for number, line in enumerate(lines, 1):
+            fields = line.split()
+            if number <= header_line or not fields:
+                continue
+            if len(fields) != count:
+                raise ValueError(f"{path}, line {number}: {len(fields)} fields, the header names {count}")
+            bad = [field for field in fields if not re.fullmatch(NUMBER, field)]
+            if bad:
+                raise ValueError(f"{path}, line {number}: {bad[0]!r} is not a number")
+    raise ValueError(f"{path}: a row could not be read as numbers")
+
+
+# edges
+
+def crossings(t, v, level, edge="rise"):
+    """Return the times where V crosses LEVEL on EDGE, interpolated linearly between samples."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t, v = _waveform(t, v)
+    try:
+        level = float(level)
+    except (TypeError, ValueError):
+        raise ValueError(f"level {level!r} is not a number") from None
+    if not math.isfinite(level):
+        raise ValueError(f"level {level} is not finite")
+
+    # find the samples where the high state changes
+    high = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+
+    # interpolate between the two samples of each change
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def periods(edges):
+    """Return the intervals between successive edges."""
+    return np.diff(_increasing("edges", edges))
+
+
+def frequency(edges):
+    """Return the mean frequency of an edge train in Hz."""
+    edges = _increasing("edges", edges)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def instantaneous_frequency(edges):
+    """Return the midpoint times and the frequency of each period of an edge train."""
+    edges = _increasing("edges", edges)
+    return 0.5 * (edges[:-1] + edges[1:]), 1.0 / np.diff(edges)
+
+
+def duty(t, v, level):
+    """Return the percent of time V is above LEVEL over whole periods, rise to rise."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if rises.size < 3:
+        raise ValueError(f"{max(rises.size - 1, 0)} whole periods; at least 2 are needed")
+
+    # pair each rise but the last with the next fall; crossings() alternates rise and fall
+    high = falls[np.searchsorted(falls, rises[:-1], side="right")] - rises[:-1]
+    return 100.0 * high.sum() / (rises[-1] - rises[0])
+
+
+def phase_error(ref_edges, div_edges):
+    """Return t_div - t_ref for each REF edge with a DIV edge within half a REF period."""
+    ref = _increasing("REF edges", ref_edges)
+    div = _increasing("DIV edges", div_edges)
+    half = 0.5 * (ref[-1] - ref[0]) / (ref.size - 1)
+
+    # find the nearest DIV edge of each REF edge
+    after = np.clip(np.searchsorted(div, ref), 1, div.size - 1)
+    before = after - 1
+    nearest = np.where(np.abs(div[after] - ref) < np.abs(div[before] - ref), after, before)
+    error = div[nearest] - ref
+
+    paired = np.abs(error) <= half
+    if not np.any(paired):
+        raise ValueError("no DIV edge lies within half a REF period of a REF edge")
+    return error[paired]
+
+
+# tones and spurs
+
+def tone_amplitude(times, values, f_tone):
+    """Return the peak amplitude of the F_TONE component by a least-squares sine fit."""
+    times, values = _waveform(times, values)
+    f_tone = _positive("tone frequency", f_tone)
+    if times.size < 8:
+        raise ValueError(f"{times.size} samples; at least 8 are needed for a tone fit")
+    span = times[-1] - times[0]
+    if span * f_tone < 1:
+        raise ValueError(f"the samples span {span:.3e} s, less than one tone period")
+
+    # weight each sample by its share of the span, as ngspice steps are not uniform
+    weight = np.empty_like(times)
+    weight[1:-1] = 0.5 * (times[2:] - times[:-2])
+    weight[0] = 0.5 * (times[1] - times[0])
+    weight[-1] = 0.5 * (times[-1] - times[-2])
+    root = np.sqrt(weight / span)
+
+    # fit sine, cosine, offset and drift
+    centred = times - 0.5 * (times[0] + times[-1])
+    angle = 2 * np.pi * f_tone * centred
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(times), centred / span])
+    fit, *_ = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)
+    return float(math.hypot(fit[0], fit[1]))
+
+
+def spur_dbc(edges, f_carrier, f_offset):
+    """Return the level in dBc of the phase-modulation sideband at F_OFFSET from the carrier."""
+    edges = _increasing("edges", edges, minimum=8)
+    f_carrier = _positive("carrier frequency", f_carrier)
+    f_offset = _positive("offset frequency", f_offset)
+    if f_offset >= 0.5 * f_carrier:
+        raise ValueError("the offset must be below half the carrier frequency")
+    span = edges[-1] - edges[0]
+    if span * f_offset < 3:
+        raise ValueError(f"the edges span {span:.3e} s, less than 3 offset periods")
+
+    # take the time-interval error against an ideal clock
+    ideal = edges[0] + np.arange(edges.size) / f_carrier
+    error = edges - ideal
+
+    # fit the offset tone; the fit removes mean and linear drift
+    beta = 2 * np.pi * f_carrier * tone_amplitude(edges, error, f_offset)
+    if beta == 0:
+        return -math.inf
+    return 20 * math.log10(beta / 2)
+
+
+# worst of several runs
+
+def worst(values, target):
+    """Return the value farthest from TARGET, with its sign."""
+    values = _series("values", values, minimum=1)
+    try:
+        target = float(target)
+    except (TypeError, ValueError):
+        raise ValueError(f"target {target!r} is not a number") from None
+    if not math.isfinite(target):
+        raise ValueError(f"target {target} is not finite")
+    return float(values[np.argmax(np.abs(values - target))])
