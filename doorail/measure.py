@@ -95,12 +95,15 @@ def read_wrdata(path):
         raise ValueError(f"{path}: row {row + 1} of data holds {table[row, column]} in {names[column]}")
 
     # check that time increases
+    # ngspice repeats a time stamp at a breakpoint; the later row of such a pair is kept.
     step = np.diff(table[:, 0])
-    if np.any(step <= 0):
-        # ngspice prints 9 digits by default; `set numdgt=12` before wrdata prints more
-        row = int(np.argmax(step <= 0))
+    if np.any(step < 0):
+        row = int(np.argmax(step < 0))
         raise ValueError(f"{path}: row {row + 2} of data, time {table[row + 1, 0]:.9e} "
-                         f"does not increase on {table[row, 0]:.9e}")
+                         f"goes back from {table[row, 0]:.9e}")
+    table = table[np.append(step > 0, True)]
+    if table.shape[0] < 2:
+        raise ValueError(f"{path}: fewer than 2 distinct times")
     return {name: table[:, column].copy() for column, name in enumerate(names)}
 
 

@@ -91,7 +91,6 @@ def test_read_wrdata_missing(tmp_path):
     (" 2.00000000e-11  6.00000000e-01  1.05000000e+00 \n", " 2.00000000e-11  6.00000000e-01\n"),
     (" 2.00000000e-11  6.00000000e-01  1.05000000e+00 \n", " 2.00000000e-11  6.0e-01  1.05e+00  1.0\n"),
     (" 1.00000000e-11  3.00000000e-01  1.19000000e+00 \n", " 1.00000000e-11  3.00000000e-01  1.19000000e+00 1.0\n"),
-    ("3.00000000e-11", "2.00000000e-11"),
     ("3.00000000e-11", "1.50000000e-11"),
     (" time            v(in)           v(out)          \n", ""),
     ("v(out)", "time"),
@@ -104,6 +103,15 @@ def test_read_wrdata_garbled(tmp_path, old, new):
     path = write(tmp_path, "garbled.txt", text.replace(old, new, 1))
     with pytest.raises(ValueError):
         measure.read_wrdata(path)
+
+
+def test_read_wrdata_repeated_time(tmp_path):
+    # ngspice writes a breakpoint's time twice; the later row stands
+    text = GOOD.read_text().replace(" 3.00000000e-11  9.00000000e-01", " 2.00000000e-11  9.00000000e-01", 1)
+    data = measure.read_wrdata(write(tmp_path, "repeat.txt", text))
+    assert list(data["time"]) == [0.0, 1e-11, 2e-11, 4e-11, 6e-11]
+    assert data["v(in)"][2] == 0.9
+    assert data["v(out)"][2] == 0.6
 
 
 def test_read_wrdata_short(tmp_path):
