@@ -3,9 +3,9 @@
 module doorail_logic #(
   parameter int FINE_BITS = 10,
 
-  // Default P-path code ip(N), N = 15 down to 8: linear placeholders until each is set from its
-  // band's measured K_vdd*R_eff
-  parameter logic [47:0] IP_DEFAULT = {6'd40, 6'd37, 6'd34, 6'd31, 6'd29, 6'd26, 6'd23, 6'd20}
+  // Default P-path code ip(N), N = 15 down to 8, for g = 0.3 from each band's K_vdd*R_eff
+  // measured at tt (osc bench, schematic): 1.15e11 Hz/A at N = 15 to 1.76e11 Hz/A at N = 8
+  parameter logic [47:0] IP_DEFAULT = {6'd26, 6'd23, 6'd20, 6'd17, 6'd15, 6'd13, 6'd11, 6'd9}
 ) (
   input  logic                   ref_clk,
   input  logic                   rst_n,
