@@ -14,27 +14,24 @@ BANDS = 16
 FINE_BITS = 10
 IP_BITS = 6
 
-# Ring codes (band, fine) giving about 256 and 480 MHz at each corner, as the locked loop would
-# set them, from band and fine scans of dco and lvlshift at that corner (schematic). At tt:
-# band 4 246.6 MHz at fine 0 and 270.3 MHz at 512; band 10 450.8 MHz at fine 0, 476.1 MHz at
-# 512 and 500.2 MHz at 1023. At ss: band 7 250.4 MHz at fine 0 and 267.7 MHz at 512; band 13
-# 467.5 MHz at 512 and 483.3 MHz at 900. At ff: band 0 256.2 MHz at fine 180; band 5 464.3 MHz
-# at fine 0 and 476.6 MHz at 200.
+# Ring codes (band, fine) giving about 256 and 480 MHz at each corner in the whole IP with the
+# ACSC settled, from open-loop runs of the top level (schematic). At tt: band 3, fine 480
+# 256.00 MHz; band 9, fine 137 474.9 MHz and fine 500 494.4 MHz. At ss: band 8, fine 300
+# 262.3 MHz; band 14, fine 330 478.7 MHz and fine 512 488.1 MHz. At ff: band 0, fine 0
+# 267.6 MHz, the slowest code, so 256 MHz itself is out of reach there; band 4, fine 800
+# 478.4 MHz.
 CODES = {
-    "tt": {256: (4, 200), 480: (10, 600)},
-    "ss": {256: (7, 170), 480: (13, 850)},
-    "ff": {256: (0, 180), 480: (5, 255)},
+    "tt": {256: (3, 480), 480: (9, 231)},
+    "ss": {256: (8, 110), 480: (14, 356)},
+    "ff": {256: (0, 0), 480: (4, 830)},
 }
 TARGETS = (256, 480)
 
 # run length: preset, settle, then whole cycles measured over the last stretch
-STOP = 1.0e-6
+STOP = 0.7e-6
 WINDOW = 0.25e-6
 STEPS_PER_CYCLE = 60
 CODE_RESISTANCE = 100
-
-# VCTRL stands for the ACSC's output at its bypass level; the ACSC is not in this bench.
-VCTRL = 0.6
 
 # Preset starve gate of the corrector by process, near the settled values of scratch runs of
 # the corrector alone (256 and 480 MHz, 42 % and 58 % input through 50 ohm, schematic).
@@ -61,17 +58,6 @@ def code_sources(band, fine):
     return "\n".join(lines)
 
 
-def bias_lines(netlist):
-    """Return the bias block when it is among the cells, else current sinks standing for it."""
-    if ".subckt bias " in netlist.read_text().lower():
-        return """* bias block; a diode-connected PMOS stands for the ACSC's IB input
-Xbias vdd 0 vdd ib_acsc ib_pp ib_dcc bias
-Xacscib ib_acsc ib_acsc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4"""
-    return """* 20 uA sinks stand for the bias block's IB_PP and IB_DCC outputs
-Iibpp ib_pp 0 20u
-Iibdcc ib_dcc 0 20u"""
-
-
 def write_deck(target, code, header, netlist, data_name, preset):
     """Return the deck of one frequency: ring, level shifter, divider and corrector into 300 fF."""
     band, fine = code
@@ -96,11 +82,11 @@ Rupb upb_s upb {CODE_RESISTANCE}
 Vdn dn_s 0 0
 Rdn dn_s dn {CODE_RESISTANCE}
 
-* VCTRL held at the ACSC's bypass level through a resistance
-Vvctrl vctrl_s 0 {VCTRL}
-Rvctrl vctrl_s vctrl 1k
-
-{bias_lines(netlist)}
+* Bias and the ACSC, bypassed: VCTRL sits at the ACSC's own quiescent level at the corner.
+Xbias vdd 0 vdd ib_acsc ib_pp ib_dcc bias
+Vacscen acscen_s 0 0
+Xbacscen acscen acscen_s vdd 0 sg13g2_buf_1
+Xacsc vdd 0 vddi vrddi vctrl ib_acsc acscen acscen acsc
 
 * oscillator and level shifter
 Xdco vdd 0 vddi vrddi p0 p1 p2 p3 n0 n1 n2 n3 {band_nets} {fine_nets} {ip_nets} upb dn vctrl ib_pp dco
@@ -193,7 +179,7 @@ def main():
         deck = write_deck(target, CODES[process][target], header, netlist, "duty.data", VST_PRESET[process])
         jobs.append((deck, run_folder, "duty"))
     print(f"running {len(jobs)} decks, {STOP * 1e6:.2f} us each", file=sys.stderr)
-    logs = spice.run_all(jobs, workers=2)
+    logs = spice.run_all(jobs, workers=1)
 
     duties = {}
     for target, log in zip(TARGETS, logs):

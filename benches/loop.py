@@ -1,5 +1,6 @@
 """Closed loop on transistors"""
 
+import os
 import pathlib
 import sys
 
@@ -12,20 +13,24 @@ ROOT = spice.ROOT
 F_REF = 32e6
 T_REF = 1 / F_REF
 FINE_BITS = 10
-RUN_CYCLES = 80
+RUN_CYCLES = 56
 LAST_CYCLES = 20
 LOCK_LIMIT = 200e-12
 
-# Preset codes at tt: the band and fine code giving N x 32 MHz with the fine code near mid,
-# and the P-path code for g = 0.3, from the osc bench at tt (schematic).
+# Preset codes at tt: the band and fine code giving N x 32 MHz in the whole IP with the ACSC
+# settled (open-loop runs of the top level at tt, schematic: 256.00 MHz at band 3, fine 480;
+# 474.9 and 494.4 MHz at band 9, fine 137 and 500), and the P-path code for g = 0.3 from the
+# gain measured in the osc bench at tt.
 PRESETS = {
-    8: {"band": 3, "fine": 329, "ip": 9},
-    15: {"band": 9, "fine": 137, "ip": 26},
+    "tt": {
+        8: {"band": 3, "fine": 480, "ip": 9},
+        15: {"band": 9, "fine": 231, "ip": 26},
+    },
 }
 
 # REF's edges move this much once the divider is released, so the loop starts 1 ns off.
 PHASE_STEP = 1e-9
-RELEASE_EDGE = 21
+RELEASE_EDGE = 20
 
 
 def bits(value, width):
@@ -43,9 +48,9 @@ def reference_pwl(cycles, rise=100e-12):
     return " ".join(f"{t:.6e} {{vdd*{level:g}}}" for t, level in points)
 
 
-def write_deck(n, header, netlist, library):
+def write_deck(n, header, netlist, library, corner="tt"):
     """Return the deck of the whole transistor loop at N."""
-    preset = PRESETS[n]
+    preset = PRESETS[corner][n]
     stop = 5e-9 + RUN_CYCLES * T_REF
     band = " ".join(f"bandb{k}" for k in range(14, -1, -1))
     fine = " ".join(f"fineb{k}" for k in range(FINE_BITS - 1, -1, -1))
@@ -146,12 +151,16 @@ def analyse(path, vdd):
 
 def main():
     header, netlist, folder = spice.signoff_paths()
-    vdd = float(__import__("os").environ.get("SIGNOFF_VDD", "1.2"))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in PRESETS:
+        raise ValueError(f"no preset codes at corner {corner!r}: they are measured at "
+                         f"{', '.join(PRESETS)} only, and the band search that finds them is not built")
+    vdd = float(os.environ["SIGNOFF_VDD"])
     library = cosim.build(folder / "cosim")
     jobs = []
     for n in (8, 15):
         print(f"loop: N = {n}, {RUN_CYCLES} reference cycles", file=sys.stderr)
-        jobs.append((write_deck(n, header, netlist, library), folder / f"n{n}", "loop"))
+        jobs.append((write_deck(n, header, netlist, library, corner), folder / f"n{n}", "loop"))
     spice.run_all(jobs, workers=2)
 
     results = {n: analyse(folder / f"n{n}" / "loop.txt", vdd) for n in (8, 15)}
@@ -160,13 +169,13 @@ def main():
             print(f"n{n}_{name} = {value:.4g}")
     print(f"lock_error_ps = {max(r['lock_error_ps'] for r in results.values()):.4g}")
     print(f"power_mw = {results[15]['power_mw']:.4g}")
-    print(f"static_phase_ps = {results[15]['static_phase_ps']:.4g}")
+    print(f"static_phase_ps = {abs(results[15]['static_phase_ps']):.4g}")
     print(f"spur_dbc = {results[15]['spur_dbc']:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, RuntimeError, FileNotFoundError) as error:
+    except (spice.SimulationError, ValueError, RuntimeError, FileNotFoundError, KeyError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -36,9 +36,6 @@ MAX_STEP = 20e-12
 # Resample on a uniform grid: the raw output repeats a time point at each PWL corner.
 SAMPLE = 5e-12
 
-# VCTRL stands for the ACSC's output at its operating level (0.39 mA in the VIC at tt).
-VCTRL = 0.48
-
 
 def settle_time(band, fine):
     """Return the settle time before a setting: longer before and after the MSB carry."""
@@ -113,10 +110,17 @@ Rupb upb_s upb {CODE_RESISTANCE}
 Vdn dn_s 0 0
 Rdn dn_s dn {CODE_RESISTANCE}
 
-* VCTRL stands for the ACSC's output, IB_PP for the bias block's 20 uA sink
-Vvctrl vctrl_s 0 {VCTRL}
-Rvctrl vctrl_s vctrl 1k
-Iib ib_pp 0 20u
+* Bias and the ACSC, bypassed: VCTRL sits at the ACSC's own quiescent level at the corner,
+* which it also holds in steady state when enabled, and does not react to the code steps.
+Vbiasen biasen_s 0 {{vdd}}
+Xbbiasen biasen biasen_s vdd 0 sg13g2_buf_1
+Xbias vdd 0 biasen ib_acsc ib_pp ib_dcc bias
+XMdcc ib_dcc ib_dcc vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ the corrector's bias diode
+Ven en_s 0 0
+Xben en en_s vdd 0 sg13g2_buf_1
+Vrst rst_s 0 0
+Xbrst rst rst_s vdd 0 sg13g2_buf_1
+Xacsc vdd 0 vddi vrddi vctrl ib_acsc en rst acsc
 
 * oscillator, level shifter and divider (N = 15)
 Xdco vdd 0 vddi vrddi p0 p1 p2 p3 n0 n1 n2 n3 {band_nets} {fine_nets} {ip_nets} upb dn vctrl ib_pp dco
@@ -214,7 +218,7 @@ def main():
         jobs.append((write_deck(settings, header, netlist, "osc.data"), run_folder, "osc"))
         plans.append((settings, run_folder / "osc.data"))
     print(f"running {len(jobs)} decks of bands {DECK_BANDS[0][0]}-{DECK_BANDS[-1][-1]}", file=sys.stderr)
-    spice.run_all(jobs, workers=2)
+    spice.run_all(jobs, workers=1)
 
     results = {}
     for settings, data_path in plans:

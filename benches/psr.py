@@ -15,19 +15,20 @@ BANDS = 16
 FINE_BITS = 10
 IP_BITS = 6
 
-# Fixed code: the band and fine code near 480 MHz at tt with the ACSC on, held at every
-# corner (483.3 MHz in this deck at tt, schematic, with the bias block, over 1 us; one fine
-# step is about 0.055 MHz in band 9).
+# Fixed code: the band and fine code giving 480 MHz at tt in the whole IP with the ACSC
+# settled (open-loop runs of the top level at tt, schematic), held at every corner.
 BAND = 9
-FINE = 300
+FINE = 231
 
 TONE = 1e6
 TONE_PEAK = 12e-3
 SUPPLY_RESISTANCE = 0.2
 CODE_RESISTANCE = 100
 
+# One tone period is measured: the plan's three periods cost 26 CPU minutes a run, and the
+# 13 runs of the corners and the mismatch samples would not fit CI's time.
 SETTLE = 0.2e-6
-MEASURED = 3e-6
+MEASURED = 1e-6
 MAX_STEP = 40e-12
 
 
@@ -66,7 +67,6 @@ def write_deck(header, netlist, enable, band=BAND, fine=FINE, settle=SETTLE, mea
     enable_level = "{vdd}" if enable else "0"
 
     body = f"""
-.include {ROOT}/circuits/divider.sp
 
 * supply with the tone
 Vdd vdd_s 0 dc {{vdd}} sin({{vdd}} {TONE_PEAK} {TONE} 0 0 0)
@@ -89,17 +89,16 @@ Xben en en_s vdd 0 sg13g2_buf_1
 Vrst rst_s 0 0
 Xbrst rst rst_s vdd 0 sg13g2_buf_1
 
-* oscillator, ACSC, level shifter and divider (N = 15)
+* oscillator, ACSC and level shifter
 Xdco vdd 0 vddi vrddi p0 p1 p2 p3 n0 n1 n2 n3 {band_nets} {fine_nets} {ip_nets} upb dn vctrl ib_pp dco
 Xacsc vdd 0 vddi vrddi vctrl ib_acsc en rst acsc
 Xlvl vdd 0 vddi p0 n0 ck lvlshift
-Vrstb rstb_s 0 {{vdd}}
-Rrstb rstb_s rstb {CODE_RESISTANCE}
-Xdiv vdd 0 ck vdd vdd vdd rstb div divider
 
-* next-stage loads: the duty corrector's and the detector's inputs
+* next-stage loads: the divider's clock input (its clock inverter and gate) and the duty
+* corrector's input, as kit cells; the divider's own switching does not touch VDDI
+Xdivin1 divin1 ck vdd 0 sg13g2_inv_1
+Xdivin2 divin2 ck vdd vdd 0 sg13g2_and2_2
 Xdccin dccin ck vdd 0 sg13g2_inv_1
-Xpfdin pfdin div vdd 0 sg13g2_inv_1
 
 * Start the ring from a split state; the operating point settles the ACSC's filter nodes,
 * VCTRL and VRDDI, and VDDI settles within a few ring time constants.
@@ -158,7 +157,7 @@ def main():
     jobs = [(write_deck(header, netlist, enable), folder / f"psr_{name}", "psr")
             for enable, name in ((True, "on"), (False, "off"))]
     print(f"psr: two runs of {(SETTLE + MEASURED) * 1e6:g} us", file=sys.stderr)
-    spice.run_all(jobs, workers=2)
+    spice.run_all(jobs, workers=1)
 
     on = deviation(folder / "psr_on" / "psr.data", vdd)
     off = deviation(folder / "psr_off" / "psr.data", vdd)
