@@ -44,20 +44,6 @@ SETTLE_BAND = 0.5
 FREQUENCY_TOLERANCE = 5
 
 
-def code_sources(band, fine):
-    """Return the sources that hold the ring's codes through a series resistance."""
-    lines = []
-    for k in range(BANDS - 1):
-        level = "0" if k < band else "{vdd}"
-        lines.append(f"Vbandb{k} bandb{k}_s 0 {level}\nRbandb{k} bandb{k}_s bandb{k} {CODE_RESISTANCE}")
-    for k in range(FINE_BITS):
-        level = "0" if (fine >> k) & 1 else "{vdd}"
-        lines.append(f"Vfineb{k} fineb{k}_s 0 {level}\nRfineb{k} fineb{k}_s fineb{k} {CODE_RESISTANCE}")
-    for k in range(IP_BITS):
-        lines.append(f"Vipb{k} ipb{k}_s 0 {{vdd}}\nRipb{k} ipb{k}_s ipb{k} {CODE_RESISTANCE}")
-    return "\n".join(lines)
-
-
 def write_deck(target, code, header, netlist, data_name, preset):
     """Return the deck of one frequency: ring, level shifter, divider and corrector into 300 fF."""
     band, fine = code
@@ -74,7 +60,7 @@ Vdd vdd 0 {{vdd}}
 Vdcc vdd_dcc 0 {{vdd}}
 
 * ring code: band {band}, fine {fine}
-{code_sources(band, fine)}
+{spice.held_codes(band, fine, CODE_RESISTANCE, BANDS, FINE_BITS, IP_BITS)}
 
 * P-path idle: UPB high, DN low
 Vupb upb_s 0 {{vdd}}

@@ -52,17 +52,7 @@ def write_deck(header, netlist, enable, band=BAND, fine=FINE, settle=SETTLE, mea
     fine_nets = " ".join(f"fineb{k}" for k in range(FINE_BITS - 1, -1, -1))
     ip_nets = " ".join(f"ipb{k}" for k in range(IP_BITS - 1, -1, -1))
 
-    # hold the code nets through a series resistance
-    sources = []
-    for k in range(BANDS - 1):
-        level = "0" if k < band else "{vdd}"
-        sources.append(f"Vbandb{k} bandb{k}_s 0 {level}\nRbandb{k} bandb{k}_s bandb{k} {CODE_RESISTANCE}")
-    for k in range(FINE_BITS):
-        level = "0" if (fine >> k) & 1 else "{vdd}"
-        sources.append(f"Vfineb{k} fineb{k}_s 0 {level}\nRfineb{k} fineb{k}_s fineb{k} {CODE_RESISTANCE}")
-    for k in range(IP_BITS):
-        sources.append(f"Vipb{k} ipb{k}_s 0 {{vdd}}\nRipb{k} ipb{k}_s ipb{k} {CODE_RESISTANCE}")
-    codes = "\n".join(sources)
+    codes = spice.held_codes(band, fine, CODE_RESISTANCE, BANDS, FINE_BITS, IP_BITS)
     bias, _ = supply_bias(netlist)
     enable_level = "{vdd}" if enable else "0"
 

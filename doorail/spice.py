@@ -66,6 +66,20 @@ def run_all(jobs, workers=2):
         return [future.result() for future in futures]
 
 
+def held_codes(band, fine, resistance, bands=16, fine_bits=10, ip_bits=6):
+    """Return sources that hold the oscillator's codes through a series resistance, P-path off."""
+    lines = []
+    for k in range(bands - 1):
+        level = "0" if k < band else "{vdd}"
+        lines.append(f"Vbandb{k} bandb{k}_s 0 {level}\nRbandb{k} bandb{k}_s bandb{k} {resistance}")
+    for k in range(fine_bits):
+        level = "0" if (fine >> k) & 1 else "{vdd}"
+        lines.append(f"Vfineb{k} fineb{k}_s 0 {level}\nRfineb{k} fineb{k}_s fineb{k} {resistance}")
+    for k in range(ip_bits):
+        lines.append(f"Vipb{k} ipb{k}_s 0 {{vdd}}\nRipb{k} ipb{k}_s ipb{k} {resistance}")
+    return "\n".join(lines)
+
+
 def deck(title, header, netlist, body):
     """Assemble a deck: title line, the corner's header, the cells and the bench body."""
     return f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
