@@ -6,6 +6,10 @@ CONFIG := signoff/doorail.toml
 PYTHON ?= python3
 BUILD := build
 
+# Every run of the check starts at once: signoff dispatches runs in the order of the rows, and
+# with one run a core the long closed-loop runs would start last and set CI's time.
+RUNS ?= 40
+
 .PHONY: all loop osc psr duty logic bench cosim test check clean
 
 all: cosim
@@ -36,7 +40,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: cosim test
-	signoff run $(CONFIG)
+	signoff run -j $(RUNS) $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)
