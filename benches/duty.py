@@ -165,7 +165,7 @@ def main():
         deck = write_deck(target, CODES[process][target], header, netlist, "duty.data", VST_PRESET[process])
         jobs.append((deck, run_folder, "duty"))
     print(f"running {len(jobs)} decks, {STOP * 1e6:.2f} us each", file=sys.stderr)
-    logs = spice.run_all(jobs, workers=1)
+    logs = spice.run_all(jobs, workers=2)
 
     duties = {}
     for target, log in zip(TARGETS, logs):
