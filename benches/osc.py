@@ -31,7 +31,8 @@ WINDOW_LOW = 45e-9
 LOW_BANDS = 4
 EDGE = 50e-12
 CODE_RESISTANCE = 100
-MAX_STEP = 20e-12
+# 30 ps keeps 69 steps a cycle at 480 MHz and 29 at the fastest band at ff.
+MAX_STEP = 30e-12
 
 # Resample on a uniform grid: the raw output repeats a time point at each PWL corner.
 SAMPLE = 5e-12
