@@ -25,10 +25,10 @@ TONE_PEAK = 12e-3
 SUPPLY_RESISTANCE = 0.2
 CODE_RESISTANCE = 100
 
-# One tone period is measured: the plan's three periods cost 26 CPU minutes a run, and the
+# Just over one tone period is measured: the plan's three periods cost 26 CPU minutes a run, and the
 # 13 runs of the corners and the mismatch samples would not fit CI's time.
 SETTLE = 0.2e-6
-MEASURED = 1e-6
+MEASURED = 1.1e-6
 MAX_STEP = 40e-12
 
 
