@@ -10,6 +10,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from doorail import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
+
+# Block benches yield the cores to the closed loop, the longest run of a sign-off.
+BLOCK_NICENESS = 10
 BANDS = 16
 FINE_BITS = 10
 IP_BITS = 6
@@ -166,7 +169,7 @@ def main():
         deck = write_deck(target, CODES[process][target], header, netlist, "duty.data", VST_PRESET[process])
         jobs.append((deck, run_folder, "duty"))
     print(f"running {len(jobs)} decks, {STOP * 1e6:.2f} us each", file=sys.stderr)
-    logs = spice.run_all(jobs, workers=2)
+    logs = spice.run_all(jobs, workers=2, niceness=BLOCK_NICENESS)
 
     duties = {}
     for target, log in zip(TARGETS, logs):

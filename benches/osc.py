@@ -9,6 +9,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from doorail import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
+
+# Block benches yield the cores to the closed loop, the longest run of a sign-off.
+BLOCK_NICENESS = 10
 BANDS = 16
 FINE_BITS = 10
 FINE_MAX = 2**FINE_BITS - 1
@@ -219,7 +222,7 @@ def main():
         jobs.append((write_deck(settings, header, netlist, "osc.data"), run_folder, "osc"))
         plans.append((settings, run_folder / "osc.data"))
     print(f"running {len(jobs)} decks of bands {DECK_BANDS[0][0]}-{DECK_BANDS[-1][-1]}", file=sys.stderr)
-    spice.run_all(jobs, workers=2)
+    spice.run_all(jobs, workers=2, niceness=BLOCK_NICENESS)
 
     results = {}
     for settings, data_path in plans:

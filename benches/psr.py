@@ -11,6 +11,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from doorail import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
+
+# Block benches yield the cores to the closed loop, the longest run of a sign-off.
+BLOCK_NICENESS = 10
 BANDS = 16
 FINE_BITS = 10
 IP_BITS = 6
@@ -147,7 +150,7 @@ def main():
     jobs = [(write_deck(header, netlist, enable), folder / f"psr_{name}", "psr")
             for enable, name in ((True, "on"), (False, "off"))]
     print(f"psr: two runs of {(SETTLE + MEASURED) * 1e6:g} us", file=sys.stderr)
-    spice.run_all(jobs, workers=2)
+    spice.run_all(jobs, workers=2, niceness=BLOCK_NICENESS)
 
     on = deviation(folder / "psr_on" / "psr.data", vdd)
     off = deviation(folder / "psr_off" / "psr.data", vdd)

@@ -39,7 +39,7 @@ def prepare(folder):
     return folder
 
 
-def run(deck, folder, name="run"):
+def run(deck, folder, name="run", niceness=0):
     """Write DECK into FOLDER as NAME.sp, run ngspice in batch on one thread and return its log."""
     folder = prepare(folder)
     deck_path = folder / f"{name}.sp"
@@ -47,7 +47,7 @@ def run(deck, folder, name="run"):
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+        result = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", deck_path.name], cwd=folder, env=env,
                                 stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = (folder / f"{name}.log").read_text(errors="replace")
     # ngspice can exit 0 after a failed analysis, so the log is read too
@@ -59,10 +59,10 @@ def run(deck, folder, name="run"):
     return text
 
 
-def run_all(jobs, workers=2):
+def run_all(jobs, workers=2, niceness=0):
     """Run (deck, folder, name) jobs, WORKERS at a time; return their logs in order."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, *job) for job in jobs]
+        futures = [pool.submit(run, *job, niceness=niceness) for job in jobs]
         return [future.result() for future in futures]
 
 

@@ -27,17 +27,21 @@ specification's rows that are not met yet stand in `signoff/pending` with their 
 
 | figure | value | row limit | source and run |
 |---|---|---|---|
-| phase error over the last 20 reference cycles, worse of N = 8 and 15, tt | see below | ≤ 200 ps | schematic, loop bench at tt |
-| whole-IP power locked at 480 MHz, tt | see below | ≤ 22 mW | schematic, loop bench at tt |
-| lowest band, slowest code, tt / ss / ff | 155.1 / 90.4 / 246.8 MHz | ≤ 256 MHz | schematic, osc bench (ring, DCR, level shifter and divider; VCTRL held at 0.48 V) |
-| highest band, fastest code, tt / ss / ff | 830.3 / 564.4 / 1159.3 MHz | ≥ 480 MHz | schematic, same osc bench runs |
-| least band overlap, tt / ss | 20.7 / 18.9 % | ≥ 15 % | schematic, same osc bench runs |
-| supply rejection at 1 MHz, tt | 26.6 dB | ≥ 12 dB | schematic, psr deck at band 9, fine 300, one tone period |
-| duty after correction, ff, 256 / 480 MHz | 50.02 / 50.00 % | 50 ± 3 % | schematic, duty bench at ff |
+| phase error over the last 20 reference cycles, N = 8 / N = 15, tt | 128.5 / 46.8 ps | ≤ 200 ps | schematic, loop bench at tt (signoff run) |
+| settling from the start (2.3 ns and 1.2 ns first error) to inside 200 ps, N = 8 / 15 | 10 / 7 reference cycles | | schematic, same run |
+| whole-IP power locked at 480 MHz, tt | 4.91 mW | ≤ 22 mW | schematic, same run (kit logic buffers included, the logic's own cells not) |
+| static phase error at 480 MHz, tt | 37 ps | ≤ 40 ps (stretch) | schematic, same run |
+| reference spur at 480 MHz, tt | −49.3 dBc | ≤ −35 dBc (stretch) | schematic, same run |
+| lowest band, slowest code, ff | 267.7 MHz | ≤ 256 MHz | schematic, osc bench at ff (missed; listed) |
+| highest band, fastest code, ff | 1163.8 MHz | ≥ 480 MHz | schematic, osc bench at ff |
+| least band overlap, ff | 20.4 % | ≥ 15 % | schematic, osc bench at ff |
+| supply rejection at 1 MHz, tt / ss / ff | 24.5 / 23.9 / 29.1 dB | ≥ 12 dB | schematic, psr bench at each corner |
+| duty after correction, worse of 256 and 480 MHz, tt / ss / ff | 50.10 / 49.75 / 49.94 % | 50 ± 3 % | schematic, duty bench at each corner |
 | loop lock at N = 15 and 8, behavioural | 8 ps over the last 20 cycles | ≤ 200 ps | model at tt with the plan's oscillator figures |
 
-The signed-off figures are those that the last `signoff run` prints; the table above is from the
-block runs made while designing.
+The osc, psr and duty figures come from `signoff sim` runs of each bench at one corner; the loop
+figures from a whole `signoff run`. The signed-off figures are those that the last `signoff run`
+prints, and only its verdict counts.
 
 ## Use
 
