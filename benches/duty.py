@@ -11,11 +11,9 @@ from doorail import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 
-# Block benches yield the cores to the closed loop, the longest run of a sign-off.
-BLOCK_NICENESS = 10
-BANDS = 16
-FINE_BITS = 10
-IP_BITS = 6
+BANDS = spice.BANDS
+FINE_BITS = spice.FINE_BITS
+IP_BITS = spice.IP_BITS
 
 # Ring codes (band, fine) giving about 256 and 480 MHz at each corner in the whole IP with the
 # ACSC settled, from open-loop runs of the top level (schematic). At tt: band 3, fine 480
@@ -49,14 +47,13 @@ FREQUENCY_TOLERANCE = 6
 
 
 def write_deck(target, code, header, netlist, data_name, preset):
-    """Return the deck of one frequency: ring, level shifter, divider and corrector into 300 fF."""
+    """Return the deck of one frequency: ring, level shifter, divider input and corrector into 300 fF."""
     band, fine = code
     step = 1 / (target * 1e6) / STEPS_PER_CYCLE
     band_nets = " ".join(f"bandb{k}" for k in range(BANDS - 2, -1, -1))
     fine_nets = " ".join(f"fineb{k}" for k in range(FINE_BITS - 1, -1, -1))
     ip_nets = " ".join(f"ipb{k}" for k in range(IP_BITS - 1, -1, -1))
     body = f"""
-.include {ROOT}/circuits/divider.sp
 .option method=trap
 
 * supplies; the corrector has its own for its power
@@ -82,11 +79,13 @@ Xacsc vdd 0 vddi vrddi vctrl ib_acsc acscen acscen acsc
 Xdco vdd 0 vddi vrddi p0 p1 p2 p3 n0 n1 n2 n3 {band_nets} {fine_nets} {ip_nets} upb dn vctrl ib_pp dco
 Xlvl vdd 0 vddi p0 n0 ck lvlshift
 
-* divider at N = 15, out of reset, loaded by the detector's input
-Vrstb rstb_s 0 {{vdd}}
-Rrstb rstb_s rstb {CODE_RESISTANCE}
-Xdiv vdd 0 ck vdd vdd vdd rstb div divider
-Xpfdin pfdin div vdd 0 sg13g2_inv_1
+* The divider's clock input, running: its clock inverter and clock gate (enabled), the gate
+* driving the first divide-by-2/3 cell, whose output drives the next cell's clock input. The
+* cells after the first load only the first cell, not CK.
+Xckb ckb ck vdd 0 sg13g2_inv_1
+Xgate clk0 ck vdd vdd 0 sg13g2_and2_2
+Xcell0 vdd 0 clk0 vdd vdd mod0 out0 div23
+Xcell1in cell1in out0 vdd 0 sg13g2_inv_1
 
 * corrector enabled through a kit buffer, into the 300 fF clock tree
 Ven en_s 0 {{vdd}}
@@ -169,7 +168,7 @@ def main():
         deck = write_deck(target, CODES[process][target], header, netlist, "duty.data", VST_PRESET[process])
         jobs.append((deck, run_folder, "duty"))
     print(f"running {len(jobs)} decks, {STOP * 1e6:.2f} us each", file=sys.stderr)
-    logs = spice.run_all(jobs, workers=2, niceness=BLOCK_NICENESS)
+    logs = spice.run_block(jobs)
 
     duties = {}
     for target, log in zip(TARGETS, logs):
@@ -181,8 +180,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, KeyError, IndexError) as error:
-        print(f"duty: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("duty", main)

@@ -12,8 +12,9 @@ from doorail import cosim, measure, spice  # noqa: E402
 ROOT = spice.ROOT
 F_REF = 32e6
 T_REF = 1 / F_REF
-FINE_BITS = 10
-RUN_CYCLES = 56
+FINE_BITS = spice.FINE_BITS
+# 19 cycles to the release, then settling (10 cycles at N = 8, tt), the last 20 and three to spare
+RUN_CYCLES = 52
 LAST_CYCLES = 20
 LOCK_LIMIT = 200e-12
 
@@ -30,7 +31,10 @@ PRESETS = {
 
 # REF's edges move this much once the divider is released, so the loop starts 1 ns off.
 PHASE_STEP = 1e-9
-RELEASE_EDGE = 20
+# The entry is written on REF edge 5, the first at which the logic is out of reset and holds the
+# requested N; the sequencer then holds the ACSC in reset for 12 cycles (an Icarus run of the
+# logic releases the divider after edge 19).
+RELEASE_EDGE = 19
 
 
 def bits(value, width):
@@ -89,7 +93,7 @@ ctree clk_out vss 300f
 
 * logic
 vrstn rstn_src 0 pwl(0 0 20n 0 20.1n {{vdd}})
-vwe we_src 0 pwl(0 0 180n 0 180.1n {{vdd}} 215n {{vdd}} 215.1n 0)
+vwe we_src 0 pwl(0 0 150n 0 150.1n {{vdd}} 172n {{vdd}} 172.1n 0)
 vhi hi_src 0 {{vdd}}
 aconst [hi_src vss] [d_hi d_lo] to_logic
 alogic_in [refclk rstn_src bb divclk we_src] [d_ref d_rstn d_bb d_div d_we] to_logic
@@ -169,13 +173,10 @@ def main():
             print(f"n{n}_{name} = {value:.4g}")
     print(f"lock_error_ps = {max(r['lock_error_ps'] for r in results.values()):.4g}")
     print(f"power_mw = {results[15]['power_mw']:.4g}")
-    print(f"static_phase_ps = {abs(results[15]['static_phase_ps']):.4g}")
+    # the stretch row has no frequency of its own: the worse mean of the two runs stands
+    print(f"static_phase_ps = {max(abs(r['static_phase_ps']) for r in results.values()):.4g}")
     print(f"spur_dbc = {results[15]['spur_dbc']:.4g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, RuntimeError, FileNotFoundError, KeyError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("loop", main)

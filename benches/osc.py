@@ -10,19 +10,17 @@ from doorail import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 
-# Block benches yield the cores to the closed loop, the longest run of a sign-off.
-BLOCK_NICENESS = 10
-BANDS = 16
-FINE_BITS = 10
+BANDS = spice.BANDS
+FINE_BITS = spice.FINE_BITS
 FINE_MAX = 2**FINE_BITS - 1
 FINE_MID = 2 ** (FINE_BITS - 1)
-IP_BITS = 6
+IP_BITS = spice.IP_BITS
 
 # Measure the MSB carry in the first band of some fine tiers, where the LSB is largest.
 CARRY_BANDS = (0, 2, 8, 14)
 
-# Split the bands over two decks, run side by side.
-DECK_BANDS = (range(0, 8), range(8, 16))
+# Split the bands over two decks of similar length, run side by side.
+DECK_BANDS = (range(0, 7), range(7, 16))
 
 START = 40e-9
 SETTLE = 15e-9
@@ -30,7 +28,10 @@ SETTLE_LONG = 80e-9
 # Wait out the charge kick of the MSB carry (slowest at ss in band 0) before its window.
 SETTLE_CARRY = 100e-9
 WINDOW = 30e-9
-WINDOW_LOW = 45e-9
+# The lowest bands run with VDDI near threshold at ss (band 0 near 60 MHz, VDDI 0.38 V), where
+# VDDI settles in about 13 ns and a window must hold at least three ring edges.
+SETTLE_LOW = 40e-9
+WINDOW_LOW = 70e-9
 LOW_BANDS = 4
 EDGE = 50e-12
 CODE_RESISTANCE = 100
@@ -47,7 +48,7 @@ def settle_time(band, fine):
         return SETTLE_LONG
     if band in CARRY_BANDS and fine == FINE_MID:
         return SETTLE_CARRY
-    return SETTLE
+    return SETTLE_LOW if band < LOW_BANDS else SETTLE
 
 
 def schedule(bands):
@@ -222,7 +223,7 @@ def main():
         jobs.append((write_deck(settings, header, netlist, "osc.data"), run_folder, "osc"))
         plans.append((settings, run_folder / "osc.data"))
     print(f"running {len(jobs)} decks of bands {DECK_BANDS[0][0]}-{DECK_BANDS[-1][-1]}", file=sys.stderr)
-    spice.run_all(jobs, workers=2, niceness=BLOCK_NICENESS)
+    spice.run_block(jobs)
 
     results = {}
     for settings, data_path in plans:
@@ -233,8 +234,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        print(f"osc: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("osc", main)

@@ -12,11 +12,9 @@ from doorail import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 
-# Block benches yield the cores to the closed loop, the longest run of a sign-off.
-BLOCK_NICENESS = 10
-BANDS = 16
-FINE_BITS = 10
-IP_BITS = 6
+BANDS = spice.BANDS
+FINE_BITS = spice.FINE_BITS
+IP_BITS = spice.IP_BITS
 
 # Fixed code: the band and fine code giving 480 MHz at tt in the whole IP with the ACSC
 # settled (open-loop runs of the top level at tt, schematic), held at every corner.
@@ -36,16 +34,14 @@ MAX_STEP = 40e-12
 
 
 def supply_bias(netlist):
-    """Return the bias lines: the bias block if the netlist holds it, else a current source."""
-    if re.search(r"^\s*\.subckt\s+bias\s", netlist.read_text(), re.I | re.M):
-        return """* bias block, its DCC output loaded by a diode as in the corrector
+    """Return the bias lines: the IP's own bias block, which the netlist must hold."""
+    if not re.search(r"^\s*\.subckt\s+bias\s", netlist.read_text(), re.I | re.M):
+        raise ValueError(f"{netlist} holds no bias block, and no ideal source may stand in for it")
+    return """* bias block, its DCC output loaded by a diode as in the corrector
 Vbiasen biasen_s 0 {vdd}
 Xbbiasen biasen biasen_s vdd 0 sg13g2_buf_1
 Xbias vdd 0 biasen ib_acsc ib_pp ib_dcc bias
 XMdcc ib_dcc ib_dcc vdd vdd sg13_lv_pmos w=4u l=1u ng=2""", "bias block"
-    return """* each current source stands for a 20 uA sink of the bias block
-Iacsc ib_acsc 0 20u
-Ipp ib_pp 0 20u""", "current sources for the bias block"
 
 
 def write_deck(header, netlist, enable, band=BAND, fine=FINE, settle=SETTLE, measured=MEASURED):
@@ -150,7 +146,7 @@ def main():
     jobs = [(write_deck(header, netlist, enable), folder / f"psr_{name}", "psr")
             for enable, name in ((True, "on"), (False, "off"))]
     print(f"psr: two runs of {(SETTLE + MEASURED) * 1e6:g} us", file=sys.stderr)
-    spice.run_all(jobs, workers=2, niceness=BLOCK_NICENESS)
+    spice.run_block(jobs)
 
     on = deviation(folder / "psr_on" / "psr.data", vdd)
     off = deviation(folder / "psr_off" / "psr.data", vdd)
@@ -169,8 +165,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"psr: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("psr", main)

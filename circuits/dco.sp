@@ -122,7 +122,9 @@ XEN5 EN5B BANDB9 BANDB11 VDD VSS sg13g2_nand2b_1
 XEN6 EN6B BANDB11 BANDB13 VDD VSS sg13g2_nand2b_1
 
 * fine tiers
-XF0 VDD VDDI EN0B FINEB9 FINEB8 FINEB7 FINEB6 FINEB5 FINEB4 FINEB3 FINEB2 FINEB1 FINEB0 dco_fine mu=2 lu=4.082u l3=4.082u l2=8.316u l1=16.752u l0=33.529u
+* Tier 0 is 6 % shorter than its DC sizing: it lifts the top of band 1 over the bottom of band 2
+* at ss, where the overlap was 14.1 %, and leaves fine code 0 (the slowest code) unchanged.
+XF0 VDD VDDI EN0B FINEB9 FINEB8 FINEB7 FINEB6 FINEB5 FINEB4 FINEB3 FINEB2 FINEB1 FINEB0 dco_fine mu=2 lu=3.837u l3=3.837u l2=7.817u l1=15.747u l0=31.517u
 XF1 VDD VDDI EN1B FINEB9 FINEB8 FINEB7 FINEB6 FINEB5 FINEB4 FINEB3 FINEB2 FINEB1 FINEB0 dco_fine mu=2 lu=3.051u l3=3.051u l2=6.261u l1=12.659u l0=25.394u
 XF2 VDD VDDI EN2B FINEB9 FINEB8 FINEB7 FINEB6 FINEB5 FINEB4 FINEB3 FINEB2 FINEB1 FINEB0 dco_fine mu=2 lu=2.273u l3=2.273u l2=4.71u l1=9.567u l0=19.243u
 XF3 VDD VDDI EN3B FINEB9 FINEB8 FINEB7 FINEB6 FINEB5 FINEB4 FINEB3 FINEB2 FINEB1 FINEB0 dco_fine mu=3 lu=2.603u l3=1.679u l2=3.526u l1=7.207u l0=14.543u

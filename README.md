@@ -27,20 +27,23 @@ specification's rows that are not met yet stand in `signoff/pending` with their 
 
 | figure | value | row limit | source and run |
 |---|---|---|---|
-| phase error over the last 20 reference cycles, N = 8 / N = 15, tt | 128.5 / 46.8 ps | ≤ 200 ps | schematic, loop bench at tt (signoff run) |
-| settling from the start (2.3 ns and 1.2 ns first error) to inside 200 ps, N = 8 / 15 | 10 / 7 reference cycles | | schematic, same run |
+| phase error over the last 20 reference cycles, N = 8 / N = 15, tt | 135.9 / 50.7 ps | ≤ 200 ps | schematic, loop bench at tt (`make loop CORNER=tt`) |
+| settling from the first error (2.09 ns and 2.19 ns) to inside 200 ps, N = 8 / 15 | 9 / 7 reference cycles | | schematic, same run |
 | whole-IP power locked at 480 MHz, tt | 4.91 mW | ≤ 22 mW | schematic, same run (kit logic buffers included, the logic's own cells not) |
-| static phase error at 480 MHz, tt | 37 ps | ≤ 40 ps (stretch) | schematic, same run |
-| reference spur at 480 MHz, tt | −49.3 dBc | ≤ −35 dBc (stretch) | schematic, same run |
+| static phase error, N = 8 / N = 15, tt | 120.7 / 39.2 ps | ≤ 40 ps (stretch, missed) | schematic, same run: the mean over the last 20 cycles; at N = 8 the error still drifts (114 to 124 ps), which reads as the P-path holding the preset's frequency error that the integral path, at 1/64 LSB a cycle, has not yet taken over (not shown by a separate run) |
+| reference spur at 480 MHz, tt | −48.2 dBc | ≤ −35 dBc (stretch) | schematic, same run |
 | lowest band, slowest code, ff | 267.7 MHz | ≤ 256 MHz | schematic, osc bench at ff (missed; listed) |
 | highest band, fastest code, ff | 1163.8 MHz | ≥ 480 MHz | schematic, osc bench at ff |
-| least band overlap, ff | 20.4 % | ≥ 15 % | schematic, osc bench at ff |
+| least band overlap, tt / ss / ff | 20.2 / 18.1 / 20.4 % | ≥ 15 % | schematic, osc bench at each corner (tt and ss with fine tier 0 widened, ff before that change) |
+| lowest band, slowest code / highest band, fastest code, tt | 149.2 / 826.3 MHz | ≤ 256 / ≥ 480 MHz | schematic, osc bench at tt |
+| lowest band, slowest code / highest band, fastest code, ss | 45.1 / 550.7 MHz | ≤ 256 / ≥ 480 MHz | schematic, osc bench at ss |
 | supply rejection at 1 MHz, tt / ss / ff | 24.5 / 23.9 / 29.1 dB | ≥ 12 dB | schematic, psr bench at each corner |
-| duty after correction, worse of 256 and 480 MHz, tt / ss / ff | 50.10 / 49.75 / 49.94 % | 50 ± 3 % | schematic, duty bench at each corner |
+| duty after correction, worse of 256 and 480 MHz, tt / ss / ff | 50.09 / 49.75 / 49.94 % | 50 ± 3 % | schematic, duty bench at each corner (tt with the divider's input stage as the load; ss and ff with the whole divider) |
+| duty in 10 mismatch samples, tt | 49.87 to 50.39 % | 50 ± 3 % | schematic, duty bench at tt |
 | loop lock at N = 15 and 8, behavioural | 8 ps over the last 20 cycles | ≤ 200 ps | model at tt with the plan's oscillator figures |
 
-The osc, psr and duty figures come from `signoff sim` runs of each bench at one corner; the loop
-figures from a whole `signoff run`. The signed-off figures are those that the last `signoff run`
+The osc, psr, duty and loop figures come from `signoff sim` runs of each bench at one corner
+(`make osc`, `make loop` and so on). The signed-off figures are those that the last `signoff run`
 prints, and only its verdict counts.
 
 ## Use
@@ -54,6 +57,10 @@ make check              # what CI runs: build, unit tests, then signoff run on s
 
 `make osc`, `make psr` and `make duty` run one block bench at `CORNER`, and `make logic` runs
 the logic's reset test. An unknown corner is refused.
+
+A sign-off starts all its runs at once. Each deck of a block bench first takes one of the
+machine's core slots (lock files in `build/slots`), so no more block decks run than there are
+cores, and runs at a lower priority; the two closed-loop decks take no slot and set the pace.
 
 The project needs `signoff`, the sign-off command installed on these machines. Its last line is
 the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed
