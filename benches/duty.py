@@ -80,8 +80,8 @@ Xdco vdd 0 vddi vrddi p0 p1 p2 p3 n0 n1 n2 n3 {band_nets} {fine_nets} {ip_nets} 
 Xlvl vdd 0 vddi p0 n0 ck lvlshift
 
 * The divider's clock input, running: its clock inverter and clock gate (enabled), the gate
-* driving the first divide-by-2/3 cell, whose output drives the next cell's clock input. The
-* cells after the first load only the first cell, not CK.
+* driving the first divide-by-2/3 cell, whose output is loaded by a kit inverter in place of the
+* second cell's clock input. The cells after the first load only the first cell, not CK.
 Xckb ckb ck vdd 0 sg13g2_inv_1
 Xgate clk0 ck vdd vdd 0 sg13g2_and2_2
 Xcell0 vdd 0 clk0 vdd vdd mod0 out0 div23

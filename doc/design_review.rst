@@ -33,7 +33,9 @@ was run against each.
      - High
      - Not built yet. After every hop the integral path starts with a large K_I and halves it at
        each BB reversal down to 1/64 LSB. The first transistor loop showed the same mechanism: a
-       preset code 4.5 % off held a steady 3.5 ns phase error (see the loop notes).
+       preset code 4.5 % off held a steady 3.5 ns phase error (see the loop notes), and the
+       present loop at N = 8 still ends with a 120 ps mean error that drifts from 114 to 125 ps
+       over its last 20 cycles (loop bench at tt, schematic), which the stretch row on static phase misses.
      - Relock cases in which supply and temperature changed since the entry was stored, held to
        2 µs; listed as relock_gear.
    * - S3. LOCK needs four exact counts and the accumulator within 2 LSB over them, but at

@@ -27,24 +27,23 @@ specification's rows that are not met yet stand in `signoff/pending` with their 
 
 | figure | value | row limit | source and run |
 |---|---|---|---|
-| phase error over the last 20 reference cycles, N = 8 / N = 15, tt | 135.9 / 50.7 ps | ≤ 200 ps | schematic, loop bench at tt (`make loop CORNER=tt`) |
-| settling from the first error (2.09 ns and 2.19 ns) to inside 200 ps, N = 8 / 15 | 9 / 7 reference cycles | | schematic, same run |
+| phase error over the last 20 reference cycles, N = 8 / N = 15, tt | 130.2 / 49.6 ps | ≤ 200 ps | schematic, loop bench at tt |
+| settling from the first error (1.20 ns and 1.76 ns) to inside 200 ps, N = 8 / 15 | 8 / 6 reference cycles | | schematic, same run |
 | whole-IP power locked at 480 MHz, tt | 4.91 mW | ≤ 22 mW | schematic, same run (kit logic buffers included, the logic's own cells not) |
-| static phase error, N = 8 / N = 15, tt | 120.7 / 39.2 ps | ≤ 40 ps (stretch, missed) | schematic, same run: the mean over the last 20 cycles; at N = 8 the error still drifts (114 to 124 ps), which reads as the P-path holding the preset's frequency error that the integral path, at 1/64 LSB a cycle, has not yet taken over (not shown by a separate run) |
-| reference spur at 480 MHz, tt | −48.2 dBc | ≤ −35 dBc (stretch) | schematic, same run |
-| lowest band, slowest code, ff | 267.7 MHz | ≤ 256 MHz | schematic, osc bench at ff (missed; listed) |
-| highest band, fastest code, ff | 1163.8 MHz | ≥ 480 MHz | schematic, osc bench at ff |
-| least band overlap, tt / ss / ff | 20.2 / 18.1 / 20.4 % | ≥ 15 % | schematic, osc bench at each corner (tt and ss with fine tier 0 widened, ff before that change) |
-| lowest band, slowest code / highest band, fastest code, tt | 149.2 / 826.3 MHz | ≤ 256 / ≥ 480 MHz | schematic, osc bench at tt |
-| lowest band, slowest code / highest band, fastest code, ss | 45.1 / 550.7 MHz | ≤ 256 / ≥ 480 MHz | schematic, osc bench at ss |
-| supply rejection at 1 MHz, tt / ss / ff | 24.5 / 23.9 / 29.1 dB | ≥ 12 dB | schematic, psr bench at each corner |
-| duty after correction, worse of 256 and 480 MHz, tt / ss / ff | 50.09 / 49.75 / 49.94 % | 50 ± 3 % | schematic, duty bench at each corner (tt with the divider's input stage as the load; ss and ff with the whole divider) |
-| duty in 10 mismatch samples, tt | 49.87 to 50.39 % | 50 ± 3 % | schematic, duty bench at tt |
+| static phase error, N = 8 / N = 15, tt | 119.9 / 39.2 ps | ≤ 40 ps (stretch, missed) | schematic, same run: the mean over the last 20 cycles; at N = 8 the error falls to 114 ps and then drifts up again to 125 ps by the end, which reads as the P-path holding the preset's frequency error that the integral path, at 1/64 LSB a cycle, has not yet taken over (not shown by a separate run) |
+| reference spur at 480 MHz, tt | −48.3 dBc | ≤ −35 dBc (stretch) | schematic, same run |
+| lowest band, slowest code, tt / ss / ff | 149.2 / 45.1 / 267.7 MHz | ≤ 256 MHz | schematic, osc bench at each corner (ff missed; listed) |
+| highest band, fastest code, tt / ss / ff | 826.3 / 550.7 / 1164.2 MHz | ≥ 480 MHz | schematic, osc bench at each corner |
+| least band overlap, tt / ss / ff | 20.2 / 18.1 / 20.7 % | ≥ 15 % | schematic, osc bench at each corner |
+| worst fine step, tt / ss / ff | 0.031 / 0.40 / 0.017 % of f | plan: 0.08 % | schematic, osc bench at each corner; at ss the MSB carry of band 2, which no N uses there (listed as fine_carry_ss) |
+| supply rejection at 1 MHz, tt / ss / ff | 24.5 / 23.9 / 28.6 dB | ≥ 12 dB | schematic, psr bench at each corner |
+| supply rejection, 10 mismatch samples, tt | 19.5 to 31.7 dB | ≥ 12 dB | schematic, psr bench |
+| duty after correction, worse of 256 and 480 MHz, tt / ss / ff | 50.12 / 49.76 / 49.91 % | 50 ± 3 % | schematic, duty bench at each corner |
+| duty, 10 mismatch samples, tt | 49.87 to 50.46 % | 50 ± 3 % | schematic, duty bench |
 | loop lock at N = 15 and 8, behavioural | 8 ps over the last 20 cycles | ≤ 200 ps | model at tt with the plan's oscillator figures |
 
-The osc, psr, duty and loop figures come from `signoff sim` runs of each bench at one corner
-(`make osc`, `make loop` and so on). The signed-off figures are those that the last `signoff run`
-prints, and only its verdict counts.
+All schematic figures above come from one `.ci/run` on a clean clone (its `signoff run`, verdict
+SIGNOFF OPEN, 5729 s); the behavioural figure from `python3 model/loop_model.py`.
 
 ## Use
 
