@@ -28,8 +28,8 @@ SETTLE_LONG = 80e-9
 # Wait out the charge kick of the MSB carry (slowest at ss in band 0) before its window.
 SETTLE_CARRY = 100e-9
 WINDOW = 30e-9
-# The lowest bands run with VDDI near threshold at ss (band 0 near 60 MHz, VDDI 0.38 V), where
-# VDDI settles in about 13 ns and a window must hold at least three ring edges.
+# The lowest bands run with VDDI near threshold at ss (band 0 from 45 MHz, VDDI 0.37 V), where
+# VDDI settles in about 13 ns; 70 ns holds three whole periods at 45 MHz, so three ring edges.
 SETTLE_LOW = 40e-9
 WINDOW_LOW = 70e-9
 LOW_BANDS = 4
