@@ -6,9 +6,9 @@ CONFIG := signoff/doorail.toml
 PYTHON ?= python3
 BUILD := build
 
-# Every run of the check starts at once: signoff dispatches runs in the order of the rows, and
-# with one run a core the long closed-loop runs would start last and set CI's time.
-RUNS ?= 40
+# signoff starts the runs in the order of the rows, longest bench first; each bench runs two
+# decks side by side, so four workers fill the eight cores.
+RUNS ?= 4
 
 .PHONY: all loop osc psr duty logic bench cosim test check clean
 

@@ -168,7 +168,7 @@ def main():
         deck = write_deck(target, CODES[process][target], header, netlist, "duty.data", VST_PRESET[process])
         jobs.append((deck, run_folder, "duty"))
     print(f"running {len(jobs)} decks, {STOP * 1e6:.2f} us each", file=sys.stderr)
-    logs = spice.run_block(jobs)
+    logs = spice.run_all(jobs)
 
     duties = {}
     for target, log in zip(TARGETS, logs):

@@ -223,7 +223,7 @@ def main():
         jobs.append((write_deck(settings, header, netlist, "osc.data"), run_folder, "osc"))
         plans.append((settings, run_folder / "osc.data"))
     print(f"running {len(jobs)} decks of bands {DECK_BANDS[0][0]}-{DECK_BANDS[-1][-1]}", file=sys.stderr)
-    spice.run_block(jobs)
+    spice.run_all(jobs)
 
     results = {}
     for settings, data_path in plans:

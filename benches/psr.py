@@ -146,7 +146,7 @@ def main():
     jobs = [(write_deck(header, netlist, enable), folder / f"psr_{name}", "psr")
             for enable, name in ((True, "on"), (False, "off"))]
     print(f"psr: two runs of {(SETTLE + MEASURED) * 1e6:g} us", file=sys.stderr)
-    spice.run_block(jobs)
+    spice.run_all(jobs)
 
     on = deviation(folder / "psr_on" / "psr.data", vdd)
     off = deviation(folder / "psr_off" / "psr.data", vdd)

@@ -1,13 +1,12 @@
 """ngspice runs for the command benches."""
 
 import concurrent.futures
-import fcntl
 import os
 import pathlib
+import resource
 import shutil
 import subprocess
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
@@ -17,14 +16,8 @@ BANDS = 16
 FINE_BITS = 10
 IP_BITS = 6
 
-# Block benches yield the cores to the closed loop, the longest run of a sign-off.
-BLOCK_NICENESS = 10
-
-# A sign-off starts all its runs at once. Runs that take a core slot wait for one of the
-# machine's cores, so the block benches never run more decks than there are cores, which only
-# trades cache for time; the closed loop takes none and runs beside them at a higher priority.
-SLOTS = ROOT / "build" / "slots"
-SLOT_POLL = 2.0
+# Decks a bench runs side by side; signoff's workers times this stays within the cores.
+DECKS_AT_ONCE = 2
 
 
 class SimulationError(RuntimeError):
@@ -56,39 +49,16 @@ def prepare(folder):
     return folder
 
 
-def take_slot(slots=SLOTS, count=None):
-    """Wait for a free core slot and return its locked file; the lock ends with the process."""
-    slots = pathlib.Path(slots)
-    slots.mkdir(parents=True, exist_ok=True)
-    count = count or os.cpu_count() or 1
-    while True:
-        for k in range(count):
-            handle = open(slots / f"core{k}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
-        time.sleep(SLOT_POLL)
-
-
-def run(deck, folder, name="run", niceness=0, slot=False):
-    """Write DECK into FOLDER as NAME.sp, run ngspice in batch on one thread and return its log.
-
-    With SLOT the run first waits for a core slot."""
+def run(deck, folder, name="run"):
+    """Write DECK into FOLDER as NAME.sp, run ngspice in batch on one thread and return its log."""
     folder = prepare(folder)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     env.setdefault("PDK_ROOT", "/opt/pdk")
-    held = take_slot() if slot else None
-    try:
-        with open(folder / f"{name}.log", "w") as log:
-            result = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", deck_path.name], cwd=folder,
-                                    env=env, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    finally:
-        if held is not None:
-            held.close()
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = (folder / f"{name}.log").read_text(errors="replace")
     # ngspice can exit 0 after a failed analysis, so the log is read too
     bad = [line for line in text.splitlines()
@@ -99,25 +69,29 @@ def run(deck, folder, name="run", niceness=0, slot=False):
     return text
 
 
-def run_all(jobs, workers=2, niceness=0, slot=False):
+def run_all(jobs, workers=DECKS_AT_ONCE):
     """Run (deck, folder, name) jobs, WORKERS at a time; return their logs in order."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, *job, niceness=niceness, slot=slot) for job in jobs]
+        futures = [pool.submit(run, *job) for job in jobs]
         return [future.result() for future in futures]
 
 
-def run_block(jobs):
-    """Run a block bench's decks side by side, each in a core slot, below the loop's priority."""
-    return run_all(jobs, workers=2, niceness=BLOCK_NICENESS, slot=True)
+def cpu_minutes():
+    """Return the CPU time of this process and its finished children, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def bench_main(name, main):
-    """Run a command bench's MAIN; a failed run or an unreadable result exits 1 with its reason."""
+    """Run a command bench's MAIN and print its CPU minutes; a failed run or an unreadable
+    result exits 1 with its reason."""
     try:
         main()
     except (RuntimeError, ValueError, KeyError, IndexError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"cpu_min = {cpu_minutes():.3f}")
 
 
 def held_codes(band, fine, resistance, bands=BANDS, fine_bits=FINE_BITS, ip_bits=IP_BITS):

@@ -1,28 +1,30 @@
-"""Core slots of the bench runner"""
+"""Bench run helpers"""
 
-import threading
+import subprocess
+import sys
+
+import pytest
 
 from doorail import spice
 
 
-def test_slots_are_exclusive_and_freed(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "SLOT_POLL", 0.05)
-    first = spice.take_slot(tmp_path, count=2)
-    second = spice.take_slot(tmp_path, count=2)
-    taken = []
-    waiter = threading.Thread(target=lambda: taken.append(spice.take_slot(tmp_path, count=2)))
-    waiter.start()
-    waiter.join(0.5)
-    assert not taken, "a third run took a slot while both were held"
-    second.close()
-    waiter.join(5)
-    assert len(taken) == 1, "a freed slot was not taken"
-    for handle in (first, taken[0]):
-        handle.close()
+def test_cpu_minutes_count_finished_children():
+    before = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    after = spice.cpu_minutes()
+    assert after > before >= 0
 
 
-def test_slot_files_are_per_core(tmp_path):
-    held = [spice.take_slot(tmp_path, count=3) for _ in range(3)]
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["core0", "core1", "core2"]
-    for handle in held:
-        handle.close()
+def test_bench_main_prints_cpu_minutes_last(capsys):
+    spice.bench_main("test", lambda: print("x = 1"))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "x = 1" and lines[-1].startswith("cpu_min = ")
+
+
+def test_bench_main_fails_on_a_bad_run(capsys):
+    def broken():
+        raise spice.SimulationError("ngspice failed")
+    with pytest.raises(SystemExit) as stop:
+        spice.bench_main("test", broken)
+    assert stop.value.code == 1
+    assert "cpu_min" not in capsys.readouterr().out
