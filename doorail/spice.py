@@ -13,8 +13,11 @@ KIT = "ihp-sg13g2"
 
 # the oscillator's code widths: 16 bands as a 15-row thermometer, the fine code, the P-path code
 BANDS = 16
-FINE_BITS = 10
+FINE_BITS = 12
 IP_BITS = 6
+
+# One band row conducts as 3200 fine LSBs (200 units against 1/16 unit), 0.781 of the fine span.
+BAND_STEP_CODES = 3200
 
 # Decks a bench runs side by side; signoff's workers times this stays within the cores.
 DECKS_AT_ONCE = 2
