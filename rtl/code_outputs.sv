@@ -1,28 +1,24 @@
 // Output decode and registers
 
 module code_outputs #(
-  parameter int FINE_BITS = 10
+  parameter int FINE_BITS = 12
 ) (
-  input  logic                   clock,
-  input  logic                   reset_n,
-  input  logic [3:0]             band,
-  input  logic [FINE_BITS-1:0]   fine,
-  input  logic [5:0]             ip,
-  input  logic [2:0]             n_index,
-  input  logic                   acsc_enable,
-  input  logic                   dcc_enable,
-  input  logic                   bias_enable,
-  input  logic                   locked,
-  input  logic                   failed,
-  output logic [14:0]            bandb,
-  output logic [FINE_BITS-1:0]   fineb,
-  output logic [5:0]             ipb,
-  output logic [2:0]             div_p,
-  output logic                   acsc_en,
-  output logic                   dcc_en,
-  output logic                   bias_en,
-  output logic                   lock,
-  output logic                   cal_fail
+  input  logic                 clock,
+  input  logic                 reset_n,
+  input  logic [3:0]           band,
+  input  logic [FINE_BITS-1:0] fine,
+  input  logic [5:0]           ip,
+  input  logic [2:0]           n_index,
+  input  logic                 bias_on,
+  input  logic                 acsc_on,
+  input  logic                 dcc_on,
+  output logic [14:0]          bandb,
+  output logic [FINE_BITS-1:0] fineb,
+  output logic [5:0]           ipb,
+  output logic [2:0]           div_p,
+  output logic                 bias_en,
+  output logic                 acsc_en,
+  output logic                 dcc_en
 );
 
   localparam logic [FINE_BITS-1:0] MID_SCALE = FINE_BITS'(1) << (FINE_BITS - 1);
@@ -37,25 +33,21 @@ module code_outputs #(
   // Register every output, active low where the blocks want it
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      bandb    <= '1;
-      fineb    <= ~MID_SCALE;
-      ipb      <= '1;
-      div_p    <= 3'd0;
-      acsc_en  <= 1'b1;
-      dcc_en   <= 1'b1;
-      bias_en  <= 1'b1;
-      lock     <= 1'b0;
-      cal_fail <= 1'b0;
+      bandb   <= '1;
+      fineb   <= ~MID_SCALE;
+      ipb     <= '1;
+      div_p   <= 3'd0;
+      bias_en <= 1'b0;
+      acsc_en <= 1'b0;
+      dcc_en  <= 1'b0;
     end else begin
-      bandb    <= ~rows;
-      fineb    <= ~fine;
-      ipb      <= ~ip;
-      div_p    <= n_index;
-      acsc_en  <= acsc_enable;
-      dcc_en   <= dcc_enable;
-      bias_en  <= bias_enable;
-      lock     <= locked;
-      cal_fail <= failed;
+      bandb   <= ~rows;
+      fineb   <= ~fine;
+      ipb     <= ~ip;
+      div_p   <= n_index;
+      bias_en <= bias_on;
+      acsc_en <= acsc_on;
+      dcc_en  <= dcc_on;
     end
   end
 

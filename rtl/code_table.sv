@@ -1,32 +1,194 @@
 // Per-N code table
 
 module code_table #(
-  parameter int FINE_BITS = 10,
-  parameter logic [47:0] IP_DEFAULT = '0
+  parameter int FINE_BITS = 12,
+  parameter int FRACTION_BITS = 8,
+  parameter logic [47:0] IP_DEFAULT = '0,
+  parameter int BAND_STEP_CODES = 3200,
+  parameter int BASE_CODES = 5504,
+  parameter int THRESHOLD_CODES = 128
 ) (
-  input  logic                   clock,
-  input  logic                   reset_n,
-  input  logic [2:0]             read_index,
-  output logic                   read_valid,
-  output logic [3:0]             read_band,
-  output logic [FINE_BITS+5:0]   read_accumulator,
-  output logic [5:0]             read_ip,
-  input  logic                   write,
-  input  logic [2:0]             write_index,
-  input  logic [3:0]             write_band,
-  input  logic [FINE_BITS+5:0]   write_accumulator,
-  input  logic [5:0]             write_ip
+  input  logic                                    clock,
+  input  logic                                    reset_n,
+
+  input  logic [2:0]                              read_index,
+  output logic                                    read_valid,
+  output logic [3:0]                              read_band,
+  output logic [FINE_BITS+FRACTION_BITS-1:0]      read_accumulator,
+  output logic [5:0]                              read_ip,
+
+  input  logic [2:0]                              peek_index,
+  output logic                                    peek_valid,
+  output logic [3:0]                              peek_band,
+  output logic [FINE_BITS+FRACTION_BITS-1:0]      peek_accumulator,
+  output logic [5:0]                              peek_ip,
+
+  input  logic                                    write,
+  input  logic [2:0]                              write_index,
+  input  logic [3:0]                              write_band,
+  input  logic [FINE_BITS+FRACTION_BITS-1:0]      write_accumulator,
+  input  logic                                    invalidate,
+  input  logic [2:0]                              invalidate_index,
+  input  logic                                    preload,
+  input  logic [2:0]                              preload_index,
+  input  logic [3:0]                              preload_band,
+  input  logic [FINE_BITS+FRACTION_BITS-1:0]      preload_accumulator,
+  input  logic                                    ip_write,
+  input  logic [2:0]                              ip_index,
+  input  logic [5:0]                              ip_value,
+
+  input  logic                                    drift_start,
+  input  logic signed [23:0]                      drift_delta,
+  input  logic [3:0]                              drift_band,
+  input  logic [2:0]                              drift_skip,
+  input  logic [2:0]                              drift_first,
+  input  logic [FINE_BITS+FRACTION_BITS-1:0]      band_step,
+  output logic                                    drift_busy,
+  output logic                                    drift_first_done
 );
 
-  localparam int WIDTH = FINE_BITS + 6;
+  localparam int WIDTH = FINE_BITS + FRACTION_BITS;
   localparam logic [WIDTH-1:0] MID_SCALE = WIDTH'(1) << (WIDTH - 1);
+  localparam logic [WIDTH-1:0] FULL_SCALE = '1;
+  localparam logic signed [25:0] LOW_THRESHOLD = 26'(THRESHOLD_CODES << FRACTION_BITS);
+  localparam logic signed [25:0] HIGH_THRESHOLD =
+    26'(((1 << FINE_BITS) - THRESHOLD_CODES) << FRACTION_BITS);
+
+  // DCR conductance of each band at mid code, in fine codes, and its reciprocal in 2^-24
+  function automatic logic [16*17-1:0] band_conductances();
+    for (int b = 0; b < 16; b++)
+      band_conductances[17*b +: 17] = 17'(BASE_CODES + (1 << (FINE_BITS - 1)) + b * BAND_STEP_CODES);
+  endfunction
+
+  function automatic logic [16*16-1:0] band_reciprocals();
+    for (int b = 0; b < 16; b++)
+      band_reciprocals[16*b +: 16] =
+        16'((1 << 24) / (BASE_CODES + (1 << (FINE_BITS - 1)) + b * BAND_STEP_CODES));
+  endfunction
+
+  localparam logic [16*17-1:0] CONDUCTANCE = band_conductances();
+  localparam logic [16*16-1:0] RECIPROCAL = band_reciprocals();
 
   logic [7:0]       valid;
   logic [3:0]       band [8];
   logic [WIDTH-1:0] accumulator [8];
   logic [5:0]       ip [8];
 
-  // Write one entry, reset all to empty with the default ip
+  // Mover pipeline: ratio, move, write back
+  logic               moving;
+  logic [3:0]         visit;
+  logic signed [23:0] delta;
+  logic [15:0]        reciprocal;
+  logic [2:0]         skip;
+  logic [2:0]         first;
+  logic               ratio_valid;
+  logic [2:0]         ratio_index;
+  logic [16:0]        ratio;
+  logic               ratio_first;
+  logic               move_valid;
+  logic [2:0]         move_index;
+  logic signed [23:0] move;
+  logic               move_first;
+  logic [2:0]         visit_index;
+  logic [16:0]        ratio_next;
+  logic signed [41:0] move_wide;
+  logic signed [41:0] move_shifted;
+  logic signed [25:0] moved;
+  logic signed [25:0] rebanded;
+  logic [3:0]         moved_band;
+  logic [WIDTH-1:0]   moved_accumulator;
+  logic               written_by_port;
+
+  assign read_valid       = valid[read_index];
+  assign read_band        = band[read_index];
+  assign read_accumulator = accumulator[read_index];
+  assign read_ip          = ip[read_index];
+
+  assign peek_valid       = valid[peek_index];
+  assign peek_band        = band[peek_index];
+  assign peek_accumulator = accumulator[peek_index];
+  assign peek_ip          = ip[peek_index];
+
+  assign drift_busy = moving | ratio_valid | move_valid;
+
+  // Scale the locked N's drift to each entry's band: a code is a fraction of the band's
+  // conductance, so an entry moves by delta * G(entry band) / G(locked band)
+  assign visit_index  = first + visit[2:0];
+  assign ratio_next   = 17'((33'(CONDUCTANCE[17*band[visit_index] +: 17]) * 33'(reciprocal)) >> 16);
+  assign move_wide    = 42'(delta) * $signed({25'd0, ratio});
+  assign move_shifted = move_wide >>> 8;
+
+  // Add the move, then step the band where the code crosses a tracking threshold, as tracking does
+  always_comb begin
+    moved      = $signed({6'd0, accumulator[move_index]}) + 26'(move);
+    moved_band = band[move_index];
+    rebanded   = moved;
+    if (moved < LOW_THRESHOLD && moved_band != 4'd0) begin
+      moved_band = moved_band - 4'd1;
+      rebanded   = moved + $signed({6'd0, band_step});
+    end else if (moved > HIGH_THRESHOLD && moved_band != 4'd15) begin
+      moved_band = moved_band + 4'd1;
+      rebanded   = moved - $signed({6'd0, band_step});
+    end
+  end
+
+  assign moved_accumulator = rebanded < 0                           ? '0
+                           : rebanded > $signed({6'd0, FULL_SCALE}) ? FULL_SCALE
+                           :                                          rebanded[WIDTH-1:0];
+
+  assign written_by_port = (write && write_index == move_index)
+                         || (preload && preload_index == move_index)
+                         || (invalidate && invalidate_index == move_index);
+
+  // Run the mover, the entry it is asked for first
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      moving           <= 1'b0;
+      visit            <= 4'd0;
+      delta            <= '0;
+      reciprocal       <= '0;
+      skip             <= 3'd0;
+      first            <= 3'd0;
+      ratio_valid      <= 1'b0;
+      ratio_index      <= 3'd0;
+      ratio            <= '0;
+      ratio_first      <= 1'b0;
+      move_valid       <= 1'b0;
+      move_index       <= 3'd0;
+      move             <= '0;
+      move_first       <= 1'b0;
+      drift_first_done <= 1'b0;
+    end else begin
+      if (drift_start) begin
+        moving           <= 1'b1;
+        visit            <= 4'd0;
+        delta            <= drift_delta;
+        reciprocal       <= RECIPROCAL[16*drift_band +: 16];
+        skip             <= drift_skip;
+        first            <= drift_first;
+        drift_first_done <= 1'b0;
+      end else if (moving) begin
+        visit  <= visit + 4'd1;
+        moving <= visit != 4'd7;
+      end
+
+      ratio_valid <= moving && !drift_start && visit_index != skip && valid[visit_index];
+      ratio_index <= visit_index;
+      ratio       <= ratio_next;
+      ratio_first <= moving && !drift_start && visit == 4'd0;
+
+      move_valid <= ratio_valid;
+      move_index <= ratio_index;
+      move_first <= ratio_first;
+      if (move_shifted > 42'sd4194303)       move <= 24'sd4194303;
+      else if (move_shifted < -42'sd4194303) move <= -24'sd4194303;
+      else                                   move <= move_shifted[23:0];
+
+      if (move_first) drift_first_done <= 1'b1;
+    end
+  end
+
+  // Write entries: the ports first, then the mover
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       for (int n = 0; n < 8; n++) begin
@@ -35,17 +197,24 @@ module code_table #(
         accumulator[n] <= MID_SCALE;
         ip[n]          <= IP_DEFAULT[6*n +: 6];
       end
-    end else if (write) begin
-      valid[write_index]       <= 1'b1;
-      band[write_index]        <= write_band;
-      accumulator[write_index] <= write_accumulator;
-      ip[write_index]          <= write_ip;
+    end else begin
+      if (move_valid && !written_by_port) begin
+        band[move_index]        <= moved_band;
+        accumulator[move_index] <= moved_accumulator;
+      end
+      if (write) begin
+        valid[write_index]       <= 1'b1;
+        band[write_index]        <= write_band;
+        accumulator[write_index] <= write_accumulator;
+      end
+      if (invalidate) valid[invalidate_index] <= 1'b0;
+      if (preload) begin
+        valid[preload_index]       <= 1'b1;
+        band[preload_index]        <= preload_band;
+        accumulator[preload_index] <= preload_accumulator;
+      end
+      if (ip_write) ip[ip_index] <= ip_value;
     end
   end
-
-  assign read_valid       = valid[read_index];
-  assign read_band        = band[read_index];
-  assign read_accumulator = accumulator[read_index];
-  assign read_ip          = ip[read_index];
 
 endmodule

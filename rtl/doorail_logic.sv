@@ -1,59 +1,123 @@
 // doorail logic top
 
 module doorail_logic #(
-  parameter int FINE_BITS = 10,
+  parameter int FINE_BITS = 12,
+  parameter int FRACTION_BITS = 8,
 
-  // Default P-path code ip(N), N = 15 down to 8, for g = 0.3 from each band's K_vdd*R_eff
-  // measured at tt (osc bench, schematic): 1.15e11 Hz/A at N = 15 to 1.76e11 Hz/A at N = 8
+  // Band step in fine codes and the base row's conductance in fine codes
+  parameter int BAND_STEP_CODES = 3200,
+  parameter int BASE_CODES = 5504,
+
+  // Default P-path code ip(N), N = 15 down to 8
   parameter logic [47:0] IP_DEFAULT = {6'd26, 6'd23, 6'd20, 6'd17, 6'd15, 6'd13, 6'd11, 6'd9}
 ) (
-  input  logic                   ref_clk,
-  input  logic                   rst_n,
-  input  logic                   bb,
-  input  logic                   div,
-  input  logic [3:0]             n_req,
-  input  logic                   tbl_we,
-  input  logic [3:0]             tbl_band,
-  input  logic [FINE_BITS-1:0]   tbl_fine,
-  input  logic [5:0]             tbl_ip,
-  input  logic                   reg_we,
-  input  logic [1:0]             reg_addr,
-  input  logic [7:0]             reg_data,
-  output logic [14:0]            bandb,
-  output logic [FINE_BITS-1:0]   fineb,
-  output logic [5:0]             ipb,
-  output logic                   rstb,
-  output logic [2:0]             div_p,
-  output logic                   acsc_rst,
-  output logic                   acsc_en,
-  output logic                   dcc_en,
-  output logic                   bias_en,
-  output logic                   lock,
-  output logic                   cal_fail
+  input  logic                 ref_clk,
+  input  logic                 rst_n,
+  input  logic                 bb,
+  input  logic                 div,
+  input  logic                 reg_we,
+  input  logic [3:0]           reg_addr,
+  input  logic [15:0]          reg_data,
+  output logic [15:0]          reg_rdata,
+  output logic [14:0]          bandb,
+  output logic [FINE_BITS-1:0] fineb,
+  output logic [5:0]           ipb,
+  output logic                 rstb,
+  output logic [2:0]           div_p,
+  output logic                 acsc_rst,
+  output logic                 acsc_en,
+  output logic                 dcc_en,
+  output logic                 clk_en,
+  output logic                 bias_en,
+  output logic                 lock,
+  output logic                 cal_fail,
+  output logic                 n_refused
 );
 
-  localparam int WIDTH = FINE_BITS + 6;
+  localparam int WIDTH = FINE_BITS + FRACTION_BITS;
 
-  logic                 reset_n;
-  logic                 bb_retimed;
-  logic [2:0]           requested;
-  logic [2:0]           active;
-  logic                 load;
-  logic                 integrate;
-  logic                 entry_valid;
-  logic [3:0]           entry_band;
-  logic [WIDTH-1:0]     entry_accumulator;
-  logic [5:0]           entry_ip;
-  logic [3:0]           band;
-  logic [5:0]           ip;
-  logic [WIDTH-1:0]     accumulator;
-  logic [FINE_BITS-1:0] fine;
-  logic                 rail_low;
-  logic                 rail_high;
-  logic                 acsc_enable;
-  logic                 dcc_enable;
-  logic                 bias_enable;
-  logic [7:0]           lock_gain;
+  logic                    reset_n;
+  logic                    bb_retimed;
+  logic [3:0]              edges;
+
+  // Registers
+  logic                    enable;
+  logic                    acsc_allowed;
+  logic                    dcc_allowed;
+  logic [2:0]              requested;
+  logic [3:0]              acquisition_gear;
+  logic [3:0]              hop_gear;
+  logic [3:0]              lock_gear;
+  logic [5:0]              run_limit;
+  logic [7:0]              bias_cycles;
+  logic [7:0]              settle_cycles;
+  logic [7:0]              acsc_cycles;
+  logic                    step_write;
+  logic [FINE_BITS-1:0]    step_codes;
+  logic [2:0]              read_index;
+  logic                    ip_write;
+  logic [2:0]              ip_index;
+  logic [5:0]              ip_value;
+  logic                    preload;
+  logic [2:0]              preload_index;
+  logic [3:0]              preload_band;
+  logic [WIDTH-1:0]        preload_accumulator;
+
+  // Table
+  logic                    entry_valid;
+  logic [3:0]              entry_band;
+  logic [WIDTH-1:0]        entry_accumulator;
+  logic [5:0]              entry_ip;
+  logic                    peek_valid;
+  logic [3:0]              peek_band;
+  logic [WIDTH-1:0]        peek_accumulator;
+  logic [5:0]              peek_ip;
+  logic                    table_write;
+  logic [2:0]              write_index;
+  logic [3:0]              write_band;
+  logic [WIDTH-1:0]        write_accumulator;
+  logic                    invalidate;
+  logic [2:0]              invalidate_index;
+  logic                    drift_start;
+  logic signed [23:0]      drift_delta;
+  logic                    drift_busy;
+  logic                    drift_first_done;
+  logic [WIDTH-1:0]        band_step_size;
+
+  // Search, integral path and lock detector
+  logic                    search_start;
+  logic                    search_abort;
+  logic                    search_busy;
+  logic [3:0]              search_band;
+  logic                    search_done;
+  logic                    load;
+  logic [WIDTH-1:0]        load_value;
+  logic                    move;
+  logic signed [WIDTH:0]   move_value;
+  logic                    gear_set;
+  logic [3:0]              gear_value;
+  logic                    integrate;
+  logic [WIDTH-1:0]        accumulator;
+  logic [3:0]              gear;
+  logic                    rail_low;
+  logic                    rail_high;
+  logic                    restart;
+  logic                    band_step;
+  logic [7:0]              window_count;
+  logic [2:0]              good_windows;
+  logic [3:0]              settled_windows;
+  logic                    lock_found;
+  logic                    lock_lost;
+
+  // Sequencer state
+  logic [3:0]              state_code;
+  logic [2:0]              active;
+  logic [3:0]              band;
+  logic                    ip_off;
+  logic                    bias_on;
+  logic                    analog_on;
+  logic [1:0]              rail_steps;
+  logic [15:0]             status;
 
   // Synchronise the reset release to REF
   reset_sync reset_sync (
@@ -70,106 +134,245 @@ module doorail_logic #(
     .bb_retimed (bb_retimed)
   );
 
-  // Sequence restarts and hops
-  sequencer sequencer (
-    .clock        (ref_clk),
-    .reset_n      (reset_n),
-    .n_request    (n_req),
-    .entry_valid  (entry_valid),
-    .band_changed (entry_band != band),
-    .requested    (requested),
-    .active       (active),
-    .load         (load),
-    .divider_run  (rstb),
-    .acsc_reset   (acsc_rst),
-    .integrate    (integrate)
+  // Count DIV edges between REF falling edges
+  edge_counter edge_counter (
+    .clock   (ref_clk),
+    .reset_n (reset_n),
+    .div     (div),
+    .edges   (edges)
   );
 
-  // Keep band, accumulator and ip for each N; preloads write the requested N's entry
+  // Hold the control registers
+  register_block #(
+    .FINE_BITS       (FINE_BITS),
+    .FRACTION_BITS   (FRACTION_BITS),
+    .BAND_STEP_CODES (BAND_STEP_CODES)
+  ) register_block (
+    .clock               (ref_clk),
+    .reset_n             (reset_n),
+    .write               (reg_we),
+    .address             (reg_addr),
+    .data                (reg_data),
+    .read_data           (reg_rdata),
+    .enable              (enable),
+    .acsc_allowed        (acsc_allowed),
+    .dcc_allowed         (dcc_allowed),
+    .requested           (requested),
+    .refused             (n_refused),
+    .acquisition_gear    (acquisition_gear),
+    .hop_gear            (hop_gear),
+    .lock_gear           (lock_gear),
+    .run_limit           (run_limit),
+    .bias_cycles         (bias_cycles),
+    .settle_cycles       (settle_cycles),
+    .acsc_cycles         (acsc_cycles),
+    .step_write          (step_write),
+    .step_codes          (step_codes),
+    .read_index          (read_index),
+    .ip_write            (ip_write),
+    .ip_index            (ip_index),
+    .ip_value            (ip_value),
+    .preload             (preload),
+    .preload_index       (preload_index),
+    .preload_band        (preload_band),
+    .preload_accumulator (preload_accumulator),
+    .entry_valid         (peek_valid),
+    .entry_band          (peek_band),
+    .entry_accumulator   (peek_accumulator),
+    .entry_ip            (peek_ip),
+    .status              (status),
+    .window              ({search_busy, good_windows, settled_windows, window_count}),
+    .live_band           (band),
+    .live_fine           (accumulator[WIDTH-1:FRACTION_BITS]),
+    .learned_step        (band_step_size[WIDTH-1:FRACTION_BITS])
+  );
+
+  // Keep band, accumulator and ip for each N
   code_table #(
-    .FINE_BITS  (FINE_BITS),
-    .IP_DEFAULT (IP_DEFAULT)
+    .FINE_BITS       (FINE_BITS),
+    .FRACTION_BITS   (FRACTION_BITS),
+    .IP_DEFAULT      (IP_DEFAULT),
+    .BAND_STEP_CODES (BAND_STEP_CODES),
+    .BASE_CODES      (BASE_CODES)
   ) code_table (
-    .clock             (ref_clk),
-    .reset_n           (reset_n),
-    .read_index        (requested),
-    .read_valid        (entry_valid),
-    .read_band         (entry_band),
-    .read_accumulator  (entry_accumulator),
-    .read_ip           (entry_ip),
-    .write             (tbl_we),
-    .write_index       (requested),
-    .write_band        (tbl_band),
-    .write_accumulator ({tbl_fine, 6'b100000}),
-    .write_ip          (tbl_ip)
+    .clock               (ref_clk),
+    .reset_n             (reset_n),
+    .read_index          (requested),
+    .read_valid          (entry_valid),
+    .read_band           (entry_band),
+    .read_accumulator    (entry_accumulator),
+    .read_ip             (entry_ip),
+    .peek_index          (read_index),
+    .peek_valid          (peek_valid),
+    .peek_band           (peek_band),
+    .peek_accumulator    (peek_accumulator),
+    .peek_ip             (peek_ip),
+    .write               (table_write),
+    .write_index         (write_index),
+    .write_band          (write_band),
+    .write_accumulator   (write_accumulator),
+    .invalidate          (invalidate),
+    .invalidate_index    (invalidate_index),
+    .preload             (preload),
+    .preload_index       (preload_index),
+    .preload_band        (preload_band),
+    .preload_accumulator (preload_accumulator),
+    .ip_write            (ip_write),
+    .ip_index            (ip_index),
+    .ip_value            (ip_value),
+    .drift_start         (drift_start),
+    .drift_delta         (drift_delta),
+    .drift_band          (band),
+    .drift_skip          (write_index),
+    .drift_first         (requested),
+    .band_step           (band_step_size),
+    .drift_busy          (drift_busy),
+    .drift_first_done    (drift_first_done)
   );
 
-  // Load band and ip with the entry
-  always_ff @(posedge ref_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      band <= 4'd0;
-      ip   <= 6'd0;
-    end else if (load) begin
-      band <= entry_band;
-      ip   <= entry_ip;
-    end
-  end
+  // Search the band at mid code
+  band_search band_search (
+    .clock   (ref_clk),
+    .reset_n (reset_n),
+    .start   (search_start),
+    .abort   (search_abort),
+    .edges   (edges),
+    .busy    (search_busy),
+    .band    (search_band),
+    .done    (search_done)
+  );
 
   // Integrate BB into the fine code
   integral_path #(
-    .FINE_BITS (FINE_BITS),
-    .GAIN_BITS (8)
+    .FINE_BITS     (FINE_BITS),
+    .FRACTION_BITS (FRACTION_BITS)
   ) integral_path (
     .clock       (ref_clk),
     .reset_n     (reset_n),
     .load        (load),
-    .load_value  (entry_accumulator),
+    .load_value  (load_value),
+    .move        (move),
+    .move_value  (move_value),
+    .gear_set    (gear_set),
+    .gear_value  (gear_value),
+    .lock_gear   (lock_gear),
+    .run_limit   (run_limit),
+    .top_gear    (acquisition_gear),
     .integrate   (integrate),
     .bb          (bb_retimed),
-    .gain        (lock_gain),
     .accumulator (accumulator),
-    .fine        (fine),
+    .gear        (gear),
     .rail_low    (rail_low),
     .rail_high   (rail_high)
   );
 
-  // Hold the control registers
-  register_block register_block (
-    .clock       (ref_clk),
-    .reset_n     (reset_n),
-    .write       (reg_we),
-    .address     (reg_addr),
-    .data        (reg_data),
-    .acsc_enable (acsc_enable),
-    .dcc_enable  (dcc_enable),
-    .bias_enable (bias_enable),
-    .lock_gain   (lock_gain)
+  // Judge count windows for LOCK and its loss
+  lock_detector #(
+    .FINE_BITS (FINE_BITS)
+  ) lock_detector (
+    .clock           (ref_clk),
+    .reset_n         (reset_n),
+    .run             (rstb),
+    .restart         (restart),
+    .edges           (edges),
+    .sample          (integrate),
+    .bb              (bb_retimed),
+    .lock_gear       (gear <= lock_gear),
+    .fine            (accumulator[WIDTH-1:FRACTION_BITS]),
+    .locked          (lock),
+    .band_step       (band_step),
+    .count           (window_count),
+    .good_windows    (good_windows),
+    .settled_windows (settled_windows),
+    .lock_found      (lock_found),
+    .lock_lost       (lock_lost)
   );
+
+  // Sequence start-up, search, hops, tracking and the table
+  sequencer #(
+    .FINE_BITS     (FINE_BITS),
+    .FRACTION_BITS (FRACTION_BITS)
+  ) sequencer (
+    .clock             (ref_clk),
+    .reset_n           (reset_n),
+    .enable            (enable),
+    .requested         (requested),
+    .bias_cycles       (bias_cycles),
+    .settle_cycles     (settle_cycles),
+    .acsc_cycles       (acsc_cycles),
+    .acquisition_gear  (acquisition_gear),
+    .hop_gear          (hop_gear),
+    .step_write        (step_write),
+    .step_codes        (step_codes),
+    .entry_valid       (entry_valid),
+    .entry_band        (entry_band),
+    .entry_accumulator (entry_accumulator),
+    .search_done       (search_done),
+    .search_band       (search_band),
+    .search_start      (search_start),
+    .search_abort      (search_abort),
+    .accumulator       (accumulator),
+    .rail_low          (rail_low),
+    .rail_high         (rail_high),
+    .load              (load),
+    .load_value        (load_value),
+    .move              (move),
+    .move_value        (move_value),
+    .gear_set          (gear_set),
+    .gear_value        (gear_value),
+    .integrate         (integrate),
+    .lock_found        (lock_found),
+    .lock_lost         (lock_lost),
+    .settled_windows   (settled_windows),
+    .restart           (restart),
+    .band_step         (band_step),
+    .drift_busy        (drift_busy),
+    .drift_first_done  (drift_first_done),
+    .write             (table_write),
+    .write_index       (write_index),
+    .write_band        (write_band),
+    .write_accumulator (write_accumulator),
+    .invalidate        (invalidate),
+    .invalidate_index  (invalidate_index),
+    .drift_start       (drift_start),
+    .drift_delta       (drift_delta),
+    .band_step_size    (band_step_size),
+    .state_code        (state_code),
+    .active            (active),
+    .band              (band),
+    .ip_off            (ip_off),
+    .bias_on           (bias_on),
+    .analog_on         (analog_on),
+    .clock_enable      (clk_en),
+    .acsc_reset        (acsc_rst),
+    .divider_run       (rstb),
+    .locked            (lock),
+    .failed            (cal_fail),
+    .rail_steps        (rail_steps)
+  );
+
+  assign status = {state_code, gear, rail_steps, n_refused, cal_fail, lock, active};
 
   // Drive the blocks in their own formats
   code_outputs #(
     .FINE_BITS (FINE_BITS)
   ) code_outputs (
-    .clock       (ref_clk),
-    .reset_n     (reset_n),
-    .band        (band),
-    .fine        (fine),
-    .ip          (ip),
-    .n_index     (active),
-    .acsc_enable (acsc_enable),
-    .dcc_enable  (dcc_enable),
-    .bias_enable (bias_enable),
-    .locked      (1'b0),
-    .failed      (1'b0),
-    .bandb       (bandb),
-    .fineb       (fineb),
-    .ipb         (ipb),
-    .div_p       (div_p),
-    .acsc_en     (acsc_en),
-    .dcc_en      (dcc_en),
-    .bias_en     (bias_en),
-    .lock        (lock),
-    .cal_fail    (cal_fail)
+    .clock   (ref_clk),
+    .reset_n (reset_n),
+    .band    (band),
+    .fine    (accumulator[WIDTH-1:FRACTION_BITS]),
+    .ip      (ip_off ? 6'd0 : entry_ip),
+    .n_index (active),
+    .bias_on (bias_on),
+    .acsc_on (analog_on && acsc_allowed),
+    .dcc_on  (analog_on && dcc_allowed),
+    .bandb   (bandb),
+    .fineb   (fineb),
+    .ipb     (ipb),
+    .div_p   (div_p),
+    .bias_en (bias_en),
+    .acsc_en (acsc_en),
+    .dcc_en  (dcc_en)
   );
 
 endmodule

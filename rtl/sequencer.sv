@@ -1,121 +1,495 @@
-// Hop and restart sequencer
+// Start-up, hop, tracking and table sequencer
 
 module sequencer #(
-  parameter int ACSC_RESET_CYCLES = 12,
-  parameter int HOLD_CYCLES = 2
+  parameter int FINE_BITS = 12,
+  parameter int FRACTION_BITS = 8,
+  parameter int THRESHOLD_CODES = 128,
+  parameter int HOLD_CYCLES = 2,
+  parameter int REFRESH_CYCLES = 256,
+  parameter int SETTLED_WINDOWS = 4,
+  parameter int RAIL_STEPS = 2
 ) (
-  input  logic       clock,
-  input  logic       reset_n,
-  input  logic [3:0] n_request,
-  input  logic       entry_valid,
-  input  logic       band_changed,
-  output logic [2:0] requested,
-  output logic [2:0] active,
-  output logic       load,
-  output logic       divider_run,
-  output logic       acsc_reset,
-  output logic       integrate
+  input  logic                                    clock,
+  input  logic                                    reset_n,
+
+  input  logic                                    enable,
+  input  logic [2:0]                              requested,
+  input  logic [7:0]                              bias_cycles,
+  input  logic [7:0]                              settle_cycles,
+  input  logic [7:0]                              acsc_cycles,
+  input  logic [3:0]                              acquisition_gear,
+  input  logic [3:0]                              hop_gear,
+  input  logic                                    step_write,
+  input  logic [FINE_BITS-1:0]                    step_codes,
+
+  input  logic                                    entry_valid,
+  input  logic [3:0]                              entry_band,
+  input  logic [FINE_BITS+FRACTION_BITS-1:0]      entry_accumulator,
+
+  input  logic                                    search_done,
+  input  logic [3:0]                              search_band,
+  output logic                                    search_start,
+  output logic                                    search_abort,
+
+  input  logic [FINE_BITS+FRACTION_BITS-1:0]      accumulator,
+  input  logic                                    rail_low,
+  input  logic                                    rail_high,
+  output logic                                    load,
+  output logic [FINE_BITS+FRACTION_BITS-1:0]      load_value,
+  output logic                                    move,
+  output logic signed [FINE_BITS+FRACTION_BITS:0] move_value,
+  output logic                                    gear_set,
+  output logic [3:0]                              gear_value,
+  output logic                                    integrate,
+
+  input  logic                                    lock_found,
+  input  logic                                    lock_lost,
+  input  logic [3:0]                              settled_windows,
+  output logic                                    restart,
+  output logic                                    band_step,
+
+  input  logic                                    drift_busy,
+  input  logic                                    drift_first_done,
+  output logic                                    write,
+  output logic [2:0]                              write_index,
+  output logic [3:0]                              write_band,
+  output logic [FINE_BITS+FRACTION_BITS-1:0]      write_accumulator,
+  output logic                                    invalidate,
+  output logic [2:0]                              invalidate_index,
+  output logic                                    drift_start,
+  output logic signed [23:0]                      drift_delta,
+  output logic [FINE_BITS+FRACTION_BITS-1:0]      band_step_size,
+
+  output logic [3:0]                              state_code,
+  output logic [2:0]                              active,
+  output logic [3:0]                              band,
+  output logic                                    ip_off,
+  output logic                                    bias_on,
+  output logic                                    analog_on,
+  output logic                                    clock_enable,
+  output logic                                    acsc_reset,
+  output logic                                    divider_run,
+  output logic                                    locked,
+  output logic                                    failed,
+  output logic [1:0]                              rail_steps
 );
 
-  typedef enum logic [2:0] {PARK, STOP, LOAD, HOLD, RUN} state_t;
+  localparam int WIDTH = FINE_BITS + FRACTION_BITS;
+  localparam logic [WIDTH-1:0] MID_SCALE = WIDTH'(1) << (WIDTH - 1);
+  localparam logic [FINE_BITS-1:0] LOW_THRESHOLD = FINE_BITS'(THRESHOLD_CODES);
+  localparam logic [FINE_BITS-1:0] HIGH_THRESHOLD = FINE_BITS'((1 << FINE_BITS) - 1 - THRESHOLD_CODES);
 
-  state_t     state;
-  logic [3:0] n_sample;
-  logic [3:0] hold_count;
-  logic [1:0] release_count;
-  logic       acsc_settled;
+  typedef enum logic [3:0] {OFF, BIAS, SWITCH, SEARCH, HOLD, RUN, FAIL} state_t;
 
-  assign load = state == LOAD && entry_valid;
+  state_t                  state;
+  logic [7:0]              wait_count;
+  logic [7:0]              settle_count;
+  logic                    settling;
+  logic [7:0]              acsc_count;
+  logic                    acsc_hold;
+  logic [1:0]              release_count;
+  logic                    steady;
+  logic [FINE_BITS-1:0]    fine;
+  logic [FINE_BITS-1:0]    fine_before;
+  logic                    cross_low;
+  logic                    cross_high;
+  logic [7:0]              refresh_count;
+  logic signed [25:0]      total;
+  logic signed [25:0]      snapshot;
+  logic                    snapshot_valid;
+  logic signed [25:0]      drift;
+  logic                    learning;
+  logic                    learn_up;
+  logic                    capture_landing;
+  logic [WIDTH-1:0]        landing;
+  logic signed [WIDTH+2:0] landing_error;
+  logic signed [WIDTH+2:0] learned;
+  logic [WIDTH-1:0]        step_nominal;
+  logic                    plausible;
+  logic                    reload_step;
+  logic                    settled;
+  logic                    quiet;
+  logic                    hop;
+  logic                    entry_ready;
 
-  // Take a request for N = 8 to 15 once two samples agree, so a request that changes near
-  // REF's edge cannot select a passing value
+  assign state_code = 4'(state);
+  assign fine       = accumulator[WIDTH-1:FRACTION_BITS];
+  assign hop        = requested != active;
+  assign settled    = settled_windows >= 4'(SETTLED_WINDOWS) && !band_step;
+  assign acsc_reset = acsc_hold || acsc_count != 8'd0;
+
+  // Track outward crossings of the thresholds a from either rail
+  assign cross_low  = fine_before >= LOW_THRESHOLD && fine < LOW_THRESHOLD;
+  assign cross_high = fine_before <= HIGH_THRESHOLD && fine > HIGH_THRESHOLD;
+
+  // Frequency as DCR conductance in 1/2^FRACTION_BITS fine codes, for the drift of the entries
+  assign total = $signed({2'b00, 24'(band) * 24'(band_step_size)}) + $signed({6'd0, accumulator});
+  assign drift = total - snapshot;
+
+  // Judge rails and crossings only on a code the integral path has stepped to itself
+  assign quiet = steady && !load && !move && !gear_set;
+
+  // A hop may load its entry once the mover has passed it
+  assign entry_ready = !drift_start && (!drift_busy || drift_first_done);
+
+  // Move the learned band step halfway toward what the integral path did after the last step,
+  // within an eighth of the nominal step so a supply ramp cannot run it away
+  assign step_nominal  = WIDTH'(step_codes) << FRACTION_BITS;
+  assign landing_error = $signed({3'b000, accumulator}) - $signed({3'b000, landing});
+  assign plausible = landing_error <= $signed({3'b000, band_step_size >> 4})
+                  && landing_error >= -$signed({3'b000, band_step_size >> 4});
+
+  always_comb begin
+    learned = $signed({3'b000, band_step_size}) + (learn_up ? -(landing_error >>> 1) : (landing_error >>> 1));
+    if (learned > $signed({3'b000, step_nominal + (step_nominal >> 3)}))
+      learned = $signed({3'b000, step_nominal + (step_nominal >> 3)});
+    else if (learned < $signed({3'b000, step_nominal - (step_nominal >> 3)}))
+      learned = $signed({3'b000, step_nominal - (step_nominal >> 3)});
+  end
+
+  // Raise the clock enable once the corrector has settled after its first enable
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      n_sample  <= 4'd0;
-      requested <= 3'd0;
-    end else begin
-      n_sample <= n_request;
-      if (n_request == n_sample && n_request[3]) requested <= n_request[2:0];
+      settle_count <= 8'd0;
+      clock_enable <= 1'b0;
+    end else if (state == OFF) begin
+      settle_count <= 8'd0;
+      clock_enable <= 1'b0;
+    end else if (settling && !clock_enable) begin
+      if (settle_count >= settle_cycles) clock_enable <= 1'b1;
+      else                               settle_count <= settle_count + 8'd1;
     end
   end
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      state         <= PARK;
-      active        <= 3'd0;
-      hold_count    <= 4'd0;
-      release_count <= 2'd0;
-      acsc_settled  <= 1'b0;
-      divider_run   <= 1'b0;
-      acsc_reset    <= 1'b0;
-      integrate     <= 1'b0;
+      state             <= OFF;
+      wait_count        <= 8'd0;
+      settling          <= 1'b0;
+      acsc_count        <= 8'd0;
+      acsc_hold         <= 1'b0;
+      release_count     <= 2'd0;
+      steady            <= 1'b0;
+      fine_before       <= '0;
+      refresh_count     <= 8'd0;
+      snapshot          <= '0;
+      snapshot_valid    <= 1'b0;
+      learning          <= 1'b0;
+      learn_up          <= 1'b0;
+      capture_landing   <= 1'b0;
+      landing           <= '0;
+      band_step_size    <= WIDTH'(0);
+      reload_step       <= 1'b1;
+      active            <= 3'd0;
+      band              <= 4'd0;
+      ip_off            <= 1'b1;
+      bias_on           <= 1'b0;
+      analog_on         <= 1'b0;
+      divider_run       <= 1'b0;
+      locked            <= 1'b0;
+      failed            <= 1'b0;
+      rail_steps        <= 2'd0;
+      search_start      <= 1'b0;
+      search_abort      <= 1'b0;
+      load              <= 1'b0;
+      load_value        <= MID_SCALE;
+      move              <= 1'b0;
+      move_value        <= '0;
+      gear_set          <= 1'b0;
+      gear_value        <= 4'd0;
+      integrate         <= 1'b0;
+      restart           <= 1'b0;
+      band_step         <= 1'b0;
+      write             <= 1'b0;
+      write_index       <= 3'd0;
+      write_band        <= 4'd0;
+      write_accumulator <= MID_SCALE;
+      invalidate        <= 1'b0;
+      invalidate_index  <= 3'd0;
+      drift_start       <= 1'b0;
+      drift_delta       <= '0;
     end else begin
-      case (state)
 
-        // Wait with the divider held until the requested N has an entry
-        PARK: begin
-          active <= requested;
-          if (entry_valid) state <= LOAD;
-        end
+      // Clear the strobes
+      search_start <= 1'b0;
+      search_abort <= 1'b0;
+      load         <= 1'b0;
+      move         <= 1'b0;
+      gear_set     <= 1'b0;
+      restart      <= 1'b0;
+      band_step    <= 1'b0;
+      write        <= 1'b0;
+      invalidate   <= 1'b0;
+      drift_start  <= 1'b0;
 
-        // Stop the divider and freeze the accumulator before the new entry loads
-        STOP: begin
-          divider_run <= 1'b0;
-          acsc_reset  <= 1'b0;
-          integrate   <= 1'b0;
-          active      <= requested;
-          if (entry_valid) state <= LOAD;
-          else             state <= PARK;
-        end
+      if (acsc_count != 8'd0) acsc_count <= acsc_count - 8'd1;
+      steady      <= !load && !move;
+      fine_before <= fine;
 
-        // Reset the ACSC when the band changes or its last reset was cut short
-        LOAD: begin
-          active <= requested;
-          if (!entry_valid) begin
-            state <= PARK;
-          end else if (band_changed || !acsc_settled) begin
-            state        <= HOLD;
-            acsc_reset   <= 1'b1;
-            acsc_settled <= 1'b0;
-            hold_count   <= 4'(ACSC_RESET_CYCLES - 1);
-          end else begin
-            state        <= HOLD;
-            hold_count   <= 4'(HOLD_CYCLES - 1);
+      // Take a new band step size from the register a cycle after its write
+      reload_step <= step_write;
+      if (reload_step) band_step_size <= step_nominal;
+
+      // Record where a tracking step landed
+      capture_landing <= 1'b0;
+      if (capture_landing) landing <= accumulator;
+
+      if (!enable && state != OFF) begin
+        state          <= OFF;
+        bias_on        <= 1'b0;
+        analog_on      <= 1'b0;
+        settling       <= 1'b0;
+        acsc_hold      <= 1'b0;
+        acsc_count     <= 8'd0;
+        divider_run    <= 1'b0;
+        integrate      <= 1'b0;
+        locked         <= 1'b0;
+        failed         <= 1'b0;
+        ip_off         <= 1'b1;
+        snapshot_valid <= 1'b0;
+        learning       <= 1'b0;
+        search_abort   <= 1'b1;
+      end else begin
+        case (state)
+
+          // Wait for the enable
+          OFF: begin
+            if (enable) begin
+              state      <= BIAS;
+              bias_on    <= 1'b1;
+              wait_count <= bias_cycles;
+            end
           end
-        end
 
-        // Release divider and PFD together right after a REF rising edge
-        HOLD: begin
-          if (requested != active) begin
-            state <= STOP;
-          end else if (hold_count == 4'd0) begin
-            state         <= RUN;
-            divider_run   <= 1'b1;
-            acsc_reset    <= 1'b0;
-            acsc_settled  <= 1'b1;
-            release_count <= 2'd0;
-          end else begin
-            hold_count <= hold_count - 4'd1;
+          // Let the bias settle, then start the ACSC in reset and the corrector
+          BIAS: begin
+            if (wait_count != 8'd0) begin
+              wait_count <= wait_count - 8'd1;
+            end else begin
+              state     <= SWITCH;
+              analog_on <= 1'b1;
+              settling  <= 1'b1;
+              acsc_hold <= 1'b1;
+              active    <= requested;
+            end
           end
-        end
 
-        // Integrate from the first BB of the restart: it follows REF's next rising edge and
-        // reaches the retimed sample one cycle after that
-        RUN: begin
-          if (requested != active) begin
-            state       <= STOP;
-            divider_run <= 1'b0;
-            integrate   <= 1'b0;
-          end else begin
+          // Load the requested entry once the mover has passed it, or search without one
+          SWITCH: begin
+            active <= requested;
+            if (!hop && entry_ready) begin
+              ip_off <= 1'b0;
+              if (entry_valid) begin
+                state      <= HOLD;
+                wait_count <= 8'(HOLD_CYCLES - 1);
+                band       <= entry_band;
+                load       <= 1'b1;
+                load_value <= entry_accumulator;
+                gear_set   <= 1'b1;
+                gear_value <= hop_gear;
+                if (entry_band != band || acsc_reset) begin
+                  acsc_hold  <= 1'b0;
+                  acsc_count <= acsc_cycles;
+                end
+              end else begin
+                state        <= SEARCH;
+                search_start <= 1'b1;
+                ip_off       <= 1'b1;
+                acsc_hold    <= 1'b1;
+                divider_run  <= 1'b1;
+                load         <= 1'b1;
+                load_value   <= MID_SCALE;
+              end
+            end
+          end
+
+          // Follow the search's bands with the ACSC held in reset and the P-path off, then
+          // restart the divider on the band found, in the acquisition gear
+          SEARCH: begin
+            band <= search_band;
+            if (hop) begin
+              state        <= SWITCH;
+              search_abort <= 1'b1;
+              divider_run  <= 1'b0;
+              active       <= requested;
+            end else if (search_done) begin
+              state       <= HOLD;
+              wait_count  <= 8'(HOLD_CYCLES - 1);
+              divider_run <= 1'b0;
+              ip_off      <= 1'b0;
+              acsc_hold   <= 1'b0;
+              acsc_count  <= acsc_cycles;
+              gear_set    <= 1'b1;
+              gear_value  <= acquisition_gear;
+              rail_steps  <= 2'd0;
+            end
+          end
+
+          // Hold divider and PFD, then release them together just after a REF rising edge
+          HOLD: begin
+            if (hop) begin
+              state  <= SWITCH;
+              active <= requested;
+            end else if (wait_count != 8'd0) begin
+              wait_count <= wait_count - 8'd1;
+            end else if (acsc_count <= 8'd1) begin
+              state         <= RUN;
+              divider_run   <= 1'b1;
+              restart       <= 1'b1;
+              release_count <= 2'd0;
+              refresh_count <= 8'd0;
+            end
+          end
+
+          // Integrate from the first BB after the release, track, declare and keep the lock
+          RUN: begin
             if (release_count != 2'd2) release_count <= release_count + 2'd1;
             integrate <= release_count != 2'd0;
+            refresh_count <= refresh_count + 8'd1;
+
+            if (hop) begin
+              // Refresh the old entry only from a settled lock, then hold for the new one
+              if (locked && settled) begin
+                write             <= 1'b1;
+                write_index       <= active;
+                write_band        <= band;
+                write_accumulator <= accumulator;
+                if (snapshot_valid) begin
+                  drift_start <= 1'b1;
+                  drift_delta <= clamp_drift(drift);
+                end
+              end
+              state          <= SWITCH;
+              divider_run    <= 1'b0;
+              integrate      <= 1'b0;
+              locked         <= 1'b0;
+              snapshot_valid <= 1'b0;
+              learning       <= 1'b0;
+              active         <= requested;
+
+            end else if (integrate && lock_lost) begin
+              locked           <= 1'b0;
+              invalidate       <= 1'b1;
+              invalidate_index <= active;
+              gear_set         <= 1'b1;
+              gear_value       <= acquisition_gear;
+              rail_steps       <= 2'd0;
+              snapshot_valid   <= 1'b0;
+              learning         <= 1'b0;
+
+            end else if (integrate && quiet && (rail_low || rail_high)) begin
+              if ((rail_high && band == 4'd15) || (rail_low && band == 4'd0)) begin
+                // Only the first and last bands' rails lose lock; unlocked there, calibration fails
+                if (locked) begin
+                  locked           <= 1'b0;
+                  invalidate       <= 1'b1;
+                  invalidate_index <= active;
+                  gear_set         <= 1'b1;
+                  gear_value       <= acquisition_gear;
+                  rail_steps       <= 2'd0;
+                  snapshot_valid   <= 1'b0;
+                  learning         <= 1'b0;
+                end else begin
+                  state     <= FAIL;
+                  failed    <= 1'b1;
+                  integrate <= 1'b0;
+                end
+              end else if (rail_steps != 2'(RAIL_STEPS)) begin
+                // Step the band toward the rail and reacquire
+                rail_steps <= rail_steps + 2'd1;
+                band       <= rail_high ? band + 4'd1 : band - 4'd1;
+                move       <= 1'b1;
+                move_value <= rail_high ? -$signed({1'b0, band_step_size}) : $signed({1'b0, band_step_size});
+                gear_set   <= 1'b1;
+                gear_value <= acquisition_gear;
+                acsc_count <= acsc_cycles;
+                band_step  <= 1'b1;
+                learning   <= 1'b0;
+                if (locked) begin
+                  locked           <= 1'b0;
+                  invalidate       <= 1'b1;
+                  invalidate_index <= active;
+                  snapshot_valid   <= 1'b0;
+                end
+              end else begin
+                state     <= FAIL;
+                failed    <= 1'b1;
+                locked    <= 1'b0;
+                integrate <= 1'b0;
+              end
+
+            end else if (integrate && quiet && locked
+                         && ((cross_high && band != 4'd15) || (cross_low && band != 4'd0))) begin
+              // Track supply and temperature by a band step with LOCK held
+              band            <= cross_high ? band + 4'd1 : band - 4'd1;
+              move            <= 1'b1;
+              move_value      <= cross_high ? -$signed({1'b0, band_step_size}) : $signed({1'b0, band_step_size});
+              gear_set        <= 1'b1;
+              gear_value      <= hop_gear;
+              acsc_count      <= acsc_cycles;
+              band_step       <= 1'b1;
+              learning        <= 1'b1;
+              learn_up        <= cross_high;
+              capture_landing <= 1'b1;
+
+            end else if (lock_found && !locked) begin
+              // Declare lock and write the entry
+              locked            <= 1'b1;
+              rail_steps        <= 2'd0;
+              write             <= 1'b1;
+              write_index       <= active;
+              write_band        <= band;
+              write_accumulator <= accumulator;
+              snapshot          <= total;
+              snapshot_valid    <= 1'b1;
+              refresh_count     <= 8'd1;
+
+            end else if (locked && refresh_count == 8'(REFRESH_CYCLES - 1) && settled) begin
+              // Refresh the entry and move the others by its drift
+              write             <= 1'b1;
+              write_index       <= active;
+              write_band        <= band;
+              write_accumulator <= accumulator;
+              snapshot          <= total;
+              snapshot_valid    <= 1'b1;
+              if (snapshot_valid) begin
+                drift_start <= 1'b1;
+                drift_delta <= clamp_drift(drift);
+              end
+
+            end else if (learning && settled && !capture_landing) begin
+              // Learn the band step from where the integral path took the code; a move larger
+              // than a sixteenth of a step is drift, not step error, and is not learned
+              learning <= 1'b0;
+              if (plausible) begin
+                band_step_size <= learned[WIDTH-1:0];
+                snapshot       <= $signed({2'b00, 24'(band) * 24'(learned[WIDTH-1:0])})
+                                + $signed({6'd0, accumulator});
+              end
+            end
           end
-        end
 
-        default: state <= PARK;
+          // Park after a failed calibration until N changes or the enable drops
+          FAIL: begin
+            if (hop) begin
+              state  <= SWITCH;
+              failed <= 1'b0;
+              active <= requested;
+            end
+          end
 
-      endcase
+          default: state <= OFF;
+
+        endcase
+      end
     end
   end
+
+  // Limit the drift passed to the mover
+  function automatic logic signed [23:0] clamp_drift(input logic signed [25:0] value);
+    if (value > 26'sd8388607)       clamp_drift = 24'sd8388607;
+    else if (value < -26'sd8388607) clamp_drift = -24'sd8388607;
+    else                            clamp_drift = value[23:0];
+  endfunction
 
 endmodule

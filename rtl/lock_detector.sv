@@ -1,0 +1,147 @@
+// Count windows and lock detector
+
+module lock_detector #(
+  parameter int FINE_BITS = 12,
+  parameter int WINDOW_CYCLES = 32,
+  parameter int NEAR_CODES = 8
+) (
+  input  logic                 clock,
+  input  logic                 reset_n,
+  input  logic                 run,
+  input  logic                 restart,
+  input  logic [3:0]           edges,
+  input  logic                 sample,
+  input  logic                 bb,
+  input  logic                 lock_gear,
+  input  logic [FINE_BITS-1:0] fine,
+  input  logic                 locked,
+  input  logic                 band_step,
+  output logic [7:0]           count,
+  output logic [2:0]           good_windows,
+  output logic [3:0]           settled_windows,
+  output logic                 lock_found,
+  output logic                 lock_lost
+);
+
+  localparam logic [7:0] TARGET = 8'(WINDOW_CYCLES);
+  localparam logic signed [FINE_BITS:0] NEAR = (FINE_BITS+1)'(NEAR_CODES);
+
+  logic                 window_end;
+  logic                 running;
+  logic [4:0]           phase;
+  logic [7:0]           sum;
+  logic [7:0]           total;
+  logic                 seen_one;
+  logic                 seen_zero;
+  logic                 geared;
+  logic                 near;
+  logic                 clean;
+  logic                 opened_locked;
+  logic [FINE_BITS-1:0] reference;
+  logic signed [FINE_BITS:0] distance;
+  logic                 seen_one_now;
+  logic                 seen_zero_now;
+  logic                 geared_now;
+  logic                 near_now;
+  logic                 clean_now;
+  logic                 exact;
+  logic                 far;
+  logic                 good;
+
+  // Gather this cycle into the running window
+  assign distance      = $signed({1'b0, fine}) - $signed({1'b0, reference});
+  assign seen_one_now  = seen_one | (sample & bb);
+  assign seen_zero_now = seen_zero | (sample & ~bb);
+  assign geared_now    = geared & lock_gear;
+  assign near_now      = near & (distance <= NEAR) & (distance >= -NEAR);
+  assign clean_now     = clean & ~band_step;
+  assign total         = sum + 8'(edges);
+
+  // Judge the window: exact count, both BB values, lock gear, code within NEAR_CODES of where the
+  // run of good windows started, and no band step inside it
+  assign exact = total == TARGET;
+  assign far   = total > TARGET + 8'd1 || total + 8'd1 < TARGET;
+  assign good  = exact & seen_one_now & seen_zero_now & geared_now & near_now & clean_now;
+
+  assign window_end = running && phase == 5'(WINDOW_CYCLES - 1);
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      running         <= 1'b0;
+      phase           <= 5'd0;
+      sum             <= 8'd0;
+      count           <= 8'd0;
+      seen_one        <= 1'b0;
+      seen_zero       <= 1'b0;
+      geared          <= 1'b1;
+      near            <= 1'b1;
+      clean           <= 1'b1;
+      opened_locked   <= 1'b0;
+      reference       <= '0;
+      good_windows    <= 3'd0;
+      settled_windows <= 4'd0;
+      lock_found      <= 1'b0;
+      lock_lost       <= 1'b0;
+    end else begin
+      lock_found <= 1'b0;
+      lock_lost  <= 1'b0;
+
+      // Stop while the divider is held, restart at its release
+      if (!run || restart) begin
+        running         <= restart;
+        phase           <= 5'd0;
+        sum             <= 8'd0;
+        seen_one        <= 1'b0;
+        seen_zero       <= 1'b0;
+        geared          <= 1'b1;
+        near            <= 1'b1;
+        clean           <= 1'b1;
+        opened_locked   <= locked;
+        reference       <= fine;
+        good_windows    <= 3'd0;
+        settled_windows <= 4'd0;
+
+      // Close the window, judge it and open the next
+      end else if (window_end) begin
+        phase         <= 5'd0;
+        sum           <= 8'd0;
+        count         <= total;
+        seen_one      <= 1'b0;
+        seen_zero     <= 1'b0;
+        geared        <= 1'b1;
+        near          <= 1'b1;
+        clean         <= 1'b1;
+        opened_locked <= locked;
+
+        if (good) begin
+          if (good_windows != 3'd4) good_windows <= good_windows + 3'd1;
+          if (good_windows == 3'd3) lock_found <= 1'b1;
+        end else begin
+          good_windows <= 3'd0;
+          reference    <= fine;
+        end
+
+        if (band_step)                       settled_windows <= 4'd0;
+        else if (geared_now && clean_now && settled_windows != 4'd15)
+                                             settled_windows <= settled_windows + 4'd1;
+
+        if (opened_locked && locked && far) lock_lost <= 1'b1;
+
+      // Gather the cycle
+      end else if (running) begin
+        phase     <= phase + 5'd1;
+        sum       <= total;
+        seen_one  <= seen_one_now;
+        seen_zero <= seen_zero_now;
+        geared    <= geared_now;
+        near      <= near_now;
+        clean     <= clean_now;
+        if (band_step) begin
+          good_windows    <= 3'd0;
+          settled_windows <= 4'd0;
+        end
+      end
+    end
+  end
+
+endmodule
