@@ -1,157 +1,200 @@
-// Ring oscillator and DCR, behavioural
+// Ring oscillator, DCR and P-path, behavioural
 
 `include "constants.vams"
 `include "disciplines.vams"
 
 // Fraction of a logic net that is high, smooth so Newton follows the bridges' ramps
 `define HIGH(node) (0.5 * (1.0 + tanh((V(node, VSS) - 0.5 * V(VDD, VSS)) / logic_width)))
+`define ON(node) (1.0 - `HIGH(node))
 
-module ring(VDD, VSS, VDDI, OUT, PH,
+module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
             BANDB14, BANDB13, BANDB12, BANDB11, BANDB10, BANDB9, BANDB8, BANDB7,
             BANDB6, BANDB5, BANDB4, BANDB3, BANDB2, BANDB1, BANDB0,
-            FINEB9, FINEB8, FINEB7, FINEB6, FINEB5, FINEB4, FINEB3, FINEB2, FINEB1, FINEB0,
+            FINEB11, FINEB10, FINEB9, FINEB8, FINEB7, FINEB6,
+            FINEB5, FINEB4, FINEB3, FINEB2, FINEB1, FINEB0,
             IPB5, IPB4, IPB3, IPB2, IPB1, IPB0,
             UPB, DN);
 
   inout VDD, VSS, VDDI, OUT, PH;
+  input TEMP, RST;
   input BANDB14, BANDB13, BANDB12, BANDB11, BANDB10, BANDB9, BANDB8, BANDB7;
   input BANDB6, BANDB5, BANDB4, BANDB3, BANDB2, BANDB1, BANDB0;
-  input FINEB9, FINEB8, FINEB7, FINEB6, FINEB5, FINEB4, FINEB3, FINEB2, FINEB1, FINEB0;
+  input FINEB11, FINEB10, FINEB9, FINEB8, FINEB7, FINEB6;
+  input FINEB5, FINEB4, FINEB3, FINEB2, FINEB1, FINEB0;
   input IPB5, IPB4, IPB3, IPB2, IPB1, IPB0;
   input UPB, DN;
-  electrical VDD, VSS, VDDI, OUT, PH;
+  electrical VDD, VSS, VDDI, OUT, PH, TEMP, RST;
   electrical BANDB14, BANDB13, BANDB12, BANDB11, BANDB10, BANDB9, BANDB8, BANDB7;
   electrical BANDB6, BANDB5, BANDB4, BANDB3, BANDB2, BANDB1, BANDB0;
-  electrical FINEB9, FINEB8, FINEB7, FINEB6, FINEB5, FINEB4, FINEB3, FINEB2, FINEB1, FINEB0;
+  electrical FINEB11, FINEB10, FINEB9, FINEB8, FINEB7, FINEB6;
+  electrical FINEB5, FINEB4, FINEB3, FINEB2, FINEB1, FINEB0;
   electrical IPB5, IPB4, IPB3, IPB2, IPB1, IPB0;
   electrical UPB, DN;
+  electrical residual;
 
-  // DCR base row and band rows, S
-  parameter real g_base  = 3.0e-3 from (0:inf);
-  parameter real g_row1  = 0.3e-3 from [0:inf);
-  parameter real g_row2  = 0.3e-3 from [0:inf);
-  parameter real g_row3  = 0.3e-3 from [0:inf);
-  parameter real g_row4  = 0.3e-3 from [0:inf);
-  parameter real g_row5  = 0.3e-3 from [0:inf);
-  parameter real g_row6  = 0.3e-3 from [0:inf);
-  parameter real g_row7  = 0.3e-3 from [0:inf);
-  parameter real g_row8  = 0.3e-3 from [0:inf);
-  parameter real g_row9  = 0.3e-3 from [0:inf);
+  // supply and temperature of the fit
+  parameter real vdd0 = 1.2 from (0:inf);
+  parameter real temp0 = 27.0;
+
+  // DCR conductances at vsd0 = VDD - VDDI, S
+  parameter real vsd0 = 0.45 from (0:inf);
+  parameter real g_base = 3.0e-3 from (0:inf);
+  parameter real g_row1 = 0.3e-3 from [0:inf);
+  parameter real g_row2 = 0.3e-3 from [0:inf);
+  parameter real g_row3 = 0.3e-3 from [0:inf);
+  parameter real g_row4 = 0.3e-3 from [0:inf);
+  parameter real g_row5 = 0.3e-3 from [0:inf);
+  parameter real g_row6 = 0.3e-3 from [0:inf);
+  parameter real g_row7 = 0.3e-3 from [0:inf);
+  parameter real g_row8 = 0.3e-3 from [0:inf);
+  parameter real g_row9 = 0.3e-3 from [0:inf);
   parameter real g_row10 = 0.3e-3 from [0:inf);
   parameter real g_row11 = 0.3e-3 from [0:inf);
   parameter real g_row12 = 0.3e-3 from [0:inf);
   parameter real g_row13 = 0.3e-3 from [0:inf);
   parameter real g_row14 = 0.3e-3 from [0:inf);
   parameter real g_row15 = 0.3e-3 from [0:inf);
+  parameter real g_fine0 = 0.1e-6 from [0:inf);
+  parameter real g_fine1 = 0.2e-6 from [0:inf);
+  parameter real g_fine2 = 0.4e-6 from [0:inf);
+  parameter real g_fine3 = 0.8e-6 from [0:inf);
+  parameter real g_fine4 = 1.6e-6 from [0:inf);
+  parameter real g_fine5 = 3.2e-6 from [0:inf);
+  parameter real g_fine6 = 6.4e-6 from [0:inf);
+  parameter real g_fine7 = 12.8e-6 from [0:inf);
+  parameter real g_fine8 = 25.6e-6 from [0:inf);
+  parameter real g_fine9 = 51.2e-6 from [0:inf);
+  parameter real g_fine10 = 102.4e-6 from [0:inf);
+  parameter real g_fine11 = 204.8e-6 from [0:inf);
 
-  // fine LSB in each band, S
-  parameter real g_fine0  = 0.4e-6 from [0:inf);
-  parameter real g_fine1  = 0.4e-6 from [0:inf);
-  parameter real g_fine2  = 0.4e-6 from [0:inf);
-  parameter real g_fine3  = 0.4e-6 from [0:inf);
-  parameter real g_fine4  = 0.4e-6 from [0:inf);
-  parameter real g_fine5  = 0.4e-6 from [0:inf);
-  parameter real g_fine6  = 0.4e-6 from [0:inf);
-  parameter real g_fine7  = 0.4e-6 from [0:inf);
-  parameter real g_fine8  = 0.4e-6 from [0:inf);
-  parameter real g_fine9  = 0.4e-6 from [0:inf);
-  parameter real g_fine10 = 0.4e-6 from [0:inf);
-  parameter real g_fine11 = 0.4e-6 from [0:inf);
-  parameter real g_fine12 = 0.4e-6 from [0:inf);
-  parameter real g_fine13 = 0.4e-6 from [0:inf);
-  parameter real g_fine14 = 0.4e-6 from [0:inf);
-  parameter real g_fine15 = 0.4e-6 from [0:inf);
+  // DCR current shape against vsd, gate drive and temperature
+  parameter real dcr_k1 = 0.0;
+  parameter real dcr_k2 = 0.0;
+  parameter real dcr_vdd = 0.0;
+  parameter real dcr_tc = 0.0;
 
-  // ring as a load on VDDI: current at v0 and incremental resistance
-  parameter real i_ring0 = 2.0e-3 from [0:inf);
-  parameter real r_ring  = 230.0 from (0:inf);
+  // ring load current about v0, A, A/V, A/V^2, A/V^3
+  parameter real v0 = 0.75 from (0:inf);
+  parameter real i_ring0 = 3.0e-3 from [0:inf);
+  parameter real i_ring1 = 4.0e-3;
+  parameter real i_ring2 = 0.0;
+  parameter real i_ring3 = 0.0;
+
+  // tuning curve about v0, Hz, Hz/V, Hz/V^2, Hz/V^3
+  parameter real f0 = 400e6 from (0:inf);
+  parameter real kvdd = 1.0e9;
+  parameter real kvdd2 = 0.0;
+  parameter real kvdd3 = 0.0;
+  parameter real f_min = 1e6 from (0:inf);
+  parameter real ring_tc = 0.0;
 
   // VDDI node capacitance, F
   parameter real c_vddi = 35e-12 from (0:inf);
 
-  // tuning curve f(VDDI) about v0, Hz
-  parameter real v0    = 0.7;
-  parameter real f0    = 400e6 from (0:inf);
-  parameter real kvdd  = 1.06e9;
-  parameter real kvdd2 = 0.0;
-  parameter real kvdd3 = 0.0;
-  parameter real f_min = 1e6 from (0:inf);
+  // P-path: the DAC's weighted code x, then the current sum of c_ij x^i (VDDI - v0)^j, A
+  parameter real ip_w0 = 1.0;
+  parameter real ip_w1 = 2.0;
+  parameter real ip_w2 = 4.0;
+  parameter real ip_w3 = 8.0;
+  parameter real ip_w4 = 16.0;
+  parameter real ip_w5 = 32.0;
+  parameter real up_c10 = 40e-6;
+  parameter real up_c11 = 0.0;
+  parameter real up_c12 = 0.0;
+  parameter real up_c20 = 0.0;
+  parameter real up_c21 = 0.0;
+  parameter real up_c22 = 0.0;
+  parameter real up_c30 = 0.0;
+  parameter real up_c31 = 0.0;
+  parameter real up_c32 = 0.0;
+  parameter real dn_c10 = 40e-6;
+  parameter real dn_c11 = 0.0;
+  parameter real dn_c12 = 0.0;
+  parameter real dn_c20 = 0.0;
+  parameter real dn_c21 = 0.0;
+  parameter real dn_c22 = 0.0;
+  parameter real dn_c30 = 0.0;
+  parameter real dn_c31 = 0.0;
+  parameter real dn_c32 = 0.0;
 
-  // P-path unit current, A
-  parameter real i_unit = 50e-6 from [0:inf);
+  // ACSC band-change residual: current at VDDI per band step, A, and its two time constants
+  parameter real res_step = 0.0;
+  parameter real tau_rst = 50e-9 from (0:inf);
+  parameter real tau_res = 12e-6 from (0:inf);
+  parameter real t_start = 1e-9 from (0:inf);
 
   // output clock edge sharpness and logic threshold width
-  parameter real edge_gain   = 8.0 from (0:inf);
+  parameter real edge_gain = 8.0 from (0:inf);
   parameter real logic_width = 0.03 from (0:inf);
 
-  real rows, band, fine, ip, g_fine, g_dcr, dv, freq, i_p, up, down;
+  real vdd, vddi, vsd, dv, dt, band, g_code, shape, i_dcr, i_ring, freq;
+  real ip, up, down, reset, rate;
 
   analog begin
+    vdd = V(VDD, VSS);
+    vddi = V(VDDI, VSS);
+    vsd = vdd - vddi;
+    dv = vddi - v0;
+    dt = V(TEMP, VSS) - temp0;
 
-    // add the conducting rows (active-low thermometer)
-    rows = g_row1  * (1.0 - `HIGH(BANDB0))  + g_row2  * (1.0 - `HIGH(BANDB1))
-         + g_row3  * (1.0 - `HIGH(BANDB2))  + g_row4  * (1.0 - `HIGH(BANDB3))
-         + g_row5  * (1.0 - `HIGH(BANDB4))  + g_row6  * (1.0 - `HIGH(BANDB5))
-         + g_row7  * (1.0 - `HIGH(BANDB6))  + g_row8  * (1.0 - `HIGH(BANDB7))
-         + g_row9  * (1.0 - `HIGH(BANDB8))  + g_row10 * (1.0 - `HIGH(BANDB9))
-         + g_row11 * (1.0 - `HIGH(BANDB10)) + g_row12 * (1.0 - `HIGH(BANDB11))
-         + g_row13 * (1.0 - `HIGH(BANDB12)) + g_row14 * (1.0 - `HIGH(BANDB13))
-         + g_row15 * (1.0 - `HIGH(BANDB14));
-    band = 15.0 - (`HIGH(BANDB0) + `HIGH(BANDB1) + `HIGH(BANDB2) + `HIGH(BANDB3)
-         + `HIGH(BANDB4) + `HIGH(BANDB5) + `HIGH(BANDB6) + `HIGH(BANDB7)
-         + `HIGH(BANDB8) + `HIGH(BANDB9) + `HIGH(BANDB10) + `HIGH(BANDB11)
-         + `HIGH(BANDB12) + `HIGH(BANDB13) + `HIGH(BANDB14));
+    // add the conducting band rows and fine bits
+    band = `ON(BANDB0) + `ON(BANDB1) + `ON(BANDB2) + `ON(BANDB3) + `ON(BANDB4)
+         + `ON(BANDB5) + `ON(BANDB6) + `ON(BANDB7) + `ON(BANDB8) + `ON(BANDB9)
+         + `ON(BANDB10) + `ON(BANDB11) + `ON(BANDB12) + `ON(BANDB13) + `ON(BANDB14);
+    g_code = g_base
+           + g_row1 * `ON(BANDB0) + g_row2 * `ON(BANDB1) + g_row3 * `ON(BANDB2)
+           + g_row4 * `ON(BANDB3) + g_row5 * `ON(BANDB4) + g_row6 * `ON(BANDB5)
+           + g_row7 * `ON(BANDB6) + g_row8 * `ON(BANDB7) + g_row9 * `ON(BANDB8)
+           + g_row10 * `ON(BANDB9) + g_row11 * `ON(BANDB10) + g_row12 * `ON(BANDB11)
+           + g_row13 * `ON(BANDB12) + g_row14 * `ON(BANDB13) + g_row15 * `ON(BANDB14)
+           + g_fine0 * `ON(FINEB0) + g_fine1 * `ON(FINEB1) + g_fine2 * `ON(FINEB2)
+           + g_fine3 * `ON(FINEB3) + g_fine4 * `ON(FINEB4) + g_fine5 * `ON(FINEB5)
+           + g_fine6 * `ON(FINEB6) + g_fine7 * `ON(FINEB7) + g_fine8 * `ON(FINEB8)
+           + g_fine9 * `ON(FINEB9) + g_fine10 * `ON(FINEB10) + g_fine11 * `ON(FINEB11);
 
-    // pick the fine unit of the band
-    if (band < 0.5)       g_fine = g_fine0;
-    else if (band < 1.5)  g_fine = g_fine1;
-    else if (band < 2.5)  g_fine = g_fine2;
-    else if (band < 3.5)  g_fine = g_fine3;
-    else if (band < 4.5)  g_fine = g_fine4;
-    else if (band < 5.5)  g_fine = g_fine5;
-    else if (band < 6.5)  g_fine = g_fine6;
-    else if (band < 7.5)  g_fine = g_fine7;
-    else if (band < 8.5)  g_fine = g_fine8;
-    else if (band < 9.5)  g_fine = g_fine9;
-    else if (band < 10.5) g_fine = g_fine10;
-    else if (band < 11.5) g_fine = g_fine11;
-    else if (band < 12.5) g_fine = g_fine12;
-    else if (band < 13.5) g_fine = g_fine13;
-    else if (band < 14.5) g_fine = g_fine14;
-    else                  g_fine = g_fine15;
+    // DCR from VDD into VDDI
+    shape = 1.0 + dcr_k1 * (vsd - vsd0) + dcr_k2 * (vsd - vsd0) * (vsd - vsd0);
+    i_dcr = g_code * vsd * shape * (1.0 + dcr_vdd * (vdd - vdd0)) * (1.0 + dcr_tc * dt);
+    I(VDD, VDDI) <+ i_dcr;
 
-    // decode the fine and P-path codes (active low, binary)
-    fine = 512.0 * (1.0 - `HIGH(FINEB9)) + 256.0 * (1.0 - `HIGH(FINEB8))
-         + 128.0 * (1.0 - `HIGH(FINEB7)) + 64.0 * (1.0 - `HIGH(FINEB6))
-         + 32.0 * (1.0 - `HIGH(FINEB5)) + 16.0 * (1.0 - `HIGH(FINEB4))
-         + 8.0 * (1.0 - `HIGH(FINEB3)) + 4.0 * (1.0 - `HIGH(FINEB2))
-         + 2.0 * (1.0 - `HIGH(FINEB1)) + 1.0 * (1.0 - `HIGH(FINEB0));
-    ip = 32.0 * (1.0 - `HIGH(IPB5)) + 16.0 * (1.0 - `HIGH(IPB4)) + 8.0 * (1.0 - `HIGH(IPB3))
-       + 4.0 * (1.0 - `HIGH(IPB2)) + 2.0 * (1.0 - `HIGH(IPB1)) + 1.0 * (1.0 - `HIGH(IPB0));
-
-    // DCR from VDD, ring load and decap on VDDI
-    g_dcr = g_base + rows + g_fine * fine;
-    dv = V(VDDI, VSS) - v0;
-    I(VDD, VDDI) <+ g_dcr * V(VDD, VDDI);
-    I(VDDI, VSS) <+ i_ring0 + dv / r_ring;
+    // ring load and decap on VDDI
+    i_ring = (i_ring0 + i_ring1 * dv + i_ring2 * dv * dv + i_ring3 * dv * dv * dv)
+           * (1.0 + ring_tc * dt);
+    I(VDDI, VSS) <+ i_ring;
     I(VDDI, VSS) <+ c_vddi * ddt(V(VDDI, VSS));
 
     // inject while UP is high, sink while DN is high
-    i_p = ip * i_unit;
-    up = 1.0 - `HIGH(UPB);
-    down = `HIGH(DN);
-    I(VDD, VDDI) <+ i_p * up;
-    I(VDDI, VSS) <+ i_p * down;
+    ip = ip_w0 * `ON(IPB0) + ip_w1 * `ON(IPB1) + ip_w2 * `ON(IPB2) + ip_w3 * `ON(IPB3)
+       + ip_w4 * `ON(IPB4) + ip_w5 * `ON(IPB5);
+    up = ip * (up_c10 + up_c11 * dv + up_c12 * dv * dv)
+       + ip * ip * (up_c20 + up_c21 * dv + up_c22 * dv * dv)
+       + ip * ip * ip * (up_c30 + up_c31 * dv + up_c32 * dv * dv);
+    down = ip * (dn_c10 + dn_c11 * dv + dn_c12 * dv * dv)
+         + ip * ip * (dn_c20 + dn_c21 * dv + dn_c22 * dv * dv)
+         + ip * ip * ip * (dn_c30 + dn_c31 * dv + dn_c32 * dv * dv);
+    I(VDD, VDDI) <+ `ON(UPB) * up;
+    I(VDDI, VSS) <+ `HIGH(DN) * down;
 
-    // Integrate phase in cycles on PH, a pin so a deck can set its .ic. It has no DC solution,
-    // so start with uic; the 1 nF scale keeps the branch current near an ampere.
-    freq = f0 + kvdd * dv + kvdd2 * dv * dv + kvdd3 * dv * dv * dv;
-    if (freq < f_min) freq = f_min;
+    // ACSC residual in mA on its own node: a band step leaves res_step on C_H, which the reset
+    // clears within tau_rst and the compensation loop within tau_res. The node starts from
+    // uic at zero, so it is held there while the code pins come up.
+    reset = `HIGH(RST);
+    rate = reset / tau_rst + (1.0 - reset) / tau_res;
+    if ($abstime < t_start)
+      rate = 1.0 / 1e-12;
+    I(residual, VSS) <+ 1e-9 * (ddt(V(residual, VSS)) + rate * V(residual, VSS)
+                                + 1e3 * res_step * ddt(band));
+    I(VDDI, VSS) <+ -(1.0 - reset) * 1e-3 * V(residual, VSS);
+
+    // Integrate phase in cycles on PH, a pin so a deck can set its .ic and read it. It has no DC
+    // solution, so start with uic; the 1 nF scale keeps the branch current near an ampere.
+    freq = (f0 + kvdd * dv + kvdd2 * dv * dv + kvdd3 * dv * dv * dv) * (1.0 + ring_tc * dt);
+    if (freq < f_min)
+      freq = f_min;
     I(PH, VSS) <+ 1e-9 * (ddt(V(PH, VSS)) - freq);
 
     // make the clock from the phase, rising at whole cycles
-    V(OUT, VSS) <+ 0.5 * V(VDD, VSS) * (1.0 + tanh(edge_gain * sin(`M_TWO_PI * V(PH, VSS))));
-
+    V(OUT, VSS) <+ 0.5 * vdd * (1.0 + tanh(edge_gain * sin(`M_TWO_PI * V(PH, VSS))));
   end
 
 endmodule

@@ -1,0 +1,141 @@
+"""Loop response measurements"""
+
+import math
+
+import numpy as np
+
+
+def _series(name, values, minimum):
+    """Return VALUES as a finite 1-D float array of at least MINIMUM points."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a series of numbers") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name} has {array.size} points; at least {minimum} are needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _positive(name, value):
+    """Return VALUE as a finite float above zero."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number") from None
+    if not math.isfinite(number) or number <= 0:
+        raise ValueError(f"{name} must be finite and above zero, not {value!r}")
+    return number
+
+
+# step response
+
+def step_response(errors, step, baseline):
+    """Return DIV's response to a REF phase step, in parts of the step, one value a REF cycle.
+
+    ERRORS are t_div - t_ref of the cycles from the first REF edge that carries the step;
+    STEP is how far REF's edges moved (positive: later); BASELINE is the error before it."""
+    errors = _series("phase errors", errors, 2)
+    try:
+        step = float(step)
+        baseline = float(baseline)
+    except (TypeError, ValueError):
+        raise ValueError("the step and the baseline must be numbers") from None
+    if not (math.isfinite(step) and math.isfinite(baseline)) or step == 0:
+        raise ValueError(f"a step of {step} s cannot be measured")
+
+    # DIV moved by the step plus the change in error
+    return 1.0 + (errors - baseline) / step
+
+
+def closed_loop(response, f_ref, points=4000):
+    """Return frequencies up to f_ref/2 and the closed-loop gain from a sampled step response."""
+    response = _series("step response", response, 8)
+    f_ref = _positive("reference frequency", f_ref)
+    impulse = np.diff(response, prepend=0.0)
+    f = np.linspace(f_ref / (2 * points), f_ref / 2, points)
+    kernel = np.exp(-2j * np.pi * np.outer(f / f_ref, np.arange(impulse.size)))
+    return f, kernel @ impulse
+
+
+def bandwidth_peaking(response, f_ref, settled=8, tolerance=0.2):
+    """Return the -3 dB bandwidth in Hz and the peaking in dB of a sampled step response.
+
+    The response must start at zero and end at the step, within TOLERANCE (the end over its last
+    SETTLED samples): a wrong amplitude or sign is refused rather than read as a gain."""
+    response = _series("step response", response, settled + 8)
+    final = float(np.mean(response[-settled:]))
+    if abs(response[0]) > tolerance or abs(final - 1.0) > tolerance:
+        raise ValueError(f"the response runs from {response[0]:.3f} to {final:.3f} of the step, "
+                         "not from 0 to 1: wrong amplitude or sign, or not settled")
+
+    f, gain = closed_loop(response, f_ref)
+    level = 20 * np.log10(np.maximum(np.abs(gain), 1e-30))
+
+    # find the first fall through -3 dB and interpolate in dB
+    below = np.flatnonzero(level < -10 * math.log10(2))
+    if below.size == 0:
+        raise ValueError("the gain stays above -3 dB up to half the reference frequency")
+    k = int(below[0])
+    if k == 0:
+        raise ValueError("the gain is below -3 dB at the lowest frequency")
+    target = -10 * math.log10(2)
+    fraction = (target - level[k - 1]) / (level[k] - level[k - 1])
+    bandwidth = f[k - 1] + fraction * (f[k] - f[k - 1])
+    return float(bandwidth), float(max(0.0, level.max()))
+
+
+def average_steps(responses):
+    """Return the mean of several step responses, cut to the shortest."""
+    if len(responses) == 0:
+        raise ValueError("no step responses to average")
+    arrays = [_series("step response", r, 2) for r in responses]
+    length = min(a.size for a in arrays)
+    return np.mean([a[:length] for a in arrays], axis=0)
+
+
+# settling
+
+def settling_time(times, errors, start, bound, after=20):
+    """Return the time from START to the first REF edge from which |error| stays within BOUND.
+
+    At least AFTER cycles must follow inside the bound, so a run that ends early is refused."""
+    times = _series("REF edge times", times, 2)
+    errors = _series("phase errors", errors, 2)
+    if times.size != errors.size:
+        raise ValueError(f"{times.size} REF edges but {errors.size} phase errors")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("REF edge times are not strictly increasing")
+    bound = _positive("bound", bound)
+    kept = times >= start
+    times, errors = times[kept], errors[kept]
+    if times.size == 0:
+        raise ValueError("no REF edge after the start")
+    outside = np.flatnonzero(np.abs(errors) > bound)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if times.size - first < after:
+        raise ValueError(f"only {times.size - first} cycles inside {bound * 1e12:.0f} ps at the end "
+                         f"of the run; {after} are needed to say it stays there")
+    return float(times[first] - start)
+
+
+def overshoot(edges, target, start):
+    """Return the largest frequency above TARGET after START, in % of TARGET, from ring edges."""
+    edges = _series("ring edges", edges, 3)
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("ring edges are not strictly increasing")
+    target = _positive("target frequency", target)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise ValueError("fewer than three ring edges after the start")
+    frequency = 1.0 / np.diff(edges)
+    return float(100.0 * (frequency.max() - target) / target)
+
+
+def worst(values):
+    """Return the largest of several figures; a missing figure fails."""
+    values = _series("figures", values, 1)
+    return float(values.max())
