@@ -89,6 +89,7 @@ module doorail_logic #(
   logic                    search_abort;
   logic                    search_busy;
   logic [3:0]              search_band;
+  logic [FINE_BITS-1:0]    search_fine;
   logic                    search_done;
   logic                    load;
   logic [WIDTH-1:0]        load_value;
@@ -230,8 +231,11 @@ module doorail_logic #(
     .drift_first_done    (drift_first_done)
   );
 
-  // Search the band at mid code
-  band_search band_search (
+  // Search the band at mid code and estimate the code
+  band_search #(
+    .FINE_BITS       (FINE_BITS),
+    .BAND_STEP_CODES (BAND_STEP_CODES)
+  ) band_search (
     .clock   (ref_clk),
     .reset_n (reset_n),
     .start   (search_start),
@@ -239,6 +243,7 @@ module doorail_logic #(
     .edges   (edges),
     .busy    (search_busy),
     .band    (search_band),
+    .fine    (search_fine),
     .done    (search_done)
   );
 
@@ -309,6 +314,7 @@ module doorail_logic #(
     .entry_accumulator (entry_accumulator),
     .search_done       (search_done),
     .search_band       (search_band),
+    .search_fine       (search_fine),
     .search_start      (search_start),
     .search_abort      (search_abort),
     .accumulator       (accumulator),

@@ -80,7 +80,7 @@ module register_block #(
       acquisition_gear <= 4'd12;
       hop_gear         <= 4'd8;
       lock_gear        <= 4'd4;
-      run_limit        <= 6'd16;
+      run_limit        <= 6'd32;
       bias_cycles      <= 8'd32;
       settle_cycles    <= 8'd64;
       acsc_cycles      <= 8'd12;

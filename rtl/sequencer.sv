@@ -28,6 +28,7 @@ module sequencer #(
 
   input  logic                                    search_done,
   input  logic [3:0]                              search_band,
+  input  logic [FINE_BITS-1:0]                    search_fine,
   output logic                                    search_start,
   output logic                                    search_abort,
 
@@ -304,7 +305,7 @@ module sequencer #(
           end
 
           // Follow the search's bands with the ACSC held in reset and the P-path off, then
-          // restart the divider on the band found, in the acquisition gear
+          // restart the divider on the band and code found, in the acquisition gear
           SEARCH: begin
             band <= search_band;
             if (hop) begin
@@ -314,6 +315,8 @@ module sequencer #(
               active       <= requested;
             end else if (search_done) begin
               state       <= HOLD;
+              load        <= 1'b1;
+              load_value  <= {search_fine, 1'b1, (FRACTION_BITS - 1)'(0)};
               wait_count  <= 8'(HOLD_CYCLES - 1);
               divider_run <= 1'b0;
               ip_off      <= 1'b0;
