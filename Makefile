@@ -10,7 +10,7 @@ BUILD := build
 # decks side by side, so four workers fill the eight cores.
 RUNS ?= 4
 
-.PHONY: all loop osc psr duty logic bench cosim test check clean
+.PHONY: all loop osc psr duty logic relock bench cosim test check clean
 
 all: cosim
 
@@ -29,6 +29,13 @@ osc psr duty:
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# hop and relock on the loop model, with the committed tt card unless CARD is given
+FROM ?= 8
+TO ?= 15
+CARD ?= model/ring_tt.sp
+relock:
+	$(PYTHON) -m model.relock --from $(FROM) --to $(TO) --card $(CARD) --folder $(BUILD)/relock
 
 # Verilator model of the logic for d_cosim
 cosim: $(BUILD)/cosim/doorail_cosim.so

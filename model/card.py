@@ -20,7 +20,7 @@ DOWN = [f"dn_c{i}{j}" for i in (1, 2, 3) for j in (0, 1, 2)]
 # every parameter a card must give, in the order it is written
 NAMES = (["vdd0", "temp0", "vsd0", "g_base"] + ROWS + FINE
          + ["dcr_k1", "dcr_k2", "dcr_vdd", "dcr_tc",
-            "v0", "i_ring0", "i_ring1", "i_ring2", "i_ring3",
+            "v0", "v_low", "v_high", "i_ring0", "i_ring1", "i_ring2", "i_ring3",
             "f0", "kvdd", "kvdd2", "kvdd3", "ring_tc", "c_vddi"]
          + WEIGHTS + UP + DOWN + ["res_step", "tau_rst", "tau_res"])
 
@@ -94,17 +94,23 @@ def dcr_current(p, g, vdd, vddi, temp):
             * (1 + p["dcr_tc"] * (temp - p["temp0"])))
 
 
+def _cubic(p, names, vddi):
+    """Return a cubic about v0 fitted between v_low and v_high, continued on its end slopes."""
+    held = min(max(vddi, p["v_low"]), p["v_high"])
+    dv = held - p["v0"]
+    c0, c1, c2, c3 = (p[name] for name in names)
+    return c0 + c1 * dv + c2 * dv ** 2 + c3 * dv ** 3 + (c1 + 2 * c2 * dv + 3 * c3 * dv ** 2) * (vddi - held)
+
+
 def ring_current(p, vddi, temp):
     """Return the ring's load current on VDDI."""
-    dv = vddi - p["v0"]
-    return ((p["i_ring0"] + p["i_ring1"] * dv + p["i_ring2"] * dv ** 2 + p["i_ring3"] * dv ** 3)
+    return (_cubic(p, ("i_ring0", "i_ring1", "i_ring2", "i_ring3"), vddi)
             * (1 + p["ring_tc"] * (temp - p["temp0"])))
 
 
 def ring_frequency(p, vddi, temp):
     """Return the ring's frequency at VDDI."""
-    dv = vddi - p["v0"]
-    return ((p["f0"] + p["kvdd"] * dv + p["kvdd2"] * dv ** 2 + p["kvdd3"] * dv ** 3)
+    return (_cubic(p, ("f0", "kvdd", "kvdd2", "kvdd3"), vddi)
             * (1 + p["ring_tc"] * (temp - p["temp0"])))
 
 

@@ -430,8 +430,10 @@ def frequency_of(result, start, stop):
 def ring_edges(result, start=0.0):
     """Return the ring's rising edges (whole cycles of PH) after START."""
     t, ph = result.waves["time"], result.waves["v(PH)"]
-    if np.any(np.diff(ph) <= 0):
-        raise ValueError("the ring's phase does not increase")
+    if np.any(np.diff(ph) < 0):
+        raise ValueError("the ring's phase goes back")
+    rising = np.r_[True, np.diff(ph) > 0]
+    t, ph = t[rising], ph[rising]
     first = math.ceil(np.interp(start, t, ph))
     whole = np.arange(first, math.floor(ph[-1]) + 1)
     return np.interp(whole, ph, t)

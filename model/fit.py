@@ -79,7 +79,8 @@ def plan_parameters(plan=PLAN):
     p = {"vdd0": vdd, "temp0": plan["temp"], "vsd0": vdd - v0, "g_base": g_base}
     p.update({name: row for name in card.ROWS})
     p.update({name: lsb * 2 ** k for k, name in enumerate(card.FINE)})
-    p.update(dcr_k1=0.0, dcr_k2=0.0, dcr_vdd=0.0, dcr_tc=0.0, v0=v0, i_ring0=v0 / r_ring,
+    p.update(dcr_k1=0.0, dcr_k2=0.0, dcr_vdd=0.0, dcr_tc=0.0, v0=v0, v_low=0.3, v_high=1.1,
+             i_ring0=v0 / r_ring,
              i_ring1=1 / r_ring, i_ring2=0.0, i_ring3=0.0, f0=kvdd * (v0 - plan["v_threshold"]),
              kvdd=kvdd, kvdd2=0.0, kvdd3=0.0, ring_tc=0.0, c_vddi=plan["c_vddi"])
     p.update({name: 2.0 ** k for k, name in enumerate(card.WEIGHTS)})
@@ -234,10 +235,15 @@ def pump_deck(header, netlist, vdd, temp, band, fine, vddi_points):
         lines.append(f"alter vdn dc = {vdd if dn_on else 0.0:.4g}")
         lines.append(f"dc vvddi {low:.4g} {high:.4g} {step:.4g}")
         lines.append(f"wrdata pump_{name}.txt i(vvddi)")
+    ring = "\n".join(f"V{node} {node} 0 0" for node in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"))
     body = f"""
 .temp {temp:.6g}
 Vdd vdd 0 {vdd:.6g}
 Vvddi vddi 0 {low:.4g}
+
+* Hold the ring's nodes: a stopped ring has several DC states, and a sweep that lands in
+* another one would move its current between the settings.
+{ring}
 {code_sources([(0.0, levels)], vdd, ("upb", "dn", "rst"))}
 {surroundings(vdd)}
 .control
@@ -328,14 +334,6 @@ def fit_pump(vddi, currents, v0, window=(0.45, 0.95)):
     return terms, float(np.max(np.abs(solution.fun)))
 
 
-# ring curves and DCR from the cell's characterisation
-
-def cell_curves(header, netlist, folder, vdd, temp):
-    """Return the cell characterisation at the corner: DCR per row and bit, ring f and current."""
-    from doorail import codes
-    return codes.characterise(header, netlist, folder)
-
-
 # fits
 
 def cycle_averages(t, wave, edges):
@@ -405,6 +403,363 @@ def window_figures(data, vdd, start, stop):
         raise ValueError(f"fewer than four ring edges between {start:.3e} and {stop:.3e} s")
     _, means = cycle_averages(t, data["v(vddi)"], edges)
     return measure.frequency(edges), float(np.mean(means))
+
+
+# transient decks at fixed codes
+
+def step_deck(header, netlist, vdd, temp, code, ip):
+    """Return the deck of a P-path pulse and then a fine step at CODE = (band, fine)."""
+    band, fine = code
+    settings = [(0.0, idle(code_bits(band, fine, ip))),
+                (PULSE_AT, dict(idle(code_bits(band, fine, ip)), upb=0)),
+                (PULSE_AT + PULSE, idle(code_bits(band, fine, ip))),
+                (STEP_AT, idle(code_bits(band, fine ^ (1 << STEP_BIT), ip)))]
+    return transient_deck("step", header, netlist, vdd, temp, settings, STEP_END)
+
+
+def move_deck(name, header, netlist, vdd, temp, code):
+    """Return a deck that only runs CODE, for the supply and temperature moves."""
+    band, fine = code
+    return transient_deck(name, header, netlist, vdd, temp, [(0.0, idle(code_bits(band, fine, 0)))],
+                          PULSE_AT)
+
+
+def hop_timing(reset_cycles):
+    """Return the band change, the reset, the release and the stop of a hop deck."""
+    reset = HOP_AT + HOP_FREE
+    release = reset + reset_cycles / card.F_REF
+    return HOP_AT, reset, release, release + AFTER_RELEASE + HOP_WINDOW
+
+
+def hop_deck(name, header, netlist, vdd, temp, start, end, reset_cycles):
+    """Return a deck that changes the code from START to END with the ACSC free, then resets the
+    ACSC for RESET_CYCLES reference cycles and releases it, as the logic does after a band change."""
+    change, reset, release, stop = hop_timing(reset_cycles)
+    settings = [(0.0, idle(code_bits(*start, 0))),
+                (change, idle(code_bits(*end, 0))),
+                (reset, dict(idle(code_bits(*end, 0)), rst=1)),
+                (release, idle(code_bits(*end, 0)))]
+    return transient_deck(name, header, netlist, vdd, temp, settings, stop)
+
+
+def acsc_deck(header, netlist, vdd, temp, code):
+    """Return an AC deck from VDD to VCTRL: its low corner is the ACSC loop's slow pole."""
+    band, fine = code
+    body = f"""
+.temp {temp:.6g}
+Vdd vdd 0 dc {vdd:.6g} ac 1
+{code_sources([(0.0, idle(code_bits(band, fine, 0)))], vdd, ("upb", "dn", "rst"))}
+{surroundings(vdd)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+ac dec 20 100 1e8
+let gain = mag(v(vctrl))
+wrdata acsc.txt gain
+.endc
+"""
+    return spice.deck("Model fit: ACSC from VDD to VCTRL", header, netlist, body)
+
+
+def slow_pole(path):
+    """Return the low -3 dB corner of the VDD to VCTRL response, below its largest gain."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0][0] != "frequency":
+        raise ValueError(f"{path}: no header of frequency and gain")
+    try:
+        table = np.array([[float(x) for x in line[:2]] for line in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: a row is not numbers") from None
+    f, gain = table[:, 0], table[:, 1]
+    peak = int(np.argmax(gain))
+    below = np.flatnonzero(gain[:peak] < gain[peak] / math.sqrt(2))
+    if peak == 0 or below.size == 0:
+        raise ValueError(f"{path}: the response has no low corner below its peak")
+    k = int(below[-1])
+    level = gain[peak] / math.sqrt(2)
+    fraction = (level - gain[k]) / (gain[k + 1] - gain[k])
+    return float(math.exp(math.log(f[k]) + fraction * (math.log(f[k + 1]) - math.log(f[k]))))
+
+
+# characterisation
+
+RESET_CYCLES = 12   # the logic's reset value of its ACSC_RESET register
+
+
+def characterise(header, netlist, folder, vdd, temp):
+    """Run the transistor decks that the fit needs at the corner and return what they measured."""
+    from doorail import codes, cosim
+
+    folder = pathlib.Path(folder)
+    print(f"fit: cell characterisation at VDD {vdd} V, {temp} C", file=sys.stderr)
+    cell = codes.characterise(header, netlist, folder)
+    code = {n: cell.code_for(n * card.F_REF) for n in (8, 15)}
+    for n, found in code.items():
+        print(f"fit: N = {n}: band {found.band}, fine {found.fine}, {found.frequency / 1e6:.2f} MHz, "
+              f"VDDI {found.vddi:.4f} V", file=sys.stderr)
+    low, high = (code[8].band, code[8].fine), (code[15].band, code[15].fine)
+    ip15 = cosim.IP_DEFAULTS[15]
+    supply = toward_middle(vdd, SUPPLY_MOVE, SUPPLY_RANGE)
+    warmer = toward_middle(temp, TEMP_MOVE, TEMP_RANGE)
+
+    # the hops first, as they are the longest
+    jobs = [(hop_deck("hop_up", header, netlist, vdd, temp, low, high, RESET_CYCLES), folder / "hop_up", "hop_up"),
+            (hop_deck("hop_down", header, netlist, vdd, temp, high, low, RESET_CYCLES), folder / "hop_down", "hop_down"),
+            (step_deck(header, netlist, vdd, temp, high, ip15), folder / "step", "step"),
+            (move_deck("supply", header, netlist, supply, temp, high), folder / "supply", "supply"),
+            (move_deck("temperature", header, netlist, vdd, warmer, high), folder / "temperature", "temperature"),
+            (pump_deck(header, netlist, vdd, temp, *high, PUMP_VDDI), folder / "pump", "pump"),
+            (acsc_deck(header, netlist, vdd, temp, high), folder / "acsc", "acsc")]
+    print(f"fit: {len(jobs)} transistor decks: hops, P-path pulse and fine step, supply and "
+          "temperature moves, P-path currents, ACSC response", file=sys.stderr)
+    spice.run_all(jobs)
+    return collect(folder, vdd, temp, cell, code, ip15, supply, warmer)
+
+
+def collect(folder, vdd, temp, cell, code, ip15, supply, warmer):
+    """Read the characterisation's runs from FOLDER."""
+    folder = pathlib.Path(folder)
+    read = {name: measure.read_wrdata(folder / name / f"{name}.txt")
+            for name in ("hop_up", "hop_down", "step", "supply", "temperature")}
+    return {"vdd": vdd, "temp": temp, "cell": cell, "code": code, "ip15": ip15,
+            "supply": supply, "warmer": warmer, "waves": read,
+            "pump": pump_currents(folder / "pump"), "slow_pole": slow_pole(folder / "acsc" / "acsc.txt")}
+
+
+PUMP_VDDI = (0.4, 1.0, 0.05)
+
+
+# fit
+
+def fit_dcr(cell, vdd, v0, window):
+    """Fit the base, rows and fine bits to g vsd (1 + k1 (vsd - vsd0) + k2 (vsd - vsd0)^2)."""
+    vsd0 = vdd - v0
+    kept = (cell.dcr_vddi >= window[0]) & (cell.dcr_vddi <= window[1])
+    vsd = vdd - cell.dcr_vddi[kept]
+    elements = [cell.base] + list(cell.rows) + list(cell.fine)
+    names = ["g_base"] + card.ROWS + card.FINE
+
+    # one shape for every element, weighted by its current
+    conductances = [np.interp(vsd0, vsd[::-1], (np.asarray(e)[kept] / vsd)[::-1]) for e in elements]
+    rows, values, weights = [], [], []
+    for element, g in zip(elements, conductances):
+        ratio = np.asarray(element)[kept] / vsd / g
+        for x, y in zip(vsd - vsd0, ratio):
+            rows.append([x, x * x])
+            values.append(y - 1)
+            weights.append(g)
+    rows, values, weights = np.array(rows), np.array(values), np.sqrt(np.array(weights))
+    (k1, k2), *_ = np.linalg.lstsq(rows * weights[:, None], values * weights, rcond=None)
+    terms = dict(zip(names, (float(g) for g in conductances)))
+    terms.update(vsd0=vsd0, dcr_k1=float(k1), dcr_k2=float(k2))
+
+    # worst error of the summed DCR at the codes' VDDI range
+    total = np.sum(elements[:1] + elements[1:1 + card.BANDS - 1], axis=0)[kept]
+    g_total = sum(conductances[:card.BANDS])
+    model = g_total * vsd * (1 + k1 * (vsd - vsd0) + k2 * (vsd - vsd0) ** 2)
+    return terms, float(np.max(np.abs(model / total - 1)))
+
+
+def fit_cubic(x, y, x0):
+    """Fit y to a cubic in (x - x0); return its four coefficients and the worst relative error."""
+    coefficients = np.polynomial.polynomial.polyfit(x - x0, y, 3)
+    model = np.polynomial.polynomial.polyval(x - x0, coefficients)
+    return [float(c) for c in coefficients], float(np.max(np.abs(model / y - 1)))
+
+
+def window_of_run(data, vdd, start, stop):
+    """Return the mean frequency and VDDI of a run between START and STOP."""
+    return window_figures(data, vdd, start, stop)
+
+
+def fit(measured):
+    """Fit the ring card to the measurements; return its parameters and the fit's own figures."""
+    cell, code, vdd, temp = measured["cell"], measured["code"], measured["vdd"], measured["temp"]
+    v0 = 0.5 * (code[8].vddi + code[15].vddi)
+    window = (cell.ring_vddi[0] - 0.05, cell.ring_vddi[-1] + 0.1)
+    p = {"vdd0": vdd, "temp0": temp, "v0": v0,
+         "v_low": float(cell.ring_vddi[0]), "v_high": float(cell.ring_vddi[-1])}
+    figures = {}
+
+    # DCR and ring curves
+    terms, figures["fit_dcr_err_pct"] = fit_dcr(cell, vdd, v0, window)
+    p.update(terms)
+    (p["i_ring0"], p["i_ring1"], p["i_ring2"], p["i_ring3"]), error_i = fit_cubic(cell.ring_vddi, cell.load_current, v0)
+    (p["f0"], p["kvdd"], p["kvdd2"], p["kvdd3"]), error_f = fit_cubic(cell.ring_vddi, cell.ring_frequency, v0)
+    figures["fit_ring_current_err_pct"] = 100 * error_i
+    figures["fit_ring_f_err_pct"] = 100 * error_f
+    figures["fit_dcr_err_pct"] *= 100
+
+    # P-path
+    vddi, currents = measured["pump"]
+    terms, error = fit_pump(vddi, currents, v0)
+    p.update(terms)
+    figures["fit_pump_err_pct"] = 100 * error
+
+    # no supply or temperature terms yet, and no residual, while the rest is checked
+    p.update(dcr_vdd=0.0, dcr_tc=0.0, ring_tc=0.0, res_step=0.0, tau_rst=PLAN["tau_reset"],
+             tau_res=PLAN["tau_residual"], c_vddi=PLAN["c_vddi"])
+
+    # the model against the cell's own operating points and gains at N = 8 and 15
+    for n in (8, 15):
+        found = code[n]
+        g = card.conductance(p, found.band, found.fine)
+        v, f = card.operating_point(p, g)
+        figures[f"fit_f_err_n{n}_pct"] = 100 * (f / found.frequency - 1)
+        figures[f"kvdd_reff_n{n}_ghz_per_a"] = cell.gain(found.band, found.fine) / 1e9
+        figures[f"fit_gain_err_n{n}_pct"] = 100 * (card.gain_per_amp(p, g) / cell.gain(found.band, found.fine) - 1)
+
+    # VDDI time constant of the fine step, and the P-path pulse against the model
+    step = step_figures(measured["waves"]["step"], vdd, PULSE_AT, STEP_AT, STEP_END)
+    band15, fine15 = code[15].band, code[15].fine
+    after = fine15 ^ (1 << STEP_BIT)
+    r_eff = card.gain_per_amp(p, card.conductance(p, band15, after)) / _slope(p, band15, after)
+    p["c_vddi"] = step["tau"] / r_eff
+    figures["tau_vddi_ns"] = step["tau"] * 1e9
+    figures["c_vddi_pf"] = p["c_vddi"] * 1e12
+    v15, _ = card.operating_point(p, card.conductance(p, band15, fine15))
+    charge = card.pump(p, "up", measured["ip15"], v15) * PULSE
+    predicted = card.gain_per_amp(p, card.conductance(p, band15, fine15)) * charge
+    figures["pulse_shift_ratio"] = step["shift_cycles"] / predicted
+
+    # supply and temperature at a fixed code
+    nominal_f, nominal_v = step["f"], step["vddi"]
+    supply_f, supply_v = window_figures(measured["waves"]["supply"], measured["supply"], SETTLE, PULSE_AT)
+    warm_f, warm_v = window_figures(measured["waves"]["temperature"], vdd, SETTLE, PULSE_AT)
+    p["dcr_vdd"] = _solve_supply(p, band15, fine15, measured["supply"], supply_v, nominal_v)
+    p["dcr_tc"], p["ring_tc"] = _solve_temperature(p, band15, fine15, measured["warmer"], warm_v, warm_f,
+                                                   nominal_v, nominal_f)
+    moved_v, moved_f = card.operating_point(p, card.conductance(p, band15, fine15), vdd=measured["supply"])
+    figures["supply_move_mv"] = 1e3 * (measured["supply"] - vdd)
+    figures["supply_df_pct"] = 100 * (supply_f / nominal_f - 1)
+    figures["supply_df_model_pct"] = 100 * (moved_f / card.operating_point(p, card.conductance(p, band15, fine15))[1] - 1)
+    figures["temp_move_c"] = measured["warmer"] - temp
+    figures["temp_df_pct"] = 100 * (warm_f / nominal_f - 1)
+
+    # ACSC band-change residual
+    residual = hop_residuals(measured, p)
+    p.update(res_step=residual["res_step"], tau_rst=residual["tau_rst"], tau_res=residual["tau_res"])
+    figures.update(residual["figures"])
+    return p, figures
+
+
+def _slope(p, band, fine):
+    """Return dF/dVDDI of the model ring at a code's operating point."""
+    v, _ = card.operating_point(p, card.conductance(p, band, fine))
+    h = 1e-4
+    return (card.ring_frequency(p, v + h, p["temp0"]) - card.ring_frequency(p, v - h, p["temp0"])) / (2 * h)
+
+
+def _solve_supply(p, band, fine, supply, moved_v, nominal_v):
+    """Return dcr_vdd that moves the model's VDDI as the supply move did."""
+    target = moved_v - nominal_v
+    g = card.conductance(p, band, fine)
+
+    def error(k):
+        q = dict(p, dcr_vdd=k)
+        return (card.operating_point(q, g, vdd=supply)[0] - card.operating_point(q, g)[0]) - target
+
+    return _bisect(error, -5.0, 5.0)
+
+
+def _solve_temperature(p, band, fine, warmer, warm_v, warm_f, nominal_v, nominal_f):
+    """Return dcr_tc and ring_tc that move the model's VDDI and frequency as the warmer run did."""
+    from scipy.optimize import fsolve
+
+    g = card.conductance(p, band, fine)
+
+    def error(x):
+        q = dict(p, dcr_tc=x[0] * 1e-3, ring_tc=x[1] * 1e-3)
+        v, f = card.operating_point(q, g, temp=warmer)
+        v0, f0 = card.operating_point(q, g)
+        return [(v - v0) - (warm_v - nominal_v), (f / f0 - 1) - (warm_f / nominal_f - 1)]
+
+    solution, info, flag, message = fsolve(error, [0.0, 0.0], full_output=True)
+    if flag != 1:
+        raise ValueError(f"the temperature terms did not solve: {message}")
+    return float(solution[0] * 1e-3), float(solution[1] * 1e-3)
+
+
+def _bisect(function, low, high):
+    """Return a root of FUNCTION between LOW and HIGH."""
+    f_low = function(low)
+    if f_low * function(high) > 0:
+        raise ValueError("no root inside the search range")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if function(middle) * f_low > 0:
+            low, f_low = middle, function(middle)
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+RESIDUAL_AT = (0.1e-6, 0.3e-6, AFTER_RELEASE)
+
+
+def hop_residuals(measured, p):
+    """Return the residual's card terms and figures from the two hop runs."""
+    vdd = measured["vdd"]
+    change, reset, release, _ = hop_timing(RESET_CYCLES)
+    figures, steps, kept, decays = {}, [], [], []
+    for name, sign in (("hop_up", 1), ("hop_down", -1)):
+        data = measured["waves"][name]
+        start, end = (measured["code"][8], measured["code"][15])[::sign]
+        bands = end.band - start.band
+
+        # the new code's own state is held through the reset
+        f_held, v_held = window_figures(data, vdd, release - 150e-9, release)
+        f_free, v_free = window_figures(data, vdd, change + 0.5 * HOP_FREE, reset)
+        r_eff = card.gain_per_amp(p, card.conductance(p, end.band, end.fine)) / _slope(p, end.band, end.fine)
+        free = (v_free - v_held) / r_eff
+        steps.append(-free / bands)
+
+        # what is left after the release
+        lefts = []
+        for after in RESIDUAL_AT:
+            f_left, v_left = window_figures(data, vdd, release + after - 0.5 * HOP_WINDOW,
+                                            release + after + 0.5 * HOP_WINDOW)
+            lefts.append((after, (v_left - v_held) / r_eff, v_left - v_held, f_left / f_held - 1))
+        direction = name.split("_")[1]
+        figures[f"acsc_free_{direction}_mv"] = 1e3 * (v_free - v_held)
+        figures[f"acsc_residual_{direction}_mv"] = 1e3 * lefts[-1][2]
+        figures[f"acsc_ferr_{direction}_pct"] = 100 * lefts[-1][3]
+        kept.append([left[1] / free for left in lefts])
+
+        # a decay over the windows, where the residual stands clear of zero on one side
+        currents = np.array([left[1] for left in lefts])
+        if np.all(currents * free > 0) and abs(currents[0]) > 1e-6:
+            slope = np.polyfit([left[0] for left in lefts], np.log(np.abs(currents)), 1)[0]
+            if slope < 0:
+                decays.append(-1 / slope)
+
+    # residual a band step and the share that the reset leaves
+    res_step = float(np.mean(steps))
+    tau_res = float(np.mean(decays)) if decays else 1 / (2 * math.pi * measured["slow_pole"])
+    share = float(np.mean([k[-1] for k in kept])) * math.exp(AFTER_RELEASE / tau_res)
+    reset_time = RESET_CYCLES / card.F_REF
+    if 0 < share < 1:
+        tau_rst = reset_time / math.log(1 / share)
+    else:
+        # a reset that leaves nothing or the other sign: clear it at the reset's own pace
+        tau_rst = reset_time / math.log(1e3)
+    figures.update(acsc_step_ua=1e6 * res_step, acsc_share_left=share, acsc_tau_res_us=tau_res * 1e6,
+                   acsc_slow_pole_khz=measured["slow_pole"] / 1e3, acsc_decays_measured=len(decays))
+    return {"res_step": res_step, "tau_rst": tau_rst, "tau_res": tau_res, "figures": figures}
+
+
+def write_card(parameters, path, corner_name, measured):
+    """Write a fitted card."""
+    text = card.card_text(parameters, f"Ring model card, {corner_name}: generated by model/fit.py "
+                          "from transistor runs of the oscillator cell, bias, ACSC and level shifter",
+                          [f"corner {corner_name}, VDD {measured['vdd']} V, {measured['temp']} C"])
+    pathlib.Path(path).write_text(text)
+    print("fit: wrote", path, file=sys.stderr)
 
 
 def main():

@@ -73,8 +73,11 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
   parameter real dcr_vdd = 0.0;
   parameter real dcr_tc = 0.0;
 
-  // ring load current about v0, A, A/V, A/V^2, A/V^3
+  // ring load current about v0, A, A/V, A/V^2, A/V^3, fitted from v_low to v_high and
+  // continued on its end slopes outside
   parameter real v0 = 0.75 from (0:inf);
+  parameter real v_low = 0.4 from (0:inf);
+  parameter real v_high = 1.0 from (0:inf);
   parameter real i_ring0 = 3.0e-3 from [0:inf);
   parameter real i_ring1 = 4.0e-3;
   parameter real i_ring2 = 0.0;
@@ -127,14 +130,20 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
   parameter real edge_gain = 8.0 from (0:inf);
   parameter real logic_width = 0.03 from (0:inf);
 
-  real vdd, vddi, vsd, dv, dt, band, g_code, shape, i_dcr, i_ring, freq;
+  real vdd, vddi, vsd, dv, dt, band, g_code, shape, i_dcr, i_ring, freq, dc, beyond;
   real ip, up, down, reset, rate;
 
   analog begin
     vdd = V(VDD, VSS);
     vddi = V(VDDI, VSS);
     vsd = vdd - vddi;
-    dv = vddi - v0;
+    dc = vddi;
+    if (dc < v_low)
+      dc = v_low;
+    if (dc > v_high)
+      dc = v_high;
+    dv = dc - v0;
+    beyond = vddi - dc;
     dt = V(TEMP, VSS) - temp0;
 
     // add the conducting band rows and fine bits
@@ -158,7 +167,8 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
     I(VDD, VDDI) <+ i_dcr;
 
     // ring load and decap on VDDI
-    i_ring = (i_ring0 + i_ring1 * dv + i_ring2 * dv * dv + i_ring3 * dv * dv * dv)
+    i_ring = (i_ring0 + i_ring1 * dv + i_ring2 * dv * dv + i_ring3 * dv * dv * dv
+              + (i_ring1 + 2.0 * i_ring2 * dv + 3.0 * i_ring3 * dv * dv) * beyond)
            * (1.0 + ring_tc * dt);
     I(VDDI, VSS) <+ i_ring;
     I(VDDI, VSS) <+ c_vddi * ddt(V(VDDI, VSS));
@@ -188,7 +198,8 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
 
     // Integrate phase in cycles on PH, a pin so a deck can set its .ic and read it. It has no DC
     // solution, so start with uic; the 1 nF scale keeps the branch current near an ampere.
-    freq = (f0 + kvdd * dv + kvdd2 * dv * dv + kvdd3 * dv * dv * dv) * (1.0 + ring_tc * dt);
+    freq = (f0 + kvdd * dv + kvdd2 * dv * dv + kvdd3 * dv * dv * dv
+            + (kvdd + 2.0 * kvdd2 * dv + 3.0 * kvdd3 * dv * dv) * beyond) * (1.0 + ring_tc * dt);
     if (freq < f_min)
       freq = f_min;
     I(PH, VSS) <+ 1e-9 * (ddt(V(PH, VSS)) - freq);
