@@ -99,34 +99,42 @@ XRF9 VRDDI FINEB9 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=4
 XRF8 VRDDI FINEB8 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=2
 
 * P-path current DAC
-* IPB selects binary PMOS copies of the IB_PP diode into one NMOS diode. DN sinks 40 times
-* that; UP sources 40 times its PMOS copy, so one unit of ip is 40 uA into VDDI.
+* IPB selects binary PMOS copies of the IB_PP diode into one NMOS diode. DN sinks 20 times
+* that; UP sources 20 times its PMOS copy, so one unit of ip is 40 uA into VDDI.
 XPREF IB_PP IB_PP VDD VDD sg13_lv_pmos w=8u l=1u ng=4 $ takes the 20 uA sink of the bias block
-XDAC5 D5 IB_PP VDD VDD sg13_lv_pmos w=0.4u l=1u ng=1 m=32 $ 1 uA a unit
+XDAC5 D5 IB_PP VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 m=32 $ 2 uA a unit
 XSW5 SUM IPB5 D5 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=8
-XDAC4 D4 IB_PP VDD VDD sg13_lv_pmos w=0.4u l=1u ng=1 m=16
+XDAC4 D4 IB_PP VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 m=16
 XSW4 SUM IPB4 D4 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=4
-XDAC3 D3 IB_PP VDD VDD sg13_lv_pmos w=0.4u l=1u ng=1 m=8
+XDAC3 D3 IB_PP VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 m=8
 XSW3 SUM IPB3 D3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=2
-XDAC2 D2 IB_PP VDD VDD sg13_lv_pmos w=0.4u l=1u ng=1 m=4
+XDAC2 D2 IB_PP VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 m=4
 XSW2 SUM IPB2 D2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDAC1 D1 IB_PP VDD VDD sg13_lv_pmos w=0.4u l=1u ng=1 m=2
+XDAC1 D1 IB_PP VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 m=2
 XSW1 SUM IPB1 D1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XDAC0 D0 IB_PP VDD VDD sg13_lv_pmos w=0.4u l=1u ng=1
+XDAC0 D0 IB_PP VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1
 XSW0 SUM IPB0 D0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XNSUM SUM SUM VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ sum diode
-XNCOPY PSUM SUM VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XPSUM PSUM PSUM VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XNSUM SUM SUM VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ long, so the mirrors hold their ratio down to one unit
+XNCOPY PSUM SUM VSS VSS sg13_lv_nmos w=8u l=2u ng=2
+XPSUM PSUM PSUM VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
 
 * P-path outputs
-XUPS US PSUM VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=40 $ wide: saturated with 0.1 V at 2.5 mA
+XUPS US PSUM VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=20 $ 0.3 V of overdrive at 1.3 mA
 XUPW VDDI UPB US VDD sg13_lv_pmos w=80u l=0.13u ng=20 $ 40 mV at 2.5 mA
 XDNW VDDI DN DS VSS sg13_lv_nmos w=40u l=0.13u ng=10
-XDNS DS SUM VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=40
+XDNS DS SUM VSS VSS sg13_lv_nmos w=8u l=2u ng=2 m=20
 
 * supply-noise sinks
 XVIC VDDI VCTRL VSS VSS sg13_lv_nmos w=34u l=0.26u ng=34 $ 17 ACSC units: 0.39 mA at VCTRL = 0.48 V, wide for G_m
 XRVIC VRDDI VCTRL VSS VSS sg13_lv_nmos w=4u l=0.26u ng=4 $ VIC/8.5, the best ratio of DCR to replica supply current
+
+* replica node shunt
+* In the lowest bands the replica's resistance is ten times that of the top band, which
+* raises the ACSC loop's gain and lowers the replica node's pole until the loop oscillates
+* (band 0, fine 0 at tt and ff). The shunt holds the node's impedance near 2 kOhm above
+* 16 MHz and leaves it alone at the 1 MHz of the supply tone.
+XRSH VRDDI VSH VSS rppd w=2u l=15u $ about 2 kOhm
+XCSH VSS VSH VSS VSS sg13_lv_nmos w=10u l=4u ng=2 m=15 $ about 5 pF
 
 * VDDI decap
 XDEC VSS VDDI VSS VSS sg13_lv_nmos w=10u l=4u ng=2 m=45 $ with the ring about 32 pF

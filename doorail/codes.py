@@ -1,0 +1,530 @@
+"""Oscillator codes at the corner"""
+
+import dataclasses
+import pathlib
+import re
+
+import numpy as np
+from scipy import interpolate, optimize
+
+from doorail import measure, spice
+
+ROOT = spice.ROOT
+BANDS = spice.BANDS
+ROWS = BANDS - 1
+FINE_BITS = spice.FINE_BITS
+FINE_MAX = 2**FINE_BITS - 1
+FINE_MID = 2 ** (FINE_BITS - 1)
+IP_BITS = spice.IP_BITS
+REF_HZ = 32e6
+
+# DC sweeps of the DCR and its replica
+DC_LOW = 0.3
+DC_STEP = 0.02
+SUPPLY_STEP = 0.01
+REPLICA_LOW = 0.8
+
+# VDDI levels of the ring transient: they cover 230 to 530 MHz at every corner.
+LEVELS = tuple(np.round(np.arange(0.46, 0.8001, 0.025), 4))
+FIRST_SETTLE = 6e-9
+SETTLE = 2e-9
+# Hold each level for at least this many ring periods, at least MIN_WINDOW.
+PERIODS = 6
+MIN_WINDOW = 10e-9
+RAMP = 0.3e-9
+MAX_STEP = 20e-12
+SAMPLE = 5e-12
+
+CODE_RESISTANCE = 100
+
+
+def supply_level(header):
+    """Return the corner's supply from the header's .param vdd line."""
+    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", pathlib.Path(header).read_text(), re.I | re.M)
+    if not found:
+        raise ValueError(f"{header}: no .param vdd line")
+    return float(found.group(1))
+
+
+def require_cells(netlist, names):
+    """Raise a ValueError unless NETLIST defines every subcircuit in NAMES."""
+    text = pathlib.Path(netlist).read_text()
+    missing = [name for name in names if not re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M)]
+    if missing:
+        raise ValueError(f"{netlist} holds no {', '.join(missing)}: the characterisation needs them")
+
+
+def code_levels(band, fine):
+    """Return the levels, 0 or 1, of BANDB14..0, FINEB11..0 for BAND and FINE (active low)."""
+    if not 0 <= band < BANDS or not 0 <= fine <= FINE_MAX:
+        raise ValueError(f"band {band}, fine {fine} is not a code of this oscillator")
+    bandb = [0 if k < band else 1 for k in range(ROWS - 1, -1, -1)]
+    fineb = [0 if (fine >> k) & 1 else 1 for k in range(FINE_BITS - 1, -1, -1)]
+    return bandb, fineb
+
+
+def dco_ports(suffix=""):
+    """Return the dco's code port nets in order, each with SUFFIX."""
+    bands = " ".join(f"bandb{k}{suffix}" for k in range(ROWS - 1, -1, -1))
+    fines = " ".join(f"fineb{k}{suffix}" for k in range(FINE_BITS - 1, -1, -1))
+    ips = " ".join(f"ipb{k}{suffix}" for k in range(IP_BITS - 1, -1, -1))
+    return bands, fines, ips
+
+
+# DC deck
+# One dco copy a path: copy 0 has every row and bit off (base), copies 1..15 one row each,
+# copies 16..27 one fine bit each. Each copy's VDD and VRDDI reach it through its own ammeter.
+# Pass 1 sweeps VDDI with VRDDI at VDD, pass 2 sweeps VRDDI with VDDI at VDD, both again with
+# VDD raised by SUPPLY_STEP.
+
+def dc_paths():
+    """Return (name, band rows on, fine bits on) of every copy in the DC deck."""
+    paths = [("base", (), ())]
+    paths += [(f"row{k}", (k,), ()) for k in range(ROWS)]
+    paths += [(f"fine{k}", (), (k,)) for k in range(FINE_BITS)]
+    return paths
+
+
+def dc_deck(header, netlist, vdd):
+    """Return the DC deck of the DCR and replica paths."""
+    lines = []
+    for index, (name, rows, bits) in enumerate(dc_paths()):
+        bandb = " ".join("0" if k in rows else f"vdd{index}" for k in range(ROWS - 1, -1, -1))
+        fineb = " ".join("0" if k in bits else f"vdd{index}" for k in range(FINE_BITS - 1, -1, -1))
+        ipb = " ".join(f"vdd{index}" for _ in range(IP_BITS))
+        ring = " ".join(f"r{index}_{k}" for k in range(8))
+        lines.append(f"Va{index} vdd vdd{index} 0\nVr{index} vr vrddi{index} 0\n"
+                     f"Xp{index} vdd{index} 0 vddi vrddi{index} {ring} {bandb} {fineb} {ipb} "
+                     f"vdd{index} 0 0 vdd{index} dco")
+    count = len(dc_paths())
+    currents = " ".join(f"i(va{k})" for k in range(count))
+    replica = " ".join(f"i(vr{k})" for k in range(count))
+    top = vdd - DC_STEP
+    raised = vdd + SUPPLY_STEP
+    body = f"""
+Vdd vdd 0 {vdd}
+Vi vddi 0 {vdd}
+Vr vr 0 {vdd}
+{chr(10).join(lines)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+dc Vi {DC_LOW} {top:.4f} {DC_STEP}
+wrdata dcr.data {currents}
+dc Vr {REPLICA_LOW} {top:.4f} {DC_STEP}
+wrdata replica.data {replica}
+alter Vdd dc={raised:.4f}
+alter Vr dc={raised:.4f}
+dc Vi {DC_LOW} {top:.4f} {DC_STEP}
+wrdata dcr_raised.data {currents}
+alter Vi dc={raised:.4f}
+dc Vr {REPLICA_LOW} {top:.4f} {DC_STEP}
+wrdata replica_raised.data {replica}
+.endc
+"""
+    return spice.deck("DCR and replica paths against VDDI", header, netlist, body)
+
+
+def read_sweep(path):
+    """Read a DC wrdata file: return the sweep and a (columns, points) array, with names."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0][0] != "v-sweep":
+        raise ValueError(f"{path}: no header of vector names starting with 'v-sweep'")
+    names = lines[0][1:]
+    try:
+        table = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: a row of data is not numbers") from None
+    if table.ndim != 2 or table.shape[0] < 4 or table.shape[1] != len(names) + 1:
+        raise ValueError(f"{path}: {table.shape} values do not fit {len(names) + 1} columns of 4 rows or more")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: the sweep does not increase or a value is not finite")
+    return table[:, 0], table[:, 1:].T, names
+
+
+def read_paths(path, sign):
+    """Return the sweep and the (paths, points) currents into the copies, from ammeters whose
+    current is SIGN times the copy's."""
+    sweep, table, names = read_sweep(path)
+    count = len(dc_paths())
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} columns, not the {count} ammeter currents")
+    return sweep, sign * table
+
+
+# P-path deck
+# One idle copy and one copy a P-path setting (UP or DN at one ip), each with its own bias
+# block and its VDDI through an ammeter, so a setting's current is its copy's VDDI current
+# less the idle copy's. The mirrors' ratio moves with the DAC's current, so the bits do not
+# add: codes between the measured ones are interpolated over ip.
+
+PUMP_CODES = (1, 2, 4, 8, 12, 16, 24, 32, 48, 63)
+PUMP_HIGH = 0.25
+
+
+def pump_settings():
+    """Return (name, ip, up, dn) of every copy in the P-path deck, idle first."""
+    settings = [("idle", 0, False, False)]
+    settings += [(f"up{ip}", ip, True, False) for ip in PUMP_CODES]
+    settings += [(f"dn{ip}", ip, False, True) for ip in PUMP_CODES]
+    return settings
+
+
+def pump_deck(header, netlist, vdd):
+    """Return the DC deck of the P-path's UP and DN currents against VDDI."""
+    bandb = " ".join("vdd" for _ in range(ROWS))
+    fineb = " ".join("vdd" for _ in range(FINE_BITS))
+    lines = []
+    for index, (name, ip, up, dn) in enumerate(pump_settings()):
+        ipb = " ".join("0" if (ip >> k) & 1 else "vdd" for k in range(IP_BITS - 1, -1, -1))
+        ring = " ".join(f"r{index}_{k}" for k in range(8))
+        upb = "0" if up else "vdd"
+        down = "vdd" if dn else "0"
+        lines.append(f"* {name}\nVp{index} vddi vddi{index} 0\n"
+                     f"Xb{index} vdd 0 vdd acsc{index} pp{index} dcc{index} bias\n"
+                     f"Xa{index} acsc{index} acsc{index} vdd vdd sg13_lv_pmos w=8u l=1u ng=4\n"
+                     f"Xd{index} dcc{index} dcc{index} vdd vdd sg13_lv_pmos w=4u l=1u ng=2\n"
+                     f"Xp{index} vdd 0 vddi{index} vdd {ring} {bandb} {fineb} {ipb} {upb} {down} 0 pp{index} dco")
+    currents = " ".join(f"i(vp{k})" for k in range(len(pump_settings())))
+    body = f"""
+Vdd vdd 0 {vdd}
+Vi vddi 0 {vdd / 2:.4f}
+{chr(10).join(lines)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+dc Vi {DC_LOW} {vdd - PUMP_HIGH:.4f} {DC_STEP}
+wrdata pump.data {currents}
+.endc
+"""
+    return spice.deck("P-path currents against VDDI", header, netlist, body)
+
+
+def read_pump(path):
+    """Return the VDDI sweep and the UP and DN currents into VDDI, (PUMP_CODES, points) each."""
+    sweep, table, names = read_sweep(path)
+    settings = pump_settings()
+    if len(names) != len(settings):
+        raise ValueError(f"{path}: {len(names)} columns, not the {len(settings)} ammeter currents")
+    # each ammeter carries what its copy draws from VDDI
+    drawn = dict(zip((name for name, *_ in settings), table))
+    up = np.array([drawn["idle"] - drawn[f"up{ip}"] for ip in PUMP_CODES])
+    down = np.array([drawn[f"dn{ip}"] - drawn["idle"] for ip in PUMP_CODES])
+    return sweep, up, down
+
+
+# ring deck
+
+def window_of(level):
+    """Return how long a VDDI level is held: PERIODS periods at a low guess of the frequency."""
+    guess = max(150e6, 1.6e9 * (level - 0.42))
+    return max(MIN_WINDOW, PERIODS / guess)
+
+
+def ring_schedule(levels=LEVELS):
+    """Return (level, window start, window end) for each held VDDI level."""
+    schedule = []
+    time = FIRST_SETTLE
+    for level in levels:
+        start = time
+        end = start + window_of(level)
+        schedule.append((float(level), start, end))
+        time = end + SETTLE
+    return schedule
+
+
+def ring_deck(header, netlist, levels=LEVELS):
+    """Return the deck that holds VDDI at each level, the ring running with its real loads."""
+    schedule = ring_schedule(levels)
+    points = [(0.0, schedule[0][0])]
+    for (level, _, end), (next_level, _, _) in zip(schedule, schedule[1:]):
+        points += [(end, level), (end + RAMP, next_level)]
+    stop = schedule[-1][2]
+    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    bands, fines, ips = dco_ports()
+    codes = spice.held_codes(0, 0, CODE_RESISTANCE, BANDS, FINE_BITS, IP_BITS)
+    body = f"""
+.include {ROOT}/circuits/divider.sp
+
+* supply and held ring supply
+Vdd vdd 0 {{vdd}}
+Vi vddi 0 PWL({pwl})
+
+* lowest code: base row alone
+{codes}
+
+* P-path idle
+Vupb upb_s 0 {{vdd}}
+Rupb upb_s upb {CODE_RESISTANCE}
+Vdn dn_s 0 0
+Rdn dn_s dn {CODE_RESISTANCE}
+
+* bias and ACSC, bypassed: VCTRL sits at its quiescent level and does not follow the steps
+Vbiasen biasen_s 0 {{vdd}}
+Xbbiasen biasen biasen_s vdd 0 sg13g2_buf_1
+Xbias vdd 0 biasen ib_acsc ib_pp ib_dcc bias
+XMdcc ib_dcc ib_dcc vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+Ven en_s 0 0
+Xben en en_s vdd 0 sg13g2_buf_1
+Vrst rst_s 0 0
+Xbrst rst rst_s vdd 0 sg13g2_buf_1
+Xacsc vdd 0 vddi vrddi vctrl ib_acsc en rst acsc
+
+* oscillator and level shifter
+Xdco vdd 0 vddi vrddi p0 p1 p2 p3 n0 n1 n2 n3 {bands} {fines} {ips} upb dn vctrl ib_pp dco
+Xlvl vdd 0 vddi p0 n0 ck lvlshift
+
+* next stages: the divider's clock input and the duty corrector's input
+Xdivin1 divin1 ck vdd 0 sg13g2_inv_1
+Xdivin2 divin2 ck vdd vdd 0 sg13g2_and2_2
+Xdccin dccin ck vdd 0 sg13g2_inv_1
+
+.ic v(p0)=0 v(n0)=0.6 v(p1)=0.6 v(n1)=0 v(p2)=0 v(n2)=0.6 v(p3)=0.6 v(n3)=0
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+save v(p0) v(n0) v(vctrl) v(vrddi) i(vi)
+tran {SAMPLE:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
+linearize v(p0) v(n0) v(vctrl) v(vrddi) i(vi)
+wrdata ring.data v(p0) v(n0) v(vctrl) v(vrddi) i(vi)
+.endc
+"""
+    return spice.deck("Ring against held VDDI", header, netlist, body)
+
+
+def read_ring(path, schedule):
+    """Return frequency, current drawn from VDDI, VCTRL and VRDDI at each held level."""
+    waves = measure.read_wrdata(path)
+    t = waves["time"]
+    rises = measure.crossings(t, waves["v(p0)"] - waves["v(n0)"], 0.0, "rise")
+    result = {"vddi": [], "frequency": [], "current": [], "vctrl": [], "vrddi": []}
+    for level, start, end in schedule:
+        edges = rises[(rises >= start) & (rises <= end)]
+        if edges.size < 3:
+            raise ValueError(f"VDDI {level:.3f} V: {edges.size} ring edges in the window")
+        inside = (t >= edges[0]) & (t <= edges[-1])
+        span = t[inside][-1] - t[inside][0]
+        result["vddi"].append(level)
+        result["frequency"].append(measure.frequency(edges))
+        # the source delivers the ring's current, so its own current is negative
+        result["current"].append(-float(np.trapezoid(waves["i(vi)"][inside], t[inside]) / span))
+        result["vctrl"].append(float(np.mean(waves["v(vctrl)"][inside])))
+        result["vrddi"].append(float(np.mean(waves["v(vrddi)"][inside])))
+    return {name: np.array(values) for name, values in result.items()}
+
+
+@dataclasses.dataclass
+class Code:
+    """A band and fine code with the frequency and VDDI it is predicted to give."""
+    band: int
+    fine: int
+    frequency: float
+    vddi: float
+
+
+@dataclasses.dataclass
+class Characterisation:
+    """Measured DCR paths and ring curves at one corner, and the codes solved from them.
+
+    dcr_vddi, base, rows, fine: the DCR's current into VDDI against VDDI, in A, for the base
+    row, each band row (ROWS x points) and each fine bit (FINE_BITS x points), with VDD at vdd;
+    the same with VDD raised by SUPPLY_STEP in base_raised, rows_raised, fine_raised.
+    replica_vrddi, replica_base, replica_rows, replica_fine: the replica's current into VRDDI
+    against VRDDI (VDDI held at VDD), and replica_*_raised with VDD raised.
+    ring_vddi, ring_frequency, ring_current: the ring's frequency and the current that the
+    cell draws from VDDI (ring, level shifter input, VIC at the ACSC's VCTRL, minus the
+    base row) against held VDDI; load_current adds the base row back, so it is what the DCR's
+    rows and fine bits plus the base must deliver. vctrl and vrddi are the ACSC nodes there.
+    pump_vddi, up_current, down_current: the P-path's current into VDDI (UP) and out of it
+    (DN) for each ip in PUMP_CODES against VDDI.
+    """
+    vdd: float
+    dcr_vddi: np.ndarray
+    base: np.ndarray
+    rows: np.ndarray
+    fine: np.ndarray
+    base_raised: np.ndarray
+    rows_raised: np.ndarray
+    fine_raised: np.ndarray
+    replica_vrddi: np.ndarray
+    replica_base: np.ndarray
+    replica_rows: np.ndarray
+    replica_fine: np.ndarray
+    replica_base_raised: np.ndarray
+    replica_rows_raised: np.ndarray
+    replica_fine_raised: np.ndarray
+    ring_vddi: np.ndarray
+    ring_frequency: np.ndarray
+    ring_current: np.ndarray
+    load_current: np.ndarray
+    vctrl: np.ndarray
+    vrddi: np.ndarray
+    pump_vddi: np.ndarray
+    up_current: np.ndarray
+    down_current: np.ndarray
+
+    def __post_init__(self):
+        self._dcr = interpolate.CubicSpline(self.dcr_vddi, self._stack(self.base, self.rows, self.fine), axis=1)
+        self._dcr_raised = interpolate.CubicSpline(
+            self.dcr_vddi, self._stack(self.base_raised, self.rows_raised, self.fine_raised), axis=1)
+        self._frequency = interpolate.PchipInterpolator(self.ring_vddi, self.ring_frequency)
+        self._load = interpolate.PchipInterpolator(self.ring_vddi, self.load_current)
+        self._up = interpolate.CubicSpline(self.pump_vddi, self.up_current, axis=1)
+        self._down = interpolate.CubicSpline(self.pump_vddi, self.down_current, axis=1)
+
+    @staticmethod
+    def _stack(base, rows, fine):
+        return np.vstack([np.asarray(base)[None, :], np.asarray(rows), np.asarray(fine)])
+
+    @staticmethod
+    def _weights(band, fine):
+        """Return the 0/1 weight of the base, each row and each fine bit for a code."""
+        code_levels(band, fine)
+        rows = [1.0 if k < band else 0.0 for k in range(ROWS)]
+        bits = [float((fine >> k) & 1) for k in range(FINE_BITS)]
+        return np.array([1.0] + rows + bits)
+
+    def dcr_current(self, band, fine, vddi, raised=False):
+        """Return the DCR's current into VDDI at a code and VDDI."""
+        table = self._dcr_raised if raised else self._dcr
+        return float(self._weights(band, fine) @ table(vddi))
+
+    def dcr_conductance(self, band, fine, vddi):
+        """Return the DCR's small-signal conductance to VDDI, in S (minus dI/dVDDI)."""
+        return -float(self._weights(band, fine) @ self._dcr(vddi, 1))
+
+    def supply_conductance(self, band, fine, vddi):
+        """Return dI/dVDD of the DCR at fixed VDDI, in S."""
+        return (self.dcr_current(band, fine, vddi, True) - self.dcr_current(band, fine, vddi)) / SUPPLY_STEP
+
+    def pump_current(self, ip, vddi, up=True):
+        """Return the P-path's UP (or DN) current at code IP and VDDI."""
+        if not 0 <= ip < 2**IP_BITS:
+            raise ValueError(f"ip {ip} is not a {IP_BITS}-bit code")
+        if not self.pump_vddi[0] <= vddi <= self.pump_vddi[-1]:
+            raise ValueError(f"VDDI {vddi:.3f} V lies outside the P-path's measured range")
+        measured = (self._up if up else self._down)(vddi)
+        codes = np.array((0,) + PUMP_CODES, dtype=float)
+        return float(interpolate.PchipInterpolator(codes, np.concatenate(([0.0], measured)))(ip))
+
+    def frequency_at(self, vddi):
+        """Return the ring's frequency at a held VDDI."""
+        self._inside(vddi)
+        return float(self._frequency(vddi))
+
+    def _inside(self, vddi):
+        if not self.ring_vddi[0] <= vddi <= self.ring_vddi[-1]:
+            raise ValueError(f"VDDI {vddi:.3f} V lies outside the measured {self.ring_vddi[0]:.3f} to "
+                             f"{self.ring_vddi[-1]:.3f} V")
+
+    def operating_point(self, band, fine):
+        """Return (frequency, VDDI) where the DCR's current meets the cell's load, or None
+        when that VDDI lies outside the measured levels."""
+        low, high = self.ring_vddi[0], self.ring_vddi[-1]
+
+        def excess(v):
+            return self.dcr_current(band, fine, v) - float(self._load(v))
+
+        if excess(low) < 0 or excess(high) > 0:
+            return None
+        vddi = optimize.brentq(excess, low, high, xtol=1e-7)
+        return float(self._frequency(vddi)), float(vddi)
+
+    def gain(self, band, fine):
+        """Return K_vdd * R_eff in Hz/A at a code: the frequency moved by charge into VDDI."""
+        _, vddi = self._solved(band, fine)
+        k_vdd = float(self._frequency(vddi, 1))
+        conductance = float(self._load(vddi, 1)) + self.dcr_conductance(band, fine, vddi)
+        return k_vdd / conductance
+
+    def _solved(self, band, fine):
+        point = self.operating_point(band, fine)
+        if point is None:
+            raise ValueError(f"band {band}, fine {fine} runs outside the measured VDDI levels")
+        return point
+
+    def code_for(self, frequency):
+        """Return the Code that gives FREQUENCY, in the band that puts the fine code nearest mid."""
+        found = []
+        for band in range(BANDS):
+            low = self.operating_point(band, 0)
+            high = self.operating_point(band, FINE_MAX)
+            if low is None or high is None or not low[0] <= frequency <= high[0]:
+                continue
+            fine = self._fine_for(band, frequency)
+            point = self._solved(band, fine)
+            found.append(Code(band, fine, point[0], point[1]))
+        if not found:
+            raise ValueError(f"no band reaches {frequency / 1e6:.2f} MHz within the measured VDDI levels")
+        return min(found, key=lambda code: abs(code.fine - FINE_MID))
+
+    def _fine_for(self, band, frequency):
+        """Return the fine code of BAND whose frequency is nearest FREQUENCY."""
+        low, high = 0, FINE_MAX
+        while high - low > 1:
+            middle = (low + high) // 2
+            if self._solved(band, middle)[0] < frequency:
+                low = middle
+            else:
+                high = middle
+        return min((low, high), key=lambda fine: abs(self._solved(band, fine)[0] - frequency))
+
+    def curves(self):
+        """Return every measured curve as plain lists, for a fit or a report."""
+        out = {}
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            out[field.name] = value.tolist() if isinstance(value, np.ndarray) else value
+        return out
+
+
+def characterise(header, netlist, folder, levels=LEVELS, workers=2):
+    """Run the DC and ring decks at the corner of HEADER and return the Characterisation."""
+    require_cells(netlist, ("dco", "bias", "acsc", "lvlshift"))
+    vdd = supply_level(header)
+    folder = pathlib.Path(folder)
+    schedule = ring_schedule(levels)
+    jobs = [(ring_deck(header, netlist, levels), folder / "codes_ring", "ring"),
+            (dc_deck(header, netlist, vdd), folder / "codes_dc", "dcr"),
+            (pump_deck(header, netlist, vdd), folder / "codes_pump", "pump")]
+    spice.run_all(jobs, workers)
+
+    dc = folder / "codes_dc"
+    # VDD's ammeters carry each copy's DCR current; the replica's current leaves through Vr
+    dcr_vddi, dcr = read_paths(dc / "dcr.data", 1.0)
+    _, dcr_raised = read_paths(dc / "dcr_raised.data", 1.0)
+    replica_vrddi, replica = read_paths(dc / "replica.data", -1.0)
+    _, replica_raised = read_paths(dc / "replica_raised.data", -1.0)
+    ring = read_ring(folder / "codes_ring" / "ring.data", schedule)
+    pump_vddi, up, down = read_pump(folder / "codes_pump" / "pump.data")
+
+    def split(table):
+        base = table[0]
+        return base, table[1:1 + ROWS] - base, table[1 + ROWS:] - base
+
+    base, rows, fine = split(dcr)
+    base_raised, rows_raised, fine_raised = split(dcr_raised)
+    replica_base, replica_rows, replica_fine = split(replica)
+    replica_base_raised, replica_rows_raised, replica_fine_raised = split(replica_raised)
+    base_at_levels = interpolate.CubicSpline(dcr_vddi, base)(ring["vddi"])
+    return Characterisation(
+        vdd=vdd, dcr_vddi=dcr_vddi, base=base, rows=rows, fine=fine,
+        base_raised=base_raised, rows_raised=rows_raised, fine_raised=fine_raised,
+        replica_vrddi=replica_vrddi, replica_base=replica_base, replica_rows=replica_rows,
+        replica_fine=replica_fine, replica_base_raised=replica_base_raised,
+        replica_rows_raised=replica_rows_raised, replica_fine_raised=replica_fine_raised,
+        ring_vddi=ring["vddi"], ring_frequency=ring["frequency"], ring_current=ring["current"],
+        load_current=ring["current"] + base_at_levels, vctrl=ring["vctrl"], vrddi=ring["vrddi"],
+        pump_vddi=pump_vddi, up_current=up, down_current=down)
