@@ -1,14 +1,41 @@
-"""Logic reset test in Icarus."""
+"""Logic bench: reset test in Icarus, then cases that close the loop around the model."""
 
+import dataclasses
+import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
 import tempfile
+import time as clock
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "logic_reset_tb.sv"
+sys.path.insert(0, str(ROOT))
+
+from doorail import cosim, spice  # noqa: E402
+from model import card, deck  # noqa: E402
+
+RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
+CARD = ROOT / "model" / "ring_tt.sp"
+T_REF = deck.T_REF
+
+# limits the cases hold the loop to
+LOCK_ERROR = 200e-12        # phase error in lock
+RELOCK_TIME = 2e-6          # after a hop
+COLD_START_TIME = 30e-6     # enable to LOCK
+
+# register defaults the checks rely on
+BIAS_CYCLES = 32
+SETTLE_CYCLES = 64
+ACSC_CYCLES = 12
+THRESHOLD_CODES = 128
+
+# time steps: phase checks need the finer one
+FINE_STEP = 40e-12
+COARSE_STEP = 60e-12
 
 
 def run(command, folder):
@@ -21,38 +48,554 @@ def run(command, folder):
     return result.stdout
 
 
-def main():
-    if "SIGNOFF_DIR" in os.environ:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        folder.mkdir(parents=True, exist_ok=True)
-        reset_test(folder)
-    else:
-        with tempfile.TemporaryDirectory(prefix="logic_") as folder:
-            reset_test(pathlib.Path(folder))
-
-
 def reset_test(folder):
-    """Compile and run the reset test in FOLDER and print its figure."""
+    """Compile and run the reset test in FOLDER and return the count of unknown output bits."""
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise RuntimeError("no logic sources in rtl/")
-
-    # Compile the logic with its reset test
     image = folder / "logic_reset.vvp"
-    run(["iverilog", "-g2012", "-s", "logic_reset_tb", "-o", str(image), str(BENCH)]
+    run(["iverilog", "-g2012", "-s", "logic_reset_tb", "-o", str(image), str(RESET_BENCH)]
         + [str(path) for path in sources], folder)
-
-    # Simulate and read the count of unknown outputs
     log = run(["vvp", "-n", str(image)], folder)
     counts = re.findall(r"^unknown output bits: (\d+)$", log, re.MULTILINE)
     if len(counts) != 1:
         raise RuntimeError("the reset test printed no count of unknown output bits")
-    print(f"reset_unknowns = {int(counts[0])}")
+    return int(counts[0])
+
+
+# runs and cases
+
+@dataclasses.dataclass
+class Run:
+    """One model run and the cases judged on it."""
+
+    name: str
+    scenario: deck.Scenario
+    cases: list
+    resets: list = dataclasses.field(default_factory=list)    # (start, stop) of RST_N low
+    result: object = None
+    error: str = None
+
+
+def deck_with_resets(scenario, resets, osdi, library, name):
+    """Return a scenario's deck with RST_N pulled low over each (start, stop)."""
+    text = deck.deck_text(scenario, osdi, library, name)
+    found = re.search(r"^Vrst RST_N_S 0 pwl\(0 0 (\S+) 0 (\S+) (\S+)\)$", text, re.M)
+    if not found:
+        raise ValueError("the deck's reset source has an unexpected form")
+    high = found.group(3)
+    points = f"0 0 {found.group(1)} 0 {found.group(2)} {high}"
+    for start, stop in resets:
+        points += f" {start:.6e} {high} {start + 50e-12:.6e} 0 {stop:.6e} 0 {stop + 50e-12:.6e} {high}"
+    return text.replace(found.group(0), f"Vrst RST_N_S 0 pwl({points})")
+
+
+def execute(job, built, folder):
+    """Run one Run in its own folder and keep its result or the reason it failed."""
+    osdi, library = built
+    where = folder / job.name
+    start = clock.monotonic()
+    try:
+        if job.resets:
+            print(f"logic: running {job.name} ({job.scenario.stop * 1e6:.1f} us)", file=sys.stderr)
+            spice.run(deck_with_resets(job.scenario, job.resets, osdi, library, job.name), where, job.name)
+            job.result = deck.Result(where, job.name, job.scenario, clock.monotonic() - start)
+        else:
+            job.result = deck.run(job.scenario, where, job.name, built)
+    except (spice.SimulationError, ValueError, OSError) as problem:
+        job.error = str(problem)
+    return job
+
+
+def execute_all(jobs, built, folder, workers=spice.DECKS_AT_ONCE):
+    """Run the jobs two at a time."""
+    import concurrent.futures
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: execute(job, built, folder), jobs))
+
+
+# measurements on a run
+
+def changes(result, nets, start=0.0):
+    """Return the times after START at which any of NETS changes."""
+    times = np.unique(np.concatenate([result.nets[net][0] for net in nets]))
+    return times[times > start]
+
+
+def band_changes(result, start=0.0):
+    """Return (time, band before, band after) for every change of the band after START."""
+    nets = [f"BANDB{k}" for k in range(card.BANDS - 1)]
+    found = []
+    for t in changes(result, nets, start):
+        before, after = result.band(t - 1e-12), result.band(t + 1e-12)
+        if before != after:
+            found.append((float(t), int(before), int(after)))
+    return found
+
+
+def unknowns(result, start=0.0):
+    """Return the recorded nets that are unknown at START or at some time after it."""
+    bad = []
+    for net, (times, values) in result.nets.items():
+        index = max(np.searchsorted(times, start, side="right") - 1, 0)
+        if np.any(values[index:] < 0):
+            bad.append(net)
+    return bad
+
+
+def rises(result, net, start=0.0, stop=math.inf):
+    times = result.edges(net)
+    return times[(times > start) & (times <= stop)]
+
+
+def falls(result, net, start=0.0, stop=math.inf):
+    times, values = result.nets[net]
+    previous = np.r_[values[:1], values[:-1]]
+    fallen = times[(values == 0) & (previous == 1)]
+    return fallen[(fallen > start) & (fallen <= stop)]
+
+
+def worst_error(result, start, stop):
+    """Return the largest phase error magnitude between START and STOP (inf if none paired)."""
+    t, error = result.phase_errors(start)
+    inside = t <= stop
+    if not np.any(inside):
+        return math.inf
+    return float(np.max(np.abs(error[inside])))
+
+
+def frequency_error(result, start, stop, target):
+    """Return the ring's mean frequency between START and STOP as a fraction off TARGET."""
+    return deck.frequency_of(result, start, stop) / target - 1
+
+
+def loaded_entry(result, hop):
+    """Return the band and fine code that a hop at HOP loaded, read just before its release."""
+    release = rises(result, "RSTB", hop)
+    if release.size == 0:
+        raise ValueError(f"the divider was not released after the hop at {hop * 1e6:.2f} us")
+    at = release[0] - 0.25 * T_REF
+    return int(result.band(at)), int(result.fine(at))
+
+
+def outcome(ok, text):
+    return bool(ok), text
+
+
+# checks shared by the cases
+
+def check_acsc(result, start=0.0):
+    """Every band change after START comes with ACSC_RST high over the next eight REF cycles."""
+    period = result.scenario.reference.period
+    missed = [(t, a, b) for t, a, b in band_changes(result, start)
+              if not (result.level("ACSC_RST", t + 0.5 * period) == 1
+                      and result.level("ACSC_RST", t + 8 * period) == 1)]
+    return missed, len(band_changes(result, start))
+
+
+def check_cold_start(result, n, target):
+    enable = result.enable_time()
+    lock = result.lock_time()
+    if lock is None:
+        return outcome(False, "LOCK never rose")
+    clock_on = rises(result, "CLK_EN")
+    notes = [f"LOCK {1e6 * (lock - enable):.2f} us after the enable"]
+    ok = lock - enable <= COLD_START_TIME
+    if clock_on.size != 1 or falls(result, "CLK_EN").size:
+        ok = False
+        notes.append("CLK_EN did not rise exactly once and stay high")
+    elif not enable + (BIAS_CYCLES + SETTLE_CYCLES) * result.scenario.reference.period <= clock_on[0] <= lock:
+        ok = False
+        notes.append(f"CLK_EN rose at {1e6 * (clock_on[0] - enable):.2f} us")
+    if rises(result, "CAL_FAIL").size:
+        ok = False
+        notes.append("CAL_FAIL rose")
+    stop = result.end
+    error = worst_error(result, stop - 20 * T_REF, stop)
+    offset = frequency_error(result, lock, stop, target)
+    notes.append(f"last 20 cycles {error * 1e12:.0f} ps, frequency {offset * 100:+.3f} %")
+    ok = ok and error <= LOCK_ERROR and abs(offset) < 1e-3
+    return outcome(ok, ", ".join(notes))
+
+
+def check_hops(result, hops, settle=RELOCK_TIME, lock_held=None):
+    """Each (time, N) hop relocks: the phase error stays inside the limit from SETTLE after it to
+    the next hop, LOCK falls at it, CLK_EN stays high and no calibration fails."""
+    ok, notes, worst = True, [], 0.0
+    ends = [t for t, _ in hops[1:]] + [result.end]
+    for (at, n), end in zip(hops, ends):
+        error = worst_error(result, at + settle, end)
+        worst = max(worst, error)
+        if error > LOCK_ERROR:
+            ok = False
+            notes.append(f"hop to {n} at {at * 1e6:.2f} us: {error * 1e12:.0f} ps after {settle * 1e6:.1f} us")
+        if result.level("LOCK", at + 4 * T_REF) != 0:
+            ok = False
+            notes.append(f"LOCK held through the hop to {n}")
+        divp = sum(result.level(f"DIVP{k}", end - T_REF) << k for k in range(3)) \
+            if "DIVP0" in result.nets else None
+        if divp is not None and divp != n - 8:
+            ok = False
+            notes.append(f"DIVP reads {divp + 8} after the hop to {n}")
+    if falls(result, "CLK_EN", hops[0][0]).size:
+        ok = False
+        notes.append("CLK_EN fell")
+    if rises(result, "CAL_FAIL").size:
+        ok = False
+        notes.append("CAL_FAIL rose")
+    notes.append(f"worst {worst * 1e12:.0f} ps from {settle * 1e6:.1f} us after each hop")
+    return outcome(ok, "; ".join(notes))
+
+
+def check_parked(result, n):
+    """A reference outside every band: CAL_FAIL, no LOCK, and nothing moves after it."""
+    failed = rises(result, "CAL_FAIL")
+    if failed.size != 1:
+        return outcome(False, f"CAL_FAIL rose {failed.size} times")
+    at = failed[0]
+    moved = changes(result, [f"BANDB{k}" for k in range(15)] + [f"FINEB{k}" for k in range(12)]
+                    + ["RSTB", "ACSC_RST", "LOCK"], at + 2 * T_REF)
+    ok = rises(result, "LOCK").size == 0 and moved.size == 0 and result.end - at > 2e-6
+    return outcome(ok, f"CAL_FAIL {1e6 * (at - result.enable_time()):.2f} us after the enable, "
+                       f"band {result.band(at)}, fine {result.fine(at)}, {moved.size} changes after it")
+
+
+# the cases
+
+class Bench:
+    """Builds the runs from the card and judges them."""
+
+    def __init__(self, card_path):
+        self.card = str(card_path)
+        self.p = card.read_card(card_path)
+        self.vdd = self.p["vdd0"]
+        self.temp = self.p["temp0"]
+
+        # P-path codes for g = 0.3 on this card, written as a user would after characterisation
+        self.ip = {n: card.ip_for(self.p, n, *self.codes(n)) for n in range(8, 16)}
+
+    def codes(self, n, vdd=None, temp=None, f_ref=deck.F_REF):
+        """Return N's band and fine code at a supply, temperature and reference."""
+        return card.codes_for(self.p, n * f_ref, vdd, temp)
+
+    def frequency(self, band, fine, vdd=None, temp=None):
+        return card.operating_point(self.p, card.conductance_between(self.p, band, fine), vdd, temp)[1]
+
+    def vddi(self, band, fine, vdd=None, temp=None):
+        return card.operating_point(self.p, card.conductance_between(self.p, band, fine), vdd, temp)[0]
+
+    def scenario(self, stop, n, preload=(), step=COARSE_STEP, f_ref=deck.F_REF, **extra):
+        """Return a scenario that starts at N, from the table where N is preloaded."""
+        entries = {m: self.codes(m, extra.get("vdd0"), extra.get("temp0"), f_ref) for m in preload}
+        vdd0, temp0 = extra.pop("vdd0", None), extra.pop("temp0", None)
+        if n in entries:
+            vddi0 = self.vddi(*entries[n], vdd0, temp0)
+            extra.setdefault("start_times", (1, SETTLE_CYCLES))
+        else:
+            vddi0 = self.p["v0"]
+        extra.setdefault("reference", deck.Reference(period=1 / f_ref))
+        extra.setdefault("ip", self.ip)
+        return deck.Scenario(card=self.card, stop=stop, n=n, preload=entries, max_step=step,
+                             vddi0=vddi0, **extra)
+
+    def runs(self):
+        """Return every run with its cases, except the second pass of the hop after a step."""
+        runs = []
+
+        # cold start with the search at both ends of the range
+        for n in (15, 8):
+            scenario = self.scenario(27e-6, n, stop_after_lock=1.5e-6)
+            runs.append(Run(f"cold_n{n}", scenario, [
+                (f"cold_start_n{n}", lambda r, n=n: check_cold_start(r, n, n * deck.F_REF))]))
+
+        # hop 8 -> 15 -> 8 from the table: N = 8 from its preload, both hops after LOCK
+        scenario = self.scenario(25e-6, 8, preload=(8, 15), step=FINE_STEP,
+                                 requests=[(10e-6, 15), (19e-6, 8)])
+        runs.append(Run("hop_table", scenario, [
+            ("hop_8_15_8_table", lambda r: self.check_hop_table(r, [(10e-6, 15), (19e-6, 8)]))]))
+
+        # every neighbouring hop, then N written outside 8..15
+        order = list(range(9, 16)) + list(range(14, 7, -1))
+        hops = [(4e-6 + 2.5e-6 * k, n) for k, n in enumerate(order)]
+        last = hops[-1][0] + 2.5e-6
+        writes = [(last, 1, 5), (last + 1e-6, 1, 16), (last + 2e-6, 1, 8)]
+        scenario = self.scenario(last + 3e-6, 8, preload=range(8, 16), step=FINE_STEP,
+                                 requests=hops, writes=writes)
+        runs.append(Run("neighbours", scenario, [
+            ("neighbouring_hops", lambda r: check_hops(r, hops)),
+            ("n_outside_range", lambda r: self.check_refused(r, last))]))
+
+        # loss of lock: REF stops for six periods, then recovery
+        scenario = self.scenario(26e-6, 12, preload=(12,),
+                                 reference=deck.Reference(steps=[(11e-6, 6 * T_REF)]))
+        runs.append(Run("loss", scenario, [("loss_of_lock_and_recovery", lambda r: self.check_loss(r, 11e-6))]))
+
+        # references below the lowest band and above the highest
+        below = 0.97 * self.frequency(0, 0) / 8
+        above = 1.03 * self.frequency(15, card.FINE_FULL) / 15
+        for name, n, f_ref in (("below", 8, below), ("above", 15, above)):
+            scenario = self.scenario(18e-6, n, f_ref=f_ref, start_times=(1, SETTLE_CYCLES))
+            runs.append(Run(name, scenario, [(f"reference_{name}_every_band", lambda r, n=n: check_parked(r, n))]))
+
+        # the ideal fine position on a code boundary
+        band, fine = self.codes(12)
+        boundary = math.floor(fine) + 0.5
+        f_ref = self.frequency(band, boundary) / 12
+        scenario = self.scenario(16e-6, 12, f_ref=f_ref, preload=(12,))
+        scenario.preload[12] = (band, boundary - 40)
+        runs.append(Run("boundary", scenario, [
+            ("fine_on_code_boundary", lambda r, b=band, x=boundary: self.check_boundary(r, b, x))]))
+
+        # targets in the upper and lower part of a band at both ends of the range
+        for n in (8, 15):
+            band, _ = self.codes(n)
+            for part, fine in (("upper", 3500.0), ("lower", 600.0)):
+                f_ref = self.frequency(band, fine) / n
+                scenario = self.scenario(30e-6, n, f_ref=f_ref, stop_after_lock=1e-6)
+                runs.append(Run(f"{part}_n{n}", scenario, [
+                    (f"band_{part}_part_n{n}",
+                     lambda r, n=n, f=f_ref: check_cold_start(r, n, n * f))]))
+
+        # a wrong stored code: about 1 % fast
+        band, fine = self.codes(15)
+        scenario = self.scenario(22e-6, 15, preload=(15,))
+        scenario.preload[15] = (band, fine + 0.01 * self.frequency(band, fine) / self.code_slope(band, fine))
+        runs.append(Run("wrong_code", scenario, [("wrong_stored_code", self.check_wrong_code)]))
+
+        # relock at 15 after supply and temperature moved while at 8
+        moves = dict(vdd=[(0, self.vdd), (11e-6, self.vdd), (14e-6, self.vdd - 0.02)],
+                     temp=[(0, self.temp), (11e-6, self.temp), (14e-6, self.temp + 50)])
+        requests = [(9e-6, 8), (27e-6, 15)]
+        scenario = self.scenario(30e-6, 15, preload=(8, 15), step=FINE_STEP, requests=requests, **moves)
+        runs.append(Run("drift_relock", scenario, [
+            ("relock_after_supply_and_temperature", lambda r: check_hops(r, [requests[1]]))]))
+
+        # supply and temperature ramps with LOCK held
+        for n in (8, 15):
+            ramp = dict(vdd=[(0, 1.26), (11e-6, 1.26), (41e-6, 1.14)],
+                        temp=[(0, -40.0), (11e-6, -40.0), (41e-6, 125.0)])
+            scenario = self.scenario(43e-6, n, preload=(n,), vdd0=1.26, temp0=-40.0, **ramp)
+            runs.append(Run(f"ramp_n{n}", scenario, [
+                (f"supply_temperature_ramp_n{n}", lambda r: self.check_held(r, 11e-6))]))
+
+        # +-5 mV at 10 kHz about a band boundary: one band step for the one crossing
+        band, _ = self.codes(15)
+        swing = self.codes_per_volt(15, band) * 0.005
+        f_ref = self.frequency(band, THRESHOLD_CODES + 0.5 * swing) / 15
+        start = 9e-6
+        wobble = [(0, self.vdd), (start, self.vdd)] + [
+            (start + t, self.vdd + 0.005 * math.sin(2 * math.pi * 1e4 * t)) for t in np.arange(0.5e-6, 50.01e-6, 0.5e-6)]
+        scenario = self.scenario(start + 50e-6, 15, f_ref=f_ref, preload=(15,), vdd=wobble)
+        scenario.preload[15] = (band, THRESHOLD_CODES + 0.5 * swing)
+        runs.append(Run("wobble", scenario, [("supply_wobble_band_boundary", lambda r: self.check_wobble(r, start))]))
+
+        # reset in the middle of a hop, then a start from a fresh preload
+        release = 8e-6 + 8 * T_REF
+        restart = [(release + (4 + 2 * k) * T_REF, a, d) for k, (a, d) in enumerate(
+            cosim.preload(15, *self.entry(15)) + cosim.start_times(1, SETTLE_CYCLES) + cosim.request(15)
+            + cosim.control())]
+        scenario = self.scenario(22e-6, 8, preload=(8, 15), requests=[(8e-6, 15)], writes=restart)
+        runs.append(Run("reset_hop", scenario, [
+            ("reset_mid_hop", lambda r: self.check_reset(r, 8e-6 + 4 * T_REF, release, restart[-1][0]))],
+            resets=[(8e-6 + 4 * T_REF, release)]))
+        return runs
+
+    # helpers on the card
+
+    def entry(self, n):
+        band, fine = self.codes(n)
+        return band, int(round(fine * 256))
+
+    def code_slope(self, band, fine):
+        """Return df/dcode in Hz at a code."""
+        return self.frequency(band, fine + 1) - self.frequency(band, fine)
+
+    def codes_per_volt(self, n, band):
+        """Return how many fine codes the loop moves for a volt of VDD at N's code."""
+        _, fine = self.codes(n)
+        _, moved = card.codes_for(self.p, n * deck.F_REF, self.vdd + 0.001)
+        return abs(moved - fine) / 0.001
+
+    # case checks
+
+    def check_hop_table(self, result, hops):
+        ok, text = check_hops(result, hops)
+        # the entry N = 8 loads at the second hop is the code the loop held at the first
+        first, second = hops[0][0], hops[1][0]
+        held = result.fine(first - T_REF), result.band(first - T_REF)
+        loaded = loaded_entry(result, second)[::-1]
+        locked = result.level("LOCK", first - T_REF) == 1 and result.level("LOCK", second - T_REF) == 1
+        same = loaded[1] == held[1] and abs(loaded[0] - held[0]) <= 8
+        searched = result.ip(second + 8 * T_REF) == 0
+        text += (f"; N = 8 held band {held[1]} fine {held[0]}, loaded band {loaded[1]} fine {loaded[0]}"
+                 f"; LOCK before both hops {'yes' if locked else 'no'}")
+        return outcome(ok and same and locked and not searched, text)
+
+    def check_refused(self, result, at):
+        """N = 5 and 16 are refused and flagged, N = 8 clears the flag, and no hop starts."""
+        flag = [int(result.level("N_REFUSED", at + k * 1e-6 + 0.5e-6)) for k in range(3)]
+        hopped = falls(result, "RSTB", at - T_REF).size
+        ok = flag == [1, 1, 0] and hopped == 0
+        return outcome(ok, f"N_REFUSED after N = 5, 16, 8: {flag}; divider held {hopped} times")
+
+    def check_loss(self, result, at):
+        lock = result.lock_time()
+        lost = falls(result, "LOCK", at)
+        back = rises(result, "LOCK", at)
+        if lock is None or lock > at or lost.size == 0 or back.size == 0:
+            return outcome(False, f"LOCK first {lock}, lost {lost.size} times, regained {back.size} times after the step")
+        error = worst_error(result, result.end - 20 * T_REF, result.end)
+        failed = rises(result, "CAL_FAIL").size
+        ok = lost[0] - at < 4 * 32 * T_REF and error <= LOCK_ERROR and not failed
+        return outcome(ok, f"LOCK lost {1e6 * (lost[0] - at):.2f} us after the step, regained after "
+                           f"{1e6 * (back[0] - at):.2f} us, last 20 cycles {error * 1e12:.0f} ps")
+
+    def check_boundary(self, result, band, boundary):
+        lock = result.lock_time()
+        if lock is None:
+            return outcome(False, "LOCK never rose")
+        ref = result.edges("REF")
+        ref = ref[ref > lock]
+        fine = np.array([result.fine(t) for t in ref])
+        bands = {int(result.band(t)) for t in ref}
+        ok = bands == {band} and np.all(np.abs(fine - boundary) <= 8) and falls(result, "LOCK", lock).size == 0
+        return outcome(ok, f"LOCK {1e6 * (lock - result.enable_time()):.2f} us after the start, fine "
+                           f"{fine.min()}..{fine.max()} about {boundary}")
+
+    def check_wrong_code(self, result):
+        lock = result.lock_time()
+        if lock is None:
+            return outcome(False, "LOCK never rose")
+        t, error = result.phase_errors(result.enable_time())
+        locked = np.array([result.level("LOCK", x) for x in t]) == 1
+        worst_locked = float(np.max(np.abs(error[locked]))) if np.any(locked) else math.inf
+        early = float(np.max(np.abs(error[t < lock])))
+        ok = worst_locked <= LOCK_ERROR
+        return outcome(ok, f"phase error up to {early * 1e12:.0f} ps before LOCK, "
+                           f"{worst_locked * 1e12:.0f} ps while LOCK is high, LOCK after {1e6 * (lock - result.enable_time()):.2f} us")
+
+    def check_held(self, result, start):
+        lock = result.lock_time()
+        if lock is None or lock > start:
+            return outcome(False, f"LOCK not high when the ramp starts ({lock})")
+        dropped = falls(result, "LOCK", lock)
+        steps = band_changes(result, start)
+        error = worst_error(result, start, result.end)
+        ok = dropped.size == 0 and rises(result, "CAL_FAIL").size == 0
+        return outcome(ok, f"LOCK dropped {dropped.size} times, {len(steps)} band steps, "
+                           f"worst phase error {error * 1e12:.0f} ps during the ramp")
+
+    def check_wobble(self, result, start):
+        lock = result.lock_time()
+        if lock is None or lock > start:
+            return outcome(False, f"LOCK not high when the wobble starts ({lock})")
+        steps = band_changes(result, start)
+        dropped = falls(result, "LOCK", lock)
+        ok = len(steps) == 1 and dropped.size == 0
+        text = ", ".join(f"{b0}->{b1} at {1e6 * (t - start):.1f} us" for t, b0, b1 in steps) or "no band step"
+        return outcome(ok, f"{len(steps)} band steps ({text}), LOCK dropped {dropped.size} times")
+
+    def check_reset(self, result, low, high, enable):
+        bad = unknowns(result, low)
+        after = high + 2 * T_REF
+        quiet = {net: result.level(net, after) for net in ("RSTB", "LOCK", "CAL_FAIL", "CLK_EN", "ACSC_RST")}
+        reset_state = all(v == 0 for v in quiet.values()) and result.band(after) == 0 and result.fine(after) == 2048
+        lock = rises(result, "LOCK", enable)
+        ok = not bad and reset_state and lock.size > 0
+        return outcome(ok, f"unknown nets {bad or 'none'}, outputs at reset after release "
+                           f"{'yes' if reset_state else quiet}, LOCK again "
+                           f"{f'{1e6 * (lock[0] - enable):.2f} us after the enable' if lock.size else 'never'}")
+
+
+def hop_after_step(bench, folder, built):
+    """Run the hop five REF cycles after a tracking step: a first pass finds the step, a second
+    hops away after it and back, and the entry loaded on the way back must be the one from
+    before the step."""
+    band, _ = bench.codes(15)
+    slope = bench.codes_per_volt(15, band)
+    f_ref = bench.frequency(band, THRESHOLD_CODES + 40) / 15
+    rise = [(0, bench.vdd), (11e-6, bench.vdd), (12e-6, bench.vdd + 200 / slope)]
+
+    def scenario(stop, requests=()):
+        made = bench.scenario(stop, 15, f_ref=f_ref, preload=(8, 15), vdd=rise, requests=list(requests))
+        made.preload[15] = (band, THRESHOLD_CODES + 40.0)
+        return made
+
+    first = execute(Run("step_find", scenario(16e-6), []), built, folder)
+    if first.error:
+        return [("hop_after_tracking_step", (False, f"first pass failed: {first.error}"))], [first]
+    steps = band_changes(first.result, 11e-6)
+    if not steps:
+        return [("hop_after_tracking_step", (False, "no tracking step in the first pass"))], [first]
+    step_at, before, after = steps[0]
+    edges = first.scenario.reference.rising_edges(step_at + 10 * T_REF)
+    hop_at = edges[np.searchsorted(edges, step_at) + 4]
+    back_at = hop_at + 3e-6
+    second = execute(Run("step_hop", scenario(back_at + 3e-6, [(hop_at, 8), (back_at, 15)]), []), built, folder)
+    if second.error:
+        return [("hop_after_tracking_step", (False, f"second pass failed: {second.error}"))], [first, second]
+    result = second.result
+    steps = band_changes(result, 11e-6)
+    if not steps or abs(steps[0][0] - step_at) > T_REF:
+        return [("hop_after_tracking_step", (False, "the second pass stepped at another time"))], [first, second]
+    cycles = (hop_at - step_at) / first.scenario.reference.period
+    loaded = loaded_entry(result, back_at)
+    ok = loaded[0] == before and result.level("LOCK", step_at + T_REF) == 1
+    return [("hop_after_tracking_step",
+             (ok, f"band {before}->{after} with LOCK high, hop {cycles:.1f} cycles later, entry loaded "
+                  f"back: band {loaded[0]} fine {loaded[1]} (the band before the step is {before})"))], [first, second]
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    only = sys.argv[1].split(",") if len(sys.argv) > 1 else None
+
+    # Reset test in Icarus
+    print(f"reset_unknowns = {reset_test(folder)}")
+
+    # Build the model and the logic, then run every case two at a time
+    built = deck.build(folder / "build")
+    bench = Bench(CARD)
+    jobs = [job for job in bench.runs() if only is None or job.name in only]
+    print(f"logic: {len(jobs)} runs on {CARD.name}", file=sys.stderr)
+    jobs = execute_all(jobs, built, folder)
+    verdicts = []
+    if only is None or "step_hop" in only:
+        verdicts, extra = hop_after_step(bench, folder, built)
+        jobs += extra
+
+    # Judge the cases of each run; a run that failed fails its cases
+    for job in jobs:
+        for name, check in job.cases:
+            if job.error:
+                verdicts.append((name, (False, f"run {job.name} failed: {job.error}")))
+                continue
+            try:
+                verdicts.append((name, check(job.result)))
+            except (ValueError, IndexError, KeyError) as problem:
+                verdicts.append((name, (False, f"check could not be made: {problem}")))
+
+    # ACSC reset after every band change, over every run
+    missed, total = [], 0
+    for job in jobs:
+        if job.result is not None:
+            skip = max([stop for _, stop in job.resets] + [job.scenario.reference.first + T_REF])
+            found, count = check_acsc(job.result, skip)
+            missed += [(job.name, t) for t, _, _ in found]
+            total += count
+    verdicts.append(("acsc_reset_every_band_change",
+                     (not missed and total > 0, f"{total} band changes, {len(missed)} without ACSC_RST"
+                      + (": " + ", ".join(f"{n} {t * 1e6:.2f} us" for n, t in missed[:5]) if missed else ""))))
+
+    # List every case and count the failures
+    failures = 0
+    for name, (ok, text) in verdicts:
+        failures += 0 if ok else 1
+        print(f"case {name}: {'pass' if ok else 'FAIL'} ({text})")
+    print(f"cases = {len(verdicts)}")
+    print(f"failures = {failures}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, RuntimeError) as error:
-        print(f"logic bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("logic bench", main)

@@ -97,6 +97,7 @@ module sequencer #(
   logic [7:0]              refresh_count;
   logic signed [25:0]      total;
   logic signed [25:0]      snapshot;
+  logic signed [25:0]      entry_total;
   logic                    snapshot_valid;
   logic signed [25:0]      drift;
   logic                    learning;
@@ -126,6 +127,8 @@ module sequencer #(
   // Frequency as DCR conductance in 1/2^FRACTION_BITS fine codes, for the drift of the entries
   assign total = $signed({2'b00, 24'(band) * 24'(band_step_size)}) + $signed({6'd0, accumulator});
   assign drift = total - snapshot;
+  assign entry_total = $signed({2'b00, 24'(entry_band) * 24'(band_step_size)})
+                     + $signed({6'd0, entry_accumulator});
 
   // Judge rails and crossings only on a code the integral path has stepped to itself
   assign quiet = steady && !load && !move && !gear_set;
@@ -288,13 +291,18 @@ module sequencer #(
                 load_value <= entry_accumulator;
                 gear_set   <= 1'b1;
                 gear_value <= hop_gear;
+
+                // Measure the drift of this N from where its entry was stored
+                snapshot       <= entry_total;
+                snapshot_valid <= 1'b1;
                 if (entry_band != band || acsc_reset) begin
                   acsc_hold  <= 1'b0;
                   acsc_count <= acsc_cycles;
                 end
               end else begin
-                state        <= SEARCH;
-                search_start <= 1'b1;
+                state          <= SEARCH;
+                search_start   <= 1'b1;
+                snapshot_valid <= 1'b0;
                 ip_off       <= 1'b1;
                 acsc_hold    <= 1'b1;
                 divider_run  <= 1'b1;
@@ -435,20 +443,14 @@ module sequencer #(
               learn_up        <= cross_high;
               capture_landing <= 1'b1;
 
-            end else if (lock_found && !locked) begin
-              // Declare lock and write the entry
-              locked            <= 1'b1;
-              rail_steps        <= 2'd0;
-              write             <= 1'b1;
-              write_index       <= active;
-              write_band        <= band;
-              write_accumulator <= accumulator;
-              snapshot          <= total;
-              snapshot_valid    <= 1'b1;
-              refresh_count     <= 8'd1;
-
-            end else if (locked && refresh_count == 8'(REFRESH_CYCLES - 1) && settled) begin
-              // Refresh the entry and move the others by its drift
+            end else if ((lock_found && !locked)
+                         || (locked && refresh_count == 8'(REFRESH_CYCLES - 1) && settled)) begin
+              // Declare lock or refresh, write the entry and move the others by its drift
+              if (!locked) begin
+                locked        <= 1'b1;
+                rail_steps    <= 2'd0;
+                refresh_count <= 8'd1;
+              end
               write             <= 1'b1;
               write_index       <= active;
               write_band        <= band;
