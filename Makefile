@@ -10,7 +10,7 @@ BUILD := build
 # decks side by side, so four workers fill the eight cores.
 RUNS ?= 4
 
-.PHONY: all loop osc psr duty logic relock bench cosim test check clean
+.PHONY: all loop osc psr duty logic relock model-card bench cosim test check clean
 
 all: cosim
 
@@ -36,6 +36,11 @@ TO ?= 15
 CARD ?= model/ring_tt.sp
 relock:
 	$(PYTHON) -m model.relock --from $(FROM) --to $(TO) --card $(CARD) --folder $(BUILD)/relock
+
+# fit the ring model at tt through the model bench and keep its card for the logic bench
+model-card:
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_card
+	cp $(BUILD)/model_card/spec/model/tt/ring_tt.sp model/ring_tt.sp
 
 # Verilator model of the logic for d_cosim
 cosim: $(BUILD)/cosim/doorail_cosim.so

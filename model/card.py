@@ -22,7 +22,9 @@ NAMES = (["vdd0", "temp0", "vsd0", "g_base"] + ROWS + FINE
          + ["dcr_k1", "dcr_k2", "dcr_vdd", "dcr_tc",
             "v0", "v_low", "v_high", "i_ring0", "i_ring1", "i_ring2", "i_ring3",
             "f0", "kvdd", "kvdd2", "kvdd3", "ring_tc", "c_vddi"]
-         + WEIGHTS + UP + DOWN + ["res_step", "tau_rst", "tau_res"])
+         + WEIGHTS + UP + DOWN
+         + ["kick_x1", "kick_x2", "up_kick1", "up_kick2", "up_kick_tau", "dn_kick1", "dn_kick2", "dn_kick_tau"]
+         + ["res_step", "tau_rst", "tau_res"])
 
 
 # card file
@@ -152,16 +154,32 @@ def pump(p, side, ip, vddi):
     return sum(p[f"{side}_c{i}{j}"] * x ** i * dv ** j for i in (1, 2, 3) for j in (0, 1, 2))
 
 
+def kick(p, side, ip):
+    """Return the switch-on boost a of a P-path code, and its time constant."""
+    x = weighted(p, ip)
+    a1, a2 = p[f"{side}_kick1"], p[f"{side}_kick2"]
+    a = a1 + (a2 - a1) * (x - p["kick_x1"]) / (p["kick_x2"] - p["kick_x1"])
+    return max(a, 0.0), p[f"{side}_kick_tau"]
+
+
+def pulse_charge(p, side, ip, vddi, width):
+    """Return the charge of one P-path pulse of WIDTH from a recovered boost."""
+    a, tau = kick(p, side, ip)
+    return pump(p, side, ip, vddi) * (width + a * tau * (1 - math.exp(-width / tau)))
+
+
 def pump_current(p, ip, vddi):
     """Return the mean of the UP and DN currents of a P-path code at VDDI."""
     return 0.5 * (pump(p, "up", ip, vddi) + pump(p, "dn", ip, vddi))
 
 
 def loop_gain(p, n, band, fine, ip, vdd=None, temp=None):
-    """Return g = K_vdd R_eff I_p / (N f_ref) at a code."""
+    """Return g = K_vdd R_eff I_p / (N f_ref) at a code, with I_p the mean of UP and DN at the
+    start of a pulse, boost included: the small-signal gain of short pulses."""
     g = conductance_between(p, band, fine)
     v, _ = operating_point(p, g, vdd, temp)
-    return gain_per_amp(p, g, vdd, temp) * pump_current(p, ip, v) / (n * F_REF)
+    current = 0.5 * sum(pump(p, side, ip, v) * (1 + kick(p, side, ip)[0]) for side in ("up", "dn"))
+    return gain_per_amp(p, g, vdd, temp) * current / (n * F_REF)
 
 
 def fine_range(p, band, vdd=None, temp=None):

@@ -30,7 +30,7 @@ WRITE_SPACING = 2
 
 # digital nets the VCD always records
 RECORDED = (["REF", "DIV", "UP", "DN", "BB", "RSTB", "LOCK", "CAL_FAIL", "ACSC_RST", "CLK_EN",
-             "N_REFUSED"]
+             "N_REFUSED", "BIAS_EN", "ACSC_EN", "DCC_EN"]
             + [f"BANDB{k}" for k in range(card.BANDS - 2, -1, -1)]
             + [f"FINEB{k}" for k in range(card.FINE_BITS - 1, -1, -1)]
             + [f"IPB{k}" for k in range(card.IP_BITS - 1, -1, -1)])
@@ -108,6 +108,8 @@ class Scenario:
     max_step: float = 20e-12
     save: tuple = ("v(VDDI)", "v(PH)")
     stop_after_lock: float = None   # stop this long after LOCK rises
+    record: tuple = ()              # more digital nets for the VCD, e.g. RDATA15
+    resets: list = dataclasses.field(default_factory=list)     # (start, stop): RST_N low between
 
 
 def _level(value, default):
@@ -152,6 +154,24 @@ def register_writes(scenario):
 def enable_edge(scenario):
     """Return the index of the REF edge that takes the enable, the last start-up write."""
     return FIRST_WRITE + WRITE_SPACING * (len(register_writes(scenario)) - 1)
+
+
+def recorded(scenario):
+    """Return the digital nets a run writes to its VCD."""
+    extra = [net.upper() for net in scenario.record if net.upper() not in RECORDED]
+    return RECORDED + extra
+
+
+def reset_pwl(scenario, edges, vdd):
+    """Return RST_N's PWL points: released half a period after REF edge 1, low in each reset."""
+    edge = 50e-12
+    points = [(0.0, 0.0), (edges[1] + 0.5 * scenario.reference.period, 0.0)]
+    points.append((points[-1][0] + edge, vdd))
+    for start, stop in sorted(scenario.resets):
+        if start <= points[-1][0] or stop <= start:
+            raise ValueError(f"the reset from {start:.4e} to {stop:.4e} s overlaps another or the start")
+        points += [(start, vdd), (start + edge, 0.0), (stop, 0.0), (stop + edge, vdd)]
+    return " ".join(f"{t:.9e} {v:.4g}" for t, v in points)
 
 
 def deck_text(scenario, osdi, library, name="model"):
@@ -211,7 +231,7 @@ Cref REF_A 0 10f
 Nring VDD 0 VDDI OUT PH TEMP ACSC_RST_A {codes} UPB_A DN_A {card.MODEL_NAME}
 
 * square the ring, the reference and the reset into logic
-Vrst RST_N_S 0 pwl(0 0 {edges[1] + 0.5 * ref.period:.6e} 0 {edges[1] + 0.5 * ref.period + 50e-12:.6e} {vdd0})
+Vrst RST_N_S 0 pwl({reset_pwl(scenario, edges, vdd0)})
 ato_logic [OUT REF_A RST_N_S] [CLK REF RST_N] to_logic
 .model to_logic adc_bridge(in_low={0.5 * vdd0:.4f} in_high={0.5 * vdd0:.4f} rise_delay=1p fall_delay=1p)
 
@@ -236,7 +256,7 @@ ato_ring [{digital_codes} UPB DN ACSC_RST LOCK] [{codes} UPB_A DN_A ACSC_RST_A L
 pre_osdi {osdi}
 set num_threads=1
 {stop_lock}
-eprvcd {" ".join(RECORDED)} > {name}.vcd
+eprvcd {" ".join(recorded(scenario))} > {name}.vcd
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -338,7 +358,7 @@ class Result:
         self.scenario = scenario
         self.wall_s = wall_s
         self.nets = read_vcd(folder / f"{name}.vcd")
-        missing = [net for net in RECORDED if net not in self.nets]
+        missing = [net for net in (recorded(scenario) if scenario else RECORDED) if net not in self.nets]
         if missing:
             raise ValueError(f"{folder / name}.vcd lacks {', '.join(missing)}")
         self.waves = measure.read_wrdata(folder / f"{name}.txt")

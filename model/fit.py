@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from doorail import measure, spice  # noqa: E402
+from doorail import codes, measure, spice  # noqa: E402
 from model import card  # noqa: E402
 
 HERE = ROOT / "model"
@@ -41,13 +41,17 @@ CODE_RESISTANCE = 100
 CODE_EDGE = 50e-12
 MAX_STEP = 40e-12
 
-# P-path pulse and fine step of the step deck
-SETTLE = 20e-9
-PULSE_AT = 40e-9
-PULSE = 2e-9
-STEP_AT = 75e-9
-STEP_END = 110e-9
+# P-path pulses, each given PULSE_SPACING to settle, and a fine step at the end of the N = 15 deck
+SETTLE = 15e-9
+FIRST_PULSE = 30e-9
+PULSE_SPACING = {15: 30e-9, 8: 40e-9}
+QUIET = 0.6
+PULSES_HIGH = (("up", 0.25e-9), ("up", 0.5e-9), ("up", 1e-9), ("up", 2e-9),
+               ("dn", 0.25e-9), ("dn", 0.5e-9), ("dn", 1e-9), ("dn", 2e-9))
+PULSES_LOW = (("up", 0.5e-9), ("up", 2e-9), ("dn", 0.5e-9), ("dn", 2e-9))
+STEP_WINDOW = 35e-9
 STEP_BIT = 10
+MOVE_STOP = 40e-9
 
 # DC sensitivity: the other run moves towards the middle of the specification's range
 SUPPLY_MOVE = 0.06
@@ -85,6 +89,8 @@ def plan_parameters(plan=PLAN):
              kvdd=kvdd, kvdd2=0.0, kvdd3=0.0, ring_tc=0.0, c_vddi=plan["c_vddi"])
     p.update({name: 2.0 ** k for k, name in enumerate(card.WEIGHTS)})
     p.update({name: 0.0 for name in card.UP + card.DOWN})
+    p.update(kick_x1=8.0, kick_x2=32.0, up_kick1=0.0, up_kick2=0.0, up_kick_tau=2e-9, dn_kick1=0.0,
+             dn_kick2=0.0, dn_kick_tau=2e-9)
     p.update(up_c10=plan["i_unit"], dn_c10=plan["i_unit"], res_step=plan["residual_per_band"],
              tau_rst=plan["tau_reset"], tau_res=plan["tau_residual"])
     return p
@@ -217,82 +223,19 @@ def idle(levels):
 
 # P-path currents
 
-# P-path codes read, each with UP on and with DN on
-PUMP_CODES = (1, 2, 4, 8, 12, 16, 24, 32, 48, 63)
-PUMP_SETTINGS = ([("idle", 0, 0, 0)] + [(f"up{ip}", ip, 1, 0) for ip in PUMP_CODES]
-                 + [(f"dn{ip}", ip, 0, 1) for ip in PUMP_CODES])
+PUMP_CODES = codes.PUMP_CODES
 
 
-def pump_deck(header, netlist, vdd, temp, band, fine, vddi_points):
-    """Return a DC deck that holds VDDI and reads the P-path's current per bit, UP and DN."""
-    low, high, step = vddi_points
-    levels = idle(code_bits(band, fine, 0))
-    lines = []
-    for name, ip, up_on, dn_on in PUMP_SETTINGS:
-        for k in range(card.IP_BITS):
-            lines.append(f"alter vipb{k} dc = {0.0 if (ip >> k) & 1 else vdd:.4g}")
-        lines.append(f"alter vupb dc = {0.0 if up_on else vdd:.4g}")
-        lines.append(f"alter vdn dc = {vdd if dn_on else 0.0:.4g}")
-        lines.append(f"dc vvddi {low:.4g} {high:.4g} {step:.4g}")
-        lines.append(f"wrdata pump_{name}.txt i(vvddi)")
-    ring = "\n".join(f"V{node} {node} 0 0" for node in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"))
-    body = f"""
-.temp {temp:.6g}
-Vdd vdd 0 {vdd:.6g}
-Vvddi vddi 0 {low:.4g}
-
-* Hold the ring's nodes: a stopped ring has several DC states, and a sweep that lands in
-* another one would move its current between the settings.
-{ring}
-{code_sources([(0.0, levels)], vdd, ("upb", "dn", "rst"))}
-{surroundings(vdd)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-{chr(10).join(lines)}
-.endc
-"""
-    return spice.deck("Model fit: P-path currents", header, netlist, body)
-
-
-def read_sweep(path, column):
-    """Read a DC sweep written by wrdata: the sweep values and one named column."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or lines[0][0] != "v-sweep" or column not in lines[0]:
-        raise ValueError(f"{path}: no header with v-sweep and {column}")
-    try:
-        table = np.array([[float(x) for x in line] for line in lines[1:]])
-    except ValueError:
-        raise ValueError(f"{path}: a row is not numbers") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(lines[0]):
-        raise ValueError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value is not finite")
-    return table[:, 0], table[:, lines[0].index(column)]
-
-
-def pump_currents(folder):
-    """Return VDDI points and the UP and DN current of each bit and of the full code."""
-    tables = {name: read_sweep(pathlib.Path(folder) / f"pump_{name}.txt", "i(vvddi)")
-              for name, *_ in PUMP_SETTINGS}
-    vddi, idle_current = tables["idle"]
+def pump_currents(cell):
+    """Return the cell characterisation's VDDI points and its UP and DN current of each code."""
     currents = {}
-    for name, (points, current) in tables.items():
-        if name == "idle":
-            continue
-        if points.size != vddi.size or np.any(np.abs(points - vddi) > 1e-9):
-            raise ValueError(f"pump_{name}.txt sweeps other VDDI points")
-        change = current - idle_current
-        currents[name] = change if name.startswith("up") else -change
+    for k, ip in enumerate(PUMP_CODES):
+        currents[f"up{ip}"] = np.asarray(cell.up_current[k])
+        currents[f"dn{ip}"] = np.asarray(cell.down_current[k])
     for name, values in currents.items():
         if np.any(values <= 0):
             raise ValueError(f"the P-path setting {name} does not move current the right way")
-    return vddi, currents
+    return np.asarray(cell.pump_vddi), currents
 
 
 def fit_pump(vddi, currents, v0, window=(0.45, 0.95)):
@@ -363,35 +306,16 @@ def exponential_fit(starts, ends, means, t0):
     return best[1], best[2], best[3]
 
 
-def step_figures(data, vdd, pulse_charge_at, step_at, stop):
-    """Return the frequency, VDDI, phase shift of the P-path pulse and the VDDI time constant."""
+def step_time_constant(data, vdd, step_at, stop):
+    """Return VDDI's time constant after the fine step at STEP_AT."""
     t = data["time"]
     edges = measure.crossings(t, data["v(ck)"], 0.5 * vdd)
-    mids, means = cycle_averages(t, data["v(vddi)"], edges)
-    before = (edges[:-1] >= SETTLE) & (edges[1:] <= pulse_charge_at)
-    if before.sum() < 5:
-        raise ValueError("fewer than five ring cycles before the P-path pulse")
-
-    # frequency and VDDI before the pulse
-    window = edges[(edges >= SETTLE) & (edges <= pulse_charge_at)]
-    f_before = measure.frequency(window)
-    vddi_before = float(np.mean(means[before]))
-
-    # phase shift: edges just before the fine step against the line through the edges before
-    fit_edges = window
-    count = np.arange(fit_edges.size)
-    slope, offset = np.polyfit(count, fit_edges, 1)
-    late = edges[(edges > step_at - 10e-9) & (edges < step_at)]
-    late_count = np.searchsorted(edges, late) - np.searchsorted(edges, fit_edges[0])
-    shift_cycles = float(np.mean((offset + slope * late_count - late) / slope))
-
-    # time constant of the fine step
+    _, means = cycle_averages(t, data["v(vddi)"], edges)
     after = (edges[:-1] >= step_at) & (edges[1:] <= stop)
-    starts, ends = edges[:-1][after], edges[1:][after]
-    v_end, amplitude, tau = exponential_fit(starts, ends, means[after], step_at)
-    tail = edges[(edges >= step_at + 5 * tau) & (edges <= stop)]
-    return {"f": f_before, "vddi": vddi_before, "shift_cycles": shift_cycles, "tau": tau,
-            "vddi_after": v_end, "f_after": measure.frequency(tail) if tail.size > 3 else float("nan")}
+    if after.sum() < 6:
+        raise ValueError("fewer than six ring cycles after the fine step")
+    _, _, tau = exponential_fit(edges[:-1][after], edges[1:][after], means[after], step_at)
+    return tau
 
 
 def window_figures(data, vdd, start, stop):
@@ -407,21 +331,49 @@ def window_figures(data, vdd, start, stop):
 
 # transient decks at fixed codes
 
-def step_deck(header, netlist, vdd, temp, code, ip):
-    """Return the deck of a P-path pulse and then a fine step at CODE = (band, fine)."""
+def pulses_deck(name, header, netlist, vdd, temp, code, ip, pulses, spacing, fine_step=False):
+    """Return a deck of single P-path pulses at CODE, SPACING apart, and then, if FINE_STEP, a
+    step of fine bit STEP_BIT for VDDI's time constant."""
     band, fine = code
-    settings = [(0.0, idle(code_bits(band, fine, ip))),
-                (PULSE_AT, dict(idle(code_bits(band, fine, ip)), upb=0)),
-                (PULSE_AT + PULSE, idle(code_bits(band, fine, ip))),
-                (STEP_AT, idle(code_bits(band, fine ^ (1 << STEP_BIT), ip)))]
-    return transient_deck("step", header, netlist, vdd, temp, settings, STEP_END)
+    quiet = idle(code_bits(band, fine, ip))
+    settings = [(0.0, quiet)]
+    for k, (side, width) in enumerate(pulses):
+        at = FIRST_PULSE + k * spacing
+        settings += [(at, dict(quiet, upb=0) if side == "up" else dict(quiet, dn=1)), (at + width, quiet)]
+    stop = FIRST_PULSE + len(pulses) * spacing
+    if fine_step:
+        settings.append((stop, idle(code_bits(band, fine ^ (1 << STEP_BIT), ip))))
+        stop += STEP_WINDOW
+    return transient_deck(name, header, netlist, vdd, temp, settings, stop)
+
+
+def pulse_shifts(data, vdd, pulses, spacing):
+    """Return the ring's phase shift in cycles after each pulse.
+
+    The edges of the quiet windows (from SETTLE to the first pulse, and from QUIET of the spacing
+    after each pulse to the next) are fitted together to one period and offset plus one phase
+    step a pulse, so a few edges a window suffice."""
+    edges = measure.crossings(data["time"], data["v(ck)"], 0.5 * vdd)
+    starts = [FIRST_PULSE + k * spacing for k in range(len(pulses))]
+    windows = [(SETTLE, starts[0])] + [(at + QUIET * spacing, at + spacing) for at in starts]
+    rows, times = [], []
+    for k, (low, high) in enumerate(windows):
+        inside = np.flatnonzero((edges > low) & (edges < high))
+        if inside.size < 2:
+            raise ValueError(f"quiet window {k} holds {inside.size} ring edges")
+        for index in inside:
+            rows.append([1.0, float(index)] + [1.0 if j < k else 0.0 for j in range(len(pulses))])
+            times.append(edges[index])
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)
+    period = solution[1]
+    return [float(-step / period) for step in solution[2:]]
 
 
 def move_deck(name, header, netlist, vdd, temp, code):
     """Return a deck that only runs CODE, for the supply and temperature moves."""
     band, fine = code
     return transient_deck(name, header, netlist, vdd, temp, [(0.0, idle(code_bits(band, fine, 0)))],
-                          PULSE_AT)
+                          MOVE_STOP)
 
 
 def hop_timing(reset_cycles):
@@ -493,7 +445,7 @@ RESET_CYCLES = 12   # the logic's reset value of its ACSC_RESET register
 
 def characterise(header, netlist, folder, vdd, temp):
     """Run the transistor decks that the fit needs at the corner and return what they measured."""
-    from doorail import codes, cosim
+    from model import runs
 
     folder = pathlib.Path(folder)
     print(f"fit: cell characterisation at VDD {vdd} V, {temp} C", file=sys.stderr)
@@ -503,35 +455,35 @@ def characterise(header, netlist, folder, vdd, temp):
         print(f"fit: N = {n}: band {found.band}, fine {found.fine}, {found.frequency / 1e6:.2f} MHz, "
               f"VDDI {found.vddi:.4f} V", file=sys.stderr)
     low, high = (code[8].band, code[8].fine), (code[15].band, code[15].fine)
-    ip15 = cosim.IP_DEFAULTS[15]
+    defaults = runs.ip_defaults()
+    ip = {n: defaults[n] for n in (8, 15)}
     supply = toward_middle(vdd, SUPPLY_MOVE, SUPPLY_RANGE)
     warmer = toward_middle(temp, TEMP_MOVE, TEMP_RANGE)
 
     # the hops first, as they are the longest
     jobs = [(hop_deck("hop_up", header, netlist, vdd, temp, low, high, RESET_CYCLES), folder / "hop_up", "hop_up"),
             (hop_deck("hop_down", header, netlist, vdd, temp, high, low, RESET_CYCLES), folder / "hop_down", "hop_down"),
-            (step_deck(header, netlist, vdd, temp, high, ip15), folder / "step", "step"),
+            (pulses_deck("pulses_high", header, netlist, vdd, temp, high, ip[15], PULSES_HIGH,
+                         PULSE_SPACING[15], True), folder / "pulses_high", "pulses_high"),
+            (pulses_deck("pulses_low", header, netlist, vdd, temp, low, ip[8], PULSES_LOW,
+                         PULSE_SPACING[8]), folder / "pulses_low", "pulses_low"),
             (move_deck("supply", header, netlist, supply, temp, high), folder / "supply", "supply"),
             (move_deck("temperature", header, netlist, vdd, warmer, high), folder / "temperature", "temperature"),
-            (pump_deck(header, netlist, vdd, temp, *high, PUMP_VDDI), folder / "pump", "pump"),
             (acsc_deck(header, netlist, vdd, temp, high), folder / "acsc", "acsc")]
-    print(f"fit: {len(jobs)} transistor decks: hops, P-path pulse and fine step, supply and "
-          "temperature moves, P-path currents, ACSC response", file=sys.stderr)
+    print(f"fit: {len(jobs)} transistor decks: hops, P-path pulses and fine step, supply and "
+          "temperature moves, ACSC response", file=sys.stderr)
     spice.run_all(jobs)
-    return collect(folder, vdd, temp, cell, code, ip15, supply, warmer)
+    return collect(folder, vdd, temp, cell, code, ip, supply, warmer)
 
 
-def collect(folder, vdd, temp, cell, code, ip15, supply, warmer):
+def collect(folder, vdd, temp, cell, code, ip, supply, warmer):
     """Read the characterisation's runs from FOLDER."""
     folder = pathlib.Path(folder)
     read = {name: measure.read_wrdata(folder / name / f"{name}.txt")
-            for name in ("hop_up", "hop_down", "step", "supply", "temperature")}
-    return {"vdd": vdd, "temp": temp, "cell": cell, "code": code, "ip15": ip15,
+            for name in ("hop_up", "hop_down", "pulses_high", "pulses_low", "supply", "temperature")}
+    return {"vdd": vdd, "temp": temp, "cell": cell, "code": code, "ip": ip,
             "supply": supply, "warmer": warmer, "waves": read,
-            "pump": pump_currents(folder / "pump"), "slow_pole": slow_pole(folder / "acsc" / "acsc.txt")}
-
-
-PUMP_VDDI = (0.4, 1.0, 0.05)
+            "pump": pump_currents(cell), "slow_pole": slow_pole(folder / "acsc" / "acsc.txt")}
 
 
 # fit
@@ -614,23 +566,24 @@ def fit(measured):
         figures[f"kvdd_reff_n{n}_ghz_per_a"] = cell.gain(found.band, found.fine) / 1e9
         figures[f"fit_gain_err_n{n}_pct"] = 100 * (card.gain_per_amp(p, g) / cell.gain(found.band, found.fine) - 1)
 
-    # VDDI time constant of the fine step, and the P-path pulse against the model
-    step = step_figures(measured["waves"]["step"], vdd, PULSE_AT, STEP_AT, STEP_END)
+    # VDDI time constant of the fine step
     band15, fine15 = code[15].band, code[15].fine
+    step_at = FIRST_PULSE + len(PULSES_HIGH) * PULSE_SPACING[15]
+    tau = step_time_constant(measured["waves"]["pulses_high"], vdd, step_at, step_at + STEP_WINDOW)
     after = fine15 ^ (1 << STEP_BIT)
-    r_eff = card.gain_per_amp(p, card.conductance(p, band15, after)) / _slope(p, band15, after)
-    p["c_vddi"] = step["tau"] / r_eff
-    figures["tau_vddi_ns"] = step["tau"] * 1e9
+    p["c_vddi"] = tau / _r_eff(p, band15, after)
+    figures["tau_vddi_ns"] = tau * 1e9
     figures["c_vddi_pf"] = p["c_vddi"] * 1e12
-    v15, _ = card.operating_point(p, card.conductance(p, band15, fine15))
-    charge = card.pump(p, "up", measured["ip15"], v15) * PULSE
-    predicted = card.gain_per_amp(p, card.conductance(p, band15, fine15)) * charge
-    figures["pulse_shift_ratio"] = step["shift_cycles"] / predicted
+
+    # P-path pulses: the switch-on boost over the DC current
+    terms, boost = fit_kick(p, measured)
+    p.update(terms)
+    figures.update(boost)
 
     # supply and temperature at a fixed code
-    nominal_f, nominal_v = step["f"], step["vddi"]
-    supply_f, supply_v = window_figures(measured["waves"]["supply"], measured["supply"], SETTLE, PULSE_AT)
-    warm_f, warm_v = window_figures(measured["waves"]["temperature"], vdd, SETTLE, PULSE_AT)
+    nominal_f, nominal_v = window_figures(measured["waves"]["pulses_high"], vdd, SETTLE, FIRST_PULSE)
+    supply_f, supply_v = window_figures(measured["waves"]["supply"], measured["supply"], SETTLE, MOVE_STOP)
+    warm_f, warm_v = window_figures(measured["waves"]["temperature"], vdd, SETTLE, MOVE_STOP)
     p["dcr_vdd"] = _solve_supply(p, band15, fine15, measured["supply"], supply_v, nominal_v)
     p["dcr_tc"], p["ring_tc"] = _solve_temperature(p, band15, fine15, measured["warmer"], warm_v, warm_f,
                                                    nominal_v, nominal_f)
@@ -646,6 +599,47 @@ def fit(measured):
     p.update(res_step=residual["res_step"], tau_rst=residual["tau_rst"], tau_res=residual["tau_res"])
     figures.update(residual["figures"])
     return p, figures
+
+
+def _r_eff(p, band, fine):
+    """Return the model's R_eff at VDDI at a code's operating point."""
+    return card.gain_per_amp(p, card.conductance(p, band, fine)) / _slope(p, band, fine)
+
+
+def fit_kick(p, measured):
+    """Fit each side's switch-on boost (a at the two codes' weighted codes, one tau) to the
+    pulses' phase shifts, given the model's DC currents and K_vdd R_eff."""
+    from scipy.optimize import least_squares
+
+    code, ip = measured["code"], measured["ip"]
+    runs = [(15, PULSES_HIGH, measured["waves"]["pulses_high"]), (8, PULSES_LOW, measured["waves"]["pulses_low"])]
+    samples = {"up": [], "dn": []}
+    figures = {}
+    for n, pulses, data in runs:
+        shifts = pulse_shifts(data, measured["vdd"], pulses, PULSE_SPACING[n])
+        g = card.conductance(p, code[n].band, code[n].fine)
+        v, _ = card.operating_point(p, g)
+        gain = card.gain_per_amp(p, g)
+        for (side, width), shift in zip(pulses, shifts):
+            dc = card.pump(p, side, ip[n], v) * width * gain
+            sign = 1 if side == "up" else -1
+            ratio = sign * shift / dc
+            samples[side].append((n, width, ratio))
+            figures[f"pulse_{side}_n{n}_{width * 1e12:.0f}ps_ratio"] = ratio
+
+    x = {n: card.weighted(p, ip[n]) for n in (8, 15)}
+    terms = {"kick_x1": x[8], "kick_x2": x[15]}
+    for side, found in samples.items():
+        def residual(z):
+            a = {8: z[0], 15: z[1]}
+            tau = z[2] * 1e-9
+            return [1 + a[n] * tau / w * (1 - math.exp(-w / tau)) - r for n, w, r in found]
+
+        solution = least_squares(residual, [0.5, 0.5, 2.0], bounds=([-0.5, -0.5, 0.05], [5, 5, 50]))
+        terms.update({f"{side}_kick1": float(solution.x[0]), f"{side}_kick2": float(solution.x[1]),
+                      f"{side}_kick_tau": float(solution.x[2] * 1e-9)})
+        figures[f"fit_kick_{side}_err_pct"] = 100 * float(np.max(np.abs(solution.fun)))
+    return terms, figures
 
 
 def _slope(p, band, fine):
@@ -756,7 +750,8 @@ def hop_residuals(measured, p):
 def write_card(parameters, path, corner_name, measured):
     """Write a fitted card."""
     text = card.card_text(parameters, f"Ring model card, {corner_name}: generated by model/fit.py "
-                          "from transistor runs of the oscillator cell, bias, ACSC and level shifter",
+                          "(benches/model.py, make model-card) from transistor runs of the "
+                          "oscillator cell, bias, ACSC and level shifter",
                           [f"corner {corner_name}, VDD {measured['vdd']} V, {measured['temp']} C"])
     pathlib.Path(path).write_text(text)
     print("fit: wrote", path, file=sys.stderr)

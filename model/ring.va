@@ -30,7 +30,7 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
   electrical FINEB5, FINEB4, FINEB3, FINEB2, FINEB1, FINEB0;
   electrical IPB5, IPB4, IPB3, IPB2, IPB1, IPB0;
   electrical UPB, DN;
-  electrical residual;
+  electrical residual, up_spent, dn_spent;
 
   // supply and temperature of the fit
   parameter real vdd0 = 1.2 from (0:inf);
@@ -120,6 +120,18 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
   parameter real dn_c31 = 0.0;
   parameter real dn_c32 = 0.0;
 
+  // P-path switch-on boost: the current starts at (1 + a) times its DC value and falls back
+  // with tau while the switch conducts; a is linear in the weighted code between kick_x1 and
+  // kick_x2, and the boost recovers with the same tau while the switch is off
+  parameter real kick_x1 = 8.0;
+  parameter real kick_x2 = 32.0;
+  parameter real up_kick1 = 0.0;
+  parameter real up_kick2 = 0.0;
+  parameter real up_kick_tau = 2e-9 from (0:inf);
+  parameter real dn_kick1 = 0.0;
+  parameter real dn_kick2 = 0.0;
+  parameter real dn_kick_tau = 2e-9 from (0:inf);
+
   // ACSC band-change residual: current at VDDI per band step, A, and its two time constants
   parameter real res_step = 0.0;
   parameter real tau_rst = 50e-9 from (0:inf);
@@ -131,7 +143,7 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
   parameter real logic_width = 0.03 from (0:inf);
 
   real vdd, vddi, vsd, dv, dt, band, g_code, shape, i_dcr, i_ring, freq, dc, beyond;
-  real ip, up, down, reset, rate;
+  real ip, up, down, reset, rate, up_on, dn_on, up_kick, dn_kick;
 
   analog begin
     vdd = V(VDD, VSS);
@@ -182,8 +194,23 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
     down = ip * (dn_c10 + dn_c11 * dv + dn_c12 * dv * dv)
          + ip * ip * (dn_c20 + dn_c21 * dv + dn_c22 * dv * dv)
          + ip * ip * ip * (dn_c30 + dn_c31 * dv + dn_c32 * dv * dv);
-    I(VDD, VDDI) <+ `ON(UPB) * up;
-    I(VDDI, VSS) <+ `HIGH(DN) * down;
+
+    // Spend each switch's boost while it conducts and restore it while it is off; the nodes
+    // hold the spent share, so they start from uic at zero with the boost whole.
+    up_on = `ON(UPB);
+    dn_on = `HIGH(DN);
+    I(up_spent, VSS) <+ 1e-9 * (ddt(V(up_spent, VSS))
+                                - (up_on * (1.0 - V(up_spent, VSS)) - (1.0 - up_on) * V(up_spent, VSS)) / up_kick_tau);
+    I(dn_spent, VSS) <+ 1e-9 * (ddt(V(dn_spent, VSS))
+                                - (dn_on * (1.0 - V(dn_spent, VSS)) - (1.0 - dn_on) * V(dn_spent, VSS)) / dn_kick_tau);
+    up_kick = up_kick1 + (up_kick2 - up_kick1) * (ip - kick_x1) / (kick_x2 - kick_x1);
+    dn_kick = dn_kick1 + (dn_kick2 - dn_kick1) * (ip - kick_x1) / (kick_x2 - kick_x1);
+    if (up_kick < 0.0)
+      up_kick = 0.0;
+    if (dn_kick < 0.0)
+      dn_kick = 0.0;
+    I(VDD, VDDI) <+ up_on * up * (1.0 + up_kick * (1.0 - V(up_spent, VSS)));
+    I(VDDI, VSS) <+ dn_on * down * (1.0 + dn_kick * (1.0 - V(dn_spent, VSS)));
 
     // ACSC residual in mA on its own node: a band step leaves res_step on C_H, which the reset
     // clears within tau_rst and the compensation loop within tau_res. The node starts from

@@ -1,6 +1,7 @@
 """Loop model runs: bandwidth, relock, cold start and the transistor loop's conditions"""
 
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -44,8 +45,18 @@ def model_codes(parameters, vdd=None, temp=None):
 
 
 def ip_defaults():
-    """Return the logic's reset values of ip(N)."""
-    return dict(cosim.IP_DEFAULTS)
+    """Return the logic's reset values of ip(N), from doorail/cosim.py or else from the RTL's
+    IP_DEFAULT parameter."""
+    if hasattr(cosim, "IP_DEFAULTS"):
+        return dict(cosim.IP_DEFAULTS)
+    text = (ROOT / "rtl" / "doorail_logic.sv").read_text()
+    found = re.search(r"IP_DEFAULT\s*=\s*\{([^}]*)\}", text)
+    if not found:
+        raise ValueError("rtl/doorail_logic.sv has no IP_DEFAULT parameter")
+    values = [int(v) for v in re.findall(r"6'd(\d+)", found.group(1))]
+    if len(values) != 8:
+        raise ValueError(f"IP_DEFAULT holds {len(values)} codes, not 8")
+    return {15 - k: value for k, value in enumerate(values)}
 
 
 def gains(parameters, ip=None):

@@ -46,19 +46,6 @@ def test_slow_pole_of_a_high_pass(tmp_path):
         fit.slow_pole(path)
 
 
-def test_read_sweep_good_and_garbled(tmp_path):
-    path = tmp_path / "sweep.txt"
-    path.write_text(" v-sweep i(vvddi)\n 0.5 1e-3\n 0.55 2e-3\n")
-    sweep, current = fit.read_sweep(path, "i(vvddi)")
-    assert list(sweep) == [0.5, 0.55] and list(current) == [1e-3, 2e-3]
-    path.write_text(" v-sweep i(vvddi)\n 0.5 1e-3\n 0.55\n")
-    with pytest.raises(ValueError):
-        fit.read_sweep(path, "i(vvddi)")
-    path.write_text(" time i(vvddi)\n 0.5 1e-3\n 0.55 2e-3\n")
-    with pytest.raises(ValueError):
-        fit.read_sweep(path, "i(vvddi)")
-
-
 def test_fit_cubic_recovers_a_cubic():
     x = np.linspace(0.46, 0.8, 15)
     y = 400e6 + 1.2e9 * (x - 0.6) - 3e8 * (x - 0.6) ** 2 + 5e8 * (x - 0.6) ** 3
