@@ -33,9 +33,11 @@ SETTLE_CYCLES = 64
 ACSC_CYCLES = 12
 THRESHOLD_CODES = 128
 
-# time steps: phase checks need the finer one
+# time steps: a case that judges phase error after a hop takes the finest, one that judges no
+# phase error the widest
 FINE_STEP = 40e-12
 COARSE_STEP = 60e-12
+WIDE_STEP = 80e-12
 
 
 def run(command, folder):
@@ -334,7 +336,7 @@ class Bench:
         below = 0.97 * self.frequency(0, 0) / 8
         above = 1.03 * self.frequency(15, card.FINE_FULL) / 15
         for name, n, f_ref in (("below", 8, below), ("above", 15, above)):
-            scenario = self.scenario(18e-6, n, f_ref=f_ref, start_times=(1, SETTLE_CYCLES))
+            scenario = self.scenario(20e-6, n, f_ref=f_ref, step=WIDE_STEP, start_times=(1, SETTLE_CYCLES))
             runs.append(Run(name, scenario, [(f"reference_{name}_every_band", lambda r, n=n: check_parked(r, n))]))
 
         # the ideal fine position on a code boundary
@@ -372,9 +374,9 @@ class Bench:
 
         # supply and temperature ramps with LOCK held
         for n in (8, 15):
-            ramp = dict(vdd=[(0, 1.26), (11e-6, 1.26), (41e-6, 1.14)],
-                        temp=[(0, -40.0), (11e-6, -40.0), (41e-6, 125.0)])
-            scenario = self.scenario(43e-6, n, preload=(n,), vdd0=1.26, temp0=-40.0, **ramp)
+            ramp = dict(vdd=[(0, 1.26), (11e-6, 1.26), (31e-6, 1.14)],
+                        temp=[(0, -40.0), (11e-6, -40.0), (31e-6, 125.0)])
+            scenario = self.scenario(33e-6, n, preload=(n,), step=WIDE_STEP, vdd0=1.26, temp0=-40.0, **ramp)
             runs.append(Run(f"ramp_n{n}", scenario, [
                 (f"supply_temperature_ramp_n{n}", lambda r: self.check_held(r, 11e-6))]))
 
@@ -385,7 +387,7 @@ class Bench:
         start = 9e-6
         wobble = [(0, self.vdd), (start, self.vdd)] + [
             (start + t, self.vdd + 0.005 * math.sin(2 * math.pi * 1e4 * t)) for t in np.arange(0.5e-6, 50.01e-6, 0.5e-6)]
-        scenario = self.scenario(start + 50e-6, 15, f_ref=f_ref, preload=(15,), vdd=wobble)
+        scenario = self.scenario(start + 50e-6, 15, f_ref=f_ref, preload=(15,), step=WIDE_STEP, vdd=wobble)
         scenario.preload[15] = (band, THRESHOLD_CODES + 0.5 * swing)
         runs.append(Run("wobble", scenario, [("supply_wobble_band_boundary", lambda r: self.check_wobble(r, start))]))
 
@@ -394,7 +396,7 @@ class Bench:
         restart = [(release + (4 + 2 * k) * T_REF, a, d) for k, (a, d) in enumerate(
             cosim.preload(15, *self.entry(15)) + cosim.start_times(1, SETTLE_CYCLES) + cosim.request(15)
             + cosim.control())]
-        scenario = self.scenario(22e-6, 8, preload=(8, 15), requests=[(8e-6, 15)], writes=restart)
+        scenario = self.scenario(22e-6, 8, preload=(8, 15), step=WIDE_STEP, requests=[(8e-6, 15)], writes=restart)
         runs.append(Run("reset_hop", scenario, [
             ("reset_mid_hop", lambda r: self.check_reset(r, 8e-6 + 4 * T_REF, release, restart[-1][0]))],
             resets=[(8e-6 + 4 * T_REF, release)]))
@@ -507,43 +509,46 @@ class Bench:
                            f"{f'{1e6 * (lock[0] - enable):.2f} us after the enable' if lock.size else 'never'}")
 
 
-def hop_after_step(bench, folder, built):
-    """Run the hop five REF cycles after a tracking step: a first pass finds the step, a second
-    hops away after it and back, and the entry loaded on the way back must be the one from
-    before the step."""
+def step_scenario(bench, stop, requests=()):
+    """Return the run for the hop after a tracking step: N = 15 locked just inside the lower
+    threshold, then VDD rises until the code crosses it."""
     band, _ = bench.codes(15)
     slope = bench.codes_per_volt(15, band)
     f_ref = bench.frequency(band, THRESHOLD_CODES + 40) / 15
     rise = [(0, bench.vdd), (11e-6, bench.vdd), (12e-6, bench.vdd + 200 / slope)]
+    made = bench.scenario(stop, 15, f_ref=f_ref, preload=(8, 15), step=WIDE_STEP, vdd=rise,
+                          requests=list(requests))
+    made.preload[15] = (band, THRESHOLD_CODES + 40.0)
+    return made
 
-    def scenario(stop, requests=()):
-        made = bench.scenario(stop, 15, f_ref=f_ref, preload=(8, 15), vdd=rise, requests=list(requests))
-        made.preload[15] = (band, THRESHOLD_CODES + 40.0)
-        return made
 
-    first = execute(Run("step_find", scenario(16e-6), []), built, folder)
+def hop_after_step(bench, first, folder, built):
+    """Hop five REF cycles after the tracking step that a first run found, then back: the entry
+    loaded on the way back must be the one from before the step."""
+    name = "hop_after_tracking_step"
     if first.error:
-        return [("hop_after_tracking_step", (False, f"first pass failed: {first.error}"))], [first]
+        return [(name, (False, f"first pass failed: {first.error}"))], []
     steps = band_changes(first.result, 11e-6)
     if not steps:
-        return [("hop_after_tracking_step", (False, "no tracking step in the first pass"))], [first]
+        return [(name, (False, "no tracking step in the first pass"))], []
     step_at, before, after = steps[0]
-    edges = first.scenario.reference.rising_edges(step_at + 10 * T_REF)
+    period = first.scenario.reference.period
+    edges = first.scenario.reference.rising_edges(step_at + 10 * period)
     hop_at = edges[np.searchsorted(edges, step_at) + 4]
     back_at = hop_at + 3e-6
-    second = execute(Run("step_hop", scenario(back_at + 3e-6, [(hop_at, 8), (back_at, 15)]), []), built, folder)
+    second = execute(Run("step_hop", step_scenario(bench, back_at + 3e-6, [(hop_at, 8), (back_at, 15)]), []),
+                     built, folder)
     if second.error:
-        return [("hop_after_tracking_step", (False, f"second pass failed: {second.error}"))], [first, second]
+        return [(name, (False, f"second pass failed: {second.error}"))], [second]
     result = second.result
     steps = band_changes(result, 11e-6)
-    if not steps or abs(steps[0][0] - step_at) > T_REF:
-        return [("hop_after_tracking_step", (False, "the second pass stepped at another time"))], [first, second]
-    cycles = (hop_at - step_at) / first.scenario.reference.period
+    if not steps or abs(steps[0][0] - step_at) > period:
+        return [(name, (False, "the second pass stepped at another time"))], [second]
     loaded = loaded_entry(result, back_at)
-    ok = loaded[0] == before and result.level("LOCK", step_at + T_REF) == 1
-    return [("hop_after_tracking_step",
-             (ok, f"band {before}->{after} with LOCK high, hop {cycles:.1f} cycles later, entry loaded "
-                  f"back: band {loaded[0]} fine {loaded[1]} (the band before the step is {before})"))], [first, second]
+    ok = loaded[0] == before and result.level("LOCK", step_at + period) == 1
+    return [(name, (ok, f"band {before}->{after} with LOCK high, hop {(hop_at - step_at) / period:.1f} "
+                        f"cycles later, entry loaded back: band {loaded[0]} fine {loaded[1]} "
+                        f"(the band before the step is {before})"))], [second]
 
 
 def main():
@@ -557,12 +562,16 @@ def main():
     # Build the model and the logic, then run every case two at a time
     built = deck.build(folder / "build")
     bench = Bench(CARD)
-    jobs = [job for job in bench.runs() if only is None or job.name in only]
+    jobs = bench.runs() + [Run("step_find", step_scenario(bench, 16e-6), [])]
+    jobs = [job for job in jobs if only is None or job.name in only]
     print(f"logic: {len(jobs)} runs on {CARD.name}", file=sys.stderr)
     jobs = execute_all(jobs, built, folder)
+
+    # Hop five cycles after the tracking step that the first pass found
     verdicts = []
-    if only is None or "step_hop" in only:
-        verdicts, extra = hop_after_step(bench, folder, built)
+    first = [job for job in jobs if job.name == "step_find"]
+    if first:
+        verdicts, extra = hop_after_step(bench, first[0], folder, built)
         jobs += extra
 
     # Judge the cases of each run; a run that failed fails its cases

@@ -1,0 +1,141 @@
+"""The logic bench's measurements on recorded nets of known answer"""
+
+import importlib.util
+import math
+import pathlib
+import types
+
+import numpy as np
+import pytest
+
+from model import deck
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+T = deck.T_REF
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("bench_logic", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class Recorded:
+    """Nets given as lists of (time, value), read the way deck.Result reads them."""
+
+    def __init__(self, nets, errors=None, end=100 * T):
+        self.nets = {name: (np.array([t for t, _ in changes], dtype=float),
+                            np.array([v for _, v in changes], dtype=int))
+                     for name, changes in nets.items()}
+        self.errors = errors
+        self.end = end
+        self.scenario = types.SimpleNamespace(reference=deck.Reference())
+
+    def level(self, net, times):
+        return deck.level_at(self.nets[net], times)
+
+    def edges(self, net):
+        return deck.rising(self.nets[net])
+
+    def band(self, times):
+        return sum(1 - self.level(f"BANDB{k}", times) for k in range(15))
+
+    def fine(self, times):
+        return sum((1 - self.level(f"FINEB{k}", times)) << k for k in range(12))
+
+    def phase_errors(self, start=0.0):
+        t, error = self.errors
+        keep = t >= start
+        return t[keep], error[keep]
+
+
+def codes(band_changes, fine=2048):
+    """Return BANDB and FINEB nets for bands that change at the given (time, band) pairs."""
+    nets = {}
+    for k in range(15):
+        nets[f"BANDB{k}"] = [(t, 0 if k < band else 1) for t, band in band_changes]
+    for k in range(12):
+        nets[f"FINEB{k}"] = [(0.0, 0 if (fine >> k) & 1 else 1)]
+    return nets
+
+
+def test_band_changes_are_found_with_both_bands():
+    logic = bench()
+    result = Recorded(codes([(0.0, 0), (10 * T, 5), (30 * T, 4)]))
+    found = logic.band_changes(result)
+    assert [(round(t / T), a, b) for t, a, b in found] == [(10, 0, 5), (30, 5, 4)]
+    assert logic.band_changes(result, 20 * T)[0][1:] == (5, 4)
+
+
+def test_a_band_change_without_the_acsc_reset_is_missed():
+    logic = bench()
+    nets = codes([(0.0, 0), (10 * T, 5), (40 * T, 6)])
+    nets["ACSC_RST"] = [(0.0, 0), (9 * T, 1), (21 * T, 0)]
+    missed, total = logic.check_acsc(Recorded(nets))
+    assert total == 2
+    assert [round(t / T) for t, _, _ in missed] == [40]
+
+
+def test_an_acsc_reset_that_ends_early_is_missed():
+    logic = bench()
+    nets = codes([(0.0, 0), (10 * T, 5)])
+    nets["ACSC_RST"] = [(0.0, 0), (9 * T, 1), (14 * T, 0)]
+    missed, _ = logic.check_acsc(Recorded(nets))
+    assert len(missed) == 1
+
+
+def test_rises_and_falls_keep_their_edges():
+    logic = bench()
+    result = Recorded({"LOCK": [(0.0, 0), (5 * T, 1), (9 * T, 0), (12 * T, 1)]})
+    assert [round(t / T) for t in logic.rises(result, "LOCK")] == [5, 12]
+    assert [round(t / T) for t in logic.falls(result, "LOCK")] == [9]
+    assert logic.falls(result, "LOCK", 10 * T).size == 0
+
+
+def test_an_unknown_net_is_found_only_after_the_start():
+    logic = bench()
+    result = Recorded({"RSTB": [(0.0, -1), (2 * T, 0)], "LOCK": [(0.0, 0), (8 * T, -1), (9 * T, 0)]})
+    assert logic.unknowns(result, 3 * T) == ["LOCK"]
+    assert logic.unknowns(result, 10 * T) == []
+    assert sorted(logic.unknowns(result, 0.0)) == ["LOCK", "RSTB"]
+
+
+@pytest.mark.parametrize("errors", [[50e-12, -300e-12, 20e-12], [-300e-12, 50e-12, 20e-12]])
+def test_the_worst_phase_error_is_the_largest_magnitude(errors):
+    logic = bench()
+    times = np.array([1, 2, 3]) * T
+    result = Recorded({}, errors=(times, np.array(errors)))
+    assert logic.worst_error(result, 0.0, 4 * T) == pytest.approx(300e-12)
+    assert logic.worst_error(result, 2.5 * T, 4 * T) == pytest.approx(20e-12)
+
+
+def test_no_paired_edge_reads_as_an_infinite_error():
+    logic = bench()
+    result = Recorded({}, errors=(np.array([1.0 * T]), np.array([10e-12])))
+    assert math.isinf(logic.worst_error(result, 2 * T, 4 * T))
+
+
+def test_the_entry_a_hop_loaded_is_read_before_the_release():
+    logic = bench()
+    nets = codes([(0.0, 2), (12 * T, 7)], fine=1234)
+    nets["RSTB"] = [(0.0, 1), (10 * T, 0), (25 * T, 1)]
+    assert logic.loaded_entry(Recorded(nets), 9 * T) == (7, 1234)
+    with pytest.raises(ValueError):
+        logic.loaded_entry(Recorded(nets), 26 * T)
+
+
+def test_reset_pulses_go_into_the_reset_source():
+    logic = bench()
+    text = "* deck\nVrst RST_N_S 0 pwl(0 0 4.7e-08 0 4.705e-08 1.2)\n.end\n"
+    scenario = types.SimpleNamespace()
+    original = logic.deck.deck_text
+    try:
+        logic.deck.deck_text = lambda *args: text
+        changed = logic.deck_with_resets(scenario, [(1e-6, 2e-6)], "r.osdi", "l.so", "run")
+        assert "1.000000e-06 1.2 1.000050e-06 0 2.000000e-06 0 2.000050e-06 1.2)" in changed
+        logic.deck.deck_text = lambda *args: "* deck\nVrst RST_N_S 0 dc 1.2\n.end\n"
+        with pytest.raises(ValueError):
+            logic.deck_with_resets(scenario, [(1e-6, 2e-6)], "r.osdi", "l.so", "run")
+    finally:
+        logic.deck.deck_text = original
