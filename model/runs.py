@@ -188,33 +188,41 @@ def coldstart_figures(result):
 # the transistor loop's conditions
 
 def transistor_conditions(card_path, n, band, fine, ip, folder, built, phase_step=1e-9, cycles=40,
-                          start_times=SHORT_START, vdd=None, temp=None):
+                          start_times=SHORT_START, vdd=None, temp=None, initial_error=None):
     """Run the model as the transistor loop runs: N's entry preloaded at BAND and FINE with IP,
     released in the hop gear, REF's edges moved earlier by PHASE_STEP from the first REF edge
-    after the release. Return the REF edge times and the phase errors of CYCLES cycles from it."""
+    after the release. With INITIAL_ERROR (t_div - t_ref at that edge, as the transistors
+    measured it) REF moves instead by what gives the model that first error, so both runs start
+    from the same error. Return the REF edge times and the phase errors of CYCLES cycles."""
     parameters = card.read_card(card_path)
     vddi, _ = card.operating_point(parameters, card.conductance_between(parameters, band, fine), vdd, temp)
     base = dict(card=str(card_path), n=n, preload={n: (band, fine)}, ip={n: ip},
                 start_times=start_times, vddi0=vddi, vdd=vdd, temp=temp)
 
-    # find the release, which the logic's timing fixes
+    # find the release, which the logic's timing fixes, and the restart's own error
     edges = deck.Reference().rising_edges(40e-6)
     enable = deck.enable_edge(deck.Scenario(stop=1e-6, **base))
-    probe = deck.Scenario(stop=edges[enable + 40], max_step=50e-12, **base)
+    probe = deck.Scenario(stop=edges[enable + 40], max_step=10e-12, **base)
     first = deck.run(probe, folder, f"n{n}_release", built)
     release = first.edges("RSTB")
     if release.size == 0:
         raise ValueError("the logic never released the divider")
     after = edges[edges > release[0]][0]
+    t_ref, errors = first.phase_errors(start=after - 1e-12)
+    if t_ref.size == 0 or abs(t_ref[0] - after) > 1e-12:
+        raise ValueError("the first REF edge after the release has no DIV edge to pair")
+    natural = float(errors[0])
+    move = -phase_step if initial_error is None else natural - initial_error
 
-    # run with the step on that edge
+    # run with REF moved from that edge on
     scenario = deck.Scenario(stop=after + (cycles + 1) * T_REF, max_step=10e-12,
-                             reference=deck.Reference(steps=[(after - 0.25 * T_REF, -phase_step)]),
-                             **base)
+                             reference=deck.Reference(steps=[(after - 0.25 * T_REF, move)]), **base)
     result = deck.run(scenario, folder, f"n{n}_step", built)
-    if not np.allclose(result.edges("RSTB")[:1], release[:1], atol=0.5 * T_REF):
+    if abs(result.edges("RSTB")[0] - release[0]) > 0.5 * T_REF:
         raise ValueError("the release moved between the two runs")
-    t_ref, errors = result.phase_errors(start=after - phase_step - 1e-12)
+    t_ref, errors = result.phase_errors(start=after + move - 1e-12)
     if t_ref.size < cycles:
         raise ValueError(f"only {t_ref.size} of {cycles} cycles paired after the release")
+    print(f"model: N = {n}: restart error {natural * 1e12:.0f} ps without the step, "
+          f"first error {errors[0] * 1e12:.0f} ps with REF moved {move * 1e12:.0f} ps", file=sys.stderr)
     return t_ref[:cycles], errors[:cycles]
