@@ -10,7 +10,7 @@ BUILD := build
 # decks side by side, so four workers fill the eight cores.
 RUNS ?= 4
 
-.PHONY: all loop osc psr duty logic relock model-card bench cosim test check clean
+.PHONY: all loop osc psr duty logic relock model-card bench cosim test check clean psr-window
 
 all: cosim
 
@@ -26,6 +26,11 @@ loop: cosim
 # one block bench at one corner
 osc psr duty:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Once: the psr bench's CI window against a run of three tone periods at tt (doc/runs)
+psr-window:
+	signoff sim $(CONFIG) psr --corner tt --out $(BUILD)/psr_window
+	$(PYTHON) benches/psr.py --window-check $(BUILD)/psr_window doc/runs/psr_window.txt
 
 logic:
 	signoff sim $(CONFIG) logic

@@ -1,5 +1,6 @@
 """Supply rejection of the oscillator with the ACSC on and bypassed"""
 
+import argparse
 import pathlib
 import re
 import sys
@@ -8,7 +9,7 @@ import numpy as np
 
 # find the project's package when run as a script from the project's root
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from doorail import measure, spice  # noqa: E402
+from doorail import codes, measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 
@@ -16,43 +17,38 @@ BANDS = spice.BANDS
 FINE_BITS = spice.FINE_BITS
 IP_BITS = spice.IP_BITS
 
-# Fixed code: the band and fine code giving 480 MHz at tt in the whole IP with the ACSC
-# settled (open-loop runs of the top level at tt, schematic), held at every corner.
-BAND = 9
-FINE = 231
+TARGET = 480e6
+# Ring levels that bracket 480 MHz at every corner and in the mismatch samples.
+LEVELS = tuple(np.round(np.arange(0.56, 0.7851, 0.025), 4))
 
 TONE = 1e6
 TONE_PEAK = 12e-3
 SUPPLY_RESISTANCE = 0.2
 CODE_RESISTANCE = 100
 
-# Just over one tone period is measured: the plan's three periods cost 26 CPU minutes a run, and the
-# 13 runs of the corners and the mismatch samples would not fit CI's time.
+# CI measures just over one tone period; make psr-window compares it once with REFERENCE_PERIODS.
 SETTLE = 0.2e-6
 MEASURED = 1.1e-6
+REFERENCE_PERIODS = 3
 MAX_STEP = 40e-12
 
 
 def supply_bias(netlist):
     """Return the bias lines: the IP's own bias block, which the netlist must hold."""
-    if not re.search(r"^\s*\.subckt\s+bias\s", netlist.read_text(), re.I | re.M):
+    if not re.search(r"^\s*\.subckt\s+bias\s", pathlib.Path(netlist).read_text(), re.I | re.M):
         raise ValueError(f"{netlist} holds no bias block, and no ideal source may stand in for it")
     return """* bias block, its DCC output loaded by a diode as in the corrector
 Vbiasen biasen_s 0 {vdd}
 Xbbiasen biasen biasen_s vdd 0 sg13g2_buf_1
 Xbias vdd 0 biasen ib_acsc ib_pp ib_dcc bias
-XMdcc ib_dcc ib_dcc vdd vdd sg13_lv_pmos w=4u l=1u ng=2""", "bias block"
+XMdcc ib_dcc ib_dcc vdd vdd sg13_lv_pmos w=4u l=1u ng=2"""
 
 
-def write_deck(header, netlist, enable, band=BAND, fine=FINE, settle=SETTLE, measured=MEASURED):
-    """Return the deck of one run, ACSC on (ENABLE true) or bypassed."""
+def write_deck(header, netlist, enable, code, settle=SETTLE, measured=MEASURED):
+    """Return the deck of one run at CODE (a codes.Code), ACSC on (ENABLE true) or bypassed."""
     stop = settle + measured
-    band_nets = " ".join(f"bandb{k}" for k in range(BANDS - 2, -1, -1))
-    fine_nets = " ".join(f"fineb{k}" for k in range(FINE_BITS - 1, -1, -1))
-    ip_nets = " ".join(f"ipb{k}" for k in range(IP_BITS - 1, -1, -1))
-
-    codes = spice.held_codes(band, fine, CODE_RESISTANCE, BANDS, FINE_BITS, IP_BITS)
-    bias, _ = supply_bias(netlist)
+    bands, fines, ips = codes.dco_ports()
+    held = spice.held_codes(code.band, code.fine, CODE_RESISTANCE, BANDS, FINE_BITS, IP_BITS)
     enable_level = "{vdd}" if enable else "0"
 
     body = f"""
@@ -62,7 +58,7 @@ Vdd vdd_s 0 dc {{vdd}} sin({{vdd}} {TONE_PEAK} {TONE} 0 0 0)
 Rdd vdd_s vdd {SUPPLY_RESISTANCE}
 
 * codes
-{codes}
+{held}
 
 * P-path idle: UPB high, DN low
 Vupb upb_s 0 {{vdd}}
@@ -70,7 +66,7 @@ Rupb upb_s upb {CODE_RESISTANCE}
 Vdn dn_s 0 0
 Rdn dn_s dn {CODE_RESISTANCE}
 
-{bias}
+{supply_bias(netlist)}
 
 * ACSC enable and reset from the logic through kit buffers
 Ven en_s 0 {enable_level}
@@ -79,7 +75,7 @@ Vrst rst_s 0 0
 Xbrst rst rst_s vdd 0 sg13g2_buf_1
 
 * oscillator, ACSC and level shifter
-Xdco vdd 0 vddi vrddi p0 p1 p2 p3 n0 n1 n2 n3 {band_nets} {fine_nets} {ip_nets} upb dn vctrl ib_pp dco
+Xdco vdd 0 vddi vrddi p0 p1 p2 p3 n0 n1 n2 n3 {bands} {fines} {ips} upb dn vctrl ib_pp dco
 Xacsc vdd 0 vddi vrddi vctrl ib_acsc en rst acsc
 Xlvl vdd 0 vddi p0 n0 ck lvlshift
 
@@ -89,9 +85,9 @@ Xdivin1 divin1 ck vdd 0 sg13g2_inv_1
 Xdivin2 divin2 ck vdd vdd 0 sg13g2_and2_2
 Xdccin dccin ck vdd 0 sg13g2_inv_1
 
-* Start the ring from a split state; the operating point settles the ACSC's filter nodes,
-* VCTRL and VRDDI, and VDDI settles within a few ring time constants.
-.ic v(p0)=0 v(n0)=0.6 v(p1)=0.6 v(n1)=0 v(p2)=0 v(n2)=0.6 v(p3)=0.6 v(n3)=0
+* Start from the operating point: VDDI at its predicted level and the ring in a split state;
+* the operating point settles the ACSC's filter nodes, VCTRL and VRDDI.
+.ic v(p0)=0 v(n0)=0.6 v(p1)=0.6 v(n1)=0 v(p2)=0 v(n2)=0.6 v(p3)=0.6 v(n3)=0 v(vddi)={code.vddi:.4f}
 
 .option method=trap
 .control
@@ -106,14 +102,6 @@ wrdata psr.data v(ck) v(vddi) v(vrddi) v(vctrl) v(vdd) i(vdd)
 """
     title = "Supply rejection, ACSC " + ("on" if enable else "bypassed")
     return spice.deck(title, header, netlist, body)
-
-
-def supply_level(header):
-    """Return the corner's supply from the header's .param vdd line."""
-    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header.read_text(), re.I | re.M)
-    if not found:
-        raise ValueError(f"{header}: no .param vdd line")
-    return float(found.group(1))
 
 
 def deviation(data_path, vdd, settle=SETTLE):
@@ -135,34 +123,92 @@ def deviation(data_path, vdd, settle=SETTLE):
     }
 
 
-def main():
-    header, netlist, folder = spice.signoff_paths()
-    vdd = supply_level(header)
-    _, bias_name = supply_bias(netlist)
-    print(f"psr: band {BAND}, fine {FINE}, {TONE_PEAK * 1e3:g} mV at {TONE / 1e6:g} MHz on VDD = {vdd} V, "
-          f"bias from {bias_name}", file=sys.stderr)
-
-    # run the ACSC on and bypassed side by side
-    jobs = [(write_deck(header, netlist, enable), folder / f"psr_{name}", "psr")
-            for enable, name in ((True, "on"), (False, "off"))]
-    print(f"psr: two runs of {(SETTLE + MEASURED) * 1e6:g} us", file=sys.stderr)
-    spice.run_all(jobs)
-
-    on = deviation(folder / "psr_on" / "psr.data", vdd)
-    off = deviation(folder / "psr_off" / "psr.data", vdd)
-    for name, run in (("on", on), ("off", off)):
-        print(f"psr: ACSC {name}: deviation {run['dev_hz'] / 1e3:.2f} kHz, f {run['f_hz'] / 1e6:.3f} MHz, "
-              f"VDDI tone {run['vddi_tone_v'] * 1e3:.3f} mV, VDD tone {run['vdd_tone_v'] * 1e3:.3f} mV",
-              file=sys.stderr)
+def rejection_db(on, off):
+    """Return the rejection in dB of the deviation with the ACSC on against it bypassed."""
     if on["dev_hz"] <= 0 or off["dev_hz"] <= 0:
         raise ValueError("a deviation of zero cannot be compared")
+    return 20 * np.log10(off["dev_hz"] / on["dev_hz"])
 
+
+def find_code(header, netlist, folder):
+    """Return the code that gives TARGET at the corner, from the short characterisation."""
+    characterisation = codes.characterise(header, netlist, folder, levels=LEVELS, supply=False, pump=False)
+    return characterisation.code_for(TARGET)
+
+
+def run_pair(header, netlist, folder, code, settle, measured, suffix=""):
+    """Run the ACSC on and bypassed side by side and return their deviations."""
+    vdd = codes.supply_level(header)
+    jobs = [(write_deck(header, netlist, enable, code, settle, measured), folder / f"psr_{name}{suffix}", "psr")
+            for enable, name in ((True, "on"), (False, "off"))]
+    print(f"psr: two runs of {(settle + measured) * 1e6:g} us", file=sys.stderr)
+    spice.run_all(jobs)
+    on = deviation(folder / f"psr_on{suffix}" / "psr.data", vdd, settle)
+    off = deviation(folder / f"psr_off{suffix}" / "psr.data", vdd, settle)
+    for name, result in (("on", on), ("off", off)):
+        print(f"psr: ACSC {name}: deviation {result['dev_hz'] / 1e3:.2f} kHz, f {result['f_hz'] / 1e6:.3f} MHz, "
+              f"VDDI tone {result['vddi_tone_v'] * 1e3:.3f} mV, VDD tone {result['vdd_tone_v'] * 1e3:.3f} mV",
+              file=sys.stderr)
+    return on, off
+
+
+def main():
+    header, netlist, folder = spice.signoff_paths()
+    supply_bias(netlist)
+    vdd = codes.supply_level(header)
+    code = find_code(header, netlist, folder)
+    print(f"psr: band {code.band}, fine {code.fine} predicted {code.frequency / 1e6:.2f} MHz at VDDI "
+          f"{code.vddi:.4f} V; {TONE_PEAK * 1e3:g} mV at {TONE / 1e6:g} MHz on VDD = {vdd} V", file=sys.stderr)
+    on, off = run_pair(header, netlist, folder, code, SETTLE, MEASURED)
+
+    print(f"band = {code.band}")
+    print(f"fine = {code.fine}")
     print(f"dev_on_khz = {on['dev_hz'] / 1e3:.4g}")
     print(f"dev_off_khz = {off['dev_hz'] / 1e3:.4g}")
-    print(f"rejection_db = {20 * np.log10(off['dev_hz'] / on['dev_hz']):.4g}")
+    print(f"rejection_db = {rejection_db(on, off):.4g}")
     print(f"f_mhz = {on['f_hz'] / 1e6:.4g}")
+    print(f"code_error_pct = {(off['f_hz'] / code.frequency - 1) * 100:.3g}")
     print(f"bench_power_mw = {on['current_a'] * vdd * 1e3:.4g}")
 
 
+def window_check(run_folder, report):
+    """Compare the CI window of a finished tt run in RUN_FOLDER with a run of REFERENCE_PERIODS
+    tone periods from the same code, and write REPORT."""
+    found = sorted(pathlib.Path(run_folder).glob("**/psr/tt/header.spice"))
+    if not found:
+        raise ValueError(f"{run_folder} holds no psr run at tt")
+    folder = found[0].parent
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    vdd = codes.supply_level(header)
+    code = codes.read_characterisation(vdd, folder, LEVELS, supply=False, pump=False).code_for(TARGET)
+    short = rejection_db(deviation(folder / "psr_on" / "psr.data", vdd),
+                         deviation(folder / "psr_off" / "psr.data", vdd))
+    measured = REFERENCE_PERIODS / TONE
+    on, off = run_pair(header, netlist, folder, code, SETTLE, measured, "_long")
+    long = rejection_db(on, off)
+    cpu = spice.cpu_minutes()
+    verdict = "within" if abs(short - long) <= 1 else "outside"
+    lines = [
+        "Generated by make psr-window (benches/psr.py --window-check); do not edit.",
+        f"Supply rejection at tt, band {code.band}, fine {code.fine}, schematic:",
+        f"  CI window, {SETTLE * 1e6:g} us settle and {MEASURED * 1e6:g} us measured: {short:.2f} dB",
+        f"  reference, {SETTLE * 1e6:g} us settle and {measured * 1e6:g} us measured: {long:.2f} dB",
+        f"  difference {short - long:+.2f} dB, {verdict} 1 dB",
+        f"  deviation with the ACSC on {on['dev_hz'] / 1e3:.3f} kHz, bypassed {off['dev_hz'] / 1e3:.3f} kHz (reference)",
+        f"  CPU time of the reference decks: {cpu:.1f} min",
+    ]
+    pathlib.Path(report).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(report).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if verdict != "within":
+        raise ValueError(f"the CI window reads {short - long:+.2f} dB from the reference: lengthen it")
+
+
 if __name__ == "__main__":
-    spice.bench_main("psr", main)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--window-check", nargs=2, metavar=("RUN_FOLDER", "REPORT"))
+    arguments = parser.parse_args()
+    if arguments.window_check:
+        spice.bench_main("psr", lambda: window_check(*arguments.window_check))
+    else:
+        spice.bench_main("psr", main)

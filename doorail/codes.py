@@ -28,9 +28,14 @@ REPLICA_LOW = 0.8
 LEVELS = tuple(np.round(np.arange(0.46, 0.8001, 0.025), 4))
 FIRST_SETTLE = 6e-9
 SETTLE = 2e-9
-# Hold each level for at least this many ring periods, at least MIN_WINDOW.
-PERIODS = 6
-MIN_WINDOW = 10e-9
+# Hold each level for at least this many ring periods at the lowest frequency that any corner
+# gives there (GUESS_VDDI, GUESS_HZ), at least MIN_WINDOW. The ring's eight phases are
+# measured, so two periods resolve a step of 0.002 % of f.
+PERIODS = 3
+MIN_WINDOW = 8e-9
+GUESS_VDDI = (0.30, 0.34, 0.37, 0.40, 0.43, 0.46, 0.50, 0.55, 0.65)
+GUESS_HZ = (3e6, 9e6, 24e6, 46e6, 74e6, 100e6, 140e6, 200e6, 340e6)
+RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 RAMP = 0.3e-9
 MAX_STEP = 20e-12
 SAMPLE = 5e-12
@@ -85,8 +90,8 @@ def dc_paths():
     return paths
 
 
-def dc_deck(header, netlist, vdd):
-    """Return the DC deck of the DCR and replica paths."""
+def dc_deck(header, netlist, vdd, supply=True):
+    """Return the DC deck of the DCR paths, and of the replica and with VDD raised if SUPPLY."""
     lines = []
     for index, (name, rows, bits) in enumerate(dc_paths()):
         bandb = " ".join("0" if k in rows else f"vdd{index}" for k in range(ROWS - 1, -1, -1))
@@ -114,6 +119,7 @@ set wr_vecnames
 set numdgt=10
 dc Vi {DC_LOW} {top:.4f} {DC_STEP}
 wrdata dcr.data {currents}
+{"" if supply else "quit"}
 dc Vr {REPLICA_LOW} {top:.4f} {DC_STEP}
 wrdata replica.data {replica}
 alter Vdd dc={raised:.4f}
@@ -224,10 +230,34 @@ def read_pump(path):
 
 # ring deck
 
+def low_guess(vddi):
+    """Return a frequency that the ring exceeds at VDDI at every corner."""
+    if vddi < GUESS_VDDI[0]:
+        raise ValueError(f"VDDI {vddi:.3f} V is below the range where the ring is known to run")
+    if vddi > GUESS_VDDI[-1]:
+        return GUESS_HZ[-1] * vddi / GUESS_VDDI[-1]
+    return float(np.interp(vddi, GUESS_VDDI, GUESS_HZ))
+
+
 def window_of(level):
-    """Return how long a VDDI level is held: PERIODS periods at a low guess of the frequency."""
-    guess = max(150e6, 1.6e9 * (level - 0.42))
-    return max(MIN_WINDOW, PERIODS / guess)
+    """Return how long a VDDI level is held: PERIODS periods at the low guess of the frequency."""
+    return max(MIN_WINDOW, PERIODS / low_guess(level))
+
+
+def ring_frequency(t, waves, start, end, minimum=2):
+    """Return the ring's mean frequency between START and END from the zero crossings, both
+    ways, of its four differential outputs (v(pk) - v(nk) in WAVES)."""
+    estimates = []
+    for k in range(4):
+        difference = waves[f"v(p{k})"] - waves[f"v(n{k})"]
+        for edge in measure.EDGES:
+            edges = measure.crossings(t, difference, 0.0, edge)
+            edges = edges[(edges >= start) & (edges <= end)]
+            if edges.size < minimum:
+                raise ValueError(f"{edges.size} {edge} edges of output {k} between {start * 1e9:.2f} and "
+                                 f"{end * 1e9:.2f} ns")
+            estimates.append(measure.frequency(edges))
+    return float(np.mean(estimates))
 
 
 def ring_schedule(levels=LEVELS):
@@ -268,14 +298,15 @@ Rupb upb_s upb {CODE_RESISTANCE}
 Vdn dn_s 0 0
 Rdn dn_s dn {CODE_RESISTANCE}
 
-* bias and ACSC, bypassed: VCTRL sits at its quiescent level and does not follow the steps
+* Bias and the ACSC, held in reset and bypassed: VCTRL sits at the quiescent level that R_H
+* gives it in operation and follows neither the steps nor VRDDI.
 Vbiasen biasen_s 0 {{vdd}}
 Xbbiasen biasen biasen_s vdd 0 sg13g2_buf_1
 Xbias vdd 0 biasen ib_acsc ib_pp ib_dcc bias
 XMdcc ib_dcc ib_dcc vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 Ven en_s 0 0
 Xben en en_s vdd 0 sg13g2_buf_1
-Vrst rst_s 0 0
+Vrst rst_s 0 {{vdd}}
 Xbrst rst rst_s vdd 0 sg13g2_buf_1
 Xacsc vdd 0 vddi vrddi vctrl ib_acsc en rst acsc
 
@@ -295,10 +326,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save v(p0) v(n0) v(vctrl) v(vrddi) i(vi)
+save v(p0) v(p1) v(p2) v(p3) v(n0) v(n1) v(n2) v(n3) v(vctrl) v(vrddi) i(vi)
 tran {SAMPLE:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
-linearize v(p0) v(n0) v(vctrl) v(vrddi) i(vi)
-wrdata ring.data v(p0) v(n0) v(vctrl) v(vrddi) i(vi)
+linearize v(p0) v(p1) v(p2) v(p3) v(n0) v(n1) v(n2) v(n3) v(vctrl) v(vrddi) i(vi)
+wrdata ring.data v(p0) v(p1) v(p2) v(p3) v(n0) v(n1) v(n2) v(n3) v(vctrl) v(vrddi) i(vi)
 .endc
 """
     return spice.deck("Ring against held VDDI", header, netlist, body)
@@ -312,12 +343,13 @@ def read_ring(path, schedule):
     result = {"vddi": [], "frequency": [], "current": [], "vctrl": [], "vrddi": []}
     for level, start, end in schedule:
         edges = rises[(rises >= start) & (rises <= end)]
-        if edges.size < 3:
+        if edges.size < 2:
             raise ValueError(f"VDDI {level:.3f} V: {edges.size} ring edges in the window")
+        # average the current over whole periods
         inside = (t >= edges[0]) & (t <= edges[-1])
         span = t[inside][-1] - t[inside][0]
         result["vddi"].append(level)
-        result["frequency"].append(measure.frequency(edges))
+        result["frequency"].append(ring_frequency(t, waves, start, end))
         # the source delivers the ring's current, so its own current is negative
         result["current"].append(-float(np.trapezoid(waves["i(vi)"][inside], t[inside]) / span))
         result["vctrl"].append(float(np.mean(waves["v(vctrl)"][inside])))
@@ -349,40 +381,44 @@ class Characterisation:
     rows and fine bits plus the base must deliver. vctrl and vrddi are the ACSC nodes there.
     pump_vddi, up_current, down_current: the P-path's current into VDDI (UP) and out of it
     (DN) for each ip in PUMP_CODES against VDDI.
+    The raised, replica and P-path curves are None where characterise() was asked to skip them.
     """
     vdd: float
     dcr_vddi: np.ndarray
     base: np.ndarray
     rows: np.ndarray
     fine: np.ndarray
-    base_raised: np.ndarray
-    rows_raised: np.ndarray
-    fine_raised: np.ndarray
-    replica_vrddi: np.ndarray
-    replica_base: np.ndarray
-    replica_rows: np.ndarray
-    replica_fine: np.ndarray
-    replica_base_raised: np.ndarray
-    replica_rows_raised: np.ndarray
-    replica_fine_raised: np.ndarray
     ring_vddi: np.ndarray
     ring_frequency: np.ndarray
     ring_current: np.ndarray
     load_current: np.ndarray
     vctrl: np.ndarray
     vrddi: np.ndarray
-    pump_vddi: np.ndarray
-    up_current: np.ndarray
-    down_current: np.ndarray
+    base_raised: np.ndarray = None
+    rows_raised: np.ndarray = None
+    fine_raised: np.ndarray = None
+    replica_vrddi: np.ndarray = None
+    replica_base: np.ndarray = None
+    replica_rows: np.ndarray = None
+    replica_fine: np.ndarray = None
+    replica_base_raised: np.ndarray = None
+    replica_rows_raised: np.ndarray = None
+    replica_fine_raised: np.ndarray = None
+    pump_vddi: np.ndarray = None
+    up_current: np.ndarray = None
+    down_current: np.ndarray = None
 
     def __post_init__(self):
         self._dcr = interpolate.CubicSpline(self.dcr_vddi, self._stack(self.base, self.rows, self.fine), axis=1)
-        self._dcr_raised = interpolate.CubicSpline(
-            self.dcr_vddi, self._stack(self.base_raised, self.rows_raised, self.fine_raised), axis=1)
         self._frequency = interpolate.PchipInterpolator(self.ring_vddi, self.ring_frequency)
         self._load = interpolate.PchipInterpolator(self.ring_vddi, self.load_current)
-        self._up = interpolate.CubicSpline(self.pump_vddi, self.up_current, axis=1)
-        self._down = interpolate.CubicSpline(self.pump_vddi, self.down_current, axis=1)
+        self._dcr_raised = self._up = self._down = None
+        if self.base_raised is not None:
+            self._dcr_raised = interpolate.CubicSpline(
+                self.dcr_vddi, self._stack(self.base_raised, self.rows_raised, self.fine_raised), axis=1)
+        if self.pump_vddi is not None:
+            self._up = interpolate.CubicSpline(self.pump_vddi, self.up_current, axis=1)
+            self._down = interpolate.CubicSpline(self.pump_vddi, self.down_current, axis=1)
 
     @staticmethod
     def _stack(base, rows, fine):
@@ -398,6 +434,8 @@ class Characterisation:
 
     def dcr_current(self, band, fine, vddi, raised=False):
         """Return the DCR's current into VDDI at a code and VDDI."""
+        if raised and self._dcr_raised is None:
+            raise ValueError("the DCR was not characterised with VDD raised")
         table = self._dcr_raised if raised else self._dcr
         return float(self._weights(band, fine) @ table(vddi))
 
@@ -413,6 +451,8 @@ class Characterisation:
         """Return the P-path's UP (or DN) current at code IP and VDDI."""
         if not 0 <= ip < 2**IP_BITS:
             raise ValueError(f"ip {ip} is not a {IP_BITS}-bit code")
+        if self._up is None:
+            raise ValueError("the P-path was not characterised")
         if not self.pump_vddi[0] <= vddi <= self.pump_vddi[-1]:
             raise ValueError(f"VDDI {vddi:.3f} V lies outside the P-path's measured range")
         measured = (self._up if up else self._down)(vddi)
@@ -445,9 +485,12 @@ class Characterisation:
     def gain(self, band, fine):
         """Return K_vdd * R_eff in Hz/A at a code: the frequency moved by charge into VDDI."""
         _, vddi = self._solved(band, fine)
-        k_vdd = float(self._frequency(vddi, 1))
-        conductance = float(self._load(vddi, 1)) + self.dcr_conductance(band, fine, vddi)
-        return k_vdd / conductance
+        return float(self._frequency(vddi, 1)) / self.vddi_conductance(band, fine)
+
+    def vddi_conductance(self, band, fine):
+        """Return the small-signal conductance at VDDI (cell load and DCR) at a code's operating point."""
+        _, vddi = self._solved(band, fine)
+        return float(self._load(vddi, 1)) + self.dcr_conductance(band, fine, vddi)
 
     def _solved(self, band, fine):
         point = self.operating_point(band, fine)
@@ -481,6 +524,20 @@ class Characterisation:
                 high = middle
         return min((low, high), key=lambda fine: abs(self._solved(band, fine)[0] - frequency))
 
+    @classmethod
+    def from_curves(cls, curves):
+        """Return the Characterisation that curves() wrote."""
+        values = {}
+        for field in dataclasses.fields(cls):
+            if field.name not in curves:
+                raise ValueError(f"the curves lack {field.name}")
+            value = curves[field.name]
+            if field.name == "vdd":
+                values[field.name] = float(value)
+            elif value is not None:
+                values[field.name] = np.asarray(value, dtype=float)
+        return cls(**values)
+
     def curves(self):
         """Return every measured curve as plain lists, for a fit or a report."""
         out = {}
@@ -490,41 +547,51 @@ class Characterisation:
         return out
 
 
-def characterise(header, netlist, folder, levels=LEVELS, workers=2):
-    """Run the DC and ring decks at the corner of HEADER and return the Characterisation."""
+def characterise(header, netlist, folder, levels=LEVELS, workers=2, supply=True, pump=True):
+    """Run the DC and ring decks at the corner of HEADER and return the Characterisation.
+
+    SUPPLY false skips the replica and the raised-VDD sweeps, PUMP false the P-path deck."""
     require_cells(netlist, ("dco", "bias", "acsc", "lvlshift"))
     vdd = supply_level(header)
     folder = pathlib.Path(folder)
     schedule = ring_schedule(levels)
     jobs = [(ring_deck(header, netlist, levels), folder / "codes_ring", "ring"),
-            (dc_deck(header, netlist, vdd), folder / "codes_dc", "dcr"),
-            (pump_deck(header, netlist, vdd), folder / "codes_pump", "pump")]
+            (dc_deck(header, netlist, vdd, supply), folder / "codes_dc", "dcr")]
+    if pump:
+        jobs.append((pump_deck(header, netlist, vdd), folder / "codes_pump", "pump"))
     spice.run_all(jobs, workers)
+    return read_characterisation(vdd, folder, levels, supply, pump)
 
-    dc = folder / "codes_dc"
-    # VDD's ammeters carry each copy's DCR current; the replica's current leaves through Vr
-    dcr_vddi, dcr = read_paths(dc / "dcr.data", 1.0)
-    _, dcr_raised = read_paths(dc / "dcr_raised.data", 1.0)
-    replica_vrddi, replica = read_paths(dc / "replica.data", -1.0)
-    _, replica_raised = read_paths(dc / "replica_raised.data", -1.0)
-    ring = read_ring(folder / "codes_ring" / "ring.data", schedule)
-    pump_vddi, up, down = read_pump(folder / "codes_pump" / "pump.data")
+
+def read_characterisation(vdd, folder, levels=LEVELS, supply=True, pump=True):
+    """Return the Characterisation from the decks that characterise() ran in FOLDER."""
+    folder = pathlib.Path(folder)
+    schedule = ring_schedule(levels)
 
     def split(table):
         base = table[0]
         return base, table[1:1 + ROWS] - base, table[1 + ROWS:] - base
 
+    # VDD's ammeters carry each copy's DCR current; the replica's current leaves through Vr
+    dc = folder / "codes_dc"
+    dcr_vddi, dcr = read_paths(dc / "dcr.data", 1.0)
     base, rows, fine = split(dcr)
-    base_raised, rows_raised, fine_raised = split(dcr_raised)
-    replica_base, replica_rows, replica_fine = split(replica)
-    replica_base_raised, replica_rows_raised, replica_fine_raised = split(replica_raised)
+    ring = read_ring(folder / "codes_ring" / "ring.data", schedule)
     base_at_levels = interpolate.CubicSpline(dcr_vddi, base)(ring["vddi"])
+    extra = {}
+    if supply:
+        _, dcr_raised = read_paths(dc / "dcr_raised.data", 1.0)
+        replica_vrddi, replica = read_paths(dc / "replica.data", -1.0)
+        _, replica_raised = read_paths(dc / "replica_raised.data", -1.0)
+        extra.update(zip(("base_raised", "rows_raised", "fine_raised"), split(dcr_raised)))
+        extra.update(zip(("replica_base", "replica_rows", "replica_fine"), split(replica)))
+        extra.update(zip(("replica_base_raised", "replica_rows_raised", "replica_fine_raised"),
+                         split(replica_raised)))
+        extra["replica_vrddi"] = replica_vrddi
+    if pump:
+        extra.update(zip(("pump_vddi", "up_current", "down_current"),
+                         read_pump(folder / "codes_pump" / "pump.data")))
     return Characterisation(
         vdd=vdd, dcr_vddi=dcr_vddi, base=base, rows=rows, fine=fine,
-        base_raised=base_raised, rows_raised=rows_raised, fine_raised=fine_raised,
-        replica_vrddi=replica_vrddi, replica_base=replica_base, replica_rows=replica_rows,
-        replica_fine=replica_fine, replica_base_raised=replica_base_raised,
-        replica_rows_raised=replica_rows_raised, replica_fine_raised=replica_fine_raised,
         ring_vddi=ring["vddi"], ring_frequency=ring["frequency"], ring_current=ring["current"],
-        load_current=ring["current"] + base_at_levels, vctrl=ring["vctrl"], vrddi=ring["vrddi"],
-        pump_vddi=pump_vddi, up_current=up, down_current=down)
+        load_current=ring["current"] + base_at_levels, vctrl=ring["vctrl"], vrddi=ring["vrddi"], **extra)

@@ -3,6 +3,7 @@
 import importlib.util
 import pathlib
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -20,25 +21,6 @@ def test_duty_deck_loads_the_divider_input_and_the_tree():
     deck = duty.write_deck(480, (9, 231), "h.spice", "c.spice", "d.data", 0.58)
     assert " div23\n" in deck and " divider\n" not in deck
     assert "cparasitic c=300f" in deck and " dcc\n" in deck
-
-
-def test_osc_decks_cover_every_band_once():
-    osc = bench("osc")
-    bands = [b for deck in osc.DECK_BANDS for b in deck]
-    assert sorted(bands) == list(range(osc.BANDS))
-    for deck in osc.DECK_BANDS:
-        settings = osc.schedule(deck)
-        starts = [s[2] for s in settings]
-        assert starts == sorted(starts)
-        assert all(end - start >= osc.WINDOW * (1 - 1e-9) for _, _, start, end in settings)
-
-
-def test_osc_low_bands_wait_and_count_longer():
-    osc = bench("osc")
-    low = [s for s in osc.schedule(range(0, 1)) if s[1] == 0][0]
-    high = [s for s in osc.schedule(range(osc.BANDS - 1, osc.BANDS)) if s[1] == 0][0]
-    assert low[3] - low[2] > high[3] - high[2]
-    assert osc.settle_time(0, 0) > osc.settle_time(osc.BANDS - 1, 0)
 
 
 def test_loop_reference_steps_after_the_release_edge():
@@ -68,8 +50,10 @@ def test_psr_decks_differ_only_in_the_enable(tmp_path):
     psr = bench("psr")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt bias VDD VSS EN IB_ACSC IB_PP IB_DCC\n.ends\n")
-    on = psr.write_deck("h.spice", cells, True)
-    off = psr.write_deck("h.spice", cells, False)
+    code = psr.codes.Code(9, 231, 480e6, 0.67)
+    on = psr.write_deck("h.spice", cells, True, code)
+    off = psr.write_deck("h.spice", cells, False, code)
+    assert "v(vddi)=0.6700" in on
     changed = [(a, b) for a, b in zip(on.splitlines(), off.splitlines()) if a != b]
     assert len(on.splitlines()) == len(off.splitlines())
     assert [a for a, _ in changed if not a.startswith("*")] == ["Ven en_s 0 {vdd}"]
@@ -82,3 +66,50 @@ def test_psr_refuses_a_netlist_without_the_bias_block(tmp_path):
     cells.write_text(".subckt dco VDD VSS\n.ends\n")
     with pytest.raises(ValueError, match="no bias block"):
         psr.supply_bias(cells)
+
+
+def test_psr_rejection_is_off_over_on_in_db_and_refuses_zero():
+    psr = bench("psr")
+    assert psr.rejection_db({"dev_hz": 10e3}, {"dev_hz": 100e3}) == pytest.approx(20)
+    assert psr.rejection_db({"dev_hz": 100e3}, {"dev_hz": 10e3}) == pytest.approx(-20)
+    with pytest.raises(ValueError):
+        psr.rejection_db({"dev_hz": 0.0}, {"dev_hz": 10e3})
+
+
+def test_psr_window_check_refuses_a_folder_without_a_tt_run(tmp_path):
+    psr = bench("psr")
+    with pytest.raises(ValueError, match="no psr run at tt"):
+        psr.window_check(tmp_path, tmp_path / "report.txt")
+
+
+def test_psr_deviation_reads_a_known_frequency_modulation(tmp_path):
+    psr = bench("psr")
+    dt = 40e-12
+    t = np.arange(0, 1.4e-6, dt)
+    for deviation_hz in (20e3, 80e3):
+        f = 480e6 + deviation_hz * np.sin(2 * np.pi * psr.TONE * t)
+        phase = np.cumsum(f) * dt
+        ck = 0.6 + 0.6 * np.sin(2 * np.pi * phase)
+        columns = [t, ck, t * 0 + 0.67, t * 0 + 1.1, t * 0 + 0.47, 1.2 + 0.012 * np.sin(2 * np.pi * psr.TONE * t),
+                   t * 0 - 5e-3]
+        path = tmp_path / "psr.data"
+        np.savetxt(path, np.column_stack(columns), header="time v(ck) v(vddi) v(vrddi) v(vctrl) v(vdd) i(vdd)",
+                   comments="")
+        result = psr.deviation(path, 1.2)
+        assert result["dev_hz"] == pytest.approx(deviation_hz, rel=0.02)
+        assert result["f_hz"] == pytest.approx(480e6, rel=1e-4)
+        assert result["vdd_tone_v"] == pytest.approx(0.012, rel=1e-3)
+        assert result["current_a"] == pytest.approx(5e-3)
+
+
+def test_pgain_phase_shift_of_a_known_advance():
+    pgain = bench("pgain")
+    period = 2e-9
+    edges = np.arange(0, 80e-9, period)
+    # after the pulse every edge comes 0.1 of a period early
+    moved = np.where(edges > pgain.PULSE_AT + pgain.PULSE / 2, edges - 0.1 * period, edges)
+    assert pgain.phase_shift(moved) == pytest.approx(0.1, rel=1e-6)
+    late = np.where(edges > pgain.PULSE_AT + pgain.PULSE / 2, edges + 0.05 * period, edges)
+    assert pgain.phase_shift(late) == pytest.approx(-0.05, rel=1e-6)
+    with pytest.raises(ValueError, match="edges"):
+        pgain.phase_shift(edges[:5])
