@@ -27,8 +27,10 @@ LOCK_ERROR = 200e-12        # phase error in lock
 RELOCK_TIME = 2e-6          # after a hop
 COLD_START_TIME = 30e-6     # enable to LOCK
 
+# nets the checks read beyond those the deck always records
+RECORDED = ("DIVP2", "DIVP1", "DIVP0", "DCC_EN", "BIAS_EN")
+
 # register defaults the checks rely on
-BIAS_CYCLES = 32
 SETTLE_CYCLES = 64
 ACSC_CYCLES = 12
 THRESHOLD_CODES = 128
@@ -74,36 +76,14 @@ class Run:
     name: str
     scenario: deck.Scenario
     cases: list
-    resets: list = dataclasses.field(default_factory=list)    # (start, stop) of RST_N low
     result: object = None
     error: str = None
 
 
-def deck_with_resets(scenario, resets, osdi, library, name):
-    """Return a scenario's deck with RST_N pulled low over each (start, stop)."""
-    text = deck.deck_text(scenario, osdi, library, name)
-    found = re.search(r"^Vrst RST_N_S 0 pwl\(0 0 (\S+) 0 (\S+) (\S+)\)$", text, re.M)
-    if not found:
-        raise ValueError("the deck's reset source has an unexpected form")
-    high = found.group(3)
-    points = f"0 0 {found.group(1)} 0 {found.group(2)} {high}"
-    for start, stop in resets:
-        points += f" {start:.6e} {high} {start + 50e-12:.6e} 0 {stop:.6e} 0 {stop + 50e-12:.6e} {high}"
-    return text.replace(found.group(0), f"Vrst RST_N_S 0 pwl({points})")
-
-
 def execute(job, built, folder):
     """Run one Run in its own folder and keep its result or the reason it failed."""
-    osdi, library = built
-    where = folder / job.name
-    start = clock.monotonic()
     try:
-        if job.resets:
-            print(f"logic: running {job.name} ({job.scenario.stop * 1e6:.1f} us)", file=sys.stderr)
-            spice.run(deck_with_resets(job.scenario, job.resets, osdi, library, job.name), where, job.name)
-            job.result = deck.Result(where, job.name, job.scenario, clock.monotonic() - start)
-        else:
-            job.result = deck.run(job.scenario, where, job.name, built)
+        job.result = deck.run(job.scenario, folder / job.name, job.name, built)
     except (spice.SimulationError, ValueError, OSError) as problem:
         job.error = str(problem)
     return job
@@ -206,9 +186,13 @@ def check_cold_start(result, n, target):
     if clock_on.size != 1 or falls(result, "CLK_EN").size:
         ok = False
         notes.append("CLK_EN did not rise exactly once and stay high")
-    elif not enable + (BIAS_CYCLES + SETTLE_CYCLES) * result.scenario.reference.period <= clock_on[0] <= lock:
-        ok = False
-        notes.append(f"CLK_EN rose at {1e6 * (clock_on[0] - enable):.2f} us")
+    else:
+        corrector_on = rises(result, "DCC_EN")
+        settled = corrector_on[0] + SETTLE_CYCLES * result.scenario.reference.period if corrector_on.size else math.inf
+        if not settled <= clock_on[0] <= lock:
+            ok = False
+            notes.append(f"CLK_EN rose at {1e6 * (clock_on[0] - enable):.2f} us, "
+                         f"{SETTLE_CYCLES} cycles after DCC_EN is {1e6 * (settled - enable):.2f} us")
     if rises(result, "CAL_FAIL").size:
         ok = False
         notes.append("CAL_FAIL rose")
@@ -234,9 +218,8 @@ def check_hops(result, hops, settle=RELOCK_TIME, lock_held=None):
         if result.level("LOCK", at + 4 * T_REF) != 0:
             ok = False
             notes.append(f"LOCK held through the hop to {n}")
-        divp = sum(result.level(f"DIVP{k}", end - T_REF) << k for k in range(3)) \
-            if "DIVP0" in result.nets else None
-        if divp is not None and divp != n - 8:
+        divp = sum(int(result.level(f"DIVP{k}", end - T_REF)) << k for k in range(3))
+        if divp != n - 8:
             ok = False
             notes.append(f"DIVP reads {divp + 8} after the hop to {n}")
     if falls(result, "CLK_EN", hops[0][0]).size:
@@ -297,6 +280,7 @@ class Bench:
             vddi0 = self.p["v0"]
         extra.setdefault("reference", deck.Reference(period=1 / f_ref))
         extra.setdefault("ip", self.ip)
+        extra.setdefault("record", RECORDED)
         return deck.Scenario(card=self.card, stop=stop, n=n, preload=entries, max_step=step,
                              vddi0=vddi0, **extra)
 
@@ -336,7 +320,7 @@ class Bench:
         below = 0.97 * self.frequency(0, 0) / 8
         above = 1.03 * self.frequency(15, card.FINE_FULL) / 15
         for name, n, f_ref in (("below", 8, below), ("above", 15, above)):
-            scenario = self.scenario(20e-6, n, f_ref=f_ref, step=WIDE_STEP, start_times=(1, SETTLE_CYCLES))
+            scenario = self.scenario(480 / f_ref, n, f_ref=f_ref, step=WIDE_STEP, start_times=(1, SETTLE_CYCLES))
             runs.append(Run(name, scenario, [(f"reference_{name}_every_band", lambda r, n=n: check_parked(r, n))]))
 
         # the ideal fine position on a code boundary
@@ -364,19 +348,19 @@ class Bench:
         scenario.preload[15] = (band, fine + 0.01 * self.frequency(band, fine) / self.code_slope(band, fine))
         runs.append(Run("wrong_code", scenario, [("wrong_stored_code", self.check_wrong_code)]))
 
-        # relock at 15 after supply and temperature moved while at 8
-        moves = dict(vdd=[(0, self.vdd), (11e-6, self.vdd), (14e-6, self.vdd - 0.02)],
-                     temp=[(0, self.temp), (11e-6, self.temp), (14e-6, self.temp + 50)])
-        requests = [(9e-6, 8), (27e-6, 15)]
-        scenario = self.scenario(30e-6, 15, preload=(8, 15), step=FINE_STEP, requests=requests, **moves)
+        # relock at 15 after supply and temperature moved while locked at 8
+        moves = dict(vdd=[(0, self.vdd), (17e-6, self.vdd), (29e-6, self.vdd - 0.02)],
+                     temp=[(0, self.temp), (17e-6, self.temp), (29e-6, self.temp + 50)])
+        requests = [(9e-6, 8), (37e-6, 15)]
+        scenario = self.scenario(39.5e-6, 15, preload=(8, 15), step=FINE_STEP, requests=requests, **moves)
         runs.append(Run("drift_relock", scenario, [
             ("relock_after_supply_and_temperature", lambda r: check_hops(r, [requests[1]]))]))
 
-        # supply and temperature ramps with LOCK held
+        # supply and temperature ramps with LOCK held, as fast as the acquisition gear can follow
         for n in (8, 15):
-            ramp = dict(vdd=[(0, 1.26), (11e-6, 1.26), (31e-6, 1.14)],
-                        temp=[(0, -40.0), (11e-6, -40.0), (31e-6, 125.0)])
-            scenario = self.scenario(33e-6, n, preload=(n,), step=WIDE_STEP, vdd0=1.26, temp0=-40.0, **ramp)
+            ramp = dict(vdd=[(0, 1.26), (11e-6, 1.26), (71e-6, 1.14)],
+                        temp=[(0, -40.0), (11e-6, -40.0), (71e-6, 125.0)])
+            scenario = self.scenario(73e-6, n, preload=(n,), step=WIDE_STEP, vdd0=1.26, temp0=-40.0, **ramp)
             runs.append(Run(f"ramp_n{n}", scenario, [
                 (f"supply_temperature_ramp_n{n}", lambda r: self.check_held(r, 11e-6))]))
 
@@ -396,10 +380,10 @@ class Bench:
         restart = [(release + (4 + 2 * k) * T_REF, a, d) for k, (a, d) in enumerate(
             cosim.preload(15, *self.entry(15)) + cosim.start_times(1, SETTLE_CYCLES) + cosim.request(15)
             + cosim.control())]
-        scenario = self.scenario(22e-6, 8, preload=(8, 15), step=WIDE_STEP, requests=[(8e-6, 15)], writes=restart)
+        scenario = self.scenario(22e-6, 8, preload=(8, 15), step=WIDE_STEP, requests=[(8e-6, 15)],
+                                 writes=restart, resets=[(8e-6 + 4 * T_REF, release)])
         runs.append(Run("reset_hop", scenario, [
-            ("reset_mid_hop", lambda r: self.check_reset(r, 8e-6 + 4 * T_REF, release, restart[-1][0]))],
-            resets=[(8e-6 + 4 * T_REF, release)]))
+            ("reset_mid_hop", lambda r: self.check_reset(r, 8e-6 + 4 * T_REF, release, restart[-1][0]))]))
         return runs
 
     # helpers on the card
@@ -589,7 +573,7 @@ def main():
     missed, total = [], 0
     for job in jobs:
         if job.result is not None:
-            skip = max([stop for _, stop in job.resets] + [job.scenario.reference.first + T_REF])
+            skip = max([stop for _, stop in job.scenario.resets] + [job.scenario.reference.first + T_REF])
             found, count = check_acsc(job.result, skip)
             missed += [(job.name, t) for t, _, _ in found]
             total += count

@@ -118,17 +118,20 @@ module code_table #(
   assign move_wide    = 42'(delta) * $signed({25'd0, ratio});
   assign move_shifted = move_wide >>> 8;
 
-  // Add the move, then step the band where the code crosses a tracking threshold, as tracking does
+  // Add the move, then step the band where the code crosses a tracking threshold, as tracking
+  // does, up to three steps for a large drift
   always_comb begin
     moved      = $signed({6'd0, accumulator[move_index]}) + 26'(move);
     moved_band = band[move_index];
     rebanded   = moved;
-    if (moved < LOW_THRESHOLD && moved_band != 4'd0) begin
-      moved_band = moved_band - 4'd1;
-      rebanded   = moved + $signed({6'd0, band_step});
-    end else if (moved > HIGH_THRESHOLD && moved_band != 4'd15) begin
-      moved_band = moved_band + 4'd1;
-      rebanded   = moved - $signed({6'd0, band_step});
+    for (int k = 0; k < 3; k++) begin
+      if (rebanded < LOW_THRESHOLD && moved_band != 4'd0) begin
+        moved_band = moved_band - 4'd1;
+        rebanded   = rebanded + $signed({6'd0, band_step});
+      end else if (rebanded > HIGH_THRESHOLD && moved_band != 4'd15) begin
+        moved_band = moved_band + 4'd1;
+        rebanded   = rebanded - $signed({6'd0, band_step});
+      end
     end
   end
 

@@ -80,6 +80,7 @@ module doorail_logic #(
   logic [2:0]              invalidate_index;
   logic                    drift_start;
   logic signed [23:0]      drift_delta;
+  logic [2:0]              drift_skip;
   logic                    drift_busy;
   logic                    drift_first_done;
   logic [WIDTH-1:0]        band_step_size;
@@ -224,7 +225,7 @@ module doorail_logic #(
     .drift_start         (drift_start),
     .drift_delta         (drift_delta),
     .drift_band          (band),
-    .drift_skip          (write_index),
+    .drift_skip          (drift_skip),
     .drift_first         (requested),
     .band_step           (band_step_size),
     .drift_busy          (drift_busy),
@@ -342,6 +343,7 @@ module doorail_logic #(
     .invalidate_index  (invalidate_index),
     .drift_start       (drift_start),
     .drift_delta       (drift_delta),
+    .drift_skip        (drift_skip),
     .band_step_size    (band_step_size),
     .state_code        (state_code),
     .active            (active),

@@ -59,6 +59,7 @@ module sequencer #(
   output logic [2:0]                              invalidate_index,
   output logic                                    drift_start,
   output logic signed [23:0]                      drift_delta,
+  output logic [2:0]                              drift_skip,
   output logic [FINE_BITS+FRACTION_BITS-1:0]      band_step_size,
 
   output logic [3:0]                              state_code,
@@ -151,7 +152,8 @@ module sequencer #(
       learned = $signed({3'b000, step_nominal - (step_nominal >> 3)});
   end
 
-  // Raise the clock enable once the corrector has settled after its first enable
+  // Raise the clock enable once the corrector has settled after its first enable; the count
+  // starts a cycle before DCC_EN reaches its pin, so it runs one cycle past the settle time
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       settle_count <= 8'd0;
@@ -160,7 +162,7 @@ module sequencer #(
       settle_count <= 8'd0;
       clock_enable <= 1'b0;
     end else if (settling && !clock_enable) begin
-      if (settle_count >= settle_cycles) clock_enable <= 1'b1;
+      if (settle_count > settle_cycles) clock_enable <= 1'b1;
       else                               settle_count <= settle_count + 8'd1;
     end
   end
@@ -212,6 +214,7 @@ module sequencer #(
       invalidate_index  <= 3'd0;
       drift_start       <= 1'b0;
       drift_delta       <= '0;
+      drift_skip        <= 3'd0;
     end else begin
 
       // Clear the strobes
@@ -359,16 +362,18 @@ module sequencer #(
             refresh_count <= refresh_count + 8'd1;
 
             if (hop) begin
-              // Refresh the old entry only from a settled lock, then hold for the new one
+              // Refresh the old entry only from a settled lock, move the others by its drift
+              // from any lock, then hold for the new one
               if (locked && settled) begin
                 write             <= 1'b1;
                 write_index       <= active;
                 write_band        <= band;
                 write_accumulator <= accumulator;
-                if (snapshot_valid) begin
-                  drift_start <= 1'b1;
-                  drift_delta <= clamp_drift(drift);
-                end
+              end
+              if (locked && snapshot_valid) begin
+                drift_start <= 1'b1;
+                drift_skip  <= active;
+                drift_delta <= clamp_drift(drift);
               end
               state          <= SWITCH;
               divider_run    <= 1'b0;
@@ -444,21 +449,25 @@ module sequencer #(
               capture_landing <= 1'b1;
 
             end else if ((lock_found && !locked)
-                         || (locked && refresh_count == 8'(REFRESH_CYCLES - 1) && settled)) begin
-              // Declare lock or refresh, write the entry and move the others by its drift
+                         || (locked && refresh_count == 8'(REFRESH_CYCLES - 1))) begin
+              // Declare lock or refresh: write the entry once settled after a band step, and
+              // move the others by its drift
               if (!locked) begin
                 locked        <= 1'b1;
                 rail_steps    <= 2'd0;
                 refresh_count <= 8'd1;
               end
-              write             <= 1'b1;
-              write_index       <= active;
-              write_band        <= band;
-              write_accumulator <= accumulator;
-              snapshot          <= total;
-              snapshot_valid    <= 1'b1;
+              if (!locked || settled) begin
+                write             <= 1'b1;
+                write_index       <= active;
+                write_band        <= band;
+                write_accumulator <= accumulator;
+              end
+              snapshot       <= total;
+              snapshot_valid <= 1'b1;
               if (snapshot_valid) begin
                 drift_start <= 1'b1;
+                drift_skip  <= active;
                 drift_delta <= clamp_drift(drift);
               end
 

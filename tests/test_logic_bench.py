@@ -123,19 +123,3 @@ def test_the_entry_a_hop_loaded_is_read_before_the_release():
     assert logic.loaded_entry(Recorded(nets), 9 * T) == (7, 1234)
     with pytest.raises(ValueError):
         logic.loaded_entry(Recorded(nets), 26 * T)
-
-
-def test_reset_pulses_go_into_the_reset_source():
-    logic = bench()
-    text = "* deck\nVrst RST_N_S 0 pwl(0 0 4.7e-08 0 4.705e-08 1.2)\n.end\n"
-    scenario = types.SimpleNamespace()
-    original = logic.deck.deck_text
-    try:
-        logic.deck.deck_text = lambda *args: text
-        changed = logic.deck_with_resets(scenario, [(1e-6, 2e-6)], "r.osdi", "l.so", "run")
-        assert "1.000000e-06 1.2 1.000050e-06 0 2.000000e-06 0 2.000050e-06 1.2)" in changed
-        logic.deck.deck_text = lambda *args: "* deck\nVrst RST_N_S 0 dc 1.2\n.end\n"
-        with pytest.raises(ValueError):
-            logic.deck_with_resets(scenario, [(1e-6, 2e-6)], "r.osdi", "l.so", "run")
-    finally:
-        logic.deck.deck_text = original
