@@ -24,7 +24,7 @@ NAMES = (["vdd0", "temp0", "vsd0", "g_base"] + ROWS + FINE
             "f0", "kvdd", "kvdd2", "kvdd3", "ring_tc", "c_vddi"]
          + WEIGHTS + UP + DOWN
          + ["kick_x1", "kick_x2", "up_kick1", "up_kick2", "up_kick_tau", "dn_kick1", "dn_kick2", "dn_kick_tau"]
-         + ["res_step", "tau_rst", "tau_res"])
+         + ["res_gain", "replica_bits", "tau_rst", "tau_res"])
 
 
 # card file
@@ -78,6 +78,14 @@ def conductance(p, band, fine):
         raise ValueError(f"band {band}, fine {fine} is not a code")
     g = p["g_base"] + sum(p[ROWS[r]] for r in range(band))
     return g + sum(p[FINE[k]] for k in range(FINE_BITS) if (int(fine) >> k) & 1)
+
+
+def copied_conductance(p, band, fine):
+    """Return the conductance of the DCR paths that the replica copies: the rows and the upper
+    replica_bits fine bits."""
+    rows = sum(p[ROWS[r]] for r in range(band))
+    first = FINE_BITS - int(p["replica_bits"])
+    return rows + sum(p[FINE[k]] for k in range(first, FINE_BITS) if (int(fine) >> k) & 1)
 
 
 def conductance_between(p, band, fine):

@@ -368,9 +368,10 @@ class Result:
         """Return the rising edges of a recorded net."""
         return rising(self.nets[net])
 
-    def phase_errors(self, start=0.0):
+    def phase_errors(self, start=0.0, unpaired=None):
         """Return REF edge times after START and t_div - t_ref at the PFD, for each REF edge
-        with a DIV edge within half a period."""
+        with a DIV edge within half a period; with UNPAIRED, the other REF edges too, with that
+        value as their error."""
         ref = self.edges("REF")
         div = self.edges("DIV")
         ref = ref[(ref >= start) & (ref <= self.end - 0.5 * T_REF)]
@@ -381,6 +382,8 @@ class Result:
         nearest = np.where(np.abs(div[after] - ref) < np.abs(div[before] - ref), after, before)
         error = div[nearest] - ref
         paired = np.abs(error) <= 0.5 * T_REF
+        if unpaired is not None:
+            return ref, np.where(paired, error, unpaired)
         return ref[paired], error[paired]
 
     def lock_time(self):

@@ -41,7 +41,7 @@ CODE_RESISTANCE = 100
 CODE_EDGE = 50e-12
 MAX_STEP = 40e-12
 
-# P-path pulses, each given PULSE_SPACING to settle, and a fine step at the end of the N = 15 deck
+# P-path pulses, each given PULSE_SPACING to settle; VDDI's time constant is read from their decays
 SETTLE = 15e-9
 FIRST_PULSE = 30e-9
 PULSE_SPACING = {15: 30e-9, 8: 40e-9}
@@ -49,8 +49,6 @@ QUIET = 0.6
 PULSES_HIGH = (("up", 0.25e-9), ("up", 0.5e-9), ("up", 1e-9), ("up", 2e-9),
                ("dn", 0.25e-9), ("dn", 0.5e-9), ("dn", 1e-9), ("dn", 2e-9))
 PULSES_LOW = (("up", 0.5e-9), ("up", 2e-9), ("dn", 0.5e-9), ("dn", 2e-9))
-STEP_WINDOW = 35e-9
-STEP_BIT = 10
 MOVE_STOP = 40e-9
 
 # DC sensitivity: the other run moves towards the middle of the specification's range
@@ -58,6 +56,9 @@ SUPPLY_MOVE = 0.06
 TEMP_MOVE = 60.0
 SUPPLY_RANGE = (1.14, 1.26)
 TEMP_RANGE = (-40.0, 125.0)
+
+# fine bits the replica DCR copies with the rows (circuits/dco.sp: FINEB11 to FINEB8)
+REPLICA_BITS = 4
 
 # band-change hop: settle, band change with the ACSC free, then its reset, then release
 HOP_AT = 30e-9
@@ -91,7 +92,8 @@ def plan_parameters(plan=PLAN):
     p.update({name: 0.0 for name in card.UP + card.DOWN})
     p.update(kick_x1=8.0, kick_x2=32.0, up_kick1=0.0, up_kick2=0.0, up_kick_tau=2e-9, dn_kick1=0.0,
              dn_kick2=0.0, dn_kick_tau=2e-9)
-    p.update(up_c10=plan["i_unit"], dn_c10=plan["i_unit"], res_step=plan["residual_per_band"],
+    p.update(up_c10=plan["i_unit"], dn_c10=plan["i_unit"], res_gain=plan["residual_per_band"] / row,
+             replica_bits=REPLICA_BITS,
              tau_rst=plan["tau_reset"], tau_res=plan["tau_residual"])
     return p
 
@@ -306,16 +308,22 @@ def exponential_fit(starts, ends, means, t0):
     return best[1], best[2], best[3]
 
 
-def step_time_constant(data, vdd, step_at, stop):
-    """Return VDDI's time constant after the fine step at STEP_AT."""
+def decay_time_constants(data, vdd, pulses, spacing):
+    """Return VDDI's time constant after each pulse, fitted to its cycle means until the next.
+
+    A fine-code step is no use here: the upper fine bits move the replica too, and the ACSC's
+    answer to that adds a slower part to VDDI's step."""
     t = data["time"]
     edges = measure.crossings(t, data["v(ck)"], 0.5 * vdd)
     _, means = cycle_averages(t, data["v(vddi)"], edges)
-    after = (edges[:-1] >= step_at) & (edges[1:] <= stop)
-    if after.sum() < 6:
-        raise ValueError("fewer than six ring cycles after the fine step")
-    _, _, tau = exponential_fit(edges[:-1][after], edges[1:][after], means[after], step_at)
-    return tau
+    taus = []
+    for k, (_, width) in enumerate(pulses):
+        end = FIRST_PULSE + k * spacing + width
+        after = (edges[:-1] >= end) & (edges[1:] <= end - width + spacing)
+        if after.sum() < 6:
+            raise ValueError(f"pulse {k}: fewer than six ring cycles after it")
+        taus.append(exponential_fit(edges[:-1][after], edges[1:][after], means[after], end)[2])
+    return taus
 
 
 def window_figures(data, vdd, start, stop):
@@ -331,20 +339,15 @@ def window_figures(data, vdd, start, stop):
 
 # transient decks at fixed codes
 
-def pulses_deck(name, header, netlist, vdd, temp, code, ip, pulses, spacing, fine_step=False):
-    """Return a deck of single P-path pulses at CODE, SPACING apart, and then, if FINE_STEP, a
-    step of fine bit STEP_BIT for VDDI's time constant."""
+def pulses_deck(name, header, netlist, vdd, temp, code, ip, pulses, spacing):
+    """Return a deck of single P-path pulses at CODE, SPACING apart."""
     band, fine = code
     quiet = idle(code_bits(band, fine, ip))
     settings = [(0.0, quiet)]
     for k, (side, width) in enumerate(pulses):
         at = FIRST_PULSE + k * spacing
         settings += [(at, dict(quiet, upb=0) if side == "up" else dict(quiet, dn=1)), (at + width, quiet)]
-    stop = FIRST_PULSE + len(pulses) * spacing
-    if fine_step:
-        settings.append((stop, idle(code_bits(band, fine ^ (1 << STEP_BIT), ip))))
-        stop += STEP_WINDOW
-    return transient_deck(name, header, netlist, vdd, temp, settings, stop)
+    return transient_deck(name, header, netlist, vdd, temp, settings, FIRST_PULSE + len(pulses) * spacing)
 
 
 def pulse_shifts(data, vdd, pulses, spacing):
@@ -464,13 +467,13 @@ def characterise(header, netlist, folder, vdd, temp):
     jobs = [(hop_deck("hop_up", header, netlist, vdd, temp, low, high, RESET_CYCLES), folder / "hop_up", "hop_up"),
             (hop_deck("hop_down", header, netlist, vdd, temp, high, low, RESET_CYCLES), folder / "hop_down", "hop_down"),
             (pulses_deck("pulses_high", header, netlist, vdd, temp, high, ip[15], PULSES_HIGH,
-                         PULSE_SPACING[15], True), folder / "pulses_high", "pulses_high"),
+                         PULSE_SPACING[15]), folder / "pulses_high", "pulses_high"),
             (pulses_deck("pulses_low", header, netlist, vdd, temp, low, ip[8], PULSES_LOW,
                          PULSE_SPACING[8]), folder / "pulses_low", "pulses_low"),
             (move_deck("supply", header, netlist, supply, temp, high), folder / "supply", "supply"),
             (move_deck("temperature", header, netlist, vdd, warmer, high), folder / "temperature", "temperature"),
             (acsc_deck(header, netlist, vdd, temp, high), folder / "acsc", "acsc")]
-    print(f"fit: {len(jobs)} transistor decks: hops, P-path pulses and fine step, supply and "
+    print(f"fit: {len(jobs)} transistor decks: hops, P-path pulses, supply and "
           "temperature moves, ACSC response", file=sys.stderr)
     spice.run_all(jobs)
     return collect(folder, vdd, temp, cell, code, ip, supply, warmer)
@@ -554,7 +557,7 @@ def fit(measured):
     figures["fit_pump_err_pct"] = 100 * error
 
     # no supply or temperature terms yet, and no residual, while the rest is checked
-    p.update(dcr_vdd=0.0, dcr_tc=0.0, ring_tc=0.0, res_step=0.0, tau_rst=PLAN["tau_reset"],
+    p.update(dcr_vdd=0.0, dcr_tc=0.0, ring_tc=0.0, res_gain=0.0, replica_bits=REPLICA_BITS, tau_rst=PLAN["tau_reset"],
              tau_res=PLAN["tau_residual"], c_vddi=PLAN["c_vddi"])
 
     # the model against the cell's own operating points and gains at N = 8 and 15
@@ -566,13 +569,17 @@ def fit(measured):
         figures[f"kvdd_reff_n{n}_ghz_per_a"] = cell.gain(found.band, found.fine) / 1e9
         figures[f"fit_gain_err_n{n}_pct"] = 100 * (card.gain_per_amp(p, g) / cell.gain(found.band, found.fine) - 1)
 
-    # VDDI time constant of the fine step
+    # P-path gain of each measured code at the codes of N = 8 and 15
+    for n in (8, 15):
+        figures.update(pump_gains(cell, code[n], n))
+
+    # VDDI time constant from the decays after the pulses at N = 15
     band15, fine15 = code[15].band, code[15].fine
-    step_at = FIRST_PULSE + len(PULSES_HIGH) * PULSE_SPACING[15]
-    tau = step_time_constant(measured["waves"]["pulses_high"], vdd, step_at, step_at + STEP_WINDOW)
-    after = fine15 ^ (1 << STEP_BIT)
-    p["c_vddi"] = tau / _r_eff(p, band15, after)
+    taus = decay_time_constants(measured["waves"]["pulses_high"], vdd, PULSES_HIGH, PULSE_SPACING[15])
+    tau = float(np.median(taus))
+    p["c_vddi"] = tau / _r_eff(p, band15, fine15)
     figures["tau_vddi_ns"] = tau * 1e9
+    figures["tau_vddi_spread_pct"] = 100 * (max(taus) - min(taus)) / tau
     figures["c_vddi_pf"] = p["c_vddi"] * 1e12
 
     # P-path pulses: the switch-on boost over the DC current
@@ -593,12 +600,25 @@ def fit(measured):
     figures["supply_df_model_pct"] = 100 * (moved_f / card.operating_point(p, card.conductance(p, band15, fine15))[1] - 1)
     figures["temp_move_c"] = measured["warmer"] - temp
     figures["temp_df_pct"] = 100 * (warm_f / nominal_f - 1)
+    figures["supply_sens_pct_per_v"] = figures["supply_df_pct"] / (measured["supply"] - vdd)
+    figures["temp_sens_ppm_per_c"] = 1e4 * figures["temp_df_pct"] / figures["temp_move_c"]
 
     # ACSC band-change residual
     residual = hop_residuals(measured, p)
-    p.update(res_step=residual["res_step"], tau_rst=residual["tau_rst"], tau_res=residual["tau_res"])
+    p.update(res_gain=residual["res_gain"], tau_rst=residual["tau_rst"], tau_res=residual["tau_res"])
     figures.update(residual["figures"])
     return p, figures
+
+
+def pump_gains(cell, found, n):
+    """Return g = K_vdd R_eff I_p / (N f_ref) of every measured P-path code at a code's operating
+    point, from the cell's DC currents (mean of UP and DN, no switch-on boost)."""
+    gain = cell.gain(found.band, found.fine)
+    figures = {}
+    for ip in PUMP_CODES:
+        current = 0.5 * (cell.pump_current(ip, found.vddi) + cell.pump_current(ip, found.vddi, up=False))
+        figures[f"pgain_n{n}_ip{ip}"] = gain * current / (n * card.F_REF)
+    return figures
 
 
 def _r_eff(p, band, fine):
@@ -704,14 +724,14 @@ def hop_residuals(measured, p):
     for name, sign in (("hop_up", 1), ("hop_down", -1)):
         data = measured["waves"][name]
         start, end = (measured["code"][8], measured["code"][15])[::sign]
-        bands = end.band - start.band
+        copied = card.copied_conductance(p, end.band, end.fine) - card.copied_conductance(p, start.band, start.fine)
 
         # the new code's own state is held through the reset
         f_held, v_held = window_figures(data, vdd, release - 150e-9, release)
         f_free, v_free = window_figures(data, vdd, change + 0.5 * HOP_FREE, reset)
         r_eff = card.gain_per_amp(p, card.conductance(p, end.band, end.fine)) / _slope(p, end.band, end.fine)
         free = (v_free - v_held) / r_eff
-        steps.append(-free / bands)
+        steps.append(-free / copied)
 
         # what is left after the release
         lefts = []
@@ -732,8 +752,8 @@ def hop_residuals(measured, p):
             if slope < 0:
                 decays.append(-1 / slope)
 
-    # residual a band step and the share that the reset leaves
-    res_step = float(np.mean(steps))
+    # residual a siemens of copied conductance, and the share that the reset leaves
+    res_gain = float(np.mean(steps))
     tau_res = float(np.mean(decays)) if decays else 1 / (2 * math.pi * measured["slow_pole"])
     share = float(np.mean([k[-1] for k in kept])) * math.exp(AFTER_RELEASE / tau_res)
     reset_time = RESET_CYCLES / card.F_REF
@@ -742,9 +762,9 @@ def hop_residuals(measured, p):
     else:
         # a reset that leaves nothing or the other sign: clear it at the reset's own pace
         tau_rst = reset_time / math.log(1e3)
-    figures.update(acsc_step_ua=1e6 * res_step, acsc_share_left=share, acsc_tau_res_us=tau_res * 1e6,
+    figures.update(acsc_gain_ua_per_ms=1e3 * res_gain, acsc_share_left=share, acsc_tau_res_us=tau_res * 1e6,
                    acsc_slow_pole_khz=measured["slow_pole"] / 1e3, acsc_decays_measured=len(decays))
-    return {"res_step": res_step, "tau_rst": tau_rst, "tau_res": tau_res, "figures": figures}
+    return {"res_gain": res_gain, "tau_rst": tau_rst, "tau_res": tau_res, "figures": figures}
 
 
 def write_card(parameters, path, corner_name, measured):

@@ -132,8 +132,10 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
   parameter real dn_kick2 = 0.0;
   parameter real dn_kick_tau = 2e-9 from (0:inf);
 
-  // ACSC band-change residual: current at VDDI per band step, A, and its two time constants
-  parameter real res_step = 0.0;
+  // ACSC residual: current at VDDI per siemens of code change in the DCR paths that the replica
+  // copies (the rows and the upper replica_bits fine bits), A/S, and its two time constants
+  parameter real res_gain = 0.0;
+  parameter integer replica_bits = 4 from [0:12];
   parameter real tau_rst = 50e-9 from (0:inf);
   parameter real tau_res = 12e-6 from (0:inf);
   parameter real t_start = 1e-9 from (0:inf);
@@ -142,7 +144,7 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
   parameter real edge_gain = 8.0 from (0:inf);
   parameter real logic_width = 0.03 from (0:inf);
 
-  real vdd, vddi, vsd, dv, dt, band, g_code, shape, i_dcr, i_ring, freq, dc, beyond;
+  real vdd, vddi, vsd, dv, dt, g_rows, g_upper, g_copied, g_code, shape, i_dcr, i_ring, freq, dc, beyond;
   real ip, up, down, reset, rate, up_on, dn_on, up_kick, dn_kick;
 
   analog begin
@@ -159,15 +161,15 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
     dt = V(TEMP, VSS) - temp0;
 
     // add the conducting band rows and fine bits
-    band = `ON(BANDB0) + `ON(BANDB1) + `ON(BANDB2) + `ON(BANDB3) + `ON(BANDB4)
-         + `ON(BANDB5) + `ON(BANDB6) + `ON(BANDB7) + `ON(BANDB8) + `ON(BANDB9)
-         + `ON(BANDB10) + `ON(BANDB11) + `ON(BANDB12) + `ON(BANDB13) + `ON(BANDB14);
-    g_code = g_base
-           + g_row1 * `ON(BANDB0) + g_row2 * `ON(BANDB1) + g_row3 * `ON(BANDB2)
+    g_rows = g_row1 * `ON(BANDB0) + g_row2 * `ON(BANDB1) + g_row3 * `ON(BANDB2)
            + g_row4 * `ON(BANDB3) + g_row5 * `ON(BANDB4) + g_row6 * `ON(BANDB5)
            + g_row7 * `ON(BANDB6) + g_row8 * `ON(BANDB7) + g_row9 * `ON(BANDB8)
            + g_row10 * `ON(BANDB9) + g_row11 * `ON(BANDB10) + g_row12 * `ON(BANDB11)
-           + g_row13 * `ON(BANDB12) + g_row14 * `ON(BANDB13) + g_row15 * `ON(BANDB14)
+           + g_row13 * `ON(BANDB12) + g_row14 * `ON(BANDB13) + g_row15 * `ON(BANDB14);
+    g_upper = g_fine8 * `ON(FINEB8) * (replica_bits >= 4) + g_fine9 * `ON(FINEB9) * (replica_bits >= 3)
+            + g_fine10 * `ON(FINEB10) * (replica_bits >= 2) + g_fine11 * `ON(FINEB11) * (replica_bits >= 1);
+    g_copied = g_rows + g_upper;
+    g_code = g_base + g_rows
            + g_fine0 * `ON(FINEB0) + g_fine1 * `ON(FINEB1) + g_fine2 * `ON(FINEB2)
            + g_fine3 * `ON(FINEB3) + g_fine4 * `ON(FINEB4) + g_fine5 * `ON(FINEB5)
            + g_fine6 * `ON(FINEB6) + g_fine7 * `ON(FINEB7) + g_fine8 * `ON(FINEB8)
@@ -212,15 +214,15 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
     I(VDD, VDDI) <+ up_on * up * (1.0 + up_kick * (1.0 - V(up_spent, VSS)));
     I(VDDI, VSS) <+ dn_on * down * (1.0 + dn_kick * (1.0 - V(dn_spent, VSS)));
 
-    // ACSC residual in mA on its own node: a band step leaves res_step on C_H, which the reset
-    // clears within tau_rst and the compensation loop within tau_res. The node starts from
-    // uic at zero, so it is held there while the code pins come up.
+    // ACSC residual in mA on its own node: a step of the copied conductance leaves res_gain
+    // times it on C_H, which the reset clears within tau_rst and the compensation loop within
+    // tau_res. The node starts from uic at zero, so it is held there while the code pins come up.
     reset = `HIGH(RST);
     rate = reset / tau_rst + (1.0 - reset) / tau_res;
     if ($abstime < t_start)
       rate = 1.0 / 1e-12;
     I(residual, VSS) <+ 1e-9 * (ddt(V(residual, VSS)) + rate * V(residual, VSS)
-                                + 1e3 * res_step * ddt(band));
+                                + 1e3 * res_gain * ddt(g_copied));
     I(VDDI, VSS) <+ -(1.0 - reset) * 1e-3 * V(residual, VSS);
 
     // Integrate phase in cycles on PH, a pin so a deck can set its .ic and read it. It has no DC

@@ -147,8 +147,11 @@ def holds(result):
 
 def relock_figures(result, hops, targets):
     """Return the relock time from each hop request and the largest frequency above the new
-    target after the divider's release, in % of the target."""
-    t_ref, errors = result.phase_errors()
+    target after the divider's release, in % of the target.
+
+    A REF edge with no DIV edge near it, as while the divider is held, counts as a whole period
+    of error, so the hold is part of the relock time."""
+    t_ref, errors = result.phase_errors(unpaired=T_REF)
     releases = result.edges("RSTB")
     figures = []
     for k, (at, target) in enumerate(zip(hops, targets)):

@@ -167,3 +167,22 @@ def test_deck_wires_every_ring_pin():
     assert pins[:7] == ["VDD", "0", "VDDI", "OUT", "PH", "TEMP", "ACSC_RST_A"]
     assert pins[7] == "BANDB14_A" and pins[22] == "FINEB11_A" and pins[-2:] == ["UPB_A", "DN_A"]
     assert "uic" in text and "set num_threads=1" in text
+
+
+def test_reset_pulses_rst_n_low_between_its_times():
+    scenario = deck.Scenario(card=str(fit.TT_CARD), stop=5e-6, resets=[(2e-6, 2.5e-6)])
+    edges = scenario.reference.rising_edges(5e-6)
+    values = [float(x) for x in deck.reset_pwl(scenario, edges, 1.2).split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.interp(1e-6, times, levels) == pytest.approx(1.2)
+    assert np.interp(2.2e-6, times, levels) == pytest.approx(0.0)
+    assert np.interp(3e-6, times, levels) == pytest.approx(1.2)
+    crossed = deck.Scenario(card=str(fit.TT_CARD), stop=5e-6, resets=[(2e-6, 1.5e-6)])
+    with pytest.raises(ValueError):
+        deck.reset_pwl(crossed, edges, 1.2)
+
+
+def test_recorded_nets_add_the_asked_ones_once():
+    scenario = deck.Scenario(card=str(fit.TT_CARD), stop=1e-6, record=("rdata15", "LOCK"))
+    nets = deck.recorded(scenario)
+    assert nets[-1] == "RDATA15" and nets.count("LOCK") == 1

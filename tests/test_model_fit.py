@@ -104,3 +104,51 @@ def test_hop_timing_holds_the_reset_for_its_cycles():
     change, reset, release, stop = fit.hop_timing(12)
     assert release - reset == pytest.approx(12 / 32e6)
     assert stop - release > fit.AFTER_RELEASE
+
+
+def test_decay_time_constants_read_each_pulse():
+    vdd, tau, spacing = 1.2, 1.4e-9, 30e-9
+    pulses = (("up", 1e-9), ("dn", 0.5e-9))
+    t = np.arange(0, fit.FIRST_PULSE + len(pulses) * spacing, 5e-12)
+    ck = 0.6 + 0.6 * np.sin(2 * np.pi * 480e6 * t)
+    vddi = np.full(t.size, 0.7)
+    for k, (side, width) in enumerate(pulses):
+        end = fit.FIRST_PULSE + k * spacing + width
+        sign = 1 if side == "up" else -1
+        vddi += np.where(t >= end, sign * 0.02 * np.exp(-np.clip(t - end, 0, None) / tau), 0.0)
+    data = {"time": t, "v(ck)": ck, "v(vddi)": vddi}
+    taus = fit.decay_time_constants(data, vdd, pulses, spacing)
+    assert len(taus) == 2
+    assert taus == pytest.approx([tau, tau], rel=0.05)
+    with pytest.raises(ValueError):
+        fit.decay_time_constants(data, vdd, pulses, 8e-9)
+
+
+class FakeCell:
+    """Cell characterisation of known K_vdd R_eff and P-path currents."""
+
+    def gain(self, band, fine):
+        return 2e13 if band == 3 else 5e12
+
+    def pump_current(self, ip, vddi, up=True):
+        return ip * (60e-6 if up else 40e-6)
+
+
+def test_pump_gains_take_the_mean_of_up_and_down():
+    class Found:
+        band, fine, vddi = 3, 1000, 0.6
+
+    figures = fit.pump_gains(FakeCell(), Found(), 8)
+    assert set(figures) == {f"pgain_n8_ip{ip}" for ip in fit.PUMP_CODES}
+    assert figures["pgain_n8_ip8"] == pytest.approx(2e13 * 8 * 50e-6 / (8 * 32e6))
+    assert figures["pgain_n8_ip16"] == pytest.approx(2 * figures["pgain_n8_ip8"])
+
+
+def test_copied_conductance_takes_rows_and_upper_bits():
+    p = fit.plan_parameters()
+    fine = (1 << 11) | (1 << 8) | (1 << 7) | 1
+    rows = sum(p[name] for name in card.ROWS[:3])
+    assert card.copied_conductance(p, 3, fine) == pytest.approx(rows + p["g_fine11"] + p["g_fine8"])
+    assert card.copied_conductance(dict(p, replica_bits=1), 3, fine) == pytest.approx(rows + p["g_fine11"])
+    assert card.copied_conductance(dict(p, replica_bits=0), 3, fine) == pytest.approx(rows)
+    assert card.copied_conductance(p, 0, 0) == 0.0
