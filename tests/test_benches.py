@@ -16,11 +16,29 @@ def bench(name):
     return module
 
 
-def test_duty_deck_loads_the_divider_input_and_the_tree():
+def test_duty_deck_drives_the_corrector_from_a_source_into_the_tree():
     duty = bench("duty")
-    deck = duty.write_deck(480, (9, 231), "h.spice", "c.spice", "d.data", 0.58)
-    assert " div23\n" in deck and " divider\n" not in deck
-    assert "cparasitic c=300f" in deck and " dcc\n" in deck
+    deck = duty.duty_preset.deck("h.spice", "c.spice", 480e6, 0.42, "park", 0.4e-6, "d.data", duty.CKEN_TIME)
+    assert "Xdcc vdd_dcc 0 in en cken ib_dcc out dcc" in deck
+    assert "Xtree out 0 cparasitic c=300f" in deck
+    assert "Rclk clk_s clk_r 200" in deck and "Xdrv in clk_r vdd 0 sg13g2_inv_2" in deck
+    assert " dco\n" not in deck and " lvlshift\n" not in deck
+
+    # the source is high for the share the inverter turns into the low time at IN
+    source = next(line for line in deck.splitlines() if line.startswith("Vclk"))
+    edge, width, period = (float(x) for x in source.split("(")[1].rstrip(")").split()[4:])
+    assert (width + edge) / period == pytest.approx(0.58)
+    assert period == pytest.approx(1 / 480e6)
+
+
+def test_duty_runs_cover_both_frequencies_duties_and_starts():
+    duty = bench("duty")
+    assert {(f, d) for f, d, _, _ in duty.RUNS} == {(256, 42), (256, 58), (480, 42), (480, 58)}
+    assert {start for _, _, start, _ in duty.RUNS} == set(duty.duty_preset.STARTS)
+    park = [stop for _, _, start, stop in duty.RUNS if start == "park"]
+    assert duty.CKEN_TIME < park[0] * 1e-6
+    with pytest.raises(ValueError, match="start must be"):
+        duty.duty_preset.deck("h.spice", "c.spice", 480e6, 0.42, "middle", 0.4e-6, "d.data")
 
 
 def test_loop_reference_steps_after_the_release_edge():
