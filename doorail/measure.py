@@ -256,3 +256,128 @@ def worst(values, target):
     if not math.isfinite(target):
         raise ValueError(f"target {target} is not finite")
     return float(values[np.argmax(np.abs(values - target))])
+
+
+# closed-loop figures
+
+def cycle_errors(ref_edges, div_edges, cycles):
+    """Return t_div - t_ref at each of the first CYCLES REF edges.
+
+    Every one of those REF edges must have a DIV edge within half a REF period, so a slipped
+    or missing DIV edge fails instead of shortening the train."""
+    ref = _increasing("REF edges", ref_edges)
+    div = _increasing("DIV edges", div_edges, minimum=1)
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a whole number above zero, not {cycles!r}")
+    if ref.size < cycles:
+        raise ValueError(f"{ref.size} REF edges; {cycles} are needed")
+    half = 0.5 * np.median(np.diff(ref))
+    ref = ref[:cycles]
+
+    # pair each REF edge with its nearest DIV edge
+    after = np.clip(np.searchsorted(div, ref), 0, div.size - 1)
+    before = np.clip(after - 1, 0, div.size - 1)
+    nearest = np.where(np.abs(div[after] - ref) < np.abs(div[before] - ref), after, before)
+    error = div[nearest] - ref
+    far = np.flatnonzero(np.abs(error) > half)
+    if far.size:
+        raise ValueError(f"REF edge {far[0]} at {ref[far[0]]:.6e} s has no DIV edge within half a period")
+    return error
+
+
+def pulse_widths(t, v, level):
+    """Return the widths of every whole high pulse and every whole low pulse of V about LEVEL."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+
+    # a high pulse runs from a rise to the next fall, a low pulse from a fall to the next rise
+    high = [falls[k] - r for r, k in zip(rises, np.searchsorted(falls, rises)) if k < falls.size]
+    low = [rises[k] - f for f, k in zip(falls, np.searchsorted(rises, falls)) if k < rises.size]
+    if not high or not low:
+        raise ValueError(f"{len(high)} whole high and {len(low)} whole low pulses; at least one of each is needed")
+    return np.array(high), np.array(low)
+
+
+def duty_of_last(t, v, level, cycles):
+    """Return the percent of time V is above LEVEL over its last CYCLES whole periods."""
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a whole number above zero, not {cycles!r}")
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if rises.size < cycles + 1:
+        raise ValueError(f"{max(rises.size - 1, 0)} whole periods; {cycles} are needed")
+    rises = rises[-cycles - 1:]
+    high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
+    return 100.0 * high.sum() / (rises[-1] - rises[0])
+
+
+def code_samples(t, bits, level, times, active_low=True):
+    """Return the binary code that the waveforms BITS (MSB first) hold at each of TIMES.
+
+    A bit between half and one and a half times LEVEL at a sample time is taken as changing
+    there, and fails."""
+    t = _increasing("time", t)
+    times = _series("sample times", times, minimum=1)
+    if len(bits) < 1:
+        raise ValueError("no bit waveforms")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("a sample time lies outside the waveforms")
+    level = _positive("level", level)
+    codes = np.zeros(times.size, dtype=np.int64)
+    for position, wave in enumerate(bits):
+        wave = _series(f"bit waveform {position}", wave)
+        if wave.size != t.size:
+            raise ValueError(f"bit waveform {position} has {wave.size} points, time has {t.size}")
+        value = np.interp(times, t, wave)
+        unsure = np.flatnonzero(np.abs(value - level) < 0.5 * level)
+        if unsure.size:
+            raise ValueError(f"bit {position} (MSB first) reads {value[unsure[0]]:.3g} V "
+                             f"at {times[unsure[0]]:.6e} s, neither high nor low")
+        high = value > level
+        codes = 2 * codes + (~high if active_low else high).astype(np.int64)
+    return codes
+
+
+def integral_response(codes, errors, latency=2):
+    """Return the fine code's move while the phase error keeps its first sign, and that move's
+    sign against the error's: +1 the right way, -1 the wrong way, 0 no move.
+
+    CODES[k] is the fine code after REF edge k and ERRORS[k] the phase error (t_div - t_ref) at
+    that edge. A late DIV edge (positive error) must raise the code. The stretch ends LATENCY
+    cycles after the error first changes sign, the time that the detector's sample takes to
+    reach the accumulator."""
+    codes = _series("codes", codes, minimum=2)
+    errors = _series("phase errors", errors, minimum=2)
+    if codes.size != errors.size:
+        raise ValueError(f"{codes.size} codes against {errors.size} phase errors")
+    if errors[0] == 0:
+        raise ValueError("the first phase error is zero, so it has no sign")
+    changed = np.flatnonzero(np.sign(errors) != np.sign(errors[0]))
+    end = min(int(changed[0]) + latency if changed.size else codes.size - 1, codes.size - 1)
+    move = float(codes[end] - codes[0])
+    return move, int(np.sign(move) * np.sign(errors[0]))
+
+
+def response_difference(model, transistor, step, cycles):
+    """Return the largest difference of two phase-step responses over their first CYCLES
+    entries, in percent of STEP."""
+    model = _series("model response", model, minimum=1)
+    transistor = _series("transistor response", transistor, minimum=1)
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a whole number above zero, not {cycles!r}")
+    if model.size < cycles or transistor.size < cycles:
+        raise ValueError(f"the responses hold {model.size} and {transistor.size} cycles; {cycles} are needed")
+    try:
+        step = float(step)
+    except (TypeError, ValueError):
+        raise ValueError(f"step {step!r} is not a number") from None
+    if not math.isfinite(step) or step == 0:
+        raise ValueError(f"step must be finite and not zero, not {step!r}")
+    return float(100.0 * np.max(np.abs(model[:cycles] - transistor[:cycles])) / abs(step))
+
+
+def edges_between(edges, bounds):
+    """Return how many of EDGES fall in each interval from one of BOUNDS to the next."""
+    edges = _increasing("edges", edges, minimum=1)
+    bounds = _increasing("interval bounds", bounds)
+    return np.diff(np.searchsorted(edges, bounds))

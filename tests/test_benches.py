@@ -43,25 +43,31 @@ def test_duty_runs_cover_both_frequencies_duties_and_starts():
 
 def test_loop_reference_steps_after_the_release_edge():
     loop = bench("loop")
-    points = [float(x) for x in loop.reference_pwl(loop.RELEASE_EDGE + 3).replace("{vdd*0}", "").replace(
-        "{vdd*1}", "").split()]
-    rises = points[1::4][: loop.RELEASE_EDGE + 3]
-    steps = [b - a for a, b in zip(rises, rises[1:])]
-    assert steps[loop.RELEASE_EDGE - 1] == pytest.approx(loop.T_REF)
-    assert steps[loop.RELEASE_EDGE] == pytest.approx(loop.T_REF - loop.PHASE_STEP)
-    assert loop.RUN_CYCLES - loop.RELEASE_EDGE >= loop.LAST_CYCLES + 10
+    start = loop.startup(15, 5, 1334, 26)
+    start.release_edge = 23
+    edges = start.reference(loop.PHASE_STEP).rising_edges(start.stop())
+    steps = np.diff(edges)
+    r = start.release_edge
+    print("REF intervals about the release (ns):", steps[r - 2:r + 2] * 1e9)
+    assert edges[r] == pytest.approx(start.release_time())
+    assert steps[r - 1] == pytest.approx(loop.T_REF)
+    assert steps[r] == pytest.approx(loop.T_REF - loop.PHASE_STEP)
+    assert steps[r + 1] == pytest.approx(loop.T_REF)
+    assert np.sum(edges > start.release_time()) >= loop.TRANSISTOR_CYCLES
 
 
-def test_loop_refuses_a_corner_without_presets(monkeypatch, tmp_path):
+def test_loop_refuses_a_corner_it_cannot_read(monkeypatch, tmp_path):
     loop = bench("loop")
+    assert not hasattr(loop, "PRESETS")
     header = tmp_path / "h.spice"
-    header.write_text("* header\n")
+    header.write_text("* header\n.lib nokit.lib tt\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
-    with pytest.raises(ValueError, match="no preset codes"):
+    with pytest.raises(ValueError, match="no .param vdd"):
         loop.main()
+    assert not any(tmp_path.rglob("*.sp"))
 
 
 def test_psr_decks_differ_only_in_the_enable(tmp_path):
