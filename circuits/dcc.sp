@@ -15,8 +15,8 @@ XCB IB VDD cap_cmim w=10u l=10u $ holds IB against the limiters' edges
 * VST shares 20 uA between the two edges' limiter diodes, on top of a floor each, so the
 * starving is bounded both ways whatever the integrator holds.
 XMST TS BN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=4 $ 20 uA
-XMSA PA VST TS VSS sg13_lv_nmos w=4u l=1u ng=1 $ full steering within about 0.15 V of VREF
-XMSB PB VREF TS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMSA PA VST TS VSS sg13_lv_nmos w=4u l=1u ng=1 $ full steering within about 0.15 V of VC
+XMSB PB VC TS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMFA PA BN VSS VSS sg13_lv_nmos w=1.25u l=1u ng=1 $ 6 uA floor keeps the slowest edge inside 875 ps at 480 MHz
 XMFB PB BN VSS VSS sg13_lv_nmos w=1.25u l=1u ng=1
 XMDA PA PA VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1
@@ -26,7 +26,7 @@ XCBB PB VDD cap_cmim w=10u l=10u
 
 * starved stage A
 * Both trimmed edges are slow rises through equal PMOS limiters into equal nodes, so at
-* VST = VREF the two delays match at every corner. A delays the falling edge of IN.
+* VST = VC the two delays match at every corner. A delays the falling edge of IN.
 XPSA PMA IN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XPLA SA PA PMA VDD sg13_lv_pmos w=2u l=0.25u ng=1 $ limiter on the node side, so no stored charge bypasses it
 XNSA SA IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -75,9 +75,12 @@ XTHP SN Q CK VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XRS SN VAVG VSS rppd w=0.5u l=115u $ 60 kohm, far above the switch
 XCS VAVG VSS cap_cmim w=10.5u l=10.5u $ 0.17 pF, 10 ns with XRS
 
-* reference at VDD/2
-XRR1 VDD VREF VSS rppd w=1u l=150u $ 150 um2 each for matching
-XRR2 VREF VSS VSS rppd w=1u l=150u
+* reference at VDD/2 and steering centre at 0.6 VDD
+* The centre sits above VREF so VST settles where the OTA's output pair is saturated.
+XRR1 VDD VC VSS rppd w=1u l=120u
+XRR3 VC VREF VSS rppd w=1u l=30u
+XRR2 VREF VSS VSS rppd w=1u l=150u $ 150 um2 each side for matching
+XCC VC VSS cap_cmim w=10u l=10u
 XCR VREF VSS cap_cmim w=18u l=18u $ 0.5 pF, same pole as the sense, so VDD steps cancel
 
 * integrating OTA
@@ -90,10 +93,10 @@ XMOA OA VAVG OSA VSS sg13_lv_nmos w=8u l=2u ng=2 $ 16 um2 for offset
 XMOB VST VREF OSB VSS sg13_lv_nmos w=8u l=2u ng=2
 XROA OSA OT VSS rppd w=0.5u l=32u $ 17 kohm degeneration
 XROB OSB OT VSS rppd w=0.5u l=32u
-XMLA OA OA VDD VDD sg13_lv_pmos w=4u l=4u ng=1 $ 16 um2 for matching, gate near VST
-XMLB VST OA VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+XMLA OA OA VDD VDD sg13_lv_pmos w=8u l=2u ng=2 $ 16 um2 for matching; wide, so the full tail fits at ss
+XMLB VST OA VDD VDD sg13_lv_pmos w=8u l=2u ng=2
 XCI VST VSS cap_cmim w=26u l=26u $ 1 pF integrator
-XMPK VST ENB VREF VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ park: VST to the steering centre
+XMPK VST ENB VC VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ park: VST to the steering centre
 
 * wire loads
 XCWA SA VSS cparasitic c=1f
