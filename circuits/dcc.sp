@@ -84,9 +84,8 @@ XCC VC VSS cap_cmim w=10u l=10u
 XCR VREF VSS cap_cmim w=18u l=18u $ 0.5 pF, same pole as the sense, so VDD steps cancel
 
 * integrating OTA
-* Loop: Gm about 19 uS into 1 pF, times VDD and 0.5 to 1 of duty per volt of VST, crosses
-* over at 2 to 4 MHz, below the 16 MHz sense pole. The source resistors trade Gm for
-* slew, up to 9 V/us, so VST leaves either rail within 0.1 us.
+* Gm is about 25 uS into 1 pF. The source resistors trade Gm for slew, so VST leaves either
+* rail at several V/us and the loop settles from a rail within 0.35 us at every corner.
 XMOT OT BN OTS VSS sg13_lv_nmos w=2u l=1u ng=1 $ 10 uA
 XMOE OTS EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ off when parked
 XMOA OA VAVG OSA VSS sg13_lv_nmos w=8u l=2u ng=2 $ 16 um2 for offset
