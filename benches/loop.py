@@ -160,7 +160,7 @@ def release_deck(start, library, vdd):
     return f"""* doorail logic start-up, N = {start.n}
 
 * reference through 50 ohm
-vref ref_src 0 pwl({reference.pwl(stop, vdd)})
+vref ref_src 0 pwl({reference.pwl(stop + T_REF, vdd)})
 rref ref_src ref 50
 cref ref 0 10f
 vlow low 0 0
@@ -220,7 +220,7 @@ rvdd vdd_src vdd 0.1
 vss vss 0 0
 
 * reference through 50 ohm
-vref ref_src 0 pwl({reference.pwl(stop, vdd)})
+vref ref_src 0 pwl({reference.pwl(stop + T_REF, vdd)})
 rref ref_src ref 50
 
 * the IP and its clock tree

@@ -106,6 +106,18 @@ def test_deck_matches_the_top_level_ports(tmp_path):
     assert "set num_threads=1" in deck
 
 
+def test_deck_reference_holds_every_edge_to_the_stop():
+    start = started(n=8)
+    deck = loop.write_deck(start, 0.55, "h.spice", "c.spice", "lib.so", 1.2)
+    points = re.search(r"^vref ref_src 0 pwl\((.*?)\)$", deck, re.M).group(1).split()
+    times, levels = np.array(points[0::2], dtype=float), np.array(points[1::2], dtype=float)
+    # each rising edge has one point at the bridge's corner just past mid-swing
+    rising = times[np.isclose(levels, loop.deck.MID_CORNER * 1.2)]
+    wanted = start.reference(loop.PHASE_STEP).rising_edges(start.stop())
+    assert rising[:wanted.size] == pytest.approx(wanted, abs=1e-13)
+    assert np.sum(rising > start.release_time()) >= loop.TRANSISTOR_CYCLES
+
+
 def test_deck_cost():
     log = "Transient timepoints = 81234\nAccepted timepoints = 81000\nTransient analysis time = 1234.5\n"
     assert loop.deck_cost(log) == (81234, 1234.5)
