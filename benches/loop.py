@@ -177,13 +177,26 @@ wrdata release.txt v(ref) {saved}
 """
 
 
+def releases(t, rstb, level):
+    """Return RSTB's rising edges once the logic has taken its reset.
+
+    Outputs of the logic are unknown until the first REF edge clocks the reset in, so RSTB can
+    read high for a few ns from time 0. Edges before the first write do not count, and RSTB must
+    be low by then."""
+    taken = FIRST_REF + FIRST_WRITE * FAST_PERIOD
+    if np.interp(taken, t, rstb) > level:
+        raise ValueError(f"RSTB is still high at {taken:.3e} s, after the logic's reset")
+    rises = measure.crossings(t, rstb, level, "rise")
+    return rises[rises > taken]
+
+
 def find_release(start, library, vdd, folder):
     """Run the logic alone, set START's release edge and check that every held pin has taken
     its preset level by the handover."""
     spice.run(release_deck(start, library, vdd), folder, "release")
     wave = measure.read_wrdata(pathlib.Path(folder) / "release.txt")
     t = wave["time"]
-    release = measure.crossings(t, wave["v(rstb)"], 0.5 * vdd, "rise")
+    release = releases(t, wave["v(rstb)"], 0.5 * vdd)
     if release.size != 1:
         raise ValueError(f"N = {start.n}: the logic released the divider {release.size} times in its start-up")
     edges = start.reference().rising_edges(release[0] + FAST_PERIOD)
@@ -273,7 +286,7 @@ def analyse(path, start, vdd):
     end = t[-1]
 
     # check the release against the logic's own start-up run
-    release = measure.crossings(t, wave["v(rstb)"], level, "rise")
+    release = releases(t, wave["v(rstb)"], level)
     release_edge = start.release_time()
     if release.size != 1 or not release_edge < release[0] < release_edge + T_REF / 2:
         raise ValueError(f"{path}: the divider was released at {release} s, not just after REF edge "

@@ -118,6 +118,18 @@ def test_deck_reference_holds_every_edge_to_the_stop():
     assert np.sum(rising > start.release_time()) >= loop.TRANSISTOR_CYCLES
 
 
+def test_release_ignores_the_logic_before_its_reset():
+    t = np.arange(0, 200e-9, 10e-12)
+    # high from time 0 until the first REF edge clocks the reset in, then released at 172.6 ns
+    rstb = edge_wave(t, [0.1e-9, 172.6e-9], [7.6e-9])
+    assert loop.releases(t, rstb, 0.6) == pytest.approx([172.6e-9], abs=1e-12)
+    late = edge_wave(t, [0.1e-9, 172.6e-9], [60e-9])
+    with pytest.raises(ValueError, match="still high"):
+        loop.releases(t, late, 0.6)
+    twice = edge_wave(t, [0.1e-9, 100e-9, 172.6e-9], [7.6e-9, 110e-9])
+    assert loop.releases(t, twice, 0.6).size == 2
+
+
 def test_deck_cost():
     log = "Transient timepoints = 81234\nAccepted timepoints = 81000\nTransient analysis time = 1234.5\n"
     assert loop.deck_cost(log) == (81234, 1234.5)
