@@ -21,6 +21,8 @@ FINE_MID = 2 ** (FINE_BITS - 1)
 IP_BITS = spice.IP_BITS
 BAND_STEP_CODES = spice.BAND_STEP_CODES
 THRESHOLD = 1 / 32
+# A tracking step must land this far inside the opposite threshold, in fine spans.
+CLEARANCE = 0.1
 
 # Measure the carries in the lowest, a middle and the highest band: the MSB carry and the
 # carry from the length-scaled bits to the unit copies (bit 3 to bit 4). Each carry is run
@@ -180,7 +182,7 @@ Xpfdin pfdin div vdd 0 sg13g2_inv_1"""
     input_lines = """* the divider's clock input gates
 Xdivin1 divin1 ck vdd 0 sg13g2_inv_1
 Xdivin2 divin2 ck vdd vdd 0 sg13g2_and2_2"""
-    saved = " ".join(f"v({node})" for node in codes.RING_NODES) + " v(vddi) v(vdd)" + (" v(div)" if divider else "")
+    saved = " ".join(f"v({node})" for node in codes.RING_NODES) + " v(vddi) v(vdd) v(vctrl) v(vrddi)" + (" v(div)" if divider else "")
 
     body = f"""
 .include {ROOT}/circuits/divider.sp
@@ -311,9 +313,10 @@ def fine_at(points, frequency):
     return min(real, key=lambda r: abs(r - linear))
 
 
-def landing_margins(bands_points, threshold=THRESHOLD, step_codes=BAND_STEP_CODES):
-    """Return, for each adjacent pair and both directions, how far inside the opposite
-    threshold a tracking step lands, in fine spans.
+def landing_margins(bands_points, threshold=THRESHOLD, clearance=CLEARANCE):
+    """Return, for each adjacent pair and both directions, how far a tracking step lands
+    inside the opposite threshold beyond CLEARANCE, in fine spans. For straight bands this is
+    the overlap less 2 * THRESHOLD + CLEARANCE.
 
     BANDS_POINTS[b] is the list of (fine, frequency) measured in band b, a carry's local step
     left out, so a quadratic through them gives the band's curve. A step up fires at
@@ -330,8 +333,8 @@ def landing_margins(bands_points, threshold=THRESHOLD, step_codes=BAND_STEP_CODE
             [f for f, _ in upper], [x for _, x in upper], min(2, len(upper) - 1)), fire_low)
         landing_up = fine_at(upper, up_frequency)
         landing_down = fine_at(lower, down_frequency)
-        margins.append(("up", band, landing_up - threshold))
-        margins.append(("down", band + 1, (1 - threshold) - landing_down))
+        margins.append(("up", band, landing_up - threshold - clearance))
+        margins.append(("down", band + 1, (1 - threshold) - landing_down - clearance))
     return margins
 
 
@@ -374,7 +377,7 @@ def figures(results, vdd, characterisation=None, carries=None):
     out["lsb_pct"] = worst
 
     out["vddi_max_v"] = max(vddi for _, vddi in results.values())
-    out["vddi_headroom_v"] = vdd - out["vddi_max_v"]
+    out["vddi_margin_v"] = vdd - out["vddi_max_v"]
 
     bands_points = [[(fine, results[(b, fine)][0]) for fine in (0, FINE_MID, FINE_MAX)] for b in range(BANDS)]
     margins = landing_margins(bands_points)
@@ -509,7 +512,7 @@ def main():
     results, carries = collect(windows)
     print(f"divider_miscounts = {miscounts}")
     print(f"prediction_error_pct = {prediction_error(results, characterisation):.4g}")
-    print(f"dco_transistors = {cell_transistors(netlist)}")
+    print(f"transistors = {cell_transistors(netlist)}")
     for name, value in figures(results, vdd, characterisation, carries).items():
         print(f"{name} = {value:.6g}")
 

@@ -14,7 +14,7 @@ XISH SHORT SHORTB VDD VSS sg13g2_inv_1
 * bias mirrors
 XMPB IB IB VDD VDD sg13_lv_pmos w=8u l=1u ng=4 $ diode for the 20 uA sink
 XMPQ VQ IB VDD VDD sg13_lv_pmos w=8u l=1u ng=4 $ 20 uA
-XMNQ VQ VQ VSS VSS sg13_lv_nmos w=2u l=0.26u ng=2 $ VIC and R-VIC unit, sets their DC current
+XMNQ VQ VQ VSS VSS sg13_lv_nmos w=4u l=0.26u ng=4 $ half the VIC current of a 2u diode, which left the ring little of the base row at ss
 XMPC VCN IB VDD VDD sg13_lv_pmos w=8u l=1u ng=4 $ 20 uA
 XMNC VCN VCN VSS VSS sg13_lv_nmos w=1u l=3u ng=1 $ cascode gate, about 0.8 V
 
@@ -46,8 +46,8 @@ XRH VCTRL VQ VSS rhigh w=1u l=135u $ 200 kOhm, R_H C_H = R_L C_L at 150 kHz
 * reset and bypass switches
 XSLN VS SHORT VSL VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ wide: holds the EA inputs equal at 1 MHz
 XSLP VS SHORTB VSL VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XSHN VCTRL RST VQ VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSHP VCTRL RSTB VQ VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XSHN VCTRL RST VQ VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds VCTRL closer to VQ when a replica move kicks it in reset
+XSHP VCTRL RSTB VQ VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XSEN EO SHORT D1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds EO at the mirror diode, precharges C_H
 XSEP EO SHORTB D1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
 .ends acsc

@@ -39,7 +39,7 @@ XDN3 VSS N3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=2
 * (BAND_STEP_CODES) and adjacent bands overlap by 895 of 4095 codes (21.9 %).
 
 * base row
-XBASE VDDI VSS VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=344 $ slowest code below 243 MHz at ff
+XBASE VDDI VSS VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=296 $ slowest code below 243 MHz at ff
 
 * band rows
 XROW0 VDDI BANDB0 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200 $ equal rows, 0.78 of the fine span
@@ -77,7 +77,7 @@ XF0 VDDI FINEB0 VDD VDD sg13_lv_pmos w=0.15u l=41.6u ng=1
 * The replica is the base, the rows and the four upper fine bits at 1/8, so its ratio to the
 * DCR stays within 4 % over a band's fine span. It runs near VDD in triode, where its
 * conductance to VDD still matches the DCR's in saturation, which carries the ring current.
-XRBASE VRDDI VSS VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=43
+XRBASE VRDDI VSS VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=37
 XRROW0 VRDDI BANDB0 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
 XRROW1 VRDDI BANDB1 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
 XRROW2 VRDDI BANDB2 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
@@ -125,7 +125,7 @@ XDNW VDDI DN DS VSS sg13_lv_nmos w=40u l=0.13u ng=10
 XDNS DS SUM VSS VSS sg13_lv_nmos w=8u l=2u ng=2 m=20
 
 * supply-noise sinks
-XVIC VDDI VCTRL VSS VSS sg13_lv_nmos w=34u l=0.26u ng=34 $ 17 ACSC units: 0.39 mA at VCTRL = 0.48 V, wide for G_m
+XVIC VDDI VCTRL VSS VSS sg13_lv_nmos w=34u l=0.26u ng=34 $ 8.5 ACSC units: 0.17 mA at VCTRL = 0.42 V, wide for G_m
 XRVIC VRDDI VCTRL VSS VSS sg13_lv_nmos w=4u l=0.26u ng=4 $ VIC/8.5, the best ratio of DCR to replica supply current
 
 * replica node shunt

@@ -37,10 +37,10 @@ def linear_results(shift=None):
     return results
 
 
-def test_landing_margin_of_linear_bands_is_one_less_twice_the_threshold_less_the_step():
+def test_landing_margin_of_linear_bands_is_the_overlap_less_both_thresholds_and_the_clearance():
     points = [[(f, linear_band(b, f)) for f in osc.fines_of(b)] for b in range(osc.BANDS)]
     margins = osc.landing_margins(points)
-    expected = 1 - 2 * osc.THRESHOLD - STEP
+    expected = (1 - STEP) - (2 * osc.THRESHOLD + 0.1)
     assert len(margins) == 2 * (osc.BANDS - 1)
     for _, _, margin in margins:
         assert margin == pytest.approx(expected, abs=1e-6)
@@ -53,7 +53,7 @@ def test_landing_margin_finds_the_narrow_pair_in_either_order():
         points = [[(f, linear_band(b, f) + (0.05 * 300e6 * SPAN if b == shifted else 0)) for f in osc.fines_of(b)]
                   for b in range(osc.BANDS)]
         least = min(osc.landing_margins(points), key=lambda m: m[2])
-        assert least[2] == pytest.approx(1 - 2 * osc.THRESHOLD - STEP - 0.05, abs=1e-4)
+        assert least[2] == pytest.approx(1 - 2 * osc.THRESHOLD - 0.1 - STEP - 0.05, abs=1e-4)
         assert least[1] in (shifted - 1, shifted)
 
 
@@ -72,7 +72,7 @@ def test_figures_of_linear_bands():
     lsb_low = SPAN * 300e6 / osc.FINE_MAX / linear_band(0, osc.UNIT_CARRY) * 100
     assert out["lsb_pct"] == pytest.approx(lsb_low, rel=1e-6)
     assert out["vddi_max_v"] == pytest.approx(0.65)
-    assert out["vddi_headroom_v"] == pytest.approx(0.55)
+    assert out["vddi_margin_v"] == pytest.approx(0.55)
     assert out["span_b00_pct"] == pytest.approx(SPAN * 300e6 / linear_band(0, osc.FINE_MID) * 100)
 
 
