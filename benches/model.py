@@ -70,11 +70,20 @@ def coldstart(card_path, parameters, folder, built):
     """Start cold at N = 8 and 15 and return the worse time to LOCK."""
     jobs = [(runs.coldstart_scenario(card_path, n, parameters), folder / "coldstart", f"n{n}")
             for n in (8, 15)]
-    figures = {}
+    figures, failures = {}, []
     for n, result in zip((8, 15), deck.run_all(jobs, built)):
-        figures[n] = runs.coldstart_figures(result)
+        try:
+            figures[n] = runs.coldstart_figures(result)
+        except ValueError as error:
+            failures.append(f"cold start at N = {n}: {error}")
+            print(f"model: {failures[-1]}", file=sys.stderr)
+            continue
         print(f"model: cold start at N = {n}: LOCK {figures[n]['coldstart_s'] * 1e6:.2f} us after "
               f"the enable", file=sys.stderr)
+
+    # report both N before failing, so a run that never locks names every failing start
+    if failures:
+        raise ValueError("; ".join(failures))
     return figures
 
 

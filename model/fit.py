@@ -569,7 +569,7 @@ def fit(measured):
         figures[f"kvdd_reff_n{n}_ghz_per_a"] = cell.gain(found.band, found.fine) / 1e9
         figures[f"fit_gain_err_n{n}_pct"] = 100 * (card.gain_per_amp(p, g) / cell.gain(found.band, found.fine) - 1)
 
-    # P-path gain of each measured code at the codes of N = 8 and 15
+    # P-path gain of each measured code from the DC currents
     for n in (8, 15):
         figures.update(pump_gains(cell, code[n], n))
 
@@ -586,6 +586,14 @@ def fit(measured):
     terms, boost = fit_kick(p, measured)
     p.update(terms)
     figures.update(boost)
+
+    # P-path gain with the switch-on boost, which sets the loop's g; the boost is measured at the
+    # two defaults only, so the codes outside them are left out
+    low, high = sorted(measured["ip"].values())
+    boosted = sorted({ip for ip in PUMP_CODES if low <= ip <= high} | {low, high})
+    for n in (8, 15):
+        for ip in boosted:
+            figures[f"pgain_n{n}_ip{ip}"] = card.loop_gain(p, n, code[n].band, code[n].fine, ip)
 
     # supply and temperature at a fixed code
     nominal_f, nominal_v = window_figures(measured["waves"]["pulses_high"], vdd, SETTLE, FIRST_PULSE)
@@ -617,7 +625,7 @@ def pump_gains(cell, found, n):
     figures = {}
     for ip in PUMP_CODES:
         current = 0.5 * (cell.pump_current(ip, found.vddi) + cell.pump_current(ip, found.vddi, up=False))
-        figures[f"pgain_n{n}_ip{ip}"] = gain * current / (n * card.F_REF)
+        figures[f"pgain_dc_n{n}_ip{ip}"] = gain * current / (n * card.F_REF)
     return figures
 
 

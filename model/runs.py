@@ -178,11 +178,12 @@ def coldstart_scenario(card_path, n, parameters):
 
 def coldstart_figures(result):
     """Return the time from the enable to LOCK, with the phase error at LOCK."""
+    failed = result.edges("CAL_FAIL")
+    if failed.size:
+        raise ValueError(f"CAL_FAIL rose {(failed[0] - result.enable_time()) * 1e6:.2f} us after the enable")
     locked = result.lock_time()
     if locked is None:
         raise ValueError(f"LOCK did not rise within {result.end * 1e6:.1f} us")
-    if result.edges("CAL_FAIL").size:
-        raise ValueError("CAL_FAIL rose during the cold start")
     t_ref, errors = result.phase_errors(start=locked)
     return {"coldstart_s": locked - result.enable_time(),
             "error_at_lock_s": float(np.max(np.abs(errors))) if errors.size else float("nan")}

@@ -139,9 +139,9 @@ def test_pump_gains_take_the_mean_of_up_and_down():
         band, fine, vddi = 3, 1000, 0.6
 
     figures = fit.pump_gains(FakeCell(), Found(), 8)
-    assert set(figures) == {f"pgain_n8_ip{ip}" for ip in fit.PUMP_CODES}
-    assert figures["pgain_n8_ip8"] == pytest.approx(2e13 * 8 * 50e-6 / (8 * 32e6))
-    assert figures["pgain_n8_ip16"] == pytest.approx(2 * figures["pgain_n8_ip8"])
+    assert set(figures) == {f"pgain_dc_n8_ip{ip}" for ip in fit.PUMP_CODES}
+    assert figures["pgain_dc_n8_ip8"] == pytest.approx(2e13 * 8 * 50e-6 / (8 * 32e6))
+    assert figures["pgain_dc_n8_ip16"] == pytest.approx(2 * figures["pgain_dc_n8_ip8"])
 
 
 def test_copied_conductance_takes_rows_and_upper_bits():
