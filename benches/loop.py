@@ -393,12 +393,19 @@ def settling_runs(card_path, found, ip, results, folder, built):
         return {n: future.result()[1] for n, future in futures.items()}
 
 
-def report(results, models):
-    """Print each run's figures and then the rows' figures."""
+def print_runs(results):
+    """Print each transistor run's figures."""
     for n, figures in results.items():
         for name, value in figures.items():
             if name != "errors":
                 print(f"n{n}_{name} = {value:.4g}")
+        print(f"loop: N = {n}: phase errors (ps) {np.round(figures['errors'] * 1e12).astype(int).tolist()}",
+              file=sys.stderr)
+    sys.stdout.flush()
+
+
+def report(results, models):
+    """Print the settling runs' figures and then the rows' figures."""
     settled = {n: settling(errors) for n, errors in models.items()}
     for n, figures in settled.items():
         for name, value in figures.items():
@@ -451,6 +458,7 @@ def main():
     starts = {n: find_release(startup(n, found[n].band, found[n].fine, ip[n]), built[1], vdd, folder / f"release{n}")
               for n in NS}
     results = transistor_runs(starts, integrator, header, netlist, built[1], vdd, folder)
+    print_runs(results)
 
     # settle on the model from the transistors' first error
     models = settling_runs(card_path, found, ip, results, folder / "model", built)
