@@ -54,6 +54,11 @@ BRACKET_TOLERANCE = 1e-4
 CARRY_TOLERANCE = 2e-5
 KICK = 1e-3
 MIN_SETTLE = 3e-9
+# The MSB carry's bracket comes from fine 16, so the replica's upper bits move. With the ACSC in
+# reset that kicks VCTRL, which recovers in about 80 ns, and in the lowest band at ss VIC takes
+# enough of the DCR's current that 1 mV of VCTRL moves f by about 0.4 %. That bracket waits
+# at least MSB_SETTLE.
+MSB_SETTLE = 450e-9
 # Each window holds PERIODS periods of the predicted frequency, at least MIN_WINDOW. The
 # ring's eight phases are measured, so two periods resolve a step of 0.002 % of f.
 PERIODS = 2.4
@@ -125,6 +130,8 @@ def schedule(bands, predict):
                 error = max(error, KICK)
             taus = math.log(max(error, tolerance) / tolerance) + 1
             settle = max(MIN_SETTLE, taus * tau)
+            if band == 0 and fine == FINE_MID and role == "bracket":
+                settle = max(settle, MSB_SETTLE)
             window = max(MIN_WINDOW, PERIODS / frequency)
             settings.append((band, fine, time, time + settle, time + settle + window))
             time += settle + window

@@ -100,11 +100,13 @@ def phase_shift(edges, pulse_at=PULSE_AT, width=PULSE):
 
 
 def main(run_folder, report):
-    found = sorted(pathlib.Path(run_folder).glob("**/tt/header.spice"))
+    # the decks run in their own folders, so every path is absolute
+    run_folder = pathlib.Path(run_folder).resolve()
+    found = sorted(run_folder.glob("**/tt/header.spice"))
     if not found:
         raise ValueError(f"{run_folder} holds no run at tt")
     header, netlist = found[0], found[0].parent / "cells.spice"
-    folder = pathlib.Path(run_folder) / "pgain"
+    folder = run_folder / "pgain"
     characterisation = codes.characterise(header, netlist, folder / "codes")
     jobs, plans = [], []
     for divide in DIVIDES:

@@ -157,6 +157,10 @@ def test_schedule_settles_longer_before_carries_and_keeps_order():
     roles = [role for _, role in osc.settings_of(0)]
     first = roles.index("bracket", 3)
     assert waits[first] > waits[first + 1] and waits[first] > waits[first + 2]
+    # the lowest band's MSB bracket also waits out the kick of VCTRL, the others do not
+    assert waits[first] >= osc.MSB_SETTLE * (1 - 1e-9)
+    waits_top = [start - change for band, fine, change, start, _ in settings if band == 15]
+    assert waits_top[first] < osc.MSB_SETTLE / 10
 
 
 def test_split_covers_every_band_once_in_two_decks():
