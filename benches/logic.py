@@ -35,11 +35,11 @@ SETTLE_CYCLES = 64
 ACSC_CYCLES = 12
 THRESHOLD_CODES = 128
 
-# time steps: a case that judges phase error after a hop takes the finest, one that judges no
-# phase error the widest
-FINE_STEP = 40e-12
-COARSE_STEP = 60e-12
-WIDE_STEP = 80e-12
+# Time steps. A run judged on phase error takes 80 ps: the hop case reads the same phase error,
+# within 2 ps in mean and spread, at 80 ps as at 40 ps. A run judged only on LOCK, flags, band
+# steps and cycle slips takes 160 ps.
+STEP = 80e-12
+LONG_STEP = 160e-12
 
 
 def run(command, folder):
@@ -144,6 +144,16 @@ def worst_error(result, start, stop):
     if not np.any(inside):
         return math.inf
     return float(np.max(np.abs(error[inside])))
+
+
+def cycle_slips(result, start, stop):
+    """Return how many times the phase error wraps between START and STOP: a jump of over half a
+    REF period between neighbouring paired edges means DIV gained or lost a cycle."""
+    t, error = result.phase_errors(start)
+    error = error[t <= stop]
+    if error.size < 2:
+        raise ValueError("fewer than two paired edges to look for cycle slips")
+    return int(np.count_nonzero(np.abs(np.diff(error)) > 0.5 * result.scenario.reference.period))
 
 
 def frequency_error(result, start, stop, target):
@@ -269,7 +279,7 @@ class Bench:
     def vddi(self, band, fine, vdd=None, temp=None):
         return card.operating_point(self.p, card.conductance_between(self.p, band, fine), vdd, temp)[0]
 
-    def scenario(self, stop, n, preload=(), step=COARSE_STEP, f_ref=deck.F_REF, **extra):
+    def scenario(self, stop, n, preload=(), step=STEP, f_ref=deck.F_REF, **extra):
         """Return a scenario that starts at N, from the table where N is preloaded."""
         entries = {m: self.codes(m, extra.get("vdd0"), extra.get("temp0"), f_ref) for m in preload}
         vdd0, temp0 = extra.pop("vdd0", None), extra.pop("temp0", None)
@@ -295,7 +305,7 @@ class Bench:
                 (f"cold_start_n{n}", lambda r, n=n: check_cold_start(r, n, n * deck.F_REF))]))
 
         # hop 8 -> 15 -> 8 from the table: N = 8 from its preload, both hops after LOCK
-        scenario = self.scenario(25e-6, 8, preload=(8, 15), step=FINE_STEP,
+        scenario = self.scenario(25e-6, 8, preload=(8, 15),
                                  requests=[(10e-6, 15), (19e-6, 8)])
         runs.append(Run("hop_table", scenario, [
             ("hop_8_15_8_table", lambda r: self.check_hop_table(r, [(10e-6, 15), (19e-6, 8)]))]))
@@ -305,7 +315,7 @@ class Bench:
         hops = [(4e-6 + 2.5e-6 * k, n) for k, n in enumerate(order)]
         last = hops[-1][0] + 2.5e-6
         writes = [(last, 1, 5), (last + 1e-6, 1, 16), (last + 2e-6, 1, 8)]
-        scenario = self.scenario(last + 3e-6, 8, preload=range(8, 16), step=FINE_STEP,
+        scenario = self.scenario(last + 3e-6, 8, preload=range(8, 16),
                                  requests=hops, writes=writes)
         runs.append(Run("neighbours", scenario, [
             ("neighbouring_hops", lambda r: check_hops(r, hops)),
@@ -320,7 +330,7 @@ class Bench:
         below = 0.97 * self.frequency(0, 0) / 8
         above = 1.03 * self.frequency(15, card.FINE_FULL) / 15
         for name, n, f_ref in (("below", 8, below), ("above", 15, above)):
-            scenario = self.scenario(480 / f_ref, n, f_ref=f_ref, step=WIDE_STEP, start_times=(1, SETTLE_CYCLES))
+            scenario = self.scenario(480 / f_ref, n, f_ref=f_ref, step=LONG_STEP, start_times=(1, SETTLE_CYCLES))
             runs.append(Run(name, scenario, [(f"reference_{name}_every_band", lambda r, n=n: check_parked(r, n))]))
 
         # the ideal fine position on a code boundary
@@ -348,21 +358,21 @@ class Bench:
         scenario.preload[15] = (band, fine + 0.01 * self.frequency(band, fine) / self.code_slope(band, fine))
         runs.append(Run("wrong_code", scenario, [("wrong_stored_code", self.check_wrong_code)]))
 
-        # relock at 15 after supply and temperature moved while locked at 8
-        moves = dict(vdd=[(0, self.vdd), (17e-6, self.vdd), (29e-6, self.vdd - 0.02)],
-                     temp=[(0, self.temp), (17e-6, self.temp), (29e-6, self.temp + 50)])
-        requests = [(9e-6, 8), (37e-6, 15)]
-        scenario = self.scenario(39.5e-6, 15, preload=(8, 15), step=FINE_STEP, requests=requests, **moves)
+        # relock at 15 with its entry stored before supply and temperature moved while locked at 8
+        moves = dict(vdd=[(0, self.vdd), (8e-6, self.vdd), (20e-6, self.vdd - 0.02)],
+                     temp=[(0, self.temp), (8e-6, self.temp), (20e-6, self.temp + 50)])
+        requests = [(28e-6, 15)]
+        scenario = self.scenario(30.5e-6, 8, preload=(8, 15), requests=requests, **moves)
         runs.append(Run("drift_relock", scenario, [
-            ("relock_after_supply_and_temperature", lambda r: check_hops(r, [requests[1]]))]))
+            ("relock_after_supply_and_temperature", lambda r: check_hops(r, requests))]))
 
         # supply and temperature ramps with LOCK held, as fast as the acquisition gear can follow
         for n in (8, 15):
-            ramp = dict(vdd=[(0, 1.26), (11e-6, 1.26), (71e-6, 1.14)],
-                        temp=[(0, -40.0), (11e-6, -40.0), (71e-6, 125.0)])
-            scenario = self.scenario(73e-6, n, preload=(n,), step=WIDE_STEP, vdd0=1.26, temp0=-40.0, **ramp)
+            ramp = dict(vdd=[(0, 1.26), (9e-6, 1.26), (69e-6, 1.14)],
+                        temp=[(0, -40.0), (9e-6, -40.0), (69e-6, 125.0)])
+            scenario = self.scenario(71e-6, n, preload=(n,), step=LONG_STEP, vdd0=1.26, temp0=-40.0, **ramp)
             runs.append(Run(f"ramp_n{n}", scenario, [
-                (f"supply_temperature_ramp_n{n}", lambda r: self.check_held(r, 11e-6))]))
+                (f"supply_temperature_ramp_n{n}", lambda r: self.check_held(r, 9e-6))]))
 
         # +-5 mV at 10 kHz about a band boundary: one band step for the one crossing
         band, _ = self.codes(15)
@@ -371,7 +381,7 @@ class Bench:
         start = 9e-6
         wobble = [(0, self.vdd), (start, self.vdd)] + [
             (start + t, self.vdd + 0.005 * math.sin(2 * math.pi * 1e4 * t)) for t in np.arange(0.5e-6, 50.01e-6, 0.5e-6)]
-        scenario = self.scenario(start + 50e-6, 15, f_ref=f_ref, preload=(15,), step=WIDE_STEP, vdd=wobble)
+        scenario = self.scenario(start + 50e-6, 15, f_ref=f_ref, preload=(15,), step=LONG_STEP, vdd=wobble)
         scenario.preload[15] = (band, THRESHOLD_CODES + 0.5 * swing)
         runs.append(Run("wobble", scenario, [("supply_wobble_band_boundary", lambda r: self.check_wobble(r, start))]))
 
@@ -380,7 +390,7 @@ class Bench:
         restart = [(release + (4 + 2 * k) * T_REF, a, d) for k, (a, d) in enumerate(
             cosim.preload(15, *self.entry(15)) + cosim.start_times(1, SETTLE_CYCLES) + cosim.request(15)
             + cosim.control())]
-        scenario = self.scenario(22e-6, 8, preload=(8, 15), step=WIDE_STEP, requests=[(8e-6, 15)],
+        scenario = self.scenario(22e-6, 8, preload=(8, 15), step=LONG_STEP, requests=[(8e-6, 15)],
                                  writes=restart, resets=[(8e-6 + 4 * T_REF, release)])
         runs.append(Run("reset_hop", scenario, [
             ("reset_mid_hop", lambda r: self.check_reset(r, 8e-6 + 4 * T_REF, release, restart[-1][0]))]))
@@ -467,8 +477,11 @@ class Bench:
         dropped = falls(result, "LOCK", lock)
         steps = band_changes(result, start)
         error = worst_error(result, start, result.end)
-        ok = dropped.size == 0 and rises(result, "CAL_FAIL").size == 0
-        return outcome(ok, f"LOCK dropped {dropped.size} times, {len(steps)} band steps, "
+
+        # LOCK held through the ramp must mean the loop held the phase, so no cycle slips either
+        slips = cycle_slips(result, start, result.end)
+        ok = dropped.size == 0 and slips == 0 and rises(result, "CAL_FAIL").size == 0
+        return outcome(ok, f"LOCK dropped {dropped.size} times, {slips} cycle slips, {len(steps)} band steps, "
                            f"worst phase error {error * 1e12:.0f} ps during the ramp")
 
     def check_wobble(self, result, start):
@@ -500,7 +513,7 @@ def step_scenario(bench, stop, requests=()):
     slope = bench.codes_per_volt(15, band)
     f_ref = bench.frequency(band, THRESHOLD_CODES + 40) / 15
     rise = [(0, bench.vdd), (11e-6, bench.vdd), (12e-6, bench.vdd + 200 / slope)]
-    made = bench.scenario(stop, 15, f_ref=f_ref, preload=(8, 15), step=WIDE_STEP, vdd=rise,
+    made = bench.scenario(stop, 15, f_ref=f_ref, preload=(8, 15), step=LONG_STEP, vdd=rise,
                           requests=list(requests))
     made.preload[15] = (band, THRESHOLD_CODES + 40.0)
     return made

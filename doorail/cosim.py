@@ -147,7 +147,7 @@ def request(n):
     return [(REGISTERS["N"], n & 0xFFFF)]
 
 
-def gears(acquisition=12, hop=8, lock=4):
+def gears(acquisition=13, hop=8, lock=4):
     """Set the gears as powers of two in 1/256 fine LSB a cycle."""
     for gear in (acquisition, hop, lock):
         if not 0 <= gear <= 15:

@@ -5,7 +5,7 @@ module code_table #(
   parameter int FRACTION_BITS = 8,
   parameter logic [47:0] IP_DEFAULT = '0,
   parameter int BAND_STEP_CODES = 3200,
-  parameter int BASE_CODES = 5504,
+  parameter int BASE_CODES = 4736,
   parameter int THRESHOLD_CODES = 128
 ) (
   input  logic                                    clock,

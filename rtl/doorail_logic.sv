@@ -6,7 +6,10 @@ module doorail_logic #(
 
   // Band step in fine codes and the base row's conductance in fine codes
   parameter int BAND_STEP_CODES = 3200,
-  parameter int BASE_CODES = 5504,
+  parameter int BASE_CODES = 4736,
+
+  // Upper fine bits that the ACSC replica copies
+  parameter int REPLICA_BITS = 4,
 
   // Default P-path code ip(N), N = 15 down to 8
   parameter logic [47:0] IP_DEFAULT = {6'd26, 6'd23, 6'd20, 6'd17, 6'd15, 6'd13, 6'd11, 6'd9}
@@ -39,6 +42,8 @@ module doorail_logic #(
   logic                    reset_n;
   logic                    bb_retimed;
   logic [3:0]              edges;
+  logic                    divider_run;
+  logic                    divider_released;
 
   // Registers
   logic                    enable;
@@ -278,7 +283,7 @@ module doorail_logic #(
   ) lock_detector (
     .clock           (ref_clk),
     .reset_n         (reset_n),
-    .run             (rstb),
+    .run             (divider_run),
     .restart         (restart),
     .edges           (edges),
     .sample          (integrate),
@@ -297,7 +302,8 @@ module doorail_logic #(
   // Sequence start-up, search, hops, tracking and the table
   sequencer #(
     .FINE_BITS     (FINE_BITS),
-    .FRACTION_BITS (FRACTION_BITS)
+    .FRACTION_BITS (FRACTION_BITS),
+    .REPLICA_BITS  (REPLICA_BITS)
   ) sequencer (
     .clock             (ref_clk),
     .reset_n           (reset_n),
@@ -353,13 +359,23 @@ module doorail_logic #(
     .analog_on         (analog_on),
     .clock_enable      (clk_en),
     .acsc_reset        (acsc_rst),
-    .divider_run       (rstb),
+    .divider_run       (divider_run),
     .locked            (lock),
     .failed            (cal_fail),
     .rail_steps        (rail_steps)
   );
 
   assign status = {state_code, gear, rail_steps, n_refused, cal_fail, lock, active};
+
+  // Start the divider and PFD hold on REF's falling edge, where a locked PFD is idle, so the
+  // hold never cuts an UP or DN pulse short; release them on the rising edge as the sequencer
+  // asks, so the first DIV edge pairs with the next REF edge
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) divider_released <= 1'b0;
+    else          divider_released <= divider_run;
+  end
+
+  assign rstb = divider_run || divider_released;
 
   // Drive the blocks in their own formats
   code_outputs #(

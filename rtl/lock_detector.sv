@@ -3,6 +3,8 @@
 module lock_detector #(
   parameter int FINE_BITS = 12,
   parameter int WINDOW_CYCLES = 32,
+
+  // The code may wander 8 fine codes (0.02 to 0.07 % of f) over the windows that declare LOCK
   parameter int NEAR_CODES = 8
 ) (
   input  logic                 clock,

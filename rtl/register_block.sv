@@ -77,7 +77,10 @@ module register_block #(
       dcc_allowed      <= 1'b1;
       requested        <= 3'd0;
       refused          <= 1'b0;
-      acquisition_gear <= 4'd12;
+      // Gears are powers of two in 1/256 fine LSB a cycle (32, 1 and 1/16 LSB). A fine LSB is
+      // only 0.003 to 0.009 % of f, so a hop then moves f by under 0.01 % a cycle and the lock
+      // gear by under 0.001 %.
+      acquisition_gear <= 4'd13;
       hop_gear         <= 4'd8;
       lock_gear        <= 4'd4;
       run_limit        <= 6'd32;

@@ -7,7 +7,8 @@ module sequencer #(
   parameter int HOLD_CYCLES = 2,
   parameter int REFRESH_CYCLES = 256,
   parameter int SETTLED_WINDOWS = 4,
-  parameter int RAIL_STEPS = 2
+  parameter int RAIL_STEPS = 2,
+  parameter int REPLICA_BITS = 4
 ) (
   input  logic                                    clock,
   input  logic                                    reset_n,
@@ -114,6 +115,7 @@ module sequencer #(
   logic                    quiet;
   logic                    hop;
   logic                    entry_ready;
+  logic                    copy_changes;
 
   assign state_code = 4'(state);
   assign fine       = accumulator[WIDTH-1:FRACTION_BITS];
@@ -136,6 +138,11 @@ module sequencer #(
 
   // A hop may load its entry once the mover has passed it
   assign entry_ready = !drift_start && (!drift_busy || drift_first_done);
+
+  // The ACSC replica copies the rows and the upper fine bits, so a hop that changes either
+  // leaves a residual on the ACSC and needs its reset, even within one band
+  assign copy_changes = entry_band != band
+                     || entry_accumulator[WIDTH-1 -: REPLICA_BITS] != accumulator[WIDTH-1 -: REPLICA_BITS];
 
   // Move the learned band step halfway toward what the integral path did after the last step,
   // within an eighth of the nominal step so a supply ramp cannot run it away
@@ -298,7 +305,7 @@ module sequencer #(
                 // Measure the drift of this N from where its entry was stored
                 snapshot       <= entry_total;
                 snapshot_valid <= 1'b1;
-                if (entry_band != band || acsc_reset) begin
+                if (copy_changes || acsc_reset) begin
                   acsc_hold  <= 1'b0;
                   acsc_count <= acsc_cycles;
                 end

@@ -14,6 +14,15 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 T_REF = 1 / 32e6
 
 
+def ip_defaults():
+    """Return the RTL's default ip(N) as a dict from N."""
+    logic = (ROOT / "rtl" / "doorail_logic.sv").read_text()
+    field = re.search(r"IP_DEFAULT = \{([^}]*)\}", logic).group(1)
+    codes = [int(code) for code in re.findall(r"6'd(\d+)", field)]
+    assert len(codes) == 8
+    return dict(zip(range(15, 7, -1), codes))
+
+
 def test_instance_lists_inputs_then_outputs_msb_first():
     text = cosim.instance("/lib/doorail_cosim.so", nets={"REF": "ref_net", "LOCK": "lock_net"})
     words = text.replace("\n+", " ").split()
@@ -125,6 +134,8 @@ def test_rtl_defaults_follow_the_oscillator_cell():
     base_units = int(re.search(r"^XBASE .* m=(\d+)", cell, re.M).group(1))
     row_units = int(re.search(r"^XROW0 .* m=(\d+)", cell, re.M).group(1))
     assert base == base_units * spice.BAND_STEP_CODES // row_units
+    replica = int(re.search(r"REPLICA_BITS = (\d+)", logic).group(1))
+    assert replica == len(re.findall(r"^XRF\d+ VRDDI FINEB\d+ ", cell, re.M))
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
@@ -169,7 +180,7 @@ def test_vector_order_holds_in_ngspice(tmp_path):
     assert cosim.code_of(vector("RDATA", 16), active_low=False) == 0x55C3
     assert cosim.band_of(vector("BANDB", 15)) == 5
     assert cosim.code_of(vector("FINEB", 12)) == 0x5C3
-    assert cosim.code_of(vector("IPB", 6)) == 17
+    assert cosim.code_of(vector("IPB", 6)) == ip_defaults()[12]
     assert cosim.code_of(vector("DIVP", 3), active_low=False) == 4
     expected = {"RSTB": 0, "ACSC_RST": 1, "ACSC_EN": 1, "DCC_EN": 1, "CLK_EN": 1, "BIAS_EN": 1,
                 "LOCK": 0, "CAL_FAIL": 0, "N_REFUSED": 1}

@@ -123,3 +123,27 @@ def test_the_entry_a_hop_loaded_is_read_before_the_release():
     assert logic.loaded_entry(Recorded(nets), 9 * T) == (7, 1234)
     with pytest.raises(ValueError):
         logic.loaded_entry(Recorded(nets), 26 * T)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_wrapped_phase_error_counts_as_one_slip(sign):
+    logic = bench()
+    times = np.arange(1, 9) * T
+    errors = sign * np.array([2, 6, 10, 14, -14, -10, -6, -2]) * 1e-9
+    result = Recorded({}, errors=(times, errors))
+    assert logic.cycle_slips(result, 0.0, 10 * T) == 1
+    assert logic.cycle_slips(result, 0.0, 4.5 * T) == 0
+
+
+def test_a_large_smooth_phase_error_is_no_slip():
+    logic = bench()
+    times = np.arange(1, 9) * T
+    errors = np.array([0, 3, 6, 9, 12, 9, 6, 3]) * 1e-9
+    assert logic.cycle_slips(Recorded({}, errors=(times, errors)), 0.0, 10 * T) == 0
+
+
+def test_slips_need_paired_edges():
+    logic = bench()
+    result = Recorded({}, errors=(np.array([1.0 * T]), np.array([1e-9])))
+    with pytest.raises(ValueError):
+        logic.cycle_slips(result, 0.0, 4 * T)
