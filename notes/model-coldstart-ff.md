@@ -18,7 +18,8 @@ code overshoots its target.
 When every band counts fast, the band search must start band 0 low in its span, not at mid code.
 With the search starting band 0 at fine code 0 in that case, and the ip(N) defaults of the
 bandwidth note, the same ff card gives LOCK 20.9 µs after the enable at N = 8 and 22.2 µs at N = 15
-(model cold start runs on the ff card of the model bench). The other corners are not affected,
+(model cold start runs on the ff card of the model bench), and the whole model bench at ff meets
+every row it judges. The other corners are not affected,
 because their searches end with a band that counted slow. A run through the upper fine bits
 after any search still leaves a residual, so an ACSC reset at the end of the acquisition run is
 the other way to remove it.
