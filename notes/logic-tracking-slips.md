@@ -8,6 +8,6 @@ so it took about 8 us to climb from the lock gear to the top one. Late in the ra
 had to move faster than 16 LSB a cycle. After the first 32-cycle run, the gear now doubles every
 8 further cycles while the run lasts, and the acquisition gear is 32 LSB a cycle. The ramp
 cases now count cycle slips while LOCK is high and fail on any. With the fitted tt card the ramps
-hold LOCK with no slip. The worst phase error during them is still 8.9 ns at N = 8 (just after a
+hold LOCK with no slip. The worst phase error during them is still 9.1 ns at N = 8 (just after a
 tracking step) and 5.3 ns at N = 15 (model, logic bench), so these ramps are faster than the
 loop can follow within the 200 ps it holds in steady lock.
