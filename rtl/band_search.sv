@@ -83,14 +83,16 @@ module band_search #(
         deciding       <= 1'b0;
         dividing       <= 1'b0;
 
-      // Take the band kept, or none tried slow, at mid code
+      // Take the top band at mid code when every trial counted slow. When every trial counted
+      // fast, even band 0 at mid code, start band 0 at its lowest code, so acquisition does not
+      // rail before it reaches a target in the lower half of band 0.
       end else if (deciding) begin
         deciding <= 1'b0;
         if (kept == 4'd15 || !below_tested) begin
           busy <= 1'b0;
           done <= 1'b1;
           band <= kept;
-          fine <= MID_CODE;
+          fine <= below_tested ? MID_CODE : '0;
         end else begin
           dividing     <= 1'b1;
           divide_count <= 5'd0;

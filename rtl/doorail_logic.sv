@@ -11,8 +11,10 @@ module doorail_logic #(
   // Upper fine bits that the ACSC replica copies
   parameter int REPLICA_BITS = 4,
 
-  // Default P-path code ip(N), N = 15 down to 8
-  parameter logic [47:0] IP_DEFAULT = {6'd26, 6'd23, 6'd20, 6'd17, 6'd15, 6'd13, 6'd11, 6'd9}
+  // Default P-path code ip(N), N = 15 down to 8, for g near 0.3 from the P-path gain of the
+  // fitted tt, ss and ff model cards. The gain is taken from short pulses, which move the ring
+  // 1.4 to 2.4 times more than the DC current predicts.
+  parameter logic [47:0] IP_DEFAULT = {6'd12, 6'd10, 6'd9, 6'd7, 6'd6, 6'd5, 6'd4, 6'd3}
 ) (
   input  logic                 ref_clk,
   input  logic                 rst_n,
