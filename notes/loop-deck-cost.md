@@ -11,3 +11,6 @@ Every REF edge must pair with a DIV edge, CLK_OUT must show exactly N rising edg
 The settling run is the model fitted at the same corner, started from the transistors' own first error, and it gives the lock figure over its last 20 cycles.
 The model is compared with the transistors over the ten cycles that both runs hold.
 If the transistor run miscounts or corrects the wrong way, its own largest error is taken as the lock figure instead, so the row fails.
+
+The stretch figures (static phase and reference spur) are taken over the last five of the ten transistor cycles, where the loop is still settling from the step.
+In the tt run from the exported tree at commit 2b9a1ea (schematic) the N = 15 error was still falling from 325 ps to 87 ps there, so those two figures overstate what the locked loop will show.
