@@ -88,11 +88,12 @@ def cpu_minutes():
 
 def bench_main(name, main):
     """Run a command bench's MAIN and print its CPU minutes; a failed run or an unreadable
-    result exits 1 with its reason."""
+    result exits 1 with its reason, after the CPU minutes it spent."""
     try:
         main()
     except (RuntimeError, ValueError, KeyError, IndexError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
+        print(f"cpu_min = {cpu_minutes():.3f}")
         sys.exit(1)
     print(f"cpu_min = {cpu_minutes():.3f}")
 

@@ -27,4 +27,6 @@ def test_bench_main_fails_on_a_bad_run(capsys):
     with pytest.raises(SystemExit) as stop:
         spice.bench_main("test", broken)
     assert stop.value.code == 1
-    assert "cpu_min" not in capsys.readouterr().out
+    captured = capsys.readouterr()
+    assert "ngspice failed" in captured.err
+    assert captured.out.splitlines()[-1].startswith("cpu_min = ")
