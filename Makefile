@@ -29,7 +29,7 @@ osc psr duty:
 
 # Once: the psr bench's CI window against a run of three tone periods at tt (doc/runs)
 psr-window:
-	signoff sim $(CONFIG) psr --corner tt --out $(BUILD)/psr_window
+	signoff sim $(CONFIG) psr --corner tt --samples 0 -j 1 --out $(BUILD)/psr_window
 	$(PYTHON) benches/psr.py --window-check $(BUILD)/psr_window doc/runs/psr_window.txt
 
 logic:

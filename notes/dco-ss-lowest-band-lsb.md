@@ -23,5 +23,7 @@ With both changes the next run at ss (/tmp/work_cell/osc3_ss) read 65.5 MHz at f
 and a carry from fine 15 to 16 of 0.032 %, and the MSB carries of bands 7 and 15 read 0.004 %.
 The MSB carry of band 0 still read 0.211 %. The reset switches are now four times wider (2 um),
 which cut VCTRL's move to 1.4 mV, but VCTRL still recovers in about 80 ns, too slowly for the
-165 ns settle and its 2e-5 tolerance. That figure is a settling error of the bench, and it stands unmet until
-the bracket of the lowest band's MSB carry gets about 300 ns more settling.
+165 ns settle and its 2e-5 tolerance. That figure is a settling error of the bench. The bracket
+of the lowest band's MSB carry now waits at least 450 ns. At tt with that wait
+(/tmp/work_cell/osc3_tt) lsb_pct read 0.030 %. The osc run at ss with it has not been made yet,
+so lsb_pct at ss stands unmet at 0.211 % until it is.
