@@ -25,6 +25,7 @@ T_REF = deck.T_REF
 # limits the cases hold the loop to
 LOCK_ERROR = 200e-12        # phase error in lock
 RELOCK_TIME = 2e-6          # after a hop
+TABLE_HOP_RUNS = ("hop_table", "neighbours")
 COLD_START_TIME = 30e-6     # enable to LOCK
 
 # nets the checks read beyond those the deck always records
@@ -548,6 +549,23 @@ def hop_after_step(bench, first, folder, built):
                         f"(the band before the step is {before})"))], [second]
 
 
+def table_hop_error(jobs):
+    """Return the worst phase error from RELOCK_TIME after each hop to the next, over the runs
+    that hop on entries from the table."""
+    worst = []
+    for job in jobs:
+        if job.name not in TABLE_HOP_RUNS:
+            continue
+        if job.error or job.result is None:
+            raise RuntimeError(f"run {job.name} failed: {job.error}")
+        hops = job.scenario.requests
+        ends = [t for t, _ in hops[1:]] + [job.result.end]
+        worst += [worst_error(job.result, at + RELOCK_TIME, end) for (at, _), end in zip(hops, ends)]
+    if not worst:
+        raise ValueError("no run hopped on entries from the table")
+    return max(worst)
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -601,6 +619,10 @@ def main():
         print(f"case {name}: {'pass' if ok else 'FAIL'} ({text})")
     print(f"cases = {len(verdicts)}")
     print(f"failures = {failures}")
+
+    # Print the table hops' worst phase error as a figure of its own
+    if only is None:
+        print(f"table_hop_ps = {table_hop_error(jobs) * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -147,3 +147,34 @@ def test_slips_need_paired_edges():
     result = Recorded({}, errors=(np.array([1.0 * T]), np.array([1e-9])))
     with pytest.raises(ValueError):
         logic.cycle_slips(result, 0.0, 4 * T)
+
+
+def table_run(name, hops, errors, end):
+    """Return a finished run of NAME that hops at HOPS with phase errors ERRORS at REF edges."""
+    times = np.arange(1, len(errors) + 1) * T
+    result = Recorded({}, errors=(times, np.array(errors)), end=end)
+    return types.SimpleNamespace(name=name, error=None, result=result,
+                                 scenario=types.SimpleNamespace(requests=hops))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_hops_read_the_worst_error_after_each_relock(order):
+    logic = bench()
+    settle = int(round(logic.RELOCK_TIME / T))
+    errors = [5e-9] * settle + [40e-12, -90e-12] + [5e-9] * settle + [30e-12, 60e-12]
+    end = (len(errors) + 0.5) * T
+    hop_table = table_run("hop_table", [(0.5 * T, 15), ((settle + 2.5) * T, 8)], errors, end)
+    quiet = table_run("neighbours", [(0.5 * T, 9)], [1e-9] * settle + [10e-12] * 4, end)
+    other = table_run("cold_n8", [], [2e-9] * 4, end)
+    jobs = [hop_table, quiet, other][::order]
+    assert logic.table_hop_error(jobs) == pytest.approx(90e-12)
+
+
+def test_table_hops_fail_without_their_runs():
+    logic = bench()
+    broken = table_run("hop_table", [(0.5 * T, 15)], [1e-12], 10 * T)
+    broken.error = "ngspice stopped"
+    with pytest.raises(RuntimeError, match="hop_table"):
+        logic.table_hop_error([broken])
+    with pytest.raises(ValueError, match="no run hopped"):
+        logic.table_hop_error([table_run("cold_n8", [], [1e-12], 10 * T)])
