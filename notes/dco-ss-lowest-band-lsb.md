@@ -25,5 +25,9 @@ The MSB carry of band 0 still read 0.211 %. The reset switches are now four time
 which cut VCTRL's move to 1.4 mV, but VCTRL still recovers in about 80 ns, too slowly for the
 165 ns settle and its 2e-5 tolerance. That figure is a settling error of the bench. The bracket
 of the lowest band's MSB carry now waits at least 450 ns. At tt with that wait
-(/tmp/work_cell/osc3_tt) lsb_pct read 0.030 %. The osc run at ss with it has not been made yet,
-so lsb_pct at ss stands unmet at 0.211 % until it is.
+(/tmp/work_cell/osc3_tt) lsb_pct read 0.030 %. At ss with it (/tmp/work_cell/osc4_ss) the two
+windows at fine 2048 agree within 0.03 %, so the drift is gone, and the MSB carry of band 0 reads
+0.127 % of f, a static step of about seven mean LSBs. lsb_pct at ss stands unmet at 0.127 %.
+Its cause is not yet known. The candidates are the ratio of the four long low bits to the unit
+cell at 125 C and the replica's two-unit change at the carry, which moves VRDDI and with it the
+held VCTRL a little.
