@@ -42,12 +42,6 @@ SAMPLE = 5e-12
 
 CODE_RESISTANCE = 100
 
-# ip(N) for g = 0.3 at tt, schematic: benches/pgain.py on the psr run at tt (build/psr_window),
-# from the phase that one 1 ns UP or DN pulse at ip = 16 moves at each N's code, and the P-path
-# current measured at each ip. The pulse carries the switches' own charge, so codes below
-# ip = 16 give a little more than g = 0.3.
-IP_DEFAULTS = {8: 5, 9: 6, 10: 7, 11: 8, 12: 10, 13: 11, 14: 13, 15: 15}
-
 
 def supply_level(header):
     """Return the corner's supply from the header's .param vdd line."""

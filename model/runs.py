@@ -191,6 +191,13 @@ def coldstart_figures(result):
 
 # the transistor loop's conditions
 
+def logic_releases(result, edges):
+    """Return RSTB's rises after the first REF edge. Before that edge the logic has not yet
+    clocked its reset in, and d_cosim shows RSTB high for that time."""
+    rises = result.edges("RSTB")
+    return rises[rises > edges[0]]
+
+
 def transistor_conditions(card_path, n, band, fine, ip, folder, built, phase_step=1e-9, cycles=40,
                           start_times=SHORT_START, vdd=None, temp=None, initial_error=None):
     """Run the model as the transistor loop runs: N's entry preloaded at BAND and FINE with IP,
@@ -208,7 +215,7 @@ def transistor_conditions(card_path, n, band, fine, ip, folder, built, phase_ste
     enable = deck.enable_edge(deck.Scenario(stop=1e-6, **base))
     probe = deck.Scenario(stop=edges[enable + 40], max_step=10e-12, **base)
     first = deck.run(probe, folder, f"n{n}_release", built)
-    release = first.edges("RSTB")
+    release = logic_releases(first, edges)
     if release.size == 0:
         raise ValueError("the logic never released the divider")
     after = edges[edges > release[0]][0]
@@ -222,7 +229,8 @@ def transistor_conditions(card_path, n, band, fine, ip, folder, built, phase_ste
     scenario = deck.Scenario(stop=after + (cycles + 1) * T_REF, max_step=10e-12,
                              reference=deck.Reference(steps=[(after - 0.25 * T_REF, move)]), **base)
     result = deck.run(scenario, folder, f"n{n}_step", built)
-    if abs(result.edges("RSTB")[0] - release[0]) > 0.5 * T_REF:
+    moved = logic_releases(result, edges)
+    if moved.size == 0 or abs(moved[0] - release[0]) > 0.5 * T_REF:
         raise ValueError("the release moved between the two runs")
     t_ref, errors = result.phase_errors(start=after + move - 1e-12)
     if t_ref.size < cycles:

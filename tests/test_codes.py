@@ -237,10 +237,3 @@ def test_characterise_refuses_a_netlist_without_its_blocks(tmp_path):
     with pytest.raises(ValueError, match="bias"):
         codes.characterise(header, cells, tmp_path)
 
-
-def test_ip_defaults_cover_every_ratio_in_six_bits_and_rise_with_n():
-    assert sorted(codes.IP_DEFAULTS) == list(range(8, 16))
-    values = [codes.IP_DEFAULTS[n] for n in range(8, 16)]
-    assert all(0 < ip < 2**codes.IP_BITS for ip in values)
-    # the gain per amp falls as f rises, so a higher N needs more current
-    assert values == sorted(values) and values[0] < values[-1]

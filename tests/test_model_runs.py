@@ -1,5 +1,7 @@
 """Model runs read back from recorded results of known answer"""
 
+import types
+
 import numpy as np
 import pytest
 
@@ -149,3 +151,12 @@ def test_relock_time_runs_through_the_hold():
     late, _ = held_run(300e-12, 480e6)
     with pytest.raises(ValueError):
         runs.relock_figures(late, [2.0e-6], [480e6])
+
+
+def test_the_release_ignores_rstb_before_the_logic_clocks_its_reset():
+    edges = np.array([10e-9, 41.25e-9, 72.5e-9])
+    nets = {"RSTB": (np.array([0.0, 1e-12, 10.1e-9, 60e-9]), np.array([2, 1, 0, 1]))}
+    result = types.SimpleNamespace(edges=lambda net: deck.rising(nets[net]))
+    assert runs.logic_releases(result, edges) == pytest.approx([60e-9])
+    nets["RSTB"] = (np.array([0.0, 1e-12, 10.1e-9]), np.array([2, 1, 0]))
+    assert runs.logic_releases(result, edges).size == 0
