@@ -4,31 +4,7 @@ import math
 
 import numpy as np
 
-
-def _series(name, values, minimum):
-    """Return VALUES as a finite 1-D float array of at least MINIMUM points."""
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a series of numbers") from None
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
-    if array.size < minimum:
-        raise ValueError(f"{name} has {array.size} points; at least {minimum} are needed")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds a value that is not finite")
-    return array
-
-
-def _positive(name, value):
-    """Return VALUE as a finite float above zero."""
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number") from None
-    if not math.isfinite(number) or number <= 0:
-        raise ValueError(f"{name} must be finite and above zero, not {value!r}")
-    return number
+from doorail.measure import _positive, _series
 
 
 # step response
