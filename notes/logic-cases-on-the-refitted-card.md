@@ -8,10 +8,10 @@ when its wobble starts at 38 µs. The relock after a supply and temperature move
 after the hop, against 1340 ps on the earlier card.
 
 ## Cause
-The two cases start their stimulus at a fixed time chosen for the earlier card, and acquisition
-now takes longer (cold start 18.4 to 20.2 µs against 17.2 to 22.4 µs, with the order of N = 8 and
-15 reversed). The relock case is the drift law's residual, which grows with the card's larger
-supply and temperature sensitivity at the lower VIC current.
+The two cases start their stimulus at a fixed time chosen on the earlier card, and on the new
+card LOCK has not yet risen in those runs by then. Why their lock takes longer there was not
+traced. The relock case is the drift law's residual, which moves with the card's supply and
+temperature terms.
 
 ## Fix
 Not yet made. The two cases should start their stimulus from the time LOCK rises in their own
