@@ -350,17 +350,6 @@ def settling(errors):
     }
 
 
-def fitted_card(header, netlist, folder, vdd, temp, corner):
-    """Characterise the blocks, fit the ring's card and return the measurements and its path."""
-    measured = fit.characterise(header, netlist, folder / "fit", vdd, temp)
-    parameters, figures = fit.fit(measured)
-    card_path = folder / f"ring_{corner}.sp"
-    fit.write_card(parameters, card_path, corner, measured)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return measured, card_path
-
-
 def transistor_runs(starts, integrator, header, netlist, library, vdd, folder):
     """Run the whole IP at each N and return the figures of each run by N."""
     jobs = []
@@ -440,7 +429,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
 
     # fit the card and take the codes of N = 8 and 15 from the same characterisation
-    measured, card_path = fitted_card(header, netlist, folder, vdd, temp, corner)
+    measured, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner)
     found = measured["code"]
     ip = runs.ip_defaults()
     for n in NS:

@@ -118,12 +118,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
 
     # characterise the blocks and fit the ring's card
-    measured = fit.characterise(header, netlist, folder / "fit", vdd, temp)
-    parameters, figures = fit.fit(measured)
-    card_path = folder / f"ring_{corner}.sp"
-    fit.write_card(parameters, card_path, corner, measured)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    _, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner)
 
     built = deck.build(folder / "build")
     model_figures(card_path, folder, built)

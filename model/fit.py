@@ -796,5 +796,16 @@ def main():
     parser.error("nothing to do")
 
 
+def fitted_card(header, netlist, folder, vdd, temp, corner):
+    """Characterise the blocks, fit the ring's card and return the measurements and its path."""
+    measured = characterise(header, netlist, folder / "fit", vdd, temp)
+    parameters, figures = fit(measured)
+    card_path = folder / f"ring_{corner}.sp"
+    write_card(parameters, card_path, corner, measured)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return measured, card_path
+
+
 if __name__ == "__main__":
     sys.exit(main())
