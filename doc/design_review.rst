@@ -1,48 +1,238 @@
 Design review
 =============
 
-The plan was reviewed twice by reviewers who had no part in it and read only the requirements and
-the plan. The first round found R1 to R8, which the plan now carries; the project's review table
-(Design review table, in the documentation) names the test or run that shows each and its result.
-The second round worked three cases by hand through the plan; they are recorded here with what
-was run against each.
+The plan was reviewed three times by reviewers who had no part in it: once before any design
+work (R1 to R8), once on the first transistor loop (R9 to R13 and R19), and once on the amended
+plan (R14 to R18, with the cases S1 to S3 worked by hand). Each finding below gives its failing
+case, its severity, the fix or the reason for none, the test or run that covers it, and its
+result at the last clean-clone ``.ci/run``. Figures are schematic unless marked model. A finding
+still open stands in ``signoff/pending`` under the name given here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 9 36 27
+   :widths: 6 26 7 22 19 20
 
-   * - Failing case
+   * - Finding
+     - Failing case
      - Severity
      - Fix, or reason for none
      - Test or run
-   * - S1. Locked at N = 15, 1.20 V and mid code, VDD drifts slowly to 1.14 V. The ACSC passes
-       slow changes, so at a fixed code f moves by about F·ΔVDD/(VDD − VDDI), near 11 %, more
-       than the fine span can take from mid code. The accumulator rails, LOCK clears and the
-       band steps under a running tile.
+     - Result now
+   * - R1
+     - g set to 0.3 at N = 15, then N = 8 with the code scaled by 8/15: K_vdd·R_eff is 1.6 to 4
+       times higher at 256 MHz, so g(8) reaches 0.5 to 1.2 and the loop peaks.
      - High
-     - Still open. The oscillator's fine span at tt is 7.7 to 20.9 % of f from the top band to
-       the bottom (osc bench, schematic), and 10.7 % in band 9, where N = 15 locks, so the case
-       holds for the present cell. The fine span must be sized for supply and temperature drift
-       from any accepted code, with the replica following the upper fine bits to keep its ratio.
-     - Model runs that ramp VDD and temperature across their ranges with LOCK held; listed in
-       the pending list as supply_drift.
-   * - S2. An entry stored at 1.200 V is reloaded after VDD has settled 12 mV lower. The code is
-       about 2 % off; the P-path holds frequency only with a phase error near 2 ns, and at
-       1/64 LSB a cycle the integral path needs tens of microseconds to bring it inside 200 ps,
-       against the 2 µs relock row.
+     - g = K_vdd·R_eff·I_p/(N·f_ref); ip(N) is a 6-bit register for each N, set from the measured
+       gain of N's band.
+     - pgain script and model bench (g at all eight N); rows bandwidth and peaking at N = 8 and 15
+       at every corner.
+     - Met at every corner: with ip(N) at 3 to 12 from the fitted cards the N = 8 and N = 15
+       bandwidths read 1.76 and 1.54 MHz at tt, 1.66 and 1.23 MHz at ss, 2.10 and 1.90 MHz at ff
+       (model bench, the clean-clone ``.ci/run``), peaking at most 0.2 dB; g at all eight N is
+       printed.
+   * - R2
+     - ff, N = 8, lowest band: an 8-bit fine array that spans the top band's step gives one LSB of
+       0.25 to 0.7 % of f, which holds 210 to 700 ps of dither.
      - High
-     - Not built yet. After every hop the integral path starts with a large K_I and halves it at
-       each BB reversal down to 1/64 LSB. The first transistor loop showed the same mechanism: a
-       preset code 4.5 % off held a steady 3.5 ns phase error (see the loop notes), and the
-       present loop at N = 8 still ends with a 120 ps mean error that drifts from 114 to 125 ps
-       over its last 20 cycles (loop bench at tt, schematic), which the stretch row on static phase misses.
-     - Relock cases in which supply and temperature changed since the entry was stored, held to
-       2 µs; listed as relock_gear.
-   * - S3. LOCK needs four exact counts and the accumulator within 2 LSB over them, but at
-       1/64 LSB a cycle the accumulator cannot move 2 LSB in 128 cycles, and the count is exact
-       whenever the P-path holds frequency, so LOCK rises with nanoseconds of phase error.
+     - One 12-bit fine array for every band, with equal band rows, so the LSB stays at or below
+       0.08 % of f in every band.
+     - osc bench prints lsb_pct over every band and carry (row fine_lsb).
+     - Missed at one point: the worst fine step is 0.030 % of f at tt and 0.016 % at ff, but at ss
+       the MSB carry of band 0 steps 0.127 % (osc bench, schematic, the clean-clone ``.ci/run``);
+       row fine_lsb stands in the pending list with its three attempts.
+   * - R3
+     - ss, cold start at N = 15 with 480 MHz in the upper part of band 14: the search ends on a
+       band that cannot reach the target and restarts the same search for ever.
      - High
-     - Not built yet. LOCK also requires both BB values in each of the four windows; a clean
-       limit cycle of 8 to 11 equal samples meets this, a stuck BB does not.
-     - A logic bench case with a wrong stored code in which LOCK stays low until the phase
-       settles; listed as lock_detector.
+     - On a rail the band steps one toward it and reacquires, at most twice, then CAL_FAIL; the
+       same search never runs again.
+     - logic bench cases with targets in the upper and lower part of a band at both ends of the
+       range; model cold start at every corner.
+     - Met in the logic bench (model): targets in the upper and lower part of a band at N = 8 and
+       15 lock after 14.1 to 18.3 µs, and both references outside every band set CAL_FAIL with the
+       sequencer parked; model cold start 17 to 21 µs (model bench).
+   * - R4
+     - Steady lock at any N: the count window is sampled on the REF edge that DIV's locked edge
+       meets, so windows read 31, 32 or 33 and LOCK is a coin toss.
+     - High
+     - Count windows open and close on REF's falling edge; LOCK on an exact count over four windows
+       with the accumulator within 2 LSB.
+     - logic bench case with the ideal fine position at a code boundary; model cold start.
+     - Met: the case with the ideal fine position between two codes locks with the code on 1094 and
+       1095 (logic bench, model).
+   * - R5
+     - Hop 8 to 15: while the divider is held, REF sets UP with nothing to reset it, so the ring
+       runs 30 % fast and the first DIV edge reads as a 24 ns lag.
+     - High
+     - Divider and PFD held in reset together and released on a REF edge, so the first DIV edge
+       pairs with the next REF edge; LOCK clears and loss of lock pauses at a hop.
+     - divider bench; model relock both ways with the frequency overshoot; logic bench hop cases.
+     - Met: the model relocks in 0.69 to 0.84 µs both ways with the frequency overshoot printed
+       (model bench, the clean-clone ``.ci/run``); the table hops read at most 42 ps 2 µs after
+       each hop (row relock_table, logic bench).
+   * - R6
+     - Hop 15 to 8 with a band change: a 4-cycle ACSC reset leaves 6 to 12 % of the replica step on
+       C_H, which holds 1 to 3 MHz of error for microseconds.
+     - High
+     - C_H = C_L near 5 pF, acsc_rst held 12 REF cycles (0.375 µs) and precharging C_H; the model
+       carries the residual.
+     - dco and ACSC hop run in the model bench (residual fitted per siemens of copied conductance);
+       model relock rows.
+     - Met: after the release the dco and ACSC hop run leaves VDDI 0.036 mV and 0.028 mV off, 0.016
+       and 0.027 % of f, at tt (model bench, schematic); the residual is fitted and carried by the
+       model.
+   * - R7
+     - Top level at any N: four band bits for fifteen thermometer rows, RSTB held in reset, the
+       fine code's sign inverted, IPB inverting the N scaling.
+     - High
+     - Decode and inversion in the logic with one sign convention (BB = 1: REF led, code up, ring
+       faster).
+     - transistor loop at tt (row lock_tt) and the fine code's sign in the loop bench.
+     - Met: the fine code moves the way that shrinks the error at N = 8 and 15 at every corner (row
+       integral_sign, loop bench, schematic, the clean-clone ``.ci/run``).
+   * - R8
+     - The budget put CI near an hour on 8 cores against the 30-minute aim.
+     - Medium
+     - Transients from preset operating points, long sweeps as make targets, CI prints its wall
+       time.
+     - ``.ci/run`` prints its wall time and each bench's CPU minutes.
+     - See R9 and R17.
+   * - R9
+     - The first loop's CI took 97 of its 120 minutes (about 750 CPU-minutes) with the transistor
+       loop at tt only; the oscillator cell held 414 of the IP's 1,070 transistors.
+     - High
+     - Oscillator cell redesigned to 109 transistors; duty bench driven from a source; signoff's
+       workers set the parallelism; every bench prints its CPU minutes.
+     - osc bench prints the cell's transistor count (row cell_transistors); ``.ci/run`` prints each
+       bench's CPU minutes, their sum and its wall time.
+     - The cell holds 110 transistors (row cell_transistors); the clean-clone ``.ci/run`` took 5271
+       s (88 minutes) on 8 cores with 387.5 CPU-minutes of benches, against the 30-minute aim
+       (pending as ci_time).
+   * - R10
+     - At ff the slowest code ran 267.7 MHz (row 256 MHz); at ss the fastest ran 550.7 MHz, which
+       the drawn cell's wiring will slow.
+     - High
+     - Schematic targets of at most 0.95 × 256 MHz at ff and at least 1.10 × 480 MHz at ss, with
+       VDDI at most VDD − 0.25 V.
+     - osc bench at every corner (rows range_low_margin, range_high_margin, vddi_headroom).
+     - Met: the slowest code at ff runs 234.3 MHz and the fastest at ss 551.8 MHz, VDDI at least
+       0.378 V below VDD (osc bench, schematic, the clean-clone ``.ci/run``).
+   * - R11
+     - At 1/64 LSB a cycle the accumulator moves at most 0.5 LSB in the 33 cycles after release, so
+       the transistor loop shows nothing of the integral path.
+     - Medium
+     - The transistor loop releases in the hop gear and prints the fine code's movement and sign.
+     - loop bench at tt, ss and ff.
+     - Met: after the 1 ns step the fine code moves 6 to 7 codes at N = 8 and 7 at N = 15, the
+       right way, at every corner (loop bench, schematic, the clean-clone ``.ci/run``).
+   * - R12
+     - Codes held in hand tables for tt only, so the loop cannot run at ss or ff and every circuit
+       change makes them stale.
+     - High
+     - Every bench finds its band and fine codes from its own short characterisation at the corner.
+     - ``make loop CORNER=ss`` and ``CORNER=ff``; row lock at every corner.
+     - Met: the osc, psr, duty, model and loop benches find their own codes at the corner, and the
+       loop bench runs at tt, ss and ff. In psr mismatch sample 2 the search finds no code, because
+       that sample's bands do not overlap (pending as fine_span_mismatch).
+   * - R13
+     - The duty bench simulated the whole oscillator cell and never drove the corrector outside the
+       duty the ring gave.
+     - Medium
+     - The corrector is driven through a real source impedance at 42 % and 58 % input duty at 256
+       and 480 MHz into 300 fF.
+     - rows duty and duty_mismatch; the loop's duty_pct.
+     - Met: duty 49.57 to 51.66 % at tt, ss and ff and 49.37 to 50.74 % in ten mismatch samples
+       (duty bench, schematic, the clean-clone ``.ci/run``); the whole IP gives CLK_OUT 49.9 to
+       50.4 % (row loop_duty).
+   * - R14
+     - A hop restarts with up to one output period of phase error; at 4 LSB a cycle the code runs
+       20 to 33 LSB away and relock takes 1.0 to 2.9 µs.
+     - High
+     - Hops and tracking steps start at 1/4 LSB a cycle or less, halving at each BB reversal to
+       1/64; every stored entry follows the locked N's fractional drift.
+     - model relock both ways with the restart phase swept over one output period; logic bench
+       relock after a supply and temperature move.
+     - Met for hops from fresh entries (relock 0.69 to 0.84 µs, model). Missed after a supply and
+       temperature move since the entry was stored: 5436 ps 2 µs after the hop (logic bench case,
+       pending under logic_bench).
+   * - R15
+     - With 18 to 21 % overlap a band step is 0.79 to 0.82 of the fine span, but thresholds at 1/8
+       and 7/8 leave 0.75, so the band toggles for ever.
+     - High
+     - A step fires only on an outward crossing, and overlap is at least 2·a + 0.1 for the
+       threshold a = 1/32.
+     - osc bench prints the landing margin (row landing_margin); logic bench case with ±5 mV at 10
+       kHz about a band boundary.
+     - Met at the corners: the landing margin beyond 2a + 0.1 is 0.050 to 0.054 of the fine span
+       (row landing_margin, osc bench, the clean-clone ``.ci/run``). In mismatch the fine span of
+       two of three samples read is too short for the bands to overlap (pending as
+       fine_span_mismatch), and the ±5 mV wobble case found LOCK still low when its wobble started
+       on the refitted card (pending under logic_bench).
+   * - R16
+     - A refresh or a hop stores a code still swinging 0.6 to 1.5 % off after a band step.
+     - Medium
+     - An entry is written only after four lock-gear windows since the last band step with no hop
+       between.
+     - logic bench case that hops 5 cycles after a tracking step.
+     - Met: the case that hops 5 cycles after a tracking step loads back the entry of the band
+       before the step (logic bench, model).
+   * - R17
+     - The bench budgets summed to 250 CPU-minutes against 240 with nothing for builds, tests, the
+       flow or the drawn cell's checks.
+     - Medium
+     - Budgets re-split to about 460 CPU-minutes with every part counted; the 30-minute aim stays a
+       pending row with its figure.
+     - ``.ci/run`` prints each bench's CPU minutes and their sum.
+     - The benches' CPU minutes and their sum are printed by ``.ci/run``: 387.5 CPU-minutes in the
+       clean-clone ``.ci/run``; the whole-IP loop deck runs ten cycles on transistors, because a
+       full deck costs 33 to 50 CPU-minutes (pending as loop_full_deck).
+   * - R18
+     - Cold start never resets the ACSC after the search: 36 to 72 mV left on C_H put LOCK 22 to 46
+       µs after enable.
+     - High
+     - acsc_rst after every band change (search end, rail steps, recovery, tracking).
+     - model cold start at N = 8 and 15 at every corner with the residual carried; logic bench case
+       asserting an acsc_rst after every band change.
+     - Met: 79 band changes in the logic bench, none without ACSC_RST; model cold start 17 to 21 µs
+       (model bench) at every corner with the residual carried.
+   * - R19
+     - In the tt loop CLK_OUT had no rising edge from 0.28 to 0.66 µs at N = 15, then ran at 95 %
+       duty falling to 65 %: the integrator started far from its settled point and slewed at 0.25
+       V/µs.
+     - High
+     - Bounded starving (steering pair with floors), a faster integrator, and a clock gate that
+       holds CLK_OUT low until the corrector has settled.
+     - duty bench settling from park and from either rail with the shortest pulses; loop bench
+       duty_pct and shortest pulses at every corner.
+     - Met: the corrector settles from park in 0.09 to 0.22 µs and from either rail in at most 0.32
+       µs with every pulse kept (duty bench); in the whole IP CLK_OUT reads 49.9 to 50.4 % with its
+       shortest high and low pulses 874 and 580 ps at 480 MHz (rows loop_duty, loop_pulse_high,
+       loop_pulse_low, schematic, the clean-clone ``.ci/run``).
+   * - S1
+     - Locked at N = 15, VDD drifts slowly from 1.20 to 1.14 V: at a fixed code f moves near 11 %,
+       more than the fine span from mid code, and LOCK clears under a running tile.
+     - High
+     - Tracking: while locked, an outward crossing of the threshold steps the band with an acsc_rst
+       and the hop gear, LOCK held.
+     - logic bench cases with VDD ramped 1.26 to 1.14 V and temperature −40 to 125 °C at N = 8 and
+       15.
+     - LOCK held with no cycle slip through the VDD and temperature ramp at N = 15 (6 band steps);
+       the phase error reaches 4.1 ns during the ramp, because the ramp is faster than the integral
+       path follows. The N = 8 ramp found LOCK still low at its start on the refitted card (pending
+       under logic_bench).
+   * - S2
+     - An entry stored at 1.200 V is reloaded 12 mV lower: the code is 2 % off and 1/64 LSB a cycle
+       needs tens of microseconds.
+     - High
+     - The hop gear after every hop, and every entry moved by the locked N's drift.
+     - logic bench case relocking after supply and temperature moved since the entry was stored.
+     - Missed: 5436 ps 2 µs after the hop (logic bench, model); the drift law cannot serve a supply
+       move and a temperature move with one ratio (pending under logic_bench).
+   * - S3
+     - LOCK rises with nanoseconds of phase error, because the count is exact whenever the P-path
+       holds frequency.
+     - High
+     - LOCK also needs both BB values in each of the four windows and the lock gear.
+     - logic bench case with a wrong stored code, in which LOCK stays low until the phase settles.
+     - Met: with a wrong stored code the phase error reaches 1352 ps before LOCK and stays at 21 ps
+       while LOCK is high (logic bench, model).

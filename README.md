@@ -10,63 +10,82 @@ closed-loop compensation (ACSC) that works against a replica of the ring's suppl
 ```
  REF 32 MHz -> refbuf -+------------------------------------------> logic (REF domain)
                        |       UPB/DN                                  | BANDB FINEB IPB (active low)
-                       v     +------------> P-path cells -+            | RSTB DIVP ACSC_RST/EN DCC_EN
+                       v     +------------> P-path cells -+            | RSTB DIVP ACSC_RST/EN DCC_EN CLK_EN
                       pfd ---+                            v            |
                        ^     +-- BB (retimed in logic)   VDDI <-- DCR <-- VDD
                        |                                   |     ^
                    divider <-- lvlshift <-- ring (4 stages on VDDI)   VIC <-- acsc <-- replica DCR
                    (3 x 2/3)     |
-                                 +--> dcc --> driver --> CLK_OUT (300 fF)
+                                 +--> dcc --> gate --> driver --> CLK_OUT (300 fF)
 ```
 
 ## Results
 
 Every figure below names the run that made it. Schematic means transistors with junction areas
-and estimated wire loads, before any layout; model means the behavioural loop. The
-specification's rows that are not met yet stand in `signoff/pending` with their reasons.
+and estimated wire loads, before any layout. Model means the behavioural loop, fitted at the
+corner to the transistor blocks inside the same bench. The rows that are not met stand in
+`signoff/pending` with their best figure and the attempts made.
 
-| figure | value | row limit | source and run |
+All figures come from one `.ci/run` on a clean clone (its `signoff run`, verdict SIGNOFF FAIL,
+5271 s (88 minutes) on 8 cores). It failed on two items that were not yet listed: psr mismatch sample 2, whose
+bands do not overlap, and the planted corrector fault with the OTA's inputs swapped, whose ss
+run exits before it reads a duty. Both now stand in `signoff/pending`. A second corrector fault
+(the reference divider's lower resistor drawn 180 µm long) reads 54.98, 55.45 and 54.69 % at tt,
+ss and ff in `signoff sim` runs on a patched copy, and was added after that run.
+
+| figure | tt / ss / ff | row limit | source |
 |---|---|---|---|
-| phase error over the last 20 reference cycles, N = 8 / N = 15, tt | 130.2 / 49.6 ps | ≤ 200 ps | schematic, loop bench at tt |
-| settling from the first error (1.20 ns and 1.76 ns) to inside 200 ps, N = 8 / 15 | 8 / 6 reference cycles | | schematic, same run |
-| whole-IP power locked at 480 MHz, tt | 4.91 mW | ≤ 22 mW | schematic, same run (kit logic buffers included, the logic's own cells not) |
-| static phase error, N = 8 / N = 15, tt | 119.9 / 39.2 ps | ≤ 40 ps (stretch, missed) | schematic, same run: the mean over the last 20 cycles; at N = 8 the error falls to 114 ps and then drifts up again to 125 ps by the end, which reads as the P-path holding the preset's frequency error that the integral path, at 1/64 LSB a cycle, has not yet taken over (not shown by a separate run) |
-| reference spur at 480 MHz, tt | −48.3 dBc | ≤ −35 dBc (stretch) | schematic, same run |
-| lowest band, slowest code, tt / ss / ff | 149.2 / 45.1 / 267.7 MHz | ≤ 256 MHz | schematic, osc bench at each corner (ff missed; listed) |
-| highest band, fastest code, tt / ss / ff | 826.3 / 550.7 / 1164.2 MHz | ≥ 480 MHz | schematic, osc bench at each corner |
-| least band overlap, tt / ss / ff | 20.2 / 18.1 / 20.7 % | ≥ 15 % | schematic, osc bench at each corner |
-| worst fine step, tt / ss / ff | 0.031 / 0.40 / 0.017 % of f | plan: 0.08 % | schematic, osc bench at each corner; at ss the MSB carry of band 2, which no N uses there (listed as fine_carry_ss) |
-| supply rejection at 1 MHz, tt / ss / ff | 24.5 / 23.9 / 28.6 dB | ≥ 12 dB | schematic, psr bench at each corner |
-| supply rejection, 10 mismatch samples, tt | 19.5 to 31.7 dB | ≥ 12 dB | schematic, psr bench |
-| duty after correction, worse of 256 and 480 MHz, tt / ss / ff | 50.12 / 49.76 / 49.91 % | 50 ± 3 % | schematic, duty bench at each corner |
-| duty, 10 mismatch samples, tt | 49.87 to 50.46 % | 50 ± 3 % | schematic, duty bench |
-| loop lock at N = 15 and 8, behavioural | 8 ps over the last 20 cycles | ≤ 200 ps | model at tt with the plan's oscillator figures |
-
-All schematic figures above come from one `.ci/run` on a clean clone (its `signoff run`, verdict
-SIGNOFF OPEN, 5729 s); the behavioural figure from `python3 model/loop_model.py`.
+| transistors of the oscillator cell | 110 | at most 207 (project) | osc bench |
+| lowest band, slowest code | 140.4 / 65.5 / 234.3 MHz | at most 256 MHz (project: 243.2) | osc bench, schematic |
+| highest band, fastest code | 820.8 / 551.8 / 1149.9 MHz | at least 480 MHz (project: 528) | osc bench, schematic |
+| least band overlap | 22.3 / 22.2 / 22.0 % | at least 15 % | osc bench, schematic |
+| worst fine step, every band and carry | 0.030 / 0.127 / 0.016 % of f | at most 0.08 % (project; missed at ss) | osc bench, schematic |
+| tracking landing margin beyond 2a + 0.1 | 0.054 / 0.052 / 0.050 of the span | at least 0 (project) | osc bench, schematic |
+| VDD less the highest VDDI | 0.378 / 0.382 / 0.401 V | at least 0.25 V (project) | osc bench, schematic |
+| supply rejection at 1 MHz | 25.2 / 17.5 / 29.2 dB | at least 12 dB | psr bench, schematic |
+| supply rejection, tt mismatch samples | 16.7 to 34.9 dB in nine; sample 2 has no code for 480 MHz (bands do not overlap) | at least 12 dB | psr bench, schematic |
+| duty, 256 and 480 MHz at 42 and 58 % input | 50.52 / 51.66 / 49.57 % | 47 to 53 % | duty bench, schematic |
+| duty, tt mismatch samples | 49.37 to 50.74 % in ten samples | 47 to 53 % | duty bench, schematic |
+| corrector settling from park | 0.10 / 0.22 / 0.12 µs | at most 2 µs (project) | duty bench, schematic |
+| N = 8 bandwidth and peaking | 1.76 / 1.66 / 2.10 MHz, at most 0.05 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted at the corner |
+| N = 15 bandwidth and peaking | 1.54 / 1.23 / 1.90 MHz, at most 0.20 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
+| loop gain g, N = 8 / N = 15 | 0.36 / 0.31, 0.34 / 0.26, 0.43 / 0.37 | | model bench, model |
+| relock 8 to 15 / 15 to 8 | 0.72 / 0.82, 0.72 / 0.84, 0.69 / 0.84 µs | at most 2 µs | model bench, model |
+| cold start, worse of N = 8 and 15 | 21.2 / 17.2 / 16.9 µs | at most 30 µs | model bench, model |
+| lock error, last 20 cycles, worse of N = 8 and 15 | 340.4 / 307.8 / 341.8 ps | at most 200 ps (missed) | loop bench: ten whole-IP cycles on transistors (schematic), then the fitted model from their first error |
+| model against transistors, N = 15 step response | 10.2 / 8.2 / 12.5 % | at most 20 % | loop bench, schematic and model |
+| whole-IP power at 480 MHz into 300 fF | 4.79 / 4.83 / 4.88 mW | at most 22 mW (tt) | loop bench, schematic |
+| CLK_OUT duty, last cycles of the whole-IP runs | 50.20 / 50.43 / 49.91 % | 47 to 53 % (project) | loop bench, schematic |
+| CLK_OUT shortest high / low pulse | 893 / 625, 922 / 762, 874 / 580 ps | at least 520 ps (project) | loop bench, schematic |
+| fine code movement after the 1 ns step, N = 8 / 15 | 6 / 7, 7 / 7, −7 / 7 codes, the right way | right way (project) | loop bench, schematic |
+| reference spur and static phase (stretch) | −25.0 / −23.0 / −29.5 dBc, 515 / 1017 / 286 ps | −35 dBc, 40 ps (missed) | loop bench, schematic, over the last five of the ten cycles while the loop still settles |
+| logic bench | 21 cases, 3 listed misses | no miss | logic bench, model on the tt card |
+| table hops, worst error 2 µs after each hop | 41.8 ps | at most 200 ps (project) | logic bench, model |
 
 ## Use
 
-Two commands serve day to day:
-
 ```
-make loop CORNER=tt     # the closed loop on transistors at one corner (tt, ss or ff)
 make check              # what CI runs: build, unit tests, then signoff run on signoff/doorail.toml
+make loop CORNER=ss     # the closed loop on transistors and the fitted model at one corner
+make osc CORNER=ff      # one block bench at one corner (osc, psr, duty)
+make logic              # the logic bench around the model, and the reset test
+make relock FROM=8 TO=15
+make model-card         # refit the committed tt card (model/ring_tt.sp) that the logic bench uses
+make psr-window         # once: the psr window against a run of three tone periods (doc/runs)
 ```
 
-`make osc`, `make psr` and `make duty` run one block bench at `CORNER`, and `make logic` runs
-the logic's reset test. An unknown corner is refused.
-
-A sign-off starts all its runs at once. Each deck of a block bench first takes one of the
-machine's core slots (lock files in `build/slots`), so no more block decks run than there are
-cores, and runs at a lower priority; the two closed-loop decks take no slot and set the pace.
+An unknown corner is refused. `make check` runs `signoff run -j 4`: signoff starts its runs in
+the order of the rows, longest bench first, through four workers, and each bench runs two
+ngspice decks side by side, one thread each, so eight cores are used. Every command bench prints
+its CPU minutes (`cpu_min`) last, and `.ci/run` prints them for each bench, their sum and its own
+wall time.
 
 The project needs `signoff`, the sign-off command installed on these machines. Its last line is
 the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`. `signoff/doorail.limits.toml` is the locked copy of the
 specification's rows and is never edited here. The other tools are ngspice 45 with the IHP
 SG13G2 kit under `$PDK_ROOT`, Verilator (through ngspice's d_cosim), Icarus Verilog, OpenVAF and
-Yosys; `.ci/run` checks that they are installed and installs the Python packages (numpy, scipy,
+Yosys. `.ci/run` checks that they are installed and installs the Python packages (numpy, scipy,
 matplotlib, pytest).
 
 ## Blocks
@@ -74,71 +93,92 @@ matplotlib, pytest).
 | block | file | ports |
 |---|---|---|
 | bias | circuits/bias.sp | VDD VSS EN IB_ACSC IB_PP IB_DCC |
-| oscillator cell | circuits/dco.sp | VDD VSS VDDI VRDDI P0…P3 N0…N3 BANDB14…BANDB0 FINEB9…FINEB0 IPB5…IPB0 UPB DN VCTRL IB_PP |
+| oscillator cell | circuits/dco.sp | VDD VSS VDDI VRDDI P0…P3 N0…N3 BANDB14…BANDB0 FINEB11…FINEB0 IPB5…IPB0 UPB DN VCTRL IB_PP |
 | level shifter | circuits/lvlshift.sp | VDD VSS VDDI P N OUT |
 | ACSC | circuits/acsc.sp | VDD VSS VDDI VRDDI VCTRL IB EN RST |
 | 2/3 cell | circuits/div23.sp | VDD VSS CLK MODIN P MODOUT OUT |
 | divider | circuits/divider.sp | VDD VSS CLK P0 P1 P2 RSTB DIV |
 | PFD | circuits/pfd.sp | VDD VSS REF DIV RSTB UP UPB DN DNB BB |
-| duty-cycle corrector | circuits/dcc.sp | VDD VSS IN EN IB OUT |
-| top level | circuits/doorail.sp | VDD VSS REF CLK_OUT REFCLK DIVCLK BB BANDB14…BANDB0 FINEB9…FINEB0 IPB5…IPB0 RSTB DIVP2 DIVP1 DIVP0 ACSC_RST ACSC_EN DCC_EN BIAS_EN |
+| duty-cycle corrector | circuits/dcc.sp | VDD VSS IN EN CKEN IB OUT |
+| top level | circuits/doorail.sp | VDD VSS REF CLK_OUT REFCLK DIVCLK BB BANDB14…BANDB0 FINEB11…FINEB0 IPB5…IPB0 RSTB DIVP2 DIVP1 DIVP0 ACSC_RST ACSC_EN DCC_EN CLK_EN BIAS_EN |
 | logic | rtl/*.sv | see the logic's ports below |
 
-The top level differs from the plan in two ways. The divider's modulus bits are named DIVP2 to
-DIVP0 because SPICE names are not case sensitive and the ring's outputs P0 to P3 would otherwise
-short them. The logic's clock (REFCLK), its copy of DIV (DIVCLK) and BB leave the top level
-through kit buffers, so the logic's inputs do not load the PFD's.
+The divider's modulus bits are named DIVP2 to DIVP0 at the top level because SPICE names are not
+case sensitive and the ring's outputs P0 to P3 would otherwise short them. The logic's clock
+(REFCLK), its copy of DIV (DIVCLK) and BB leave the top level through kit buffers, so the
+logic's inputs do not load the PFD's.
 
-The DCR has a base row, 15 thermometer band rows and a 10-bit fine array in eight tiers, each
-tier serving two bands so that the fine LSB scales with the band. Base, rows, fine cells and the
-replica are built of one cell (a short switch in series with a long PMOS resistor), so the
-ratio of fine span to band step holds over corners.
+The oscillator cell holds 110 transistors. Its DCR is a base row, 15 equal thermometer band rows
+and one 12-bit fine array that serves every band, all of gated PMOS devices, so the fine LSB
+stays a small share of f in the lowest band and the ratio of fine span to band step holds over
+corners. The replica DCR copies the rows and the four upper fine bits. The P-path is a current
+DAC (ip, 6 bits) mirrored into VDDI through UPB and DN.
+
+The corrector steers a bounded current between the limiters of two starved stages, one for each
+edge, so no integrator voltage can starve an edge out of its half period. Its integrator parks
+at the steering centre. A clock gate of a kit flip-flop samples CKEN while the corrected clock is
+low, so CLK_OUT starts and stops only on whole pulses, and it is held low at cold start until the
+corrector has settled.
 
 ## Logic
 
 The logic runs on REF's rising edge. BB from the PFD is retimed by a flip-flop on REF's falling
-edge and one on its rising edge, because the PFD's BB flip-flop changes a few hundred
-picoseconds after DIV's edge, which in lock lies within picoseconds of REF's rising edge. The
-integral path steps a 16-bit accumulator (10 integer bits, the fine code, and 6 fraction bits)
-by ±K_I each cycle; K_I is a register in 1/64 LSB a cycle, 1 by default. A code table keeps
-band, accumulator and ip for each N and loads them on reset release and on every hop; the
-divider and PFD are held in reset together and released just after a REF rising edge, so that
-the first DIV edge pairs with the next REF edge. At a band change the ACSC is reset for 12 REF
-cycles (0.375 µs) first.
+edge and one on its rising edge. After reset the sequencer brings up the bias, the corrector and
+the ACSC, then searches the band (binary over 16 bands, each trial 8 + 32 REF cycles with the
+count windows on REF's falling edge), acquires in the acquisition gear and declares LOCK on an
+exact count over four windows with the code steady, both BB values in each window and the lock
+gear. A reference outside every band sets CAL_FAIL and parks the sequencer. Every band change
+(search end, rail step, recovery, tracking step) runs an ACSC reset.
 
-| register | address | reset value |
-|---|---|---|
-| enables {bias_en, dcc_en, acsc_en} | 0 | 1, 1, 1 |
-| K_I, 1/64 LSB a cycle | 1 | 1 |
-| ip(N) for N = 8 … 15 | table | 9, 11, 13, 15, 17, 20, 23, 26 |
+The integral path steps a 20-bit accumulator (the 12-bit fine code and 8 fraction bits) by the
+gear each cycle. The gear starts at the acquisition gear after a search and at the hop gear
+after a hop or tracking step, halves at each BB reversal down to the lock gear, and doubles when
+BB holds one value for a long run. While locked, a fine code that crosses outward past 1/32 of
+its span from a rail steps the band one toward that side with LOCK held.
 
-The ip(N) defaults set g = 0.3 from the oscillator's gain measured at tt (K_vdd·R_eff from
-1.76e11 Hz/A at N = 8 to 1.15e11 Hz/A at N = 15, osc bench, schematic).
+A code table holds {valid, band, accumulator, ip} for each N. An entry is written only after four
+lock-gear windows since the last band step with no hop between, refreshed every 256 cycles while
+locked, and every entry follows the fractional drift of the locked N's code. A hop loads the new
+N's entry, holds the divider and PFD in reset together (from REF's falling edge) and releases
+them on a REF rising edge, so the first DIV edge pairs with the next REF edge.
 
-In ngspice the logic runs through d_cosim as `rtl/doorail_cosim.v`, with one input vector and two
-output vectors (d_cosim reaches bits above 31 of a port wrongly, so the outputs are split).
+| register | address | reset value | contents |
+|---|---|---|---|
+| CONTROL | 0 | 0b110 | {dcc_allowed, acsc_allowed, enable} |
+| N_REQUEST | 1 | 0 | N − 8; a write outside 8 to 15 is refused and sets n_refused |
+| GEARS | 2 | 13, 8, 4, run 32 | acquisition, hop and lock gears as powers of two in 1/256 LSB a cycle (32, 1 and 1/16 LSB), and the BB run that doubles the gear |
+| IP | 3 | | write ip(N): index in bits 10:8, code in 5:0 |
+| PRELOAD_CODE, PRELOAD_COMMIT | 4, 5 | | stage a band and fine code, then commit it to an entry |
+| START_TIMES | 6 | 32, 64 | bias and settle times in REF cycles |
+| ACSC_RESET | 7 | 12 | ACSC reset length in REF cycles |
+| BAND_STEP | 8 | 3200 | band step in fine codes, for tracking; reads the learned step |
+| READ_INDEX, ENTRY_CODE, ENTRY_FLAGS | 10, 11, 12 | | read a table entry |
+| STATUS | 13 | | {state, gear, rail steps, n_refused, cal_fail, lock, active} |
+| LIVE_CODE, WINDOW | 14, 15 | | present band and fine code, last count window |
 
-| vector | bits | signal |
-|---|---|---|
-| in[28:0] | 28:23 | tbl_ip[5:0] |
-| | 22:13 | tbl_fine[9:0] |
-| | 12:9 | tbl_band[3:0] |
-| | 8 | tbl_we |
-| | 7:4 | n_req[3:0] |
-| | 3, 2, 1, 0 | div, bb, rst_n, ref |
-| out_status[9:0] | 9 … 0 | cal_fail, lock, bias_en, dcc_en, acsc_en, acsc_rst, div_p[2:0], rstb |
-| out_codes[30:0] | 30:25, 24:15, 14:0 | ipb[5:0], fineb[9:0], bandb[14:0] |
+The ip(N) defaults, 3, 4, 5, 6, 7, 9, 10 and 12 for N = 8 to 15, set g near 0.3 from the P-path
+gain of the fitted model cards at tt, ss and ff. The gain is taken from short pulses, which move
+the ring 1.4 to 2.4 times more than the DC current predicts.
+
+In ngspice the logic runs through d_cosim as `rtl/doorail_cosim.v`, with one 25-bit input vector
+(REF, reset, BB, DIV, the register write strobe, address and data) and three output vectors
+(read data, codes, control), each within 32 bits.
 
 ## Model
 
 `model/` holds the behavioural loop: a Verilog-A ring (`model/ring.va`, compiled by OpenVAF) with
-VDDI as an RC node fed by the DCR and the P-path, XSPICE divider and PFD, and the same logic in
-d_cosim. `python3 model/loop_model.py` runs it at N = 15 and 8. It is not yet fitted to the
-block benches at each corner.
+VDDI as an RC node fed by the DCR, the P-path (with its switch-on boost) and the ACSC's
+band-change residual, and with its DC supply and temperature sensitivity; XSPICE divider and PFD;
+and the same SystemVerilog through d_cosim. The model bench measures the blocks at its corner
+(tuning curves, K_vdd·R_eff and P-path gain per code, VDDI's time constant, supply and temperature
+sensitivity, and the residual from a dco and ACSC hop run), fits the card, and runs the
+bandwidth, relock and cold-start scenarios on it. The loop bench does the same and then runs the
+whole IP on transistors.
 
 ## Layout of the project
 
 `circuits/` blocks, `rtl/` logic, `benches/` block benches and command benches, `model/`
 behavioural model, `doorail/` measurements and run helpers, `tests/` unit tests
-(`tests/cases/` own inputs), `signoff/` configuration, locked limits and the pending list,
-`docs/` review table, `doc/` design review, `notes/` design failures with cause and fix.
+(`tests/cases/` own inputs, `tests/faults/` planted faults), `signoff/` configuration, locked
+limits and the pending list, `doc/` design review and recorded runs, `notes/` design failures
+with cause and fix.
