@@ -1,6 +1,7 @@
 """Supply rejection of the oscillator with the ACSC on and bypassed"""
 
 import argparse
+import math
 import pathlib
 import re
 import sys
@@ -26,11 +27,18 @@ TONE_PEAK = 12e-3
 SUPPLY_RESISTANCE = 0.2
 CODE_RESISTANCE = 100
 
-# CI measures just over one tone period; make psr-window compares it once with REFERENCE_PERIODS.
-SETTLE = 0.2e-6
-MEASURED = 1.1e-6
+# CI measures one tone period with the ACSC on and half of one bypassed; make psr-window
+# compares both once with REFERENCE_PERIODS.
+SETTLE = 0.05e-6
+MEASURED = 1.0e-6
+OFF_SETTLE = 0.05e-6
+OFF_MEASURED = 0.45e-6
+REFERENCE_SETTLE = 0.2e-6
 REFERENCE_PERIODS = 3
 MAX_STEP = 40e-12
+
+# The fit refuses a window shorter than this.
+LEAST_PERIODS = 0.4
 
 
 def supply_bias(netlist):
@@ -104,8 +112,38 @@ wrdata psr.data v(ck) v(vddi) v(vrddi) v(vctrl) v(vdd) i(vdd)
     return spice.deck(title, header, netlist, body)
 
 
-def deviation(data_path, vdd, settle=SETTLE):
-    """Return the 1 MHz frequency deviation, the mean frequency and VDDI's tone after SETTLE."""
+def tone_fit(times, values, f_tone, harmonic=False, least=LEAST_PERIODS):
+    """Return the peak amplitude of the F_TONE component and the mean level, by a least-squares
+    fit of sine, cosine, offset and drift (and the second harmonic's sine and cosine if HARMONIC)
+    over samples that span at least LEAST tone periods."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 8:
+        raise ValueError(f"{times.size} times against {values.size} values; 8 or more of each are needed")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or np.any(np.diff(times) <= 0):
+        raise ValueError("the times do not increase or a value is not finite")
+    if not math.isfinite(f_tone) or f_tone <= 0:
+        raise ValueError(f"tone frequency {f_tone!r} is not above zero")
+    span = times[-1] - times[0]
+    if span * f_tone < least:
+        raise ValueError(f"the samples span {span:.3e} s, less than {least:g} tone periods")
+
+    # weight each sample by its share of the span
+    weight = np.gradient(times) / span
+    centred = times - 0.5 * (times[0] + times[-1])
+    angle = 2 * np.pi * f_tone * centred
+    columns = [np.sin(angle), np.cos(angle), np.ones_like(times), centred / span]
+    if harmonic:
+        columns += [np.sin(2 * angle), np.cos(2 * angle)]
+    basis = np.column_stack(columns)
+    root = np.sqrt(weight)
+    fit, *_ = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)
+    return float(math.hypot(fit[0], fit[1])), float(fit[2])
+
+
+def deviation(data_path, vdd, settle=SETTLE, harmonic=True):
+    """Return the 1 MHz frequency deviation, the mean frequency and VDDI's tone after SETTLE,
+    fitted with the second harmonic if HARMONIC."""
     waves = measure.read_wrdata(data_path)
     t = waves["time"]
     rises = measure.crossings(t, waves["v(ck)"], 0.5 * vdd, "rise")
@@ -114,11 +152,14 @@ def deviation(data_path, vdd, settle=SETTLE):
         raise ValueError(f"{data_path}: {rises.size} ring edges after the settling time")
     mid, freq = measure.instantaneous_frequency(rises)
     kept = t >= settle
+
+    # the mean frequency comes from the fit, as a part period does not average the tone out
+    amplitude, mean = tone_fit(mid, freq, TONE, harmonic)
     return {
-        "dev_hz": measure.tone_amplitude(mid, freq, TONE),
-        "f_hz": measure.frequency(rises),
-        "vddi_tone_v": measure.tone_amplitude(t[kept], waves["v(vddi)"][kept], TONE),
-        "vdd_tone_v": measure.tone_amplitude(t[kept], waves["v(vdd)"][kept], TONE),
+        "dev_hz": amplitude,
+        "f_hz": mean,
+        "vddi_tone_v": tone_fit(t[kept], waves["v(vddi)"][kept], TONE, harmonic)[0],
+        "vdd_tone_v": tone_fit(t[kept], waves["v(vdd)"][kept], TONE, harmonic)[0],
         "current_a": -float(np.trapezoid(waves["i(vdd)"][kept], t[kept]) / (t[kept][-1] - t[kept][0])),
     }
 
@@ -132,19 +173,26 @@ def rejection_db(on, off):
 
 def find_code(header, netlist, folder):
     """Return the code that gives TARGET at the corner, from the short characterisation."""
-    characterisation = codes.characterise(header, netlist, folder, levels=LEVELS, supply=False, pump=False)
+    characterisation = codes.characterise(header, netlist, folder, levels=LEVELS, supply=False, pump=False,
+                                          single=True)
     return characterisation.code_for(TARGET)
 
 
-def run_pair(header, netlist, folder, code, settle, measured, suffix=""):
-    """Run the ACSC on and bypassed side by side and return their deviations."""
+def run_pair(header, netlist, folder, code, windows, suffix=""):
+    """Run the ACSC on and bypassed side by side, each over its (settle, measured) in WINDOWS,
+    and return their deviations.
+
+    The ACSC's response carries a second harmonic near a fifth of the tone, which a fit over one
+    period folds into its drift and from there into the tone, so that run is fitted with the
+    harmonic. Bypassed, the response is close to a pure tone, and over half a period a harmonic
+    cannot be told from the drift, so that run is fitted without."""
     vdd = codes.supply_level(header)
-    jobs = [(write_deck(header, netlist, enable, code, settle, measured), folder / f"psr_{name}{suffix}", "psr")
-            for enable, name in ((True, "on"), (False, "off"))]
-    print(f"psr: two runs of {(settle + measured) * 1e6:g} us", file=sys.stderr)
+    jobs = [(write_deck(header, netlist, enable, code, *window), folder / f"psr_{name}{suffix}", "psr")
+            for enable, name, window in zip((True, False), ("on", "off"), windows)]
+    print("psr: runs of " + " and ".join(f"{sum(window) * 1e6:g} us" for window in windows), file=sys.stderr)
     spice.run_all(jobs)
-    on = deviation(folder / f"psr_on{suffix}" / "psr.data", vdd, settle)
-    off = deviation(folder / f"psr_off{suffix}" / "psr.data", vdd, settle)
+    on, off = (deviation(folder / f"psr_{name}{suffix}" / "psr.data", vdd, settle, harmonic)
+               for name, (settle, _), harmonic in zip(("on", "off"), windows, (True, False)))
     for name, result in (("on", on), ("off", off)):
         print(f"psr: ACSC {name}: deviation {result['dev_hz'] / 1e3:.2f} kHz, f {result['f_hz'] / 1e6:.3f} MHz, "
               f"VDDI tone {result['vddi_tone_v'] * 1e3:.3f} mV, VDD tone {result['vdd_tone_v'] * 1e3:.3f} mV",
@@ -159,7 +207,7 @@ def main():
     code = find_code(header, netlist, folder)
     print(f"psr: band {code.band}, fine {code.fine} predicted {code.frequency / 1e6:.2f} MHz at VDDI "
           f"{code.vddi:.4f} V; {TONE_PEAK * 1e3:g} mV at {TONE / 1e6:g} MHz on VDD = {vdd} V", file=sys.stderr)
-    on, off = run_pair(header, netlist, folder, code, SETTLE, MEASURED)
+    on, off = run_pair(header, netlist, folder, code, ((SETTLE, MEASURED), (OFF_SETTLE, OFF_MEASURED)))
 
     print(f"band = {code.band}")
     print(f"fine = {code.fine}")
@@ -180,11 +228,13 @@ def window_check(run_folder, report):
     folder = found[0].parent
     header, netlist = folder / "header.spice", folder / "cells.spice"
     vdd = codes.supply_level(header)
-    code = codes.read_characterisation(vdd, folder, LEVELS, supply=False, pump=False).code_for(TARGET)
-    short = rejection_db(deviation(folder / "psr_on" / "psr.data", vdd),
-                         deviation(folder / "psr_off" / "psr.data", vdd))
+    code = codes.read_characterisation(vdd, folder, LEVELS, supply=False, pump=False, single=True).code_for(TARGET)
+    short_on = deviation(folder / "psr_on" / "psr.data", vdd)
+    short_off = deviation(folder / "psr_off" / "psr.data", vdd, OFF_SETTLE, False)
+    short = rejection_db(short_on, short_off)
     measured = REFERENCE_PERIODS / TONE
-    on, off = run_pair(header, netlist, folder, code, SETTLE, measured, "_long")
+    reference = (REFERENCE_SETTLE, measured)
+    on, off = run_pair(header, netlist, folder, code, (reference, reference), "_long")
     long = rejection_db(on, off)
     cpu = spice.cpu_minutes()
     run = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
@@ -192,9 +242,11 @@ def window_check(run_folder, report):
     lines = [
         f"Generated by make psr-window (benches/psr.py --window-check) from the psr run at tt in {run}; do not edit.",
         f"Supply rejection at tt, band {code.band}, fine {code.fine}, schematic:",
-        f"  CI window, {SETTLE * 1e6:g} us settle and {MEASURED * 1e6:g} us measured: {short:.2f} dB",
-        f"  reference, {SETTLE * 1e6:g} us settle and {measured * 1e6:g} us measured: {long:.2f} dB",
+        f"  CI windows, ACSC on {SETTLE * 1e6:g} us settle and {MEASURED * 1e6:g} us measured, bypassed "
+        f"{OFF_SETTLE * 1e6:g} us settle and {OFF_MEASURED * 1e6:g} us measured: {short:.2f} dB",
+        f"  reference, {REFERENCE_SETTLE * 1e6:g} us settle and {measured * 1e6:g} us measured, both: {long:.2f} dB",
         f"  difference {short - long:+.2f} dB, {verdict} 1 dB",
+        f"  deviation with the ACSC on {short_on['dev_hz'] / 1e3:.3f} kHz, bypassed {short_off['dev_hz'] / 1e3:.3f} kHz (CI)",
         f"  deviation with the ACSC on {on['dev_hz'] / 1e3:.3f} kHz, bypassed {off['dev_hz'] / 1e3:.3f} kHz (reference)",
         f"  CPU time of the reference decks: {cpu:.1f} min",
     ]

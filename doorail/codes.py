@@ -134,6 +134,83 @@ wrdata replica_raised.data {replica}
     return spice.deck("DCR and replica paths against VDDI", header, netlist, body)
 
 
+# one-copy DC deck
+# Under mismatch each dco copy draws its own devices, and the base row of one copy differs from
+# another's by more than the whole fine span, so a path read as one copy less another can be
+# wrong by that much. This deck sweeps every path on a single copy instead, setting its code
+# lines between sweeps, and writes one file a path and pass (STEM_NAME.data).
+
+DC_PASSES = ("dcr", "replica", "dcr_raised", "replica_raised")
+
+
+def single_dc_deck(header, netlist, vdd, supply=True):
+    """Return the DC deck of every path on one dco copy, and of the replica and with VDD raised
+    if SUPPLY."""
+    lines = [f"Vb{k} bandb{k} 0 {vdd}" for k in range(ROWS)]
+    lines += [f"Vf{k} fineb{k} 0 {vdd}" for k in range(FINE_BITS)]
+    bandb = " ".join(f"bandb{k}" for k in range(ROWS - 1, -1, -1))
+    fineb = " ".join(f"fineb{k}" for k in range(FINE_BITS - 1, -1, -1))
+    ipb = " ".join("vdda" for _ in range(IP_BITS))
+    ring = " ".join(f"r{k}" for k in range(8))
+    raised = vdd + SUPPLY_STEP
+    top = vdd - DC_STEP
+
+    def sweeps(stem, level, sweep, ammeter):
+        out = [f"alter V{kind}{k} dc={level:.4f}" for kind, count in (("b", ROWS), ("f", FINE_BITS))
+               for k in range(count)]
+        for name, rows, bits in dc_paths():
+            switched = [f"Vb{k}" for k in rows] + [f"Vf{k}" for k in bits]
+            out += [f"alter {source} dc=0" for source in switched]
+            out.append(f"{sweep}\nwrdata {stem}_{name}.data {ammeter}")
+            out += [f"alter {source} dc={level:.4f}" for source in switched]
+        return out
+
+    control = sweeps("dcr", vdd, f"dc Vi {DC_LOW} {top:.4f} {DC_STEP}", "i(va)")
+    if supply:
+        control += sweeps("replica", vdd, f"dc Vr {REPLICA_LOW} {top:.4f} {DC_STEP}", "i(vra)")
+        control += [f"alter Vdd dc={raised:.4f}", f"alter Vr dc={raised:.4f}"]
+        control += sweeps("dcr_raised", raised, f"dc Vi {DC_LOW} {top:.4f} {DC_STEP}", "i(va)")
+        control.append(f"alter Vi dc={raised:.4f}")
+        control += sweeps("replica_raised", raised, f"dc Vr {REPLICA_LOW} {top:.4f} {DC_STEP}", "i(vra)")
+    body = f"""
+Vdd vdd 0 {vdd}
+Vi vddi 0 {vdd}
+Vr vr 0 {vdd}
+Va vdd vdda 0
+Vra vr vrddia 0
+{chr(10).join(lines)}
+Xp vdda 0 vddi vrddia {ring} {bandb} {fineb} {ipb} vdda 0 0 vdda dco
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+{chr(10).join(control)}
+.endc
+"""
+    return spice.deck("DCR and replica paths against VDDI, one copy", header, netlist, body)
+
+
+def read_single_paths(folder, stem, sign):
+    """Return the sweep and the (paths, points) currents of one pass of the one-copy deck, from
+    an ammeter whose current is SIGN times the copy's."""
+    if stem not in DC_PASSES:
+        raise ValueError(f"{stem} is not a pass of the DC deck")
+    sweep, table = None, []
+    for name, _, _ in dc_paths():
+        path = pathlib.Path(folder) / f"{stem}_{name}.data"
+        values, columns, names = read_sweep(path)
+        if len(names) != 1:
+            raise ValueError(f"{path}: {len(names)} columns, not the one ammeter current")
+        if sweep is None:
+            sweep = values
+        elif values.shape != sweep.shape or np.any(np.abs(values - sweep) > 1e-9):
+            raise ValueError(f"{path}: its sweep differs from the other paths'")
+        table.append(columns[0])
+    return sweep, sign * np.array(table)
+
+
 def read_sweep(path):
     """Read a DC wrdata file: return the sweep and a (columns, points) array, with names."""
     path = pathlib.Path(path)
@@ -547,26 +624,33 @@ class Characterisation:
         return out
 
 
-def characterise(header, netlist, folder, levels=LEVELS, workers=2, supply=True, pump=True):
+def characterise(header, netlist, folder, levels=LEVELS, workers=2, supply=True, pump=True, single=False):
     """Run the DC and ring decks at the corner of HEADER and return the Characterisation.
 
-    SUPPLY false skips the replica and the raised-VDD sweeps, PUMP false the P-path deck."""
+    SUPPLY false skips the replica and the raised-VDD sweeps, PUMP false the P-path deck.
+    SINGLE true reads every DCR path on one copy (single_dc_deck), as a mismatch sample needs."""
     require_cells(netlist, ("dco", "bias", "acsc", "lvlshift"))
     vdd = supply_level(header)
     folder = pathlib.Path(folder)
     schedule = ring_schedule(levels)
+    dc = single_dc_deck(header, netlist, vdd, supply) if single else dc_deck(header, netlist, vdd, supply)
     jobs = [(ring_deck(header, netlist, levels), folder / "codes_ring", "ring"),
-            (dc_deck(header, netlist, vdd, supply), folder / "codes_dc", "dcr")]
+            (dc, folder / "codes_dc", "dcr")]
     if pump:
         jobs.append((pump_deck(header, netlist, vdd), folder / "codes_pump", "pump"))
     spice.run_all(jobs, workers)
-    return read_characterisation(vdd, folder, levels, supply, pump)
+    return read_characterisation(vdd, folder, levels, supply, pump, single)
 
 
-def read_characterisation(vdd, folder, levels=LEVELS, supply=True, pump=True):
+def read_characterisation(vdd, folder, levels=LEVELS, supply=True, pump=True, single=False):
     """Return the Characterisation from the decks that characterise() ran in FOLDER."""
     folder = pathlib.Path(folder)
     schedule = ring_schedule(levels)
+
+    def read(stem, sign):
+        if single:
+            return read_single_paths(dc, stem, sign)
+        return read_paths(dc / f"{stem}.data", sign)
 
     def split(table):
         base = table[0]
@@ -574,15 +658,15 @@ def read_characterisation(vdd, folder, levels=LEVELS, supply=True, pump=True):
 
     # VDD's ammeters carry each copy's DCR current; the replica's current leaves through Vr
     dc = folder / "codes_dc"
-    dcr_vddi, dcr = read_paths(dc / "dcr.data", 1.0)
+    dcr_vddi, dcr = read("dcr", 1.0)
     base, rows, fine = split(dcr)
     ring = read_ring(folder / "codes_ring" / "ring.data", schedule)
     base_at_levels = interpolate.CubicSpline(dcr_vddi, base)(ring["vddi"])
     extra = {}
     if supply:
-        _, dcr_raised = read_paths(dc / "dcr_raised.data", 1.0)
-        replica_vrddi, replica = read_paths(dc / "replica.data", -1.0)
-        _, replica_raised = read_paths(dc / "replica_raised.data", -1.0)
+        _, dcr_raised = read("dcr_raised", 1.0)
+        replica_vrddi, replica = read("replica", -1.0)
+        _, replica_raised = read("replica_raised", -1.0)
         extra.update(zip(("base_raised", "rows_raised", "fine_raised"), split(dcr_raised)))
         extra.update(zip(("replica_base", "replica_rows", "replica_fine"), split(replica)))
         extra.update(zip(("replica_base_raised", "replica_rows_raised", "replica_fine_raised"),

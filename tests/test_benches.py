@@ -126,6 +126,108 @@ def test_psr_deviation_reads_a_known_frequency_modulation(tmp_path):
         assert result["current_a"] == pytest.approx(5e-3)
 
 
+def test_psr_tone_fit_reads_a_known_tone_over_half_a_period():
+    psr = bench("psr")
+    t = np.linspace(0.05e-6, 0.5e-6, 2001)
+    for amplitude in (0.5e6, 9e6):
+        for phase in (0.0, 1.3):
+            values = 480e6 + 2e11 * t + amplitude * np.sin(2 * np.pi * psr.TONE * t + phase)
+            found, mean = psr.tone_fit(t, values, psr.TONE)
+            assert found == pytest.approx(amplitude, rel=1e-6)
+            assert mean == pytest.approx(480e6 + 2e11 * 0.275e-6, rel=1e-9)
+
+
+def test_psr_tone_fit_takes_the_second_harmonic_out_of_one_period():
+    psr = bench("psr")
+    t = np.linspace(0.05e-6, 1.05e-6, 4001)
+    values = 0.5e6 * np.sin(2 * np.pi * psr.TONE * t) + 0.1e6 * np.sin(4 * np.pi * psr.TONE * t + 0.7)
+    assert psr.tone_fit(t, values, psr.TONE, harmonic=True)[0] == pytest.approx(0.5e6, rel=1e-6)
+    assert abs(psr.tone_fit(t, values, psr.TONE)[0] / 0.5e6 - 1) > 0.02
+
+
+def test_psr_tone_fit_refuses_short_and_garbled_input():
+    psr = bench("psr")
+    t = np.linspace(0, 0.5e-6, 200)
+    values = np.sin(2 * np.pi * psr.TONE * t)
+    with pytest.raises(ValueError, match="less than 0.4 tone periods"):
+        psr.tone_fit(t[:60], values[:60], psr.TONE)
+    with pytest.raises(ValueError, match="not finite"):
+        psr.tone_fit(t, np.where(t > 0.2e-6, np.nan, values), psr.TONE)
+    with pytest.raises(ValueError, match="do not increase"):
+        psr.tone_fit(t[::-1], values, psr.TONE)
+    with pytest.raises(ValueError, match="values"):
+        psr.tone_fit(t, values[:-1], psr.TONE)
+    with pytest.raises(ValueError, match="above zero"):
+        psr.tone_fit(t, values, 0.0)
+
+
+def test_psr_windows_hold_one_period_on_and_half_of_one_bypassed():
+    psr = bench("psr")
+    assert psr.MEASURED * psr.TONE == pytest.approx(1)
+    assert psr.LEAST_PERIODS < psr.OFF_MEASURED * psr.TONE < 1
+    assert psr.REFERENCE_PERIODS >= 3
+
+
+def test_psr_deviation_over_half_a_period_reads_the_tone_and_the_mean(tmp_path):
+    psr = bench("psr")
+    dt = 40e-12
+    t = np.arange(0, psr.OFF_SETTLE + psr.OFF_MEASURED, dt)
+    for deviation_hz in (3e6, 9e6):
+        f = 480e6 + deviation_hz * np.sin(2 * np.pi * psr.TONE * t)
+        ck = 0.6 + 0.6 * np.sin(2 * np.pi * np.cumsum(f) * dt)
+        columns = [t, ck, t * 0 + 0.67, t * 0 + 1.1, t * 0 + 0.47, 1.2 + 0.012 * np.sin(2 * np.pi * psr.TONE * t),
+                   t * 0 - 5e-3]
+        path = tmp_path / "psr.data"
+        np.savetxt(path, np.column_stack(columns), header="time v(ck) v(vddi) v(vrddi) v(vctrl) v(vdd) i(vdd)",
+                   comments="")
+        result = psr.deviation(path, 1.2, psr.OFF_SETTLE, harmonic=False)
+        assert result["dev_hz"] == pytest.approx(deviation_hz, rel=0.02)
+        assert result["f_hz"] == pytest.approx(480e6, rel=1e-4)
+        assert result["vdd_tone_v"] == pytest.approx(0.012, rel=1e-3)
+    with pytest.raises(ValueError, match="tone periods"):
+        psr.deviation(path, 1.2, psr.OFF_SETTLE + 0.2e-6, harmonic=False)
+
+
+def test_psr_characterises_every_path_on_one_copy():
+    psr = bench("psr")
+    deck = psr.codes.single_dc_deck("h.spice", "c.spice", 1.2, supply=False)
+    assert deck.count(" dco\n") == 1
+    assert deck.count("\ndc Vi ") == len(psr.codes.dc_paths())
+    assert "wrdata dcr_fine11.data i(va)" in deck and "replica" not in deck.split(".control")[1]
+
+    # each path's sources are set on before its sweep and back off after it
+    control = deck.split(".control")[1].splitlines()
+    at = control.index("wrdata dcr_row3.data i(va)")
+    assert control[at - 2:at + 2] == ["alter Vb3 dc=0", "dc Vi 0.3 1.1800 0.02", "wrdata dcr_row3.data i(va)",
+                                      "alter Vb3 dc=1.2000"]
+    full = psr.codes.single_dc_deck("h.spice", "c.spice", 1.2).split(".control")[1]
+    assert full.count("\ndc Vr ") == 2 * len(psr.codes.dc_paths())
+    assert "alter Vb0 dc=1.2100" in full
+
+
+def test_one_copy_paths_read_in_path_order_and_refuse_a_missing_or_odd_file(tmp_path):
+    psr = bench("psr")
+    sweep = np.arange(0.3, 1.2, 0.02)
+    paths = psr.codes.dc_paths()
+    for index, (name, _, _) in enumerate(paths):
+        np.savetxt(tmp_path / f"dcr_{name}.data", np.column_stack([sweep, -(index + 1) * sweep]),
+                   header="v-sweep i(va)", comments="")
+    read, table = psr.codes.read_single_paths(tmp_path, "dcr", -1.0)
+    assert np.allclose(read, sweep)
+    assert table.shape == (len(paths), sweep.size)
+    assert np.allclose(table[0], sweep) and np.allclose(table[-1], len(paths) * sweep)
+
+    with pytest.raises(ValueError, match="not a pass"):
+        psr.codes.read_single_paths(tmp_path, "ring", 1.0)
+    np.savetxt(tmp_path / "dcr_fine3.data", np.column_stack([sweep + 0.01, sweep]), header="v-sweep i(va)",
+               comments="")
+    with pytest.raises(ValueError, match="sweep differs"):
+        psr.codes.read_single_paths(tmp_path, "dcr", 1.0)
+    (tmp_path / "dcr_fine3.data").unlink()
+    with pytest.raises(ValueError, match="no such file"):
+        psr.codes.read_single_paths(tmp_path, "dcr", 1.0)
+
+
 def test_pgain_phase_shift_of_a_known_advance():
     pgain = bench("pgain")
     period = 2e-9
