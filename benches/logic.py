@@ -27,6 +27,7 @@ LOCK_ERROR = 200e-12        # phase error in lock
 RELOCK_TIME = 2e-6          # after a hop
 TABLE_HOP_RUNS = ("hop_table", "neighbours")
 COLD_START_TIME = 30e-6     # enable to LOCK
+IN_LOCK = 1e-6              # from LOCK to the start of a ramp or wobble
 
 # nets the checks read beyond those the deck always records
 RECORDED = ("DIVP2", "DIVP1", "DIVP0", "DCC_EN", "BIAS_EN")
@@ -77,24 +78,102 @@ class Run:
     name: str
     scenario: deck.Scenario
     cases: list
+    after_lock: dict = None     # VDD or TEMP -> [(s after LOCK first rose, value)]
     result: object = None
     error: str = None
+
+
+def since_lock_sources(waves, threshold):
+    """Return source lines that play each of WAVES in time since LOCK first rose.
+
+    A capacitor charged at 1 V/us from LOCK's first rise keeps that time. It latches on its own
+    voltage, so a later drop of LOCK does not stop the waveforms."""
+    lines = ["Csince_lock SINCE_LOCK 0 1p",
+             "Rsince_lock SINCE_LOCK 0 1e15",
+             f"Bsince_lock 0 SINCE_LOCK I = (v(LOCK_A) > {threshold:.3f} || v(SINCE_LOCK) > 1e-3) ? 1e-6 : 0"]
+    for node, points in waves.items():
+        points = sorted((1e6 * float(t), float(v)) for t, v in points)
+        if not points or points[0][0] < 0:
+            raise ValueError(f"the {node} waveform after LOCK is empty or starts before LOCK")
+
+        # hold the ends flat, which pwl() would otherwise extrapolate
+        points = [(-1.0, points[0][1])] + points + [(points[-1][0] + 1e3, points[-1][1])]
+        table = ", ".join(f"{t:.6g}, {v:.6g}" for t, v in points)
+        lines.append(f"B{node} {node} 0 V = pwl(v(SINCE_LOCK), {table})")
+    return lines
+
+
+def after_lock_deck(scenario, waves, built, name):
+    """Return the deck of SCENARIO with VDD or TEMP replaced by waveforms that start from LOCK."""
+    osdi, library = built
+    rows = deck.deck_text(scenario, osdi, library, name).splitlines()
+    if not isinstance(scenario.vdd, (int, float, type(None))):
+        raise ValueError("a run that moves VDD after LOCK starts from a constant VDD")
+    vdd0 = card.read_card(scenario.card)["vdd0"] if scenario.vdd is None else scenario.vdd
+    for node in waves:
+        found = [k for k, row in enumerate(rows) if row[:1] in "Vv" and row.split()[1:3] == [node, "0"]]
+        if len(found) != 1:
+            raise ValueError(f"the model deck has {len(found)} sources for {node}, not one")
+        del rows[found[0]]
+    at = rows.index("* supply and temperature") + 1
+    rows[at:at] = since_lock_sources(waves, 0.5 * vdd0)
+    return "\n".join(rows) + "\n"
 
 
 def execute(job, built, folder):
     """Run one Run in its own folder and keep its result or the reason it failed."""
     try:
-        job.result = deck.run(job.scenario, folder / job.name, job.name, built)
+        if job.after_lock:
+            print(f"model: running {job.name} ({job.scenario.stop * 1e6:.2f} us at most, "
+                  f"{', '.join(job.after_lock)} from LOCK) in {folder / job.name}", file=sys.stderr)
+            start = clock.monotonic()
+            spice.run(after_lock_deck(job.scenario, job.after_lock, built, job.name), folder / job.name, job.name)
+            job.result = deck.Result(folder / job.name, job.name, job.scenario, clock.monotonic() - start)
+        else:
+            job.result = deck.run(job.scenario, folder / job.name, job.name, built)
     except (spice.SimulationError, ValueError, OSError) as problem:
         job.error = str(problem)
     return job
 
 
-def execute_all(jobs, built, folder, workers=spice.DECKS_AT_ONCE):
-    """Run the jobs two at a time."""
-    import concurrent.futures
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: execute(job, built, folder), jobs))
+def expected_cost(job):
+    """Return a run's simulated time, weighted up for the shorter time step."""
+    return job.scenario.stop * (1.0 if job.scenario.max_step >= LONG_STEP else 1.35)
+
+
+def execute_all(jobs, built, folder, first=(), then=None, workers=spice.DECKS_AT_ONCE):
+    """Run the jobs two at a time, those named in FIRST and then the longest first, so no long
+    run is left alone at the end. THEN(job) runs in the thread that ran the job and may run
+    more decks there."""
+    import heapq
+    import threading
+
+    waiting = [(job.name not in first, -expected_cost(job), k, job) for k, job in enumerate(jobs)]
+    heapq.heapify(waiting)
+    problems = []
+    taking = threading.Lock()
+
+    def worker():
+        while True:
+            with taking:
+                if not waiting:
+                    return
+                job = heapq.heappop(waiting)[-1]
+            try:
+                execute(job, built, folder)
+                if then is not None:
+                    then(job)
+            except Exception as problem:
+                problems.append(problem)
+
+    threads = [threading.Thread(target=worker) for _ in range(workers)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if problems:
+        raise problems[0]
+    return jobs
 
 
 # measurements on a run
@@ -169,6 +248,12 @@ def loaded_entry(result, hop):
         raise ValueError(f"the divider was not released after the hop at {hop * 1e6:.2f} us")
     at = release[0] - 0.25 * T_REF
     return int(result.band(at)), int(result.fine(at))
+
+
+def in_lock(result):
+    """Return when a ramp or wobble started, IN_LOCK after LOCK first rose, or never."""
+    lock = result.lock_time()
+    return math.inf if lock is None else lock + IN_LOCK
 
 
 def outcome(ok, text):
@@ -359,32 +444,30 @@ class Bench:
         scenario.preload[15] = (band, fine + 0.01 * self.frequency(band, fine) / self.code_slope(band, fine))
         runs.append(Run("wrong_code", scenario, [("wrong_stored_code", self.check_wrong_code)]))
 
-        # relock at 15 with its entry stored before supply and temperature moved while locked at 8
-        moves = dict(vdd=[(0, self.vdd), (8e-6, self.vdd), (20e-6, self.vdd - 0.02)],
-                     temp=[(0, self.temp), (8e-6, self.temp), (20e-6, self.temp + 50)])
-        requests = [(28e-6, 15)]
-        scenario = self.scenario(30.5e-6, 8, preload=(8, 15), requests=requests, **moves)
-        runs.append(Run("drift_relock", scenario, [
-            ("relock_after_supply_and_temperature", lambda r: check_hops(r, requests))]))
+        # N = 8 from its preload up to LOCK, for the relock after a supply and temperature move
+        runs.append(Run("drift_lock", self.scenario(20e-6, 8, preload=(8, 15), stop_after_lock=0.0), []))
 
-        # supply and temperature ramps with LOCK held, as fast as the acquisition gear can follow
+        # supply and temperature ramps with LOCK held, as fast as the acquisition gear can follow,
+        # from IN_LOCK after LOCK rises
         for n in (8, 15):
-            ramp = dict(vdd=[(0, 1.26), (9e-6, 1.26), (69e-6, 1.14)],
-                        temp=[(0, -40.0), (9e-6, -40.0), (69e-6, 125.0)])
-            scenario = self.scenario(71e-6, n, preload=(n,), step=LONG_STEP, vdd0=1.26, temp0=-40.0, **ramp)
+            ramp = dict(VDD=[(IN_LOCK, 1.26), (IN_LOCK + 60e-6, 1.14)],
+                        TEMP=[(IN_LOCK, -40.0), (IN_LOCK + 60e-6, 125.0)])
+            scenario = self.scenario(95e-6, n, preload=(n,), step=LONG_STEP, vdd0=1.26, temp0=-40.0,
+                                     vdd=1.26, temp=-40.0, stop_after_lock=IN_LOCK + 62e-6)
             runs.append(Run(f"ramp_n{n}", scenario, [
-                (f"supply_temperature_ramp_n{n}", lambda r: self.check_held(r, 9e-6))]))
+                (f"supply_temperature_ramp_n{n}", lambda r: self.check_held(r, in_lock(r)))], ramp))
 
         # +-5 mV at 10 kHz about a band boundary: one band step for the one crossing
         band, _ = self.codes(15)
         swing = self.codes_per_volt(15, band) * 0.005
         f_ref = self.frequency(band, THRESHOLD_CODES + 0.5 * swing) / 15
-        start = 9e-6
-        wobble = [(0, self.vdd), (start, self.vdd)] + [
-            (start + t, self.vdd + 0.005 * math.sin(2 * math.pi * 1e4 * t)) for t in np.arange(0.5e-6, 50.01e-6, 0.5e-6)]
-        scenario = self.scenario(start + 50e-6, 15, f_ref=f_ref, preload=(15,), step=LONG_STEP, vdd=wobble)
+        wobble = [(IN_LOCK, self.vdd)] + [
+            (IN_LOCK + t, self.vdd + 0.005 * math.sin(2 * math.pi * 1e4 * t)) for t in np.arange(0.5e-6, 50.01e-6, 0.5e-6)]
+        scenario = self.scenario(85e-6, 15, f_ref=f_ref, preload=(15,), step=LONG_STEP, vdd=self.vdd,
+                                 stop_after_lock=IN_LOCK + 50e-6)
         scenario.preload[15] = (band, THRESHOLD_CODES + 0.5 * swing)
-        runs.append(Run("wobble", scenario, [("supply_wobble_band_boundary", lambda r: self.check_wobble(r, start))]))
+        runs.append(Run("wobble", scenario, [
+            ("supply_wobble_band_boundary", lambda r: self.check_wobble(r, in_lock(r)))], dict(VDD=wobble)))
 
         # reset in the middle of a hop, then a start from a fresh preload
         release = 8e-6 + 8 * T_REF
@@ -520,6 +603,25 @@ def step_scenario(bench, stop, requests=()):
     return made
 
 
+def relock_after_drift(bench, first, folder, built):
+    """Relock at 15 with its entry stored before supply and temperature moved: VDD falls 20 mV
+    and the temperature rises 50 degC over 12 us from IN_LOCK after N = 8 locks, and the hop
+    comes 8 us after the move. The first pass gives the time of LOCK."""
+    name = "relock_after_supply_and_temperature"
+    if first.error:
+        return [(name, (False, f"first pass failed: {first.error}"))], []
+    lock = first.result.lock_time()
+    if lock is None:
+        return [(name, (False, "N = 8 did not lock in the first pass"))], []
+    moves = dict(VDD=[(IN_LOCK, bench.vdd), (IN_LOCK + 12e-6, bench.vdd - 0.02)],
+                 TEMP=[(IN_LOCK, bench.temp), (IN_LOCK + 12e-6, bench.temp + 50)])
+    requests = [(lock + IN_LOCK + 20e-6, 15)]
+    scenario = bench.scenario(requests[0][0] + 2.5e-6, 8, preload=(8, 15), requests=requests)
+    second = execute(Run("drift_relock", scenario, [(name, lambda r: check_hops(r, requests))], moves),
+                     built, folder)
+    return [], [second]
+
+
 def hop_after_step(bench, first, folder, built):
     """Hop five REF cycles after the tracking step that a first run found, then back: the entry
     loaded on the way back must be the one from before the step."""
@@ -580,14 +682,18 @@ def main():
     jobs = bench.runs() + [Run("step_find", step_scenario(bench, 16e-6), [])]
     jobs = [job for job in jobs if only is None or job.name in only]
     print(f"logic: {len(jobs)} runs on {CARD.name}", file=sys.stderr)
-    jobs = execute_all(jobs, built, folder)
 
-    # Hop five cycles after the tracking step that the first pass found
-    verdicts = []
-    first = [job for job in jobs if job.name == "step_find"]
-    if first:
-        verdicts, extra = hop_after_step(bench, first[0], folder, built)
-        jobs += extra
+    # Run the second passes from what their first found, each in the thread that ran its first
+    verdicts, extra = [], []
+
+    def second_pass(job):
+        follow = {"step_find": hop_after_step, "drift_lock": relock_after_drift}.get(job.name)
+        if follow:
+            found, made = follow(bench, job, folder, built)
+            verdicts.extend(found)
+            extra.extend(made)
+
+    jobs = execute_all(jobs, built, folder, first=("step_find", "drift_lock"), then=second_pass) + extra
 
     # Judge the cases of each run; a run that failed fails its cases
     for job in jobs:

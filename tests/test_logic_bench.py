@@ -38,6 +38,10 @@ class Recorded:
     def edges(self, net):
         return deck.rising(self.nets[net])
 
+    def lock_time(self):
+        times = self.edges("LOCK")
+        return float(times[0]) if times.size else None
+
     def band(self, times):
         return sum(1 - self.level(f"BANDB{k}", times) for k in range(15))
 
@@ -178,3 +182,109 @@ def test_table_hops_fail_without_their_runs():
         logic.table_hop_error([broken])
     with pytest.raises(ValueError, match="no run hopped"):
         logic.table_hop_error([table_run("cold_n8", [], [1e-12], 10 * T)])
+
+
+def test_a_ramp_starts_a_fixed_time_after_lock():
+    logic = bench()
+    assert logic.in_lock(Recorded({"LOCK": [(0.0, 0), (40 * T, 1), (50 * T, 0)]})) == pytest.approx(
+        40 * T + logic.IN_LOCK)
+    assert math.isinf(logic.in_lock(Recorded({"LOCK": [(0.0, 0)]})))
+
+
+def since_lock_deck(folder, waves, lock_rise, lock_fall):
+    """Run the sources after LOCK on a LOCK pulse and return the saved vectors."""
+    logic = bench()
+    lines = logic.since_lock_sources(waves, 0.6)
+    text = "\n".join([
+        "* sources after LOCK",
+        f"Vlock LOCK_A 0 pwl(0 0 {lock_rise:.6e} 0 {lock_rise + 1e-9:.6e} 1.2 "
+        f"{lock_fall:.6e} 1.2 {lock_fall + 1e-9:.6e} 0)",
+        *lines,
+        "Rvdd VDD 0 1k",
+        "Rtemp TEMP 0 1k",
+        ".tran 1n 8u 0 10n uic",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata since_lock.txt v(VDD) v(TEMP)",
+        ".endc",
+        ".end", ""])
+    from doorail import measure, spice
+    spice.run(text, folder, "since_lock")
+    return measure.read_wrdata(folder / "since_lock.txt")
+
+
+def test_waveforms_after_lock_start_hold_and_end_where_they_should(tmp_path):
+    waves = {"VDD": [(0.5e-6, 1.26), (2.5e-6, 1.14)], "TEMP": [(0.5e-6, -40.0), (2.5e-6, 125.0)]}
+    saved = since_lock_deck(tmp_path, waves, lock_rise=2e-6, lock_fall=3e-6)
+    t = saved["time"]
+
+    def at(net, time):
+        return float(np.interp(time, t, saved[net]))
+
+    # before LOCK and up to the first point, the first values
+    assert at("v(VDD)", 1.5e-6) == pytest.approx(1.26, abs=1e-4)
+    assert at("v(VDD)", 2.4e-6) == pytest.approx(1.26, abs=1e-4)
+
+    # halfway through the ramp, 1.5 us after LOCK, even though LOCK fell at 3 us
+    assert at("v(VDD)", 3.5e-6) == pytest.approx(1.20, abs=1e-3)
+    assert at("v(TEMP)", 3.5e-6) == pytest.approx(42.5, abs=0.5)
+
+    # held at the last values after the end
+    assert at("v(VDD)", 7e-6) == pytest.approx(1.14, abs=1e-4)
+    assert at("v(TEMP)", 7e-6) == pytest.approx(125.0, abs=0.05)
+
+
+def test_a_waveform_after_lock_must_start_at_or_after_lock():
+    logic = bench()
+    with pytest.raises(ValueError):
+        logic.since_lock_sources({"VDD": [(-1e-6, 1.2), (1e-6, 1.1)]}, 0.6)
+    with pytest.raises(ValueError):
+        logic.since_lock_sources({"VDD": []}, 0.6)
+
+
+def test_the_model_deck_gets_its_supply_from_lock(tmp_path):
+    logic = bench()
+    scenario = deck.Scenario(card=str(logic.CARD), stop=10e-6, n=8)
+    built = (tmp_path / "ring.osdi", tmp_path / "logic.so")
+    text = logic.after_lock_deck(scenario, {"VDD": [(1e-6, 1.2), (2e-6, 1.1)]}, built, "run")
+    rows = text.splitlines()
+    assert not [row for row in rows if row.split()[:3] == ["Vdd", "VDD", "0"]]
+    assert len([row for row in rows if row.startswith("BVDD VDD 0 V = pwl(v(SINCE_LOCK)")]) == 1
+    assert len([row for row in rows if row.split()[:3] == ["Vtemp", "TEMP", "0"]]) == 1
+    with pytest.raises(ValueError, match="sources for NOPE"):
+        logic.after_lock_deck(scenario, {"NOPE": [(1e-6, 1.2)]}, built, "run")
+    moving = deck.Scenario(card=str(logic.CARD), stop=10e-6, n=8, vdd=[(0, 1.2), (1e-6, 1.1)])
+    with pytest.raises(ValueError, match="constant VDD"):
+        logic.after_lock_deck(moving, {"TEMP": [(1e-6, 27.0)]}, built, "run")
+
+
+def queued(name, stop, step):
+    return types.SimpleNamespace(name=name, scenario=types.SimpleNamespace(stop=stop, max_step=step))
+
+
+def test_runs_go_first_named_then_longest(monkeypatch):
+    logic = bench()
+    order = []
+    monkeypatch.setattr(logic, "execute", lambda job, built, folder: order.append(job.name))
+    jobs = [queued("short", 10e-6, logic.STEP), queued("long", 60e-6, logic.LONG_STEP),
+            queued("finer", 50e-6, logic.STEP), queued("finder", 5e-6, logic.LONG_STEP)]
+    after = []
+    done = logic.execute_all(jobs, None, None, first=("finder",), then=lambda job: after.append(job.name),
+                             workers=1)
+    assert order == ["finder", "finer", "long", "short"]
+    assert after == order
+    assert done == jobs
+
+
+def test_a_failed_run_helper_stops_the_bench(monkeypatch):
+    logic = bench()
+
+    def broken(job, built, folder):
+        raise RuntimeError(f"{job.name} broke")
+
+    monkeypatch.setattr(logic, "execute", broken)
+    with pytest.raises(RuntimeError, match="broke"):
+        logic.execute_all([queued("one", 1e-6, logic.STEP), queued("two", 2e-6, logic.STEP)], None, None)

@@ -19,3 +19,11 @@ took the figure from 8 ns to 91 ps on the card without the ACSC residual, but th
 its residual reads 525 to 579 ps. A hop gear of 2 LSB a cycle read 402 ps, but it also took the start of
 the supply-wobble case across a replica bit boundary (see the note on the replica boundary kick),
 so the hop gear stayed at 1 LSB. The laws above were compared on the card's equations only.
+
+On the card refitted after VIC was halved, the case read 5436 ps, but N = 8 had not declared LOCK
+when the move began, so no entry followed the move at all (see the note on the cases on the
+refitted card). With the move placed 1 µs after LOCK, N = 8 holds LOCK through it, and the entry
+that N = 15 loads is band 6, fine 2472, where the card needs 2330, so the loop starts 142 codes or
+0.35 % fast. The P-path holds that with 300 to 350 ps of phase error, and the integral path moves
+1 code a cycle until a 32-cycle run of one BB value lets its gear climb, so the phase error is
+still 276 ps 2 µs after the hop (model, logic bench).
