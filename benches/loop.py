@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from doorail import cosim, duty_preset, measure, spice  # noqa: E402
-from model import deck, fit, runs  # noqa: E402
+from model import card, deck, fit, runs  # noqa: E402
 
 F_REF = 32e6
 T_REF = 1 / F_REF
@@ -371,11 +371,24 @@ def transistor_runs(starts, integrator, header, netlist, library, vdd, folder):
     return {n: analyse(folder / f"n{n}" / "loop.txt", starts[n], vdd) for n in NS}
 
 
+def model_presets(card_path, found):
+    """Return the model's own fine code for N x 32 MHz in the band the transistors use.
+
+    Each run starts in lock at its own oscillator's code, as an entry from the table does. The
+    transistors' code would start the model off by the fit's frequency error (0.2 to 0.3 %), which
+    the model's agreement row judges, not the lock row."""
+    parameters = card.read_card(card_path)
+    return {n: card.fine_for(parameters, found[n].band, n * F_REF) for n in NS}
+
+
 def settling_runs(card_path, found, ip, results, folder, built):
-    """Run the model at each N from the preset codes and the transistors' own first error;
+    """Run the model at each N from its own preset code and the transistors' first error;
     return its phase errors by N."""
+    fine = model_presets(card_path, found)
+    for n in NS:
+        print(f"model_n{n}_fine = {fine[n]:.5g}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=spice.DECKS_AT_ONCE) as pool:
-        futures = {n: pool.submit(runs.transistor_conditions, card_path, n, found[n].band, found[n].fine + 0.5, ip[n],
+        futures = {n: pool.submit(runs.transistor_conditions, card_path, n, found[n].band, fine[n], ip[n],
                                   folder / f"n{n}", built, phase_step=PHASE_STEP, cycles=SETTLE_CYCLES,
                                   start_times=START_TIMES, initial_error=results[n]["errors"][0])
                    for n in NS}

@@ -208,7 +208,15 @@ def codes_for(p, target, vdd=None, temp=None):
                 best = (centre, band)
     if best is None:
         raise ValueError(f"no band reaches {target / 1e6:.3f} MHz")
-    band = best[1]
+    return best[1], fine_for(p, best[1], target, vdd, temp)
+
+
+def fine_for(p, band, target, vdd=None, temp=None):
+    """Return the fractional fine code of BAND that puts the ring at TARGET Hz."""
+    low, high = fine_range(p, band, vdd, temp)
+    if not low <= target <= high:
+        raise ValueError(f"band {band} spans {low / 1e6:.3f} to {high / 1e6:.3f} MHz, "
+                         f"not {target / 1e6:.3f} MHz")
 
     # bisect the fine code
     low, high = 0.0, float(FINE_FULL)
@@ -218,7 +226,7 @@ def codes_for(p, target, vdd=None, temp=None):
             low = fine
         else:
             high = fine
-    return band, 0.5 * (low + high)
+    return 0.5 * (low + high)
 
 
 def ip_for(p, n, band, fine, g_target=0.3, vdd=None, temp=None):

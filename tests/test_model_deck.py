@@ -79,6 +79,21 @@ def test_codes_for_lands_on_the_target_near_mid_span():
         card.codes_for(p, 2e9)
 
 
+def test_fine_for_lands_in_the_given_band_or_refuses_it():
+    p = fit.plan_parameters()
+    band, fine = card.codes_for(p, 480e6)
+    assert card.fine_for(p, band, 480e6) == pytest.approx(fine)
+    reached = [b for b in (band - 1, band + 1) if card.fine_range(p, b)[0] <= 480e6 <= card.fine_range(p, b)[1]]
+    assert reached
+    for other in reached:
+        f = card.operating_point(p, card.conductance_between(p, other, card.fine_for(p, other, 480e6)))[1]
+        assert f == pytest.approx(480e6, rel=1e-6)
+    with pytest.raises(ValueError):
+        card.fine_for(p, 0, 480e6)
+    with pytest.raises(ValueError):
+        card.fine_for(p, card.BANDS - 1, 256e6)
+
+
 def test_conductance_adds_rows_and_bits():
     p = fit.plan_parameters()
     assert card.conductance(p, 2, 5) == pytest.approx(
