@@ -36,9 +36,10 @@ N = 8 up to LOCK, and the second pass moves supply and temperature over 12 µs f
 and hops 8 µs after the move. The names, checks and limits of the cases are unchanged.
 
 With the fix, the ramp at N = 8 holds LOCK with no cycle slip (worst phase error 8239 ps during
-the ramp), and the wobble makes its one band step with LOCK held. The relock reads 276 ps 2 µs
-after the hop and stays a listed miss (see the note on the drift law's residual). These figures
-come from the logic bench through `signoff sim`, model on the tt card.
+the ramp), and the wobble makes its one band step with LOCK held. The relock read 276 ps 2 µs
+after the hop, and 122 ps once the integral path started its climb sooner after a hop (see the
+note on the drift law's residual). These figures come from the logic bench through `signoff sim`,
+model on the tt card.
 
 Note that the wobble's band step comes 2.8 µs after the wobble starts, when the falling code
 crosses 256 again. By then the supply alone has moved the code about 40 codes, but it falls about

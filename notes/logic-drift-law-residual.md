@@ -1,4 +1,4 @@
-# Logic: an entry moved by another N's drift lands about 1 % off after a large move
+# Logic: an entry moved by another N's drift lands up to 1 % off after a large move
 
 The relock case stores N = 15 at 1.2 V and 27 °C, locks N = 8 while VDD falls 20 mV and the
 temperature rises 50 °C, then hops to 15. With the logic's base row at the card's 5504 codes,
@@ -27,3 +27,10 @@ that N = 15 loads is band 6, fine 2472, where the card needs 2330, so the loop s
 0.35 % fast. The P-path holds that with 300 to 350 ps of phase error, and the integral path moves
 1 code a cycle until a 32-cycle run of one BB value lets its gear climb, so the phase error is
 still 276 ps 2 µs after the hop (model, logic bench).
+
+The fourth change is in the relock acquisition. Before the first BB reversal after a new gear there
+is no limit cycle that the long run limit has to tell apart, so the integral path now starts its
+climb after half the run limit (16 cycles) there and keeps the full 32 after any reversal. The
+relock case then reads 122 ps 2 µs after the hop, and every other case of the logic bench still
+passes, with the table hops at 46.1 ps against 41.8 ps before (model, logic bench). The drift law
+itself is unchanged, so the loaded entry still starts 0.35 % off and the integral path closes it.
