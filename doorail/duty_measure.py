@@ -65,6 +65,33 @@ def settling_time(t, v, level, cycles, band, start, stop):
     return float(ends[outside[-1]] - start)
 
 
+def high_share(t, v, level, start, stop):
+    """Return the percent of the time from START to STOP that V lies above LEVEL, taking V as
+    linear between samples. A clock held at a rail reads 0 or 100."""
+    # the crossing search refuses a garbled waveform or level
+    measure.crossings(t, v, level, "rise")
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if not start < stop:
+        raise ValueError(f"start {start} is not before stop {stop}")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"{start:.6e} to {stop:.6e} s is not inside the waveform's {t[0]:.6e} to {t[-1]:.6e} s")
+
+    # samples of the window, with its two ends interpolated
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    above = np.interp(times, t, v) - level
+
+    # each segment counts whole, not at all, or up to its crossing
+    width = np.diff(times)
+    first, second = above[:-1], above[1:]
+    high = np.where((first >= 0) & (second >= 0), width, 0.0)
+    falling = (first >= 0) & (second < 0)
+    rising = (first < 0) & (second >= 0)
+    high[falling] = width[falling] * first[falling] / (first[falling] - second[falling])
+    high[rising] = width[rising] * second[rising] / (second[rising] - first[rising])
+    return float(100 * high.sum() / (stop - start))
+
+
 def pulse_slips(t, v, level, period):
     """Return how many periods of V, rise to rise, lie outside half to one and a half clock
     PERIODs, and how many pulses V lacks against the clock across its span (negative when it

@@ -23,6 +23,16 @@ PRESET_DRIFT = 5e-3
 
 VECTORS = ("v(out)", "v(in)", "v(xdcc.ck)", "v(xdcc.vst)", "v(vdd)", "i(vdcc)")
 
+# early stop: means over the last 20 periods against the 20 before, every 10 periods
+# OUT's duty holds still while VST slews across the saturated steering pair, so VST must hold
+# still too, and at two checks in a row, as the duty still creeps by 0.2 % after one.
+CHECK_PERIODS = 20
+CHECK_EVERY = 10
+SETTLED_CHANGE = 0.001
+SETTLED_VST = 2e-3
+CALM_CHECKS = 2
+END_MARK = "duty run ends at"
+
 
 def enable_source(name, time):
     """Return a source that rises to VDD at TIME, or is high throughout when TIME is 0."""
@@ -31,11 +41,12 @@ def enable_source(name, time):
     return f"V{name} {name}_s 0 pwl(0 0 {time:.4e} 0 {time + EDGE:.4e} {{vdd}})"
 
 
-def deck(header, netlist, frequency, duty, start, stop, data_name, cken_time=0.0):
+def deck(header, netlist, frequency, duty, start, stop, data_name, cken_time=0.0, first_check=None):
     """Return a deck of the corrector alone: bias, clock source, kit buffers and the 300 fF tree.
 
     FREQUENCY in Hz, DUTY the source's share of the period high at IN, START one of STARTS,
-    STOP and CKEN_TIME in seconds (0 holds CKEN high from the start)."""
+    STOP and CKEN_TIME in seconds (0 holds CKEN high from the start). With FIRST_CHECK (s), the
+    run may end before STOP, once OUT's mean has settled, and its log names the end."""
     if start not in STARTS:
         raise ValueError(f"start must be one of {', '.join(STARTS)}, not {start!r}")
     if not 0.1 < duty < 0.9:
@@ -79,12 +90,71 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran {step:.4e} {stop:.4e} 0 {step:.4e}
+{run_commands(step, stop, period, first_check)}
 wrdata {data_name} {" ".join(VECTORS)}
 .endc
 """
     return spice.deck(f"Duty-cycle corrector at {frequency / 1e6:.0f} MHz, {100 * duty:.0f} % in, from {start}",
                       header, netlist, body)
+
+
+def run_commands(step, stop, period, first_check):
+    """Return the transient commands: one plain run to STOP, or with FIRST_CHECK a run that
+    pauses every few periods from FIRST_CHECK on and ends once the means of OUT and VST hold
+    still."""
+    plain = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"
+    if first_check is None:
+        return plain
+    window = CHECK_PERIODS * period
+    if not 2 * window < first_check < stop:
+        raise ValueError(f"the first check at {first_check:.4e} s must lie after two windows of "
+                         f"{window:.4e} s and before the stop at {stop:.4e} s")
+    checks = int(np.ceil((stop - first_check) / (CHECK_EVERY * period))) + 2
+
+    # The run pauses at each check; breakpoints are cleared first, or the old one stops it again.
+    return f"""stop when time > {first_check:.6e}
+{plain}
+let tolerance = {SETTLED_CHANGE} * v(vdd)[0]
+let checks = 0
+let calm = 0
+while checks < {checks}
+  let now = time[length(time) - 1]
+  if now > {stop - period:.6e}
+    break
+  end
+  let middle = now - {window:.6e}
+  let begin = now - {2 * window:.6e}
+  meas tran early avg v(out) from=$&begin to=$&middle
+  meas tran late avg v(out) from=$&middle to=$&now
+  meas tran early_vst avg v(xdcc.vst) from=$&begin to=$&middle
+  meas tran late_vst avg v(xdcc.vst) from=$&middle to=$&now
+  if abs(late - early) < tolerance and abs(late_vst - early_vst) < {SETTLED_VST}
+    let calm = calm + 1
+  else
+    let calm = 0
+  end
+  if calm >= {CALM_CHECKS}
+    break
+  end
+  delete all
+  let next = now + {CHECK_EVERY * period:.6e}
+  stop when time > $&next
+  resume
+  let checks = checks + 1
+end
+let now = time[length(time) - 1]
+echo {END_MARK} $&now"""
+
+
+def run_end(log):
+    """Return the end time that an early-stopping run wrote in its LOG."""
+    ends = [line for line in log.splitlines() if line.startswith(END_MARK)]
+    if len(ends) != 1:
+        raise ValueError(f"the log names {len(ends)} run ends; exactly one is needed")
+    try:
+        return float(ends[0][len(END_MARK):])
+    except ValueError:
+        raise ValueError(f"the run end {ends[0][len(END_MARK):].strip()!r} is not a number") from None
 
 
 def read_run(data_path, stop):

@@ -69,3 +69,34 @@ def test_deck_refuses_an_input_duty_out_of_range():
     for duty in (0.05, 0.95, 42):
         with pytest.raises(ValueError, match="input duty"):
             duty_preset.deck("h", "c", 256e6, duty, "park", 0.4e-6, "d.data")
+
+
+# early stop
+
+def test_plain_deck_runs_to_its_stop():
+    deck = duty_preset.deck("h", "c", 480e6, 0.42, "high", 0.4e-6, "d.data")
+    assert "tran 4.1667e-11 4.0000e-07 0 4.1667e-11" in deck
+    assert "resume" not in deck and duty_preset.END_MARK not in deck
+
+
+def test_early_stop_deck_checks_from_its_first_check():
+    deck = duty_preset.deck("h", "c", 480e6, 0.42, "high", 0.4e-6, "d.data", first_check=0.2e-6)
+    assert "stop when time > 2.000000e-07\ntran 4.1667e-11 4.0000e-07 0 4.1667e-11" in deck
+    assert "delete all" in deck and "resume" in deck
+    assert deck.index(duty_preset.END_MARK) < deck.index("wrdata")
+
+    # two windows of 20 periods must fit before the first check, and the check before the stop
+    for first in (0.05e-6, 0.4e-6, 0.5e-6):
+        with pytest.raises(ValueError, match="first check"):
+            duty_preset.deck("h", "c", 256e6, 0.42, "high", 0.4e-6, "d.data", first_check=first)
+
+
+def test_run_end_reads_the_one_end_of_the_log():
+    log = "Doing analysis\nlate = 6.1e-01\nduty run ends at 2.95835E-07\nNo. of Data Rows : 9\n"
+    assert duty_preset.run_end(log) == pytest.approx(2.95835e-7, rel=1e-9)
+    with pytest.raises(ValueError, match="0 run ends"):
+        duty_preset.run_end("Doing analysis\n")
+    with pytest.raises(ValueError, match="2 run ends"):
+        duty_preset.run_end("duty run ends at 1e-07\nduty run ends at 2e-07\n")
+    with pytest.raises(ValueError, match="not a number"):
+        duty_preset.run_end("duty run ends at 2.9e-0x7\n")
