@@ -138,8 +138,8 @@ def test_rtl_defaults_follow_the_oscillator_cell():
     assert replica == len(re.findall(r"^XRF\d+ VRDDI FINEB\d+ ", cell, re.M))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
 def test_vector_order_holds_in_ngspice(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is required"
     library = cosim.build(tmp_path / "build")
 
     # Write N, an entry with unequal bits, and start with a long ACSC reset so the codes hold still
