@@ -680,6 +680,9 @@ def main():
     built = deck.build(folder / "build")
     bench = Bench(CARD)
     jobs = bench.runs() + [Run("step_find", step_scenario(bench, 16e-6), [])]
+    unknown = sorted(set(only or ()) - {job.name for job in jobs})
+    if unknown:
+        raise ValueError(f"no run is named {', '.join(unknown)}")
     jobs = [job for job in jobs if only is None or job.name in only]
     print(f"logic: {len(jobs)} runs on {CARD.name}", file=sys.stderr)
 
@@ -727,7 +730,7 @@ def main():
     print(f"failures = {failures}")
 
     # Print the table hops' worst phase error as a figure of its own
-    if only is None:
+    if set(TABLE_HOP_RUNS) <= {job.name for job in jobs}:
         print(f"table_hop_ps = {table_hop_error(jobs) * 1e12:.1f}")
 
 
