@@ -46,7 +46,7 @@ def deck(header, netlist, frequency, duty, start, stop, data_name, cken_time=0.0
 
     FREQUENCY in Hz, DUTY the source's share of the period high at IN, START one of STARTS,
     STOP and CKEN_TIME in seconds (0 holds CKEN high from the start). With FIRST_CHECK (s), the
-    run may end before STOP, once OUT's mean has settled, and its log names the end."""
+    run may end before STOP once the means of OUT and VST hold still, and its log names the end."""
     if start not in STARTS:
         raise ValueError(f"start must be one of {', '.join(STARTS)}, not {start!r}")
     if not 0.1 < duty < 0.9:
