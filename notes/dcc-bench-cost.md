@@ -15,7 +15,7 @@ The following were tried on the decks at tt (schematic, scratch runs beside the 
 
 The early end cannot save more, because the duty still creeps by up to 0.25 % for 50 to 100 ns after it enters the 0.5 % settling band. At tt the 480 MHz run at 42 % from the high rail reads 50.18 % at 0.28 us and 49.96 % at 0.32 us.
 
-The step of 1/50 period is the coarsest that holds the duty within 0.1 %. At 1/100 the duty moves by only 0.02 % (480 MHz, 42 % from high) and 0.005 % (256 MHz, 58 % from low). The move at 1/25 is in the solution, not in the reading of it, because cubic and monotone cubic crossings through the same points read within 0.03 % of the linear ones.
+Of the steps tried, 1/50 period is the coarsest that holds the duty within 0.1 %. At 1/100 the duty moves by only 0.02 % (480 MHz, 42 % from high) and 0.005 % (256 MHz, 58 % from low). The move at 1/25 is in the solution, not in the reading of it, because cubic and monotone cubic crossings through the same points read within 0.04 % of the linear ones.
 
 The bench before and after these changes, run one after the other with `signoff sim` at each corner (schematic, runs base2_tt to base2_ff and new2_tt to new2_ff):
 
