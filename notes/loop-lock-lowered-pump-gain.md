@@ -4,17 +4,25 @@
 With ip(N) at 9 to 26 the loop bench at tt read 147 ps (row at most 200 ps), but the model
 bench put the N = 8 bandwidth at 4.2 to 5.3 MHz over the corners (row 1 to 3 MHz). With the
 defaults lowered to 3 to 12, the bandwidth rows hold (1.76 and 1.54 MHz at tt, 2.10 and 1.90 MHz
-at ff, model bench), but the loop bench at tt reads 340 ps at N = 8 and 207 ps at N = 15. The
-N = 8 settling run on the fitted model has not settled by its 40th cycle, and the ten whole-IP
-cycles at N = 15 end with a mean error of 515 ps.
+at ff, model bench), but the loop bench read 340.4, 307.8 and 341.8 ps at tt, ss and ff. At tt
+the N = 8 settling run on the fitted model had not settled by its 40th cycle.
 
 ## Cause
-The codes that the bench's characterisation finds leave a small frequency error. The P-path holds
-that error with a standing phase error inversely proportional to its gain, so lowering ip by two
-to three times raises it by as much, while the integral path in the hop gear (1 LSB a cycle) takes
-over the frequency error within the relock time (2 µs) and not within the bench's 40 cycles.
+The settling run started the model from the code that the transistor characterisation found
+for N × 32 MHz. The fitted card puts that code 0.24 % fast at N = 8 and 0.20 % slow at N = 15
+(fit_f_err_n8_pct and fit_f_err_n15_pct at tt), so the model began with a frequency error of
+about 75 ps a reference cycle. The P-path held it with a standing phase error of about
+75 ps / g, and the hop gear needed about 80 cycles to take it over. The transistors themselves
+had no such error: in the fit's own pulse decks the found codes run 0.045 % slow at N = 15 and
+0.003 % fast at N = 8, and both whole-IP runs correct the 1 ns step at the rate that g gives.
+
+A first attempt lowered the error by keeping the higher defaults (147 ps at tt), which broke the
+bandwidth rows.
 
 ## Fix
-Not yet made. The code search of the characterisation can be made finer, so the preset starts
-closer in frequency, or the P-path unit halved so the low codes are less coarse and g can sit
-nearer 0.4. The rows lock_tt and lock stand in the pending list with the figure.
+The settling run now starts the model from the model's own fine code for N × 32 MHz in the band
+the transistors use (`card.fine_for`), so each run starts in lock at its own oscillator's code,
+as an entry from the table does. The fit's frequency error stays judged by the model's agreement
+with the transistors. With this preset the settling run reads 100 and 30 ps at tt for N = 8 and
+15 (the tt card of the loop bench run, model), 76 ps at ss and 62 ps at ff (loop bench, `signoff
+sim` at each corner).
