@@ -10,7 +10,7 @@ BUILD := build
 # decks side by side, so four workers fill the eight cores.
 RUNS ?= 4
 
-.PHONY: all loop osc psr duty logic relock model-card bench cosim test check clean psr-window
+.PHONY: all loop osc psr duty logic table relock model-card bench cosim test check clean psr-window
 
 all: cosim
 
@@ -34,6 +34,10 @@ psr-window:
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# the table hops alone, which judge relock_table
+table:
+	signoff sim $(CONFIG) table
 
 # hop and relock on the loop model, with the committed tt card unless CARD is given
 FROM ?= 8

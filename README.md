@@ -69,6 +69,7 @@ make check              # what CI runs: build, unit tests, then signoff run on s
 make loop CORNER=ss     # the closed loop on transistors and the fitted model at one corner
 make osc CORNER=ff      # one block bench at one corner (osc, psr, duty)
 make logic              # the logic bench around the model, and the reset test
+make table              # the table hops alone (row relock_table)
 make relock FROM=8 TO=15
 make model-card         # refit the committed tt card (model/ring_tt.sp) that the logic bench uses
 make psr-window         # once: the psr window against a run of three tone periods (doc/runs)
@@ -133,7 +134,8 @@ gear. A reference outside every band sets CAL_FAIL and parks the sequencer. Ever
 The integral path steps a 20-bit accumulator (the 12-bit fine code and 8 fraction bits) by the
 gear each cycle. The gear starts at the acquisition gear after a search and at the hop gear
 after a hop or tracking step, halves at each BB reversal down to the lock gear, and doubles when
-BB holds one value for a long run. While locked, a fine code that crosses outward past 1/32 of
+BB holds one value for a run of 32 cycles (16 before the first reversal after a new gear, when
+no limit cycle has formed yet). While locked, a fine code that crosses outward past 1/32 of
 its span from a rail steps the band one toward that side with LOCK held.
 
 A code table holds {valid, band, accumulator, ip} for each N. An entry is written only after four
@@ -173,7 +175,9 @@ and the same SystemVerilog through d_cosim. The model bench measures the blocks 
 (tuning curves, K_vdd·R_eff and P-path gain per code, VDDI's time constant, supply and temperature
 sensitivity, and the residual from a dco and ACSC hop run), fits the card, and runs the
 bandwidth, relock and cold-start scenarios on it. The loop bench does the same and then runs the
-whole IP on transistors.
+whole IP on transistors for ten cycles from the codes that its characterisation found. Its
+settling run starts the model from the model's own code for N × 32 MHz in the same band, with the
+transistors' first phase error, so each run starts in lock on its own oscillator.
 
 ## Layout of the project
 
