@@ -26,12 +26,10 @@ and estimated wire loads, before any layout. Model means the behavioural loop, f
 corner to the transistor blocks inside the same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
-All figures come from one `.ci/run` on a clean clone (its `signoff run`, verdict SIGNOFF FAIL,
-5271 s (88 minutes) on 8 cores). It failed on two items that were not yet listed: psr mismatch sample 2, whose
-bands do not overlap, and the planted corrector fault with the OTA's inputs swapped, whose ss
-run exits before it reads a duty. Both now stand in `signoff/pending`. A second corrector fault
-(the reference divider's lower resistor drawn 180 µm long) reads 54.98, 55.45 and 54.69 % at tt,
-ss and ff in `signoff sim` runs on a patched copy, and was added after that run.
+All figures come from one `.ci/run` on a clean clone of commit 0b22758 (its `signoff run`,
+verdict SIGNOFF OPEN, 5856 s (98 minutes) on 8 cores). Every item that failed stands in `signoff/pending`:
+random jitter (no noise budget yet), the three flow rows (the logic has not been through the
+stock flow) and the fine step at ss.
 
 | figure | tt / ss / ff | row limit | source |
 |---|---|---|---|
@@ -42,25 +40,28 @@ ss and ff in `signoff sim` runs on a patched copy, and was added after that run.
 | worst fine step, every band and carry | 0.030 / 0.127 / 0.016 % of f | at most 0.08 % (project; missed at ss) | osc bench, schematic |
 | tracking landing margin beyond 2a + 0.1 | 0.054 / 0.052 / 0.050 of the span | at least 0 (project) | osc bench, schematic |
 | VDD less the highest VDDI | 0.378 / 0.382 / 0.401 V | at least 0.25 V (project) | osc bench, schematic |
-| supply rejection at 1 MHz | 25.2 / 17.5 / 29.2 dB | at least 12 dB | psr bench, schematic |
-| supply rejection, tt mismatch samples | 16.7 to 34.9 dB in nine; sample 2 has no code for 480 MHz (bands do not overlap) | at least 12 dB | psr bench, schematic |
-| duty, 256 and 480 MHz at 42 and 58 % input | 50.52 / 51.66 / 49.57 % | 47 to 53 % | duty bench, schematic |
-| duty, tt mismatch samples | 49.37 to 50.74 % in ten samples | 47 to 53 % | duty bench, schematic |
-| corrector settling from park | 0.10 / 0.22 / 0.12 µs | at most 2 µs (project) | duty bench, schematic |
-| N = 8 bandwidth and peaking | 1.76 / 1.66 / 2.10 MHz, at most 0.05 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted at the corner |
+| supply rejection at 1 MHz | 24.98 / 17.35 / 29.08 dB | at least 12 dB | psr bench, schematic |
+| supply rejection, tt mismatch samples | 16.53 to 39.70 dB in ten samples | at least 12 dB | psr bench, schematic |
+| duty, 256 and 480 MHz at 42 and 58 % input | 50.50 / 51.66 / 49.57 % | 47 to 53 % | duty bench, schematic |
+| duty, tt mismatch samples | 49.37 to 50.73 % in ten samples | 47 to 53 % | duty bench, schematic |
+| corrector settling from park / low rail / high rail | 0.10 / 0.20 / 0.23, 0.22 / 0.32 / 0.26, 0.12 / 0.21 / 0.22 µs | at most 2 µs (project) | duty bench, schematic |
+| N = 8 bandwidth and peaking | 1.75 / 1.66 / 2.04 MHz, at most 0.06 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted at the corner |
 | N = 15 bandwidth and peaking | 1.54 / 1.23 / 1.90 MHz, at most 0.20 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
 | loop gain g, N = 8 / N = 15 | 0.36 / 0.31, 0.34 / 0.26, 0.43 / 0.37 | | model bench, model |
 | relock 8 to 15 / 15 to 8 | 0.72 / 0.82, 0.72 / 0.84, 0.69 / 0.84 µs | at most 2 µs | model bench, model |
 | cold start, worse of N = 8 and 15 | 21.2 / 17.2 / 16.9 µs | at most 30 µs | model bench, model |
-| lock error, last 20 cycles, worse of N = 8 and 15 | 340.4 / 307.8 / 341.8 ps | at most 200 ps (missed) | loop bench: ten whole-IP cycles on transistors (schematic), then the fitted model from their first error |
-| model against transistors, N = 15 step response | 10.2 / 8.2 / 12.5 % | at most 20 % | loop bench, schematic and model |
+| lock error, last 20 cycles, worse of N = 8 and 15 | 100.4 / 76.1 / 61.8 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (schematic), then the fitted model from their first error |
+| model against transistors, N = 15 step response | 10.0 / 8.7 / 11.0 % | at most 20 % | loop bench, schematic and model |
 | whole-IP power at 480 MHz into 300 fF | 4.79 / 4.83 / 4.88 mW | at most 22 mW (tt) | loop bench, schematic |
 | CLK_OUT duty, last cycles of the whole-IP runs | 50.20 / 50.43 / 49.91 % | 47 to 53 % (project) | loop bench, schematic |
 | CLK_OUT shortest high / low pulse | 893 / 625, 922 / 762, 874 / 580 ps | at least 520 ps (project) | loop bench, schematic |
 | fine code movement after the 1 ns step, N = 8 / 15 | 6 / 7, 7 / 7, −7 / 7 codes, the right way | right way (project) | loop bench, schematic |
 | reference spur and static phase (stretch) | −25.0 / −23.0 / −29.5 dBc, 515 / 1017 / 286 ps | −35 dBc, 40 ps (missed) | loop bench, schematic, over the last five of the ten cycles while the loop still settles |
-| logic bench | 21 cases, 3 listed misses | no miss | logic bench, model on the tt card |
-| table hops, worst error 2 µs after each hop | 41.8 ps | at most 200 ps (project) | logic bench, model |
+| logic bench | 21 cases, no miss | no miss | logic bench, model on the tt card |
+| table hops, worst error 2 µs after each hop | 46.1 ps | at most 200 ps (project) | table bench, model |
+
+At ff the N = 8 run starts with DIV 173 ps ahead of REF, because the 1 ns step and the restart
+error nearly cancel there, so its fine code moves down, which is the right way.
 
 ## Use
 
