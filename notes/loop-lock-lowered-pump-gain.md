@@ -23,6 +23,6 @@ bandwidth rows.
 The settling run now starts the model from the model's own fine code for N × 32 MHz in the band
 the transistors use (`card.fine_for`), so each run starts in lock at its own oscillator's code,
 as an entry from the table does. The fit's frequency error stays judged by the model's agreement
-with the transistors. With this preset the settling run reads 100 and 30 ps at tt for N = 8 and
-15 (the tt card of the loop bench run, model), 76 ps at ss and 62 ps at ff (loop bench, `signoff
-sim` at each corner).
+with the transistors. With this preset the lock error reads 100.4 ps at tt (30.4 ps at N = 15),
+76.1 ps at ss and 61.8 ps at ff, and the model's agreement 8.7 to 11.0 % (loop bench, clean-clone
+`.ci/run` of 0b22758).
