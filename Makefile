@@ -10,7 +10,7 @@ BUILD := build
 # decks side by side, so four workers fill the eight cores.
 RUNS ?= 4
 
-.PHONY: all loop osc psr duty logic table relock model-card bench cosim test check clean psr-window
+.PHONY: all loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window
 
 all: cosim
 
@@ -23,9 +23,10 @@ endif
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# one block bench at one corner
-osc psr duty:
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+# one block bench at one corner; at tt the psr and duty benches also run their mismatch
+# samples, RUNS at a time
+osc psr duty pump:
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(RUNS)
 
 # Once: the psr bench's CI window against a run of three tone periods at tt (doc/runs)
 psr-window:

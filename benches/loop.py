@@ -350,14 +350,17 @@ def settling(errors):
     }
 
 
-def transistor_runs(starts, integrator, header, netlist, library, vdd, folder):
-    """Run the whole IP at each N and return the figures of each run by N."""
+def transistor_runs(starts, integrator, header, netlist, library, vdd, folder, side_jobs=()):
+    """Run the whole IP at each N and return the figures of each run by N.
+
+    SIDE_JOBS, the fit's own decks, queue behind the two whole-IP decks, so the core that the
+    shorter deck frees runs them while the longer one finishes."""
     jobs = []
     for n in NS:
         print(f"loop: N = {n}: release after REF edge {starts[n].release_edge}, then "
               f"{TRANSISTOR_CYCLES} cycles to {starts[n].stop() * 1e9:.0f} ns", file=sys.stderr)
         jobs.append((write_deck(starts[n], integrator[n], header, netlist, library, vdd), folder / f"n{n}", "loop"))
-    logs = spice.run_all(jobs)
+    logs = spice.run_all(jobs + list(side_jobs))[:len(jobs)]
 
     # print each deck's cost and what settling and 20 locked cycles would cost
     for n, log in zip(NS, logs):
@@ -441,9 +444,9 @@ def main():
     header, netlist, folder, vdd, temp = fit.corner()
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
 
-    # fit the card and take the codes of N = 8 and 15 from the same characterisation
-    measured, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner)
-    found = measured["code"]
+    # take the codes of N = 8 and 15 from the cell's characterisation, which the fit starts from
+    start = fit.characterise_cell(header, netlist, folder / "fit", vdd, temp)
+    found = start["code"]
     ip = runs.ip_defaults()
     for n in NS:
         print(f"n{n}_band = {found[n].band}")
@@ -455,11 +458,14 @@ def main():
     for n in NS:
         print(f"n{n}_integrator_v = {integrator[n]:.4g}")
 
-    # run the logic alone to find its release, then the transistor decks
+    # run the logic alone to find its release, then the transistor decks with the fit's decks
+    # behind them, and fit the card once all have run
     built = deck.build(folder / "build")
     starts = {n: find_release(startup(n, found[n].band, found[n].fine, ip[n]), built[1], vdd, folder / f"release{n}")
               for n in NS}
-    results = transistor_runs(starts, integrator, header, netlist, built[1], vdd, folder)
+    fit_jobs = fit.characterisation_jobs(header, netlist, folder / "fit", start)
+    results = transistor_runs(starts, integrator, header, netlist, built[1], vdd, folder, fit_jobs)
+    _, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner, fit.collected(folder / "fit", start))
     print_runs(results)
 
     # settle on the model from the transistors' first error

@@ -446,8 +446,9 @@ def slow_pole(path):
 RESET_CYCLES = 12   # the logic's reset value of its ACSC_RESET register
 
 
-def characterise(header, netlist, folder, vdd, temp):
-    """Run the transistor decks that the fit needs at the corner and return what they measured."""
+def characterise_cell(header, netlist, folder, vdd, temp):
+    """Run the cell's short characterisation and return what the fit's own decks start from:
+    the cell, the codes of N = 8 and 15, their ip and the moved supply and temperature."""
     from model import runs
 
     folder = pathlib.Path(folder)
@@ -457,26 +458,44 @@ def characterise(header, netlist, folder, vdd, temp):
     for n, found in code.items():
         print(f"fit: N = {n}: band {found.band}, fine {found.fine}, {found.frequency / 1e6:.2f} MHz, "
               f"VDDI {found.vddi:.4f} V", file=sys.stderr)
-    low, high = (code[8].band, code[8].fine), (code[15].band, code[15].fine)
     defaults = runs.ip_defaults()
-    ip = {n: defaults[n] for n in (8, 15)}
-    supply = toward_middle(vdd, SUPPLY_MOVE, SUPPLY_RANGE)
-    warmer = toward_middle(temp, TEMP_MOVE, TEMP_RANGE)
+    return {"vdd": vdd, "temp": temp, "cell": cell, "code": code, "ip": {n: defaults[n] for n in (8, 15)},
+            "supply": toward_middle(vdd, SUPPLY_MOVE, SUPPLY_RANGE),
+            "warmer": toward_middle(temp, TEMP_MOVE, TEMP_RANGE)}
 
-    # the hops first, as they are the longest
-    jobs = [(hop_deck("hop_up", header, netlist, vdd, temp, low, high, RESET_CYCLES), folder / "hop_up", "hop_up"),
+
+def characterisation_jobs(header, netlist, folder, start):
+    """Return the fit's transistor decks as (deck, folder, name) jobs, the longest first, from
+    what characterise_cell returned."""
+    folder = pathlib.Path(folder)
+    vdd, temp, code, ip = start["vdd"], start["temp"], start["code"], start["ip"]
+    low, high = (code[8].band, code[8].fine), (code[15].band, code[15].fine)
+    return [(hop_deck("hop_up", header, netlist, vdd, temp, low, high, RESET_CYCLES), folder / "hop_up", "hop_up"),
             (hop_deck("hop_down", header, netlist, vdd, temp, high, low, RESET_CYCLES), folder / "hop_down", "hop_down"),
             (pulses_deck("pulses_high", header, netlist, vdd, temp, high, ip[15], PULSES_HIGH,
                          PULSE_SPACING[15]), folder / "pulses_high", "pulses_high"),
             (pulses_deck("pulses_low", header, netlist, vdd, temp, low, ip[8], PULSES_LOW,
                          PULSE_SPACING[8]), folder / "pulses_low", "pulses_low"),
-            (move_deck("supply", header, netlist, supply, temp, high), folder / "supply", "supply"),
-            (move_deck("temperature", header, netlist, vdd, warmer, high), folder / "temperature", "temperature"),
+            (move_deck("supply", header, netlist, start["supply"], temp, high), folder / "supply", "supply"),
+            (move_deck("temperature", header, netlist, vdd, start["warmer"], high), folder / "temperature",
+             "temperature"),
             (acsc_deck(header, netlist, vdd, temp, high), folder / "acsc", "acsc")]
+
+
+def characterise(header, netlist, folder, vdd, temp):
+    """Run the transistor decks that the fit needs at the corner and return what they measured."""
+    start = characterise_cell(header, netlist, folder, vdd, temp)
+    jobs = characterisation_jobs(header, netlist, folder, start)
     print(f"fit: {len(jobs)} transistor decks: hops, P-path pulses, supply and "
           "temperature moves, ACSC response", file=sys.stderr)
     spice.run_all(jobs)
-    return collect(folder, vdd, temp, cell, code, ip, supply, warmer)
+    return collected(folder, start)
+
+
+def collected(folder, start):
+    """Read the characterisation's runs from FOLDER, after characterisation_jobs have run."""
+    return collect(folder, start["vdd"], start["temp"], start["cell"], start["code"], start["ip"],
+                   start["supply"], start["warmer"])
 
 
 def collect(folder, vdd, temp, cell, code, ip, supply, warmer):
@@ -796,9 +815,11 @@ def main():
     parser.error("nothing to do")
 
 
-def fitted_card(header, netlist, folder, vdd, temp, corner):
-    """Characterise the blocks, fit the ring's card and return the measurements and its path."""
-    measured = characterise(header, netlist, folder / "fit", vdd, temp)
+def fitted_card(header, netlist, folder, vdd, temp, corner, measured=None):
+    """Characterise the blocks (unless MEASURED holds their runs already), fit the ring's card and
+    return the measurements and its path."""
+    if measured is None:
+        measured = characterise(header, netlist, folder / "fit", vdd, temp)
     parameters, figures = fit(measured)
     card_path = folder / f"ring_{corner}.sp"
     write_card(parameters, card_path, corner, measured)

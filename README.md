@@ -63,12 +63,18 @@ stock flow) and the fine step at ss.
 At ff the N = 8 run starts with DIV 173 ps ahead of REF, because the 1 ns step and the restart
 error nearly cancel there, so its fine code moves down, which is the right way.
 
+The lock figure depends on the first error, which is the 1 ns step plus the divider's restart
+error of up to one output period. Settling runs on the fitted cards from set first errors (model)
+read at most 170 ps at tt and 147 ps at ss up to a 5 ns first error, but at ff N = 8 they pass
+200 ps once the first error passes about 3 ns (201.8 ps at 3 ns, 251.8 ps at 5 ns), so the ff
+figure above rests on its small first error; notes/loop-lock-restart-error.md holds the table.
+
 ## Use
 
 ```
 make check              # what CI runs: build, unit tests, then signoff run on signoff/doorail.toml
 make loop CORNER=ss     # the closed loop on transistors and the fitted model at one corner
-make osc CORNER=ff      # one block bench at one corner (osc, psr, duty)
+make osc CORNER=ff      # one block bench at one corner (osc, psr, duty, pump)
 make logic              # the logic bench around the model, and the reset test
 make table              # the table hops alone (row relock_table)
 make relock FROM=8 TO=15
@@ -114,7 +120,9 @@ The oscillator cell holds 110 transistors. Its DCR is a base row, 15 equal therm
 and one 12-bit fine array that serves every band, all of gated PMOS devices, so the fine LSB
 stays a small share of f in the lowest band and the ratio of fine span to band step holds over
 corners. The replica DCR copies the rows and the four upper fine bits. The P-path is a current
-DAC (ip, 6 bits) mirrored into VDDI through UPB and DN.
+DAC (ip, 6 bits) mirrored into VDDI through UPB and DN, 40 µA a unit by design; the pump bench
+measures the current a unit, UP and DN, over the VDDI that the loop uses (DC, one copy of the cell
+for each code), and two project rows hold it within 25 % of the design's.
 
 The corrector steers a bounded current between the limiters of two starved stages, one for each
 edge, so no integrator voltage can starve an edge out of its half period. Its integrator parks
@@ -175,8 +183,9 @@ band-change residual, and with its DC supply and temperature sensitivity; XSPICE
 and the same SystemVerilog through d_cosim. The model bench measures the blocks at its corner
 (tuning curves, K_vdd·R_eff and P-path gain per code, VDDI's time constant, supply and temperature
 sensitivity, and the residual from a dco and ACSC hop run), fits the card, and runs the
-bandwidth, relock and cold-start scenarios on it. The loop bench does the same and then runs the
-whole IP on transistors for ten cycles from the codes that its characterisation found. Its
+bandwidth, relock and cold-start scenarios on it. The loop bench does the same and runs the
+whole IP on transistors for ten cycles from the codes that its characterisation found; the fit's
+own decks queue behind the two whole-IP decks, so the core that the shorter one frees runs them. Its
 settling run starts the model from the model's own code for N × 32 MHz in the same band, with the
 transistors' first phase error, so each run starts in lock on its own oscillator.
 
