@@ -5,7 +5,7 @@ The plan was reviewed three times by reviewers who had no part in it: once befor
 work (R1 to R8), once on the first transistor loop (R9 to R13 and R19), and once on the amended
 plan (R14 to R18, with the cases S1 to S3 worked by hand). Each finding below gives its failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-result at the clean-clone ``.ci/run`` of commit 0b22758. Figures are schematic unless marked model. A finding
+result at the clean-clone ``.ci/run`` of commit d1d7980. Figures are schematic unless marked model. A finding
 still open stands in ``signoff/pending`` under the name given here.
 
 .. list-table::
@@ -25,11 +25,13 @@ still open stands in ``signoff/pending`` under the name given here.
      - g = K_vdd·R_eff·I_p/(N·f_ref); ip(N) is a 6-bit register for each N, set from the measured
        gain of N's band.
      - pgain script and model bench (g at all eight N); rows bandwidth and peaking at N = 8 and 15
-       at every corner.
+       at every corner; pump bench (rows pump_unit_low and pump_unit_high, the current a unit of
+       ip within 25 % of the design's 40 µA).
      - Met at every corner: with ip(N) at 3 to 12 from the fitted cards the N = 8 and N = 15
        bandwidths read 1.75 and 1.54 MHz at tt, 1.66 and 1.23 MHz at ss, 2.04 and 1.90 MHz at ff
        (model bench, the clean-clone ``.ci/run``), peaking at most 0.2 dB; g at all eight N is
-       printed.
+       printed. The current a unit of ip stays within 31.6 to 44.2 µA, UP and DN, over the loop's
+       VDDI at every corner (pump bench, schematic).
    * - R2
      - ff, N = 8, lowest band: an 8-bit fine array that spans the top band's step gives one LSB of
        0.25 to 0.7 % of f, which holds 210 to 700 ps of dither.
@@ -133,7 +135,10 @@ still open stands in ``signoff/pending`` under the name given here.
      - ``make loop CORNER=ss`` and ``CORNER=ff``; row lock at every corner.
      - Met: the osc, psr, duty, model and loop benches find their own codes at the corner, and the
        loop bench runs at tt, ss and ff. The psr bench reads every DCR path on one oscillator copy,
-       so it finds its code in all ten mismatch samples (16.53 to 39.70 dB, psr bench).
+       so it finds its code in all ten mismatch samples (16.53 to 39.70 dB, psr bench). The lock
+       figure depends on the first error, the 1 ns step plus the restart error: from a first
+       error above about 3 ns the settling run at ff N = 8 reads over 200 ps (201.8 ps at 3 ns,
+       model on the ff card), while the bench's own ff run starts at -173 ps and reads 61.8 ps.
    * - R13
      - The duty bench simulated the whole oscillator cell and never drove the corrector outside the
        duty the ring gave.

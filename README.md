@@ -26,8 +26,8 @@ and estimated wire loads, before any layout. Model means the behavioural loop, f
 corner to the transistor blocks inside the same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
-All figures come from one `.ci/run` on a clean clone of commit 0b22758 (its `signoff run`,
-verdict SIGNOFF OPEN, 5856 s (98 minutes) on 8 cores). Every item that failed stands in `signoff/pending`:
+All figures come from one `.ci/run` on a clean clone of commit d1d7980 (its `signoff run`,
+verdict SIGNOFF OPEN, 4972 s (83 minutes) on 8 cores). Every item that failed stands in `signoff/pending`:
 random jitter (no noise budget yet), the three flow rows (the logic has not been through the
 stock flow) and the fine step at ss.
 
@@ -40,6 +40,8 @@ stock flow) and the fine step at ss.
 | worst fine step, every band and carry | 0.030 / 0.127 / 0.016 % of f | at most 0.08 % (project; missed at ss) | osc bench, schematic |
 | tracking landing margin beyond 2a + 0.1 | 0.054 / 0.052 / 0.050 of the span | at least 0 (project) | osc bench, schematic |
 | VDD less the highest VDDI | 0.378 / 0.382 / 0.401 V | at least 0.25 V (project) | osc bench, schematic |
+| P-path current a unit of ip, UP and DN, VDDI 0.45 V to VDD − 0.25 V | 33.7–41.8 / 31.6–44.2 / 35.6–41.0 µA | 30 to 50 µA (project) | pump bench, schematic |
+| P-path UP against DN, same VDDI, largest | 21.6 / 33.3 / 14.1 % | | pump bench, schematic, at the top of the VDDI range, where UP runs out of headroom |
 | supply rejection at 1 MHz | 24.98 / 17.35 / 29.08 dB | at least 12 dB | psr bench, schematic |
 | supply rejection, tt mismatch samples | 16.53 to 39.70 dB in ten samples | at least 12 dB | psr bench, schematic |
 | duty, 256 and 480 MHz at 42 and 58 % input | 50.50 / 51.66 / 49.57 % | 47 to 53 % | duty bench, schematic |

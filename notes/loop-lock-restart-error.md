@@ -19,7 +19,7 @@ Settling runs of the loop bench on the fitted cards, started from set first erro
 
 Cause: a large first error holds BB on one side for many cycles, so the integral path carries the fine code past its locked value, and the lock gear brings it back slowly, while the P-path holds the phase error that the offset needs.
 At ff N = 8, where the loop gain is highest, the residual over cycles 20 to 40 passes 200 ps once the first error passes about 3 ns.
-The bench's ff run passes (61.8 ps in the clean-clone run of 0b22758) because its restart error nearly cancels the step there (first error -173 ps).
+The bench's ff run passes (61.8 ps in the clean-clone runs of 0b22758 and d1d7980, first error -173 ps in both) because its restart error nearly cancels the step there.
 
 Fix: not made yet. The shorter start-up was not kept, so the decks and their first errors stay as in the runs that the README quotes.
 The logic's gear after a long one-sided BB run is the place to look: the integral overshoot after a hop, and not the release timing, sets this residual.
