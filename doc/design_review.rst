@@ -5,7 +5,7 @@ The plan was reviewed three times by reviewers who had no part in it: once befor
 work (R1 to R8), once on the first transistor loop (R9 to R13 and R19), and once on the amended
 plan (R14 to R18, with the cases S1 to S3 worked by hand). Each finding below gives its failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-result at the clean-clone ``.ci/run`` of commit d1d7980. Figures are schematic unless marked model. A finding
+result at the clean-clone ``.ci/run`` of commit 7ff10de. Figures are schematic unless marked model. A finding
 still open stands in ``signoff/pending`` under the name given here.
 
 .. list-table::

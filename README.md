@@ -26,8 +26,8 @@ and estimated wire loads, before any layout. Model means the behavioural loop, f
 corner to the transistor blocks inside the same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
-All figures come from one `.ci/run` on a clean clone of commit d1d7980 (its `signoff run`,
-verdict SIGNOFF OPEN, 4972 s (83 minutes) on 8 cores). Every item that failed stands in `signoff/pending`:
+All figures come from one `.ci/run` on a clean clone of commit 7ff10de (its `signoff run`,
+verdict SIGNOFF OPEN, 5180 s (86 minutes) on 8 cores). Every item that failed stands in `signoff/pending`:
 random jitter (no noise budget yet), the three flow rows (the logic has not been through the
 stock flow) and the fine step at ss.
 
