@@ -513,10 +513,10 @@ class Bench:
 
     def check_refused(self, result, at):
         """N = 5 and 16 are refused and flagged, N = 8 clears the flag, and no hop starts."""
-        flag = [int(result.level("N_REFUSED", at + k * 1e-6 + 0.5e-6)) for k in range(3)]
+        flag = [int(result.level("REFUSED", at + k * 1e-6 + 0.5e-6)) for k in range(3)]
         hopped = falls(result, "RSTB", at - T_REF).size
         ok = flag == [1, 1, 0] and hopped == 0
-        return outcome(ok, f"N_REFUSED after N = 5, 16, 8: {flag}; divider held {hopped} times")
+        return outcome(ok, f"REFUSED after N = 5, 16, 8: {flag}; divider held {hopped} times")
 
     def check_loss(self, result, at):
         lock = result.lock_time()

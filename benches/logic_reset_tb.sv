@@ -25,7 +25,7 @@ module logic_reset_tb;
   logic        bias_en;
   logic        lock;
   logic        cal_fail;
-  logic        n_refused;
+  logic        refused;
 
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] unknown = '0;
@@ -35,7 +35,7 @@ module logic_reset_tb;
   doorail_logic logic_top (.*);
 
   assign outputs = {reg_rdata, bandb, fineb, ipb, rstb, div_p, acsc_rst, acsc_en, dcc_en, clk_en,
-                    bias_en, lock, cal_fail, n_refused};
+                    bias_en, lock, cal_fail, refused};
 
   // Run REF at 32 units a period and DIV a little faster than REF divided by 15
   always #16 ref_clk = ~ref_clk;
@@ -93,7 +93,7 @@ module logic_reset_tb;
     // Refuse an N outside 8 to 15
     write_register(4'd1, 16'd3);
     @(posedge ref_clk);
-    $display("N = 3 written, n_refused %b", n_refused);
+    $display("N = 3 written, refused %b", refused);
 
     // Hop to an empty entry, which searches, and assert reset in the middle of it
     write_register(4'd1, 16'd8);

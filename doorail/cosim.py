@@ -23,7 +23,7 @@ OUT_VECTORS = [
     ("out_codes", _bits("BANDB", 15) + _bits("FINEB", 12)),
     ("out_control", _bits("IPB", 6) + ["RSTB", "DIVP2", "DIVP1", "DIVP0", "ACSC_RST", "ACSC_EN",
                                        "DCC_EN", "CLK_EN", "BIAS_EN", "LOCK", "CAL_FAIL",
-                                       "N_REFUSED"]),
+                                       "REFUSED"]),
 ]
 OUTPUTS = [bit for _, bits in OUT_VECTORS for bit in bits]
 IN_VECTOR = ("in", IN_PORTS)
@@ -147,12 +147,15 @@ def request(n):
     return [(REGISTERS["N"], n & 0xFFFF)]
 
 
-def gears(acquisition=13, hop=8, lock=4):
-    """Set the gears as powers of two in 1/256 fine LSB a cycle."""
+def gears(acquisition=13, hop=4, lock=4, loss_run=48):
+    """Set the gears as powers of two in 1/256 fine LSB a cycle, and the one-sided BB run in REF
+    cycles that clears LOCK (a multiple of 4)."""
     for gear in (acquisition, hop, lock):
         if not 0 <= gear <= 15:
             raise ValueError(f"gear {gear} is outside 0..15")
-    return [(REGISTERS["GEARS"], acquisition | hop << 4 | lock << 8)]
+    if loss_run % 4 or not 0 <= loss_run <= 60:
+        raise ValueError(f"a loss-of-lock run of {loss_run} cycles is not a multiple of 4 up to 60")
+    return [(REGISTERS["GEARS"], acquisition | hop << 4 | lock << 8 | loss_run // 4 << 12)]
 
 
 def ip(n, code):

@@ -30,7 +30,7 @@ WRITE_SPACING = 2
 
 # digital nets the VCD always records
 RECORDED = (["REF", "DIV", "UP", "DN", "BB", "RSTB", "LOCK", "CAL_FAIL", "ACSC_RST", "CLK_EN",
-             "N_REFUSED", "BIAS_EN", "ACSC_EN", "DCC_EN"]
+             "REFUSED", "BIAS_EN", "ACSC_EN", "DCC_EN"]
             + [f"BANDB{k}" for k in range(card.BANDS - 2, -1, -1)]
             + [f"FINEB{k}" for k in range(card.FINE_BITS - 1, -1, -1)]
             + [f"IPB{k}" for k in range(card.IP_BITS - 1, -1, -1)])

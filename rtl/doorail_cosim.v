@@ -31,7 +31,7 @@ module doorail_cosim (
     .bias_en   (out_control[3]),
     .lock      (out_control[2]),
     .cal_fail  (out_control[1]),
-    .n_refused (out_control[0])
+    .refused   (out_control[0])
   );
 
 endmodule

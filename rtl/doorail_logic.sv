@@ -36,7 +36,7 @@ module doorail_logic #(
   output logic                 bias_en,
   output logic                 lock,
   output logic                 cal_fail,
-  output logic                 n_refused
+  output logic                 refused
 );
 
   localparam int WIDTH = FINE_BITS + FRACTION_BITS;
@@ -167,7 +167,7 @@ module doorail_logic #(
     .acsc_allowed        (acsc_allowed),
     .dcc_allowed         (dcc_allowed),
     .requested           (requested),
-    .refused             (n_refused),
+    .refused             (refused),
     .acquisition_gear    (acquisition_gear),
     .hop_gear            (hop_gear),
     .lock_gear           (lock_gear),
@@ -367,7 +367,7 @@ module doorail_logic #(
     .rail_steps        (rail_steps)
   );
 
-  assign status = {state_code, gear, rail_steps, n_refused, cal_fail, lock, active};
+  assign status = {state_code, gear, rail_steps, refused, cal_fail, lock, active};
 
   // Start the divider and PFD hold on REF's falling edge, where a locked PFD is idle, so the
   // hold never cuts an UP or DN pulse short; release them on the rising edge as the sequencer

@@ -29,7 +29,7 @@ def test_instance_lists_inputs_then_outputs_msb_first():
     inputs = words[1:1 + len(cosim.IN_PORTS)]
     outputs = words[1 + len(cosim.IN_PORTS):1 + len(cosim.IN_PORTS) + len(cosim.OUTPUTS)]
     assert inputs[0] == "[REG_DATA15" and inputs[-1] == "ref_net]"
-    assert outputs[0] == "[RDATA15" and outputs[-1] == "N_REFUSED]"
+    assert outputs[0] == "[RDATA15" and outputs[-1] == "REFUSED]"
     assert "lock_net" in outputs and "LOCK" not in outputs
     assert 'simulation="/lib/doorail_cosim.so"' in text
 
@@ -104,10 +104,12 @@ def test_an_access_before_time_zero_is_refused():
 def test_register_helpers_pack_their_fields():
     assert cosim.preload(14, 9, 1200 << 8 | 0x40) == [(4, 9 << 12 | 1200), (5, 0x40 << 8 | 6)]
     assert cosim.ip(8, 33) == [(3, 33)]
-    assert cosim.gears(12, 8, 4) == [(2, 0x48C)]
+    assert cosim.gears(12, 8, 4) == [(2, 0xC48C)]
+    assert cosim.gears(13, 6, 4, 40) == [(2, 0xA46D)]
     assert cosim.request(3) == [(1, 3)]
     for bad in (lambda: cosim.preload(16, 0, 0), lambda: cosim.preload(8, 16, 0),
-                lambda: cosim.ip(9, 64), lambda: cosim.gears(16, 8, 4)):
+                lambda: cosim.ip(9, 64), lambda: cosim.gears(16, 8, 4),
+                lambda: cosim.gears(13, 4, 4, 50)):
         with pytest.raises(ValueError):
             bad()
 
@@ -183,5 +185,5 @@ def test_vector_order_holds_in_ngspice(tmp_path):
     assert cosim.code_of(vector("IPB", 6)) == ip_defaults()[12]
     assert cosim.code_of(vector("DIVP", 3), active_low=False) == 4
     expected = {"RSTB": 0, "ACSC_RST": 1, "ACSC_EN": 1, "DCC_EN": 1, "CLK_EN": 1, "BIAS_EN": 1,
-                "LOCK": 0, "CAL_FAIL": 0, "N_REFUSED": 1}
+                "LOCK": 0, "CAL_FAIL": 0, "REFUSED": 1}
     assert {name: bits[name] for name in expected} == expected
