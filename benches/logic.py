@@ -28,9 +28,18 @@ RELOCK_TIME = 2e-6          # after a hop
 TABLE_HOP_RUNS = ("hop_table", "neighbours")
 COLD_START_TIME = 30e-6     # enable to LOCK
 IN_LOCK = 1e-6              # from LOCK to the start of a ramp or wobble
+TRACKING_SETTLE = 2e-6      # band step to the phase error back inside LOCK_ERROR
+LOSS_TIME = 2e-6            # phase error past a quarter period to LOCK low
+ENTRY_ERROR = 0.005         # a loaded or stored entry against N f_ref
+QUIET_TIME = 10e-6          # held in lock at the range's ends
+SUPPLY = (1.14, 1.26)       # VDD at every instant
+
+# supply ramp of the tracking cases, 20 mV in 10 us
+RAMP_RATE = 2e3
 
 # nets the checks read beyond those the deck always records
 RECORDED = ("DIVP2", "DIVP1", "DIVP0", "DCC_EN", "BIAS_EN")
+READ_DATA = tuple(f"RDATA{k}" for k in range(16))
 
 # register defaults the checks rely on
 SETTLE_CYCLES = 64
@@ -81,6 +90,7 @@ class Run:
     after_lock: dict = None     # VDD or TEMP -> [(s after LOCK first rose, value)]
     result: object = None
     error: str = None
+    cpu_s: float = None
 
 
 def since_lock_sources(waves, threshold):
@@ -120,17 +130,46 @@ def after_lock_deck(scenario, waves, built, name):
     return "\n".join(rows) + "\n"
 
 
+def with_cost(text):
+    """Return a deck that prints its analysis time in CPU seconds before its control block ends."""
+    rows = text.splitlines()
+    ends = [k for k, row in enumerate(rows) if row.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise ValueError(f"the deck has {len(ends)} .endc lines, not one")
+    rows.insert(ends[0], "rusage time")
+    return "\n".join(rows) + "\n"
+
+
+def analysis_seconds(log):
+    """Return the CPU seconds of the analysis that an ngspice log reports."""
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"the ngspice log reports the analysis time {len(found)} times, not once")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise ValueError(f"unreadable analysis time {found[0]!r}") from None
+    if not math.isfinite(seconds) or seconds < 0:
+        raise ValueError(f"unreadable analysis time {found[0]!r}")
+    return seconds
+
+
 def execute(job, built, folder):
-    """Run one Run in its own folder and keep its result or the reason it failed."""
+    """Run one Run in its own folder and keep its result and CPU time, or the reason it failed."""
+    osdi, library = built
     try:
         if job.after_lock:
-            print(f"model: running {job.name} ({job.scenario.stop * 1e6:.2f} us at most, "
-                  f"{', '.join(job.after_lock)} from LOCK) in {folder / job.name}", file=sys.stderr)
-            start = clock.monotonic()
-            spice.run(after_lock_deck(job.scenario, job.after_lock, built, job.name), folder / job.name, job.name)
-            job.result = deck.Result(folder / job.name, job.name, job.scenario, clock.monotonic() - start)
+            text = after_lock_deck(job.scenario, job.after_lock, built, job.name)
+            moved = f", {', '.join(job.after_lock)} from LOCK"
         else:
-            job.result = deck.run(job.scenario, folder / job.name, job.name, built)
+            text = deck.deck_text(job.scenario, osdi, library, job.name)
+            moved = ""
+        print(f"model: running {job.name} ({job.scenario.stop * 1e6:.2f} us at most{moved}) in {folder / job.name}",
+              file=sys.stderr)
+        start = clock.monotonic()
+        log = spice.run(with_cost(text), folder / job.name, job.name)
+        job.cpu_s = analysis_seconds(log)
+        job.result = deck.Result(folder / job.name, job.name, job.scenario, clock.monotonic() - start)
     except (spice.SimulationError, ValueError, OSError) as problem:
         job.error = str(problem)
     return job
@@ -256,6 +295,152 @@ def in_lock(result):
     return math.inf if lock is None else lock + IN_LOCK
 
 
+def cycle_frequency_errors(result, start, stop, target):
+    """Return the start of each whole REF cycle between START and STOP and the ring's frequency
+    over that cycle, from the saved phase, as a fraction off TARGET."""
+    if "v(PH)" not in result.waves or "time" not in result.waves:
+        raise ValueError("the run saved no ring phase")
+    t, ph = result.waves["time"], result.waves["v(PH)"]
+    if t.size < 2 or not np.all(np.isfinite(ph)) or np.any(np.diff(t) < 0):
+        raise ValueError("the saved ring phase is garbled")
+    if np.any(np.diff(ph) < 0):
+        raise ValueError("the ring's phase goes back")
+    ref = result.edges("REF")
+    ref = ref[(ref >= start) & (ref <= stop)]
+    if ref.size < 2:
+        raise ValueError("fewer than two REF edges in the window")
+    if ref[0] < t[0] or ref[-1] > t[-1]:
+        raise ValueError("the window lies outside the saved phase")
+    phase = np.interp(ref, t, ph)
+    return ref[:-1], np.diff(phase) / np.diff(ref) / target - 1
+
+
+def largest(values):
+    """Return the value of the largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError("no values to pick from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def back_inside(result, start, limit):
+    """Return how long after START the phase error came back inside LIMIT for good: 0 if it
+    never left, inf if it is outside at the last edge. A REF edge with no DIV edge within half
+    a period counts as outside."""
+    t, error = result.phase_errors(start, unpaired=math.inf)
+    if t.size < 2:
+        raise ValueError("fewer than two REF edges to judge the phase error on")
+    outside = np.flatnonzero(np.abs(error) > limit)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == t.size - 1:
+        return math.inf
+    return float(t[outside[-1] + 1] - start)
+
+
+def unwrapped_errors(result, start):
+    """Return the paired phase errors after START with every cycle slip added back, so a phase
+    error beyond half a REF period reads at its size."""
+    t, error = result.phase_errors(start)
+    period = result.scenario.reference.period
+    turns = np.r_[0.0, np.cumsum(np.round(np.diff(error) / period))]
+    return t, error - period * turns
+
+
+def lock_low_after(result, time):
+    """Return the first time at or after TIME at which LOCK is low, or inf."""
+    if result.level("LOCK", time) == 0:
+        return float(time)
+    fallen = falls(result, "LOCK", time)
+    return float(fallen[0]) if fallen.size else math.inf
+
+
+def quarter_period_losses(result, start, allowance):
+    """Return (first edge, last edge, delay to LOCK low, edges with LOCK high later than
+    ALLOWANCE) for every stretch after START in which the phase error is beyond a quarter of the
+    reference period; a REF edge with no DIV edge within half a period counts as beyond."""
+    period = result.scenario.reference.period
+    t, error = result.phase_errors(start, unpaired=math.inf)
+    if t.size < 2:
+        raise ValueError("fewer than two REF edges to judge the phase error on")
+    beyond = np.abs(error) > 0.25 * period
+    found, k = [], 0
+    while k < t.size:
+        if not beyond[k]:
+            k += 1
+            continue
+        last = k
+        while last + 1 < t.size and beyond[last + 1]:
+            last += 1
+        times = t[k:last + 1]
+        held = (result.level("LOCK", times) == 1) & (times - times[0] > allowance)
+        found.append((float(times[0]), float(times[-1]), lock_low_after(result, times[0]) - times[0],
+                      int(np.count_nonzero(held))))
+        k = last + 1
+    return found
+
+
+def release_to_lock(result, hops):
+    """Return, for each (time, N) hop, the time from the divider's release to LOCK's rise: None
+    where LOCK did not rise before the next hop, nan where the divider was not released."""
+    delays = []
+    ends = [t for t, _ in hops[1:]] + [result.end]
+    for (at, _), end in zip(hops, ends):
+        release = rises(result, "RSTB", at, end)
+        if release.size == 0:
+            delays.append(math.nan)
+            continue
+        lock = rises(result, "LOCK", release[0], end)
+        delays.append(float(lock[0] - release[0]) if lock.size else None)
+    return delays
+
+
+def delays_text(delays):
+    return ", ".join("none" if d is None else "no release" if math.isnan(d) else f"{d * 1e6:.2f}" for d in delays)
+
+
+def read_data(result, time):
+    """Return the register read data at TIME; an unknown bit fails."""
+    bits = [int(result.level(net, time)) for net in READ_DATA]
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError(f"RDATA is unknown at {time * 1e6:.3f} us")
+    return sum(bit << k for k, bit in enumerate(bits))
+
+
+def stored_entry(code, flags):
+    """Return (valid, band, accumulator in fine codes, ip) from ENTRY_CODE and ENTRY_FLAGS."""
+    for word in (code, flags):
+        if not 0 <= word <= 0xFFFF:
+            raise ValueError(f"{word} is not a 16-bit register value")
+    fraction = flags & (2 ** cosim.FRACTION_BITS - 1)
+    accumulator = (code & card.FINE_FULL) + fraction / 2 ** cosim.FRACTION_BITS
+    return bool(flags >> 15), code >> 12, accumulator, (flags >> 8) & 0x3F
+
+
+def access_edge(scenario, time):
+    """Return the REF edge on which the deck places a register access asked for at TIME."""
+    edges = scenario.reference.rising_edges(time + 2 * scenario.reference.period)
+    return float(edges[np.searchsorted(edges, time)])
+
+
+def supply_at(scenario, time, default):
+    """Return VDD at TIME from a scenario's constant or waveform."""
+    if scenario.vdd is None:
+        return default
+    if isinstance(scenario.vdd, (int, float)):
+        return float(scenario.vdd)
+    points = sorted(scenario.vdd)
+    return float(np.interp(time, [t for t, _ in points], [v for _, v in points]))
+
+
+def check_supply(points):
+    """Raise unless every point of a VDD waveform lies in the supply range."""
+    outside = [v for _, v in points if not SUPPLY[0] <= v <= SUPPLY[1]]
+    if outside:
+        raise ValueError(f"VDD {outside[0]:.3f} V lies outside {SUPPLY[0]} to {SUPPLY[1]} V")
+    return points
+
+
 def outcome(ok, text):
     return bool(ok), text
 
@@ -302,7 +487,8 @@ def check_cold_start(result, n, target):
 
 def check_hops(result, hops, settle=RELOCK_TIME, lock_held=None):
     """Each (time, N) hop relocks: the phase error stays inside the limit from SETTLE after it to
-    the next hop, LOCK falls at it, CLK_EN stays high and no calibration fails."""
+    the next hop, LOCK falls at it, CLK_EN stays high and no calibration fails. The time from each
+    release to LOCK is printed."""
     ok, notes, worst = True, [], 0.0
     ends = [t for t, _ in hops[1:]] + [result.end]
     for (at, n), end in zip(hops, ends):
@@ -325,6 +511,7 @@ def check_hops(result, hops, settle=RELOCK_TIME, lock_held=None):
         ok = False
         notes.append("CAL_FAIL rose")
     notes.append(f"worst {worst * 1e12:.0f} ps from {settle * 1e6:.1f} us after each hop")
+    notes.append(f"LOCK {delays_text(release_to_lock(result, hops))} us after each release")
     return outcome(ok, "; ".join(notes))
 
 
@@ -400,12 +587,13 @@ class Bench:
         order = list(range(9, 16)) + list(range(14, 7, -1))
         hops = [(4e-6 + 2.5e-6 * k, n) for k, n in enumerate(order)]
         last = hops[-1][0] + 2.5e-6
-        writes = [(last, 1, 5), (last + 1e-6, 1, 16), (last + 2e-6, 1, 8)]
+        accesses = self.refusals(last)
+        writes = [(at, address, data) for at, _, address, data, _ in accesses]
         scenario = self.scenario(last + 3e-6, 8, preload=range(8, 16),
-                                 requests=hops, writes=writes)
+                                 requests=hops, writes=writes, record=RECORDED + READ_DATA)
         runs.append(Run("neighbours", scenario, [
             ("neighbouring_hops", lambda r: check_hops(r, hops)),
-            ("n_outside_range", lambda r: self.check_refused(r, last))]))
+            ("n_outside_range", lambda r: self.check_refused(r, last, accesses))]))
 
         # loss of lock: REF stops for six periods, then recovery
         scenario = self.scenario(26e-6, 12, preload=(12,),
@@ -469,6 +657,53 @@ class Bench:
         runs.append(Run("wobble", scenario, [
             ("supply_wobble_band_boundary", lambda r: self.check_wobble(r, in_lock(r)))], dict(VDD=wobble)))
 
+        # tracking steps on a supply ramp: N = 8 up out of band 0, N = 15 down out of band 5,
+        # then N = 15 again with the band step written a sixteenth of a band long
+        for n, band, side in ((8, 0, 1), (15, 5, -1)):
+            runs.append(self.tracking_run(f"track_n{n}", n, band, side, [
+                (f"tracking_step_n{n}", lambda r, n=n: self.check_tracking(r, n, in_lock(r)))]))
+        long_step = int(round(spice.BAND_STEP_CODES * 17 / 16))
+        runs.append(self.tracking_run("track_long_step", 15, 5, -1, [
+            ("tracking_step_sixteenth_off", lambda r: self.check_tracking(r, 15, in_lock(r), strict=False))],
+            writes=[(2e-6, address, data) for address, data in cosim.band_step(long_step)]))
+
+        # a 50 mV supply step in lock at N = 15
+        jump = check_supply([(IN_LOCK, self.vdd), (IN_LOCK + 5e-9, self.vdd + 0.05)])
+        scenario = self.scenario(40e-6, 15, preload=(15,), vdd=self.vdd, stop_after_lock=IN_LOCK + 16e-6)
+        runs.append(Run("supply_step", scenario, [
+            ("loss_of_lock_on_supply_step", lambda r: self.check_supply_step(r, in_lock(r)))], dict(VDD=jump)))
+
+        # locked in the lowest and the highest band, off the replica boundaries, with ip(N) for
+        # g = 0.3 at that code and reference
+        for name, n, band, fine in (("lowest_band", 8, 0, 1299.6), ("highest_band", 15, 15, 2700.4)):
+            f_ref = self.frequency(band, fine) / n
+            ip = dict(self.ip)
+            ip[n] = card.ip_for(self.p, n, band, fine, 0.3 * f_ref / deck.F_REF)
+            scenario = self.scenario(45e-6, n, f_ref=f_ref, preload=(n,), step=LONG_STEP, ip=ip,
+                                     stop_after_lock=QUIET_TIME)
+            scenario.preload[n] = (band, fine)
+            runs.append(Run(name, scenario, [
+                (f"limit_cycle_band{band}_n{n}", lambda r, b=band: self.check_quiet_lock(r, b))]))
+
+        # hops between 8 and 15 every 4 us with VDD 20 mV up during the second stay at 8,
+        # then both entries read back
+        swaps = [(6e-6 + 4e-6 * k, n) for k, n in enumerate([15, 8] * 4)]
+        moved = swaps[1][0] + 2.5e-6
+        supply = check_supply([(0.0, self.vdd), (moved - 1e-6, self.vdd), (moved, self.vdd + 0.02)])
+        reads, writes = [], []
+        read_at = swaps[-1][0] + 2.5e-6
+        for n in (8, 15):
+            reads.append((n, read_at + 4 * T_REF, read_at + 8 * T_REF))
+            writes += [(read_at, *cosim.read_index(n)[0]),
+                       (read_at + 4 * T_REF, cosim.REGISTERS["ENTRY_CODE"], None),
+                       (read_at + 8 * T_REF, cosim.REGISTERS["ENTRY_FLAGS"], None)]
+            read_at += 12 * T_REF
+        scenario = self.scenario(read_at, 8, preload=(8, 15), step=LONG_STEP, requests=swaps, writes=writes,
+                                 vdd=supply, record=RECORDED + READ_DATA)
+        runs.append(Run("close_hops", scenario, [
+            ("close_hops_supply_move",
+             lambda r, h=swaps, m=moved, x=reads: self.check_close_hops(r, h, m, x))]))
+
         # reset in the middle of a hop, then a start from a fresh preload
         release = 8e-6 + 8 * T_REF
         restart = [(release + (4 + 2 * k) * T_REF, a, d) for k, (a, d) in enumerate(
@@ -496,6 +731,56 @@ class Bench:
         _, moved = card.codes_for(self.p, n * deck.F_REF, self.vdd + 0.001)
         return abs(moved - fine) / 0.001
 
+    def code_shift(self, band, fine):
+        """Return the fine codes a volt more VDD asks of the loop within BAND (negative)."""
+        target = self.frequency(band, fine)
+        return (card.fine_for(self.p, band, target, self.vdd + 0.001) - fine) / 0.001
+
+    def entry_error(self, n, band, fine, f_ref, vdd=None, temp=None):
+        """Return how far an entry's code runs the ring off N f_ref, as a fraction."""
+        return self.frequency(band, fine, vdd, temp) / (n * f_ref) - 1
+
+    def tracking_run(self, name, n, band, side, cases, writes=()):
+        """Return a run locked 40 codes inside BAND's upper (SIDE 1) or lower (SIDE -1) threshold,
+        in which VDD ramps from IN_LOCK after LOCK until the code lies 20 codes beyond it."""
+        inside, beyond = 40.0, 20.0
+        start = card.FINE_FULL - THRESHOLD_CODES - inside if side > 0 else THRESHOLD_CODES + inside
+        f_ref = self.frequency(band, start) / n
+        swing = side * (inside + beyond) / self.code_shift(band, start)
+        ramp = abs(swing) / RAMP_RATE
+        waves = dict(VDD=check_supply([(IN_LOCK, self.vdd), (IN_LOCK + ramp, self.vdd + swing)]))
+        scenario = self.scenario(26e-6 + ramp, n, f_ref=f_ref, preload=(n,), vdd=self.vdd, writes=list(writes),
+                                 stop_after_lock=IN_LOCK + ramp + 8e-6)
+        scenario.preload[n] = (band, start)
+        return Run(name, scenario, cases, waves)
+
+    def refusals(self, start):
+        """Return register accesses from START, four REF cycles apart, as (time, label, address,
+        data, expected) with expected 'refused', 'accepted' or 'read' (data None)."""
+        registers = cosim.REGISTERS
+        good = ("N = 8", registers["N"], 8, "accepted")
+        steps = [
+            ("N = 5", registers["N"], 5, "refused"),
+            ("N = 16", registers["N"], 16, "refused"),
+            good,
+            ("GEARS", registers["GEARS"], None, "read"),
+            ("GEARS with hop above acquisition", *cosim.gears(4, 8, 4, 48)[0], "refused"),
+            ("GEARS", registers["GEARS"], None, "read"),
+            good,
+            ("ACSC_RESET", registers["ACSC_RESET"], None, "read"),
+            ("ACSC_RESET 0", *cosim.acsc_reset(0)[0], "refused"),
+            ("ACSC_RESET", registers["ACSC_RESET"], None, "read"),
+            good,
+            ("READ_INDEX 7", *cosim.read_index(15)[0], "accepted"),
+            ("IP", registers["IP"], None, "read"),
+            ("IP with bit 6 set", registers["IP"], 7 << 8 | 1 << 6 | (self.ip[15] + 1) % 64, "refused"),
+            ("IP", registers["IP"], None, "read"),
+            good,
+            ("STATUS", registers["STATUS"], 0xFFFF, "refused"),
+            good,
+        ]
+        return [(start + 4 * k * T_REF, *step) for k, step in enumerate(steps)]
+
     # case checks
 
     def check_hop_table(self, result, hops):
@@ -511,12 +796,149 @@ class Bench:
                  f"; LOCK before both hops {'yes' if locked else 'no'}")
         return outcome(ok and same and locked and not searched, text)
 
-    def check_refused(self, result, at):
-        """N = 5 and 16 are refused and flagged, N = 8 clears the flag, and no hop starts."""
-        flag = [int(result.level("REFUSED", at + k * 1e-6 + 0.5e-6)) for k in range(3)]
+    def check_refused(self, result, at, accesses):
+        """Every refused write raises REFUSED and leaves its register as it read before, every
+        good write clears REFUSED, and no hop starts."""
+        ok, notes, before = True, [], {}
+        period = result.scenario.reference.period
+        for time, label, address, data, expected in accesses:
+            sample = access_edge(result.scenario, time) + 2 * period
+            if expected == "read":
+                value = read_data(result, sample)
+                if address in before and before[address] != value:
+                    ok = False
+                    notes.append(f"{label} reads {value:#06x} after it, {before[address]:#06x} before")
+                before[address] = value
+                continue
+            flag = int(result.level("REFUSED", sample))
+            if flag != (expected == "refused"):
+                ok = False
+            notes.append(f"{label} {'refused' if flag == 1 else 'taken'}")
         hopped = falls(result, "RSTB", at - T_REF).size
-        ok = flag == [1, 1, 0] and hopped == 0
-        return outcome(ok, f"REFUSED after N = 5, 16, 8: {flag}; divider held {hopped} times")
+        ok = ok and hopped == 0
+        notes.append(f"divider held {hopped} times")
+        return outcome(ok, "; ".join(notes))
+
+    def check_tracking(self, result, n, start, strict=True):
+        """One band step with LOCK held, the phase error inside LOCK_ERROR from TRACKING_SETTLE
+        after it to the end; STRICT also fails a cycle slip."""
+        lock = result.lock_time()
+        if lock is None or lock > start:
+            return outcome(False, f"LOCK not high when the ramp starts ({lock})")
+        steps = band_changes(result, start)
+        if not steps:
+            return outcome(False, "no band step during the ramp")
+        at, before, after = steps[0]
+        period = result.scenario.reference.period
+        if result.end < at + TRACKING_SETTLE + 20 * period:
+            return outcome(False, f"the run ends {(result.end - at) * 1e6:.2f} us after the band step, "
+                                  "too early to judge")
+        jump = largest(cycle_frequency_errors(result, at - 2 * period, at + 6 * period, n / period)[1])
+        back = back_inside(result, at, LOCK_ERROR)
+        worst = worst_error(result, at, result.end)
+        dropped = falls(result, "LOCK", lock).size
+        slips = cycle_slips(result, start, result.end)
+        ok = len(steps) == 1 and back <= TRACKING_SETTLE and dropped == 0 and (slips == 0 or not strict)
+        moved = f"fine {result.fine(at - period)} -> {result.fine(at + 2 * period)}"
+        return outcome(ok, f"band {before}->{after}, {moved}, {(at - start) * 1e6:.2f} us into the ramp, "
+                           f"{len(steps)} band steps, "
+                           f"worst single cycle {jump * 100:+.2f} % of N f_ref, phase error up to {worst * 1e12:.0f} ps "
+                           f"after the step and inside {LOCK_ERROR * 1e12:.0f} ps from {back * 1e6:.2f} us after it, "
+                           f"LOCK dropped {dropped} times, {slips} cycle slips")
+
+    def check_supply_step(self, result, start):
+        """LOCK low within LOSS_TIME whenever the phase error is past a quarter period, high
+        again at the end with the last 20 cycles inside LOCK_ERROR, and no CAL_FAIL."""
+        lock = result.lock_time()
+        if lock is None or lock > start or result.end <= start:
+            return outcome(False, f"LOCK not high when the step comes ({lock})")
+        losses = quarter_period_losses(result, start, LOSS_TIME)
+        late = [loss for loss in losses if loss[2] > LOSS_TIME or loss[3]]
+        _, error = unwrapped_errors(result, start)
+        peak = largest(error)
+        fell, rose = falls(result, "LOCK", start), rises(result, "LOCK", start)
+        again = rose[rose > fell[-1]] if fell.size else rose
+        high = result.level("LOCK", result.end) == 1
+        last = worst_error(result, result.end - 20 * T_REF, result.end)
+        failed = rises(result, "CAL_FAIL").size
+        ok = not late and high and (fell.size == 0 or again.size > 0) and last <= LOCK_ERROR and not failed
+
+        notes = [f"peak phase error {peak * 1e9:+.2f} ns"]
+        if losses:
+            spans = ", ".join(f"{(first - start) * 1e6:.2f} to {(last - start) * 1e6:.2f}"
+                              for first, last, _, _ in losses)
+            notes.append(f"past a quarter period from {spans} us after the step, {len(late)} of {len(losses)} "
+                         f"stretches without LOCK low within {LOSS_TIME * 1e6:.0f} us")
+        else:
+            notes.append("never past a quarter period")
+        if fell.size:
+            notes.append(f"LOCK fell at {', '.join(f'{(t - start) * 1e6:.2f}' for t in fell)} us and rose at "
+                         f"{', '.join(f'{(t - start) * 1e6:.2f}' for t in rose) or 'no time'} us after the step")
+        else:
+            notes.append("LOCK never fell")
+        notes.append(f"LOCK {'high' if high else 'low'} at the end, last 20 cycles {last * 1e12:.0f} ps"
+                     + (", CAL_FAIL rose" if failed else ""))
+        return outcome(ok, "; ".join(notes))
+
+    def check_quiet_lock(self, result, band):
+        """QUIET_TIME in lock in BAND with no band step and no drop of LOCK."""
+        lock = result.lock_time()
+        if lock is None:
+            return outcome(False, "LOCK never rose")
+        if result.end - lock < QUIET_TIME - 2 * result.scenario.reference.period:
+            return outcome(False, f"the run ends {(result.end - lock) * 1e6:.2f} us after LOCK")
+        held = int(result.band(lock))
+        steps = band_changes(result, lock)
+        dropped = falls(result, "LOCK", lock).size
+        failed = rises(result, "CAL_FAIL").size
+        fine = result.fine(rises(result, "REF", lock))
+        _, error = result.phase_errors(lock)
+        ok = held == band and not steps and dropped == 0 and not failed
+        return outcome(ok, f"LOCK {(lock - result.enable_time()) * 1e6:.2f} us after the enable in band {held}, "
+                           f"{len(steps)} band steps and LOCK dropped {dropped} times in the "
+                           f"{(result.end - lock) * 1e6:.1f} us after it, fine {fine.min()}..{fine.max()}, "
+                           f"phase error {error.min() * 1e12:.0f}..{error.max() * 1e12:.0f} ps"
+                           + (", CAL_FAIL rose" if failed else ""))
+
+    def check_close_hops(self, result, hops, moved, reads):
+        """Every entry loaded after the first hop that follows the supply move, and both entries
+        read back at the end, within ENTRY_ERROR of N f_ref at the supply of that moment."""
+        period = result.scenario.reference.period
+        f_ref = 1 / period
+        after = [k for k, (at, _) in enumerate(hops) if at > moved]
+        if not after:
+            return outcome(False, "no hop after the supply move")
+        ok, loaded = True, []
+        ends = [t for t, _ in hops[1:]] + [result.end]
+        for k, ((at, n), end) in enumerate(zip(hops, ends)):
+            judged = k > after[0]
+            release = rises(result, "RSTB", at, end)
+            if release.size == 0:
+                ok = ok and not judged
+                loaded.append(f"{n} no release" + ("" if judged else " (not judged)"))
+                continue
+            band, fine = loaded_entry(result, at)
+            vdd = supply_at(result.scenario, release[0] - 0.25 * period, self.vdd)
+            error = self.entry_error(n, band, fine, f_ref, vdd)
+            if judged and abs(error) > ENTRY_ERROR:
+                ok = False
+            loaded.append(f"{n} {error * 100:+.2f}" + ("" if judged else " (not judged)"))
+        stored = []
+        for n, code_at, flags_at in reads:
+            code = read_data(result, access_edge(result.scenario, code_at) + 2 * period)
+            flags = read_data(result, access_edge(result.scenario, flags_at) + 2 * period)
+            valid, band, fine, _ = stored_entry(code, flags)
+            if not valid:
+                ok = False
+                stored.append(f"{n} invalid")
+                continue
+            error = self.entry_error(n, band, fine, f_ref, supply_at(result.scenario, result.end, self.vdd))
+            ok = ok and abs(error) <= ENTRY_ERROR
+            stored.append(f"{n} band {band} fine {fine:.1f} {error * 100:+.2f} %")
+        failed = rises(result, "CAL_FAIL")
+        return outcome(ok, f"entries loaded at each hop (%): {', '.join(loaded)}; read back at the end: "
+                           f"{', '.join(stored)}; LOCK {delays_text(release_to_lock(result, hops))} us after each release"
+                           + (f"; CAL_FAIL at {failed[0] * 1e6:.2f} us" if failed.size else ""))
 
     def check_loss(self, result, at):
         lock = result.lock_time()
@@ -646,9 +1068,10 @@ def hop_after_step(bench, first, folder, built):
         return [(name, (False, "the second pass stepped at another time"))], [second]
     loaded = loaded_entry(result, back_at)
     ok = loaded[0] == before and result.level("LOCK", step_at + period) == 1
+    delays = delays_text(release_to_lock(result, [(hop_at, 8), (back_at, 15)]))
     return [(name, (ok, f"band {before}->{after} with LOCK high, hop {(hop_at - step_at) / period:.1f} "
                         f"cycles later, entry loaded back: band {loaded[0]} fine {loaded[1]} "
-                        f"(the band before the step is {before})"))], [second]
+                        f"(the band before the step is {before}); LOCK {delays} us after each release"))], [second]
 
 
 def table_hop_error(jobs):
@@ -697,6 +1120,11 @@ def main():
             extra.extend(made)
 
     jobs = execute_all(jobs, built, folder, first=("step_find", "drift_lock"), then=second_pass) + extra
+
+    # Print what each run simulated and its CPU time
+    for job in jobs:
+        if job.result is not None:
+            print(f"run {job.name}: {job.result.end * 1e6:.2f} us simulated, {job.cpu_s:.1f} CPU s")
 
     # Judge the cases of each run; a run that failed fails its cases
     for job in jobs:

@@ -49,7 +49,8 @@ def relock(card_path, parameters, folder, built):
         shifts = [(holds[0], k / runs.SWEEP / targets[0]), (holds[1], k / runs.SWEEP / targets[1])]
         scenario, hops_k = runs.relock_scenario(card_path, parameters, 8, 15, shifts)
         jobs.append((scenario, folder / "relock", f"shift{k}"))
-    for result in deck.run_all(jobs, built):
+    results = deck.run_all(jobs, built)
+    for result in results:
         figures.append(runs.relock_figures(result, hops, targets))
 
     for k, run in enumerate(figures):
@@ -58,12 +59,129 @@ def relock(card_path, parameters, folder, built):
               file=sys.stderr)
     up = [run[0] for run in figures]
     down = [run[1] for run in figures]
+
+    # LOCK after each release, a lower bound where it did not rise before the next hop
+    locks = []
+    for k, result in enumerate([first] + results):
+        for name, (seconds, rose) in zip(("8 to 15", "15 to 8"), runs.lock_after_hops(result, hops)):
+            locks.append(seconds)
+            if rose:
+                print(f"model: restart shifted by {k}/{runs.SWEEP}, hop {name}: LOCK "
+                      f"{seconds * 1e6:.3f} us after the release", file=sys.stderr)
+            else:
+                print(f"model: restart shifted by {k}/{runs.SWEEP}, hop {name}: LOCK did not rise "
+                      f"within {seconds * 1e6:.3f} us of the release, printed as a lower bound",
+                      file=sys.stderr)
     return {
         "relock_up_us": response.worst([f["relock_s"] for f in up]) * 1e6,
         "relock_down_us": response.worst([f["relock_s"] for f in down]) * 1e6,
         "overshoot_up_pct": response.worst([f["overshoot_pct"] for f in up]),
         "overshoot_down_pct": response.worst([f["overshoot_pct"] for f in down]),
+        "lock_after_hop_us": response.worst(locks) * 1e6,
     }
+
+
+def step(card_path, parameters, folder, built):
+    """Release the right entry at N = 8 and 15 with a first error of one output period plus 1 ns
+    of each sign; print each run's overshoot and settling and return them by name."""
+    folder = folder / "step"
+    cases = [(n, sign) for n in (8, 15) for sign in (1, -1)]
+    targets = {(n, sign): sign * runs.step_error(n) for n, sign in cases}
+
+    # find each N's release and restart error
+    jobs = [(runs.step_scenario(card_path, parameters, n), folder, f"n{n}_restart") for n in (8, 15)]
+    restarts = {n: runs.first_error(result) for n, result in zip((8, 15), deck.run_all(jobs, built))}
+
+    # move REF until the first error is the target; the P-path acts before a late DIV edge
+    tried = {case: [(0.0, restarts[case[0]][2])] for case in cases}
+    moves = {}
+    for _ in range(runs.STEP_TRIES):
+        open_cases = [case for case in cases
+                      if abs(tried[case][-1][1] - targets[case]) > runs.STEP_TOLERANCE]
+        if not open_cases:
+            break
+        jobs = []
+        for n, sign in open_cases:
+            moves[(n, sign)] = runs.next_move(tried[(n, sign)], targets[(n, sign)])
+            after = restarts[n][1]
+            scenario = runs.step_scenario(card_path, parameters, n, stop=after + 2 * runs.T_REF,
+                                          after=after, move=moves[(n, sign)])
+            jobs.append((scenario, folder, f"{step_name(n, sign)}_try{len(tried[(n, sign)])}"))
+        for case, result in zip(open_cases, deck.run_all(jobs, built)):
+            release, _, error = runs.first_error(result)
+            if abs(release - restarts[case[0]][0]) > 0.5 * runs.T_REF:
+                raise ValueError(f"N = {case[0]}: the release moved with REF")
+            tried[case].append((moves[case], error))
+    missed = [case for case in cases if abs(tried[case][-1][1] - targets[case]) > runs.STEP_TOLERANCE]
+    if missed:
+        raise ValueError(f"no REF move gave the first error within {runs.STEP_TOLERANCE * 1e12:.0f} ps "
+                         f"in {runs.STEP_TRIES} tries at " + ", ".join(f"N = {n}, sign {s:+d}" for n, s in missed))
+
+    # run each case until it has settled
+    jobs = []
+    for n, sign in cases:
+        release, after, _ = restarts[n]
+        scenario = runs.step_scenario(card_path, parameters, n, stop=release + runs.STEP_RUN,
+                                      after=after, move=tried[(n, sign)][-1][0])
+        jobs.append((scenario, folder, step_name(n, sign)))
+    figures = {}
+    for (n, sign), result in zip(cases, deck.run_all(jobs, built)):
+        release, _, error = runs.first_error(result)
+        moved = abs(release - restarts[n][0]) > 0.5 * runs.T_REF
+        if moved or abs(error - targets[(n, sign)]) > runs.STEP_TOLERANCE:
+            raise ValueError(f"N = {n}: the settling run started from {error * 1e12:.0f} ps, not the "
+                             f"{targets[(n, sign)] * 1e12:.0f} ps of its trial runs")
+        band, _, _ = deck.settle_codes(parameters, n)
+        run = runs.step_figures(result, band)
+        name = step_name(n, sign)
+        figures[f"step_overshoot_{name}_lsb"] = run["overshoot_lsb"]
+        figures[f"step_settle_{name}_us"] = run["settle_s"] * 1e6
+        print(f"model: phase step at N = {n}, first error {error * 1e12:.0f} ps: fine code locked at "
+              f"{run['locked']:g}, overshoot {run['overshoot_lsb']:g} codes, phase inside "
+              f"{runs.LOCK_BOUND * 1e12:.0f} ps {run['settle_s'] * 1e6:.3f} us after the release",
+              file=sys.stderr)
+        for failure in run["failures"]:
+            print(f"model: phase step at N = {n}, first error {error * 1e12:.0f} ps: {failure}; "
+                  f"overshoot printed as {run['overshoot_lsb']:g} codes", file=sys.stderr)
+    return figures
+
+
+def step_name(n, sign):
+    """Return a phase step run's name: the first error's sign as the way it drives the fine code."""
+    return f"n{n}_{'up' if sign > 0 else 'down'}"
+
+
+def stale(card_path, parameters, folder, built):
+    """Hop onto entries near either end of N's band with the true code above or below, at
+    N = 8 and 15 for each offset; return each run's relock time by name."""
+    cases = [(offset, n, position, side) for offset in runs.STALE_OFFSETS for n in (15, 8)
+             for position in runs.STALE_FINE for side in runs.STALE_SIDES]
+    jobs, hops, names = [], [], []
+    for offset, n, position, side in cases:
+        other = 8 if n == 15 else 15
+        scenario, hop, _ = runs.stale_scenario(card_path, parameters, n, other, runs.STALE_FINE[position],
+                                               runs.STALE_SIDES[side] * offset)
+        run = f"n{n}_{position}_{side}"
+        names.append(f"{stale_name(offset)}_{run}_us")
+        jobs.append((scenario, folder / "stale", f"{offset * 1000:.0f}_{run}"))
+        hops.append(hop)
+    figures = {}
+    for name, hop, result in zip(names, hops, deck.run_all(jobs, built)):
+        seconds, settled = runs.stale_figures(result, hop)
+        figures[name] = seconds * 1e6
+        if settled:
+            print(f"model: {name[:-3]}: phase inside {runs.LOCK_BOUND * 1e12:.0f} ps {seconds * 1e6:.3f} us "
+                  f"after the hop", file=sys.stderr)
+        else:
+            print(f"model: {name[:-3]}: the phase error did not stay inside {runs.LOCK_BOUND * 1e12:.0f} ps "
+                  f"before the run's end; its {seconds * 1e6:.3f} us after the hop stand as the figure",
+                  file=sys.stderr)
+    return figures
+
+
+def stale_name(offset):
+    """Return the figure name of the stale entries OFFSET off: the row's for the first offset."""
+    return "relock_stale" if offset == runs.STALE_OFFSETS[0] else f"relock_stale_{offset * 100:.0f}pct"
 
 
 def coldstart(card_path, parameters, folder, built):
@@ -87,16 +205,25 @@ def coldstart(card_path, parameters, folder, built):
     return figures
 
 
+def timed(name, function, *arguments):
+    """Run one group of scenarios and report its CPU seconds on stderr."""
+    before = spice.cpu_minutes()
+    figures = function(*arguments)
+    print(f"model: {name} took {(spice.cpu_minutes() - before) * 60:.0f} CPU-s", file=sys.stderr)
+    return figures
+
+
 def model_figures(card_path, folder, built):
     """Run the model bench's scenarios on a card and print their figures."""
     parameters = card.read_card(card_path)
     folder = pathlib.Path(folder)
+    arguments = (card_path, parameters, folder, built)
 
     gains = runs.gains(parameters)
     for n, g in gains.items():
         print(f"g_n{n} = {g:.4g}")
 
-    steps = bandwidth(card_path, parameters, folder, built)
+    steps = timed("the bandwidth runs", bandwidth, *arguments)
     print(f"bw_step_ps = {runs.STEP * 1e12:.4g}")
     for n in (8, 15):
         print(f"dither_n{n}_ps = {steps[n]['dither_s'] * 1e12:.4g}")
@@ -104,10 +231,27 @@ def model_figures(card_path, folder, built):
         print(f"bw_n{n}_mhz = {steps[n]['bw_hz'] / 1e6:.4g}")
         print(f"peak_n{n}_db = {steps[n]['peak_db']:.4g}")
 
-    for name, value in relock(card_path, parameters, folder, built).items():
+    for name, value in timed("the relock runs", relock, *arguments).items():
         print(f"{name} = {value:.4g}")
 
-    cold = coldstart(card_path, parameters, folder, built)
+    # phase steps at the right code
+    phase_steps = timed("the phase step runs", step, *arguments)
+    for name, value in phase_steps.items():
+        print(f"{name} = {value:.4g}")
+    overshoots = [value for name, value in phase_steps.items() if name.endswith("_lsb")]
+    settling = [value for name, value in phase_steps.items() if name.endswith("_us")]
+    print(f"step_overshoot_lsb = {response.worst(overshoots):.4g}")
+    print(f"step_settle_us = {response.worst(settling):.4g}")
+
+    # relock from stale entries
+    entries = timed("the stale entry runs", stale, *arguments)
+    for name, value in entries.items():
+        print(f"{name} = {value:.4g}")
+    for offset in runs.STALE_OFFSETS:
+        values = [value for name, value in entries.items() if name.startswith(f"{stale_name(offset)}_n")]
+        print(f"{stale_name(offset)}_us = {response.worst(values):.4g}")
+
+    cold = timed("the cold starts", coldstart, *arguments)
     for n in (8, 15):
         print(f"coldstart_n{n}_us = {cold[n]['coldstart_s'] * 1e6:.4g}")
     print(f"coldstart_us = {response.worst([cold[n]['coldstart_s'] for n in (8, 15)]) * 1e6:.4g}")

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from doorail.measure import _positive, _series
+from doorail.measure import _increasing, _positive, _series
 
 
 # step response
@@ -96,6 +96,73 @@ def settling_time(times, errors, start, bound, after=20):
         raise ValueError(f"only {times.size - first} cycles inside {bound * 1e12:.0f} ps at the end "
                          f"of the run; {after} are needed to say it stays there")
     return float(times[first] - start)
+
+
+def settling_bound(times, errors, start, bound, end, after=20):
+    """Return the settling time as settling_time reads it and True, or, where the error is not
+    inside BOUND for AFTER cycles at the end, END - START and False.
+
+    END - START is the run's length from START: it stands as the figure of a run that never
+    showed its settling, so that such a run fails and is never dropped."""
+    times = _series("REF edge times", times, 2)
+    errors = _series("phase errors", errors, 2)
+    if times.size != errors.size:
+        raise ValueError(f"{times.size} REF edges but {errors.size} phase errors")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("REF edge times are not strictly increasing")
+    bound = _positive("bound", bound)
+    try:
+        start, end = float(start), float(end)
+    except (TypeError, ValueError):
+        raise ValueError("the start and the end must be numbers") from None
+    if not (math.isfinite(start) and math.isfinite(end)) or end < times[-1] or start >= end:
+        raise ValueError(f"a run from {start} to {end} s does not hold its REF edges")
+    kept = times >= start
+    if not np.any(kept):
+        raise ValueError("no REF edge after the start")
+    outside = np.flatnonzero(np.abs(errors[kept]) > bound)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if np.count_nonzero(kept) - first < after:
+        return end - start, False
+    return float(times[kept][first] - start), True
+
+
+# fine code after a step
+
+def locked_code(times, codes, window):
+    """Return the median of CODES over the last WINDOW seconds, and how far the median of that
+    window's second half lies from its first half's, which shows a code still on the move."""
+    times = _increasing("code sample times", times, 2)
+    codes = _series("fine codes", codes, 2)
+    if times.size != codes.size:
+        raise ValueError(f"{times.size} sample times but {codes.size} fine codes")
+    window = _positive("window", window)
+    if times[-1] - times[0] < window:
+        raise ValueError(f"the codes span {(times[-1] - times[0]) * 1e6:.3f} us, less than the "
+                         f"{window * 1e6:.3f} us window")
+    last = codes[times >= times[-1] - window]
+    if last.size < 4:
+        raise ValueError(f"only {last.size} fine codes in the last {window * 1e6:.3f} us")
+    half = last.size // 2
+    drift = abs(float(np.median(last[half:])) - float(np.median(last[:half])))
+    return float(np.median(last)), drift
+
+
+def code_overshoot(codes, locked, direction):
+    """Return how far CODES run past LOCKED, in codes: the highest code less LOCKED where the step
+    drives the code up (DIRECTION +1), LOCKED less the lowest where it drives it down (-1)."""
+    codes = _series("fine codes", codes, 1)
+    try:
+        locked = float(locked)
+    except (TypeError, ValueError):
+        raise ValueError("the locked code must be a number") from None
+    if not math.isfinite(locked):
+        raise ValueError(f"a locked code of {locked} cannot be measured")
+    if direction == 1:
+        return float(codes.max() - locked)
+    if direction == -1:
+        return float(locked - codes.min())
+    raise ValueError(f"direction {direction!r} is neither +1 (up) nor -1 (down)")
 
 
 def overshoot(edges, target, start):

@@ -22,15 +22,17 @@ def bench():
 
 
 class Recorded:
-    """Nets given as lists of (time, value), read the way deck.Result reads them."""
+    """Nets given as lists of (time, value), read the way deck.Result reads them; a phase error
+    of NaN stands for a REF edge with no DIV edge near it."""
 
-    def __init__(self, nets, errors=None, end=100 * T):
+    def __init__(self, nets, errors=None, end=100 * T, waves=None, vdd=None):
         self.nets = {name: (np.array([t for t, _ in changes], dtype=float),
                             np.array([v for _, v in changes], dtype=int))
                      for name, changes in nets.items()}
         self.errors = errors
         self.end = end
-        self.scenario = types.SimpleNamespace(reference=deck.Reference())
+        self.waves = waves or {}
+        self.scenario = types.SimpleNamespace(reference=deck.Reference(), vdd=vdd)
 
     def level(self, net, times):
         return deck.level_at(self.nets[net], times)
@@ -48,10 +50,13 @@ class Recorded:
     def fine(self, times):
         return sum((1 - self.level(f"FINEB{k}", times)) << k for k in range(12))
 
-    def phase_errors(self, start=0.0):
+    def phase_errors(self, start=0.0, unpaired=None):
         t, error = self.errors
         keep = t >= start
-        return t[keep], error[keep]
+        t, error = t[keep], error[keep]
+        if unpaired is not None:
+            return t, np.where(np.isnan(error), unpaired, error)
+        return t[~np.isnan(error)], error[~np.isnan(error)]
 
 
 def codes(band_changes, fine=2048):
@@ -288,3 +293,262 @@ def test_a_failed_run_helper_stops_the_bench(monkeypatch):
     monkeypatch.setattr(logic, "execute", broken)
     with pytest.raises(RuntimeError, match="broke"):
         logic.execute_all([queued("one", 1e-6, logic.STEP), queued("two", 2e-6, logic.STEP)], None, None)
+
+
+def ref_net(cycles):
+    return [(0.0, 0)] + [edge for k in range(1, cycles + 1) for edge in ((k * T, 1), ((k + 0.5) * T, 0))]
+
+
+def phase_run(frequencies):
+    """Return a run whose ring runs at FREQUENCIES[j] over [jT, (j+1)T], with REF rising at every kT."""
+    times = np.arange(len(frequencies) + 1) * T
+    phase = np.r_[0.0, np.cumsum(np.array(frequencies) * T)]
+    return Recorded({"REF": ref_net(len(frequencies))}, waves={"time": times, "v(PH)": phase},
+                    end=len(frequencies) * T)
+
+
+@pytest.mark.parametrize("fast, slow", [(4, 7), (7, 4)])
+def test_single_cycle_frequency_errors_sit_on_their_cycles(fast, slow):
+    logic = bench()
+    target = 8 / T
+    frequencies = [target] * 10
+    frequencies[fast] = 1.05 * target
+    frequencies[slow] = 0.93 * target
+    starts, errors = logic.cycle_frequency_errors(phase_run(frequencies), T, 10 * T, target)
+    assert [round(t / T) for t in starts] == list(range(1, 10))
+    assert errors[fast - 1] == pytest.approx(0.05, abs=1e-9)
+    assert errors[slow - 1] == pytest.approx(-0.07, abs=1e-9)
+    assert logic.largest(errors) == pytest.approx(-0.07, abs=1e-9)
+    assert logic.largest(-errors) == pytest.approx(0.07, abs=1e-9)
+
+
+def test_single_cycle_errors_need_a_readable_phase():
+    logic = bench()
+    target = 8 / T
+    good = phase_run([target] * 6)
+    with pytest.raises(ValueError, match="no ring phase"):
+        logic.cycle_frequency_errors(Recorded({"REF": ref_net(6)}), T, 6 * T, target)
+    back = phase_run([target] * 6)
+    back.waves["v(PH)"][3] -= 10.0
+    with pytest.raises(ValueError, match="goes back"):
+        logic.cycle_frequency_errors(back, T, 6 * T, target)
+    broken = phase_run([target] * 6)
+    broken.waves["v(PH)"][2] = np.nan
+    with pytest.raises(ValueError, match="garbled"):
+        logic.cycle_frequency_errors(broken, T, 6 * T, target)
+    with pytest.raises(ValueError, match="fewer than two"):
+        logic.cycle_frequency_errors(good, 3.5 * T, 4.5 * T, target)
+    short = phase_run([target] * 6)
+    short.waves = {"time": short.waves["time"][:4], "v(PH)": short.waves["v(PH)"][:4]}
+    with pytest.raises(ValueError, match="outside"):
+        logic.cycle_frequency_errors(short, T, 6 * T, target)
+
+
+def test_the_largest_needs_values():
+    logic = bench()
+    assert logic.largest([0.2, -0.3, 0.1]) == pytest.approx(-0.3)
+    assert logic.largest([-0.2, 0.3, -0.1]) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        logic.largest([])
+
+
+def error_run(errors):
+    times = np.arange(1, len(errors) + 1) * T
+    return Recorded({}, errors=(times, np.array(errors, dtype=float)))
+
+
+def test_the_phase_error_is_back_inside_after_its_last_excursion():
+    logic = bench()
+    run = error_run([5e-9, 300e-12, 100e-12, -250e-12, 50e-12, 20e-12, 10e-12])
+    assert logic.back_inside(run, 0.5 * T, 200e-12) == pytest.approx(4.5 * T)
+    assert logic.back_inside(run, 4.5 * T, 200e-12) == 0.0
+    assert math.isinf(logic.back_inside(error_run([10e-12, 20e-12, 300e-12]), 0.0, 200e-12))
+
+
+def test_an_edge_without_div_counts_as_outside():
+    logic = bench()
+    run = error_run([10e-12, 20e-12, np.nan, 10e-12, 5e-12])
+    assert logic.back_inside(run, 0.5 * T, 200e-12) == pytest.approx(3.5 * T)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_unwrapped_errors_read_past_half_a_period(sign):
+    logic = bench()
+    wrapped = sign * np.array([10e-9, 14e-9, 17.25e-9 - T, 21.25e-9 - T, 12e-9])
+    _, unwrapped = logic.unwrapped_errors(error_run(wrapped), 0.0)
+    assert unwrapped == pytest.approx(sign * np.array([10e-9, 14e-9, 17.25e-9, 21.25e-9, 12e-9]))
+    assert logic.largest(unwrapped) == pytest.approx(sign * 21.25e-9)
+
+
+def lock_run(errors, lock):
+    times = np.arange(1, len(errors) + 1) * T
+    return Recorded({"LOCK": lock}, errors=(times, np.array(errors, dtype=float)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_is_timed_from_each_quarter_period_crossing(order):
+    logic = bench()
+    quarter = 0.25 * T
+    inside, beyond = [10e-12] * 3, [quarter + 1e-9] * 4
+    if order == 1:
+        # LOCK falls 1.5 periods into the first stretch and rises in the quiet between them
+        errors = inside + beyond + inside + beyond + inside
+        lock = [(0.0, 1), (5.5 * T, 0), (9.5 * T, 1)]
+        expected = [(4, 7, 1.5, 0), (11, 14, math.inf, 2)]
+    else:
+        errors = inside + [-e for e in beyond] + inside + beyond + inside
+        lock = [(0.0, 1), (12.5 * T, 0)]
+        expected = [(4, 7, 8.5, 2), (11, 14, 1.5, 0)]
+    found = logic.quarter_period_losses(lock_run(errors, lock), 0.5 * T, 1.5 * T)
+    assert [(round(a / T), round(b / T)) for a, b, _, _ in found] == [e[:2] for e in expected]
+    for (_, _, delay, held), (_, _, want, count) in zip(found, expected):
+        assert delay / T == pytest.approx(want)
+        assert held == count
+
+
+def test_lock_already_low_at_the_crossing_counts_at_once():
+    logic = bench()
+    errors = [10e-12, 10e-9, 12e-9, np.nan, 10e-12]
+    found = logic.quarter_period_losses(lock_run(errors, [(0.0, 1), (1.5 * T, 0)]), 0.5 * T, 2 * T)
+    assert len(found) == 1
+    assert round(found[0][0] / T) == 2 and round(found[0][1] / T) == 4
+    assert found[0][2] == 0.0
+
+
+def test_no_crossing_finds_nothing_and_no_errors_fail():
+    logic = bench()
+    assert logic.quarter_period_losses(lock_run([10e-12] * 5, [(0.0, 1)]), 0.0, T) == []
+    with pytest.raises(ValueError):
+        logic.quarter_period_losses(lock_run([], [(0.0, 1)]), 0.0, T)
+    with pytest.raises(ValueError):
+        logic.back_inside(error_run([10e-12]), 0.0, 200e-12)
+
+
+def test_lock_after_each_release():
+    logic = bench()
+    hops = [(10 * T, 15), (40 * T, 8)]
+    nets = {"RSTB": [(0.0, 1), (10.5 * T, 0), (12 * T, 1), (40.5 * T, 0), (42 * T, 1)],
+            "LOCK": [(0.0, 1), (10.5 * T, 0), (17 * T, 1), (40.5 * T, 0), (75 * T, 1)]}
+    delays = logic.release_to_lock(Recorded(nets, end=70 * T), hops)
+    assert delays[0] == pytest.approx(5 * T)
+    assert delays[1] is None
+    assert logic.release_to_lock(Recorded(nets, end=80 * T), hops)[1] == pytest.approx(33 * T)
+    assert logic.delays_text([5e-6, None, math.nan]) == "5.00, none, no release"
+    nets["RSTB"] = [(0.0, 1), (10.5 * T, 0), (12 * T, 1)]
+    delays = logic.release_to_lock(Recorded(nets, end=80 * T), hops)
+    assert delays[0] == pytest.approx(5 * T) and math.isnan(delays[1])
+
+
+def read_nets(value, unknown=None):
+    return {f"RDATA{k}": [(0.0, -1 if k == unknown else (value >> k) & 1)] for k in range(16)}
+
+
+def test_read_data_is_taken_bit_by_bit():
+    logic = bench()
+    assert logic.read_data(Recorded(read_nets(0x8123)), 5 * T) == 0x8123
+    assert logic.read_data(Recorded(read_nets(0x0001)), 5 * T) == 1
+    with pytest.raises(ValueError, match="unknown"):
+        logic.read_data(Recorded(read_nets(0x8123, unknown=4)), 5 * T)
+    with pytest.raises(KeyError):
+        logic.read_data(Recorded({}), 5 * T)
+
+
+def test_a_stored_entry_is_decoded_from_its_two_registers():
+    logic = bench()
+    assert logic.stored_entry(5 << 12 | 743, 1 << 15 | 11 << 8 | 0x80) == (True, 5, 743.5, 11)
+    assert logic.stored_entry(15 << 12 | 4095, 0x00FF)[:3] == (False, 15, 4095 + 255 / 256)
+    with pytest.raises(ValueError):
+        logic.stored_entry(1 << 16, 0)
+    with pytest.raises(ValueError):
+        logic.stored_entry(0, -1)
+
+
+def test_an_entry_error_reads_the_card_at_its_supply():
+    logic = bench()
+    made = logic.Bench(logic.CARD)
+    band, fine = made.codes(15, f_ref=1.005 * deck.F_REF)
+    assert made.entry_error(15, band, fine, deck.F_REF) == pytest.approx(0.005, abs=1e-5)
+    band, fine = made.codes(8)
+    assert made.entry_error(8, band, fine, deck.F_REF) == pytest.approx(0.0, abs=1e-6)
+
+    # a higher supply runs the same code fast, a lower one slow
+    assert made.entry_error(8, band, fine, deck.F_REF, vdd=made.vdd + 0.02) > 0.01
+    assert made.entry_error(8, band, fine, deck.F_REF, vdd=made.vdd - 0.02) < -0.01
+    with pytest.raises(ValueError):
+        made.entry_error(8, band, 5000, deck.F_REF)
+    with pytest.raises(ValueError):
+        made.entry_error(8, 16, 100, deck.F_REF)
+
+
+def test_a_tracking_ramp_takes_the_code_past_its_threshold():
+    logic = bench()
+    made = logic.Bench(logic.CARD)
+    for n, band, side in ((8, 0, 1), (15, 5, -1)):
+        run = made.tracking_run("track", n, band, side, [])
+        (_, low), (_, high) = run.after_lock["VDD"]
+        start = run.scenario.preload[n][1]
+        target = made.frequency(band, start)
+        moved = logic.card.fine_for(made.p, band, target, high) - start
+        assert moved == pytest.approx(60 * side, abs=1)
+        assert low == made.vdd and logic.SUPPLY[0] <= high <= logic.SUPPLY[1]
+
+
+def test_supply_is_read_from_a_constant_or_a_waveform():
+    logic = bench()
+    assert logic.supply_at(Recorded({}).scenario, 1e-6, 1.2) == 1.2
+    assert logic.supply_at(Recorded({}, vdd=1.25).scenario, 1e-6, 1.2) == 1.25
+    ramp = Recorded({}, vdd=[(2e-6, 1.22), (0.0, 1.2), (1e-6, 1.2)]).scenario
+    assert logic.supply_at(ramp, 1.5e-6, 1.0) == pytest.approx(1.21)
+    assert logic.supply_at(ramp, 9e-6, 1.0) == pytest.approx(1.22)
+    with pytest.raises(ValueError):
+        logic.check_supply([(0.0, 1.2), (1e-6, 1.27)])
+    assert logic.check_supply([(0.0, 1.14), (1e-6, 1.26)])
+
+
+def test_a_register_access_lands_on_the_next_ref_edge():
+    logic = bench()
+    scenario = types.SimpleNamespace(reference=deck.Reference())
+    first = deck.Reference().first
+    assert logic.access_edge(scenario, 3 * T) == pytest.approx(first + 3 * T)
+    assert logic.access_edge(scenario, first + 3 * T - 1e-12) == pytest.approx(first + 3 * T)
+    assert logic.access_edge(scenario, first + 3 * T + 1e-12) == pytest.approx(first + 4 * T)
+
+
+def test_refused_writes_each_break_one_rule_and_a_good_write_follows():
+    logic = bench()
+    made = logic.Bench(logic.CARD)
+    accesses = made.refusals(10e-6)
+    assert [round((b[0] - a[0]) / T) for a, b in zip(accesses, accesses[1:])] == [4] * (len(accesses) - 1)
+
+    # after the two N writes every refused write has a good write before the next one
+    writes = [kind for *_, kind in accesses if kind != "read"]
+    assert writes[:3] == ["refused", "refused", "accepted"] and writes[-1] == "accepted"
+    assert all(writes[k - 1] == "accepted" for k in range(3, len(writes)) if writes[k] == "refused")
+
+    # each refused value breaks exactly one rule
+    registers = logic.cosim.REGISTERS
+    refused = {label: (address, data) for _, label, address, data, kind in accesses if kind == "refused"}
+    address, gears = refused["GEARS with hop above acquisition"]
+    acquisition, hop, lock, run = gears & 15, gears >> 4 & 15, gears >> 8 & 15, gears >> 12
+    assert address == registers["GEARS"] and hop > acquisition
+    assert lock <= acquisition <= 13 and lock <= hop and 9 <= run <= 15
+    assert refused["ACSC_RESET 0"] == (registers["ACSC_RESET"], 0)
+    address, ip = refused["IP with bit 6 set"]
+    assert address == registers["IP"] and ip & 0xF880 == 0 and ip & 0x40
+    assert refused["STATUS"][0] == registers["STATUS"]
+    assert (refused["N = 5"][1], refused["N = 16"][1]) == (5, 16)
+
+
+def test_the_analysis_time_is_read_once_from_the_log():
+    logic = bench()
+    assert logic.analysis_seconds("x\nTotal analysis time (seconds) = 9.05521\nNote: done\n") == pytest.approx(9.05521)
+    with pytest.raises(ValueError, match="0 times"):
+        logic.analysis_seconds("Note: done\n")
+    with pytest.raises(ValueError, match="2 times"):
+        logic.analysis_seconds("Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        logic.analysis_seconds("Total analysis time (seconds) = 1.2.3\n")
+    text = logic.with_cost("* deck\n.control\nrun\n.endc\n.end\n")
+    assert text.splitlines()[3:5] == ["rusage time", ".endc"]
+    with pytest.raises(ValueError):
+        logic.with_cost("* deck\n.end\n")

@@ -139,3 +139,92 @@ def test_worst_takes_the_larger_in_both_orders():
         response.worst([])
     with pytest.raises(ValueError):
         response.worst([1.0, float("nan")])
+
+
+def test_settling_bound_reads_as_settling_time_where_it_settles():
+    t = np.arange(60) / F_REF
+    errors = np.full(60, 20e-12)
+    errors[:10] = 800e-12
+    errors[14] = -250e-12
+    end = t[-1] + 1 / F_REF
+    assert response.settling_bound(t, errors, 0.0, 200e-12, end) == (pytest.approx(t[15]), True)
+    assert response.settling_bound(t, errors, t[2], 200e-12, end) == (pytest.approx(t[15] - t[2]), True)
+
+
+def test_settling_bound_gives_the_run_length_where_it_never_settles():
+    t = np.arange(60) / F_REF
+    errors = np.full(60, 20e-12)
+    errors[50] = 300e-12
+    end = t[-1] + 1 / F_REF
+    assert response.settling_bound(t, errors, t[5], 200e-12, end) == (pytest.approx(end - t[5]), False)
+    errors[50] = -300e-12
+    assert response.settling_bound(t, errors, t[5], 200e-12, end) == (pytest.approx(end - t[5]), False)
+
+
+def test_settling_bound_refuses_garbled_input():
+    t = np.arange(30) / F_REF
+    errors = np.zeros(30)
+    with pytest.raises(ValueError):
+        response.settling_bound(t[:-1], errors, 0.0, 200e-12, 1e-6)
+    with pytest.raises(ValueError):
+        response.settling_bound(t[::-1], errors, 0.0, 200e-12, 1e-6)
+    with pytest.raises(ValueError):
+        response.settling_bound(t, errors, 0.0, 200e-12, t[-2])
+    with pytest.raises(ValueError):
+        response.settling_bound(t, errors, 0.0, 200e-12, "end")
+    with pytest.raises(ValueError):
+        response.settling_bound(t, np.r_[errors[:-1], np.nan], 0.0, 200e-12, 1e-6)
+    with pytest.raises(ValueError):
+        response.settling_bound(t, errors, 2e-6, 200e-12, 3e-6)
+
+
+def test_locked_code_is_the_median_of_the_last_window():
+    # 64 cycles: a climb to 1115, then 1105 with 1106 on every fourth cycle
+    t = np.arange(64) / F_REF
+    codes = np.r_[1100 + 3 * np.arange(6), np.full(58, 1105)]
+    codes[8::4] = 1106
+    locked, drift = response.locked_code(t, codes, 1e-6)
+    assert locked == 1105 and drift == 0
+
+
+def test_locked_code_shows_a_code_still_moving():
+    t = np.arange(64) / F_REF
+    locked, drift = response.locked_code(t, 1000 + np.arange(64) // 2, 1e-6)
+    assert drift == pytest.approx(8, abs=1)
+    locked, drift = response.locked_code(t, 1000 - np.arange(64) // 2, 1e-6)
+    assert drift == pytest.approx(8, abs=1)
+
+
+def test_locked_code_refuses_garbled_input():
+    t = np.arange(64) / F_REF
+    with pytest.raises(ValueError):
+        response.locked_code(t[:10], np.full(10, 1100), 1e-6)
+    with pytest.raises(ValueError):
+        response.locked_code(t, np.full(63, 1100), 1e-6)
+    with pytest.raises(ValueError):
+        response.locked_code(t[::-1], np.full(64, 1100), 1e-6)
+    with pytest.raises(ValueError):
+        response.locked_code(t, np.r_[np.full(63, 1100), np.nan], 1e-6)
+    with pytest.raises(ValueError):
+        response.locked_code(t, np.full(64, 1100), 0)
+
+
+def test_code_overshoot_takes_the_side_of_the_step():
+    # a peak 15 codes above and a trough 5 below the locked 1105, in both orders
+    for codes in ([1100, 1120, 1100, 1105], [1100, 1105, 1120, 1105], [1120, 1100, 1105]):
+        assert response.code_overshoot(codes, 1105, 1) == 15
+        assert response.code_overshoot(codes, 1105, -1) == 5
+    assert response.code_overshoot([1105, 1106, 1105], 1105.5, 1) == 0.5
+
+
+def test_code_overshoot_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        response.code_overshoot([1100, 1105], 1105, 0)
+    with pytest.raises(ValueError):
+        response.code_overshoot([1100, 1105], 1105, "up")
+    with pytest.raises(ValueError):
+        response.code_overshoot([], 1105, 1)
+    with pytest.raises(ValueError):
+        response.code_overshoot([1100, 1105], float("nan"), 1)
+    with pytest.raises(ValueError):
+        response.code_overshoot("1100 1105", 1105, 1)

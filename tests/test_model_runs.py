@@ -160,3 +160,252 @@ def test_the_release_ignores_rstb_before_the_logic_clocks_its_reset():
     assert runs.logic_releases(result, edges) == pytest.approx([60e-9])
     nets["RSTB"] = (np.array([0.0, 1e-12, 10.1e-9]), np.array([2, 1, 0]))
     assert runs.logic_releases(result, edges).size == 0
+
+
+# LOCK after a hop
+
+def test_lock_after_each_release_in_hop_order():
+    rstb = net((0.05e-6, 1), (2.1e-6, 0), (2.4e-6, 1), (5.1e-6, 0), (5.3e-6, 1))
+    ref = np.arange(300) * T_REF
+    for first, second in ((3.9e-6, 6.5e-6), (4.4e-6, 6.0e-6)):
+        lock = net((first, 1), (5.05e-6, 0), (second, 1))
+        result = Recorded(ref, np.zeros(300), {"RSTB": rstb, "LOCK": lock}, end=8e-6)
+        figures = runs.lock_after_hops(result, [2.0e-6, 5.0e-6])
+        assert figures == [(pytest.approx(first - 2.4e-6), True), (pytest.approx(second - 5.3e-6), True)]
+
+
+def test_lock_that_does_not_rise_gives_a_lower_bound():
+    rstb = net((0.05e-6, 1), (2.1e-6, 0), (2.4e-6, 1), (5.1e-6, 0), (5.3e-6, 1))
+    ref = np.arange(300) * T_REF
+
+    # LOCK rises after the second hop's request but before its release: neither hop counts it
+    late = Recorded(ref, np.zeros(300), {"RSTB": rstb, "LOCK": net((5.2e-6, 1))}, end=8e-6)
+    assert runs.lock_after_hops(late, [2.0e-6, 5.0e-6]) == [(pytest.approx(2.6e-6), False),
+                                                             (pytest.approx(2.7e-6), False)]
+
+    # LOCK high from before the first hop and never cleared
+    stuck = Recorded(ref, np.zeros(300), {"RSTB": rstb, "LOCK": net((1.5e-6, 1))}, end=8e-6)
+    assert [rose for _, rose in runs.lock_after_hops(stuck, [2.0e-6, 5.0e-6])] == [False, False]
+
+
+def test_lock_after_hops_refuses_a_garbled_run():
+    ref = np.arange(300) * T_REF
+    rstb = net((0.05e-6, 1), (2.1e-6, 0), (2.4e-6, 1))
+    with pytest.raises(ValueError, match="LOCK"):
+        runs.lock_after_hops(Recorded(ref, np.zeros(300), {"RSTB": rstb}), [2.0e-6])
+    twice = net((0.05e-6, 1), (2.1e-6, 0), (2.4e-6, 1), (2.6e-6, 0), (2.8e-6, 1))
+    with pytest.raises(ValueError, match="2 releases"):
+        runs.lock_after_hops(Recorded(ref, np.zeros(300), {"RSTB": twice, "LOCK": net()}), [2.0e-6])
+    with pytest.raises(ValueError, match="0 releases"):
+        runs.lock_after_hops(Recorded(ref, np.zeros(300), {"RSTB": net((0.05e-6, 1)), "LOCK": net()}), [2.0e-6])
+
+
+# phase step at the right code
+
+def test_step_error_is_one_output_period_plus_the_step():
+    assert runs.step_error(8) == pytest.approx(1 / 256e6 + 1e-9)
+    assert runs.step_error(15) == pytest.approx(1 / 480e6 + 1e-9)
+
+
+def test_next_move_finds_the_move_of_a_known_line():
+    # error = natural - move with the P-path taking back 11 % of a late edge's error
+    def error(move, natural=-2.7e-9):
+        open_loop = natural - move
+        return open_loop * (0.89 if open_loop > 0 else 1.0)
+
+    target = 4.9e-9
+    tried = [(0.0, error(0.0))]
+    first = runs.next_move(tried, target)
+    assert first == pytest.approx(-2.7e-9 - target)
+    tried.append((first, error(first)))
+    for _ in range(3):
+        tried.append((runs.next_move(tried, target), 0.0))
+        tried[-1] = (tried[-1][0], error(tried[-1][0]))
+    assert tried[-1][1] == pytest.approx(target, abs=1e-12)
+    assert runs.next_move([(0.0, error(0.0))], -target) == pytest.approx(-2.7e-9 + target)
+
+
+def test_next_move_refuses_a_wrong_slope_or_no_run():
+    with pytest.raises(ValueError):
+        runs.next_move([], 1e-9)
+    with pytest.raises(ValueError, match="grows"):
+        runs.next_move([(0.0, 0.0), (1e-9, 1e-9)], 2e-9)
+
+
+def code_nets(prefix, bits, times, codes):
+    """Return active-low nets of BITS bits holding CODES from TIMES on, CODES[0] from time zero."""
+    nets = {}
+    for k in range(bits):
+        values = [1 - ((int(code) >> k) & 1) for code in codes]
+        nets[f"{prefix}{k}"] = (np.r_[0.0, times], np.array([values[0]] + values))
+    return nets
+
+
+def step_run(first, codes, bands=None, tail_error=5e-12, ratio=0.6):
+    """Return a run released at 1 us whose first error is FIRST and then falls by RATIO a cycle to
+    a 5 ps dither, ending at TAIL_ERROR over the last 10 cycles; the fine code takes CODES from
+    the first REF edge after the release, one a cycle, and the band BANDS (1 throughout if None)."""
+    release = 1.0e-6
+    ref = 0.1e-6 + np.arange(int(4.35e-6 / T_REF)) * T_REF
+    after = ref[ref > release]
+    errors = first * ratio ** np.arange(after.size) + np.where(np.arange(after.size) % 2, 5e-12, -5e-12)
+    errors[-10:] = tail_error
+    codes = np.r_[codes, np.full(max(after.size - len(codes), 0), codes[-1])][:after.size]
+    bands = np.ones(after.size, dtype=int) if bands is None else bands[:after.size]
+    result = object.__new__(deck.Result)
+    result.nets = {"REF": pulses(ref), "DIV": pulses(after + errors), "RSTB": net((release, 1))}
+    change = np.r_[release - 2e-9, after[1:] + 1e-9]
+    result.nets.update(code_nets("FINEB", card.FINE_BITS, change, np.r_[1100, codes[1:]]))
+    rows = [[0 if k < band else 1 for band in bands] for k in range(card.BANDS - 1)]
+    for k in range(card.BANDS - 1):
+        result.nets[f"BANDB{k}"] = (np.r_[0.0, change], np.array([rows[k][0]] + rows[k]))
+    result.end = release + runs.STEP_RUN
+    return result, after
+
+
+def climb(top=1115, settle=1105, cycles=120):
+    """Return codes that climb from 1100 by 3 a cycle to TOP, then sit at SETTLE with one more on
+    every fourth cycle."""
+    up = list(range(1100, top + 1, 3))
+    if up[-1] != top:
+        up.append(top)
+    rest = np.full(cycles - len(up), settle)
+    rest[::4] = settle + 1
+    return np.r_[up, rest]
+
+
+def test_step_figures_of_a_late_first_edge():
+    result, after = step_run(4.9e-9, climb())
+    figures = runs.step_figures(result, 1)
+    assert figures["first_s"] == pytest.approx(4.9e-9 - 5e-12)
+    assert figures["locked"] == 1105
+    assert figures["overshoot_lsb"] == 10
+    assert figures["failures"] == []
+    # 4.9 ns x 0.6^k passes inside 200 ps at k = 7
+    assert figures["settle_s"] == pytest.approx(after[7] - 1.0e-6)
+
+
+def test_step_figures_of_an_early_first_edge():
+    # the same codes, read from below: the locked 1105 less the lowest code, 1100
+    result, _ = step_run(-4.9e-9, climb())
+    figures = runs.step_figures(result, 1)
+    assert figures["overshoot_lsb"] == 5
+    mirrored = 2 * 1100 - climb()
+    result, _ = step_run(-4.9e-9, mirrored)
+    figures = runs.step_figures(result, 1)
+    assert figures["locked"] == 1095 and figures["overshoot_lsb"] == 10
+
+
+def test_step_figures_fail_a_band_change():
+    bands = np.ones(130, dtype=int)
+    bands[20:24] = 2
+    result, _ = step_run(4.9e-9, climb(), bands)
+    figures = runs.step_figures(result, 1)
+    assert figures["overshoot_lsb"] == card.FINE_FULL + 1
+    assert any("band" in failure for failure in figures["failures"])
+
+
+def test_step_figures_fail_a_code_or_phase_that_never_settles():
+    ramp = np.r_[climb(cycles=80), 1105 + np.arange(60) // 3]
+    result, _ = step_run(4.9e-9, ramp)
+    figures = runs.step_figures(result, 1)
+    assert figures["overshoot_lsb"] == card.FINE_FULL + 1
+    assert any("still moved" in failure for failure in figures["failures"])
+
+    result, _ = step_run(4.9e-9, climb(), tail_error=-300e-12)
+    figures = runs.step_figures(result, 1)
+    assert figures["overshoot_lsb"] == card.FINE_FULL + 1
+    assert figures["settle_s"] == pytest.approx(runs.STEP_RUN)
+
+
+def test_step_figures_refuse_a_garbled_run():
+    result, _ = step_run(4.9e-9, climb())
+    del result.nets["FINEB3"]
+    with pytest.raises(ValueError, match="FINEB3"):
+        runs.step_figures(result, 1)
+    result, _ = step_run(4.9e-9, climb())
+    result.nets["RSTB"] = net()
+    with pytest.raises(ValueError, match="never released"):
+        runs.step_figures(result, 1)
+
+
+# stale entries
+
+def test_stale_reference_puts_the_true_frequency_the_offset_away():
+    p = card.read_card(fit.TT_CARD)
+    for n, other in ((15, 8), (8, 15)):
+        for fine in (3900.0, 200.0):
+            for offset in (0.005, -0.005, 0.03):
+                chosen = runs.stale_reference(p, n, other, fine, offset)
+                band, entry_fine = chosen["entry"]
+                entry = card.operating_point(p, card.conductance_between(p, band, entry_fine))[1]
+                assert entry_fine == fine and chosen["entry_hz"] == pytest.approx(entry, rel=1e-12)
+                assert n * chosen["f_ref"] == pytest.approx(entry * (1 + offset), rel=1e-12)
+                other_hz = card.operating_point(p, card.conductance_between(p, *chosen["other"]))[1]
+                assert other_hz == pytest.approx(other * chosen["f_ref"], rel=1e-6)
+
+
+def test_stale_reference_keeps_the_band_and_reference_near_32_mhz():
+    p = card.read_card(fit.TT_CARD)
+    for n, other in ((15, 8), (8, 15)):
+        home, _, _ = deck.settle_codes(p, n)
+        for fine in (3900.0, 200.0):
+            chosen = runs.stale_reference(p, n, other, fine, 0.005)
+            assert abs(chosen["entry"][0] - home) <= 1
+            assert abs(chosen["f_ref"] / 32e6 - 1) < 0.1
+    # tt: 480 MHz lies near the top of band 4, the neighbour below N = 15's band 5
+    assert runs.stale_reference(p, 15, 8, 3900.0, 0.005)["entry"][0] == 4
+
+
+def test_stale_reference_true_code_lies_on_the_offset_side():
+    # bottom of N = 15's band at tt: the true code about 160 codes above or below 200
+    p = card.read_card(fit.TT_CARD)
+    for offset, side in ((0.005, 1), (-0.005, -1)):
+        chosen = runs.stale_reference(p, 15, 8, 200.0, offset)
+        band, _ = chosen["entry"]
+        true = card.fine_for(p, band, 15 * chosen["f_ref"])
+        assert side * (true - 200.0) == pytest.approx(160, abs=40)
+
+
+def test_stale_reference_refuses_garbled_input():
+    p = card.read_card(fit.TT_CARD)
+    for n, other, fine, offset in ((7, 15, 200.0, 0.005), (15, 15, 200.0, 0.005), (15, 8, -1, 0.005),
+                                   (15, 8, 5000, 0.005), (15, 8, 200.0, 0.0), (15, 8, 200.0, float("nan")),
+                                   (15, 8, 200.0, 0.5), (15, 8, "top", 0.005)):
+        with pytest.raises(ValueError):
+            runs.stale_reference(p, n, other, fine, offset)
+
+
+def test_stale_relock_runs_through_the_hold_or_gives_the_run_length():
+    result, first_after = held_run(50e-12, 480e6)
+    assert runs.stale_figures(result, 2.0e-6) == (pytest.approx(first_after - 2.0e-6), True)
+    result, first_after = held_run(-50e-12, 480e6)
+    assert runs.stale_figures(result, 2.0e-6) == (pytest.approx(first_after - 2.0e-6), True)
+    late, _ = held_run(300e-12, 480e6)
+    assert runs.stale_figures(late, 2.0e-6) == (pytest.approx(late.end - 2.0e-6), False)
+    with pytest.raises(ValueError, match="releases"):
+        runs.stale_figures(late, 2.5e-6)
+
+
+def test_stale_scenario_locks_at_the_other_n_then_hops():
+    p = card.read_card(fit.TT_CARD)
+    scenario, hop, target = runs.stale_scenario(fit.TT_CARD, p, 15, 8, 200.0, -0.005)
+    chosen = runs.stale_reference(p, 15, 8, 200.0, -0.005)
+    assert scenario.n == 8 and scenario.requests == [(hop, 15)]
+    assert scenario.preload == {8: chosen["other"], 15: chosen["entry"]}
+    assert scenario.reference.period == pytest.approx(1 / chosen["f_ref"])
+    assert target == pytest.approx(15 * chosen["f_ref"])
+    edges = scenario.reference.rising_edges(scenario.stop)
+    assert np.min(np.abs(edges - hop)) < 1e-15
+    assert scenario.stop - hop == pytest.approx(runs.STALE_CYCLES / chosen["f_ref"])
+
+
+def test_step_scenario_moves_ref_from_the_edge_after_the_release():
+    p = card.read_card(fit.TT_CARD)
+    probe = runs.step_scenario(fit.TT_CARD, p, 8)
+    plain = deck.Reference().rising_edges(10e-6)
+    assert probe.stop == pytest.approx(plain[deck.enable_edge(probe) + runs.PROBE_CYCLES])
+    moved = runs.step_scenario(fit.TT_CARD, p, 8, stop=3e-6, after=plain[40], move=-4e-9)
+    edges = moved.reference.rising_edges(3e-6)
+    assert edges[39] == pytest.approx(plain[39]) and edges[40] == pytest.approx(plain[40] - 4e-9)
+    assert moved.preload[8][0] == deck.settle_codes(p, 8)[0]
