@@ -39,6 +39,7 @@ REGISTERS = {
     "START_TIMES": 6,
     "ACSC_RESET": 7,
     "BAND_STEP": 8,
+    "CLIMB": 9,
     "READ_INDEX": 10,
     "ENTRY_CODE": 11,
     "ENTRY_FLAGS": 12,
@@ -163,6 +164,14 @@ def ip(n, code):
     if not 0 <= code <= 63:
         raise ValueError(f"ip code {code} is outside 0..63")
     return [(REGISTERS["IP"], (n - 8) << 8 | code)]
+
+
+def climb(n, after):
+    """Set N's one-sided BB run, in REF cycles, after which the gear climbs."""
+    _check_n(n)
+    if not 1 <= after <= 63:
+        raise ValueError(f"a climb after {after} cycles is out of range")
+    return [(REGISTERS["CLIMB"], (n - 8) << 8 | after)]
 
 
 def preload(n, band, accumulator):

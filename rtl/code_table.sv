@@ -4,6 +4,7 @@ module code_table #(
   parameter int FINE_BITS = 12,
   parameter int FRACTION_BITS = 8,
   parameter logic [47:0] IP_DEFAULT = '0,
+  parameter logic [47:0] CLIMB_DEFAULT = '0,
   parameter int BAND_STEP_CODES = 3200,
   parameter int BASE_CODES = 4736,
   parameter int THRESHOLD_CODES = 128
@@ -13,15 +14,19 @@ module code_table #(
 
   input  logic [2:0]                              read_index,
   output logic                                    read_valid,
+  output logic                                    read_written,
   output logic [3:0]                              read_band,
   output logic [FINE_BITS+FRACTION_BITS-1:0]      read_accumulator,
   output logic [5:0]                              read_ip,
+  output logic [5:0]                              read_climb,
 
   input  logic [2:0]                              peek_index,
   output logic                                    peek_valid,
+  output logic                                    peek_written,
   output logic [3:0]                              peek_band,
   output logic [FINE_BITS+FRACTION_BITS-1:0]      peek_accumulator,
   output logic [5:0]                              peek_ip,
+  output logic [5:0]                              peek_climb,
 
   input  logic                                    write,
   input  logic [2:0]                              write_index,
@@ -36,6 +41,9 @@ module code_table #(
   input  logic                                    ip_write,
   input  logic [2:0]                              ip_index,
   input  logic [5:0]                              ip_value,
+  input  logic                                    climb_write,
+  input  logic [2:0]                              climb_index,
+  input  logic [5:0]                              climb_value,
 
   input  logic                                    drift_start,
   input  logic signed [23:0]                      drift_delta,
@@ -70,9 +78,11 @@ module code_table #(
   localparam logic [16*16-1:0] RECIPROCAL = band_reciprocals();
 
   logic [7:0]       valid;
+  logic [7:0]       written;
   logic [3:0]       band [8];
   logic [WIDTH-1:0] accumulator [8];
   logic [5:0]       ip [8];
+  logic [5:0]       climb [8];
 
   // Mover pipeline: ratio, move, write back
   logic               moving;
@@ -100,14 +110,18 @@ module code_table #(
   logic               written_by_port;
 
   assign read_valid       = valid[read_index];
+  assign read_written     = written[read_index];
   assign read_band        = band[read_index];
   assign read_accumulator = accumulator[read_index];
   assign read_ip          = ip[read_index];
+  assign read_climb       = climb[read_index];
 
   assign peek_valid       = valid[peek_index];
+  assign peek_written     = written[peek_index];
   assign peek_band        = band[peek_index];
   assign peek_accumulator = accumulator[peek_index];
   assign peek_ip          = ip[peek_index];
+  assign peek_climb       = climb[peek_index];
 
   assign drift_busy = moving | ratio_valid | move_valid;
 
@@ -196,9 +210,11 @@ module code_table #(
     if (!reset_n) begin
       for (int n = 0; n < 8; n++) begin
         valid[n]       <= 1'b0;
+        written[n]     <= 1'b0;
         band[n]        <= 4'd0;
         accumulator[n] <= MID_SCALE;
         ip[n]          <= IP_DEFAULT[6*n +: 6];
+        climb[n]       <= CLIMB_DEFAULT[6*n +: 6];
       end
     end else begin
       if (move_valid && !written_by_port) begin
@@ -207,16 +223,22 @@ module code_table #(
       end
       if (write) begin
         valid[write_index]       <= 1'b1;
+        written[write_index]     <= 1'b1;
         band[write_index]        <= write_band;
         accumulator[write_index] <= write_accumulator;
       end
-      if (invalidate) valid[invalidate_index] <= 1'b0;
+      if (invalidate) begin
+        valid[invalidate_index]   <= 1'b0;
+        written[invalidate_index] <= 1'b0;
+      end
       if (preload) begin
         valid[preload_index]       <= 1'b1;
+        written[preload_index]     <= 1'b0;
         band[preload_index]        <= preload_band;
         accumulator[preload_index] <= preload_accumulator;
       end
       if (ip_write) ip[ip_index] <= ip_value;
+      if (climb_write) climb[climb_index] <= climb_value;
     end
   end
 

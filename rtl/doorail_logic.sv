@@ -14,7 +14,10 @@ module doorail_logic #(
   // Default P-path code ip(N), N = 15 down to 8, for g near 0.3 from the P-path gain of the
   // fitted tt, ss and ff model cards. The gain is taken from short pulses, which move the ring
   // 1.4 to 2.4 times more than the DC current predicts.
-  parameter logic [47:0] IP_DEFAULT = {6'd12, 6'd10, 6'd9, 6'd7, 6'd6, 6'd5, 6'd4, 6'd3}
+  parameter logic [47:0] IP_DEFAULT = {6'd12, 6'd10, 6'd9, 6'd7, 6'd6, 6'd5, 6'd4, 6'd3},
+
+  // One-sided BB run after which the gear climbs, N = 15 down to 8, in REF cycles
+  parameter logic [47:0] CLIMB_DEFAULT = {6'd26, 6'd24, 6'd24, 6'd23, 6'd23, 6'd22, 6'd22, 6'd22}
 ) (
   input  logic                 ref_clk,
   input  logic                 rst_n,
@@ -55,7 +58,7 @@ module doorail_logic #(
   logic [3:0]              acquisition_gear;
   logic [3:0]              hop_gear;
   logic [3:0]              lock_gear;
-  logic [5:0]              run_limit;
+  logic [5:0]              loss_run;
   logic [7:0]              bias_cycles;
   logic [7:0]              settle_cycles;
   logic [7:0]              acsc_cycles;
@@ -65,6 +68,9 @@ module doorail_logic #(
   logic                    ip_write;
   logic [2:0]              ip_index;
   logic [5:0]              ip_value;
+  logic                    climb_write;
+  logic [2:0]              climb_index;
+  logic [5:0]              climb_value;
   logic                    preload;
   logic [2:0]              preload_index;
   logic [3:0]              preload_band;
@@ -72,13 +78,17 @@ module doorail_logic #(
 
   // Table
   logic                    entry_valid;
+  logic                    entry_written;
   logic [3:0]              entry_band;
   logic [WIDTH-1:0]        entry_accumulator;
   logic [5:0]              entry_ip;
+  logic [5:0]              entry_climb;
   logic                    peek_valid;
+  logic                    peek_written;
   logic [3:0]              peek_band;
   logic [WIDTH-1:0]        peek_accumulator;
   logic [5:0]              peek_ip;
+  logic [5:0]              peek_climb;
   logic                    table_write;
   logic [2:0]              write_index;
   logic [3:0]              write_band;
@@ -105,6 +115,9 @@ module doorail_logic #(
   logic signed [WIDTH:0]   move_value;
   logic                    gear_set;
   logic [3:0]              gear_value;
+  logic [3:0]              top_value;
+  logic [5:0]              run_length;
+  logic                    short_windows;
   logic                    integrate;
   logic [WIDTH-1:0]        accumulator;
   logic [3:0]              gear;
@@ -171,7 +184,7 @@ module doorail_logic #(
     .acquisition_gear    (acquisition_gear),
     .hop_gear            (hop_gear),
     .lock_gear           (lock_gear),
-    .run_limit           (run_limit),
+    .loss_run            (loss_run),
     .bias_cycles         (bias_cycles),
     .settle_cycles       (settle_cycles),
     .acsc_cycles         (acsc_cycles),
@@ -181,14 +194,19 @@ module doorail_logic #(
     .ip_write            (ip_write),
     .ip_index            (ip_index),
     .ip_value            (ip_value),
+    .climb_write         (climb_write),
+    .climb_index         (climb_index),
+    .climb_after         (climb_value),
     .preload             (preload),
     .preload_index       (preload_index),
     .preload_band        (preload_band),
     .preload_accumulator (preload_accumulator),
     .entry_valid         (peek_valid),
+    .entry_written       (peek_written),
     .entry_band          (peek_band),
     .entry_accumulator   (peek_accumulator),
     .entry_ip            (peek_ip),
+    .entry_climb         (peek_climb),
     .status              (status),
     .window              ({search_busy, good_windows, settled_windows, window_count}),
     .live_band           (band),
@@ -201,6 +219,7 @@ module doorail_logic #(
     .FINE_BITS       (FINE_BITS),
     .FRACTION_BITS   (FRACTION_BITS),
     .IP_DEFAULT      (IP_DEFAULT),
+    .CLIMB_DEFAULT   (CLIMB_DEFAULT),
     .BAND_STEP_CODES (BAND_STEP_CODES),
     .BASE_CODES      (BASE_CODES)
   ) code_table (
@@ -208,14 +227,18 @@ module doorail_logic #(
     .reset_n             (reset_n),
     .read_index          (requested),
     .read_valid          (entry_valid),
+    .read_written        (entry_written),
     .read_band           (entry_band),
     .read_accumulator    (entry_accumulator),
     .read_ip             (entry_ip),
+    .read_climb          (entry_climb),
     .peek_index          (read_index),
     .peek_valid          (peek_valid),
+    .peek_written        (peek_written),
     .peek_band           (peek_band),
     .peek_accumulator    (peek_accumulator),
     .peek_ip             (peek_ip),
+    .peek_climb          (peek_climb),
     .write               (table_write),
     .write_index         (write_index),
     .write_band          (write_band),
@@ -229,6 +252,9 @@ module doorail_logic #(
     .ip_write            (ip_write),
     .ip_index            (ip_index),
     .ip_value            (ip_value),
+    .climb_write         (climb_write),
+    .climb_index         (climb_index),
+    .climb_value         (climb_value),
     .drift_start         (drift_start),
     .drift_delta         (drift_delta),
     .drift_band          (band),
@@ -268,13 +294,14 @@ module doorail_logic #(
     .move_value  (move_value),
     .gear_set    (gear_set),
     .gear_value  (gear_value),
+    .top_value   (top_value),
     .lock_gear   (lock_gear),
-    .run_limit   (run_limit),
-    .top_gear    (acquisition_gear),
+    .climb_after (entry_climb),
     .integrate   (integrate),
     .bb          (bb_retimed),
     .accumulator (accumulator),
     .gear        (gear),
+    .run_length  (run_length),
     .rail_low    (rail_low),
     .rail_high   (rail_high)
   );
@@ -287,6 +314,7 @@ module doorail_logic #(
     .reset_n         (reset_n),
     .run             (divider_run),
     .restart         (restart),
+    .short_windows   (short_windows),
     .edges           (edges),
     .sample          (integrate),
     .bb              (bb_retimed),
@@ -316,9 +344,11 @@ module doorail_logic #(
     .acsc_cycles       (acsc_cycles),
     .acquisition_gear  (acquisition_gear),
     .hop_gear          (hop_gear),
+    .loss_run          (loss_run),
     .step_write        (step_write),
     .step_codes        (step_codes),
     .entry_valid       (entry_valid),
+    .entry_written     (entry_written),
     .entry_band        (entry_band),
     .entry_accumulator (entry_accumulator),
     .search_done       (search_done),
@@ -329,17 +359,20 @@ module doorail_logic #(
     .accumulator       (accumulator),
     .rail_low          (rail_low),
     .rail_high         (rail_high),
+    .run_length        (run_length),
     .load              (load),
     .load_value        (load_value),
     .move              (move),
     .move_value        (move_value),
     .gear_set          (gear_set),
     .gear_value        (gear_value),
+    .top_value         (top_value),
     .integrate         (integrate),
     .lock_found        (lock_found),
     .lock_lost         (lock_lost),
     .settled_windows   (settled_windows),
     .restart           (restart),
+    .short_windows     (short_windows),
     .band_step         (band_step),
     .drift_busy        (drift_busy),
     .drift_first_done  (drift_first_done),

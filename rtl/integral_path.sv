@@ -2,7 +2,11 @@
 
 module integral_path #(
   parameter int FINE_BITS = 12,
-  parameter int FRACTION_BITS = 8
+  parameter int FRACTION_BITS = 8,
+
+  // A reversal reaches the accumulator about four cycles after the code has crossed its value:
+  // two for the phase error to turn and two through the BB sample and the code register
+  parameter int LAG_CYCLES = 4
 ) (
   input  logic                                     clock,
   input  logic                                     reset_n,
@@ -12,13 +16,14 @@ module integral_path #(
   input  logic signed [FINE_BITS+FRACTION_BITS:0]  move_value,
   input  logic                                     gear_set,
   input  logic [3:0]                               gear_value,
+  input  logic [3:0]                               top_value,
   input  logic [3:0]                               lock_gear,
-  input  logic [5:0]                               run_limit,
-  input  logic [3:0]                               top_gear,
+  input  logic [5:0]                               climb_after,
   input  logic                                     integrate,
   input  logic                                     bb,
   output logic [FINE_BITS+FRACTION_BITS-1:0]       accumulator,
   output logic [3:0]                               gear,
+  output logic [5:0]                               run_length,
   output logic                                     rail_low,
   output logic                                     rail_high
 );
@@ -34,10 +39,12 @@ module integral_path #(
   logic [WIDTH-1:0]        moved;
   logic                    last_bb;
   logic                    last_valid;
-  logic [5:0]              run_length;
   logic                    climbing;
-  logic                    fresh;
-  logic [5:0]              run_needed;
+  logic [3:0]              top;
+  logic                    reversal;
+  logic                    retract;
+  logic [WIDTH-1:0]        history_accumulator [LAG_CYCLES];
+  logic [3:0]              history_gear [LAG_CYCLES];
 
   // Step by 2^gear in 1/2^FRACTION_BITS LSB, saturating at both ends
   assign step   = WIDTH'(1) << gear;
@@ -53,51 +60,79 @@ module integral_path #(
                : moved_wide > $signed({2'b00, FULL_SCALE}) ? FULL_SCALE
                :                                             moved_wide[WIDTH-1:0];
 
+  assign reversal = last_valid && bb != last_bb;
+
+  // At a reversal above the lock gear, take the code and the gear back to where they stood
+  // LAG_CYCLES ago, which undoes the steps taken after the code had crossed its value, and
+  // halve that gear
+  assign retract = integrate && !gear_set && reversal && gear > lock_gear;
+
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n)       accumulator <= MID_SCALE;
     else if (load)      accumulator <= load_value;
     else if (move)      accumulator <= moved;
+    else if (retract)   accumulator <= history_accumulator[LAG_CYCLES-1];
     else if (integrate) accumulator <= stepped;
   end
 
-  // Halve the gear at every BB reversal down to the lock gear. A run of equal BB samples longer
-  // than a limit cycle's doubles it again, up to the acquisition gear, and every quarter of that
-  // run length after it doubles once more while the run lasts, so the code can follow a supply or
-  // temperature ramp before the P-path runs out of range. No limit cycle has formed before the
-  // first reversal after a new gear, so half the run length starts the climb there. A hop on an
-  // entry that a supply and temperature move left 0.35 % off then settles within 2 us.
-  assign run_needed = climbing ? {2'b00, run_limit[5:2]}
-                    : fresh    ? {1'b0, run_limit[5:1]}
-                    :            run_limit;
+  // Keep the last codes and gears of the integral path; a load, a band step or a retract
+  // starts the history afresh, so a retract never reaches back across one
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      for (int k = 0; k < LAG_CYCLES; k++) begin
+        history_accumulator[k] <= MID_SCALE;
+        history_gear[k]        <= 4'd0;
+      end
+    end else if (load || move || retract) begin
+      for (int k = 0; k < LAG_CYCLES; k++) begin
+        history_accumulator[k] <= load ? load_value : move ? moved : history_accumulator[LAG_CYCLES-1];
+        history_gear[k]        <= retract ? history_gear[LAG_CYCLES-1] : gear;
+      end
+    end else begin
+      history_accumulator[0] <= accumulator;
+      history_gear[0]        <= gear;
+      for (int k = 1; k < LAG_CYCLES; k++) begin
+        history_accumulator[k] <= history_accumulator[k-1];
+        history_gear[k]        <= history_gear[k-1];
+      end
+    end
+  end
+
+  // A one-sided BB run first lets the P-path settle a phase step on its own: the gear climbs
+  // only once the run has lasted CLIMB_AFTER cycles, which outlasts that settling, and then
+  // doubles every cycle up to the top gear. Every reversal halves it down to the lock gear.
+  // The run is counted whatever the gear, for loss of lock.
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       gear       <= 4'd0;
+      top        <= 4'd0;
       last_bb    <= 1'b0;
       last_valid <= 1'b0;
       run_length <= 6'd0;
       climbing   <= 1'b0;
-      fresh      <= 1'b0;
     end else if (gear_set) begin
       gear       <= gear_value;
+      top        <= top_value;
       last_valid <= 1'b0;
       run_length <= 6'd0;
       climbing   <= 1'b0;
-      fresh      <= 1'b1;
     end else if (integrate && !load && !move) begin
       last_bb    <= bb;
       last_valid <= 1'b1;
-      if (last_valid && bb != last_bb) begin
-        run_length <= 6'd0;
+      if (reversal) begin
+        run_length <= 6'd1;
         climbing   <= 1'b0;
-        fresh      <= 1'b0;
-        if (gear > lock_gear) gear <= gear - 4'd1;
-      end else if (run_limit != 6'd0 && run_length + 6'd1 >= run_needed) begin
-        run_length <= 6'd0;
-        climbing   <= 1'b1;
-        if (gear < top_gear) gear <= gear + 4'd1;
+        if (retract && history_gear[LAG_CYCLES-1] > lock_gear + 4'd2)
+          gear <= history_gear[LAG_CYCLES-1] - 4'd2;
+        else
+          gear <= lock_gear;
       end else begin
-        run_length <= run_length + 6'd1;
+        if (run_length != 6'd63) run_length <= run_length + 6'd1;
+        if (climbing || run_length + 6'd1 >= climb_after) begin
+          climbing <= 1'b1;
+          if (gear < top) gear <= gear + 4'd1;
+        end
       end
     end
   end

@@ -3,6 +3,14 @@
 module lock_detector #(
   parameter int FINE_BITS = 12,
   parameter int WINDOW_CYCLES = 32,
+  parameter int LOCK_WINDOWS = 4,
+
+  // After a hop from an entry the windows are half as long and two make LOCK, so LOCK can rise
+  // within 2 us of the release. A short window still outlasts the longest BB run of a limit
+  // cycle near a code boundary (10 to 15 cycles), so both BB values in each still mean the
+  // phase error crosses zero.
+  parameter int SHORT_CYCLES = 16,
+  parameter int SHORT_WINDOWS = 2,
 
   // The code may wander 8 fine codes (0.02 to 0.07 % of f) over the windows that declare LOCK
   parameter int NEAR_CODES = 8
@@ -11,6 +19,7 @@ module lock_detector #(
   input  logic                 reset_n,
   input  logic                 run,
   input  logic                 restart,
+  input  logic                 short_windows,
   input  logic [3:0]           edges,
   input  logic                 sample,
   input  logic                 bb,
@@ -26,10 +35,13 @@ module lock_detector #(
 );
 
   localparam logic [7:0] TARGET = 8'(WINDOW_CYCLES);
+  localparam logic [7:0] SHORT_TARGET = 8'(SHORT_CYCLES);
   localparam logic signed [FINE_BITS:0] NEAR = (FINE_BITS+1)'(NEAR_CODES);
 
   logic                 window_end;
   logic                 running;
+  logic                 short;
+  logic [7:0]           target;
   logic [4:0]           phase;
   logic [7:0]           sum;
   logic [7:0]           total;
@@ -61,15 +73,17 @@ module lock_detector #(
 
   // Judge the window: exact count, both BB values, lock gear, code within NEAR_CODES of where the
   // run of good windows started, and no band step inside it
-  assign exact = total == TARGET;
-  assign far   = total > TARGET + 8'd1 || total + 8'd1 < TARGET;
-  assign good  = exact & seen_one_now & seen_zero_now & geared_now & near_now & clean_now;
+  assign target = short ? SHORT_TARGET : TARGET;
+  assign exact  = total == target;
+  assign far    = total > target + 8'd1 || total + 8'd1 < target;
+  assign good   = exact & seen_one_now & seen_zero_now & geared_now & near_now & clean_now;
 
-  assign window_end = running && phase == 5'(WINDOW_CYCLES - 1);
+  assign window_end = running && phase == (short ? 5'(SHORT_CYCLES - 1) : 5'(WINDOW_CYCLES - 1));
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       running         <= 1'b0;
+      short           <= 1'b0;
       phase           <= 5'd0;
       sum             <= 8'd0;
       count           <= 8'd0;
@@ -91,6 +105,7 @@ module lock_detector #(
       // Stop while the divider is held, restart at its release
       if (!run || restart) begin
         running         <= restart;
+        short           <= short_windows;
         phase           <= 5'd0;
         sum             <= 8'd0;
         seen_one        <= 1'b0;
@@ -105,6 +120,7 @@ module lock_detector #(
 
       // Close the window, judge it and open the next
       end else if (window_end) begin
+        short         <= short_windows;
         phase         <= 5'd0;
         sum           <= 8'd0;
         count         <= total;
@@ -116,8 +132,9 @@ module lock_detector #(
         opened_locked <= locked;
 
         if (good) begin
-          if (good_windows != 3'd4) good_windows <= good_windows + 3'd1;
-          if (good_windows == 3'd3) lock_found <= 1'b1;
+          if (good_windows != 3'd7) good_windows <= good_windows + 3'd1;
+          if (good_windows == (short ? 3'(SHORT_WINDOWS - 1) : 3'(LOCK_WINDOWS - 1)))
+            lock_found <= 1'b1;
         end else begin
           good_windows <= 3'd0;
           reference    <= fine;

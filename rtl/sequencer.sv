@@ -20,10 +20,12 @@ module sequencer #(
   input  logic [7:0]                              acsc_cycles,
   input  logic [3:0]                              acquisition_gear,
   input  logic [3:0]                              hop_gear,
+  input  logic [5:0]                              loss_run,
   input  logic                                    step_write,
   input  logic [FINE_BITS-1:0]                    step_codes,
 
   input  logic                                    entry_valid,
+  input  logic                                    entry_written,
   input  logic [3:0]                              entry_band,
   input  logic [FINE_BITS+FRACTION_BITS-1:0]      entry_accumulator,
 
@@ -36,18 +38,21 @@ module sequencer #(
   input  logic [FINE_BITS+FRACTION_BITS-1:0]      accumulator,
   input  logic                                    rail_low,
   input  logic                                    rail_high,
+  input  logic [5:0]                              run_length,
   output logic                                    load,
   output logic [FINE_BITS+FRACTION_BITS-1:0]      load_value,
   output logic                                    move,
   output logic signed [FINE_BITS+FRACTION_BITS:0] move_value,
   output logic                                    gear_set,
   output logic [3:0]                              gear_value,
+  output logic [3:0]                              top_value,
   output logic                                    integrate,
 
   input  logic                                    lock_found,
   input  logic                                    lock_lost,
   input  logic [3:0]                              settled_windows,
   output logic                                    restart,
+  output logic                                    short_windows,
   output logic                                    band_step,
 
   input  logic                                    drift_busy,
@@ -104,7 +109,10 @@ module sequencer #(
   logic signed [25:0]      drift;
   logic                    learning;
   logic                    learn_up;
-  logic                    capture_landing;
+  logic [1:0]              capture_landing;
+  logic [3:0]              band_next;
+  logic                    from_entry;
+  logic                    follow;
   logic [WIDTH-1:0]        landing;
   logic signed [WIDTH+2:0] landing_error;
   logic signed [WIDTH+2:0] learned;
@@ -135,6 +143,13 @@ module sequencer #(
 
   // Judge rails and crossings only on a code the integral path has stepped to itself
   assign quiet = steady && !load && !move && !gear_set;
+
+  // Judge LOCK on short windows while relocking from an entry
+  assign short_windows = from_entry && !locked;
+
+  // Write the active entry and move the others by its drift together, from a settled lock, so
+  // a later relock of this N never counts one supply move twice
+  assign follow = locked && settled;
 
   // A hop may load its entry once the mover has passed it
   assign entry_ready = !drift_start && (!drift_busy || drift_first_done);
@@ -189,8 +204,10 @@ module sequencer #(
       snapshot_valid    <= 1'b0;
       learning          <= 1'b0;
       learn_up          <= 1'b0;
-      capture_landing   <= 1'b0;
+      capture_landing   <= 2'd0;
       landing           <= '0;
+      band_next         <= 4'd0;
+      from_entry        <= 1'b0;
       band_step_size    <= WIDTH'(0);
       reload_step       <= 1'b1;
       active            <= 3'd0;
@@ -210,6 +227,7 @@ module sequencer #(
       move_value        <= '0;
       gear_set          <= 1'b0;
       gear_value        <= 4'd0;
+      top_value         <= 4'd0;
       integrate         <= 1'b0;
       restart           <= 1'b0;
       band_step         <= 1'b0;
@@ -244,9 +262,13 @@ module sequencer #(
       reload_step <= step_write;
       if (reload_step) band_step_size <= step_nominal;
 
-      // Record where a tracking step landed
-      capture_landing <= 1'b0;
-      if (capture_landing) landing <= accumulator;
+      // Change the band on the edge that applies the accumulator's move, so the DCR never runs
+      // a whole band off for a cycle
+      if (move) band <= band_next;
+
+      // Record where a tracking step landed, once its move has been applied
+      capture_landing <= {capture_landing[0], 1'b0};
+      if (capture_landing[1]) landing <= accumulator;
 
       if (!enable && state != OFF) begin
         state          <= OFF;
@@ -262,6 +284,7 @@ module sequencer #(
         ip_off         <= 1'b1;
         snapshot_valid <= 1'b0;
         learning       <= 1'b0;
+        from_entry     <= 1'b0;
         search_abort   <= 1'b1;
       end else begin
         case (state)
@@ -301,10 +324,14 @@ module sequencer #(
                 load_value <= entry_accumulator;
                 gear_set   <= 1'b1;
                 gear_value <= hop_gear;
+                top_value  <= top_gear(entry_band);
+                from_entry <= 1'b1;
 
-                // Measure the drift of this N from where its entry was stored
+                // Measure the drift of this N from where the loop last stored its entry. A
+                // preloaded entry's error is its own, not drift, so its first lock moves no
+                // other entry.
                 snapshot       <= entry_total;
-                snapshot_valid <= 1'b1;
+                snapshot_valid <= entry_written;
                 if (copy_changes || acsc_reset) begin
                   acsc_hold  <= 1'b0;
                   acsc_count <= acsc_cycles;
@@ -313,6 +340,7 @@ module sequencer #(
                 state          <= SEARCH;
                 search_start   <= 1'b1;
                 snapshot_valid <= 1'b0;
+                from_entry     <= 1'b0;
                 ip_off       <= 1'b1;
                 acsc_hold    <= 1'b1;
                 divider_run  <= 1'b1;
@@ -342,6 +370,7 @@ module sequencer #(
               acsc_count  <= acsc_cycles;
               gear_set    <= 1'b1;
               gear_value  <= acquisition_gear;
+              top_value   <= acquisition_gear;
               rail_steps  <= 2'd0;
             end
           end
@@ -369,18 +398,17 @@ module sequencer #(
             refresh_count <= refresh_count + 8'd1;
 
             if (hop) begin
-              // Refresh the old entry only from a settled lock, move the others by its drift
-              // from any lock, then hold for the new one
-              if (locked && settled) begin
+              // Refresh the old entry and move the others by its drift, then hold for the new one
+              if (follow) begin
                 write             <= 1'b1;
                 write_index       <= active;
                 write_band        <= band;
                 write_accumulator <= accumulator;
-              end
-              if (locked && snapshot_valid) begin
-                drift_start <= 1'b1;
-                drift_skip  <= active;
-                drift_delta <= clamp_drift(drift);
+                if (snapshot_valid) begin
+                  drift_start <= 1'b1;
+                  drift_skip  <= active;
+                  drift_delta <= clamp_drift(drift);
+                end
               end
               state          <= SWITCH;
               divider_run    <= 1'b0;
@@ -388,17 +416,22 @@ module sequencer #(
               locked         <= 1'b0;
               snapshot_valid <= 1'b0;
               learning       <= 1'b0;
+              from_entry     <= 1'b0;
               active         <= requested;
 
-            end else if (integrate && lock_lost) begin
+            end else if (integrate && (lock_lost || (locked && run_length >= loss_run))) begin
+              // A count off in a locked window, or a one-sided BB run longer than any tracking
+              // step leaves, is a loss of lock: reacquire by rail steps in the acquisition gear
               locked           <= 1'b0;
               invalidate       <= 1'b1;
               invalidate_index <= active;
               gear_set         <= 1'b1;
               gear_value       <= acquisition_gear;
+              top_value        <= acquisition_gear;
               rail_steps       <= 2'd0;
               snapshot_valid   <= 1'b0;
               learning         <= 1'b0;
+              from_entry       <= 1'b0;
 
             end else if (integrate && quiet && (rail_low || rail_high)) begin
               if ((rail_high && band == 4'd15) || (rail_low && band == 4'd0)) begin
@@ -409,9 +442,11 @@ module sequencer #(
                   invalidate_index <= active;
                   gear_set         <= 1'b1;
                   gear_value       <= acquisition_gear;
+                  top_value        <= acquisition_gear;
                   rail_steps       <= 2'd0;
                   snapshot_valid   <= 1'b0;
                   learning         <= 1'b0;
+                  from_entry       <= 1'b0;
                 end else begin
                   state     <= FAIL;
                   failed    <= 1'b1;
@@ -420,14 +455,16 @@ module sequencer #(
               end else if (rail_steps != 2'(RAIL_STEPS)) begin
                 // Step the band toward the rail and reacquire
                 rail_steps <= rail_steps + 2'd1;
-                band       <= rail_high ? band + 4'd1 : band - 4'd1;
+                band_next  <= rail_high ? band + 4'd1 : band - 4'd1;
                 move       <= 1'b1;
                 move_value <= rail_high ? -$signed({1'b0, band_step_size}) : $signed({1'b0, band_step_size});
                 gear_set   <= 1'b1;
                 gear_value <= acquisition_gear;
+                top_value  <= acquisition_gear;
                 acsc_count <= acsc_cycles;
                 band_step  <= 1'b1;
                 learning   <= 1'b0;
+                from_entry <= 1'b0;
                 if (locked) begin
                   locked           <= 1'b0;
                   invalidate       <= 1'b1;
@@ -441,44 +478,52 @@ module sequencer #(
                 integrate <= 1'b0;
               end
 
-            end else if (integrate && quiet && locked
+            end else if (integrate && quiet && (locked || from_entry)
                          && ((cross_high && band != 4'd15) || (cross_low && band != 4'd0))) begin
-              // Track supply and temperature by a band step with LOCK held
-              band            <= cross_high ? band + 4'd1 : band - 4'd1;
+              // Track supply and temperature by a band step with LOCK held; a relock from an
+              // entry steps the same way instead of walking to the rail. The gear and the BB run
+              // carry on, because the phase runs on across the step.
+              band_next       <= cross_high ? band + 4'd1 : band - 4'd1;
               move            <= 1'b1;
               move_value      <= cross_high ? -$signed({1'b0, band_step_size}) : $signed({1'b0, band_step_size});
-              gear_set        <= 1'b1;
-              gear_value      <= hop_gear;
               acsc_count      <= acsc_cycles;
               band_step       <= 1'b1;
-              learning        <= 1'b1;
+              learning        <= locked;
               learn_up        <= cross_high;
-              capture_landing <= 1'b1;
+              capture_landing <= 2'b01;
 
-            end else if ((lock_found && !locked)
-                         || (locked && refresh_count == 8'(REFRESH_CYCLES - 1))) begin
-              // Declare lock or refresh: write the entry once settled after a band step, and
-              // move the others by its drift
-              if (!locked) begin
-                locked        <= 1'b1;
-                rail_steps    <= 2'd0;
-                refresh_count <= 8'd1;
-              end
-              if (!locked || settled) begin
-                write             <= 1'b1;
-                write_index       <= active;
-                write_band        <= band;
-                write_accumulator <= accumulator;
-              end
-              snapshot       <= total;
-              snapshot_valid <= 1'b1;
+            end else if (lock_found && !locked) begin
+              // Declare lock, write the entry and move the others by its drift since the hop
+              locked            <= 1'b1;
+              rail_steps        <= 2'd0;
+              refresh_count     <= 8'd1;
+              write             <= 1'b1;
+              write_index       <= active;
+              write_band        <= band;
+              write_accumulator <= accumulator;
+              snapshot          <= total;
+              snapshot_valid    <= 1'b1;
               if (snapshot_valid) begin
                 drift_start <= 1'b1;
                 drift_skip  <= active;
                 drift_delta <= clamp_drift(drift);
               end
 
-            end else if (learning && settled && !capture_landing) begin
+            end else if (follow && refresh_count == 8'(REFRESH_CYCLES - 1)) begin
+              // Refresh the entry and move the others, from a settled lock only
+              write             <= 1'b1;
+              write_index       <= active;
+              write_band        <= band;
+              write_accumulator <= accumulator;
+              snapshot          <= total;
+              snapshot_valid    <= 1'b1;
+              if (snapshot_valid) begin
+                drift_start <= 1'b1;
+                drift_skip  <= active;
+                drift_delta <= clamp_drift(drift);
+              end
+
+            end else if (learning && settled && capture_landing == 2'd0) begin
               // Learn the band step from where the integral path took the code; a move larger
               // than a sixteenth of a step is drift, not step error, and is not learned
               learning <= 1'b0;
@@ -493,9 +538,10 @@ module sequencer #(
           // Park after a failed calibration until N changes or the enable drops
           FAIL: begin
             if (hop) begin
-              state  <= SWITCH;
-              failed <= 1'b0;
-              active <= requested;
+              state       <= SWITCH;
+              failed      <= 1'b0;
+              divider_run <= 1'b0;
+              active      <= requested;
             end
           end
 
@@ -505,6 +551,15 @@ module sequencer #(
       end
     end
   end
+
+  // Give a climb after a hop a top gear that moves f by about 0.06 % a cycle in any band. A fine
+  // code is about 70 / G of f, with G the DCR's conductance in fine codes (6800 at band 0 to
+  // 54800 at band 15), so the top step grows with the band.
+  function automatic logic [3:0] top_gear(input logic [3:0] entry);
+    logic [3:0] top;
+    top = 4'd10 + 4'(entry >= 4'd1) + 4'(entry >= 4'd3) + 4'(entry >= 4'd7);
+    top_gear = top > acquisition_gear ? acquisition_gear : top;
+  endfunction
 
   // Limit the drift passed to the mover
   function automatic logic signed [23:0] clamp_drift(input logic signed [25:0] value);

@@ -107,9 +107,12 @@ def test_register_helpers_pack_their_fields():
     assert cosim.gears(12, 8, 4) == [(2, 0xC48C)]
     assert cosim.gears(13, 6, 4, 40) == [(2, 0xA46D)]
     assert cosim.request(3) == [(1, 3)]
+    assert cosim.climb(15, 26) == [(9, 7 << 8 | 26)]
+    assert cosim.climb(8, 1) == [(9, 1)]
     for bad in (lambda: cosim.preload(16, 0, 0), lambda: cosim.preload(8, 16, 0),
                 lambda: cosim.ip(9, 64), lambda: cosim.gears(16, 8, 4),
-                lambda: cosim.gears(13, 4, 4, 50)):
+                lambda: cosim.gears(13, 4, 4, 50), lambda: cosim.climb(8, 0), lambda: cosim.climb(15, 64),
+                lambda: cosim.climb(7, 20)):
         with pytest.raises(ValueError):
             bad()
 
