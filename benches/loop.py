@@ -5,6 +5,7 @@ import dataclasses
 import os
 import pathlib
 import re
+import resource
 import sys
 
 import numpy as np
@@ -22,8 +23,8 @@ NS = (8, 15)
 # A whole transistor deck costs 2 to 3 CPU-s per simulated ns, so settling and 20 locked cycles
 # (about 1.2 us a deck) would take 45 to 70 minutes a corner. The two runs stand in instead: ten
 # cycles on transistors from the preset codes after a 1 ns step, which must keep the count and
-# correct the right way, and the settling run on the fitted model from the transistors' own first
-# error.
+# correct the right way, and the settling runs on the fitted model, from the transistors' own
+# first error and from the worst restart of each sign.
 TRANSISTOR_CYCLES = 10
 SETTLE_CYCLES = 40
 LAST_CYCLES = 20
@@ -32,6 +33,32 @@ CLOCK_CYCLES = 20
 FULL_CYCLES = 33
 LOCK_LIMIT = 200e-12
 PHASE_STEP = 1e-9
+
+# The entry is preset half an LSB into its code, so in the product's hop gear of 1/16 LSB a
+# cycle the fine code could not move within the ten transistor cycles and integral_sign could
+# not show its direction. The whole-IP decks and the model run compared with them therefore
+# write a hop gear of 1/4 LSB a cycle, which moves the code in two or three steps; the settling
+# runs that give the lock figure keep the logic's reset gears. Gears are (acquisition, hop,
+# lock) in powers of two of 1/256 LSB.
+DECK_GEARS = (13, 6, 4)
+
+# settling runs: from the transistors' first error, and late and early by one output period
+# plus the step
+STARTS = ("transistors", "late", "early")
+
+# The run in lock, at tt alone, starts from the settled model's codes in the lock gear at N = 15,
+# and its figures are read over its last LAST_CYCLES cycles, after the restart's transient. It
+# costs about a fifth of this bench's CPU time over the three corners. The model's
+# code is still on its way after 40 cycles (in the hop gear of 1/16 LSB a cycle it climbs only
+# after some 30 cycles, and overshoots by tens of codes for a few cycles), so the settled codes
+# come from a longer model run after the 1 ns step: the mean fine code over its last LAST_CYCLES
+# cycles, whose halves may differ by at most SETTLED_DRIFT codes.
+LOCK_N = 15
+LOCK_CORNER = "tt"
+PRESET_CYCLES = 100
+SETTLED_DRIFT = 1
+LOCK_GEARS = (13, 4, 4)
+LOCK_CYCLES = SETTLE_CYCLES
 
 # Logic start-up: the reset is released on REF edge 1 and the writes go on consecutive edges from
 # edge 3. REF runs at FAST_PERIOD until two edges before the release, so the logic's count-based
@@ -69,6 +96,7 @@ class Start:
     ip: int
     writes: list
     release_edge: int = None
+    cycles: int = TRANSISTOR_CYCLES
 
     def reference(self, step=0.0):
         """Return REF: fast through the start-up, then 32 MHz, moved by STEP from the first edge
@@ -91,7 +119,7 @@ class Start:
         return edges[self.release_edge] + T_REF / 4
 
     def stop(self):
-        return self.release_time() + (TRANSISTOR_CYCLES + 0.6) * T_REF
+        return self.release_time() + (self.cycles + 0.6) * T_REF
 
     def preset(self):
         """Return the level, 0 or 1, that each held pin takes once the logic has started."""
@@ -103,18 +131,20 @@ class Start:
         return levels
 
 
-def accumulator(fine):
-    """Return the entry's accumulator for a fine code, half an LSB up so it dithers about it."""
-    return fine * FRACTION + FRACTION // 2
+def accumulator(fine, fraction=FRACTION // 2):
+    """Return the entry's accumulator for a fine code, by default half an LSB up so it dithers
+    about it."""
+    return fine * FRACTION + fraction
 
 
-def startup(n, band, fine, ip):
-    """Return the Start of N with the entry preloaded at BAND and FINE."""
-    writes = (cosim.preload(n, band, accumulator(fine)) + cosim.start_times(*START_TIMES)
-              + cosim.request(n) + cosim.control(enable=True, acsc=True, dcc=True))
+def startup(n, band, fine, ip, gears=DECK_GEARS, fraction=FRACTION // 2, cycles=TRANSISTOR_CYCLES):
+    """Return the Start of N with the entry preloaded at BAND, FINE and FRACTION, GEARS written
+    and CYCLES to run after the release."""
+    writes = (cosim.preload(n, band, accumulator(fine, fraction)) + cosim.gears(*gears)
+              + cosim.start_times(*START_TIMES) + cosim.request(n) + cosim.control(enable=True, acsc=True, dcc=True))
     edges = deck.Reference(period=FAST_PERIOD, first=FIRST_REF).rising_edges(
         FIRST_REF + (FIRST_WRITE + len(writes) + 1) * FAST_PERIOD)
-    return Start(n, band, fine, ip, cosim.schedule(writes, edges[FIRST_WRITE], FAST_PERIOD))
+    return Start(n, band, fine, ip, cosim.schedule(writes, edges[FIRST_WRITE], FAST_PERIOD), cycles=cycles)
 
 
 def logic_block(library, vdd, start, ref_net, bb_net, div_net, handover):
@@ -215,10 +245,12 @@ def find_release(start, library, vdd, folder):
     return start
 
 
-def write_deck(start, integrator, header, netlist, library, vdd):
-    """Return the whole transistor loop's deck from START, the corrector preset at INTEGRATOR."""
+def write_deck(start, integrator, header, netlist, library, vdd, step=PHASE_STEP, vddi=None):
+    """Return the whole transistor loop's deck from START, REF moved by STEP after the release,
+    the corrector preset at INTEGRATOR and VDDI, when given, at that level."""
     stop = start.stop()
-    reference = start.reference(PHASE_STEP)
+    reference = start.reference(step)
+    supply = f" v(xtop.vddi)={vddi:.4f}" if vddi is not None else ""
     codes = " ".join(name.lower() for name in CODE_NETS)
     controls = " ".join(name.lower() for name in CONTROL_NETS)
     fine = " ".join(f"v(fineb{k})" for k in range(FINE_BITS - 1, -1, -1))
@@ -242,9 +274,10 @@ xtop vdd vss ref clk_out refclk divclk bb {codes}
 Xtree clk_out vss cparasitic c={TREE}
 {logic_block(library, vdd, start, "refclk", "bb", "divclk", start.handover())}
 * Start the ring from a split state and the corrector's integrator at its settled level.
+* The run in lock starts VDDI at the settled model's level too.
 .ic v(xtop.ring_p0)=0 v(xtop.ring_n0)={vdd / 2:.3f} v(xtop.ring_p1)={vdd / 2:.3f} v(xtop.ring_n1)=0
 + v(xtop.ring_p2)=0 v(xtop.ring_n2)={vdd / 2:.3f} v(xtop.ring_p3)={vdd / 2:.3f} v(xtop.ring_n3)=0
-+ v(xtop.xdcc.vst)={integrator:.4f}
++ v(xtop.xdcc.vst)={integrator:.4f}{supply}
 
 .options method=trap klu
 .control
@@ -278,14 +311,10 @@ def deck_cost(log):
     return int(points.group(1)), float(seconds.group(1))
 
 
-def analyse(path, start, vdd):
-    """Return the figures of one transistor run."""
-    wave = measure.read_wrdata(path)
+def released_cycles(path, wave, start, level):
+    """Check the release against the logic's own start-up run and return it, the REF edges of
+    START's cycles after it, their phase errors and the DIV edges."""
     t = wave["time"]
-    level = vdd / 2
-    end = t[-1]
-
-    # check the release against the logic's own start-up run
     release = releases(t, wave["v(rstb)"], level)
     release_edge = start.release_time()
     if release.size != 1 or not release_edge < release[0] < release_edge + T_REF / 2:
@@ -294,11 +323,21 @@ def analyse(path, start, vdd):
 
     # pair each REF edge after the release with its DIV edge
     ref = measure.crossings(t, wave["v(xtop.ref_i)"], level, "rise")
-    ref = ref[(ref > release[0]) & (ref < end - T_REF / 2)]
+    ref = ref[(ref > release[0]) & (ref < t[-1] - T_REF / 2)]
     div = measure.crossings(t, wave["v(xtop.div)"], level, "rise")
-    if ref.size < TRANSISTOR_CYCLES:
-        raise ValueError(f"{path}: only {ref.size} reference cycles after the release")
-    error = measure.cycle_errors(ref, div, ref.size)
+    if ref.size < start.cycles:
+        raise ValueError(f"{path}: only {ref.size} reference cycles after the release, not {start.cycles}")
+    ref = ref[:start.cycles]
+    return release[0], ref, measure.cycle_errors(ref, div, ref.size), div
+
+
+def analyse(path, start, vdd):
+    """Return the figures of one transistor run."""
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    level = vdd / 2
+    release, ref, error, div = released_cycles(path, wave, start, level)
+    release_edge = start.release_time()
 
     # count CLK_OUT's rising edges between successive DIV edges
     clock = measure.crossings(t, wave["v(clk_out)"], level, "rise")
@@ -321,7 +360,6 @@ def analyse(path, start, vdd):
         "errors": error,
         "initial_ps": error[0] * 1e12,
         "end_error_ps": float(np.max(np.abs(error[-END_CYCLES:]))) * 1e12,
-        "mean_end_ps": float(np.mean(error[-END_CYCLES:])) * 1e12,
         "count_min": int(counts.min()),
         "count_max": int(counts.max()),
         "fine_preset": int(preset),
@@ -333,8 +371,7 @@ def analyse(path, start, vdd):
         "duty_pct": measure.duty_of_last(t, wave["v(clk_out)"], level, CLOCK_CYCLES),
         "high_min_ps": float(high.min()) * 1e12,
         "low_min_ps": float(low.min()) * 1e12,
-        "period_max_ps": float(np.max(np.diff(clock[clock > release[0]]))) * 1e12,
-        "spur_dbc": measure.spur_dbc(last_clock, f_clock, F_REF),
+        "period_max_ps": float(np.max(np.diff(clock[clock > release]))) * 1e12,
     }
 
 
@@ -345,9 +382,62 @@ def settling(errors):
         raise ValueError(f"the settling run holds {errors.size} cycles; {LAST_CYCLES + 5} are needed")
     outside = np.flatnonzero(np.abs(errors) > LOCK_LIMIT)
     return {
+        "first_error_ps": float(errors[0]) * 1e12,
         "lock_error_ps": float(np.max(np.abs(errors[-LAST_CYCLES:]))) * 1e12,
         "settle_cycles": int(outside[-1]) + 1 if outside.size else 0,
     }
+
+
+def analyse_lock(path, start, vdd):
+    """Return the figures of the run in lock over its last LAST_CYCLES cycles, and the reasons
+    they do not come from lock.
+
+    The static phase is the mean phase error there and the spur the 32 MHz sideband of CLK_OUT's
+    rising edges over the same cycles. The restart's transient must have ended before them, so
+    every error from the first of them on must lie within LOCK_LIMIT and every cycle must hold
+    N output edges."""
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    level = vdd / 2
+    _, ref, error, div = released_cycles(path, wave, start, level)
+    first = start.cycles - LAST_CYCLES
+    if first < 1:
+        raise ValueError(f"a run of {start.cycles} cycles leaves none before its last {LAST_CYCLES}")
+    judged = error[first:]
+    opens, closes = ref[first] - T_REF / 2, ref[-1] + T_REF / 2
+
+    # count CLK_OUT's edges in every cycle, and take those of the judged cycles
+    clock = measure.crossings(t, wave["v(clk_out)"], level, "rise")
+    paired = div[(div > ref[0] - T_REF / 2) & (div < closes)]
+    counts = measure.edges_between(clock, paired)
+    edges = clock[(clock >= opens) & (clock < closes)]
+    f_clock = measure.frequency(edges)
+
+    # whole IP over the judged cycles
+    window = (t >= opens) & (t <= closes)
+    current = -np.trapezoid(wave["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
+    outside = np.flatnonzero(np.abs(error) > LOCK_LIMIT)
+    settle = int(outside[-1]) + 1 if outside.size else 0
+    figures = {
+        "initial_ps": float(error[0]) * 1e12,
+        "settle_cycles": settle,
+        "static_phase_ps": abs(float(np.mean(judged))) * 1e12,
+        "mean_error_ps": float(np.mean(judged)) * 1e12,
+        "largest_error_ps": float(np.max(np.abs(judged))) * 1e12,
+        "spur_dbc": measure.spur_dbc(edges, f_clock, F_REF),
+        "f_mhz": f_clock / 1e6,
+        "count_min": int(counts.min()),
+        "count_max": int(counts.max()),
+        "power_mw": current * vdd * 1e3,
+    }
+    failures = []
+    if settle > first:
+        failures.append(f"the phase error was {error[settle - 1] * 1e12:.0f} ps at cycle {settle - 1}, "
+                        f"inside the judged cycles {first} to {start.cycles - 1}")
+    if not figures["count_min"] == figures["count_max"] == start.n:
+        failures.append(f"a cycle held {figures['count_min']} to {figures['count_max']} output edges, "
+                        f"not {start.n}")
+    return figures, failures
 
 
 def transistor_runs(starts, integrator, header, netlist, library, vdd, folder, side_jobs=()):
@@ -384,18 +474,29 @@ def model_presets(card_path, found):
     return {n: card.fine_for(parameters, found[n].band, n * F_REF) for n in NS}
 
 
-def settling_runs(card_path, found, ip, results, folder, built):
-    """Run the model at each N from its own preset code and the transistors' first error;
-    return its phase errors by N."""
-    fine = model_presets(card_path, found)
+def settling_runs(card_path, found, ip, fine, results, folder, built):
+    """Run the model at each N from its own preset code FINE: from the transistors' first error
+    and from the worst restart of each sign in the logic's reset gears, at N = 15 from the
+    transistors' first error in DECK_GEARS for the comparison, and at N = 15 for PRESET_CYCLES
+    after the 1 ns step for the run in lock. Return the runs by (N, start), the comparison run
+    and the preset run."""
+    jobs = {(LOCK_N, "preset"): dict(cycles=PRESET_CYCLES, folder=folder / f"n{LOCK_N}_preset")}
     for n in NS:
-        print(f"model_n{n}_fine = {fine[n]:.5g}")
+        late = runs.step_error(n, PHASE_STEP)
+        errors = {"transistors": results[n]["errors"][0], "late": late, "early": -late}
+        for start in STARTS:
+            jobs[n, start] = dict(initial_error=errors[start], folder=folder / f"n{n}_{start}")
+    jobs[LOCK_N, "comparison"] = dict(initial_error=results[LOCK_N]["errors"][0], gears=DECK_GEARS,
+                                      folder=folder / f"n{LOCK_N}_comparison")
     with concurrent.futures.ThreadPoolExecutor(max_workers=spice.DECKS_AT_ONCE) as pool:
-        futures = {n: pool.submit(runs.transistor_conditions, card_path, n, found[n].band, fine[n], ip[n],
-                                  folder / f"n{n}", built, phase_step=PHASE_STEP, cycles=SETTLE_CYCLES,
-                                  start_times=START_TIMES, initial_error=results[n]["errors"][0])
-                   for n in NS}
-        return {n: future.result()[1] for n, future in futures.items()}
+        futures = {key: pool.submit(runs.transistor_conditions, card_path, key[0], found[key[0]].band,
+                                    fine[key[0]], ip[key[0]], built=built, phase_step=PHASE_STEP,
+                                    start_times=START_TIMES, **{"cycles": SETTLE_CYCLES, **options})
+                   for key, options in jobs.items()}
+        done = {key: future.result() for key, future in futures.items()}
+    comparison = done.pop((LOCK_N, "comparison"))
+    preset = done.pop((LOCK_N, "preset"))
+    return done, comparison, preset
 
 
 def print_runs(results):
@@ -409,14 +510,21 @@ def print_runs(results):
     sys.stdout.flush()
 
 
-def report(results, models):
-    """Print the settling runs' figures and then the rows' figures."""
-    settled = {n: settling(errors) for n, errors in models.items()}
-    for n, figures in settled.items():
-        for name, value in figures.items():
-            print(f"model_n{n}_{name} = {value:.4g}")
+def run_name(n, start):
+    """Return the prefix of a settling run's figures; the run from the transistors' first error
+    keeps the plain name."""
+    return f"model_n{n}" if start == "transistors" else f"model_n{n}_{start}"
 
-    # The settling run's lock stands only where the transistors keep the count and correct the
+
+def report(results, models, comparison):
+    """Print the settling runs' figures and then the rows' figures. MODELS holds the settling
+    runs' phase errors by (N, start), COMPARISON the N = 15 run in the transistors' gears."""
+    settled = {key: settling(errors) for key, errors in models.items()}
+    for (n, start), figures in settled.items():
+        for name, value in figures.items():
+            print(f"{run_name(n, start)}_{name} = {value:.4g}")
+
+    # The settling runs' lock stands only where the transistors keep the count and correct the
     # right way; otherwise their own largest error is taken.
     held = all(r["count_min"] == r["count_max"] == n and r["fine_sign"] == 1 for n, r in results.items())
     lock = max(f["lock_error_ps"] for f in settled.values())
@@ -433,11 +541,34 @@ def report(results, models):
     print(f"fine_move_n15 = {results[15]['fine_move_codes']:.4g}")
     print(f"fine_sign = {min(r['fine_sign'] for r in results.values())}")
     transistor = results[15]["errors"]
+    print(f"model_comparison_first_error_ps = {comparison[0] * 1e12:.4g}")
     print(f"model_error_pct = "
-          f"{measure.response_difference(models[15], transistor, transistor[0], TRANSISTOR_CYCLES):.4g}")
-    print(f"spur_dbc = {results[15]['spur_dbc']:.4g}")
-    # the stretch row names no N, so the worse mean of the two runs stands
-    print(f"static_phase_ps = {max(abs(r['mean_end_ps']) for r in results.values()):.4g}")
+          f"{measure.response_difference(comparison, transistor, transistor[0], TRANSISTOR_CYCLES):.4g}")
+
+
+def lock_preset(found, model_fine, run):
+    """Return the band, fine code, fraction and VDDI that start the transistors in lock.
+
+    The model settles about its own code, which lies the fit's frequency error (tens of codes)
+    from the transistors' code, so the transistors start from their own code (FOUND) moved by as
+    much as the model's settled code lies from its preset MODEL_FINE, half an LSB up as every
+    entry here. The settled code is the mean fine code over RUN's last LAST_CYCLES cycles; the
+    logic shows no fraction, so that mean gives it."""
+    if run["band"] != found.band:
+        raise ValueError(f"the model's settling run ended in band {run['band']}, not {found.band}")
+    last = np.asarray(run["fine"][-LAST_CYCLES:], dtype=float)
+    if last.size < LAST_CYCLES:
+        raise ValueError(f"the model's settling run holds {last.size} cycles, not {LAST_CYCLES}")
+    halves = np.mean(last[LAST_CYCLES // 2:]) - np.mean(last[:LAST_CYCLES // 2])
+    if abs(halves) > SETTLED_DRIFT:
+        raise ValueError(f"the model's fine code moved by {halves:+.1f} codes between the halves of its last "
+                         f"{LAST_CYCLES} cycles: it has not settled")
+    settled = float(np.mean(last))
+    code = int(round((found.fine + 0.5 + settled - model_fine) * FRACTION))
+    if not 0 <= code < (1 << FINE_BITS) * FRACTION:
+        raise ValueError(f"the settled code {code / FRACTION:.2f} lies outside the fine span")
+    return {"band": found.band, "fine": code // FRACTION, "fraction": code % FRACTION,
+            "vddi": run["vddi"], "model_settled": settled}
 
 
 def main():
@@ -468,9 +599,57 @@ def main():
     _, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner, fit.collected(folder / "fit", start))
     print_runs(results)
 
-    # settle on the model from the transistors' first error
-    models = settling_runs(card_path, found, ip, results, folder / "model", built)
-    report(results, models)
+    # settle on the model from the transistors' first error and from the worst restarts
+    fine = model_presets(card_path, found)
+    for n in NS:
+        print(f"model_n{n}_fine = {fine[n]:.5g}")
+    models, comparison, settled = settling_runs(card_path, found, ip, fine, results, folder / "model", built)
+    report(results, {key: run["errors"] for key, run in models.items()}, comparison["errors"])
+
+    # Take the settled model's codes for the run in lock. No binding row rests on them, so a
+    # model that has not settled is reported and leaves the stretch rows without figures.
+    try:
+        preset = lock_preset(found[LOCK_N], fine[LOCK_N], settled)
+    except ValueError as error:
+        print(f"loop: no codes for the run in lock: {error}", file=sys.stderr)
+        return
+    for name, value in preset.items():
+        print(f"lock_start_{name} = {value:.6g}")
+    if corner != LOCK_CORNER:
+        return
+
+    # run the whole IP in lock for the reference spur and the static phase
+    locked = startup(LOCK_N, preset["band"], preset["fine"], ip[LOCK_N], LOCK_GEARS, preset["fraction"], LOCK_CYCLES)
+    report_lock(*lock_run(locked, integrator[LOCK_N], preset["vddi"], header, netlist, built[1], vdd, folder / "lock"))
+
+
+def lock_run(start, integrator, vddi, header, netlist, library, vdd, folder):
+    """Run the whole IP in lock from START, the corrector's integrator and VDDI preset; return
+    its figures, the reasons they do not come from lock, and the deck's cost."""
+    start = find_release(start, library, vdd, folder / "release")
+    print(f"loop: N = {start.n} in lock: release after REF edge {start.release_edge}, then {start.cycles} cycles "
+          f"to {start.stop() * 1e9:.0f} ns", file=sys.stderr)
+    text = write_deck(start, integrator, header, netlist, library, vdd, step=0.0, vddi=vddi)
+
+    # ngspice reports elapsed time only, so the deck's CPU time is its process's own
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    points, seconds = deck_cost(spice.run(text, folder / "run", "loop"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    figures, failures = analyse_lock(folder / "run" / "loop.txt", start, vdd)
+    return figures, failures, {"time_points": points, "deck_cpu_min": used / 60, "deck_elapsed_min": seconds / 60}
+
+
+def report_lock(figures, failures, cost):
+    """Print the run in lock's figures and cost, and the stretch rows' figures unless FAILURES
+    says that the judged cycles were not in lock."""
+    for name, value in {**figures, **cost}.items():
+        print(f"lock_{name} = {value:.4g}")
+    for reason in failures:
+        print(f"loop: the run in lock gives no stretch figures: {reason}", file=sys.stderr)
+    if not failures:
+        print(f"static_phase_ps = {figures['static_phase_ps']:.4g}")
+        print(f"spur_dbc = {figures['spur_dbc']:.4g}")
 
 
 if __name__ == "__main__":

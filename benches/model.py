@@ -13,11 +13,12 @@ from model import card, deck, fit, response, runs  # noqa: E402
 F_REF = deck.F_REF
 
 
-def bandwidth(card_path, parameters, folder, built):
-    """Run the phase steps at N = 8 and 15 and return their figures by N."""
+def bandwidth(card_path, parameters, folder, built, entries):
+    """Run the phase steps at N = 8 and 15 from the codes the loop holds, ENTRIES, and return
+    their figures by N."""
     jobs, steps = [], {}
     for n in (8, 15):
-        scenario, steps[n] = runs.bandwidth_scenario(card_path, n, parameters)
+        scenario, steps[n] = runs.bandwidth_scenario(card_path, n, parameters, entry=entries[n])
         jobs.append((scenario, folder / "bandwidth", f"n{n}"))
     results = deck.run_all(jobs, built)
     figures = {}
@@ -31,13 +32,13 @@ def bandwidth(card_path, parameters, folder, built):
     return figures
 
 
-def relock(card_path, parameters, folder, built):
-    """Hop 8 -> 15 -> 8 from the stored codes with the restart phase swept over one output period;
-    return the worst relock time and overshoot of each direction."""
+def relock(card_path, parameters, folder, built, entries):
+    """Hop 8 -> 15 -> 8 from the codes that the loop stores, ENTRIES, with the restart phase swept
+    over one output period; return the worst relock time, overshoot and time to LOCK."""
     targets = [15 * F_REF, 8 * F_REF]
 
     # a first run finds the holds, inside which REF then moves
-    scenario, hops = runs.relock_scenario(card_path, parameters, 8, 15)
+    scenario, hops = runs.relock_scenario(card_path, parameters, 8, 15, entries=entries)
     first = deck.run(scenario, folder / "relock", "shift0", built)
     holds = runs.holds(first)
     if len(holds) != 2:
@@ -47,7 +48,7 @@ def relock(card_path, parameters, folder, built):
     jobs = []
     for k in range(1, runs.SWEEP):
         shifts = [(holds[0], k / runs.SWEEP / targets[0]), (holds[1], k / runs.SWEEP / targets[1])]
-        scenario, hops_k = runs.relock_scenario(card_path, parameters, 8, 15, shifts)
+        scenario, hops_k = runs.relock_scenario(card_path, parameters, 8, 15, shifts, entries)
         jobs.append((scenario, folder / "relock", f"shift{k}"))
     results = deck.run_all(jobs, built)
     for result in results:
@@ -81,68 +82,44 @@ def relock(card_path, parameters, folder, built):
     }
 
 
-def step(card_path, parameters, folder, built):
-    """Release the right entry at N = 8 and 15 with a first error of one output period plus 1 ns
-    of each sign; print each run's overshoot and settling and return them by name."""
-    folder = folder / "step"
+def settle(card_path, parameters, folder, built):
+    """Hop to N = 8 and 15 from the other and hold it; return each run's result and LOCK time,
+    and the entry the loop holds there."""
+    runs_made = {n: runs.settle_scenario(card_path, parameters, n) for n in (8, 15)}
+    jobs = [(runs_made[n][0], folder / "settle", f"n{n}") for n in (8, 15)]
+    results = dict(zip((8, 15), deck.run_all(jobs, built)))
+    locks, entries = {}, {}
+    for n in (8, 15):
+        hop = runs_made[n][1]
+        entries[n] = runs.stored_entry(results[n], hop)
+        rises = results[n].edges("LOCK")
+        locks[n] = float(rises[rises > hop][0])
+        print(f"model: N = {n}: LOCK {(locks[n] - hop) * 1e6:.2f} us after the hop, the loop holds band "
+              f"{entries[n][0]}, fine {entries[n][1] - 0.5:g}", file=sys.stderr)
+    return locks, entries
+
+
+def step(card_path, parameters, folder, built, settled):
+    """Move REF by one output period plus 1 ns of each sign once N = 8 and 15 have locked; print
+    each run's overshoot and settling and return them by name."""
     cases = [(n, sign) for n in (8, 15) for sign in (1, -1)]
-    targets = {(n, sign): sign * runs.step_error(n) for n, sign in cases}
-
-    # find each N's release and restart error
-    jobs = [(runs.step_scenario(card_path, parameters, n), folder, f"n{n}_restart") for n in (8, 15)]
-    restarts = {n: runs.first_error(result) for n, result in zip((8, 15), deck.run_all(jobs, built))}
-
-    # move REF until the first error is the target; the P-path acts before a late DIV edge
-    tried = {case: [(0.0, restarts[case[0]][2])] for case in cases}
-    moves = {}
-    for _ in range(runs.STEP_TRIES):
-        open_cases = [case for case in cases
-                      if abs(tried[case][-1][1] - targets[case]) > runs.STEP_TOLERANCE]
-        if not open_cases:
-            break
-        jobs = []
-        for n, sign in open_cases:
-            moves[(n, sign)] = runs.next_move(tried[(n, sign)], targets[(n, sign)])
-            after = restarts[n][1]
-            scenario = runs.step_scenario(card_path, parameters, n, stop=after + 2 * runs.T_REF,
-                                          after=after, move=moves[(n, sign)])
-            jobs.append((scenario, folder, f"{step_name(n, sign)}_try{len(tried[(n, sign)])}"))
-        for case, result in zip(open_cases, deck.run_all(jobs, built)):
-            release, _, error = runs.first_error(result)
-            if abs(release - restarts[case[0]][0]) > 0.5 * runs.T_REF:
-                raise ValueError(f"N = {case[0]}: the release moved with REF")
-            tried[case].append((moves[case], error))
-    missed = [case for case in cases if abs(tried[case][-1][1] - targets[case]) > runs.STEP_TOLERANCE]
-    if missed:
-        raise ValueError(f"no REF move gave the first error within {runs.STEP_TOLERANCE * 1e12:.0f} ps "
-                         f"in {runs.STEP_TRIES} tries at " + ", ".join(f"N = {n}, sign {s:+d}" for n, s in missed))
-
-    # run each case until it has settled
-    jobs = []
+    jobs, times = [], []
     for n, sign in cases:
-        release, after, _ = restarts[n]
-        scenario = runs.step_scenario(card_path, parameters, n, stop=release + runs.STEP_RUN,
-                                      after=after, move=tried[(n, sign)][-1][0])
-        jobs.append((scenario, folder, step_name(n, sign)))
+        scenario, at = runs.lock_step_scenario(card_path, parameters, n, settled[n], sign * runs.step_error(n))
+        jobs.append((scenario, folder / "step", step_name(n, sign)))
+        times.append(at)
     figures = {}
-    for (n, sign), result in zip(cases, deck.run_all(jobs, built)):
-        release, _, error = runs.first_error(result)
-        moved = abs(release - restarts[n][0]) > 0.5 * runs.T_REF
-        if moved or abs(error - targets[(n, sign)]) > runs.STEP_TOLERANCE:
-            raise ValueError(f"N = {n}: the settling run started from {error * 1e12:.0f} ps, not the "
-                             f"{targets[(n, sign)] * 1e12:.0f} ps of its trial runs")
-        band, _, _ = deck.settle_codes(parameters, n)
-        run = runs.step_figures(result, band)
+    for (n, sign), at, result in zip(cases, times, deck.run_all(jobs, built)):
+        run = runs.lock_step_figures(result, at, sign)
         name = step_name(n, sign)
         figures[f"step_overshoot_{name}_lsb"] = run["overshoot_lsb"]
         figures[f"step_settle_{name}_us"] = run["settle_s"] * 1e6
-        print(f"model: phase step at N = {n}, first error {error * 1e12:.0f} ps: fine code locked at "
-              f"{run['locked']:g}, overshoot {run['overshoot_lsb']:g} codes, phase inside "
-              f"{runs.LOCK_BOUND * 1e12:.0f} ps {run['settle_s'] * 1e6:.3f} us after the release",
-              file=sys.stderr)
+        print(f"model: phase step of {sign * runs.step_error(n) * 1e12:.0f} ps at N = {n} in lock: fine "
+              f"code locked at {run['locked']:g}, overshoot {run['overshoot_lsb']:g} codes, phase inside "
+              f"{runs.LOCK_BOUND * 1e12:.0f} ps {run['settle_s'] * 1e6:.3f} us after the step", file=sys.stderr)
         for failure in run["failures"]:
-            print(f"model: phase step at N = {n}, first error {error * 1e12:.0f} ps: {failure}; "
-                  f"overshoot printed as {run['overshoot_lsb']:g} codes", file=sys.stderr)
+            print(f"model: phase step at N = {n}: {failure}; overshoot printed as {run['overshoot_lsb']:g} "
+                  f"codes", file=sys.stderr)
     return figures
 
 
@@ -153,9 +130,12 @@ def step_name(n, sign):
 
 def stale(card_path, parameters, folder, built):
     """Hop onto entries near either end of N's band with the true code above or below, at
-    N = 8 and 15 for each offset; return each run's relock time by name."""
+    N = 8 and 15; return each run's relock time by name. The row's offset starts from both band
+    ends both ways; the larger offsets, printed only, walk inward from each end."""
+    inward = (("bottom", "above"), ("top", "below"))
     cases = [(offset, n, position, side) for offset in runs.STALE_OFFSETS for n in (15, 8)
-             for position in runs.STALE_FINE for side in runs.STALE_SIDES]
+             for position in runs.STALE_FINE for side in runs.STALE_SIDES
+             if offset == runs.STALE_OFFSETS[0] or (position, side) in inward]
     jobs, hops, names = [], [], []
     for offset, n, position, side in cases:
         other = 8 if n == 15 else 15
@@ -223,7 +203,10 @@ def model_figures(card_path, folder, built):
     for n, g in gains.items():
         print(f"g_n{n} = {g:.4g}")
 
-    steps = timed("the bandwidth runs", bandwidth, *arguments)
+    # settle after a hop to each N: the codes the loop holds start the bandwidth and relock runs
+    settled, entries = timed("the settle runs", settle, *arguments)
+
+    steps = timed("the bandwidth runs", bandwidth, *arguments, entries)
     print(f"bw_step_ps = {runs.STEP * 1e12:.4g}")
     for n in (8, 15):
         print(f"dither_n{n}_ps = {steps[n]['dither_s'] * 1e12:.4g}")
@@ -231,11 +214,12 @@ def model_figures(card_path, folder, built):
         print(f"bw_n{n}_mhz = {steps[n]['bw_hz'] / 1e6:.4g}")
         print(f"peak_n{n}_db = {steps[n]['peak_db']:.4g}")
 
-    for name, value in timed("the relock runs", relock, *arguments).items():
+    # hop between the codes the loop holds
+    for name, value in timed("the relock runs", relock, *arguments, entries).items():
         print(f"{name} = {value:.4g}")
 
-    # phase steps at the right code
-    phase_steps = timed("the phase step runs", step, *arguments)
+    # phase steps in lock
+    phase_steps = timed("the phase step runs", step, *arguments, settled)
     for name, value in phase_steps.items():
         print(f"{name} = {value:.4g}")
     overshoots = [value for name, value in phase_steps.items() if name.endswith("_lsb")]

@@ -148,7 +148,7 @@ def request(n):
     return [(REGISTERS["N"], n & 0xFFFF)]
 
 
-def gears(acquisition=13, hop=4, lock=4, loss_run=48):
+def gears(acquisition=13, hop=4, lock=4, loss_run=60):
     """Set the gears as powers of two in 1/256 fine LSB a cycle, and the one-sided BB run in REF
     cycles that clears LOCK (a multiple of 4)."""
     for gear in (acquisition, hop, lock):

@@ -11,6 +11,7 @@ module doorail_logic #(
   // Upper fine bits that the ACSC replica copies
   parameter int REPLICA_BITS = 4,
 
+
   // Default P-path code ip(N), N = 15 down to 8, for g near 0.3 from the P-path gain of the
   // fitted tt, ss and ff model cards. The gain is taken from short pulses, which move the ring
   // 1.4 to 2.4 times more than the DC current predicts.
@@ -116,6 +117,7 @@ module doorail_logic #(
   logic                    gear_set;
   logic [3:0]              gear_value;
   logic [3:0]              top_value;
+  logic [3:0]              locked_top;
   logic [5:0]              run_length;
   logic                    short_windows;
   logic                    integrate;
@@ -296,8 +298,10 @@ module doorail_logic #(
     .gear_value  (gear_value),
     .top_value   (top_value),
     .lock_gear   (lock_gear),
+    .locked_top  (locked_top),
     .climb_after (entry_climb),
     .integrate   (integrate),
+    .relocking   (!lock),
     .bb          (bb_retimed),
     .accumulator (accumulator),
     .gear        (gear),
@@ -367,6 +371,7 @@ module doorail_logic #(
     .gear_set          (gear_set),
     .gear_value        (gear_value),
     .top_value         (top_value),
+    .locked_top        (locked_top),
     .integrate         (integrate),
     .lock_found        (lock_found),
     .lock_lost         (lock_lost),

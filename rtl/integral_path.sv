@@ -6,7 +6,11 @@ module integral_path #(
 
   // A reversal reaches the accumulator about four cycles after the code has crossed its value:
   // two for the phase error to turn and two through the BB sample and the code register
-  parameter int LAG_CYCLES = 4
+  parameter int LAG_CYCLES = 4,
+
+  // In lock, above the lock gear, a run climbs again after this many cycles to keep up with a
+  // ramp; it outlasts a bang-bang half swing (up to 13 cycles), so no swing is sustained
+  parameter int RAMP_CYCLES = 16
 ) (
   input  logic                                     clock,
   input  logic                                     reset_n,
@@ -18,8 +22,10 @@ module integral_path #(
   input  logic [3:0]                               gear_value,
   input  logic [3:0]                               top_value,
   input  logic [3:0]                               lock_gear,
+  input  logic [3:0]                               locked_top,
   input  logic [5:0]                               climb_after,
   input  logic                                     integrate,
+  input  logic                                     relocking,
   input  logic                                     bb,
   output logic [FINE_BITS+FRACTION_BITS-1:0]       accumulator,
   output logic [3:0]                               gear,
@@ -43,6 +49,11 @@ module integral_path #(
   logic [3:0]              top;
   logic                    reversal;
   logic                    retract;
+  logic                    found;
+  logic [3:0]              ceiling;
+  logic [5:0]              needed;
+  logic [4:0]              at_top;
+  logic                    boost;
   logic [WIDTH-1:0]        history_accumulator [LAG_CYCLES];
   logic [3:0]              history_gear [LAG_CYCLES];
 
@@ -62,10 +73,20 @@ module integral_path #(
 
   assign reversal = last_valid && bb != last_bb;
 
-  // At a reversal above the lock gear, take the code and the gear back to where they stood
-  // LAG_CYCLES ago, which undoes the steps taken after the code had crossed its value, and
-  // halve that gear
-  assign retract = integrate && !gear_set && reversal && gear > lock_gear;
+  // In a relock, at the first reversal after a climb out of the lock gear, take the code back to
+  // where it stood LAG_CYCLES ago, which undoes the steps taken after it had crossed its value.
+  // In lock the code may be following a supply or temperature ramp, which a retract would work
+  // against, so there and at later reversals the gear only halves.
+  assign retract = integrate && !gear_set && reversal && found && relocking;
+
+  // Climb to the band's top gear in a relock, where the retract undoes the last steps. In lock,
+  // climb to one gear below LOCKED_TOP, and to LOCKED_TOP only once a run has lasted RAMP_CYCLES
+  // there, so the code keeps up with the fastest supply and temperature ramp but a tracking step
+  // or a slow drift never meets the larger steps
+  assign boost   = at_top >= 5'(RAMP_CYCLES);
+  assign ceiling = relocking ? top : boost ? locked_top : locked_top - 4'd1;
+  assign needed  = !relocking && gear > lock_gear && climb_after > 6'(RAMP_CYCLES) ? 6'(RAMP_CYCLES)
+                 : climb_after;
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n)       accumulator <= MID_SCALE;
@@ -99,9 +120,10 @@ module integral_path #(
   end
 
   // A one-sided BB run first lets the P-path settle a phase step on its own: the gear climbs
-  // only once the run has lasted CLIMB_AFTER cycles, which outlasts that settling, and then
-  // doubles every cycle up to the top gear. Every reversal halves it down to the lock gear.
-  // The run is counted whatever the gear, for loss of lock.
+  // only once the run has lasted CLIMB_AFTER cycles, which outlasts that settling,
+  // and then doubles every cycle up to the top gear. In a relock the first reversal after it
+  // quarters the gear from where it stood LAG_CYCLES earlier, and every other reversal halves it,
+  // down to the lock gear. The run is counted whatever the gear, for loss of lock.
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
@@ -111,27 +133,35 @@ module integral_path #(
       last_valid <= 1'b0;
       run_length <= 6'd0;
       climbing   <= 1'b0;
+      found      <= 1'b0;
+      at_top     <= 5'd0;
     end else if (gear_set) begin
       gear       <= gear_value;
       top        <= top_value;
       last_valid <= 1'b0;
       run_length <= 6'd0;
       climbing   <= 1'b0;
+      found      <= 1'b0;
+      at_top     <= 5'd0;
     end else if (integrate && !load && !move) begin
       last_bb    <= bb;
       last_valid <= 1'b1;
       if (reversal) begin
         run_length <= 6'd1;
         climbing   <= 1'b0;
-        if (retract && history_gear[LAG_CYCLES-1] > lock_gear + 4'd2)
-          gear <= history_gear[LAG_CYCLES-1] - 4'd2;
-        else
-          gear <= lock_gear;
+        found      <= 1'b0;
+        at_top     <= 5'd0;
+        if (retract)
+          gear <= history_gear[LAG_CYCLES-1] > lock_gear + 4'd2 ? history_gear[LAG_CYCLES-1] - 4'd2 : lock_gear;
+        else if (gear > lock_gear)
+          gear <= gear - 4'd1;
       end else begin
         if (run_length != 6'd63) run_length <= run_length + 6'd1;
-        if (climbing || run_length + 6'd1 >= climb_after) begin
+        if (gear >= locked_top - 4'd1 && !boost) at_top <= at_top + 5'd1;
+        if (climbing || run_length + 6'd1 >= needed) begin
           climbing <= 1'b1;
-          if (gear < top) gear <= gear + 4'd1;
+          if (!climbing && gear <= lock_gear) found <= 1'b1;
+          if (gear < ceiling) gear <= gear + 4'd1;
         end
       end
     end

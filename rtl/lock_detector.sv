@@ -5,11 +5,12 @@ module lock_detector #(
   parameter int WINDOW_CYCLES = 32,
   parameter int LOCK_WINDOWS = 4,
 
-  // After a hop from an entry the windows are half as long and two make LOCK, so LOCK can rise
-  // within 2 us of the release. A short window still outlasts the longest BB run of a limit
+  // After a hop from an entry LOCK is judged on 16-cycle windows, two half-windows of 8 cycles,
+  // closed at every half, and two good windows in a row (24 cycles) make LOCK. LOCK then rises
+  // within 2 us of the release. A 16-cycle window still outlasts the longest BB run of a limit
   // cycle near a code boundary (10 to 15 cycles), so both BB values in each still mean the
   // phase error crosses zero.
-  parameter int SHORT_CYCLES = 16,
+  parameter int HALF_CYCLES = 8,
   parameter int SHORT_WINDOWS = 2,
 
   // The code may wander 8 fine codes (0.02 to 0.07 % of f) over the windows that declare LOCK
@@ -35,13 +36,12 @@ module lock_detector #(
 );
 
   localparam logic [7:0] TARGET = 8'(WINDOW_CYCLES);
-  localparam logic [7:0] SHORT_TARGET = 8'(SHORT_CYCLES);
+  localparam logic [7:0] SHORT_TARGET = 8'(2 * HALF_CYCLES);
   localparam logic signed [FINE_BITS:0] NEAR = (FINE_BITS+1)'(NEAR_CODES);
 
   logic                 window_end;
   logic                 running;
   logic                 short;
-  logic [7:0]           target;
   logic [4:0]           phase;
   logic [7:0]           sum;
   logic [7:0]           total;
@@ -58,6 +58,18 @@ module lock_detector #(
   logic                 geared_now;
   logic                 near_now;
   logic                 clean_now;
+  logic                 half_valid;
+  logic [7:0]           half_total;
+  logic                 half_one;
+  logic                 half_zero;
+  logic                 half_geared;
+  logic                 half_clean;
+  logic [7:0]           window_total;
+  logic                 window_one;
+  logic                 window_zero;
+  logic                 window_geared;
+  logic                 window_clean;
+  logic [7:0]           target;
   logic                 exact;
   logic                 far;
   logic                 good;
@@ -71,14 +83,22 @@ module lock_detector #(
   assign clean_now     = clean & ~band_step;
   assign total         = sum + 8'(edges);
 
+  // A short window is the half that ends now and the one before it
+  assign window_total  = short ? half_total + total : total;
+  assign window_one    = seen_one_now | (short & half_one);
+  assign window_zero   = seen_zero_now | (short & half_zero);
+  assign window_geared = geared_now & (~short | half_geared);
+  assign window_clean  = clean_now & (~short | half_clean);
+
   // Judge the window: exact count, both BB values, lock gear, code within NEAR_CODES of where the
   // run of good windows started, and no band step inside it
   assign target = short ? SHORT_TARGET : TARGET;
-  assign exact  = total == target;
-  assign far    = total > target + 8'd1 || total + 8'd1 < target;
-  assign good   = exact & seen_one_now & seen_zero_now & geared_now & near_now & clean_now;
+  assign exact  = window_total == target;
+  assign far    = window_total > target + 8'd1 || window_total + 8'd1 < target;
+  assign good   = (~short | half_valid) & exact & window_one & window_zero & window_geared
+                & near_now & window_clean;
 
-  assign window_end = running && phase == (short ? 5'(SHORT_CYCLES - 1) : 5'(WINDOW_CYCLES - 1));
+  assign window_end = running && phase == (short ? 5'(HALF_CYCLES - 1) : 5'(WINDOW_CYCLES - 1));
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
@@ -94,6 +114,12 @@ module lock_detector #(
       clean           <= 1'b1;
       opened_locked   <= 1'b0;
       reference       <= '0;
+      half_valid      <= 1'b0;
+      half_total      <= 8'd0;
+      half_one        <= 1'b0;
+      half_zero       <= 1'b0;
+      half_geared     <= 1'b0;
+      half_clean      <= 1'b0;
       good_windows    <= 3'd0;
       settled_windows <= 4'd0;
       lock_found      <= 1'b0;
@@ -115,6 +141,7 @@ module lock_detector #(
         clean           <= 1'b1;
         opened_locked   <= locked;
         reference       <= fine;
+        half_valid      <= 1'b0;
         good_windows    <= 3'd0;
         settled_windows <= 4'd0;
 
@@ -123,13 +150,21 @@ module lock_detector #(
         short         <= short_windows;
         phase         <= 5'd0;
         sum           <= 8'd0;
-        count         <= total;
+        count         <= window_total;
         seen_one      <= 1'b0;
         seen_zero     <= 1'b0;
         geared        <= 1'b1;
         near          <= 1'b1;
         clean         <= 1'b1;
         opened_locked <= locked;
+
+        // Keep this half for the next short window
+        half_valid  <= short && short_windows;
+        half_total  <= total;
+        half_one    <= seen_one_now;
+        half_zero   <= seen_zero_now;
+        half_geared <= geared_now;
+        half_clean  <= clean_now;
 
         if (good) begin
           if (good_windows != 3'd7) good_windows <= good_windows + 3'd1;
@@ -141,7 +176,7 @@ module lock_detector #(
         end
 
         if (band_step)                       settled_windows <= 4'd0;
-        else if (geared_now && clean_now && settled_windows != 4'd15)
+        else if (window_geared && window_clean && settled_windows != 4'd15)
                                              settled_windows <= settled_windows + 4'd1;
 
         if (opened_locked && locked && far) lock_lost <= 1'b1;

@@ -46,6 +46,7 @@ module sequencer #(
   output logic                                    gear_set,
   output logic [3:0]                              gear_value,
   output logic [3:0]                              top_value,
+  output logic [3:0]                              locked_top,
   output logic                                    integrate,
 
   input  logic                                    lock_found,
@@ -111,7 +112,7 @@ module sequencer #(
   logic                    learn_up;
   logic [1:0]              capture_landing;
   logic [3:0]              band_next;
-  logic                    from_entry;
+  logic                    known_code;
   logic                    follow;
   logic [WIDTH-1:0]        landing;
   logic signed [WIDTH+2:0] landing_error;
@@ -144,12 +145,17 @@ module sequencer #(
   // Judge rails and crossings only on a code the integral path has stepped to itself
   assign quiet = steady && !load && !move && !gear_set;
 
-  // Judge LOCK on short windows while relocking from an entry
-  assign short_windows = from_entry && !locked;
+  // Judge LOCK on short windows while relocking from a known code: an entry, or the code held
+  // when a long one-sided run lost lock
+  assign short_windows = known_code && !locked;
 
-  // Write the active entry and move the others by its drift together, from a settled lock, so
-  // a later relock of this N never counts one supply move twice
-  assign follow = locked && settled;
+  // Write the active entry and move the others by its drift together, from a lock with no band
+  // step still being learned, so a later relock of this N never counts one supply move twice
+  assign follow = locked && !learning;
+
+  // In lock, climb one gear higher than a relock, so the code keeps up with the fastest supply
+  // and temperature ramp, which asks up to 6 fine codes a cycle in band 1 and 25 in band 9
+  assign locked_top = top_gear(band) + 4'd1;
 
   // A hop may load its entry once the mover has passed it
   assign entry_ready = !drift_start && (!drift_busy || drift_first_done);
@@ -207,7 +213,7 @@ module sequencer #(
       capture_landing   <= 2'd0;
       landing           <= '0;
       band_next         <= 4'd0;
-      from_entry        <= 1'b0;
+      known_code        <= 1'b0;
       band_step_size    <= WIDTH'(0);
       reload_step       <= 1'b1;
       active            <= 3'd0;
@@ -284,7 +290,7 @@ module sequencer #(
         ip_off         <= 1'b1;
         snapshot_valid <= 1'b0;
         learning       <= 1'b0;
-        from_entry     <= 1'b0;
+        known_code     <= 1'b0;
         search_abort   <= 1'b1;
       end else begin
         case (state)
@@ -325,7 +331,7 @@ module sequencer #(
                 gear_set   <= 1'b1;
                 gear_value <= hop_gear;
                 top_value  <= top_gear(entry_band);
-                from_entry <= 1'b1;
+                known_code <= 1'b1;
 
                 // Measure the drift of this N from where the loop last stored its entry. A
                 // preloaded entry's error is its own, not drift, so its first lock moves no
@@ -340,7 +346,7 @@ module sequencer #(
                 state          <= SEARCH;
                 search_start   <= 1'b1;
                 snapshot_valid <= 1'b0;
-                from_entry     <= 1'b0;
+                known_code     <= 1'b0;
                 ip_off       <= 1'b1;
                 acsc_hold    <= 1'b1;
                 divider_run  <= 1'b1;
@@ -416,22 +422,24 @@ module sequencer #(
               locked         <= 1'b0;
               snapshot_valid <= 1'b0;
               learning       <= 1'b0;
-              from_entry     <= 1'b0;
+              known_code     <= 1'b0;
               active         <= requested;
 
             end else if (integrate && (lock_lost || (locked && run_length >= loss_run))) begin
               // A count off in a locked window, or a one-sided BB run longer than any tracking
-              // step leaves, is a loss of lock: reacquire by rail steps in the acquisition gear
+              // step leaves, is a loss of lock: reacquire by rail steps. A count off is a slipped
+              // cycle and restarts the acquisition gear; a long run keeps the gear it has climbed
+              // to, because a restart there would throw the phase about by nanoseconds.
               locked           <= 1'b0;
               invalidate       <= 1'b1;
               invalidate_index <= active;
-              gear_set         <= 1'b1;
+              gear_set         <= lock_lost;
               gear_value       <= acquisition_gear;
               top_value        <= acquisition_gear;
               rail_steps       <= 2'd0;
               snapshot_valid   <= 1'b0;
               learning         <= 1'b0;
-              from_entry       <= 1'b0;
+              known_code       <= !lock_lost;
 
             end else if (integrate && quiet && (rail_low || rail_high)) begin
               if ((rail_high && band == 4'd15) || (rail_low && band == 4'd0)) begin
@@ -446,7 +454,7 @@ module sequencer #(
                   rail_steps       <= 2'd0;
                   snapshot_valid   <= 1'b0;
                   learning         <= 1'b0;
-                  from_entry       <= 1'b0;
+                  known_code       <= 1'b0;
                 end else begin
                   state     <= FAIL;
                   failed    <= 1'b1;
@@ -464,7 +472,7 @@ module sequencer #(
                 acsc_count <= acsc_cycles;
                 band_step  <= 1'b1;
                 learning   <= 1'b0;
-                from_entry <= 1'b0;
+                known_code <= 1'b0;
                 if (locked) begin
                   locked           <= 1'b0;
                   invalidate       <= 1'b1;
@@ -478,10 +486,10 @@ module sequencer #(
                 integrate <= 1'b0;
               end
 
-            end else if (integrate && quiet && (locked || from_entry)
+            end else if (integrate && quiet && (locked || known_code)
                          && ((cross_high && band != 4'd15) || (cross_low && band != 4'd0))) begin
-              // Track supply and temperature by a band step with LOCK held; a relock from an
-              // entry steps the same way instead of walking to the rail. The gear and the BB run
+              // Track supply and temperature by a band step with LOCK held; a relock from a known
+              // code steps the same way instead of walking to the rail. The gear and the BB run
               // carry on, because the phase runs on across the step.
               band_next       <= cross_high ? band + 4'd1 : band - 4'd1;
               move            <= 1'b1;
@@ -509,7 +517,7 @@ module sequencer #(
                 drift_delta <= clamp_drift(drift);
               end
 
-            end else if (follow && refresh_count == 8'(REFRESH_CYCLES - 1)) begin
+            end else if (follow && settled && refresh_count == 8'(REFRESH_CYCLES - 1)) begin
               // Refresh the entry and move the others, from a settled lock only
               write             <= 1'b1;
               write_index       <= active;
@@ -552,12 +560,12 @@ module sequencer #(
     end
   end
 
-  // Give a climb after a hop a top gear that moves f by about 0.06 % a cycle in any band. A fine
+  // Give a climb after a hop a top gear that moves f by 0.05 to 0.1 % a cycle in any band. A fine
   // code is about 70 / G of f, with G the DCR's conductance in fine codes (6800 at band 0 to
   // 54800 at band 15), so the top step grows with the band.
   function automatic logic [3:0] top_gear(input logic [3:0] entry);
     logic [3:0] top;
-    top = 4'd10 + 4'(entry >= 4'd1) + 4'(entry >= 4'd3) + 4'(entry >= 4'd7);
+    top = 4'd11 + 4'(entry >= 4'd2) + 4'(entry >= 4'd6);
     top_gear = top > acquisition_gear ? acquisition_gear : top;
   endfunction
 

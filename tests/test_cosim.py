@@ -104,7 +104,7 @@ def test_an_access_before_time_zero_is_refused():
 def test_register_helpers_pack_their_fields():
     assert cosim.preload(14, 9, 1200 << 8 | 0x40) == [(4, 9 << 12 | 1200), (5, 0x40 << 8 | 6)]
     assert cosim.ip(8, 33) == [(3, 33)]
-    assert cosim.gears(12, 8, 4) == [(2, 0xC48C)]
+    assert cosim.gears(12, 8, 4) == [(2, 0xF48C)]
     assert cosim.gears(13, 6, 4, 40) == [(2, 0xA46D)]
     assert cosim.request(3) == [(1, 3)]
     assert cosim.climb(15, 26) == [(9, 7 << 8 | 26)]

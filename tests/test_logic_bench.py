@@ -552,3 +552,12 @@ def test_the_analysis_time_is_read_once_from_the_log():
     assert text.splitlines()[3:5] == ["rusage time", ".endc"]
     with pytest.raises(ValueError):
         logic.with_cost("* deck\n.end\n")
+
+
+def test_every_listed_miss_is_a_case_of_the_bench():
+    logic = bench()
+    made = logic.Bench(logic.CARD)
+    names = {name for job in made.runs() for name, _ in job.cases}
+    names |= {"hop_after_tracking_step", "relock_after_supply_and_temperature", "acsc_reset_every_band_change"}
+    assert logic.LISTED_MISSES and set(logic.LISTED_MISSES) <= names
+    assert all(reason.strip() for reason in logic.LISTED_MISSES.values())

@@ -74,9 +74,30 @@ def test_startup_writes_preload_before_enable():
     addresses = [address for _, address, _ in start.writes]
     registers = loop.cosim.REGISTERS
     assert addresses.index(registers["PRELOAD_COMMIT"]) < addresses.index(registers["CONTROL"])
+    assert addresses.index(registers["GEARS"]) < addresses.index(registers["CONTROL"])
     assert addresses[-1] == registers["CONTROL"]
     times = [t for t, _, _ in start.writes]
     assert np.diff(times) == pytest.approx(np.full(len(times) - 1, loop.FAST_PERIOD))
+
+
+def written(start, register):
+    registers = loop.cosim.REGISTERS
+    return [data for _, address, data in start.writes if address == registers[register]]
+
+
+def test_decks_write_a_hop_gear_of_a_quarter_lsb():
+    # hop gear 6 is 64/256 of an LSB a cycle; acquisition 13 and lock 4 as at reset, run 48
+    assert written(loop.startup(8, 1, 1642, 9), "GEARS") == [13 | 6 << 4 | 4 << 8 | 12 << 12]
+    assert 2 ** loop.DECK_GEARS[1] == loop.FRACTION // 4
+
+
+def test_run_in_lock_starts_in_the_lock_gear_at_its_fraction():
+    start = loop.startup(15, 5, 677, 12, loop.LOCK_GEARS, 179, loop.LOCK_CYCLES)
+    assert written(start, "GEARS") == [13 | 4 << 4 | 4 << 8 | 12 << 12]
+    code, commit = written(start, "PRELOAD_CODE"), written(start, "PRELOAD_COMMIT")
+    assert code == [5 << 12 | 677] and commit == [179 << 8 | 7]
+    start.release_edge = 24
+    assert start.stop() == pytest.approx(start.release_time() + 40.6 * T_REF)
 
 
 # decks
@@ -148,13 +169,13 @@ def edge_wave(t, rises, falls, high=1.2, edge=60e-12):
     return high * v
 
 
-def known_run(path, start, errors, duty, current, codes):
+def known_run(path, start, errors, duty, current, codes, step=loop.PHASE_STEP, tone=0.0, sample=10e-12):
     """Write a wrdata file of a run whose DIV edges carry ERRORS after the release, whose CLK_OUT
-    runs N cycles of DUTY between DIV edges, which draws CURRENT and whose fine code takes CODES
-    after each REF edge from the release on."""
+    runs N cycles of DUTY between DIV edges, moved by a 32 MHz sine of TONE seconds peak, which
+    draws CURRENT and whose fine code takes CODES after each REF edge from the release on."""
     stop = start.stop()
-    t = np.arange(0, stop, 10e-12)
-    ref = start.reference(loop.PHASE_STEP).rising_edges(stop)
+    t = np.arange(0, stop, sample)
+    ref = start.reference(step).rising_edges(stop)
     r = start.release_edge
     after = ref[r + 1:r + 1 + len(errors)]
     div = after + np.asarray(errors)
@@ -163,7 +184,8 @@ def known_run(path, start, errors, duty, current, codes):
     lengths = np.repeat(np.diff(anchors) / start.n, start.n)
     rises = np.repeat(anchors[:-1], start.n) + 0.2e-9 + np.tile(np.arange(start.n), anchors.size - 1) * lengths
     kept = (rises > start.release_time()) & (rises < stop - lengths)
-    clock, falls = rises[kept], (rises + duty / 100 * lengths)[kept]
+    moved = tone * np.sin(2 * np.pi * loop.F_REF * rises)
+    clock, falls = (rises + moved)[kept], (rises + moved + duty / 100 * lengths)[kept]
     fine = np.zeros_like(t, dtype=int) + codes[0]
     for k, code in enumerate(codes[1:]):
         fine[t > ref[r + 1 + k] + 1e-9] = code
@@ -199,7 +221,7 @@ def test_analyse_known_run(tmp_path):
     assert figures["errors"] == pytest.approx(errors, abs=0.5e-12)
     assert figures["initial_ps"] == pytest.approx(1070, abs=0.5)
     assert figures["end_error_ps"] == pytest.approx(np.max(np.abs(errors[-5:])) * 1e12, abs=0.5)
-    assert figures["mean_end_ps"] == pytest.approx(np.mean(errors[-5:]) * 1e12, abs=0.5)
+    assert "spur_dbc" not in figures and "mean_end_ps" not in figures
     assert figures["count_min"] == figures["count_max"] == 8
     assert figures["power_mw"] == pytest.approx(3.5e-3 * 1.2 * 1e3, rel=1e-6)
     assert figures["duty_pct"] == pytest.approx(48.5, abs=0.05)
@@ -215,6 +237,7 @@ def test_analyse_known_run(tmp_path):
 def test_settling_figures():
     errors = settling(40)
     figures = loop.settling(errors)
+    assert figures["first_error_ps"] == pytest.approx(errors[0] * 1e12)
     assert figures["lock_error_ps"] == pytest.approx(np.max(np.abs(errors[-20:])) * 1e12)
     assert figures["settle_cycles"] == int(np.flatnonzero(np.abs(errors) > 200e-12)[-1]) + 1
     with pytest.raises(ValueError):
@@ -249,11 +272,11 @@ def test_analyse_refuses_a_late_release(tmp_path):
 
 # rows from both runs
 
-def run_figures(n, end, mean, high, low, sign, duty, errors, count=None):
+def run_figures(n, end, high, low, sign, duty, errors, count=None):
     count = n if count is None else count
-    return {"errors": np.asarray(errors), "end_error_ps": end, "mean_end_ps": mean, "count_min": count,
-            "count_max": n, "high_min_ps": high, "low_min_ps": low, "fine_sign": sign,
-            "fine_move_codes": 3.0 * sign, "duty_pct": duty, "power_mw": 6.0, "spur_dbc": -41.0}
+    return {"errors": np.asarray(errors), "end_error_ps": end, "count_min": count, "count_max": n,
+            "high_min_ps": high, "low_min_ps": low, "fine_sign": sign, "fine_move_codes": 3.0 * sign,
+            "duty_pct": duty, "power_mw": 6.0}
 
 
 def printed(capsys):
@@ -266,45 +289,326 @@ def model_run(first, tail):
     return errors
 
 
+def settling_set(tails):
+    """Return the six settling runs, with the tail of each in ps, by (N, start)."""
+    return {(n, start): model_run(1e-9, tails[n, start] * 1e-12) for n in loop.NS for start in loop.STARTS}
+
+
+TAILS = {(8, "transistors"): 40, (8, "late"): 130, (8, "early"): 70,
+         (15, "transistors"): 25, (15, "late"): 55, (15, "early"): 90}
+
+
+def transistor_pair():
+    response = 1e-9 * np.exp(-np.arange(loop.TRANSISTOR_CYCLES) / 4)
+    return {8: run_figures(8, 150.0, 900.0, 1100.0, 1, 47.0, response),
+            15: run_figures(15, 60.0, 1000.0, 700.0, 1, 51.0, response)}, response
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_report_takes_the_worse_run(capsys, swap):
-    response = 1e-9 * np.exp(-np.arange(loop.TRANSISTOR_CYCLES) / 4)
-    first = run_figures(8, 150.0, -12.0, 900.0, 1100.0, 1, 47.0, response)
-    second = run_figures(15, 60.0, 30.0, 1000.0, 700.0, 1, 51.0, response)
-    results = {8: first, 15: second}
-    models = {8: model_run(1e-9, 40e-12), 15: model_run(1e-9, 25e-12)}
+    results, response = transistor_pair()
+    first, second = results[8], results[15]
+    tails = dict(TAILS)
     if swap:
         first["duty_pct"], second["duty_pct"] = second["duty_pct"], first["duty_pct"]
-        first["mean_end_ps"], second["mean_end_ps"] = second["mean_end_ps"], first["mean_end_ps"]
         first["high_min_ps"], second["high_min_ps"] = second["high_min_ps"], first["high_min_ps"]
         first["low_min_ps"], second["low_min_ps"] = second["low_min_ps"], first["low_min_ps"]
-        models = {8: models[15], 15: models[8]}
-    models[15][:loop.TRANSISTOR_CYCLES] = response
-    models[15][5] += 0.15e-9
-    loop.report(results, models)
+        tails = {(n, start): TAILS[23 - n, start] for n, start in TAILS}
+    comparison = model_run(1e-9, 10e-12)
+    comparison[:loop.TRANSISTOR_CYCLES] = response
+    comparison[5] += 0.15e-9
+    loop.report(results, settling_set(tails), comparison)
     rows = printed(capsys)
     print(rows)
     assert rows["transistors_hold"] == "1"
-    assert float(rows["lock_error_ps"]) == pytest.approx(40, abs=0.5)
-    assert float(rows["static_phase_ps"]) == 30
+    assert float(rows["lock_error_ps"]) == pytest.approx(130, abs=0.5)
     assert float(rows["min_high_ps"]) == 900
     assert float(rows["min_low_ps"]) == 700
     assert float(rows["duty_pct"]) == 47
     assert rows["fine_sign"] == "1"
     assert float(rows["model_error_pct"]) == pytest.approx(15, rel=1e-3)
+    assert float(rows["model_comparison_first_error_ps"]) == pytest.approx(1000)
+    assert "spur_dbc" not in rows and "static_phase_ps" not in rows
+
+
+def test_report_prints_every_settling_run_under_its_own_name(capsys):
+    results, response = transistor_pair()
+    loop.report(results, settling_set(TAILS), model_run(1e-9, 0.0))
+    rows = printed(capsys)
+    names = {(8, "transistors"): "model_n8", (8, "late"): "model_n8_late", (8, "early"): "model_n8_early",
+             (15, "transistors"): "model_n15", (15, "late"): "model_n15_late", (15, "early"): "model_n15_early"}
+    for key, name in names.items():
+        assert float(rows[f"{name}_lock_error_ps"]) == pytest.approx(TAILS[key], abs=0.5)
+        assert float(rows[f"{name}_first_error_ps"]) == pytest.approx(1000, abs=0.5)
+        assert f"{name}_settle_cycles" in rows
+
+
+@pytest.mark.parametrize("worst", sorted(TAILS))
+def test_report_lock_follows_whichever_run_is_worst(capsys, worst):
+    results, _ = transistor_pair()
+    tails = {key: 20 for key in TAILS}
+    tails[worst] = 170
+    loop.report(results, settling_set(tails), model_run(1e-9, 0.0))
+    assert float(printed(capsys)["lock_error_ps"]) == pytest.approx(170, abs=0.5)
 
 
 @pytest.mark.parametrize("fault", ["count", "sign"])
 def test_report_refuses_the_model_lock_without_the_transistors(capsys, fault):
-    response = 1e-9 * np.exp(-np.arange(loop.TRANSISTOR_CYCLES) / 4)
-    results = {8: run_figures(8, 150.0, -12.0, 900.0, 1100.0, 1, 47.0, response),
-               15: run_figures(15, 60.0, 30.0, 1000.0, 700.0, 1, 51.0, response)}
+    results, _ = transistor_pair()
     if fault == "count":
         results[15]["count_min"] = 14
     else:
         results[8]["fine_sign"] = -1
-    models = {n: model_run(1e-9, 20e-12) for n in (8, 15)}
-    loop.report(results, models)
+    loop.report(results, settling_set({key: 20 for key in TAILS}), model_run(1e-9, 0.0))
     rows = printed(capsys)
     assert rows["transistors_hold"] == "0"
     assert float(rows["lock_error_ps"]) == pytest.approx(1000, abs=0.5)
+
+
+# settling runs and the hand-over to the run in lock
+
+class Found:
+    def __init__(self, band, fine):
+        self.band, self.fine = band, fine
+
+
+def test_settling_runs_start_late_and_early_by_one_output_period_and_the_step(monkeypatch, tmp_path):
+    calls = {}
+
+    def conditions(card_path, n, band, fine, ip, folder, built, **options):
+        calls[pathlib.Path(folder).name] = dict(options, n=n, band=band, fine=fine, ip=ip)
+        return {"errors": np.full(40, 1e-12 * n), "fine": np.full(40, 700), "band": band, "vddi": 0.6}
+
+    monkeypatch.setattr(loop.runs, "transistor_conditions", conditions)
+    found = {8: Found(1, 1128), 15: Found(5, 676)}
+    results = {8: {"errors": np.array([893e-12, 1e-12])}, 15: {"errors": np.array([-2288e-12, 1e-12])}}
+    models, comparison, preset = loop.settling_runs("card.sp", found, {8: 3, 15: 12}, {8: 1101.6, 15: 743.08},
+                                                    results, tmp_path, None)
+    print(sorted(calls))
+    # 1 / 256 MHz + 1 ns and 1 / 480 MHz + 1 ns
+    assert calls["n8_late"]["initial_error"] == pytest.approx(4.90625e-9, abs=1e-15)
+    assert calls["n8_early"]["initial_error"] == pytest.approx(-4.90625e-9, abs=1e-15)
+    assert calls["n15_late"]["initial_error"] == pytest.approx(3.083333e-9, abs=1e-15)
+    assert calls["n15_early"]["initial_error"] == pytest.approx(-3.083333e-9, abs=1e-15)
+    assert calls["n8_transistors"]["initial_error"] == 893e-12
+    assert calls["n15_transistors"]["initial_error"] == -2288e-12
+    assert calls["n15_comparison"]["initial_error"] == -2288e-12
+    assert calls["n15_comparison"]["gears"] == loop.DECK_GEARS
+    assert all("gears" not in options for name, options in calls.items() if name != "n15_comparison")
+    assert all(options["cycles"] == 40 for name, options in calls.items() if name != "n15_preset")
+    # the preset run follows the 1 ns step for 100 cycles in the reset gears
+    assert calls["n15_preset"]["cycles"] == 100 and "initial_error" not in calls["n15_preset"]
+    assert "gears" not in calls["n15_preset"] and calls["n15_preset"]["phase_step"] == 1e-9
+    assert calls["n15_late"]["fine"] == 743.08 and calls["n15_late"]["band"] == 5
+    assert sorted(models) == sorted((n, start) for n in (8, 15) for start in loop.STARTS)
+    assert comparison["errors"][0] == pytest.approx(15e-12)
+
+
+def settled_run(codes, band=5, vddi=0.6689):
+    return {"fine": np.asarray(codes), "band": band, "vddi": vddi}
+
+
+def test_lock_preset_moves_the_transistors_code_as_the_model_settled():
+    # the model settles 1.5 codes above its preset over its last twenty cycles
+    run = settled_run([776, 760, 700] + [745, 744] * 10)
+    preset = loop.lock_preset(Found(5, 676), 743.0, run)
+    print(preset)
+    assert preset["model_settled"] == pytest.approx(744.5)
+    # 676 + 0.5 + 1.5 = 678.0
+    assert (preset["band"], preset["fine"], preset["fraction"]) == (5, 678, 0)
+    assert preset["vddi"] == 0.6689
+    lower = loop.lock_preset(Found(5, 676), 744.25, run)
+    # 676 + 0.5 + 0.25 = 676.75
+    assert (lower["fine"], lower["fraction"]) == (676, 192)
+
+
+def test_lock_preset_refuses_a_band_change_or_a_code_off_the_span():
+    with pytest.raises(ValueError, match="band 4"):
+        loop.lock_preset(Found(5, 676), 743.0, settled_run([744] * 20, band=4))
+    with pytest.raises(ValueError, match="fine span"):
+        loop.lock_preset(Found(5, 4090), 10.0, settled_run([20] * 20))
+
+
+@pytest.mark.parametrize("codes", [[744] * 12 + [752, 760, 776] + [746] * 5, [744] * 10 + [746] * 10, [744] * 19])
+def test_lock_preset_refuses_a_code_that_has_not_settled(codes):
+    with pytest.raises(ValueError, match="settl|cycles"):
+        loop.lock_preset(Found(5, 676), 743.0, settled_run(codes))
+
+
+def test_lock_preset_takes_a_wide_dither_that_holds_its_place():
+    # four codes wide, as at ss, and the halves one code apart in either order
+    dither = [3728, 3731, 3729, 3732, 3730] * 2
+    for codes in (dither + [c + 1 for c in dither], [c + 1 for c in dither] + dither):
+        preset = loop.lock_preset(Found(11, 3616), 3698.8, settled_run(codes, band=11))
+        print(preset)
+        # 3616 + 0.5 + (3730.5 - 3698.8) = 3648.2
+        assert preset["model_settled"] == pytest.approx(3730.5)
+        assert (preset["fine"], preset["fraction"]) == (3648, 51)
+    with pytest.raises(ValueError, match="not settled"):
+        loop.lock_preset(Found(11, 3616), 3698.8, settled_run(dither + [c + 2 for c in dither], band=11))
+
+
+# the run in lock
+
+def lock_errors(settled, transient=1.5e-9, dither=5e-12):
+    cycles = np.arange(loop.LOCK_CYCLES)
+    return settled + transient * 0.6 ** cycles + dither * (-1) ** cycles
+
+
+def lock_start():
+    start = loop.startup(15, 5, 677, 12, loop.LOCK_GEARS, 179, loop.LOCK_CYCLES)
+    start.release_edge = 24
+    return start
+
+
+def lock_known(tmp_path, errors, tone=0.0):
+    start = lock_start()
+    codes = [677] * (len(errors) + 1)
+    path = known_run(tmp_path / "loop.txt", start, errors, 50, 4e-3, codes, step=0.0, tone=tone, sample=20e-12)
+    return path, start
+
+
+@pytest.mark.parametrize("settled", [35e-12, -35e-12])
+def test_analyse_lock_reads_static_phase_and_spur_over_the_last_cycles(tmp_path, settled):
+    errors = lock_errors(settled)
+    path, start = lock_known(tmp_path, errors, tone=2e-12)
+    figures, failures = loop.analyse_lock(path, start, 1.2)
+    print(figures, failures)
+    assert failures == []
+    assert figures["mean_error_ps"] == pytest.approx(np.mean(errors[-20:]) * 1e12, abs=0.3)
+    assert figures["static_phase_ps"] == pytest.approx(35, abs=0.3)
+    assert figures["largest_error_ps"] == pytest.approx(40, abs=0.3)
+    # a 2 ps peak phase tone at 480 MHz: beta = 2 pi 480 MHz 2 ps, beta / 2 = -50.4 dBc
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi * 480e6 * 2e-12), abs=0.3)
+    assert figures["f_mhz"] == pytest.approx(480, rel=1e-4)
+    assert figures["count_min"] == figures["count_max"] == 15
+    assert figures["initial_ps"] == pytest.approx(errors[0] * 1e12, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(4.8, rel=1e-6)
+
+
+def test_analyse_lock_spur_grows_with_the_tone(tmp_path):
+    path, start = lock_known(tmp_path, lock_errors(0.0, dither=0.0), tone=20e-12)
+    figures, _ = loop.analyse_lock(path, start, 1.2)
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi * 480e6 * 20e-12), abs=0.3)
+
+
+def test_analyse_lock_fails_a_transient_inside_the_judged_cycles(tmp_path):
+    errors = lock_errors(20e-12)
+    errors[25] = 260e-12
+    path, start = lock_known(tmp_path, errors)
+    figures, failures = loop.analyse_lock(path, start, 1.2)
+    assert figures["settle_cycles"] == 26
+    assert len(failures) == 1 and "cycle 25" in failures[0]
+
+
+def test_analyse_lock_refuses_a_slipped_cycle_or_a_missing_run(tmp_path):
+    errors = lock_errors(20e-12)
+    errors[30] = 0.6 * T_REF
+    path, start = lock_known(tmp_path, errors)
+    with pytest.raises(ValueError, match="no DIV edge"):
+        loop.analyse_lock(path, start, 1.2)
+    with pytest.raises(ValueError, match="no such file"):
+        loop.analyse_lock(tmp_path / "none.txt", start, 1.2)
+
+
+def test_report_lock_prints_the_stretch_figures_of_a_run_in_lock(capsys):
+    figures = {"settle_cycles": 3, "static_phase_ps": 1.07, "mean_error_ps": -1.07, "spur_dbc": -51.3}
+    loop.report_lock(figures, [], {"deck_cpu_min": 6.8})
+    rows = printed(capsys)
+    print(rows)
+    assert float(rows["static_phase_ps"]) == 1.07 and float(rows["spur_dbc"]) == -51.3
+    assert float(rows["lock_mean_error_ps"]) == -1.07 and float(rows["lock_deck_cpu_min"]) == 6.8
+
+
+def test_report_lock_withholds_the_stretch_figures_out_of_lock(capsys):
+    figures = {"settle_cycles": 26, "static_phase_ps": 1.07, "spur_dbc": -51.3}
+    loop.report_lock(figures, ["the phase error was 260 ps at cycle 25"], {"deck_cpu_min": 6.8})
+    captured = capsys.readouterr()
+    rows = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert "static_phase_ps" not in rows and "spur_dbc" not in rows
+    assert float(rows["lock_static_phase_ps"]) == 1.07
+    assert "cycle 25" in captured.err
+
+
+# the model's start from a first error
+
+class FakeRun:
+    """A model run whose first error after the release follows 0.89 of a REF move, a little more
+    for larger ones, as the P-path acts within the first cycle."""
+
+    natural = 50e-12
+    release = 1.0e-6
+    after = release + T_REF
+
+    def __init__(self, scenario):
+        steps = scenario.reference.steps
+        self.move = steps[0][1] if steps else 0.0
+        self.first = self.natural - (0.89 + 0.01 * abs(self.move) / 1e-9) * self.move
+        self.stop = scenario.stop
+        self.waves = {"time": np.linspace(0, self.stop, 20001), "v(VDDI)": np.full(20001, 0.65)}
+
+    # the logic sees each REF edge a little before its time in the source
+    def phase_errors(self, start=0.0):
+        t_ref = self.after + self.move - 1.3e-12 + T_REF * np.arange(60)
+        t_ref = t_ref[(t_ref >= start) & (t_ref < self.stop - T_REF / 2)]
+        return t_ref, self.first * 0.7 ** np.arange(t_ref.size)
+
+    def fine(self, times):
+        return np.full(len(times), 744)
+
+    def band(self, times):
+        return np.full(len(times), 5)
+
+
+def fake_model(monkeypatch):
+    made = []
+
+    def run(scenario, folder, name, built):
+        made.append((name, FakeRun(scenario)))
+        return made[-1][1]
+
+    monkeypatch.setattr(loop.runs.deck, "run", run)
+    monkeypatch.setattr(loop.runs, "first_error", lambda result: (result.release, result.phase_errors()[0][0],
+                                                                  result.first))
+    return made
+
+
+@pytest.mark.parametrize("target", [2288e-12, -4.90625e-9, 3.0833e-9])
+def test_model_start_reaches_the_asked_first_error(monkeypatch, tmp_path, target):
+    made = fake_model(monkeypatch)
+    run = loop.runs.transistor_conditions("model/ring_tt.sp", 15, 5, 743.08, 12, tmp_path, None, cycles=40,
+                                          start_times=(1, 0), initial_error=target)
+    print([(name, r.move, r.first) for name, r in made])
+    assert abs(run["errors"][0] - target) <= loop.runs.STEP_TOLERANCE
+    # the first try moves REF by the target alone and falls short
+    assert made[1][1].move == pytest.approx(FakeRun.natural - target)
+    assert abs(made[1][1].first - target) > 0.04 * abs(target)
+    assert 3 <= len(made) <= 1 + loop.runs.STEP_TRIES
+    assert run["errors"].size == 40 and run["fine"].size == 40
+    assert run["errors"][1] == pytest.approx(0.7 * run["errors"][0])
+    assert run["band"] == 5 and run["vddi"] == pytest.approx(0.65)
+
+
+def test_model_start_from_a_step_moves_ref_once(monkeypatch, tmp_path):
+    made = fake_model(monkeypatch)
+    run = loop.runs.transistor_conditions("model/ring_tt.sp", 8, 1, 1101.6, 3, tmp_path, None, cycles=40,
+                                          start_times=(1, 0))
+    assert [name for name, _ in made] == ["n8_release", "n8_step"]
+    assert made[1][1].move == pytest.approx(-1e-9)
+    assert run["errors"][0] == pytest.approx(made[1][1].first)
+
+
+def test_model_start_that_never_reaches_its_error_fails(monkeypatch, tmp_path):
+    made = fake_model(monkeypatch)
+    original = FakeRun.__init__
+
+    # every run lands 20 ps to one side or the other of its line
+    def jittered(self, scenario):
+        original(self, scenario)
+        self.first += 20e-12 * (-1) ** len(made)
+
+    monkeypatch.setattr(FakeRun, "__init__", jittered)
+    with pytest.raises(ValueError, match=f"after {loop.runs.STEP_TRIES} runs"):
+        loop.runs.transistor_conditions("model/ring_tt.sp", 15, 5, 743.08, 12, tmp_path, None, cycles=40,
+                                        start_times=(1, 0), initial_error=2288e-12)
+    assert len(made) == 1 + loop.runs.STEP_TRIES

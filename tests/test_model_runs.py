@@ -241,32 +241,40 @@ def code_nets(prefix, bits, times, codes):
     return nets
 
 
-def step_run(first, codes, bands=None, tail_error=5e-12, ratio=0.6):
-    """Return a run released at 1 us whose first error is FIRST and then falls by RATIO a cycle to
-    a 5 ps dither, ending at TAIL_ERROR over the last 10 cycles; the fine code takes CODES from
-    the first REF edge after the release, one a cycle, and the band BANDS (1 throughout if None)."""
-    release = 1.0e-6
-    ref = 0.1e-6 + np.arange(int(4.35e-6 / T_REF)) * T_REF
-    after = ref[ref > release]
-    errors = first * ratio ** np.arange(after.size) + np.where(np.arange(after.size) % 2, 5e-12, -5e-12)
+def lock_step_run(step, codes, bands=None, tail_error=5e-12, ratio=0.6, lock_fall=None):
+    """Return a run locked from 0.5 us, whose phase error dithers by 5 ps until a step at 3 us
+    puts it at STEP and then falls by RATIO a cycle, ending at TAIL_ERROR over the last 10
+    cycles. The fine code sits at 1105 with 1106 every fourth cycle before the step and takes
+    CODES, one a cycle, from the step on; the band is BANDS (1 throughout if None)."""
+    ref = 0.1e-6 + np.arange(int(5.4e-6 / T_REF)) * T_REF
+    at = float(ref[ref > 3.0e-6][0])
+    before, after = ref[ref < at], ref[ref >= at]
+    dither = np.where(np.arange(ref.size) % 2, 5e-12, -5e-12)
+    errors = dither.copy()
+    errors[ref >= at] = step * ratio ** np.arange(after.size) + dither[ref >= at]
     errors[-10:] = tail_error
+    held = np.full(before.size, 1105)
+    held[::4] = 1106
     codes = np.r_[codes, np.full(max(after.size - len(codes), 0), codes[-1])][:after.size]
-    bands = np.ones(after.size, dtype=int) if bands is None else bands[:after.size]
+    all_codes = np.r_[held, codes]
+    bands = np.ones(ref.size, dtype=int) if bands is None else np.r_[np.ones(before.size, dtype=int), bands][:ref.size]
     result = object.__new__(deck.Result)
-    result.nets = {"REF": pulses(ref), "DIV": pulses(after + errors), "RSTB": net((release, 1))}
-    change = np.r_[release - 2e-9, after[1:] + 1e-9]
-    result.nets.update(code_nets("FINEB", card.FINE_BITS, change, np.r_[1100, codes[1:]]))
+    lock = [(0.5e-6, 1)] + ([] if lock_fall is None else [(lock_fall, 0)])
+    result.nets = {"REF": pulses(ref), "DIV": pulses(ref + errors), "RSTB": net((0.3e-6, 1)),
+                   "LOCK": net(*lock)}
+    change = ref + 1e-9
+    result.nets.update(code_nets("FINEB", card.FINE_BITS, change, all_codes))
     rows = [[0 if k < band else 1 for band in bands] for k in range(card.BANDS - 1)]
     for k in range(card.BANDS - 1):
         result.nets[f"BANDB{k}"] = (np.r_[0.0, change], np.array([rows[k][0]] + rows[k]))
-    result.end = release + runs.STEP_RUN
-    return result, after
+    result.end = at + runs.STEP_RUN
+    return result, at, after
 
 
-def climb(top=1115, settle=1105, cycles=120):
-    """Return codes that climb from 1100 by 3 a cycle to TOP, then sit at SETTLE with one more on
+def climb(top=1115, settle=1105, cycles=80):
+    """Return codes that climb from 1105 by 3 a cycle to TOP, then sit at SETTLE with one more on
     every fourth cycle."""
-    up = list(range(1100, top + 1, 3))
+    up = list(range(1105, top + 1, 3))
     if up[-1] != top:
         up.append(top)
     rest = np.full(cycles - len(up), settle)
@@ -274,59 +282,85 @@ def climb(top=1115, settle=1105, cycles=120):
     return np.r_[up, rest]
 
 
-def test_step_figures_of_a_late_first_edge():
-    result, after = step_run(4.9e-9, climb())
-    figures = runs.step_figures(result, 1)
-    assert figures["first_s"] == pytest.approx(4.9e-9 - 5e-12)
+def test_lock_step_figures_of_a_late_edge():
+    result, at, after = lock_step_run(4.9e-9, climb())
+    figures = runs.lock_step_figures(result, at, 1)
     assert figures["locked"] == 1105
     assert figures["overshoot_lsb"] == 10
     assert figures["failures"] == []
     # 4.9 ns x 0.6^k passes inside 200 ps at k = 7
-    assert figures["settle_s"] == pytest.approx(after[7] - 1.0e-6)
+    assert figures["settle_s"] == pytest.approx(after[7] - at)
 
 
-def test_step_figures_of_an_early_first_edge():
-    # the same codes, read from below: the locked 1105 less the lowest code, 1100
-    result, _ = step_run(-4.9e-9, climb())
-    figures = runs.step_figures(result, 1)
-    assert figures["overshoot_lsb"] == 5
-    mirrored = 2 * 1100 - climb()
-    result, _ = step_run(-4.9e-9, mirrored)
-    figures = runs.step_figures(result, 1)
-    assert figures["locked"] == 1095 and figures["overshoot_lsb"] == 10
+def test_lock_step_figures_of_an_early_edge():
+    # the same codes, read from below: the locked 1105 less the lowest code
+    result, at, _ = lock_step_run(-4.9e-9, climb())
+    assert runs.lock_step_figures(result, at, -1)["overshoot_lsb"] == 0
+    result, at, _ = lock_step_run(-4.9e-9, 2 * 1105 - climb())
+    figures = runs.lock_step_figures(result, at, -1)
+    assert figures["locked"] == 1105 and figures["overshoot_lsb"] == 10
 
 
-def test_step_figures_fail_a_band_change():
-    bands = np.ones(130, dtype=int)
+def test_lock_step_figures_fail_a_band_change_a_lost_lock_or_an_unsettled_phase():
+    bands = np.ones(200, dtype=int)
     bands[20:24] = 2
-    result, _ = step_run(4.9e-9, climb(), bands)
-    figures = runs.step_figures(result, 1)
+    result, at, _ = lock_step_run(4.9e-9, climb(), bands)
+    figures = runs.lock_step_figures(result, at, 1)
     assert figures["overshoot_lsb"] == card.FINE_FULL + 1
     assert any("band" in failure for failure in figures["failures"])
 
-
-def test_step_figures_fail_a_code_or_phase_that_never_settles():
-    ramp = np.r_[climb(cycles=80), 1105 + np.arange(60) // 3]
-    result, _ = step_run(4.9e-9, ramp)
-    figures = runs.step_figures(result, 1)
+    result, at, _ = lock_step_run(4.9e-9, climb(), lock_fall=3.5e-6)
+    figures = runs.lock_step_figures(result, at, 1)
     assert figures["overshoot_lsb"] == card.FINE_FULL + 1
-    assert any("still moved" in failure for failure in figures["failures"])
+    assert any("LOCK fell" in failure for failure in figures["failures"])
 
-    result, _ = step_run(4.9e-9, climb(), tail_error=-300e-12)
-    figures = runs.step_figures(result, 1)
+    result, at, _ = lock_step_run(4.9e-9, climb(), tail_error=-300e-12)
+    figures = runs.lock_step_figures(result, at, 1)
     assert figures["overshoot_lsb"] == card.FINE_FULL + 1
     assert figures["settle_s"] == pytest.approx(runs.STEP_RUN)
 
 
-def test_step_figures_refuse_a_garbled_run():
-    result, _ = step_run(4.9e-9, climb())
+def test_lock_step_figures_refuse_a_garbled_run_or_direction():
+    result, at, _ = lock_step_run(4.9e-9, climb())
+    with pytest.raises(ValueError, match="direction"):
+        runs.lock_step_figures(result, at, 0)
+    with pytest.raises(ValueError, match="LOCK was not high"):
+        runs.lock_step_figures(result, 1.2e-6, 1)
     del result.nets["FINEB3"]
-    with pytest.raises(ValueError, match="FINEB3"):
-        runs.step_figures(result, 1)
-    result, _ = step_run(4.9e-9, climb())
-    result.nets["RSTB"] = net()
-    with pytest.raises(ValueError, match="never released"):
-        runs.step_figures(result, 1)
+    with pytest.raises(KeyError):
+        runs.lock_step_figures(result, at, 1)
+
+
+def test_stored_entry_reads_the_code_held_after_lock():
+    result, _, _ = lock_step_run(4.9e-9, climb())
+    result.end = 2.9e-6
+    band, fine = runs.stored_entry(result, 0.2e-6)
+    assert band == 1 and fine == 1105.5
+    with pytest.raises(ValueError, match="LOCK did not rise"):
+        runs.stored_entry(result, 0.6e-6)
+    bands = np.r_[np.ones(60, dtype=int), np.full(140, 2)]
+    result, _, _ = lock_step_run(4.9e-9, climb(), bands)
+    with pytest.raises(ValueError, match="band changed"):
+        runs.stored_entry(result, 0.2e-6)
+    result, _, _ = lock_step_run(4.9e-9, climb(), lock_fall=5.0e-6)
+    with pytest.raises(ValueError, match="LOCK fell"):
+        runs.stored_entry(result, 0.2e-6)
+
+
+def test_settle_and_lock_step_scenarios_hop_then_move_ref_after_lock():
+    p = card.read_card(fit.TT_CARD)
+    settle, hop = runs.settle_scenario(fit.TT_CARD, p, 8)
+    assert settle.n == 15 and settle.requests == [(hop, 8)]
+    assert settle.stop == pytest.approx(hop + runs.SETTLE_TIME)
+    assert settle.preload[8] == runs.model_codes(p)[8]
+    plain = deck.Reference().rising_edges(20e-6)
+    scenario, at = runs.lock_step_scenario(fit.TT_CARD, p, 8, hop + 2e-6, runs.step_error(8))
+    assert at == pytest.approx(plain[plain > hop + 2e-6 + runs.STEP_AFTER_LOCK][0])
+    edges = scenario.reference.rising_edges(at + 1e-6)
+    index = int(np.searchsorted(plain, at))
+    assert edges[index - 1] == pytest.approx(plain[index - 1])
+    assert edges[index] == pytest.approx(plain[index] - (1 / (8 * 32e6) + 1e-9))
+    assert scenario.stop == pytest.approx(at + runs.STEP_RUN) and scenario.requests == [(hop, 8)]
 
 
 # stale entries
@@ -400,12 +434,14 @@ def test_stale_scenario_locks_at_the_other_n_then_hops():
     assert scenario.stop - hop == pytest.approx(runs.STALE_CYCLES / chosen["f_ref"])
 
 
-def test_step_scenario_moves_ref_from_the_edge_after_the_release():
+
+
+def test_bandwidth_scenario_starts_from_a_given_entry():
     p = card.read_card(fit.TT_CARD)
-    probe = runs.step_scenario(fit.TT_CARD, p, 8)
-    plain = deck.Reference().rising_edges(10e-6)
-    assert probe.stop == pytest.approx(plain[deck.enable_edge(probe) + runs.PROBE_CYCLES])
-    moved = runs.step_scenario(fit.TT_CARD, p, 8, stop=3e-6, after=plain[40], move=-4e-9)
-    edges = moved.reference.rising_edges(3e-6)
-    assert edges[39] == pytest.approx(plain[39]) and edges[40] == pytest.approx(plain[40] - 4e-9)
-    assert moved.preload[8][0] == deck.settle_codes(p, 8)[0]
+    static, _ = runs.bandwidth_scenario(fit.TT_CARD, 15, p)
+    assert static.preload[15] == deck.settle_codes(p, 15)[:2]
+    scenario, steps = runs.bandwidth_scenario(fit.TT_CARD, 15, p, entry=(5, 746.5))
+    assert scenario.preload[15] == (5, 746.5)
+    vddi, _ = card.operating_point(p, card.conductance_between(p, 5, 746.5))
+    assert scenario.vddi0 == pytest.approx(vddi)
+    assert [amount for _, amount in steps] == [runs.STEP, -runs.STEP] * (runs.STEPS // 2)

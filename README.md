@@ -74,29 +74,35 @@ figure above rests on its small first error; notes/loop-lock-restart-error.md ho
 ## Use
 
 ```
+make loop CORNER=tt     # the closed loop on transistors and the fitted model at one corner
 make check              # what CI runs: build, unit tests, then signoff run on signoff/doorail.toml
-make loop CORNER=ss     # the closed loop on transistors and the fitted model at one corner
+```
+
+Both first install the Python packages that the project imports (numpy, scipy, pytest) through
+`make deps`, which does nothing when they are already there; `.ci/run` calls the same step.
+
+```
 make osc CORNER=ff      # one block bench at one corner (osc, psr, duty, pump)
 make logic              # the logic bench around the model, and the reset test
 make table              # the table hops alone (row relock_table)
 make relock FROM=8 TO=15
+make lock-figures       # once: spur and static phase from a whole-IP run in lock (doc/runs)
 make model-card         # refit the committed tt card (model/ring_tt.sp) that the logic bench uses
 make psr-window         # once: the psr window against a run of three tone periods (doc/runs)
 ```
 
-An unknown corner is refused. `make check` runs `signoff run -j 4`: signoff starts its runs in
-the order of the rows, longest bench first, through four workers, and each bench runs two
-ngspice decks side by side, one thread each, so eight cores are used. Every command bench prints
-its CPU minutes (`cpu_min`) last, and `.ci/run` prints them for each bench, their sum and its own
-wall time.
+An unknown or empty corner is refused with the corners that the limits define. `make check` runs
+`signoff run -j 4`: signoff starts its runs in the order of the rows, longest bench first,
+through four workers, and each bench runs two ngspice decks side by side, one thread each, so
+eight cores are used. Every command bench prints its CPU minutes (`cpu_min`) last, and `.ci/run`
+prints them for each bench, their sum and its own wall time.
 
 The project needs `signoff`, the sign-off command installed on these machines. Its last line is
 the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`. `signoff/doorail.limits.toml` is the locked copy of the
 specification's rows and is never edited here. The other tools are ngspice 45 with the IHP
 SG13G2 kit under `$PDK_ROOT`, Verilator (through ngspice's d_cosim), Icarus Verilog, OpenVAF and
-Yosys. `.ci/run` checks that they are installed and installs the Python packages (numpy, scipy,
-matplotlib, pytest).
+Yosys.
 
 ## Blocks
 
@@ -134,40 +140,70 @@ corrector has settled.
 
 ## Logic
 
-The logic runs on REF's rising edge. BB from the PFD is retimed by a flip-flop on REF's falling
-edge and one on its rising edge. After reset the sequencer brings up the bias, the corrector and
-the ACSC, then searches the band (binary over 16 bands, each trial 8 + 32 REF cycles with the
-count windows on REF's falling edge), acquires in the acquisition gear and declares LOCK on an
-exact count over four windows with the code steady, both BB values in each window and the lock
-gear. A reference outside every band sets CAL_FAIL and parks the sequencer. Every band change
-(search end, rail step, recovery, tracking step) runs an ACSC reset.
+The logic runs on REF's rising edge. BB from the PFD is sampled on REF's falling edge, half a
+cycle after a locked DIV edge, and the rising-edge logic takes that sample directly. After reset
+the sequencer brings up the bias, the corrector and the ACSC, then searches the band (binary over
+16 bands, each trial 8 + 32 REF cycles with the count windows on REF's falling edge), acquires in
+the acquisition gear and declares LOCK on an exact count over four 32-cycle windows with the code
+steady, both BB values in each window and the lock gear. A reference outside every band sets
+CAL_FAIL and parks the sequencer. Every band change (search end, rail step, recovery, tracking
+step) runs an ACSC reset.
 
 The integral path steps a 20-bit accumulator (the 12-bit fine code and 8 fraction bits) by the
-gear each cycle. The gear starts at the acquisition gear after a search and at the hop gear
-after a hop or tracking step, halves at each BB reversal down to the lock gear, and doubles when
-BB holds one value for a run of 32 cycles (16 before the first reversal after a new gear, when
-no limit cycle has formed yet). While locked, a fine code that crosses outward past 1/32 of
-its span from a rail steps the band one toward that side with LOCK held.
+gear each cycle. A hop starts in the lock gear of 1/16 LSB a cycle, because the P-path needs 12
+to 25 cycles to settle a restart error of up to one output period, and a faster gear would carry
+the code several codes past its value meanwhile. A one-sided BB run climbs the gear only once it
+has lasted the climb threshold of its N, which outlasts that settling, and then the gear doubles
+every cycle. Its top follows the band, so a climb moves f by 0.05 to 0.1 % a cycle in any band,
+one gear higher in lock so that the code keeps up with the fastest supply and temperature ramp.
+In a relock the first reversal after a climb takes the code back to where it stood four cycles
+earlier, which undoes the steps taken while the reversal travelled through the loop, and
+quarters that gear; every other reversal halves the gear, down to the lock gear. In lock, above
+the lock gear, a run climbs again after 16 cycles to follow a ramp.
 
-A code table holds {valid, band, accumulator, ip} for each N. An entry is written only after four
-lock-gear windows since the last band step with no hop between, refreshed every 256 cycles while
-locked, and every entry follows the fractional drift of the locked N's code. A hop loads the new
-N's entry, holds the divider and PFD in reset together (from REF's falling edge) and releases
-them on a REF rising edge, so the first DIV edge pairs with the next REF edge.
+While locked or relocking from a known code, a fine code that crosses outward past 1/32 of its
+span from a rail steps the band one toward that side, and the band and the accumulator change on
+the same REF edge, so the DCR is never a whole band off for a cycle. After a search only a rail
+steps the band, at most twice before CAL_FAIL.
+
+After a hop from an entry, LOCK is judged on 16-cycle windows closed every 8 cycles, and two good
+windows in a row declare it, within 2 µs of the release. Each window still needs both BB values,
+so LOCK never stands on a phase error of nanoseconds. LOCK is lost when a count window opened in
+lock is off by two or more, when the accumulator rails in the first or last band, or when a BB
+run stays one-sided for 60 cycles in any gear, longer than any tracking step leaves. A slipped
+count restarts the acquisition; a long run keeps its gear and recovers by band steps at the
+thresholds.
+
+A code table holds {valid, written, band, accumulator, ip, climb threshold} for each N. At LOCK,
+at every 256 cycles while locked and settled, and at a hop away from a lock with no band step
+still being learned, the active entry is written and every other entry is moved by the
+fractional drift of the active N's code since its entry was loaded, scaled by its band's
+conductance. Only a relock from an entry that the loop wrote moves the others, so the error of a
+preload or a search result is never passed on. A hop loads the new N's entry, holds the divider
+and PFD in reset together (from REF's falling edge) and releases them on a REF rising edge, so
+the first DIV edge pairs with the next REF edge.
+
+A register write outside its field's range is refused: it changes nothing and sets REFUSED
+(STATUS bit 6), which the next accepted write clears.
 
 | register | address | reset value | contents |
 |---|---|---|---|
-| CONTROL | 0 | 0b110 | {dcc_allowed, acsc_allowed, enable} |
-| N_REQUEST | 1 | 0 | N − 8; a write outside 8 to 15 is refused and sets n_refused |
-| GEARS | 2 | 13, 8, 4, run 32 | acquisition, hop and lock gears as powers of two in 1/256 LSB a cycle (32, 1 and 1/16 LSB), and the BB run that doubles the gear |
-| IP | 3 | | write ip(N): index in bits 10:8, code in 5:0 |
-| PRELOAD_CODE, PRELOAD_COMMIT | 4, 5 | | stage a band and fine code, then commit it to an entry |
+| CONTROL | 0 | 0b110 | {dcc_allowed, acsc_allowed, enable}; bits 15:3 zero |
+| N_REQUEST | 1 | 0 | N − 8, from a write of 8 to 15 |
+| GEARS | 2 | 13, 4, 4, 60 | acquisition, hop and lock gears as powers of two in 1/256 LSB a cycle (32, 1/16 and 1/16 LSB) in bits 3:0, 7:4 and 11:8, with lock ≤ hop ≤ acquisition ≤ 13, and in bits 15:12 the one-sided BB run that loses lock, in 4 cycles (9 to 15) |
+| IP | 3 | | write ip(N): index in bits 10:8, code in 5:0; reads ip of READ_INDEX |
+| PRELOAD_CODE, PRELOAD_COMMIT | 4, 5 | | stage a band and fine code, then commit it to an entry (fraction in 15:8, index in 2:0) |
 | START_TIMES | 6 | 32, 64 | bias and settle times in REF cycles |
-| ACSC_RESET | 7 | 12 | ACSC reset length in REF cycles |
-| BAND_STEP | 8 | 3200 | band step in fine codes, for tracking; reads the learned step |
-| READ_INDEX, ENTRY_CODE, ENTRY_FLAGS | 10, 11, 12 | | read a table entry |
-| STATUS | 13 | | {state, gear, rail steps, n_refused, cal_fail, lock, active} |
+| ACSC_RESET | 7 | 12 | ACSC reset length in REF cycles, 1 to 255 |
+| BAND_STEP | 8 | 3200 | band step in fine codes (1 to 4095), for tracking; reads the learned step |
+| CLIMB | 9 | 22, 22, 22, 23, 23, 24, 24, 26 | write the climb threshold of N, 1 to 63 REF cycles: index in bits 10:8, threshold in 5:0; reads that of READ_INDEX |
+| READ_INDEX, ENTRY_CODE, ENTRY_FLAGS | 10, 11, 12 | | read a table entry; ENTRY_FLAGS is {valid, written, ip, fraction} |
+| STATUS | 13 | | {state, gear, rail steps, refused, cal_fail, lock, active} |
 | LIVE_CODE, WINDOW | 14, 15 | | present band and fine code, last count window |
+
+Addresses 11 to 15 are read only. The climb thresholds, for N = 8 to 15, come from the loop gain
+of each N at its weakest corner: a first error of one output period plus 1 ns must have fallen
+to the dither, ln(φ0/φd)/g + 2 cycles, before the gear climbs.
 
 The ip(N) defaults, 3, 4, 5, 6, 7, 9, 10 and 12 for N = 8 to 15, set g near 0.3 from the P-path
 gain of the fitted model cards at tt, ss and ff. The gain is taken from short pulses, which move
