@@ -86,14 +86,14 @@ def written(start, register):
 
 
 def test_decks_write_a_hop_gear_of_a_quarter_lsb():
-    # hop gear 6 is 64/256 of an LSB a cycle; acquisition 13 and lock 4 as at reset, run 48
-    assert written(loop.startup(8, 1, 1642, 9), "GEARS") == [13 | 6 << 4 | 4 << 8 | 12 << 12]
+    # hop gear 6 is 64/256 of an LSB a cycle; acquisition 13, lock 4 and the 60-cycle loss run as at reset
+    assert written(loop.startup(8, 1, 1642, 9), "GEARS") == [13 | 6 << 4 | 4 << 8 | 15 << 12]
     assert 2 ** loop.DECK_GEARS[1] == loop.FRACTION // 4
 
 
 def test_run_in_lock_starts_in_the_lock_gear_at_its_fraction():
     start = loop.startup(15, 5, 677, 12, loop.LOCK_GEARS, 179, loop.LOCK_CYCLES)
-    assert written(start, "GEARS") == [13 | 4 << 4 | 4 << 8 | 12 << 12]
+    assert written(start, "GEARS") == [13 | 4 << 4 | 4 << 8 | 15 << 12]
     code, commit = written(start, "PRELOAD_CODE"), written(start, "PRELOAD_COMMIT")
     assert code == [5 << 12 | 677] and commit == [179 << 8 | 7]
     start.release_edge = 24
