@@ -464,14 +464,26 @@ def transistor_runs(starts, integrator, header, netlist, library, vdd, folder, s
     return {n: analyse(folder / f"n{n}" / "loop.txt", starts[n], vdd) for n in NS}
 
 
-def model_presets(card_path, found):
-    """Return the model's own fine code for N x 32 MHz in the band the transistors use.
+def model_presets(card_path, found, folder, built):
+    """Return the model's fine code for N x 32 MHz in the band the transistors use, moved by how
+    far the model's loop locks from its static code.
 
     Each run starts in lock at its own oscillator's code, as an entry from the table does. The
     transistors' code would start the model off by the fit's frequency error (0.2 to 0.3 %), which
-    the model's agreement row judges, not the lock row."""
+    the model's agreement row judges, not the lock row. The model's loop locks a few codes from the
+    card's static code, because the P-path's UP and DN currents differ, so a hop to each N on the
+    model first reads the code that its loop holds."""
     parameters = card.read_card(card_path)
-    return {n: card.fine_for(parameters, found[n].band, n * F_REF) for n in NS}
+    made = {n: runs.settle_scenario(card_path, parameters, n) for n in NS}
+    results = deck.run_all([(made[n][0], pathlib.Path(folder) / "held", f"n{n}") for n in NS], built)
+    presets = {}
+    for n, result in zip(NS, results):
+        band, held = runs.stored_entry(result, made[n][1])
+        offset = held - 0.5 - card.fine_for(parameters, band, n * F_REF)
+        presets[n] = card.fine_for(parameters, found[n].band, n * F_REF) + offset
+        print(f"loop: N = {n}: the model's loop holds band {band}, fine {held - 0.5:g}, "
+              f"{offset:+.1f} codes from its static code", file=sys.stderr)
+    return presets
 
 
 def settling_runs(card_path, found, ip, fine, results, folder, built):
@@ -600,7 +612,7 @@ def main():
     print_runs(results)
 
     # settle on the model from the transistors' first error and from the worst restarts
-    fine = model_presets(card_path, found)
+    fine = model_presets(card_path, found, folder / "model", built)
     for n in NS:
         print(f"model_n{n}_fine = {fine[n]:.5g}")
     models, comparison, settled = settling_runs(card_path, found, ip, fine, results, folder / "model", built)

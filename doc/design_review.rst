@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed three times by reviewers who had no part in it: once before any design
-work (R1 to R8), once on the first transistor loop (R9 to R13 and R19), and once on the amended
-plan (R14 to R18, with the cases S1 to S3 worked by hand). Each finding below gives its failing
+The plan was reviewed four times by reviewers who had no part in it: once before any design
+work (R1 to R8), once on the first transistor loop (R9 to R13 and R19), once on the amended
+plan (R14 to R18, with the cases S1 to S3 worked by hand), and once on the calibrating loop and
+its model (R20 to R25), with a reviewer's findings on the plan as amended by them (R26 to
+R30). Each finding below gives its failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
 result at the clean-clone ``.ci/run`` of commit 7ff10de. Figures are schematic unless marked model. A finding
 still open stands in ``signoff/pending`` under the name given here.
@@ -242,3 +244,113 @@ still open stands in ``signoff/pending`` under the name given here.
      - logic bench case with a wrong stored code, in which LOCK stays low until the phase settles.
      - Met: with a wrong stored code the phase error reaches 1352 ps before LOCK and stays at 21 ps
        while LOCK is high (logic bench, model).
+   * - R20
+     - tt, N = 8, whole IP: in the hop gear of 1 LSB the fine code climbs 6 codes while the P-path
+       alone takes the error through zero, ending at −151 ps and growing; ff, N = 8 reads 202 and 252
+       ps from first errors of 3 and 5 ns.
+     - High
+     - A hop starts in the lock gear (1/16 LSB); a one-sided run climbs only after the climb
+       threshold of its N (22 to 26 cycles), then doubles every cycle; in a relock the first reversal
+       after a climb retracts the last four cycles' steps.
+     - Loop bench: settling runs from the transistors' first error and from ±(one output period + 1
+       ns) at N = 8 and 15, every corner (rows lock_tt and lock); model bench: REF phase step of one
+       output period + 1 ns in lock (row step_overshoot).
+     - Lock row met at every corner: 18.4 / 44.0 / 31.8 ps at tt / ss / ff, the worst of six
+       settling runs (model) behind ten transistor cycles that keep the count and correct the right
+       way. Row step_overshoot: 2 / 1 LSB at tt / ff, missed at ss with 97 LSB (band 12), pending
+       with its attempts.
+   * - R21
+     - N = 15, tt card, ideal code 2047.6: the copied replica bits flip with the dither, the ACSC
+       residual moves the code by about 50 codes for 5 µs and LOCK comes 4.7 µs late.
+     - Medium
+     - A latched copy of the replica's fine bits, refreshed only with an ACSC reset or a move of 128
+       codes. It adds ports to the oscillator cell.
+     - Planned after the drawn cell.
+     - Planned after the drawn cell (replica_copy in signoff/pending).
+   * - R22
+     - N = 15, tt card, a 20 mV ramp: at the band step 5 → 4 the band changes one REF edge before the
+       accumulator, so one cycle runs 10 % slow and the phase jumps to 2.85 ns with LOCK high.
+     - High
+     - Band and accumulator change on the same REF edge at tracking and rail steps.
+     - Logic bench cases tracking_step_n8 and tracking_step_n15 (supply ramp through a band step,
+       worst single-cycle frequency error, back inside 200 ps within 2 µs with LOCK held).
+     - Case tracking_step_n15 passes: one cycle −0.17 % of f at the band step (−10 % before), back
+       inside 200 ps 0.29 µs after it, LOCK held. Case tracking_step_n8 is a listed miss: one cycle
+       +0.23 % (+24.6 % before), but the code then hunts by up to 250 ps under the continuing ramp
+       and is back inside 200 ps only after 3.9 µs. Supply ramps print 1.5 and 0.9 ns worst, against
+       8.2 and 3.9 ns before, LOCK held.
+   * - R23
+     - N = 15, tt card, a 50 mV supply step: the phase error runs to 17 ns for 7 µs while LOCK stays
+       high, because loss of lock watches only the count.
+     - High
+     - LOCK also falls on a one-sided BB run of 60 cycles in any gear.
+     - Logic bench case loss_of_lock_on_supply_step.
+     - Case loss_of_lock_on_supply_step passes: the phase error passes a quarter period 0.16 µs after
+       the step, LOCK falls 1.94 µs after it, and rises again 14.25 µs after it once the ACSC's tail
+       has settled.
+   * - R24
+     - tt card, hops between three N with a 20 mV step between two: LOCK comes 7 to 9 µs after a
+       release, entries follow the supply only while LOCK is high, and a relock from an entry 2.4 %
+       off takes 3.5 to 3.8 µs.
+     - High
+     - LOCK after a hop on 16-cycle windows closed every 8 cycles, two in a row; entries written and
+       moved from that LOCK.
+     - Model bench rows lock_after_hop and relock_stale (0.5 % off); 2 and 3 % printed; logic bench
+       case close_hops_supply_move.
+     - Row lock_after_hop: 1.06 µs at tt and ff, missed at ss (more than 2.41 µs, band 12), pending.
+       Row relock_stale: 2.09 / 2.30 / 2.03 µs, missed by up to 0.3 µs, pending; 2 and 3 % entries
+       read 3.0 to 3.2 µs. Case close_hops_supply_move is a listed miss.
+   * - R25
+     - The reference spur and the static phase error were read from the last five of ten settling
+       cycles.
+     - Low
+     - Read from a whole-IP transistor run already in lock at tt, 40 cycles.
+     - Loop bench at tt (stretch rows ref_spur and static_phase).
+     - Spur −50.7 dBc and static phase error 5.6 ps at tt, from the 40-cycle whole-IP run in lock;
+       ss and ff are not measured.
+   * - R26
+     - N = 15, a 50 mV step: a one-sided run counted only in the lock gear never completes, because
+       the gear climbs first.
+     - High
+     - The run is counted in any gear; 60 cycles, longer than a tracking step's run and shorter than
+       64.
+     - Logic bench cases loss_of_lock_on_supply_step and tracking_step_sixteenth_off.
+     - Cases loss_of_lock_on_supply_step and tracking_step_sixteenth_off pass: the landing a
+       sixteenth of a band off holds LOCK and is back inside 200 ps 0.89 µs after the step; both
+       supply ramps and both limit cycles at the range's ends hold LOCK.
+   * - R27
+     - An ACSC reset 1 µs after a 50 mV step releases 37 mV of held compensation in one cycle, a 6 %
+       step at N = 15.
+     - Medium
+     - Refresh the replica copy without a reset and skip the reset at tracking steps; the model
+       carries the ACSC's supply path. It changes the oscillator cell.
+     - Planned after the drawn cell.
+     - Planned after the drawn cell (replica_copy in signoff/pending).
+   * - R28
+     - BB reverses ln(φ0/φd)/g + 2 cycles after the worst first error, so a 3/g threshold still
+       overshoots; a 3 % entry at N = 15 is 1013 codes away, which BB gears cannot walk inside 2 µs.
+     - High
+     - Climb threshold per N from its g at its weakest corner; the top gear follows the band. The
+       frequency counter for stale entries is planned after the drawn cell.
+     - Model bench rows step_overshoot and relock_stale, 2 and 3 % printed.
+     - Thresholds 22 to 26 cycles for N = 8 to 15 from the ss loop gains. Rows step_overshoot and
+       relock_stale as in R20 and R24; the stale entries of 2 and 3 % read 3.0 to 3.2 µs (model), as
+       the finding expects without the counter (stale_counter in signoff/pending).
+   * - R29
+     - Four 32-cycle windows take 4 µs, so with hops every 4 µs LOCK never rises; a follower that
+       runs without LOCK counts one supply move twice.
+     - High
+     - Short LOCK windows after a hop; the active entry is written under the same condition that
+       moves the others, and only a loop-written entry moves them.
+     - Model bench row lock_after_hop; logic bench case close_hops_supply_move.
+     - As R24: LOCK 1.06 µs after a hop's release at tt and ff; close hops across a 20 mV rise are a
+       listed miss, because the rise comes before LOCK in its stay.
+   * - R30
+     - tt, after a 20 mV rise, the relock in band 5 walks 743 codes to the rail and steps the band
+       there, about 2.7 µs.
+     - Medium
+     - During a relock the band steps at a tracking threshold crossing.
+     - Model bench row relock_stale (entries near either band end).
+     - The relock runs from entries near either band end, half of them with the true code past
+       the tracking threshold, count in row relock_stale: at most 2.09 / 2.30 / 2.03 µs at tt / ss
+       / ff, pending with R24.

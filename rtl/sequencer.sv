@@ -153,7 +153,7 @@ module sequencer #(
   // step still being learned, so a later relock of this N never counts one supply move twice
   assign follow = locked && !learning;
 
-  // In lock, climb one gear higher than a relock, so the code keeps up with the fastest supply
+  // In lock, allow one gear higher than a relock, so the code keeps up with the fastest supply
   // and temperature ramp, which asks up to 6 fine codes a cycle in band 1 and 25 in band 9
   assign locked_top = top_gear(band) + 4'd1;
 
@@ -500,25 +500,15 @@ module sequencer #(
               learn_up        <= cross_high;
               capture_landing <= 2'b01;
 
-            end else if (lock_found && !locked) begin
-              // Declare lock, write the entry and move the others by its drift since the hop
-              locked            <= 1'b1;
-              rail_steps        <= 2'd0;
-              refresh_count     <= 8'd1;
-              write             <= 1'b1;
-              write_index       <= active;
-              write_band        <= band;
-              write_accumulator <= accumulator;
-              snapshot          <= total;
-              snapshot_valid    <= 1'b1;
-              if (snapshot_valid) begin
-                drift_start <= 1'b1;
-                drift_skip  <= active;
-                drift_delta <= clamp_drift(drift);
+            end else if ((lock_found && !locked)
+                         || (follow && settled && refresh_count == 8'(REFRESH_CYCLES - 1))) begin
+              // Declare lock or refresh from a settled lock: write the entry and move the others
+              // by its drift since it was loaded or last written
+              if (!locked) begin
+                locked        <= 1'b1;
+                rail_steps    <= 2'd0;
+                refresh_count <= 8'd1;
               end
-
-            end else if (follow && settled && refresh_count == 8'(REFRESH_CYCLES - 1)) begin
-              // Refresh the entry and move the others, from a settled lock only
               write             <= 1'b1;
               write_index       <= active;
               write_band        <= band;
@@ -560,12 +550,12 @@ module sequencer #(
     end
   end
 
-  // Give a climb after a hop a top gear that moves f by 0.05 to 0.1 % a cycle in any band. A fine
+  // Give a climb after a hop a top gear that moves f by about 0.06 % a cycle in any band. A fine
   // code is about 70 / G of f, with G the DCR's conductance in fine codes (6800 at band 0 to
   // 54800 at band 15), so the top step grows with the band.
   function automatic logic [3:0] top_gear(input logic [3:0] entry);
     logic [3:0] top;
-    top = 4'd11 + 4'(entry >= 4'd2) + 4'(entry >= 4'd6);
+    top = 4'd10 + 4'(entry >= 4'd1) + 4'(entry >= 4'd3) + 4'(entry >= 4'd7);
     top_gear = top > acquisition_gear ? acquisition_gear : top;
   endfunction
 

@@ -86,7 +86,6 @@ make osc CORNER=ff      # one block bench at one corner (osc, psr, duty, pump)
 make logic              # the logic bench around the model, and the reset test
 make table              # the table hops alone (row relock_table)
 make relock FROM=8 TO=15
-make lock-figures       # once: spur and static phase from a whole-IP run in lock (doc/runs)
 make model-card         # refit the committed tt card (model/ring_tt.sp) that the logic bench uses
 make psr-window         # once: the psr window against a run of three tone periods (doc/runs)
 ```
@@ -154,8 +153,9 @@ gear each cycle. A hop starts in the lock gear of 1/16 LSB a cycle, because the 
 to 25 cycles to settle a restart error of up to one output period, and a faster gear would carry
 the code several codes past its value meanwhile. A one-sided BB run climbs the gear only once it
 has lasted the climb threshold of its N, which outlasts that settling, and then the gear doubles
-every cycle. Its top follows the band, so a climb moves f by 0.05 to 0.1 % a cycle in any band,
-one gear higher in lock so that the code keeps up with the fastest supply and temperature ramp.
+every cycle. Its top follows the band, so a climb moves f by about 0.06 % a cycle in any band.
+In lock, a run that has lasted 16 cycles at that top may climb one gear more, so that the code
+keeps up with the fastest supply and temperature ramp.
 In a relock the first reversal after a climb takes the code back to where it stood four cycles
 earlier, which undoes the steps taken while the reversal travelled through the loop, and
 quarters that gear; every other reversal halves the gear, down to the lock gear. In lock, above
@@ -220,12 +220,28 @@ VDDI as an RC node fed by the DCR, the P-path (with its switch-on boost) and the
 band-change residual, and with its DC supply and temperature sensitivity; XSPICE divider and PFD;
 and the same SystemVerilog through d_cosim. The model bench measures the blocks at its corner
 (tuning curves, K_vdd·R_eff and P-path gain per code, VDDI's time constant, supply and temperature
-sensitivity, and the residual from a dco and ACSC hop run), fits the card, and runs the
-bandwidth, relock and cold-start scenarios on it. The loop bench does the same and runs the
-whole IP on transistors for ten cycles from the codes that its characterisation found; the fit's
-own decks queue behind the two whole-IP decks, so the core that the shorter one frees runs them. Its
-settling run starts the model from the model's own code for N × 32 MHz in the same band, with the
-transistors' first phase error, so each run starts in lock on its own oscillator.
+sensitivity, and the residual from a dco and ACSC hop run) and fits the card. On that card it
+first hops to N = 8 and to N = 15 and reads the code that the loop holds there once locked, which
+lies a few codes from the card's static code because the P-path's UP and DN currents differ. From
+those codes, as the table would hold them, it runs:
+
+| scenario | figures |
+|---|---|
+| REF phase steps of ±1 ns, in lock | bandwidth, peaking and measured g at N = 8 and 15 |
+| hops 8 → 15 → 8, restart swept over an output period | relock time, frequency overshoot, LOCK after the release |
+| a REF phase step of ±(one output period + 1 ns) in lock | how far the fine code runs past its locked value, settling |
+| hops onto an entry 0.5 % off near either band end, either way, and 2 and 3 % off | relock time from the hop request |
+| cold starts at N = 8 and 15 | time from the enable to LOCK |
+
+The loop bench runs the whole IP on transistors for ten cycles from the codes that its
+characterisation found, with a hop gear of 1/4 LSB written through GEARS so that ten cycles show
+the fine code's direction; the model's comparison with that run uses the same gears. The fit's
+own decks queue behind the two whole-IP decks, so the core that the shorter one frees runs them.
+The lock figure is the worst of six settling runs on the fitted model in the reset gears, at N =
+8 and 15, from the transistors' first phase error and from one output period plus 1 ns of either
+sign. At tt the bench then runs the whole IP in lock at N = 15 for 40 cycles, from the
+transistors' code moved by what the settled model moved, and reads the reference spur and the
+static phase error there.
 
 ## Layout of the project
 

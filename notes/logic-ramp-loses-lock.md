@@ -8,9 +8,10 @@ lost LOCK once each, and at N = 15 the code then sat on the rail of band 7 with 
 Causes and fixes:
 - After each reversal the gear waited the full climb threshold again. In lock, above the lock
   gear, it now climbs again after 16 cycles.
-- The ramp asks 2.5 fine codes a cycle at N = 8 and up to 25 at N = 15 in band 9, where one code
-  is a smaller share of f. In lock the top gear follows the band as in a relock, one gear higher
-  from band 7 up (64 LSB a cycle there).
+- The ramp asks 2.5 to 6 fine codes a cycle at N = 8 and up to 25 at N = 15 in band 9, where one
+  code is a smaller share of f. In lock the top gear follows the band as in a relock, and a run
+  that lasts 16 cycles at that top may climb one gear more. Letting every climb in lock reach 64
+  LSB a cycle made the N = 8 tracking step swing 1.08 % in one cycle.
 - The retract of a relock pulled the code back against the ramp. It now acts only while LOCK is
   low.
 - A loss of lock reset the gear to the acquisition gear, which threw the phase about by
