@@ -9,7 +9,8 @@ module integral_path #(
   parameter int LAG_CYCLES = 4,
 
   // In lock, above the lock gear, a run climbs again after this many cycles to keep up with a
-  // ramp; it outlasts a bang-bang half swing (up to 13 cycles), so no swing is sustained
+  // ramp. It outlasts the 13-cycle half swing that a 12-cycle re-climb sustained at band 0, but
+  // under a slow ramp at band 1 a swing of about 45 cycles still goes on for some microseconds.
   parameter int RAMP_CYCLES = 16
 ) (
   input  logic                                     clock,
