@@ -83,15 +83,23 @@ def relock(card_path, parameters, folder, built, entries):
 
 
 def settle(card_path, parameters, folder, built):
-    """Hop to N = 8 and 15 from the other and hold it; return each run's result and LOCK time,
-    and the entry the loop holds there."""
+    """Hop to N = 8 and 15 from the other and hold it; return each run's LOCK time and the entry
+    the loop holds there. Where the loop does not lock, the LOCK time is None and the entry is
+    the card's static code, so the runs that need no lock still run."""
     runs_made = {n: runs.settle_scenario(card_path, parameters, n) for n in (8, 15)}
     jobs = [(runs_made[n][0], folder / "settle", f"n{n}") for n in (8, 15)]
     results = dict(zip((8, 15), deck.run_all(jobs, built)))
     locks, entries = {}, {}
     for n in (8, 15):
         hop = runs_made[n][1]
-        entries[n] = runs.stored_entry(results[n], hop)
+        try:
+            entries[n] = runs.stored_entry(results[n], hop)
+        except ValueError as problem:
+            locks[n] = None
+            entries[n] = deck.settle_codes(parameters, n)[:2]
+            print(f"model: N = {n}: {problem}; the runs from a held code start from the static code "
+                  f"and the phase steps at N = {n} fail", file=sys.stderr)
+            continue
         rises = results[n].edges("LOCK")
         locks[n] = float(rises[rises > hop][0])
         print(f"model: N = {n}: LOCK {(locks[n] - hop) * 1e6:.2f} us after the hop, the loop holds band "
@@ -102,13 +110,18 @@ def settle(card_path, parameters, folder, built):
 def step(card_path, parameters, folder, built, settled):
     """Move REF by one output period plus 1 ns of each sign once N = 8 and 15 have locked; print
     each run's overshoot and settling and return them by name."""
-    cases = [(n, sign) for n in (8, 15) for sign in (1, -1)]
+    figures = {}
+    for n in (8, 15):
+        if settled[n] is None:
+            for sign in (1, -1):
+                figures[f"step_overshoot_{step_name(n, sign)}_lsb"] = float(card.FINE_FULL + 1)
+                figures[f"step_settle_{step_name(n, sign)}_us"] = (runs.STEP_AFTER_LOCK + runs.STEP_RUN) * 1e6
+    cases = [(n, sign) for n in (8, 15) for sign in (1, -1) if settled[n] is not None]
     jobs, times = [], []
     for n, sign in cases:
         scenario, at = runs.lock_step_scenario(card_path, parameters, n, settled[n], sign * runs.step_error(n))
         jobs.append((scenario, folder / "step", step_name(n, sign)))
         times.append(at)
-    figures = {}
     for (n, sign), at, result in zip(cases, times, deck.run_all(jobs, built)):
         run = runs.lock_step_figures(result, at, sign)
         name = step_name(n, sign)

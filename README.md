@@ -26,10 +26,11 @@ and estimated wire loads, before any layout. Model means the behavioural loop, f
 corner to the transistor blocks inside the same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
-All figures come from one `.ci/run` on a clean clone of commit 7ff10de (its `signoff run`,
-verdict SIGNOFF OPEN, 5180 s (86 minutes) on 8 cores). Every item that failed stands in `signoff/pending`:
+All figures come from one `.ci/run` on a clean clone of commit 0336309 (its `signoff run`,
+verdict SIGNOFF OPEN, RUNTIME on 8 cores). Every item that failed stands in `signoff/pending`:
 random jitter (no noise budget yet), the three flow rows (the logic has not been through the
-stock flow) and the fine step at ss.
+stock flow), the fine step at ss, the stale-entry relock at every corner, and the phase-step
+overshoot and LOCK after a hop at ss.
 
 | figure | tt / ss / ff | row limit | source |
 |---|---|---|---|
@@ -41,35 +42,33 @@ stock flow) and the fine step at ss.
 | tracking landing margin beyond 2a + 0.1 | 0.054 / 0.052 / 0.050 of the span | at least 0 (project) | osc bench, schematic |
 | VDD less the highest VDDI | 0.378 / 0.382 / 0.401 V | at least 0.25 V (project) | osc bench, schematic |
 | P-path current a unit of ip, UP and DN, VDDI 0.45 V to VDD − 0.25 V | 33.7–41.8 / 31.6–44.2 / 35.6–41.0 µA | 30 to 50 µA (project) | pump bench, schematic |
-| P-path UP against DN, same VDDI, largest | 21.6 / 33.3 / 14.1 % | | pump bench, schematic, at the top of the VDDI range, where UP runs out of headroom |
 | supply rejection at 1 MHz | 24.98 / 17.35 / 29.08 dB | at least 12 dB | psr bench, schematic |
 | supply rejection, tt mismatch samples | 16.53 to 39.70 dB in ten samples | at least 12 dB | psr bench, schematic |
 | duty, 256 and 480 MHz at 42 and 58 % input | 50.50 / 51.66 / 49.57 % | 47 to 53 % | duty bench, schematic |
 | duty, tt mismatch samples | 49.37 to 50.73 % in ten samples | 47 to 53 % | duty bench, schematic |
-| corrector settling from park / low rail / high rail | 0.10 / 0.20 / 0.23, 0.22 / 0.32 / 0.26, 0.12 / 0.21 / 0.22 µs | at most 2 µs (project) | duty bench, schematic |
-| N = 8 bandwidth and peaking | 1.75 / 1.66 / 2.04 MHz, at most 0.06 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted at the corner |
-| N = 15 bandwidth and peaking | 1.54 / 1.23 / 1.90 MHz, at most 0.20 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
+| N = 8 bandwidth and peaking | 1.79 / 1.65 / 2.00 MHz, at most 0.08 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted at the corner |
+| N = 15 bandwidth and peaking | 1.54 / 1.15 / 1.89 MHz, at most 0.68 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
 | loop gain g, N = 8 / N = 15 | 0.36 / 0.31, 0.34 / 0.26, 0.43 / 0.37 | | model bench, model |
-| relock 8 to 15 / 15 to 8 | 0.72 / 0.82, 0.72 / 0.84, 0.69 / 0.84 µs | at most 2 µs | model bench, model |
-| cold start, worse of N = 8 and 15 | 21.2 / 17.2 / 16.9 µs | at most 30 µs | model bench, model |
-| lock error, last 20 cycles, worse of N = 8 and 15 | 100.4 / 76.1 / 61.8 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (schematic), then the fitted model from their first error |
-| model against transistors, N = 15 step response | 10.0 / 8.7 / 11.0 % | at most 20 % | loop bench, schematic and model |
-| whole-IP power at 480 MHz into 300 fF | 4.79 / 4.83 / 4.88 mW | at most 22 mW (tt) | loop bench, schematic |
-| CLK_OUT duty, last cycles of the whole-IP runs | 50.20 / 50.43 / 49.91 % | 47 to 53 % (project) | loop bench, schematic |
-| CLK_OUT shortest high / low pulse | 893 / 625, 922 / 762, 874 / 580 ps | at least 520 ps (project) | loop bench, schematic |
-| fine code movement after the 1 ns step, N = 8 / 15 | 6 / 7, 7 / 7, −7 / 7 codes, the right way | right way (project) | loop bench, schematic |
-| reference spur and static phase (stretch) | −25.0 / −23.0 / −29.5 dBc, 515 / 1017 / 286 ps | −35 dBc, 40 ps (missed) | loop bench, schematic, over the last five of the ten cycles while the loop still settles |
-| logic bench | 21 cases, no miss | no miss | logic bench, model on the tt card |
-| table hops, worst error 2 µs after each hop | 46.1 ps | at most 200 ps (project) | table bench, model |
+| relock 8 to 15 / 15 to 8 | 0.84 / 0.94, 0.91 / 0.84, 0.69 / 0.91 µs | at most 2 µs | model bench, model |
+| LOCK after a hop's release, worse hop | 1.06 / more than 2.41 / 1.06 µs | at most 2 µs (project; missed at ss) | model bench, model |
+| fine code past its value after a REF step of an output period + 1 ns in lock | 2 / 97 / 1 LSB | at most 2 LSB (project; missed at ss) | model bench, model |
+| relock from an entry 0.5 % off, either band end, either way | 2.09 / 2.30 / 2.03 µs | at most 2 µs (project; missed) | model bench, model |
+| relock from entries 2 and 3 % off (no row) | 3.18, 3.21 / 3.05, 3.09 / 3.09, 3.11 µs | | model bench, model |
+| cold start, worse of N = 8 and 15 | 20.2 / 18.2 / 18.9 µs | at most 30 µs | model bench, model |
+| lock error, last 20 of 40 cycles, worst of six starts | 18.4 / 44.0 / 31.8 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (schematic), then the fitted model from their first error and from ±(one output period + 1 ns) |
+| model against transistors, N = 15 step response | 2.5 / 11.2 / 2.6 % | at most 20 % | loop bench, schematic and model |
+| whole-IP power at 480 MHz into 300 fF | 4.78 / 4.82 / 4.87 mW | at most 22 mW (tt) | loop bench, schematic |
+| CLK_OUT duty, last cycles of the whole-IP runs | 50.18 / 50.39 / 49.91 % | 47 to 53 % (project) | loop bench, schematic |
+| CLK_OUT shortest high / low pulse | 911 / 625, 936 / 762, 902 / 580 ps | at least 520 ps (project) | loop bench, schematic |
+| reference spur and static phase (stretch) | −50.7 dBc, 5.6 ps at tt | −35 dBc, 40 ps | loop bench, schematic: 40 cycles of the whole IP in lock at N = 15; not measured at ss and ff |
+| logic bench | 28 cases, 2 listed misses, no other failure | no failure | logic bench, model on the tt card |
+| table hops, worst error 2 µs after each hop | 66.5 ps | at most 200 ps (project) | table bench, model |
 
-At ff the N = 8 run starts with DIV 173 ps ahead of REF, because the 1 ns step and the restart
-error nearly cancel there, so its fine code moves down, which is the right way.
-
-The lock figure depends on the first error, which is the 1 ns step plus the divider's restart
-error of up to one output period. Settling runs on the fitted cards from set first errors (model)
-read at most 170 ps at tt and 147 ps at ss up to a 5 ns first error, but at ff N = 8 they pass
-200 ps once the first error passes about 3 ns (201.8 ps at 3 ns, 251.8 ps at 5 ns), so the ff
-figure above rests on its small first error; notes/loop-lock-restart-error.md holds the table.
+The logic bench's two listed misses, each in `signoff/pending`, are the close hops across a
+20 mV rise (the rise comes before LOCK in its stay, so no entry follows it) and the tracking step
+at N = 8 (the code hunts by up to 250 ps under the continuing ramp and is back inside 200 ps only
+3.9 µs after the step). At ss, 480 MHz sits in band 12, where one fine code is 0.0013 % of f, and
+the loop's one-sided runs there outlast the climb threshold (notes/logic-band12-long-runs-ss.md).
 
 ## Use
 
