@@ -7,7 +7,9 @@ plan (R14 to R18, with the cases S1 to S3 worked by hand), and once on the calib
 its model (R20 to R25), with a reviewer's findings on the plan as amended by them (R26 to
 R30). Each finding below gives its failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-result at the clean-clone ``.ci/run`` of commit 7ff10de. Figures are schematic unless marked model. A finding
+result at the clean-clone ``.ci/run`` of commit 0336309. Its successor cc76552, whose
+``.ci/run`` passed in 3313 s, changes only the model bench's handling of a settling run that finds
+no lock, which only the planted P-path fault meets. Figures are schematic unless marked model. A finding
 still open stands in ``signoff/pending`` under the name given here.
 
 .. list-table::
@@ -30,8 +32,8 @@ still open stands in ``signoff/pending`` under the name given here.
        at every corner; pump bench (rows pump_unit_low and pump_unit_high, the current a unit of
        ip within 25 % of the design's 40 µA).
      - Met at every corner: with ip(N) at 3 to 12 from the fitted cards the N = 8 and N = 15
-       bandwidths read 1.75 and 1.54 MHz at tt, 1.66 and 1.23 MHz at ss, 2.04 and 1.90 MHz at ff
-       (model bench, the clean-clone ``.ci/run``), peaking at most 0.2 dB; g at all eight N is
+       bandwidths read 1.79 and 1.54 MHz at tt, 1.65 and 1.15 MHz at ss, 2.00 and 1.89 MHz at ff
+       (model bench, the clean-clone ``.ci/run``), peaking at most 0.68 dB; g at all eight N is
        printed. The current a unit of ip stays within 31.6 to 44.2 µA, UP and DN, over the loop's
        VDDI at every corner (pump bench, schematic).
    * - R2
@@ -53,8 +55,8 @@ still open stands in ``signoff/pending`` under the name given here.
      - logic bench cases with targets in the upper and lower part of a band at both ends of the
        range; model cold start at every corner.
      - Met in the logic bench (model): targets in the upper and lower part of a band at N = 8 and
-       15 lock after 14.1 to 18.3 µs, and both references outside every band set CAL_FAIL with the
-       sequencer parked; model cold start 17 to 21 µs (model bench).
+       15 lock after 14.1 to 22.3 µs, and both references outside every band set CAL_FAIL with the
+       sequencer parked; model cold start 18.2 to 20.2 µs (model bench).
    * - R4
      - Steady lock at any N: the count window is sampled on the REF edge that DIV's locked edge
        meets, so windows read 31, 32 or 33 and LOCK is a coin toss.
@@ -71,8 +73,8 @@ still open stands in ``signoff/pending`` under the name given here.
      - Divider and PFD held in reset together and released on a REF edge, so the first DIV edge
        pairs with the next REF edge; LOCK clears and loss of lock pauses at a hop.
      - divider bench; model relock both ways with the frequency overshoot; logic bench hop cases.
-     - Met: the model relocks in 0.69 to 0.84 µs both ways with the frequency overshoot printed
-       (model bench, the clean-clone ``.ci/run``); the table hops read at most 46 ps 2 µs after
+     - Met: the model relocks in 0.69 to 0.94 µs both ways with the frequency overshoot printed
+       (model bench, the clean-clone ``.ci/run``); the table hops read at most 67 ps 2 µs after
        each hop (row relock_table, table bench, model).
    * - R6
      - Hop 15 to 8 with a band change: a 4-cycle ACSC reset leaves 6 to 12 % of the replica step on
@@ -110,8 +112,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - osc bench prints the cell's transistor count (row cell_transistors); ``.ci/run`` prints each
        bench's CPU minutes, their sum and its wall time.
      - The cell holds 110 transistors (row cell_transistors); the clean-clone ``.ci/run`` took
-       5856 s (98 minutes) on 8 cores with 409.8 CPU-minutes of benches, against the 30-minute aim (pending as
-       ci_time).
+       3313 s (55 minutes) on 8 cores, against the 30-minute aim (pending as ci_time).
    * - R10
      - At ff the slowest code ran 267.7 MHz (row 256 MHz); at ss the fastest ran 550.7 MHz, which
        the drawn cell's wiring will slow.
@@ -127,8 +128,8 @@ still open stands in ``signoff/pending`` under the name given here.
      - Medium
      - The transistor loop releases in the hop gear and prints the fine code's movement and sign.
      - loop bench at tt, ss and ff.
-     - Met: after the 1 ns step the fine code moves 6 to 7 codes at N = 8 and 7 at N = 15, the
-       right way, at every corner (loop bench, schematic, the clean-clone ``.ci/run``).
+     - Met: in the hop gear of 1/4 LSB that the bench writes, the fine code moves 1 to 2 codes at
+       N = 8 and 2 at N = 15 in the ten cycles after the release, the way that shrinks the error, at every corner (loop bench, schematic, the clean-clone ``.ci/run``).
    * - R12
      - Codes held in hand tables for tt only, so the loop cannot run at ss or ff and every circuit
        change makes them stale.
@@ -139,8 +140,8 @@ still open stands in ``signoff/pending`` under the name given here.
        loop bench runs at tt, ss and ff. The psr bench reads every DCR path on one oscillator copy,
        so it finds its code in all ten mismatch samples (16.53 to 39.70 dB, psr bench). The lock
        figure depends on the first error, the 1 ns step plus the restart error: from a first
-       error above about 3 ns the settling run at ff N = 8 reads over 200 ps (201.8 ps at 3 ns,
-       model on the ff card), while the bench's own ff run starts at -173 ps and reads 61.8 ps.
+       error above about 3 ns the first loop's settling run at ff N = 8 read over 200 ps; with the
+       gear rule of R20 the worst of six settling runs reads 31.8 ps at ff (model on the ff card).
    * - R13
      - The duty bench simulated the whole oscillator cell and never drove the corrector outside the
        duty the ring gave.
@@ -155,14 +156,14 @@ still open stands in ``signoff/pending`` under the name given here.
      - A hop restarts with up to one output period of phase error; at 4 LSB a cycle the code runs
        20 to 33 LSB away and relock takes 1.0 to 2.9 µs.
      - High
-     - Hops and tracking steps start at 1/4 LSB a cycle or less, halving at each BB reversal to
-       1/64; every stored entry follows the locked N's fractional drift.
+     - Hops and tracking steps start in the lock gear of 1/16 LSB a cycle and climb only after a
+       one-sided run (R20); every stored entry follows the locked N's fractional drift.
      - model relock both ways with the restart phase swept over one output period; logic bench
        relock after a supply and temperature move.
-     - Met: hops from fresh entries relock in 0.69 to 0.84 µs (model bench), and after a supply and
-       temperature move since the entry was stored the phase error is at most 122 ps from 2 µs
-       after the hop (logic bench case, model). The gear climbs after half the BB run before the
-       first reversal after a hop.
+     - Met: hops from fresh entries relock in 0.69 to 0.94 µs (model bench), and after a supply and
+       temperature move since the entry was stored the phase error is at most 94 ps from 2 µs
+       after the hop (logic bench case, model). The gear climbs after a one-sided run of 22 to 26
+       cycles, set for each N in the CLIMB register.
    * - R15
      - With 18 to 21 % overlap a band step is 0.79 to 0.82 of the fine span, but thresholds at 1/8
        and 7/8 leave 0.75, so the band toggles for ever.
@@ -190,8 +191,8 @@ still open stands in ``signoff/pending`` under the name given here.
      - Budgets re-split to about 460 CPU-minutes with every part counted; the 30-minute aim stays a
        pending row with its figure.
      - ``.ci/run`` prints each bench's CPU minutes and their sum.
-     - The benches' CPU minutes and their sum are printed by ``.ci/run``: 409.8 CPU-minutes in the
-       clean-clone ``.ci/run``; the whole-IP loop deck runs ten cycles on transistors, because a
+     - The benches' CPU minutes and their sum are printed by ``.ci/run``: 246.5 CPU-minutes in the
+       clean-clone ``.ci/run`` of 0336309; the whole-IP loop deck runs ten cycles on transistors, because a
        full deck costs 30 to 65 CPU-minutes (pending as loop_full_deck).
    * - R18
      - Cold start never resets the ACSC after the search: 36 to 72 mV left on C_H put LOCK 22 to 46
@@ -200,7 +201,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - acsc_rst after every band change (search end, rail steps, recovery, tracking).
      - model cold start at N = 8 and 15 at every corner with the residual carried; logic bench case
        asserting an acsc_rst after every band change.
-     - Met: 79 band changes in the logic bench, none without ACSC_RST; model cold start 17 to 21 µs
+     - Met: 99 band changes in the logic bench, none without ACSC_RST; model cold start 18.2 to 20.2 µs
        (model bench) at every corner with the residual carried.
    * - R19
      - In the tt loop CLK_OUT had no rising edge from 0.28 to 0.66 µs at N = 15, then ran at 95 %
@@ -213,7 +214,7 @@ still open stands in ``signoff/pending`` under the name given here.
        duty_pct and shortest pulses at every corner.
      - Met: the corrector settles from park in 0.09 to 0.22 µs and from either rail in at most 0.32
        µs with every pulse kept (duty bench); in the whole IP CLK_OUT reads 49.9 to 50.4 % with its
-       shortest high and low pulses 874 and 580 ps at 480 MHz (rows loop_duty, loop_pulse_high,
+       shortest high and low pulses 902 and 580 ps at 480 MHz (rows loop_duty, loop_pulse_high,
        loop_pulse_low, schematic, the clean-clone ``.ci/run``).
    * - S1
      - Locked at N = 15, VDD drifts slowly from 1.20 to 1.14 V: at a fixed code f moves near 11 %,
@@ -224,7 +225,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - logic bench cases with VDD ramped 1.26 to 1.14 V and temperature −40 to 125 °C at N = 8 and
        15.
      - LOCK held with no cycle slip through the VDD and temperature ramp, started 1 µs after LOCK,
-       at N = 8 (3 band steps) and N = 15 (6 band steps); the phase error reaches 8.2 and 3.9 ns
+       at N = 8 (3 band steps) and N = 15 (6 band steps); the phase error reaches 1.49 and 0.93 ns
        during the ramp, because the ramp is faster than the integral path follows (logic bench,
        model).
    * - S2
@@ -233,7 +234,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - High
      - The hop gear after every hop, and every entry moved by the locked N's drift.
      - logic bench case relocking after supply and temperature moved since the entry was stored.
-     - Met: at most 122 ps from 2 µs after the hop (logic bench, model). The earlier 5436 ps came
+     - Met: at most 94 ps from 2 µs after the hop (logic bench, model). The earlier 5436 ps came
        from a stimulus that moved supply and temperature before N = 8 had declared LOCK, so no entry
        followed the move; the case now moves them 1 µs after LOCK.
    * - S3
@@ -242,7 +243,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - High
      - LOCK also needs both BB values in each of the four windows and the lock gear.
      - logic bench case with a wrong stored code, in which LOCK stays low until the phase settles.
-     - Met: with a wrong stored code the phase error reaches 1352 ps before LOCK and stays at 21 ps
+     - Met: with a wrong stored code the phase error reaches 1361 ps before LOCK and stays at 21 ps
        while LOCK is high (logic bench, model).
    * - R20
      - tt, N = 8, whole IP: in the hop gear of 1 LSB the fine code climbs 6 codes while the P-path

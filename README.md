@@ -26,8 +26,9 @@ and estimated wire loads, before any layout. Model means the behavioural loop, f
 corner to the transistor blocks inside the same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
-All figures come from one `.ci/run` on a clean clone of commit 0336309 (its `signoff run`,
-verdict SIGNOFF OPEN, RUNTIME on 8 cores). Every item that failed stands in `signoff/pending`:
+All figures come from one `.ci/run` on a clean clone of commit 0336309 (its `signoff run` on 8
+cores). That run failed only on the planted P-path fault, whose run crashed; commit cc76552 mends
+the fault's run and its clean-clone `.ci/run` passed in 3313 s with the verdict SIGNOFF OPEN. Every item that failed stands in `signoff/pending`:
 random jitter (no noise budget yet), the three flow rows (the logic has not been through the
 stock flow), the fine step at ss, the stale-entry relock at every corner, and the phase-step
 overshoot and LOCK after a hop at ss.
@@ -42,10 +43,12 @@ overshoot and LOCK after a hop at ss.
 | tracking landing margin beyond 2a + 0.1 | 0.054 / 0.052 / 0.050 of the span | at least 0 (project) | osc bench, schematic |
 | VDD less the highest VDDI | 0.378 / 0.382 / 0.401 V | at least 0.25 V (project) | osc bench, schematic |
 | P-path current a unit of ip, UP and DN, VDDI 0.45 V to VDD − 0.25 V | 33.7–41.8 / 31.6–44.2 / 35.6–41.0 µA | 30 to 50 µA (project) | pump bench, schematic |
+| P-path UP against DN, same VDDI, largest | 21.6 / 33.3 / 14.1 % | | pump bench, schematic, at the top of the VDDI range, where UP runs out of headroom |
 | supply rejection at 1 MHz | 24.98 / 17.35 / 29.08 dB | at least 12 dB | psr bench, schematic |
 | supply rejection, tt mismatch samples | 16.53 to 39.70 dB in ten samples | at least 12 dB | psr bench, schematic |
 | duty, 256 and 480 MHz at 42 and 58 % input | 50.50 / 51.66 / 49.57 % | 47 to 53 % | duty bench, schematic |
 | duty, tt mismatch samples | 49.37 to 50.73 % in ten samples | 47 to 53 % | duty bench, schematic |
+| corrector settling from park / low rail / high rail | 0.10 / 0.20 / 0.23, 0.22 / 0.32 / 0.26, 0.12 / 0.21 / 0.22 µs | at most 2 µs (project) | duty bench, schematic |
 | N = 8 bandwidth and peaking | 1.79 / 1.65 / 2.00 MHz, at most 0.08 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted at the corner |
 | N = 15 bandwidth and peaking | 1.54 / 1.15 / 1.89 MHz, at most 0.68 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
 | loop gain g, N = 8 / N = 15 | 0.36 / 0.31, 0.34 / 0.26, 0.43 / 0.37 | | model bench, model |
@@ -60,6 +63,7 @@ overshoot and LOCK after a hop at ss.
 | whole-IP power at 480 MHz into 300 fF | 4.78 / 4.82 / 4.87 mW | at most 22 mW (tt) | loop bench, schematic |
 | CLK_OUT duty, last cycles of the whole-IP runs | 50.18 / 50.39 / 49.91 % | 47 to 53 % (project) | loop bench, schematic |
 | CLK_OUT shortest high / low pulse | 911 / 625, 936 / 762, 902 / 580 ps | at least 520 ps (project) | loop bench, schematic |
+| fine code movement in the ten cycles, N = 8 / 15 | −2 / 2, 2 / 2, 1 / 2 codes, the right way | right way (project) | loop bench, schematic, hop gear of 1/4 LSB written by the bench |
 | reference spur and static phase (stretch) | −50.7 dBc, 5.6 ps at tt | −35 dBc, 40 ps | loop bench, schematic: 40 cycles of the whole IP in lock at N = 15; not measured at ss and ff |
 | logic bench | 28 cases, 2 listed misses, no other failure | no failure | logic bench, model on the tt card |
 | table hops, worst error 2 µs after each hop | 66.5 ps | at most 200 ps (project) | table bench, model |
