@@ -3,6 +3,8 @@
 CORNER ?= tt
 CORNERS := tt ss ff
 CONFIG := signoff/doorail.toml
+DCO_CONFIG := signoff/dco.toml
+PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 BUILD := build
 
@@ -13,7 +15,7 @@ RUNS ?= 4
 # the Python packages the project imports
 PACKAGES := numpy scipy pytest
 
-.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window
+.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring
 
 all: cosim
 
@@ -29,12 +31,12 @@ deps:
 	  { echo "installing $(PACKAGES)"; $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES); }
 
 # closed loop on transistors at one corner
-loop: deps cosim
+loop: deps cosim layout-view
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # one block bench at one corner; at tt the psr and duty benches also run their mismatch
 # samples, RUNS at a time
-osc psr duty pump: deps
+osc psr duty pump: deps layout-view
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(RUNS)
 
 # Once: the psr bench's CI window against a run of three tone periods at tt (doc/runs)
@@ -59,7 +61,7 @@ relock: deps
 # fit the ring model at tt through the model bench and keep its card for the logic bench
 # signoff sim exits 1 while random_jitter has no figure, so the card is taken from a run whose
 # bench printed its last figure
-model-card: deps
+model-card: deps layout-view
 	-signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_card
 	grep -q '^coldstart_us = ' $(BUILD)/model_card/spec/model/tt/command.log
 	cp $(BUILD)/model_card/spec/model/tt/ring_tt.sp model/ring_tt.sp
@@ -73,8 +75,45 @@ $(BUILD)/cosim/doorail_cosim.so: $(wildcard rtl/*.sv rtl/*.v)
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: deps cosim test
-	signoff run -j $(RUNS) $(CONFIG)
+# the drawn oscillator cell and the project's extraction of it, which every bench simulates
+LAYOUT := $(BUILD)/layout
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout-view: $(LAYOUT)/dco.spice
+
+$(LAYOUT)/dco.gds: layout/dco.py
+	@mkdir -p $(LAYOUT)
+	DCO_GDS=$@ $(KLAYOUT) -r layout/dco.py || { echo "layout: drawing failed"; exit 1; }
+
+$(LAYOUT)/dco.spice: $(LAYOUT)/dco.gds layout/extract.tcl circuits/dco.sp
+	cd $(LAYOUT) && DCO_GDS=dco.gds DCO_SCHEMATIC=$(abspath circuits/dco.sp) DCO_SPICE=dco.spice.part \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/extract.tcl) > extract.log 2>&1 \
+	  || { echo "layout: extraction failed (see $(LAYOUT)/extract.log)"; exit 1; }
+	grep -q '^.subckt dco ' $(LAYOUT)/dco.spice.part || { echo "layout: extraction wrote no dco subcircuit"; exit 1; }
+	$(PYTHON) layout/isolated_nodes.py $(LAYOUT)/dco.spice.part || { echo "layout: isolated nodes not merged"; exit 1; }
+	mv $(LAYOUT)/dco.spice.part $@
+
+# Draw, check and extract the cell, then close the loop on it at CORNER
+layout: deps layout-view
+	signoff run $(DCO_CONFIG) --only drc,lvs,pex || { echo "layout: drawn checks failed"; exit 1; }
+	signoff sim $(DCO_CONFIG) ring --corner $(CORNER) || { echo "layout: ring bench failed"; exit 1; }
+	$(MAKE) loop CORNER=$(CORNER) || { echo "layout: loop on the extracted cell failed"; exit 1; }
+
+# the layout's picture in the documentation
+layout-png: $(LAYOUT)/dco.gds
+	DCO_GDS=$(LAYOUT)/dco.png.gds DCO_PNG=doc/dco_layout.png $(KLAYOUT) -r layout/dco.py
+
+# the drawn ring alone at CORNER
+ring: deps layout-view
+	signoff sim $(DCO_CONFIG) ring --corner $(CORNER)
+
+# both configurations run, and either one's failure fails the check
+check: deps cosim test layout-view
+	status=0; \
+	signoff run -j $(RUNS) $(DCO_CONFIG) || status=1; \
+	signoff run -j $(RUNS) $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

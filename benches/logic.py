@@ -43,9 +43,10 @@ LISTED_MISSES = {
     "close_hops_supply_move": "the 20 mV rise comes before LOCK in its stay, so no entry follows it, and "
                               "a relock from an entry 3.3 % off does not settle within a 4 us stay "
                               "without the frequency counter planned with the drawn cell",
-    "tracking_step_n8": "after the band step the code hunts by about 250 ps in lock under the "
-                        "continuing supply ramp, because the re-climb after 16 cycles above the lock "
-                        "gear sustains a swing of about 45 cycles in band 1",
+    "relock_after_supply_and_temperature": "on the card fitted on the extracted cell the N = 8 code "
+                                           "moves about 1570 codes in band 1 under the 20 mV and "
+                                           "50 degC move, and the entry that the mover scales from it "
+                                           "leaves N = 15 far from its code after the hop",
 }
 
 # nets the checks read beyond those the deck always records

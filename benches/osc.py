@@ -64,7 +64,7 @@ MSB_SETTLE = 450e-9
 PERIODS = 2.4
 MIN_WINDOW = 8e-9
 # The characterisation reaches from the slowest band at ss to the fastest at ff.
-LEVELS = (0.385, 0.41, 0.435) + codes.LEVELS + (0.81, 0.835, 0.86)
+LEVELS = (0.385, 0.41, 0.435) + codes.LEVELS
 # The first setting starts from its predicted VDDI, within about 2 % of f.
 FIRST_ERROR = 0.02
 DIVIDE = 15

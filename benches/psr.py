@@ -20,7 +20,7 @@ IP_BITS = spice.IP_BITS
 
 TARGET = 480e6
 # Ring levels that bracket 480 MHz at every corner and in the mismatch samples.
-LEVELS = tuple(np.round(np.arange(0.56, 0.7851, 0.025), 4))
+LEVELS = tuple(np.round(np.arange(0.56, 0.8601, 0.025), 4))
 
 TONE = 1e6
 TONE_PEAK = 12e-3

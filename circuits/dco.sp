@@ -14,8 +14,6 @@ XLAN N P VSS VSS sg13_lv_nmos w=24u l=0.26u ng=6 $ latch at 0.4 of the main inve
 XLAP N P VDDI VDDI sg13_lv_pmos w=48u l=0.26u ng=12
 XLBN P N VSS VSS sg13_lv_nmos w=24u l=0.26u ng=6
 XLBP P N VDDI VDDI sg13_lv_pmos w=48u l=0.26u ng=12
-XCP P VSS cparasitic c=10f
-XCN N VSS cparasitic c=10f
 .ends dco_stage
 
 * ring
@@ -34,69 +32,69 @@ XDN3 VSS N3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=2
 
 * DCR
 * Every DCR path is one long PMOS from VDD to VDDI whose gate is its code line, so no series
-* switch adds a resistance that does not scale with L. The unit is W=0.15u L=2.6u. A band row
+* switch adds a resistance that does not scale with L. The unit is W=0.25u L=2.6u. A band row
 * is 200 units and the fine LSB 1/16 unit, so one band step is exactly 3200 fine codes
 * (BAND_STEP_CODES) and adjacent bands overlap by 895 of 4095 codes (21.9 %).
 
 * base row
-XBASE VDDI VSS VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=296 $ slowest code below 243 MHz at ff
+XBASE VDDI VSS VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=240 $ slowest code below 243 MHz at ff, extracted
 
 * band rows
-XROW0 VDDI BANDB0 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200 $ equal rows, 0.78 of the fine span
-XROW1 VDDI BANDB1 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW2 VDDI BANDB2 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW3 VDDI BANDB3 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW4 VDDI BANDB4 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW5 VDDI BANDB5 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW6 VDDI BANDB6 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW7 VDDI BANDB7 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW8 VDDI BANDB8 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW9 VDDI BANDB9 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW10 VDDI BANDB10 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW11 VDDI BANDB11 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW12 VDDI BANDB12 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW13 VDDI BANDB13 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200
-XROW14 VDDI BANDB14 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=200 $ fastest code above 528 MHz at ss
+XROW0 VDDI BANDB0 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200 $ equal rows, 0.78 of the fine span
+XROW1 VDDI BANDB1 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW2 VDDI BANDB2 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW3 VDDI BANDB3 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW4 VDDI BANDB4 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW5 VDDI BANDB5 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW6 VDDI BANDB6 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW7 VDDI BANDB7 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW8 VDDI BANDB8 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW9 VDDI BANDB9 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW10 VDDI BANDB10 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW11 VDDI BANDB11 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW12 VDDI BANDB12 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW13 VDDI BANDB13 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200
+XROW14 VDDI BANDB14 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=200 $ fastest code above 528 MHz at ss, extracted
 
 * fine array
 * Bits 4 to 11 are copies of the unit, so their carries are exact; bits 0 to 3 lengthen it.
-XF11 VDDI FINEB11 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=128
-XF10 VDDI FINEB10 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=64
-XF9 VDDI FINEB9 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=32
-XF8 VDDI FINEB8 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=16
-XF7 VDDI FINEB7 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=8
-XF6 VDDI FINEB6 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=4
-XF5 VDDI FINEB5 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=2
-XF4 VDDI FINEB4 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1
-XF3 VDDI FINEB3 VDD VDD sg13_lv_pmos w=0.15u l=5.2u ng=1
-XF2 VDDI FINEB2 VDD VDD sg13_lv_pmos w=0.15u l=10.4u ng=1
-XF1 VDDI FINEB1 VDD VDD sg13_lv_pmos w=0.15u l=20.8u ng=1
-XF0 VDDI FINEB0 VDD VDD sg13_lv_pmos w=0.15u l=41.6u ng=1
+XF11 VDDI FINEB11 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=128
+XF10 VDDI FINEB10 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=64
+XF9 VDDI FINEB9 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=32
+XF8 VDDI FINEB8 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=16
+XF7 VDDI FINEB7 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=8
+XF6 VDDI FINEB6 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=4
+XF5 VDDI FINEB5 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=2
+XF4 VDDI FINEB4 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1
+XF3 VDDI FINEB3 VDD VDD sg13_lv_pmos w=0.25u l=5.2u ng=1
+XF2 VDDI FINEB2 VDD VDD sg13_lv_pmos w=0.25u l=10.4u ng=1
+XF1 VDDI FINEB1 VDD VDD sg13_lv_pmos w=0.25u l=20.8u ng=1
+XF0 VDDI FINEB0 VDD VDD sg13_lv_pmos w=0.25u l=41.6u ng=1
 
 * replica DCR
 * The replica is the base, the rows and the four upper fine bits at 1/8, so its ratio to the
 * DCR stays within 4 % over a band's fine span. It runs near VDD in triode, where its
 * conductance to VDD still matches the DCR's in saturation, which carries the ring current.
-XRBASE VRDDI VSS VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=37
-XRROW0 VRDDI BANDB0 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW1 VRDDI BANDB1 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW2 VRDDI BANDB2 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW3 VRDDI BANDB3 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW4 VRDDI BANDB4 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW5 VRDDI BANDB5 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW6 VRDDI BANDB6 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW7 VRDDI BANDB7 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW8 VRDDI BANDB8 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW9 VRDDI BANDB9 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW10 VRDDI BANDB10 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW11 VRDDI BANDB11 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW12 VRDDI BANDB12 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW13 VRDDI BANDB13 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRROW14 VRDDI BANDB14 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=25
-XRF11 VRDDI FINEB11 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=16
-XRF10 VRDDI FINEB10 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=8
-XRF9 VRDDI FINEB9 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=4
-XRF8 VRDDI FINEB8 VDD VDD sg13_lv_pmos w=0.15u l=2.6u ng=1 m=2
+XRBASE VRDDI VSS VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=30
+XRROW0 VRDDI BANDB0 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW1 VRDDI BANDB1 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW2 VRDDI BANDB2 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW3 VRDDI BANDB3 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW4 VRDDI BANDB4 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW5 VRDDI BANDB5 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW6 VRDDI BANDB6 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW7 VRDDI BANDB7 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW8 VRDDI BANDB8 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW9 VRDDI BANDB9 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW10 VRDDI BANDB10 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW11 VRDDI BANDB11 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW12 VRDDI BANDB12 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW13 VRDDI BANDB13 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRROW14 VRDDI BANDB14 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
+XRF11 VRDDI FINEB11 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=16
+XRF10 VRDDI FINEB10 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=8
+XRF9 VRDDI FINEB9 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=4
+XRF8 VRDDI FINEB8 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=2
 
 * P-path current DAC
 * IPB selects binary PMOS copies of the IB_PP diode into one NMOS diode. DN sinks 20 times
@@ -139,10 +137,4 @@ XCSH VSS VSH VSS VSS sg13_lv_nmos w=10u l=4u ng=2 m=15 $ about 5 pF
 * VDDI decap
 XDEC VSS VDDI VSS VSS sg13_lv_nmos w=10u l=4u ng=2 m=45 $ with the ring about 32 pF
 
-* wire loads
-XCWI VDDI VSS cparasitic c=50f
-XCWR VRDDI VSS cparasitic c=10f
-XCWU UPB VSS cparasitic c=5f
-XCWD DN VSS cparasitic c=5f
-XCWS SUM VSS cparasitic c=20f $ DAC to both output mirrors
 .ends dco

@@ -31,7 +31,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - pgain script and model bench (g at all eight N); rows bandwidth and peaking at N = 8 and 15
        at every corner; pump bench (rows pump_unit_low and pump_unit_high, the current a unit of
        ip within 25 % of the design's 40 µA).
-     - Met at every corner: with ip(N) at 3 to 12 from the fitted cards the N = 8 and N = 15
+     - Met at every corner: with ip(N) at 4 to 28 from the cards fitted on the extracted cell the N = 8 and N = 15
        bandwidths read 1.79 and 1.54 MHz at tt, 1.65 and 1.15 MHz at ss, 2.00 and 1.89 MHz at ff
        (model bench, the clean-clone ``.ci/run``), peaking at most 0.68 dB; g at all eight N is
        printed. The current a unit of ip stays within 31.6 to 44.2 µA, UP and DN, over the loop's
@@ -119,9 +119,12 @@ still open stands in ``signoff/pending`` under the name given here.
      - High
      - Schematic targets of at most 0.95 × 256 MHz at ff and at least 1.10 × 480 MHz at ss, with
        VDDI at most VDD − 0.25 V.
-     - osc bench at every corner (rows range_low_margin, range_high_margin, vddi_headroom).
-     - Met: the slowest code at ff runs 234.3 MHz and the fastest at ss 551.8 MHz, VDDI at least
-       0.378 V below VDD (osc bench, schematic, the clean-clone ``.ci/run``).
+     - osc bench at every corner (rows range_low_margin, range_high_margin, vddi_headroom); once
+       drawn, the ring bench on the cell alone (row dco_fmax).
+     - Met on the drawn cell: its wiring put 65 to 90 fF on each ring node and took the fastest
+       code at ss from 559 to 441 MHz, so the DCR unit went from W 0.15 to 0.25 µm and the base row
+       from 296 to 240 units. Extracted, the slowest code at ff runs 216.0 MHz and the fastest at
+       ss 560.3 MHz, with VDDI at least 0.297 V below VDD (osc and ring benches, extracted).
    * - R11
      - At 1/64 LSB a cycle the accumulator moves at most 0.5 LSB in the 33 cycles after release, so
        the transistor loop shows nothing of the integral path.

@@ -24,8 +24,9 @@ DC_STEP = 0.02
 SUPPLY_STEP = 0.01
 REPLICA_LOW = 0.8
 
-# VDDI levels of the ring transient: they cover 230 to 530 MHz at every corner.
-LEVELS = tuple(np.round(np.arange(0.46, 0.8001, 0.025), 4))
+# VDDI levels of the ring transient: they cover 256 to 480 MHz at every corner with the drawn
+# cell, whose top band at ss sits near 0.84 V.
+LEVELS = tuple(np.round(np.arange(0.46, 0.8601, 0.025), 4))
 FIRST_SETTLE = 6e-9
 SETTLE = 2e-9
 # Hold each level for at least this many ring periods at the lowest frequency that any corner

@@ -6,7 +6,7 @@ module code_table #(
   parameter logic [47:0] IP_DEFAULT = '0,
   parameter logic [47:0] CLIMB_DEFAULT = '0,
   parameter int BAND_STEP_CODES = 3200,
-  parameter int BASE_CODES = 4736,
+  parameter int BASE_CODES = 3840,
   parameter int THRESHOLD_CODES = 128
 ) (
   input  logic                                    clock,

@@ -6,7 +6,7 @@ module doorail_logic #(
 
   // Band step in fine codes and the base row's conductance in fine codes
   parameter int BAND_STEP_CODES = 3200,
-  parameter int BASE_CODES = 4736,
+  parameter int BASE_CODES = 3840,
 
   // Upper fine bits that the ACSC replica copies
   parameter int REPLICA_BITS = 4,
@@ -15,7 +15,7 @@ module doorail_logic #(
   // Default P-path code ip(N), N = 15 down to 8, for g near 0.3 from the P-path gain of the
   // fitted tt, ss and ff model cards. The gain is taken from short pulses, which move the ring
   // 1.4 to 2.4 times more than the DC current predicts.
-  parameter logic [47:0] IP_DEFAULT = {6'd12, 6'd10, 6'd9, 6'd7, 6'd6, 6'd5, 6'd4, 6'd3},
+  parameter logic [47:0] IP_DEFAULT = {6'd28, 6'd21, 6'd16, 6'd12, 6'd9, 6'd7, 6'd5, 6'd4},
 
   // One-sided BB run after which the gear climbs, N = 15 down to 8, in REF cycles
   parameter logic [47:0] CLIMB_DEFAULT = {6'd26, 6'd24, 6'd24, 6'd23, 6'd23, 6'd22, 6'd22, 6'd22}

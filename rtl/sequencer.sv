@@ -551,8 +551,8 @@ module sequencer #(
   end
 
   // Give a climb after a hop a top gear that moves f by about 0.06 % a cycle in any band. A fine
-  // code is about 70 / G of f, with G the DCR's conductance in fine codes (6800 at band 0 to
-  // 54800 at band 15), so the top step grows with the band.
+  // code is about 70 / G of f, with G the DCR's conductance in fine codes (5900 at band 0 to
+  // 53900 at band 15), so the top step grows with the band.
   function automatic logic [3:0] top_gear(input logic [3:0] entry);
     logic [3:0] top;
     top = 4'd10 + 4'(entry >= 4'd1) + 4'(entry >= 4'd3) + 4'(entry >= 4'd7);

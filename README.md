@@ -21,9 +21,12 @@ closed-loop compensation (ACSC) that works against a replica of the ring's suppl
 
 ## Results
 
-Every figure below names the run that made it. Schematic means transistors with junction areas
-and estimated wire loads, before any layout. Model means the behavioural loop, fitted at the
-corner to the transistor blocks inside the same bench. The rows that are not met stand in
+Every figure below names the run that made it. Extracted means the drawn oscillator cell with the
+capacitance of its wiring, from the project's extraction of its layout; every bench that holds
+the oscillator cell simulates it so. Schematic means transistors with junction areas and
+estimated wire loads, which is how the other blocks stay. Model means the behavioural loop,
+fitted at the corner to the transistor blocks (the extracted oscillator among them) inside the
+same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
 All figures come from one `.ci/run` on a clean clone of commit 0336309 (its `signoff run` on 8
@@ -78,7 +81,7 @@ the loop's one-sided runs there outlast the climb threshold (notes/logic-band12-
 
 ```
 make loop CORNER=tt     # the closed loop on transistors and the fitted model at one corner
-make check              # what CI runs: build, unit tests, then signoff run on signoff/doorail.toml
+make check              # what CI runs: build, unit tests, the drawn cell, then signoff run on both configurations
 ```
 
 Both first install the Python packages that the project imports (numpy, scipy, pytest) through
@@ -91,6 +94,9 @@ make table              # the table hops alone (row relock_table)
 make relock FROM=8 TO=15
 make model-card         # refit the committed tt card (model/ring_tt.sp) that the logic bench uses
 make psr-window         # once: the psr window against a run of three tone periods (doc/runs)
+make layout             # draw, check and extract the oscillator cell, then the loop on it at CORNER
+make ring CORNER=ss     # the drawn oscillator alone at the top of its range
+make layout-png         # the picture of the cell in doc/dco_layout.png
 ```
 
 An unknown or empty corner is refused with the corners that the limits define. `make check` runs
@@ -208,8 +214,9 @@ Addresses 11 to 15 are read only. The climb thresholds, for N = 8 to 15, come fr
 of each N at its weakest corner: a first error of one output period plus 1 ns must have fallen
 to the dither, ln(φ0/φd)/g + 2 cycles, before the gear climbs.
 
-The ip(N) defaults, 3, 4, 5, 6, 7, 9, 10 and 12 for N = 8 to 15, set g near 0.3 from the P-path
-gain of the fitted model cards at tt, ss and ff. The gain is taken from short pulses, which move
+The ip(N) defaults, 4, 5, 7, 9, 12, 16, 21 and 28 for N = 8 to 15, set g between 0.25 and 0.48
+over the corners from the P-path gain of the model cards fitted on the extracted cell at tt, ss
+and ff. The gain is taken from short pulses, which move
 the ring 1.4 to 2.4 times more than the DC current predicts.
 
 In ngspice the logic runs through d_cosim as `rtl/doorail_cosim.v`, with one 25-bit input vector
@@ -246,9 +253,36 @@ sign. At tt the bench then runs the whole IP in lock at N = 15 for 40 cycles, fr
 transistors' code moved by what the settled model moved, and reads the reference spur and the
 static phase error there.
 
+## Oscillator layout
+
+The oscillator cell is drawn by `layout/dco.py`, a klayout.db script that places the kit's
+PCells and draws every wire by hand. `make layout` draws it, runs signoff's drawn checks (DRC,
+LVS, extraction) on `signoff/dco.toml`, the drawn ring alone at CORNER and then the loop on the
+extracted cell; a failed step stops it with the step's name.
+
+![layout of the oscillator cell](doc/dco_layout.png)
+
+| part | place | contents |
+|---|---|---|
+| DCR array | top | the base row, the 15 band rows and the fine array as rows of W 0.25 µm, L 2.6 µm PMOS fingers, each replica row in the same row as its DCR row and on the same gate line; n-well ties every six rows |
+| supply trunks | left of the DCR | VSS, VDD and VDDI on Metal3, from the DCR's rows down to the other parts |
+| code lines | right of the DCR | VRDDI and one Metal3 line for each BANDB and FINEB port, labelled at the top edge |
+| ring | left | the four stages in one column on one mirror axis (0, 3, 1, 2 from the top), so each P wire has an N twin of the same length; VDDI strap on top, VSS below, P outputs on the left edge and N on the right |
+| P-path, sinks, decap | bottom | the DAC and its mirrors, the UP and DN outputs, VIC and R-VIC side by side, the replica shunt and the VDDI decap, with VDDI dropped onto the decap from a Metal4 bus |
+
+Magic's extraction of the cell, which signoff checks, lists every one of its 4,821 fingers as a
+device. The project's extraction (`layout/extract.tcl`, run by `make layout-view`) is the same
+Magic run, capacitance only, with parallel fingers merged into one device each, so the extracted
+cell costs the benches what the schematic costs. signoff matches it against the schematic and
+checks its capacitance against its own extraction. Magic gives the body of the replica shunt's
+rppd resistor a node of its own with only capacitance on it, which `layout/isolated_nodes.py`
+merges into the node it couples to most. The planted layout fault (a poly bar drawn under the DCR
+fingers of a row only, which leaves the replica fingers' gates open) is caught by LVS.
+
 ## Layout of the project
 
-`circuits/` blocks, `rtl/` logic, `benches/` block benches and command benches, `model/`
+`circuits/` blocks, `layout/` the oscillator cell's layout script and extraction, `rtl/` logic,
+`benches/` block benches and command benches, `model/`
 behavioural model, `doorail/` measurements and run helpers, `tests/` unit tests
 (`tests/cases/` own inputs, `tests/faults/` planted faults), `signoff/` configuration, locked
 limits and the pending list, `doc/` design review and recorded runs, `notes/` design failures
