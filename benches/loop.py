@@ -476,14 +476,23 @@ def model_presets(card_path, found, folder, built):
     parameters = card.read_card(card_path)
     made = {n: runs.settle_scenario(card_path, parameters, n) for n in NS}
     results = deck.run_all([(made[n][0], pathlib.Path(folder) / "held", f"n{n}") for n in NS], built)
-    presets = {}
+    presets, unlocked = {}, set()
     for n, result in zip(NS, results):
-        band, held = runs.stored_entry(result, made[n][1])
+        static = card.fine_for(parameters, found[n].band, n * F_REF)
+        try:
+            band, held = runs.stored_entry(result, made[n][1])
+        except ValueError as error:
+            # no held code: the settling runs start from the static code and give no lock figure
+            print(f"loop: N = {n}: {error}; the settling runs start from the static code and the lock "
+                  f"figure is not printed", file=sys.stderr)
+            presets[n] = static
+            unlocked.add(n)
+            continue
         offset = held - 0.5 - card.fine_for(parameters, band, n * F_REF)
-        presets[n] = card.fine_for(parameters, found[n].band, n * F_REF) + offset
+        presets[n] = static + offset
         print(f"loop: N = {n}: the model's loop holds band {band}, fine {held - 0.5:g}, "
               f"{offset:+.1f} codes from its static code", file=sys.stderr)
-    return presets
+    return presets, unlocked
 
 
 def settling_runs(card_path, found, ip, fine, results, folder, built):
@@ -528,9 +537,11 @@ def run_name(n, start):
     return f"model_n{n}" if start == "transistors" else f"model_n{n}_{start}"
 
 
-def report(results, models, comparison):
+def report(results, models, comparison, unlocked=()):
     """Print the settling runs' figures and then the rows' figures. MODELS holds the settling
-    runs' phase errors by (N, start), COMPARISON the N = 15 run in the transistors' gears."""
+    runs' phase errors by (N, start), COMPARISON the N = 15 run in the transistors' gears. Where
+    the model's loop held no code at an N (UNLOCKED), the lock figure is left out, so its row
+    fails."""
     settled = {key: settling(errors) for key, errors in models.items()}
     for (n, start), figures in settled.items():
         for name, value in figures.items():
@@ -543,7 +554,10 @@ def report(results, models, comparison):
     if not held:
         lock = max(lock, max(float(np.max(np.abs(r["errors"]))) * 1e12 for r in results.values()))
     print(f"transistors_hold = {int(held)}")
-    print(f"lock_error_ps = {lock:.4g}")
+    if unlocked:
+        print(f"loop: no lock figure: the model's loop held no code at N = {sorted(unlocked)}", file=sys.stderr)
+    else:
+        print(f"lock_error_ps = {lock:.4g}")
 
     print(f"power_mw = {results[15]['power_mw']:.4g}")
     print(f"duty_pct = {measure.worst([r['duty_pct'] for r in results.values()], 50.0):.4g}")
@@ -612,11 +626,11 @@ def main():
     print_runs(results)
 
     # settle on the model from the transistors' first error and from the worst restarts
-    fine = model_presets(card_path, found, folder / "model", built)
+    fine, unlocked = model_presets(card_path, found, folder / "model", built)
     for n in NS:
         print(f"model_n{n}_fine = {fine[n]:.5g}")
     models, comparison, settled = settling_runs(card_path, found, ip, fine, results, folder / "model", built)
-    report(results, {key: run["errors"] for key, run in models.items()}, comparison["errors"])
+    report(results, {key: run["errors"] for key, run in models.items()}, comparison["errors"], unlocked)
 
     # Take the settled model's codes for the run in lock. No binding row rests on them, so a
     # model that has not settled is reported and leaves the stretch rows without figures.

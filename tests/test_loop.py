@@ -365,6 +365,15 @@ def test_report_refuses_the_model_lock_without_the_transistors(capsys, fault):
     assert float(rows["lock_error_ps"]) == pytest.approx(1000, abs=0.5)
 
 
+def test_report_leaves_out_the_lock_figure_where_the_model_held_no_code(capsys):
+    results, _ = transistor_pair()
+    loop.report(results, settling_set({key: 20 for key in TAILS}), model_run(1e-9, 0.0), unlocked={15})
+    rows = printed(capsys)
+    assert "lock_error_ps" not in rows
+    assert float(rows["duty_pct"]) == 47 and rows["fine_sign"] == "1"
+    assert "model_error_pct" in rows
+
+
 # settling runs and the hand-over to the run in lock
 
 class Found:
