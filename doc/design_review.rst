@@ -7,9 +7,9 @@ plan (R14 to R18, with the cases S1 to S3 worked by hand), and once on the calib
 its model (R20 to R25), with a reviewer's findings on the plan as amended by them (R26 to
 R30). Each finding below gives its failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-result at the clean-clone ``.ci/run`` of commit 0336309. Its successor cc76552, whose
-``.ci/run`` passed in 3313 s, changes only the model bench's handling of a settling run that finds
-no lock, which only the planted P-path fault meets. Figures are schematic unless marked model. A finding
+result at the clean-clone ``.ci/run`` of commit 2f16970, the first with the drawn oscillator cell
+in every bench, where the row says so (R1, R10, R20, R22, R24, R25 and R28 to R30). The other rows
+give their result at the clean-clone ``.ci/run`` of commit 0336309, with the schematic cell. Figures are schematic unless marked model. A finding
 still open stands in ``signoff/pending`` under the name given here.
 
 .. list-table::
@@ -32,8 +32,8 @@ still open stands in ``signoff/pending`` under the name given here.
        at every corner; pump bench (rows pump_unit_low and pump_unit_high, the current a unit of
        ip within 25 % of the design's 40 µA).
      - Met at every corner: with ip(N) at 4 to 28 from the cards fitted on the extracted cell the N = 8 and N = 15
-       bandwidths read 1.79 and 1.54 MHz at tt, 1.65 and 1.15 MHz at ss, 2.00 and 1.89 MHz at ff
-       (model bench, the clean-clone ``.ci/run``), peaking at most 0.68 dB; g at all eight N is
+       bandwidths read 1.50 and 1.93 MHz at tt, 1.30 and 1.30 MHz at ss, 1.84 and 2.62 MHz at ff
+       (model bench, the run of 2f16970), peaking at most 1.62 dB; g at all eight N is
        printed. The current a unit of ip stays within 31.6 to 44.2 µA, UP and DN, over the loop's
        VDDI at every corner (pump bench, schematic).
    * - R2
@@ -259,10 +259,11 @@ still open stands in ``signoff/pending`` under the name given here.
      - Loop bench: settling runs from the transistors' first error and from ±(one output period + 1
        ns) at N = 8 and 15, every corner (rows lock_tt and lock); model bench: REF phase step of one
        output period + 1 ns in lock (row step_overshoot).
-     - Lock row met at every corner: 18.4 / 44.0 / 31.8 ps at tt / ss / ff, the worst of six
-       settling runs (model) behind ten transistor cycles that keep the count and correct the right
-       way. Row step_overshoot: 2 / 1 LSB at tt / ff, missed at ss with 97 LSB (band 12), pending
-       with its attempts.
+     - With the drawn cell (run of 2f16970) the lock row reads 20.9 and 38.7 ps at tt and ff, the
+       worst of six settling runs (model) behind ten transistor cycles that keep the count and
+       correct the right way; at ss the model's loop at N = 15 never declares LOCK, so there is no
+       figure and the row is pending. Row step_overshoot: 1 / 2 LSB at tt / ff, no lock at ss,
+       pending. With the schematic cell the lock row read 18.4 / 44.0 / 31.8 ps.
    * - R21
      - N = 15, tt card, ideal code 2047.6: the copied replica bits flip with the dither, the ACSC
        residual moves the code by about 50 codes for 5 µs and LOCK comes 4.7 µs late.
@@ -278,11 +279,10 @@ still open stands in ``signoff/pending`` under the name given here.
      - Band and accumulator change on the same REF edge at tracking and rail steps.
      - Logic bench cases tracking_step_n8 and tracking_step_n15 (supply ramp through a band step,
        worst single-cycle frequency error, back inside 200 ps within 2 µs with LOCK held).
-     - Case tracking_step_n15 passes: one cycle −0.17 % of f at the band step (−10 % before), back
-       inside 200 ps 0.29 µs after it, LOCK held. Case tracking_step_n8 is a listed miss: one cycle
-       +0.23 % (+24.6 % before), but the code then hunts by up to 250 ps under the continuing ramp
-       and is back inside 200 ps only after 3.9 µs. Supply ramps print 1.5 and 0.9 ns worst, against
-       8.2 and 3.9 ns before, LOCK held.
+     - Both cases pass on the card fitted on the extracted cell (run of 2f16970). With the
+       schematic cell tracking_step_n15 read one cycle −0.17 % of f at the band step (−10 % before),
+       back inside 200 ps 0.29 µs after it, and tracking_step_n8 was a listed miss, hunting by up
+       to 250 ps for 3.9 µs under the continuing ramp.
    * - R23
      - N = 15, tt card, a 50 mV supply step: the phase error runs to 17 ns for 7 µs while LOCK stays
        high, because loss of lock watches only the count.
@@ -301,17 +301,18 @@ still open stands in ``signoff/pending`` under the name given here.
        moved from that LOCK.
      - Model bench rows lock_after_hop and relock_stale (0.5 % off); 2 and 3 % printed; logic bench
        case close_hops_supply_move.
-     - Row lock_after_hop: 1.06 µs at tt and ff, missed at ss (more than 2.41 µs, band 12), pending.
-       Row relock_stale: 2.09 / 2.30 / 2.03 µs, missed by up to 0.3 µs, pending; 2 and 3 % entries
-       read 3.0 to 3.2 µs. Case close_hops_supply_move is a listed miss.
+     - Run of 2f16970: row lock_after_hop 1.56 µs at tt and 1.06 µs at ff, missed at ss (more than
+       2.41 µs, band 10), pending. Row relock_stale 2.25 / 2.96 / 1.93 µs, missed at tt and ss,
+       pending; 2 and 3 % entries read 3.0 to 3.3 µs. Case close_hops_supply_move is a listed miss.
    * - R25
      - The reference spur and the static phase error were read from the last five of ten settling
        cycles.
      - Low
      - Read from a whole-IP transistor run already in lock at tt, 40 cycles.
      - Loop bench at tt (stretch rows ref_spur and static_phase).
-     - Spur −50.7 dBc and static phase error 5.6 ps at tt, from the 40-cycle whole-IP run in lock;
-       ss and ff are not measured.
+     - Spur −45.4 dBc and static phase error 105.8 ps at tt with the drawn cell (run of 2f16970;
+       −50.7 dBc and 5.6 ps with the schematic cell), from the 40-cycle whole-IP run in lock; ss
+       and ff are not measured.
    * - R26
      - N = 15, a 50 mV step: a one-sided run counted only in the lock gear never completes, because
        the gear climbs first.
@@ -338,7 +339,7 @@ still open stands in ``signoff/pending`` under the name given here.
        frequency counter for stale entries is planned after the drawn cell.
      - Model bench rows step_overshoot and relock_stale, 2 and 3 % printed.
      - Thresholds 22 to 26 cycles for N = 8 to 15 from the ss loop gains. Rows step_overshoot and
-       relock_stale as in R20 and R24; the stale entries of 2 and 3 % read 3.0 to 3.2 µs (model), as
+       relock_stale as in R20 and R24; the stale entries of 2 and 3 % read 3.0 to 3.3 µs (model), as
        the finding expects without the counter (stale_counter in signoff/pending).
    * - R29
      - Four 32-cycle windows take 4 µs, so with hops every 4 µs LOCK never rises; a follower that
@@ -347,7 +348,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - Short LOCK windows after a hop; the active entry is written under the same condition that
        moves the others, and only a loop-written entry moves them.
      - Model bench row lock_after_hop; logic bench case close_hops_supply_move.
-     - As R24: LOCK 1.06 µs after a hop's release at tt and ff; close hops across a 20 mV rise are a
+     - As R24: LOCK 1.56 and 1.06 µs after a hop's release at tt and ff; close hops across a 20 mV rise are a
        listed miss, because the rise comes before LOCK in its stay.
    * - R30
      - tt, after a 20 mV rise, the relock in band 5 walks 743 codes to the rail and steps the band
@@ -356,5 +357,5 @@ still open stands in ``signoff/pending`` under the name given here.
      - During a relock the band steps at a tracking threshold crossing.
      - Model bench row relock_stale (entries near either band end).
      - The relock runs from entries near either band end, half of them with the true code past
-       the tracking threshold, count in row relock_stale: at most 2.09 / 2.30 / 2.03 µs at tt / ss
-       / ff, pending with R24.
+       the tracking threshold, count in row relock_stale: at most 2.25 / 2.96 / 1.93 µs at tt / ss
+       / ff (run of 2f16970), pending with R24.
