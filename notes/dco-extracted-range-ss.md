@@ -10,7 +10,8 @@ switches the other way and so counts about twice. The schematic's estimate was 1
 The ring's own loading could not come down by that much without a new ring, so the fix is in
 the DCR. Every DCR and replica unit is now W 0.25 um (L unchanged), which raises VDDI in the top
 band at ss from 0.758 to 0.844 V, still 0.30 V below VDD. The base row went from 296 to 240
-units (replica 37 to 30, the same 1/8), so the slowest code at ff stays near 0.85 of 243 MHz.
+units (replica 37 to 30, the same 1/8), so the slowest code at ff stays below 243 MHz.
 The rows, the fine array and their ratios are as before. Ring bench, extracted: 799 / 560 /
-1096 MHz at tt / ss / ff; slowest code at ff 203.5 MHz with a base of 224 units in a trial run.
+1096 MHz at tt / ss / ff. The osc bench of the clean-clone run of 2f16970 reads 216.0 MHz for
+the slowest code at ff, 0.89 of 243 MHz; a trial run with a base of 224 units read 203.5 MHz.
 Unit W 0.20 um gave 514 MHz at ss, under the 528 MHz margin.
