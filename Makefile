@@ -109,10 +109,14 @@ ring: deps layout-view
 	signoff sim $(DCO_CONFIG) ring --corner $(CORNER)
 
 # both configurations run, and either one's failure fails the check
+# The drawn cell's sign-off runs beside the IP's and prints its report once it has finished.
 check: deps cosim test layout-view
-	status=0; \
-	signoff run -j $(RUNS) $(DCO_CONFIG) || status=1; \
+	status=0; rm -f $(BUILD)/dco_signoff.status; \
+	( signoff run -j 1 $(DCO_CONFIG) > $(BUILD)/dco_signoff.log 2>&1; echo $$? > $(BUILD)/dco_signoff.status; \
+	  cat $(BUILD)/dco_signoff.log ) & cell=$$!; \
 	signoff run -j $(RUNS) $(CONFIG) || status=1; \
+	wait $$cell; \
+	[ "$$(cat $(BUILD)/dco_signoff.status 2>/dev/null)" = 0 ] || { echo "check: the drawn cell's sign-off failed"; status=1; }; \
 	exit $$status
 
 clean:

@@ -57,6 +57,13 @@ READ_DATA = tuple(f"RDATA{k}" for k in range(16))
 SETTLE_CYCLES = 64
 ACSC_CYCLES = 12
 THRESHOLD_CODES = 128
+NEAR_CODES = 8
+REPLICA_SPAN = 256
+
+# UP and DN overlap for the model detector's reset delay and its flops' reset, with the bridges'
+# edges; 210 ps puts the held codes of the model bench's settling runs within 2.1 codes of
+# their static codes moved by lock_offset at N = 8 and 15 and every corner
+PFD_OVERLAP = 210e-12
 
 # Time steps. A run judged on phase error takes 80 ps: the hop case reads the same phase error,
 # within 2 ps in mean and spread, at 80 ps as at 40 ps. A run judged only on LOCK, flags, band
@@ -697,6 +704,18 @@ class Bench:
             runs.append(Run(name, scenario, [
                 (f"limit_cycle_band{band}_n{n}", lambda r, b=band: self.check_quiet_lock(r, b))]))
 
+        # the lock point on a multiple of 256, entered from 40 codes above it, where the replica's
+        # held copy must not follow the limit cycle across the boundary
+        band, _ = self.codes(15)
+        boundary = REPLICA_SPAN * 8
+        static = boundary - self.lock_offset(15, band, boundary)
+        f_ref = self.frequency(band, static) / 15
+        scenario = self.scenario(45e-6, 15, f_ref=f_ref, preload=(15,), step=LONG_STEP, stop_after_lock=QUIET_TIME)
+        scenario.preload[15] = (band, boundary + 40)
+        runs.append(Run("replica_boundary", scenario, [
+            ("limit_cycle_replica_boundary_n15",
+             lambda r, b=band, x=boundary: self.check_replica_boundary(r, b, x))]))
+
         # hops between 8 and 15 every 4 us with VDD 20 mV up during the second stay at 8,
         # then both entries read back
         swaps = [(6e-6 + 4e-6 * k, n) for k, n in enumerate([15, 8] * 4)]
@@ -911,6 +930,31 @@ class Bench:
                            f"{(result.end - lock) * 1e6:.1f} us after it, fine {fine.min()}..{fine.max()}, "
                            f"phase error {error.min() * 1e12:.0f}..{error.max() * 1e12:.0f} ps"
                            + (", CAL_FAIL rose" if failed else ""))
+
+    def check_replica_boundary(self, result, band, boundary):
+        """A quiet lock in BAND whose fine code crosses BOUNDARY within NEAR_CODES and whose
+        replica copy holds still from LOCK to the end."""
+        quiet = self.check_quiet_lock(result, band)
+        lock = result.lock_time()
+        if lock is None:
+            return quiet
+        fine = result.fine(rises(result, "REF", lock))
+        copied = changes(result, card.REPLICA_PINS, lock)
+        if not fine.min() < boundary <= fine.max():
+            return outcome(False, f"{quiet[1]}: the code never crossed {boundary}, so the case judges nothing")
+        ok = quiet[0] and int(fine.max()) - int(fine.min()) <= NEAR_CODES and copied.size == 0
+        return outcome(ok, f"{quiet[1]}, the replica copy changed {copied.size} times after LOCK")
+
+    def lock_offset(self, n, band, fine):
+        """Return how many codes above its static code the loop at N locks near FINE. UP and DN
+        both conduct for PFD_OVERLAP every cycle, and the net charge of the two pulses moves
+        VDDI until the integral path balances it."""
+        conductance = card.conductance_between(self.p, band, fine)
+        vddi, f = card.operating_point(self.p, conductance)
+        _, above = card.operating_point(self.p, card.conductance_between(self.p, band, fine + 1))
+        charge = (card.pulse_charge(self.p, "up", self.ip[n], vddi, PFD_OVERLAP)
+                  - card.pulse_charge(self.p, "dn", self.ip[n], vddi, PFD_OVERLAP))
+        return -card.gain_per_amp(self.p, conductance) * charge * deck.F_REF / (above - f)
 
     def check_close_hops(self, result, hops, moved, reads):
         """Every entry loaded after the first hop that follows the supply move, and both entries

@@ -2,7 +2,7 @@
 
 module logic_reset_tb;
 
-  localparam int OUTPUT_BITS = 16 + 15 + 12 + 6 + 1 + 3 + 8 + 1;
+  localparam int OUTPUT_BITS = 16 + 15 + 12 + 4 + 6 + 1 + 3 + 8 + 1;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -15,6 +15,7 @@ module logic_reset_tb;
   logic [15:0] reg_rdata;
   logic [14:0] bandb;
   logic [11:0] fineb;
+  logic [3:0]  repb;
   logic [5:0]  ipb;
   logic        rstb;
   logic [2:0]  div_p;
@@ -34,7 +35,7 @@ module logic_reset_tb;
 
   doorail_logic logic_top (.*);
 
-  assign outputs = {reg_rdata, bandb, fineb, ipb, rstb, div_p, acsc_rst, acsc_en, dcc_en, clk_en,
+  assign outputs = {reg_rdata, bandb, fineb, repb, ipb, rstb, div_p, acsc_rst, acsc_en, dcc_en, clk_en,
                     bias_en, lock, cal_fail, refused};
 
   // Run REF at 32 units a period and DIV a little faster than REF divided by 15

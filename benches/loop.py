@@ -5,7 +5,6 @@ import dataclasses
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -48,7 +47,9 @@ STARTS = ("transistors", "late", "early")
 
 # The run in lock, at tt alone, starts from the settled model's codes in the lock gear at N = 15,
 # and its figures are read over its last LAST_CYCLES cycles, after the restart's transient. It
-# costs about a fifth of this bench's CPU time over the three corners. The model's
+# costs about a fifth of this bench's CPU time over the three corners. It takes its codes from
+# the committed tt card (model/ring_tt.sp, fitted on the same cell), not from this run's fit, so
+# it runs beside the transistor decks instead of about 40 minutes after them. The model's
 # code is still on its way after 40 cycles (in the hop gear of 1/16 LSB a cycle it climbs only
 # after some 30 cycles, and overshoots by tens of codes for a few cycles), so the settled codes
 # come from a longer model run after the 1 ns step: the mean fine code over its last LAST_CYCLES
@@ -79,7 +80,7 @@ TREE = "300f"
 BB_LATENCY = 2
 
 CODE_NETS = ([f"BANDB{k}" for k in range(14, -1, -1)] + [f"FINEB{k}" for k in range(FINE_BITS - 1, -1, -1)]
-             + [f"IPB{k}" for k in range(5, -1, -1)])
+             + [f"REPB{k}" for k in range(FINE_BITS - 1, FINE_BITS - 5, -1)] + [f"IPB{k}" for k in range(5, -1, -1)])
 CONTROL_NETS = ["RSTB", "DIVP2", "DIVP1", "DIVP0", "ACSC_RST", "ACSC_EN", "DCC_EN", "CLK_EN", "BIAS_EN"]
 OUTPUT_NETS = CODE_NETS + CONTROL_NETS
 # RSTB alone comes from the logic throughout, so the release is the logic's own
@@ -125,6 +126,7 @@ class Start:
         """Return the level, 0 or 1, that each held pin takes once the logic has started."""
         levels = {f"BANDB{k}": int(k >= self.band) for k in range(15)}
         levels.update({f"FINEB{k}": 1 - (self.fine >> k & 1) for k in range(FINE_BITS)})
+        levels.update({f"REPB{k}": 1 - (self.fine >> k & 1) for k in range(FINE_BITS - 4, FINE_BITS)})
         levels.update({f"IPB{k}": 1 - (self.ip >> k & 1) for k in range(6)})
         levels.update({f"DIVP{k}": (self.n - 8) >> k & 1 for k in range(3)})
         levels.update({"ACSC_RST": 0, "ACSC_EN": 1, "DCC_EN": 1, "CLK_EN": 1, "BIAS_EN": 1})
@@ -620,6 +622,12 @@ def main():
     built = deck.build(folder / "build")
     starts = {n: find_release(startup(n, found[n].band, found[n].fine, ip[n]), built[1], vdd, folder / f"release{n}")
               for n in NS}
+    lock = None
+    if corner == LOCK_CORNER:
+        beside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        lock = beside.submit(run_in_lock, fit.TT_CARD, found, ip, integrator[LOCK_N], header, netlist, built,
+                             vdd, folder)
+        beside.shutdown(wait=False)
     fit_jobs = fit.characterisation_jobs(header, netlist, folder / "fit", start)
     results = transistor_runs(starts, integrator, header, netlist, built[1], vdd, folder, fit_jobs)
     _, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner, fit.collected(folder / "fit", start))
@@ -632,21 +640,40 @@ def main():
     models, comparison, settled = settling_runs(card_path, found, ip, fine, results, folder / "model", built)
     report(results, {key: run["errors"] for key, run in models.items()}, comparison["errors"], unlocked)
 
-    # Take the settled model's codes for the run in lock. No binding row rests on them, so a
-    # model that has not settled is reported and leaves the stretch rows without figures.
+    # Print the settled model's codes, which start a run in lock from this fit
+    try:
+        preset = lock_preset(found[LOCK_N], fine[LOCK_N], settled)
+    except ValueError as error:
+        print(f"loop: no codes for a run in lock from this fit: {error}", file=sys.stderr)
+    else:
+        for name, value in preset.items():
+            print(f"lock_start_{name} = {value:.6g}")
+    if lock is None:
+        return
+
+    # report the whole IP in lock, for the reference spur and the static phase
+    outcome = lock.result()
+    if outcome is not None:
+        report_lock(*outcome)
+
+
+def run_in_lock(card_path, found, ip, integrator, header, netlist, built, vdd, folder):
+    """Settle the model of CARD_PATH at LOCK_N, start the whole IP from its codes and return the
+    run in lock's figures, or None where the model gave no codes. No binding row rests on this
+    run, so a model that has not settled is reported and leaves the stretch rows without figures."""
+    fine, _ = model_presets(card_path, found, folder / "lock_model", built)
+    settled = runs.transistor_conditions(card_path, LOCK_N, found[LOCK_N].band, fine[LOCK_N], ip[LOCK_N],
+                                         built=built, phase_step=PHASE_STEP, start_times=START_TIMES,
+                                         cycles=PRESET_CYCLES, folder=folder / "lock_model" / "preset")
     try:
         preset = lock_preset(found[LOCK_N], fine[LOCK_N], settled)
     except ValueError as error:
         print(f"loop: no codes for the run in lock: {error}", file=sys.stderr)
-        return
+        return None
     for name, value in preset.items():
-        print(f"lock_start_{name} = {value:.6g}")
-    if corner != LOCK_CORNER:
-        return
-
-    # run the whole IP in lock for the reference spur and the static phase
+        print(f"lock_card_start_{name} = {value:.6g}")
     locked = startup(LOCK_N, preset["band"], preset["fine"], ip[LOCK_N], LOCK_GEARS, preset["fraction"], LOCK_CYCLES)
-    report_lock(*lock_run(locked, integrator[LOCK_N], preset["vddi"], header, netlist, built[1], vdd, folder / "lock"))
+    return lock_run(locked, integrator, preset["vddi"], header, netlist, built[1], vdd, folder / "lock")
 
 
 def lock_run(start, integrator, vddi, header, netlist, library, vdd, folder):
@@ -657,13 +684,10 @@ def lock_run(start, integrator, vddi, header, netlist, library, vdd, folder):
           f"to {start.stop() * 1e9:.0f} ns", file=sys.stderr)
     text = write_deck(start, integrator, header, netlist, library, vdd, step=0.0, vddi=vddi)
 
-    # ngspice reports elapsed time only, so the deck's CPU time is its process's own
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The deck runs beside others, so its cost is ngspice's own elapsed time on its one thread
     points, seconds = deck_cost(spice.run(text, folder / "run", "loop"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     figures, failures = analyse_lock(folder / "run" / "loop.txt", start, vdd)
-    return figures, failures, {"time_points": points, "deck_cpu_min": used / 60, "deck_elapsed_min": seconds / 60}
+    return figures, failures, {"time_points": points, "deck_elapsed_min": seconds / 60}
 
 
 def report_lock(figures, failures, cost):

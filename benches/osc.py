@@ -164,11 +164,24 @@ def code_pwl(settings, level_of):
     return " ".join(f"{t:.6e} {{vdd*{level}}}" for t, level in points)
 
 
+def replica_copies(settings):
+    """Return SETTINGS with each fine code replaced by the code whose upper bits the replica
+    holds there. The logic keeps its copy while the code moves within a limit cycle, so a window
+    one code from the one before keeps the copy of that window; any other window takes its own."""
+    held = []
+    for index, (band, fine, change, start, end) in enumerate(settings):
+        copy = fine
+        if index and settings[index - 1][0] == band and abs(fine - settings[index - 1][1]) == 1:
+            copy = held[-1][1]
+        held.append((band, copy, change, start, end))
+    return held
+
+
 def write_deck(settings, header, netlist, data_name, vddi_start, divider=True):
     """Return the deck that steps the codes through SETTINGS, with the whole divider or its
     input gates."""
     stop = settings[-1][4] + 1e-9
-    bands, fines, ips = codes.dco_ports()
+    bands, fines, ips = codes.dco_ports(copy=True)
 
     # hold the code nets through a series resistance
     sources = []
@@ -178,6 +191,10 @@ def write_deck(settings, header, netlist, data_name, vddi_start, divider=True):
     for k in range(FINE_BITS):
         pwl = code_pwl(settings, lambda band, fine, k=k: 0 if (fine >> k) & 1 else 1)
         sources.append(f"Vfineb{k} fineb{k}_s 0 PWL({pwl})\nRfineb{k} fineb{k}_s fineb{k} {CODE_RESISTANCE}")
+    held = replica_copies(settings)
+    for k in range(FINE_BITS - codes.REPLICA_BITS, FINE_BITS):
+        pwl = code_pwl(held, lambda band, fine, k=k: 0 if (fine >> k) & 1 else 1)
+        sources.append(f"Vrepb{k} repb{k}_s 0 PWL({pwl})\nRrepb{k} repb{k}_s repb{k} {CODE_RESISTANCE}")
     for k in range(IP_BITS):
         sources.append(f"Vipb{k} ipb{k}_s 0 {{vdd}}\nRipb{k} ipb{k}_s ipb{k} {CODE_RESISTANCE}")
     code_sources = "\n".join(sources)

@@ -2,6 +2,7 @@
 .subckt dco VDD VSS VDDI VRDDI P0 P1 P2 P3 N0 N1 N2 N3
 + BANDB14 BANDB13 BANDB12 BANDB11 BANDB10 BANDB9 BANDB8 BANDB7 BANDB6 BANDB5 BANDB4 BANDB3 BANDB2 BANDB1 BANDB0
 + FINEB11 FINEB10 FINEB9 FINEB8 FINEB7 FINEB6 FINEB5 FINEB4 FINEB3 FINEB2 FINEB1 FINEB0
++ REPB11 REPB10 REPB9 REPB8
 + IPB5 IPB4 IPB3 IPB2 IPB1 IPB0 UPB DN VCTRL IB_PP
 
 * ring stage
@@ -75,6 +76,8 @@ XF0 VDDI FINEB0 VDD VDD sg13_lv_pmos w=0.25u l=41.6u ng=1
 * The replica is the base, the rows and the four upper fine bits at 1/8, so its ratio to the
 * DCR stays within 4 % over a band's fine span. It runs near VDD in triode, where its
 * conductance to VDD still matches the DCR's in saturation, which carries the ring current.
+* The copied fine bits have their own gate lines, driven from a held copy of the upper fine
+* bits, so a limit cycle across a multiple of 256 codes does not switch the replica.
 XRBASE VRDDI VSS VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=30
 XRROW0 VRDDI BANDB0 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
 XRROW1 VRDDI BANDB1 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
@@ -91,10 +94,10 @@ XRROW11 VRDDI BANDB11 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
 XRROW12 VRDDI BANDB12 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
 XRROW13 VRDDI BANDB13 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
 XRROW14 VRDDI BANDB14 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=25
-XRF11 VRDDI FINEB11 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=16
-XRF10 VRDDI FINEB10 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=8
-XRF9 VRDDI FINEB9 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=4
-XRF8 VRDDI FINEB8 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=2
+XRF11 VRDDI REPB11 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=16
+XRF10 VRDDI REPB10 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=8
+XRF9 VRDDI REPB9 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=4
+XRF8 VRDDI REPB8 VDD VDD sg13_lv_pmos w=0.25u l=2.6u ng=1 m=2
 
 * P-path current DAC
 * IPB selects binary PMOS copies of the IB_PP diode into one NMOS diode. DN sinks 20 times

@@ -1,5 +1,5 @@
 * doorail top level
-.subckt doorail VDD VSS REF CLK_OUT REFCLK DIVCLK BB BANDB14 BANDB13 BANDB12 BANDB11 BANDB10 BANDB9 BANDB8 BANDB7 BANDB6 BANDB5 BANDB4 BANDB3 BANDB2 BANDB1 BANDB0 FINEB11 FINEB10 FINEB9 FINEB8 FINEB7 FINEB6 FINEB5 FINEB4 FINEB3 FINEB2 FINEB1 FINEB0 IPB5 IPB4 IPB3 IPB2 IPB1 IPB0
+.subckt doorail VDD VSS REF CLK_OUT REFCLK DIVCLK BB BANDB14 BANDB13 BANDB12 BANDB11 BANDB10 BANDB9 BANDB8 BANDB7 BANDB6 BANDB5 BANDB4 BANDB3 BANDB2 BANDB1 BANDB0 FINEB11 FINEB10 FINEB9 FINEB8 FINEB7 FINEB6 FINEB5 FINEB4 FINEB3 FINEB2 FINEB1 FINEB0 REPB11 REPB10 REPB9 REPB8 IPB5 IPB4 IPB3 IPB2 IPB1 IPB0
 + RSTB DIVP2 DIVP1 DIVP0 ACSC_RST ACSC_EN DCC_EN CLK_EN BIAS_EN
 
 * reference buffer
@@ -11,7 +11,7 @@ Xbias VDD VSS bias_en_i ib_acsc ib_pp ib_dcc bias
 
 * oscillator cell
 Xdco VDD VSS vddi vrddi ring_p0 ring_p1 ring_p2 ring_p3 ring_n0 ring_n1 ring_n2 ring_n3 bandb14_i bandb13_i bandb12_i bandb11_i bandb10_i bandb9_i bandb8_i bandb7_i bandb6_i bandb5_i bandb4_i bandb3_i bandb2_i bandb1_i bandb0_i
-+ fineb11_i fineb10_i fineb9_i fineb8_i fineb7_i fineb6_i fineb5_i fineb4_i fineb3_i fineb2_i fineb1_i fineb0_i ipb5_i ipb4_i ipb3_i ipb2_i ipb1_i ipb0_i upb dn vctrl ib_pp dco
++ fineb11_i fineb10_i fineb9_i fineb8_i fineb7_i fineb6_i fineb5_i fineb4_i fineb3_i fineb2_i fineb1_i fineb0_i repb11_i repb10_i repb9_i repb8_i ipb5_i ipb4_i ipb3_i ipb2_i ipb1_i ipb0_i upb dn vctrl ib_pp dco
 Xacsc VDD VSS vddi vrddi vctrl ib_acsc acsc_en_i acsc_rst_i acsc
 Xlvl VDD VSS vddi ring_p0 ring_n0 ck lvlshift
 
@@ -53,6 +53,10 @@ Xbfine3 fineb3_i FINEB3 VDD VSS sg13g2_buf_1
 Xbfine2 fineb2_i FINEB2 VDD VSS sg13g2_buf_1
 Xbfine1 fineb1_i FINEB1 VDD VSS sg13g2_buf_1
 Xbfine0 fineb0_i FINEB0 VDD VSS sg13g2_buf_1
+Xbrep11 repb11_i REPB11 VDD VSS sg13g2_buf_1
+Xbrep10 repb10_i REPB10 VDD VSS sg13g2_buf_1
+Xbrep9 repb9_i REPB9 VDD VSS sg13g2_buf_1
+Xbrep8 repb8_i REPB8 VDD VSS sg13g2_buf_1
 Xbip5 ipb5_i IPB5 VDD VSS sg13g2_buf_1
 Xbip4 ipb4_i IPB4 VDD VSS sg13g2_buf_1
 Xbip3 ipb3_i IPB3 VDD VSS sg13g2_buf_1

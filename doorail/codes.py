@@ -16,6 +16,8 @@ FINE_BITS = spice.FINE_BITS
 FINE_MAX = 2**FINE_BITS - 1
 FINE_MID = 2 ** (FINE_BITS - 1)
 IP_BITS = spice.IP_BITS
+# upper fine bits that the replica DCR copies, through its own REPB ports
+REPLICA_BITS = 4
 REF_HZ = 32e6
 
 # DC sweeps of the DCR and its replica
@@ -69,10 +71,23 @@ def code_levels(band, fine):
     return bandb, fineb
 
 
-def dco_ports(suffix=""):
-    """Return the dco's code port nets in order, each with SUFFIX."""
+def with_replica(fines):
+    """Return the fine code's nets, MSB first, followed by the replica's copy of the upper
+    REPLICA_BITS. A deck that holds its code holds the copy at the live code, so the copy's
+    ports share the upper fine nets."""
+    nets = fines.split()
+    return " ".join(nets + nets[:REPLICA_BITS])
+
+
+def dco_ports(suffix="", copy=False):
+    """Return the dco's code port nets in order, each with SUFFIX. The fine nets carry the
+    replica's copy after them: the upper fine nets again, or with COPY its own nets repbK."""
     bands = " ".join(f"bandb{k}{suffix}" for k in range(ROWS - 1, -1, -1))
     fines = " ".join(f"fineb{k}{suffix}" for k in range(FINE_BITS - 1, -1, -1))
+    if copy:
+        fines += " " + " ".join(f"repb{k}{suffix}" for k in range(FINE_BITS - 1, FINE_BITS - REPLICA_BITS - 1, -1))
+    else:
+        fines = with_replica(fines)
     ips = " ".join(f"ipb{k}{suffix}" for k in range(IP_BITS - 1, -1, -1))
     return bands, fines, ips
 
@@ -100,7 +115,7 @@ def dc_deck(header, netlist, vdd, supply=True):
         ipb = " ".join(f"vdd{index}" for _ in range(IP_BITS))
         ring = " ".join(f"r{index}_{k}" for k in range(8))
         lines.append(f"Va{index} vdd vdd{index} 0\nVr{index} vr vrddi{index} 0\n"
-                     f"Xp{index} vdd{index} 0 vddi vrddi{index} {ring} {bandb} {fineb} {ipb} "
+                     f"Xp{index} vdd{index} 0 vddi vrddi{index} {ring} {bandb} {with_replica(fineb)} {ipb} "
                      f"vdd{index} 0 0 vdd{index} dco")
     count = len(dc_paths())
     currents = " ".join(f"i(va{k})" for k in range(count))
@@ -180,7 +195,7 @@ Vr vr 0 {vdd}
 Va vdd vdda 0
 Vra vr vrddia 0
 {chr(10).join(lines)}
-Xp vdda 0 vddi vrddia {ring} {bandb} {fineb} {ipb} vdda 0 0 vdda dco
+Xp vdda 0 vddi vrddia {ring} {bandb} {with_replica(fineb)} {ipb} vdda 0 0 vdda dco
 
 .control
 set num_threads=1
@@ -274,7 +289,7 @@ def pump_deck(header, netlist, vdd):
                      f"Xb{index} vdd 0 vdd acsc{index} pp{index} dcc{index} bias\n"
                      f"Xa{index} acsc{index} acsc{index} vdd vdd sg13_lv_pmos w=8u l=1u ng=4\n"
                      f"Xd{index} dcc{index} dcc{index} vdd vdd sg13_lv_pmos w=4u l=1u ng=2\n"
-                     f"Xp{index} vdd 0 vddi{index} vdd {ring} {bandb} {fineb} {ipb} {upb} {down} 0 pp{index} dco")
+                     f"Xp{index} vdd 0 vddi{index} vdd {ring} {bandb} {with_replica(fineb)} {ipb} {upb} {down} 0 pp{index} dco")
     currents = " ".join(f"i(vp{k})" for k in range(len(pump_settings())))
     body = f"""
 Vdd vdd 0 {vdd}

@@ -20,7 +20,7 @@ IN_PORTS = _bits("REG_DATA", 16) + _bits("REG_ADDR", 4) + ["REG_WE", "DIV", "BB"
 # ones), each MSB first
 OUT_VECTORS = [
     ("out_read", _bits("RDATA", 16)),
-    ("out_codes", _bits("BANDB", 15) + _bits("FINEB", 12)),
+    ("out_codes", [f"REPB{k}" for k in range(11, 7, -1)] + _bits("BANDB", 15) + _bits("FINEB", 12)),
     ("out_control", _bits("IPB", 6) + ["RSTB", "DIVP2", "DIVP1", "DIVP0", "ACSC_RST", "ACSC_EN",
                                        "DCC_EN", "CLK_EN", "BIAS_EN", "LOCK", "CAL_FAIL",
                                        "REFUSED"]),

@@ -90,28 +90,28 @@ def stack(cell, lower, upper, x1, y1, x2, y2):
 # ---- DCR array
 
 def dcr_groups():
-    """(gate net, DCR fingers, replica fingers) of every group of the DCR, bottom to top."""
-    groups = [("VSS", 240, 30)]
-    groups += [(f"BANDB{band}", 200, 25) for band in range(15)]
-    groups += [("FINEB11", 128, 16), ("FINEB10", 64, 8), ("FINEB9", 32, 4), ("FINEB8", 16, 2)]
-    groups += [(f"FINEB{bit}", 1 << (bit - 4), 0) for bit in (7, 6, 5, 4)]
+    """(DCR gate net, DCR fingers, replica gate net, replica fingers) of every group, bottom to top."""
+    groups = [("VSS", 240, "VSS", 30)]
+    groups += [(f"BANDB{band}", 200, f"BANDB{band}", 25) for band in range(15)]
+    groups += [(f"FINEB{bit}", 1 << (bit - 4), f"REPB{bit}", 1 << (bit - 7)) for bit in (11, 10, 9, 8)]
+    groups += [(f"FINEB{bit}", 1 << (bit - 4), None, 0) for bit in (7, 6, 5, 4)]
     return groups
 
 
 def dcr_rows():
-    """Rows of (gate net, DCR fingers, replica fingers, finger length)."""
+    """Rows of (DCR gate net, DCR fingers, replica gate net, replica fingers, finger length)."""
     rows = []
-    for gate, dcr, replica in dcr_groups():
+    for gate, dcr, replica_gate, replica in dcr_groups():
         while dcr > ROW_FINGERS:
-            rows.append((gate, ROW_FINGERS, 0, UNIT_L))
+            rows.append((gate, ROW_FINGERS, None, 0, UNIT_L))
             dcr -= ROW_FINGERS
         if dcr + replica <= ROW_FINGERS + 5:
-            rows.append((gate, dcr, replica, UNIT_L))
+            rows.append((gate, dcr, replica_gate, replica, UNIT_L))
         else:
-            rows.append((gate, dcr, 0, UNIT_L))
-            rows.append((gate, 0, replica, UNIT_L))
+            rows.append((gate, dcr, None, 0, UNIT_L))
+            rows.append((None, 0, replica_gate, replica, UNIT_L))
     # the four lowest fine bits lengthen the unit instead of narrowing it
-    rows += [(f"FINEB{bit}", 1, 0, UNIT_L * (1 << (4 - bit))) for bit in (3, 2, 1, 0)]
+    rows += [(f"FINEB{bit}", 1, None, 0, UNIT_L * (1 << (4 - bit))) for bit in (3, 2, 1, 0)]
     return rows
 
 
@@ -155,17 +155,25 @@ def draw_dcr(layout):
     trunks = {"VSS": (0.0, 2.4), "VDD": (3.0, 6.0), "VDDI": (7.0, 11.0), "VRDDI": (array_right, array_right + 2.0)}
     for index, code in enumerate(codes[1:]):
         trunks[code] = (code_left + 0.8 * index, code_left + 0.8 * index + 0.4)
+
+    # place the replica's fine-bit trunks right of the other codes, so that in a shared row the
+    # replica's gate line passes over the FINEB trunk, where the DCR's line lands from below
+    for index, bit in enumerate(range(8, 12)):
+        replica_left = code_left + 0.8 * (len(codes) - 1 + index)
+        trunks[f"REPB{bit}"] = (replica_left, replica_left + 0.4)
+
+    # draw every trunk the full height of the array
     for net, (left, right) in trunks.items():
         box(cell, "Metal3", left, 0.0, right, top)
         pins[net] = [pya.DBox(left, 0.0, right, top)]
 
     # rows bottom to top, with an n-well tie strip every few rows for latch-up
     y = 2.0
-    for index, (gate, dcr, replica, length) in enumerate(rows):
+    for index, (gate, dcr, replica_gate, replica, length) in enumerate(rows):
         if index % TAP_EVERY == 0:
             dcr_tap(cell, y, array_left, array_right, trunks["VDD"])
             y += ROW_PITCH
-        dcr_row(cell, y, array_left, gate, dcr, replica, length, trunks)
+        dcr_row(cell, y, array_left, gate, dcr, replica_gate, replica, length, trunks)
         y += ROW_PITCH
     dcr_tap(cell, y, array_left, array_right, trunks["VDD"])
 
@@ -183,19 +191,18 @@ def dcr_tap(cell, y, left, right, vdd):
     stack(cell, 1, 3, vdd[0] + 0.2, y + 0.1, vdd[1] - 0.2, y + 0.9)
 
 
-def dcr_row(cell, y, left, gate, dcr, replica, length, trunks):
-    """One row: DCR fingers on the left, replica fingers beside them, one gate line."""
-    gates = []
+def dcr_row(cell, y, left, gate, dcr, replica_gate, replica, length, trunks):
+    """One row: DCR fingers on the left, replica fingers beside them, a gate line for each code."""
+    dcr_gates, replica_gates = [], []
     right = left
     if dcr:
-        gates += dcr_fingers(cell, left, y, dcr, length, y + 1.55)
-        right = gates[-1][1] + 0.3
+        dcr_gates = dcr_fingers(cell, left, y, dcr, length, y + 1.55)
+        right = dcr_gates[-1][1] + 0.3
         box(cell, "Metal2", trunks["VDDI"][0] + 0.2, y + 1.15, right, y + 1.55)
         vias(cell, 2, trunks["VDDI"][0] + 0.2, y + 1.15, trunks["VDDI"][1] - 0.2, y + 1.55)
     if replica:
         start = right + 1.3 if dcr else left
         replica_gates = dcr_fingers(cell, start, y, replica, length, y + 1.55)
-        gates += replica_gates
         box(cell, "Metal2", replica_gates[0][0] - 0.4, y + 1.15, trunks["VRDDI"][1] - 0.2, y + 1.55)
         vias(cell, 2, trunks["VRDDI"][0] + 0.2, y + 1.15, trunks["VRDDI"][1] - 0.2, y + 1.55)
         right = replica_gates[-1][1] + 0.3
@@ -204,14 +211,34 @@ def dcr_row(cell, y, left, gate, dcr, replica, length, trunks):
     box(cell, "Metal1", trunks["VDD"][0] + 0.2, y + 0.55, right, y + 0.95)
     stack(cell, 1, 3, trunks["VDD"][0] + 0.2, y + 0.55, trunks["VDD"][1] - 0.2, y + 0.95)
 
-    # poly bar under the fingers, a contact on each gate, the gate line to its code trunk
-    box(cell, "GatPoly", gates[0][0], y - 0.52, gates[-1][1], y - 0.105)
-    for gate_left, gate_right in gates:
-        middle = (gate_left + gate_right) / 2
-        box(cell, "Cont", middle - 0.08, y - 0.39, middle + 0.08, y - 0.23)
-    trunk_left, trunk_right = trunks[gate]
+    # tie each code's fingers with their own poly bar and contact every gate
+    if replica_gate == gate:
+        groups = [(gate, dcr_gates + replica_gates)]
+    else:
+        groups = [(net, gates) for net, gates in ((gate, dcr_gates), (replica_gate, replica_gates)) if gates]
+    for net, gates in groups:
+        box(cell, "GatPoly", gates[0][0], y - 0.52, gates[-1][1], y - 0.105)
+        for gate_left, gate_right in gates:
+            middle = (gate_left + gate_right) / 2
+            box(cell, "Cont", middle - 0.08, y - 0.39, middle + 0.08, y - 0.23)
+
+    # run the last code's gate line on the gate track to its trunk
+    net, gates = groups[-1]
+    trunk_left, trunk_right = trunks[net]
     box(cell, "Metal1", min(gates[0][0], trunk_left - 0.05), y - 0.44, max(gates[-1][1], trunk_right + 0.05), y - 0.18)
     stack(cell, 1, 3, trunk_left - 0.05, y - 0.51, trunk_right + 0.05, y - 0.11)
+
+    # drop the DCR's gate line to a lower track in the gap, because the replica's line holds the
+    # gate track under the replica fingers and on to a trunk further right
+    if len(groups) == 2:
+        net, gates = groups[0]
+        trunk_left, trunk_right = trunks[net]
+        box(cell, "Metal1", gates[0][0], y - 0.44, gates[-1][1], y - 0.18)
+        box(cell, "Metal1", gates[-1][1] - 0.3, y - 0.81, gates[-1][1], y - 0.18)
+        box(cell, "Metal1", gates[-1][1] - 0.3, y - 0.81, trunk_right + 0.05, y - 0.62)
+
+        # stack onto the trunk from below the track, clear of the replica's line above it
+        stack(cell, 1, 3, trunk_left - 0.05, y - 0.96, trunk_right + 0.05, y - 0.62)
 
 
 # ---- Ring
@@ -946,7 +973,7 @@ def main():
         trunk = dcr_pins[net][0]
         label(top, "Metal3", net, trunk.center().x, trunk.top - 1.0)
     for net, boxes in dcr_pins.items():
-        if net.startswith(("BANDB", "FINEB")):
+        if net.startswith(("BANDB", "FINEB", "REPB")):
             label(top, "Metal3", net, boxes[0].center().x, boxes[0].top - 1.0)
     for pins in (ring_pins, ppath_pins):
         for net, boxes in pins.items():

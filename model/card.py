@@ -11,6 +11,9 @@ IP_BITS = 6
 FINE_FULL = 2 ** FINE_BITS - 1
 MODEL_NAME = "ring_fit"
 
+# pins of the replica's held copy of the upper fine bits
+REPLICA_PINS = [f"REPB{k}" for k in range(FINE_BITS - 1, FINE_BITS - 5, -1)]
+
 ROWS = [f"g_row{r}" for r in range(1, BANDS)]
 FINE = [f"g_fine{k}" for k in range(FINE_BITS)]
 WEIGHTS = [f"ip_w{k}" for k in range(IP_BITS)]

@@ -33,9 +33,11 @@ RECORDED = (["REF", "DIV", "UP", "DN", "BB", "RSTB", "LOCK", "CAL_FAIL", "ACSC_R
              "REFUSED", "BIAS_EN", "ACSC_EN", "DCC_EN"]
             + [f"BANDB{k}" for k in range(card.BANDS - 2, -1, -1)]
             + [f"FINEB{k}" for k in range(card.FINE_BITS - 1, -1, -1)]
+            + card.REPLICA_PINS
             + [f"IPB{k}" for k in range(card.IP_BITS - 1, -1, -1)])
 RING_CODES = ([f"BANDB{k}" for k in range(card.BANDS - 2, -1, -1)]
               + [f"FINEB{k}" for k in range(card.FINE_BITS - 1, -1, -1)]
+              + card.REPLICA_PINS
               + [f"IPB{k}" for k in range(card.IP_BITS - 1, -1, -1)])
 
 

@@ -57,8 +57,8 @@ TEMP_MOVE = 60.0
 SUPPLY_RANGE = (1.14, 1.26)
 TEMP_RANGE = (-40.0, 125.0)
 
-# fine bits the replica DCR copies with the rows (circuits/dco.sp: FINEB11 to FINEB8)
-REPLICA_BITS = 4
+# fine bits the replica DCR copies with the rows (circuits/dco.sp: REPB11 to REPB8)
+REPLICA_BITS = codes.REPLICA_BITS
 
 # band-change hop: settle, band change with the ACSC free, then its reset, then release
 HOP_AT = 30e-9
@@ -178,7 +178,7 @@ Xbrst rst_i rst vdd 0 sg13g2_buf_1
 
 * oscillator, ACSC and level shifter
 Xdco vdd 0 vddi vrddi p0 p1 p2 p3 n0 n1 n2 n3 {" ".join(f"bandb{k}" for k in range(card.BANDS - 2, -1, -1))}
-+ {" ".join(f"fineb{k}" for k in range(card.FINE_BITS - 1, -1, -1))} {" ".join(f"ipb{k}" for k in range(card.IP_BITS - 1, -1, -1))}
++ {codes.with_replica(" ".join(f"fineb{k}" for k in range(card.FINE_BITS - 1, -1, -1)))} {" ".join(f"ipb{k}" for k in range(card.IP_BITS - 1, -1, -1))}
 + upb dn vctrl ib_pp dco
 Xacsc vdd 0 vddi vrddi vctrl ib_acsc en rst_i acsc
 Xlvl vdd 0 vddi p0 n0 ck lvlshift

@@ -12,6 +12,7 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
             BANDB6, BANDB5, BANDB4, BANDB3, BANDB2, BANDB1, BANDB0,
             FINEB11, FINEB10, FINEB9, FINEB8, FINEB7, FINEB6,
             FINEB5, FINEB4, FINEB3, FINEB2, FINEB1, FINEB0,
+            REPB11, REPB10, REPB9, REPB8,
             IPB5, IPB4, IPB3, IPB2, IPB1, IPB0,
             UPB, DN);
 
@@ -21,6 +22,7 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
   input BANDB6, BANDB5, BANDB4, BANDB3, BANDB2, BANDB1, BANDB0;
   input FINEB11, FINEB10, FINEB9, FINEB8, FINEB7, FINEB6;
   input FINEB5, FINEB4, FINEB3, FINEB2, FINEB1, FINEB0;
+  input REPB11, REPB10, REPB9, REPB8;
   input IPB5, IPB4, IPB3, IPB2, IPB1, IPB0;
   input UPB, DN;
   electrical VDD, VSS, VDDI, OUT, PH, TEMP, RST;
@@ -28,6 +30,7 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
   electrical BANDB6, BANDB5, BANDB4, BANDB3, BANDB2, BANDB1, BANDB0;
   electrical FINEB11, FINEB10, FINEB9, FINEB8, FINEB7, FINEB6;
   electrical FINEB5, FINEB4, FINEB3, FINEB2, FINEB1, FINEB0;
+  electrical REPB11, REPB10, REPB9, REPB8;
   electrical IPB5, IPB4, IPB3, IPB2, IPB1, IPB0;
   electrical UPB, DN;
   electrical residual, up_spent, dn_spent;
@@ -166,8 +169,8 @@ module ring(VDD, VSS, VDDI, OUT, PH, TEMP, RST,
            + g_row7 * `ON(BANDB6) + g_row8 * `ON(BANDB7) + g_row9 * `ON(BANDB8)
            + g_row10 * `ON(BANDB9) + g_row11 * `ON(BANDB10) + g_row12 * `ON(BANDB11)
            + g_row13 * `ON(BANDB12) + g_row14 * `ON(BANDB13) + g_row15 * `ON(BANDB14);
-    g_upper = g_fine8 * `ON(FINEB8) * (replica_bits >= 4) + g_fine9 * `ON(FINEB9) * (replica_bits >= 3)
-            + g_fine10 * `ON(FINEB10) * (replica_bits >= 2) + g_fine11 * `ON(FINEB11) * (replica_bits >= 1);
+    g_upper = g_fine8 * `ON(REPB8) * (replica_bits >= 4) + g_fine9 * `ON(REPB9) * (replica_bits >= 3)
+            + g_fine10 * `ON(REPB10) * (replica_bits >= 2) + g_fine11 * `ON(REPB11) * (replica_bits >= 1);
     g_copied = g_rows + g_upper;
     g_code = g_base + g_rows
            + g_fine0 * `ON(FINEB0) + g_fine1 * `ON(FINEB1) + g_fine2 * `ON(FINEB2)

@@ -1,12 +1,14 @@
 // Output decode and registers
 
 module code_outputs #(
-  parameter int FINE_BITS = 12
+  parameter int FINE_BITS = 12,
+  parameter int REPLICA_BITS = 4
 ) (
   input  logic                 clock,
   input  logic                 reset_n,
   input  logic [3:0]           band,
   input  logic [FINE_BITS-1:0] fine,
+  input  logic [REPLICA_BITS-1:0] replica,
   input  logic [5:0]           ip,
   input  logic [2:0]           n_index,
   input  logic                 bias_on,
@@ -14,6 +16,7 @@ module code_outputs #(
   input  logic                 dcc_on,
   output logic [14:0]          bandb,
   output logic [FINE_BITS-1:0] fineb,
+  output logic [REPLICA_BITS-1:0] repb,
   output logic [5:0]           ipb,
   output logic [2:0]           div_p,
   output logic                 bias_en,
@@ -35,6 +38,7 @@ module code_outputs #(
     if (!reset_n) begin
       bandb   <= '1;
       fineb   <= ~MID_SCALE;
+      repb    <= ~MID_SCALE[FINE_BITS-1 -: REPLICA_BITS];
       ipb     <= '1;
       div_p   <= 3'd0;
       bias_en <= 1'b0;
@@ -43,6 +47,7 @@ module code_outputs #(
     end else begin
       bandb   <= ~rows;
       fineb   <= ~fine;
+      repb    <= ~replica;
       ipb     <= ~ip;
       div_p   <= n_index;
       bias_en <= bias_on;

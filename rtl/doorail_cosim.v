@@ -3,7 +3,7 @@
 module doorail_cosim (
   input  logic [24:0] in,
   output logic [15:0] out_read,
-  output logic [26:0] out_codes,
+  output logic [30:0] out_codes,
   output logic [17:0] out_control
 );
 
@@ -19,6 +19,7 @@ module doorail_cosim (
     .reg_addr  (in[8:5]),
     .reg_data  (in[24:9]),
     .reg_rdata (out_read),
+    .repb      (out_codes[30:27]),
     .bandb     (out_codes[26:12]),
     .fineb     (out_codes[11:0]),
     .ipb       (out_control[17:12]),

@@ -30,6 +30,7 @@ module doorail_logic #(
   output logic [15:0]          reg_rdata,
   output logic [14:0]          bandb,
   output logic [FINE_BITS-1:0] fineb,
+  output logic [REPLICA_BITS-1:0] repb,
   output logic [5:0]           ipb,
   output logic                 rstb,
   output logic [2:0]           div_p,
@@ -137,6 +138,7 @@ module doorail_logic #(
   logic [3:0]              state_code;
   logic [2:0]              active;
   logic [3:0]              band;
+  logic [REPLICA_BITS-1:0] replica_copy;
   logic                    ip_off;
   logic                    bias_on;
   logic                    analog_on;
@@ -399,6 +401,7 @@ module doorail_logic #(
     .analog_on         (analog_on),
     .clock_enable      (clk_en),
     .acsc_reset        (acsc_rst),
+    .replica_copy      (replica_copy),
     .divider_run       (divider_run),
     .locked            (lock),
     .failed            (cal_fail),
@@ -419,12 +422,14 @@ module doorail_logic #(
 
   // Drive the blocks in their own formats
   code_outputs #(
-    .FINE_BITS (FINE_BITS)
+    .FINE_BITS    (FINE_BITS),
+    .REPLICA_BITS (REPLICA_BITS)
   ) code_outputs (
     .clock   (ref_clk),
     .reset_n (reset_n),
     .band    (band),
     .fine    (accumulator[WIDTH-1:FRACTION_BITS]),
+    .replica (replica_copy),
     .ip      (ip_off ? 6'd0 : entry_ip),
     .n_index (active),
     .bias_on (bias_on),
@@ -432,6 +437,7 @@ module doorail_logic #(
     .dcc_on  (analog_on && dcc_allowed),
     .bandb   (bandb),
     .fineb   (fineb),
+    .repb    (repb),
     .ipb     (ipb),
     .div_p   (div_p),
     .bias_en (bias_en),

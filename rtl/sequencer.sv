@@ -8,7 +8,10 @@ module sequencer #(
   parameter int REFRESH_CYCLES = 256,
   parameter int SETTLED_WINDOWS = 4,
   parameter int RAIL_STEPS = 2,
-  parameter int REPLICA_BITS = 4
+  parameter int REPLICA_BITS = 4,
+
+  // The replica's copy is refreshed once the live code lies this far outside its span
+  parameter int COPY_SLACK = 128
 ) (
   input  logic                                    clock,
   input  logic                                    reset_n,
@@ -77,6 +80,7 @@ module sequencer #(
   output logic                                    analog_on,
   output logic                                    clock_enable,
   output logic                                    acsc_reset,
+  output logic [REPLICA_BITS-1:0]                 replica_copy,
   output logic                                    divider_run,
   output logic                                    locked,
   output logic                                    failed,
@@ -125,6 +129,9 @@ module sequencer #(
   logic                    hop;
   logic                    entry_ready;
   logic                    copy_changes;
+  logic [FINE_BITS:0]      copy_low;
+  logic [FINE_BITS:0]      copy_high;
+  logic                    copy_stale;
 
   assign state_code = 4'(state);
   assign fine       = accumulator[WIDTH-1:FRACTION_BITS];
@@ -160,10 +167,25 @@ module sequencer #(
   // A hop may load its entry once the mover has passed it
   assign entry_ready = !drift_start && (!drift_busy || drift_first_done);
 
-  // The ACSC replica copies the rows and the upper fine bits, so a hop that changes either
-  // leaves a residual on the ACSC and needs its reset, even within one band
+  // The ACSC replica copies the rows and a held copy of the upper fine bits, so a hop that
+  // changes either leaves a residual on the ACSC and needs its reset, even within one band
   assign copy_changes = entry_band != band
-                     || entry_accumulator[WIDTH-1 -: REPLICA_BITS] != accumulator[WIDTH-1 -: REPLICA_BITS];
+                     || entry_accumulator[WIDTH-1 -: REPLICA_BITS] != replica_copy;
+
+  // Hold the copy while the live code stays within COPY_SLACK of its span. A limit cycle across
+  // a multiple of the span then never switches the replica, whose ACSC residual would move the
+  // code by tens of codes for microseconds.
+  assign copy_low   = (FINE_BITS+1)'({replica_copy, (FINE_BITS-REPLICA_BITS)'(0)});
+  assign copy_high  = copy_low + (FINE_BITS+1)'(1 << (FINE_BITS - REPLICA_BITS));
+  assign copy_stale = (FINE_BITS+1)'(fine) + (FINE_BITS+1)'(COPY_SLACK) < copy_low
+                   || (FINE_BITS+1)'(fine) >= copy_high + (FINE_BITS+1)'(COPY_SLACK);
+
+  // Refresh the copy from the live code while the ACSC is in reset, which clears the residual
+  // of the step, and without a reset once the code has left the copy's span by COPY_SLACK
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)                      replica_copy <= MID_SCALE[WIDTH-1 -: REPLICA_BITS];
+    else if (acsc_reset || copy_stale) replica_copy <= fine[FINE_BITS-1 -: REPLICA_BITS];
+  end
 
   // Move the learned band step halfway toward what the integral path did after the last step,
   // within an eighth of the nominal step so a supply ramp cannot run it away

@@ -41,7 +41,7 @@ def test_instance_refuses_an_unknown_bit():
 
 def test_vectors_fit_32_bits_and_match_the_rtl_widths():
     assert len(cosim.IN_PORTS) == 25
-    assert [len(bits) for _, bits in cosim.OUT_VECTORS] == [16, 27, 18]
+    assert [len(bits) for _, bits in cosim.OUT_VECTORS] == [16, 31, 18]
     top = (ROOT / "rtl" / "doorail_cosim.v").read_text()
     for name, bits in [cosim.IN_VECTOR] + cosim.OUT_VECTORS:
         assert re.search(rf"\[{len(bits) - 1}:0\]\s+{name}\b", top), name
@@ -50,10 +50,10 @@ def test_vectors_fit_32_bits_and_match_the_rtl_widths():
 def test_headers_in_another_order_are_refused(tmp_path):
     (tmp_path / "inputs.h").write_text("VL_DATA(,in,24,0)\n")
     (tmp_path / "inouts.h").write_text("")
-    good = "VL_DATA(16,out_read,15,0)\nVL_DATA(,out_codes,26,0)\nVL_DATA(,out_control,17,0)\n"
+    good = "VL_DATA(16,out_read,15,0)\nVL_DATA(,out_codes,30,0)\nVL_DATA(,out_control,17,0)\n"
     (tmp_path / "outputs.h").write_text(good)
     cosim.check_headers(tmp_path)
-    swapped = "VL_DATA(,out_codes,26,0)\nVL_DATA(16,out_read,15,0)\nVL_DATA(,out_control,17,0)\n"
+    swapped = "VL_DATA(,out_codes,30,0)\nVL_DATA(16,out_read,15,0)\nVL_DATA(,out_control,17,0)\n"
     (tmp_path / "outputs.h").write_text(swapped)
     with pytest.raises(RuntimeError, match="expects"):
         cosim.check_headers(tmp_path)
@@ -140,7 +140,7 @@ def test_rtl_defaults_follow_the_oscillator_cell():
     row_units = int(re.search(r"^XROW0 .* m=(\d+)", cell, re.M).group(1))
     assert base == base_units * spice.BAND_STEP_CODES // row_units
     replica = int(re.search(r"REPLICA_BITS = (\d+)", logic).group(1))
-    assert replica == len(re.findall(r"^XRF\d+ VRDDI FINEB\d+ ", cell, re.M))
+    assert replica == len(re.findall(r"^XRF\d+ VRDDI REPB\d+ ", cell, re.M))
 
 
 def test_vector_order_holds_in_ngspice(tmp_path):
@@ -185,6 +185,7 @@ def test_vector_order_holds_in_ngspice(tmp_path):
     assert cosim.code_of(vector("RDATA", 16), active_low=False) == 0x55C3
     assert cosim.band_of(vector("BANDB", 15)) == 5
     assert cosim.code_of(vector("FINEB", 12)) == 0x5C3
+    assert cosim.code_of([bits[f"REPB{k}"] for k in range(11, 7, -1)]) == 0x5
     assert cosim.code_of(vector("IPB", 6)) == ip_defaults()[12]
     assert cosim.code_of(vector("DIVP", 3), active_low=False) == 4
     expected = {"RSTB": 0, "ACSC_RST": 1, "ACSC_EN": 1, "DCC_EN": 1, "CLK_EN": 1, "BIAS_EN": 1,

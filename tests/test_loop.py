@@ -621,3 +621,33 @@ def test_model_start_that_never_reaches_its_error_fails(monkeypatch, tmp_path):
         loop.runs.transistor_conditions("model/ring_tt.sp", 15, 5, 743.08, 12, tmp_path, None, cycles=40,
                                         start_times=(1, 0), initial_error=2288e-12)
     assert len(made) == 1 + loop.runs.STEP_TRIES
+
+
+def test_run_in_lock_starts_from_the_given_card_and_its_settled_code(monkeypatch, tmp_path):
+    calls = {}
+    monkeypatch.setattr(loop, "model_presets", lambda card_path, found, folder, built: ({15: 743.0, 8: 500.0}, set()))
+
+    def conditions(card_path, n, band, fine, ip, **options):
+        calls["conditions"] = (card_path, n, band, fine, ip, options["cycles"])
+        return settled_run([776, 760, 700] + [745, 744] * 10)
+
+    def lock_run(start, integrator, vddi, *rest):
+        calls["lock"] = (start.n, start.band, start.fine, start.cycles, integrator, vddi)
+        return "figures"
+
+    monkeypatch.setattr(loop.runs, "transistor_conditions", conditions)
+    monkeypatch.setattr(loop, "lock_run", lock_run)
+    found = {8: Found(1, 300), 15: Found(5, 676)}
+    out = loop.run_in_lock("card.sp", found, {8: 4, 15: 28}, 0.61, "h", "n", ("osdi", "lib"), 1.2, tmp_path)
+    assert out == "figures"
+    assert calls["conditions"] == ("card.sp", 15, 5, 743.0, 28, loop.PRESET_CYCLES)
+    # 676 + 0.5 + (744.5 - 743.0) = 678.0, in the lock gears over the run in lock's cycles
+    assert calls["lock"] == (15, 5, 678, loop.LOCK_CYCLES, 0.61, 0.6689)
+
+
+def test_run_in_lock_gives_nothing_where_the_model_has_not_settled(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "model_presets", lambda card_path, found, folder, built: ({15: 743.0, 8: 500.0}, set()))
+    monkeypatch.setattr(loop.runs, "transistor_conditions", lambda *a, **k: settled_run([744] * 10 + [760] * 10))
+    monkeypatch.setattr(loop, "lock_run", lambda *a: pytest.fail("no run in lock without codes"))
+    found = {8: Found(1, 300), 15: Found(5, 676)}
+    assert loop.run_in_lock("card.sp", found, {8: 4, 15: 28}, 0.61, "h", "n", ("o", "l"), 1.2, tmp_path) is None

@@ -178,9 +178,10 @@ def test_deck_wires_every_ring_pin():
     text = deck.deck_text(scenario, "ring.osdi", "logic.so")
     line = next(line for line in text.splitlines() if line.startswith("Nring"))
     pins = line.split()[1:-1]
-    assert len(pins) == 7 + 15 + 12 + 6 + 2
+    assert len(pins) == 7 + 15 + 12 + 4 + 6 + 2
     assert pins[:7] == ["VDD", "0", "VDDI", "OUT", "PH", "TEMP", "ACSC_RST_A"]
     assert pins[7] == "BANDB14_A" and pins[22] == "FINEB11_A" and pins[-2:] == ["UPB_A", "DN_A"]
+    assert pins[34:38] == ["REPB11_A", "REPB10_A", "REPB9_A", "REPB8_A"] and pins[38] == "IPB5_A"
     assert "uic" in text and "set num_threads=1" in text
 
 

@@ -196,3 +196,16 @@ def test_collect_refuses_a_carry_without_its_bracket():
     windows = [(0, fine, linear_band(0, fine), 0.5, index * 1e-8) for index, fine in enumerate((0, 16, 15, 2048, 4095))]
     with pytest.raises(ValueError, match="bracketed"):
         osc.collect(windows)
+
+
+def test_replica_copy_holds_across_a_carry_and_follows_a_jump():
+    fines = [0, 16, 15, 16, 2048, 2047, 2048, 4095]
+    settings = [(0, fine, k * 1e-8, k * 1e-8, k * 1e-8 + 5e-9) for k, fine in enumerate(fines)]
+    settings.append((1, 4094, 9e-8, 9e-8, 9.5e-8))
+    held = [fine for _, fine, *_ in osc.replica_copies(settings)]
+    assert held == [0, 16, 16, 16, 2048, 2048, 2048, 4095, 4094]
+    assert [s[2:] for s in osc.replica_copies(settings)] == [s[2:] for s in settings]
+
+    # the copy holds the code before, not the one after, whichever way the carry goes
+    down = [(0, 2047, 0.0, 0.0, 1e-9), (0, 2048, 1e-9, 1e-9, 2e-9), (0, 2047, 2e-9, 2e-9, 3e-9)]
+    assert [fine for _, fine, *_ in osc.replica_copies(down)] == [2047, 2047, 2047]

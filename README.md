@@ -9,7 +9,7 @@ closed-loop compensation (ACSC) that works against a replica of the ring's suppl
 
 ```
  REF 32 MHz -> refbuf -+------------------------------------------> logic (REF domain)
-                       |       UPB/DN                                  | BANDB FINEB IPB (active low)
+                       |       UPB/DN                                  | BANDB FINEB REPB IPB (active low)
                        v     +------------> P-path cells -+            | RSTB DIVP ACSC_RST/EN DCC_EN CLK_EN
                       pfd ---+                            v            |
                        ^     +-- BB (retimed in logic)   VDDI <-- DCR <-- VDD
@@ -121,14 +121,14 @@ Yosys.
 | block | file | ports |
 |---|---|---|
 | bias | circuits/bias.sp | VDD VSS EN IB_ACSC IB_PP IB_DCC |
-| oscillator cell | circuits/dco.sp | VDD VSS VDDI VRDDI P0…P3 N0…N3 BANDB14…BANDB0 FINEB11…FINEB0 IPB5…IPB0 UPB DN VCTRL IB_PP |
+| oscillator cell | circuits/dco.sp | VDD VSS VDDI VRDDI P0…P3 N0…N3 BANDB14…BANDB0 FINEB11…FINEB0 REPB11…REPB8 IPB5…IPB0 UPB DN VCTRL IB_PP |
 | level shifter | circuits/lvlshift.sp | VDD VSS VDDI P N OUT |
 | ACSC | circuits/acsc.sp | VDD VSS VDDI VRDDI VCTRL IB EN RST |
 | 2/3 cell | circuits/div23.sp | VDD VSS CLK MODIN P MODOUT OUT |
 | divider | circuits/divider.sp | VDD VSS CLK P0 P1 P2 RSTB DIV |
 | PFD | circuits/pfd.sp | VDD VSS REF DIV RSTB UP UPB DN DNB BB |
 | duty-cycle corrector | circuits/dcc.sp | VDD VSS IN EN CKEN IB OUT |
-| top level | circuits/doorail.sp | VDD VSS REF CLK_OUT REFCLK DIVCLK BB BANDB14…BANDB0 FINEB11…FINEB0 IPB5…IPB0 RSTB DIVP2 DIVP1 DIVP0 ACSC_RST ACSC_EN DCC_EN CLK_EN BIAS_EN |
+| top level | circuits/doorail.sp | VDD VSS REF CLK_OUT REFCLK DIVCLK BB BANDB14…BANDB0 FINEB11…FINEB0 REPB11…REPB8 IPB5…IPB0 RSTB DIVP2 DIVP1 DIVP0 ACSC_RST ACSC_EN DCC_EN CLK_EN BIAS_EN |
 | logic | rtl/*.sv | see the logic's ports below |
 
 The divider's modulus bits are named DIVP2 to DIVP0 at the top level because SPICE names are not
@@ -139,7 +139,9 @@ logic's inputs do not load the PFD's.
 The oscillator cell holds 110 transistors. Its DCR is a base row, 15 equal thermometer band rows
 and one 12-bit fine array that serves every band, all of gated PMOS devices, so the fine LSB
 stays a small share of f in the lowest band and the ratio of fine span to band step holds over
-corners. The replica DCR copies the rows and the four upper fine bits. The P-path is a current
+corners. The replica DCR copies the rows and the four upper fine bits, the latter through
+their own ports (REPB11 to REPB8), which the logic drives from a held copy of the code. The
+P-path is a current
 DAC (ip, 6 bits) mirrored into VDDI through UPB and DN, 40 µA a unit by design; the pump bench
 measures the current a unit, UP and DN, over the VDDI that the loop uses (DC, one copy of the cell
 for each code), and two project rows hold it within 25 % of the design's.
@@ -160,6 +162,13 @@ the acquisition gear and declares LOCK on an exact count over four 32-cycle wind
 steady, both BB values in each window and the lock gear. A reference outside every band sets
 CAL_FAIL and parks the sequencer. Every band change (search end, rail step, recovery, tracking
 step) runs an ACSC reset.
+
+The replica's copy of the upper four fine bits (REPB) is a register of its own. It follows the
+code while the ACSC is in reset, and otherwise holds until the code lies more than 128 codes
+outside the copy's 256-code span, when it is refreshed without a reset. A limit cycle across a
+multiple of 256 codes therefore leaves the replica alone, where a live copy would switch two
+replica units each time and leave an ACSC residual that moves the code for microseconds. A hop
+resets the ACSC when the entry's band or upper bits differ from the copy.
 
 The integral path steps a 20-bit accumulator (the 12-bit fine code and 8 fraction bits) by the
 gear each cycle. A hop starts in the lock gear of 1/16 LSB a cycle, because the P-path needs 12
@@ -268,9 +277,9 @@ extracted cell; a failed step stops it with the step's name.
 
 | part | place | contents |
 |---|---|---|
-| DCR array | top | the base row, the 15 band rows and the fine array as rows of W 0.25 µm, L 2.6 µm PMOS fingers, each replica row in the same row as its DCR row and on the same gate line; n-well ties every six rows |
+| DCR array | top | the base row, the 15 band rows and the fine array as rows of W 0.25 µm, L 2.6 µm PMOS fingers, each replica row in the same row as its DCR row, on the same gate line for the base and band rows and on its own REPB line for the four copied fine bits; n-well ties every six rows |
 | supply trunks | left of the DCR | VSS, VDD and VDDI on Metal3, from the DCR's rows down to the other parts |
-| code lines | right of the DCR | VRDDI and one Metal3 line for each BANDB and FINEB port, labelled at the top edge |
+| code lines | right of the DCR | VRDDI and one Metal3 line for each BANDB, FINEB and REPB port, labelled at the top edge |
 | ring | left | the four stages in one column on one mirror axis (0, 3, 1, 2 from the top), so each P wire has an N twin of the same length; VDDI strap on top, VSS below, P outputs on the left edge and N on the right |
 | P-path, sinks, decap | bottom | the DAC and its mirrors, the UP and DN outputs, VIC and R-VIC side by side, the replica shunt and the VDDI decap, with VDDI dropped onto the decap from a Metal4 bus |
 
