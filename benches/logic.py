@@ -60,6 +60,11 @@ THRESHOLD_CODES = 128
 NEAR_CODES = 8
 REPLICA_SPAN = 256
 
+# the replica boundary case locks this many codes above a multiple of 256 and a supply rise
+# over BOUNDARY_RAMP takes the code as far below it
+BOUNDARY_APPROACH = 6
+BOUNDARY_RAMP = 8e-6
+
 # UP and DN overlap for the model detector's reset delay and its flops' reset, with the bridges'
 # edges; 210 ps puts the held codes of the model bench's settling runs within 2.1 codes of
 # their static codes moved by lock_offset at N = 8 and 15 and every corner
@@ -704,17 +709,21 @@ class Bench:
             runs.append(Run(name, scenario, [
                 (f"limit_cycle_band{band}_n{n}", lambda r, b=band: self.check_quiet_lock(r, b))]))
 
-        # the lock point on a multiple of 256, entered from 40 codes above it, where the replica's
-        # held copy must not follow the limit cycle across the boundary
+        # a lock point BOUNDARY_APPROACH codes above a multiple of 256, entered from 40 codes above
+        # it, then a slow supply rise that takes the code as far below it: the replica's held
+        # copy must not follow the code across the boundary
         band, _ = self.codes(15)
         boundary = REPLICA_SPAN * 8
-        static = boundary - self.lock_offset(15, band, boundary)
+        static = boundary + BOUNDARY_APPROACH - self.lock_offset(15, band, boundary)
         f_ref = self.frequency(band, static) / 15
-        scenario = self.scenario(45e-6, 15, f_ref=f_ref, preload=(15,), step=LONG_STEP, stop_after_lock=QUIET_TIME)
+        rise = 2 * BOUNDARY_APPROACH / abs(self.code_shift(band, static))
+        ramp = check_supply([(IN_LOCK, self.vdd), (IN_LOCK + BOUNDARY_RAMP, self.vdd + rise)])
+        scenario = self.scenario(50e-6, 15, f_ref=f_ref, preload=(15,), step=LONG_STEP, vdd=self.vdd,
+                                 stop_after_lock=IN_LOCK + BOUNDARY_RAMP + 2e-6)
         scenario.preload[15] = (band, boundary + 40)
         runs.append(Run("replica_boundary", scenario, [
             ("limit_cycle_replica_boundary_n15",
-             lambda r, b=band, x=boundary: self.check_replica_boundary(r, b, x))]))
+             lambda r, b=band, x=boundary: self.check_replica_boundary(r, b, x))], dict(VDD=ramp)))
 
         # hops between 8 and 15 every 4 us with VDD 20 mV up during the second stay at 8,
         # then both entries read back
@@ -932,8 +941,8 @@ class Bench:
                            + (", CAL_FAIL rose" if failed else ""))
 
     def check_replica_boundary(self, result, band, boundary):
-        """A quiet lock in BAND whose fine code crosses BOUNDARY within NEAR_CODES and whose
-        replica copy holds still from LOCK to the end."""
+        """A quiet lock in BAND whose fine code crosses BOUNDARY, moving no further than the ramp
+        and NEAR_CODES, and whose replica copy holds still from LOCK to the end."""
         quiet = self.check_quiet_lock(result, band)
         lock = result.lock_time()
         if lock is None:
@@ -942,7 +951,8 @@ class Bench:
         copied = changes(result, card.REPLICA_PINS, lock)
         if not fine.min() < boundary <= fine.max():
             return outcome(False, f"{quiet[1]}: the code never crossed {boundary}, so the case judges nothing")
-        ok = quiet[0] and int(fine.max()) - int(fine.min()) <= NEAR_CODES and copied.size == 0
+        span = int(fine.max()) - int(fine.min())
+        ok = quiet[0] and span <= 2 * BOUNDARY_APPROACH + NEAR_CODES and copied.size == 0
         return outcome(ok, f"{quiet[1]}, the replica copy changed {copied.size} times after LOCK")
 
     def lock_offset(self, n, band, fine):

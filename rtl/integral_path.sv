@@ -11,7 +11,10 @@ module integral_path #(
   // In lock, above the lock gear, a run climbs again after this many cycles to keep up with a
   // ramp. It outlasts the 13-cycle half swing that a 12-cycle re-climb sustained at band 0, but
   // under a slow ramp at band 1 a swing of about 45 cycles still goes on for some microseconds.
-  parameter int RAMP_CYCLES = 16
+  parameter int RAMP_CYCLES = 16,
+
+  // After a hop the code holds for up to this many cycles, until BB first reverses
+  parameter int HOLD_CYCLES = 12
 ) (
   input  logic                                     clock,
   input  logic                                     reset_n,
@@ -55,6 +58,8 @@ module integral_path #(
   logic [5:0]              needed;
   logic [4:0]              at_top;
   logic                    boost;
+  logic                    waiting;
+  logic                    hold;
   logic [WIDTH-1:0]        history_accumulator [LAG_CYCLES];
   logic [3:0]              history_gear [LAG_CYCLES];
 
@@ -89,12 +94,24 @@ module integral_path #(
   assign needed  = !relocking && gear > lock_gear && climb_after > 6'(RAMP_CYCLES) ? 6'(RAMP_CYCLES)
                  : climb_after;
 
+  // After a gear set into the lock gear, as at a hop, hold the code for HOLD_CYCLES or until BB
+  // first reverses. The restart's phase error settles through the P-path meanwhile, and a code
+  // walked then is an error that the loop must walk back, 16 cycles a code in the lock gear,
+  // which in the lowest bands outlasts the short LOCK windows.
+  assign hold = waiting && !reversal && run_length < 6'(HOLD_CYCLES);
+
   always_ff @(posedge clock or negedge reset_n) begin
-    if (!reset_n)       accumulator <= MID_SCALE;
-    else if (load)      accumulator <= load_value;
-    else if (move)      accumulator <= moved;
-    else if (retract)   accumulator <= history_accumulator[LAG_CYCLES-1];
-    else if (integrate) accumulator <= stepped;
+    if (!reset_n)                  waiting <= 1'b0;
+    else if (gear_set)             waiting <= gear_value <= lock_gear;
+    else if (integrate && !load && !move && !hold) waiting <= 1'b0;
+  end
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)               accumulator <= MID_SCALE;
+    else if (load)              accumulator <= load_value;
+    else if (move)              accumulator <= moved;
+    else if (retract)           accumulator <= history_accumulator[LAG_CYCLES-1];
+    else if (integrate && !hold) accumulator <= stepped;
   end
 
   // Keep the last codes and gears of the integral path; a load, a band step or a retract
