@@ -29,57 +29,57 @@ fitted at the corner to the transistor blocks (the extracted oscillator among th
 same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
-All figures come from the `signoff run` of one `.ci/run` on a clean clone of commit 2f16970, on 8
-cores (4039 s for the whole `.ci/run`, verdict SIGNOFF OPEN; the drawn cell's own configuration, `signoff/dco.toml`, reads SIGNOFF PASS). Every item that failed stands in `signoff/pending`:
+All figures come from the `signoff run` of one `.ci/run` on a clean clone of commit 7138a9f, on 8
+cores (2972 s for the whole `.ci/run`, verdict SIGNOFF OPEN; the drawn cell's own configuration,
+`signoff/dco.toml`, reads SIGNOFF PASS). Every item that failed stands in `signoff/pending`:
 random jitter (no noise budget yet), the three flow rows (the logic has not been through the
-stock flow), the fine step at ss, the lock at ss, where the model's loop at N = 15 never declares
-LOCK (the loop bench prints no lock figure there), the stale-entry relock at tt and ss, the
-phase-step overshoot at ss, and LOCK after a hop at ss. Runs of the same commit differ slightly
-in their model figures (in one, LOCK after a hop at ff read 2.44 µs).
+stock flow), the stale-entry relock at every corner and the phase-step overshoot at ss.
 
 | figure | tt / ss / ff | row limit | source |
 |---|---|---|---|
 | transistors of the oscillator cell | 110 | at most 207 (project) | osc bench |
-| drawn oscillator cell, bounding box | 64,174 µm² | (stretch) | signoff, layout |
-| highest band, fastest code, the cell alone | 799.3 / 560.4 / 1095.8 MHz | at least 480 MHz | ring bench, extracted |
+| drawn oscillator cell, bounding box | 64,809 µm² | (stretch) | signoff, layout |
+| highest band, fastest code, the cell alone | 799.3 / 560.4 / 1095.7 MHz | at least 480 MHz | ring bench, extracted |
 | lowest band, slowest code | 139.7 / 80.7 / 216.0 MHz | at most 256 MHz (project: 243.2) | osc bench, extracted |
 | highest band, fastest code | 799.3 / 560.3 / 1095.4 MHz | at least 480 MHz (project: 528) | osc bench, extracted |
-| least band overlap | 22.4 / 22.1 / 22.3 % | at least 15 % | osc bench, extracted |
-| worst fine step, every band and carry | 0.027 / 0.086 / 0.028 % of f | at most 0.08 % (project; missed at ss) | osc bench, extracted |
-| tracking landing margin beyond 2a + 0.1 | 0.053 / 0.050 / 0.054 of the span | at least 0 (project) | osc bench, extracted |
+| least band overlap | 22.4 / 22.1 / 22.2 % | at least 15 % | osc bench, extracted |
+| worst fine step, every band and carry | 0.022 / 0.029 / 0.019 % of f | at most 0.08 % (project) | osc bench, extracted, the replica's copy held across each carry |
+| tracking landing margin beyond 2a + 0.1 | 0.053 / 0.050 / 0.049 of the span | at least 0 (project) | osc bench, extracted |
 | VDD less the highest VDDI | 0.305 / 0.297 / 0.333 V | at least 0.25 V (project) | osc bench, extracted |
 | P-path current a unit of ip, UP and DN, VDDI 0.45 V to VDD − 0.25 V | 33.7–41.8 / 31.6–44.2 / 35.6–41.0 µA | 30 to 50 µA (project) | pump bench, extracted |
 | P-path UP against DN, same VDDI, largest | 21.6 / 33.3 / 14.1 % | | pump bench, extracted, at the top of the VDDI range, where UP runs out of headroom |
-| supply rejection at 1 MHz | 23.18 / 13.30 / 28.58 dB | at least 12 dB | psr bench, extracted |
-| supply rejection, tt mismatch samples | 17.08 to 29.84 dB in ten samples | at least 12 dB | psr bench, extracted |
+| supply rejection at 1 MHz | 23.08 / 13.29 / 28.51 dB | at least 12 dB | psr bench, extracted |
+| supply rejection, tt mismatch samples | 17.11 to 30.00 dB in ten samples | at least 12 dB | psr bench, extracted |
 | duty, 256 and 480 MHz at 42 and 58 % input | 50.50 / 51.66 / 49.57 % | 47 to 53 % | duty bench, schematic |
 | duty, tt mismatch samples | 49.37 to 50.73 % in ten samples | 47 to 53 % | duty bench, schematic |
 | corrector settling from park / low rail / high rail | 0.10 / 0.20 / 0.23, 0.22 / 0.32 / 0.26, 0.12 / 0.21 / 0.22 µs | at most 2 µs (project) | duty bench, schematic |
-| N = 8 bandwidth and peaking | 1.50 / 1.30 / 1.84 MHz, at most 0.20 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted on the extracted cell at the corner |
-| N = 15 bandwidth and peaking | 1.93 / 1.30 / 2.62 MHz, at most 1.62 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
+| N = 8 bandwidth and peaking | 1.50 / 1.26 / 1.80 MHz, at most 0.95 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted on the extracted cell at the corner |
+| N = 15 bandwidth and peaking | 1.97 / 1.22 / 2.62 MHz, at most 0.02 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
 | loop gain g, N = 8 / N = 15 | 0.31 / 0.37, 0.27 / 0.25, 0.37 / 0.48 | | model bench, model |
-| relock 8 to 15 / 15 to 8 | 0.78 / 0.97, 0.84 / 0.85, 0.63 / 0.91 µs | at most 2 µs | model bench, model |
-| LOCK after a hop's release, worse hop | 1.56 / more than 2.41 / 1.06 µs | at most 2 µs (project; missed at ss) | model bench, model |
-| fine code past its value after a REF step of an output period + 1 ns in lock | 1 / no lock / 2 LSB | at most 2 LSB (project; missed at ss) | model bench, model |
-| relock from an entry 0.5 % off, either band end, either way | 2.25 / 2.96 / 1.93 µs | at most 2 µs (project; missed at tt and ss) | model bench, model |
-| relock from entries 2 and 3 % off (no row) | 3.06, 3.09 / 3.04, 3.07 / 3.32, 3.28 µs | | model bench, model |
-| cold start, worse of N = 8 and 15 | 16.4 / 19.2 / 24.9 µs | at most 30 µs | model bench, model |
-| lock error, last 20 of 40 cycles, worst of six starts | 20.9 / no figure / 38.7 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (extracted oscillator), then the fitted model from their first error and from ±(one output period + 1 ns) |
-| model against transistors, N = 15 step response | 6.6 / 11.5 / 2.3 % | at most 20 % | loop bench, extracted and model |
-| whole-IP power at 480 MHz into 300 fF | 6.13 / 6.28 / 6.14 mW | at most 22 mW (tt) | loop bench, extracted |
-| CLK_OUT duty, last cycles of the whole-IP runs | 50.17 / 50.38 / 49.90 % | 47 to 53 % (project) | loop bench, extracted |
+| relock 8 to 15 / 15 to 8 | 0.78 / 0.97, 0.84 / 1.00, 0.63 / 0.91 µs | at most 2 µs | model bench, model |
+| LOCK after a hop's release, worse hop | 1.81 / 1.81 / 1.06 µs | at most 2 µs (project) | model bench, model |
+| fine code past its value after a REF step of an output period + 1 ns in lock | 2 / 17 / 2 LSB | at most 2 LSB (project; missed at ss) | model bench, model |
+| relock from an entry 0.5 % off, either band end, either way | 2.25 / 2.96 / 2.02 µs | at most 2 µs (project; missed) | model bench, model |
+| relock from entries 2 and 3 % off (no row) | 3.06, 3.09 / 3.04, 3.07 / 3.11, 3.28 µs | | model bench, model |
+| cold start, worse of N = 8 and 15 | 18.4 / 16.2 / 24.9 µs | at most 30 µs | model bench, model |
+| lock error, last 20 of 40 cycles, worst of six starts | 30.6 / 77.0 / 54.4 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (extracted oscillator), then the fitted model from their first error and from ±(one output period + 1 ns) |
+| model against transistors, N = 15 step response | 6.5 / 16.4 / 2.4 % | at most 20 % | loop bench, extracted and model |
+| whole-IP power at 480 MHz into 300 fF | 6.13 mW at tt | at most 22 mW (tt) | loop bench, extracted |
+| CLK_OUT duty, last cycles of the whole-IP runs | 50.19 / 50.39 / 49.90 % | 47 to 53 % (project) | loop bench, extracted |
 | CLK_OUT shortest high / low pulse | 881 / 629, 933 / 764, 859 / 583 ps | at least 520 ps (project) | loop bench, extracted |
 | fine code movement in the ten cycles, N = 8 / 15 | 2 / 2, 2 / 2, 2 / 2 codes, the right way | right way (project) | loop bench, extracted, hop gear of 1/4 LSB written by the bench |
-| reference spur and static phase (stretch) | −45.4 dBc, 105.8 ps at tt | −35 dBc, 40 ps | loop bench, extracted: 40 cycles of the whole IP in lock at N = 15; not measured at ss and ff |
-| logic bench | 28 cases, 2 listed misses, no other failure | no failure | logic bench, model on the tt card fitted on the extracted cell |
-| table hops, worst error 2 µs after each hop | 66.7 ps | at most 200 ps (project) | table bench, model |
+| reference spur and static phase (stretch) | −44.8 dBc, 110.9 ps at tt | −35 dBc, 40 ps | loop bench, extracted: 40 cycles of the whole IP in lock at N = 15, from the committed tt card's settled code; not measured at ss and ff |
+| logic bench | 29 cases, 2 listed misses, no other failure | no failure | logic bench, model on the tt card fitted on the extracted cell |
+| table hops, worst error 2 µs after each hop | 24.2 ps | at most 200 ps (project) | table bench, model |
 
 The logic bench's two listed misses, each in `signoff/pending`, are the close hops across a
 20 mV rise (the rise comes before LOCK in its stay, so no entry follows it) and the relock after a
-supply and temperature move (1584 ps 2 µs after the hop on the card fitted on the extracted cell,
-where the mover's scaled entry leaves N = 15 far from its code). At ss, 480 MHz sits in band 10,
-where one fine code is 0.0013 % of f, and the loop at N = 15 hunts with one-sided runs that
-outlast the climb threshold (notes/model-ip-defaults-extracted.md).
+supply and temperature move (1510 ps 2 µs after the hop on the card fitted on the extracted cell,
+where the mover's scaled entry leaves N = 15 far from its code). At ss the phase step in lock
+overshoots by up to 17 codes in band 10, where one fine code is 0.0013 % of f. The static phase
+error of about 110 ps at tt has no measured cause yet. A likely one is the difference between the
+P-path's UP and DN switch-on boosts at ip(15) = 28, which the model's held codes follow (they lie
+4 to 60 codes from the static codes, as the boosts predict).
 
 ## Use
 
@@ -106,7 +106,8 @@ make layout-png         # the picture of the cell in doc/dco_layout.png
 An unknown or empty corner is refused with the corners that the limits define. `make check` runs
 `signoff run -j 4`: signoff starts its runs in the order of the rows, longest bench first,
 through four workers, and each bench runs two ngspice decks side by side, one thread each, so
-eight cores are used. Every command bench prints its CPU minutes (`cpu_min`) last, and `.ci/run`
+eight cores are used. The drawn cell's configuration runs beside it on one worker and prints
+its report when it has finished. Every command bench prints its CPU minutes (`cpu_min`) last, and `.ci/run`
 prints them for each bench, their sum and its own wall time.
 
 The project needs `signoff`, the sign-off command installed on these machines. Its last line is
@@ -173,7 +174,10 @@ resets the ACSC when the entry's band or upper bits differ from the copy.
 The integral path steps a 20-bit accumulator (the 12-bit fine code and 8 fraction bits) by the
 gear each cycle. A hop starts in the lock gear of 1/16 LSB a cycle, because the P-path needs 12
 to 25 cycles to settle a restart error of up to one output period, and a faster gear would carry
-the code several codes past its value meanwhile. A one-sided BB run climbs the gear only once it
+the code several codes past its value meanwhile. For the first 12 cycles after a hop the code
+holds, unless BB reverses sooner, so that the restart error does not walk it away from the
+entry; in the lowest bands a code walked back at 16 cycles a code outlasted the short LOCK
+windows. A one-sided BB run climbs the gear only once it
 has lasted the climb threshold of its N, which outlasts that settling, and then the gear doubles
 every cycle. Its top follows the band, so a climb moves f by about 0.06 % a cycle in any band.
 In lock, a run that has lasted 16 cycles at that top may climb one gear more, so that the code
@@ -262,9 +266,11 @@ the fine code's direction; the model's comparison with that run uses the same ge
 own decks queue behind the two whole-IP decks, so the core that the shorter one frees runs them.
 The lock figure is the worst of six settling runs on the fitted model in the reset gears, at N =
 8 and 15, from the transistors' first phase error and from one output period plus 1 ns of either
-sign. At tt the bench then runs the whole IP in lock at N = 15 for 40 cycles, from the
+sign. At tt the bench also runs the whole IP in lock at N = 15 for 40 cycles, from the
 transistors' code moved by what the settled model moved, and reads the reference spur and the
-static phase error there.
+static phase error there. That run takes its model from the committed tt card
+(`model/ring_tt.sp`, fitted on the same cell), so it runs beside the transistor decks instead of
+after the fit.
 
 ## Oscillator layout
 
