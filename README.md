@@ -79,7 +79,7 @@ where the mover's scaled entry leaves N = 15 far from its code). At ss the phase
 overshoots by up to 17 codes in band 10, where one fine code is 0.0013 % of f. The static phase
 error of about 110 ps at tt has no measured cause yet. A likely one is the difference between the
 P-path's UP and DN switch-on boosts at ip(15) = 28, which the model's held codes follow (they lie
-4 to 60 codes from the static codes, as the boosts predict).
+1 to 60 codes from the static codes, as the boosts predict).
 
 ## Use
 
