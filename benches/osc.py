@@ -311,6 +311,16 @@ def collect(windows):
     return results, carries
 
 
+def write_tuning(results, path):
+    """Write every measured code's frequency, one row a (band, fine) in code order, as the
+    tuning curves of the datasheet."""
+    if not results:
+        raise ValueError("no measured code to write")
+    lines = ["band,fine,frequency_hz"]
+    lines += [f"{band},{fine},{results[(band, fine)][0]:.9e}" for band, fine in sorted(results)]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
 def divider_miscounts(ring_rises, div_rises, ratio=DIVIDE):
     """Return how many periods of the divider's output do not hold exactly RATIO ring periods."""
     if div_rises.size < 3:
@@ -534,6 +544,7 @@ def main():
     if miscounts is None:
         raise ValueError("no deck ran the divider")
     results, carries = collect(windows)
+    write_tuning(results, folder / "tuning.csv")
     print(f"divider_miscounts = {miscounts}")
     print(f"prediction_error_pct = {prediction_error(results, characterisation):.4g}")
     print(f"transistors = {cell_transistors(netlist)}")
