@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from doorail import spice  # noqa: E402
-from model import card, deck, fit, response, runs  # noqa: E402
+from model import card, deck, fit, response, runs, transient  # noqa: E402
 
 F_REF = deck.F_REF
 
@@ -40,6 +40,7 @@ def relock(card_path, parameters, folder, built, entries):
     # a first run finds the holds, inside which REF then moves
     scenario, hops = runs.relock_scenario(card_path, parameters, 8, 15, entries=entries)
     first = deck.run(scenario, folder / "relock", "shift0", built)
+    transient.write_lock_transient(first, folder / "lock_transient.csv")
     holds = runs.holds(first)
     if len(holds) != 2:
         raise ValueError(f"the relock run held the divider {len(holds)} times after its start, not twice")

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import card, deck, fit, runs  # noqa: E402
+from model import card, deck, fit, runs, transient  # noqa: E402
 
 
 def main():
@@ -32,6 +32,7 @@ def main():
     result = deck.run(scenario, folder, f"relock_{arguments.first}_{arguments.second}", built)
     targets = [arguments.second * deck.F_REF, arguments.first * deck.F_REF]
     figures = runs.relock_figures(result, hops, targets)
+    transient.write_lock_transient(result, folder / "lock_transient.csv")
 
     print(f"card = {arguments.card}")
     for (a, b), hop in zip(((arguments.first, arguments.second), (arguments.second, arguments.first)), figures):
