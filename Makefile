@@ -13,9 +13,9 @@ BUILD := build
 RUNS ?= 4
 
 # the Python packages the project imports
-PACKAGES := numpy scipy pytest
+PACKAGES := numpy scipy pytest matplotlib
 
-.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring
+.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring datasheet
 
 all: cosim
 
@@ -110,14 +110,26 @@ ring: deps layout-view
 
 # both configurations run, and either one's failure fails the check
 # The drawn cell's sign-off runs beside the IP's and prints its report once it has finished.
+# The commit and the state of the tree are taken before the runs and written beside them
+# afterwards, because signoff empties its run folders when it starts.
 check: deps cosim test layout-view
 	status=0; rm -f $(BUILD)/dco_signoff.status; \
+	commit=$$(git rev-parse HEAD 2>/dev/null); \
+	tree=$$(git status --porcelain 2>/dev/null | grep -q . && echo modified || echo clean); \
 	( signoff run -j 1 $(DCO_CONFIG) > $(BUILD)/dco_signoff.log 2>&1; echo $$? > $(BUILD)/dco_signoff.status; \
 	  cat $(BUILD)/dco_signoff.log ) & cell=$$!; \
 	signoff run -j $(RUNS) $(CONFIG) || status=1; \
 	wait $$cell; \
+	for run in doorail dco; do [ ! -d $(BUILD)/signoff/$$run ] || \
+	  printf 'commit = %s\ntree = %s\n' "$$commit" "$$tree" > $(BUILD)/signoff/$$run/run.txt; done; \
 	[ "$$(cat $(BUILD)/dco_signoff.status 2>/dev/null)" = 0 ] || { echo "check: the drawn cell's sign-off failed"; status=1; }; \
 	exit $$status
+
+# the datasheet and its plots from the last sign-off run, or from RUN and CELL_RUN
+RUN ?= $(BUILD)/signoff/doorail
+CELL_RUN ?= $(BUILD)/signoff/dco
+datasheet: deps
+	$(PYTHON) -m doorail.datasheet --run $(RUN) --cell-run $(CELL_RUN) --out doc
 
 clean:
 	rm -rf $(BUILD)

@@ -88,7 +88,8 @@ make loop CORNER=tt     # the closed loop on transistors and the fitted model at
 make check              # what CI runs: build, unit tests, the drawn cell, then signoff run on both configurations
 ```
 
-Both first install the Python packages that the project imports (numpy, scipy, pytest) through
+Both first install the Python packages that the project imports (numpy, scipy, pytest,
+matplotlib) through
 `make deps`, which does nothing when they are already there; `.ci/run` calls the same step.
 
 ```
@@ -116,6 +117,29 @@ stands in `signoff/pending`. `signoff/doorail.limits.toml` is the locked copy of
 specification's rows and is never edited here. The other tools are ngspice 45 with the IHP
 SG13G2 kit under `$PDK_ROOT`, Verilator (through ngspice's d_cosim), Icarus Verilog, OpenVAF and
 Yosys.
+
+## Datasheet
+
+```
+make datasheet                                   # doc/datasheet.md and its plots from the last make check
+make datasheet RUN=build/x/doorail CELL_RUN=build/x/dco
+```
+
+`make datasheet` runs no simulation. It reads the last sign-off run of each configuration
+(`build/signoff/doorail` and `build/signoff/dco`, or the folders given): the performance table
+and values that signoff leaves in `spec/`, the tuning curves that the oscillator bench writes at
+tt, ss and ff (`tuning.csv`), the lock transient of the model bench's first relock run at tt
+(`lock_transient.csv`) and its phase-noise estimate (`phase_noise.csv`). It writes
+`doc/datasheet.md` and the plots `doc/tuning_curves.png`, `doc/lock_transient.png` and
+`doc/phase_noise.png` beside the layout picture. A run without a phase-noise estimate is printed as
+"not measured in this run"; any other missing or unreadable input stops it with its reason.
+
+Every figure names its run by the commit in the run folder's `run.txt`, which `make check` writes
+(`commit = HASH` and `tree = clean` or `modified`, taken before the runs start). A folder from
+`signoff sim --out` needs the same file. Each figure is labelled from its row's description in
+the limits: transistors are extracted where the bench holds the drawn oscillator cell and
+schematic elsewhere, model is model, and the logic bench's figures are model. Commit the datasheet
+and its plots together with the README results of the same run.
 
 ## Blocks
 
