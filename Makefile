@@ -13,9 +13,9 @@ BUILD := build
 RUNS ?= 4
 
 # the Python packages the project imports
-PACKAGES := numpy scipy pytest
+PACKAGES := numpy scipy pytest matplotlib
 
-.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring
+.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring budget
 
 all: cosim
 
@@ -65,6 +65,12 @@ model-card: deps layout-view
 	-signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_card
 	grep -q '^coldstart_us = ' $(BUILD)/model_card/spec/model/tt/command.log
 	cp $(BUILD)/model_card/spec/model/tt/ring_tt.sp model/ring_tt.sp
+
+# Random jitter at 480 MHz and tt on the extracted cell, the loop's g and dither from the model on
+# CARD; the phase noise plot and the recorded result go to doc
+budget: deps cosim layout-view
+	$(PYTHON) -m doorail.budget --card $(CARD) --folder $(BUILD)/budget --csv $(BUILD)/budget/phase_noise.csv \
+	  --plot doc/phase_noise.png --record doc/runs/budget.txt
 
 # Verilator model of the logic for d_cosim
 cosim: $(BUILD)/cosim/doorail_cosim.so

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from doorail import spice  # noqa: E402
+from doorail import budget, spice  # noqa: E402
 from model import card, deck, fit, response, runs  # noqa: E402
 
 F_REF = deck.F_REF
@@ -252,6 +252,24 @@ def model_figures(card_path, folder, built):
     for n in (8, 15):
         print(f"coldstart_n{n}_us = {cold[n]['coldstart_s'] * 1e6:.4g}")
     print(f"coldstart_us = {response.worst([cold[n]['coldstart_s'] for n in (8, 15)]) * 1e6:.4g}")
+    return steps
+
+
+def random_jitter(header, netlist, folder, vdd, temp, measured, card_path, step):
+    """Estimate the random jitter at N = 15 on this corner's own runs: the code the characterisation
+    found, the g and dither of this bench's phase steps; print rj_ps and write phase_noise.csv."""
+    before = spice.cpu_minutes()
+    found = measured["code"][budget.N]
+    code = (found.band, float(found.fine))
+    loop = budget.Loop(step["g_measured"], step["dither_s"], budget.lock_gear(),
+                       budget.fine_step(card.read_card(card_path), code),
+                       f"g and the dither from this bench's phase steps at N = {budget.N}")
+    result = budget.run_budget(header, netlist, folder / "budget", vdd, temp, code, measured["ip"][budget.N], loop)
+    for line in budget.summary_lines(result) + budget.table_lines(result):
+        print(f"model: {line}", file=sys.stderr)
+    budget.write_csv(folder / "phase_noise.csv", result)
+    print(f"model: the budget took {(spice.cpu_minutes() - before) * 60:.0f} CPU-s", file=sys.stderr)
+    print(f"rj_ps = {result.total_jitter * 1e12:.4g}")
 
 
 def main():
@@ -259,10 +277,12 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
 
     # characterise the blocks and fit the ring's card
-    _, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner)
+    measured, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner)
 
     built = deck.build(folder / "build")
-    model_figures(card_path, folder, built)
+    steps = model_figures(card_path, folder, built)
+    if corner == "tt":
+        random_jitter(header, netlist, folder, vdd, temp, measured, card_path, steps[budget.N])
 
 
 if __name__ == "__main__":
