@@ -59,8 +59,8 @@ relock: deps
 	$(PYTHON) -m model.relock --from $(FROM) --to $(TO) --card $(CARD) --folder $(BUILD)/relock
 
 # fit the ring model at tt through the model bench and keep its card for the logic bench
-# signoff sim exits 1 while random_jitter has no figure, so the card is taken from a run whose
-# bench printed its last figure
+# signoff sim exits 1 while a row of the model bench is unmet, so the card is taken from a run
+# whose bench printed its cold start figure
 model-card: deps layout-view
 	-signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_card
 	grep -q '^coldstart_us = ' $(BUILD)/model_card/spec/model/tt/command.log

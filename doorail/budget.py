@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -15,7 +16,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from doorail import measure, phase_noise, spice  # noqa: E402
-from model import card, fit  # noqa: E402
+from model import card, fit, runs  # noqa: E402
 
 N = 15
 F_REF = card.F_REF
@@ -63,7 +64,8 @@ TITLES = {
 }
 
 # the source an instance at the deck's top level belongs to
-TOP_GROUPS = {"xbias": "bias", "xbbiasen": "bias", "xmdcc": "bias", "xacsc": "acsc", "xben": "acsc", "xbrst": "acsc",
+TOP_GROUPS = {"xbias": "bias", "xbbiasen": "bias", "xmdcc": "bias",
+              "xacsc": "acsc", "xben": "acsc", "xbrst": "acsc",
               "xlvl": "level_shifter", "xdivin1": "level_shifter", "xdivin2": "level_shifter",
               "xdccin": "level_shifter"}
 
@@ -593,11 +595,13 @@ def edge_source(block, folder, crossings, vdd, frequency):
         noise, currents = read_point(folder, f"edge_{crossing.net}", (crossing.net,), held)
         grid, devices = noise[crossing.net]
         window = 0.5 * vdd / crossing.slew
+        by_source = {}
         for device, (white, flicker) in devices.items():
             source = "bias" if device.lower().split(".")[1:2] == ["xbias"] else block.source
-            density = phase_noise.edge_noise(frequency, grid, white + flicker, currents[crossing.net], window,
-                                             block.rate)
-            result[source] = result.get(source, 0) + density
+            by_source[source] = by_source.get(source, 0) + white + flicker
+        for source, density in by_source.items():
+            result[source] = result.get(source, 0) + phase_noise.edge_noise(
+                frequency, grid, density, currents[crossing.net], window, block.rate)
     return result
 
 
@@ -763,7 +767,8 @@ def shape(loop, frequency, free, shifter, edges):
 def combine(out, frequency, loop, ring, pulse, code):
     """Return the Result of the output's time noise by source."""
     total = sum(out.values())
-    dbc = {source: phase_noise.phase_noise_dbc(np.maximum(out.get(source, 0) + 0 * frequency, 1e-60), F_OUT)
+    dbc = {source: phase_noise.phase_noise_dbc(np.maximum(np.broadcast_to(out.get(source, 0.0), frequency.shape),
+                                                          1e-60), F_OUT)
            for source in SOURCES}
     dbc["total"] = phase_noise.phase_noise_dbc(total, F_OUT)
     jitter = {source: phase_noise.rms_jitter(frequency, dbc[source], F_OUT, *BAND) for source in SOURCES}
@@ -969,7 +974,7 @@ def typical_files(folder, pdk_root, dco):
 def card_loop(card_path, folder):
     """Return the Loop at N = 15 from a ring card: g and the dither from the model's phase steps
     at N = 15 on that card, the lock gear from the logic, the LSB from the card."""
-    from model import deck, runs
+    from model import deck
 
     parameters = card.read_card(card_path)
     built = deck.build(pathlib.Path(folder) / "model_build")
@@ -997,7 +1002,6 @@ def main():
     parser.add_argument("--record", default=None)
     arguments = parser.parse_args()
 
-    import os
     pdk_root = arguments.pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     folder = pathlib.Path(arguments.folder)
     start = spice.cpu_minutes()
@@ -1006,7 +1010,7 @@ def main():
     loop, code = card_loop(arguments.card, folder)
     print(f"budget: g = {loop.g:.4g}, dither {loop.dither * 1e12:.3g} ps peak to peak, band {code[0]}, "
           f"fine {code[1]:.1f}", file=sys.stderr)
-    ip = __import__("model.runs", fromlist=["ip_defaults"]).ip_defaults()[N]
+    ip = runs.ip_defaults()[N]
     result = run_budget(header, netlist, folder, 1.2, 27.0, code, ip, loop)
     label = f"tt, extracted oscillator cell, loop from the card {pathlib.Path(arguments.card).name}"
     print_result(result)
