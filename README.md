@@ -29,11 +29,13 @@ fitted at the corner to the transistor blocks (the extracted oscillator among th
 same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
-All figures come from the `signoff run` of one `.ci/run` on a clean clone of commit 7138a9f, on 8
-cores (2972 s for the whole `.ci/run`, verdict SIGNOFF OPEN; the drawn cell's own configuration,
-`signoff/dco.toml`, reads SIGNOFF PASS). Every item that failed stands in `signoff/pending`:
-random jitter (no noise budget yet), the three flow rows (the logic has not been through the
-stock flow), the stale-entry relock at every corner and the phase-step overshoot at ss.
+All figures but the random jitter come from the `signoff run` of one `.ci/run` on a clean clone
+of commit 7138a9f, on 8 cores (2972 s for the whole `.ci/run`, verdict SIGNOFF OPEN; the drawn
+cell's own configuration, `signoff/dco.toml`, reads SIGNOFF PASS). Every item that failed stands
+in `signoff/pending`: the three flow rows (the logic has not been through the stock flow), the
+stale-entry relock at every corner and the phase-step overshoot at ss. The random jitter comes
+from the model bench alone at tt (`signoff sim`) on commit 6afff19, which has not yet been
+through a clean-clone `.ci/run`.
 
 | figure | tt / ss / ff | row limit | source |
 |---|---|---|---|
@@ -71,6 +73,7 @@ stock flow), the stale-entry relock at every corner and the phase-step overshoot
 | reference spur and static phase (stretch) | −44.8 dBc, 110.9 ps at tt | −35 dBc, 40 ps | loop bench, extracted: 40 cycles of the whole IP in lock at N = 15, from the committed tt card's settled code; not measured at ss and ff |
 | logic bench | 29 cases, 2 listed misses, no other failure | no failure | logic bench, model on the tt card fitted on the extracted cell |
 | table hops, worst error 2 µs after each hop | 24.2 ps | at most 200 ps (project) | table bench, model |
+| random jitter, 10 kHz to 16 MHz at 480 MHz | 6.45 ps at tt, an estimate | at most 15 ps (tt) | model bench: .noise and the ring's ISF on the extracted cell, through the loop at the bench's own g and dither |
 
 The logic bench's two listed misses, each in `signoff/pending`, are the close hops across a
 20 mV rise (the rise comes before LOCK in its stay, so no entry follows it) and the relock after a
@@ -88,7 +91,7 @@ make loop CORNER=tt     # the closed loop on transistors and the fitted model at
 make check              # what CI runs: build, unit tests, the drawn cell, then signoff run on both configurations
 ```
 
-Both first install the Python packages that the project imports (numpy, scipy, pytest) through
+Both first install the Python packages that the project imports (numpy, scipy, pytest, matplotlib) through
 `make deps`, which does nothing when they are already there; `.ci/run` calls the same step.
 
 ```
@@ -101,6 +104,7 @@ make psr-window         # once: the psr window against a run of three tone perio
 make layout             # draw, check and extract the oscillator cell, then the loop on it at CORNER
 make ring CORNER=ss     # the drawn oscillator alone at the top of its range
 make layout-png         # the picture of the cell in doc/dco_layout.png
+make budget             # the random-jitter estimate at 480 MHz and tt (doc/runs/budget.txt, doc/phase_noise.png)
 ```
 
 An unknown or empty corner is refused with the corners that the limits define. `make check` runs
@@ -272,6 +276,85 @@ static phase error there. That run takes its model from the committed tt card
 (`model/ring_tt.sp`, fitted on the same cell), so it runs beside the transistor decks instead of
 after the fit.
 
+## Random jitter budget
+
+The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in transient, so `doorail/budget.py` carries the device noise that .noise gives at frozen
+operating points to the 480 MHz output (N = 15, tt) through the ring's impulse sensitivity
+function (ISF) and a linear model of the loop, and integrates it from 10 kHz to 16 MHz.
+
+1. **ISF.** One transient of the extracted oscillator cell with its bias block, ACSC, level
+   shifter and loads, at N = 15's code, trap at 200 steps a cycle, takes 30 charge kicks of 10 fC
+   on P0 at phases spread over the cycle by the golden ratio, one kick of 20 fC and four of 30 fC
+   on VDDI, five cycles apart. The shift that each kick leaves on P0's later edges, over one
+   period and two offsets fitted around it, gives the ISF in seconds per coulomb. The other seven
+   ring nodes take P0's ISF moved by their measured delay. The 20 fC kick must shift the edges by
+   twice the 10 fC ISF at its phase, within 15 % of the largest shift, or the budget fails.
+2. **Noise currents.** The eight ring nodes, VDDI and the level shifter's path are held at their
+   transient values through noiseless 10 mΩ resistors at 16 phases of one cycle, and .noise
+   (default solver) reads each device's noise current into each held node, flicker and white
+   apart. The P-path is read once more with UP and DN both on. The divider, the detector with
+   the reference buffer, and the corrector with its driver are each simulated on their own and
+   frozen the same way at each net's crossing along the edge that matters (DIV's rise, UPB's
+   fall and DN's rise with REF and DIV together, OUT's rise).
+3. **Combination.** A device on a ring node gives Γ_eff = Γ·α, the node's ISF times its noise
+   current density over the cycle, less VDDI's ISF times the same current where it is drawn from
+   VDDI. White noise reaches the phase through the rms of Γ_eff over the cycle and flicker
+   through its mean. A device that reaches VDDI alone (DCR, ACSC, bias) moves the ring through
+   VDDI's ISF with its whole spectrum, and the P-path's noise counts only in its pulses (772 ps of
+   each reference cycle). A net of an edge block moves its crossing by the charge that its noise
+   current puts on it over half its swing, divided by the current that charges it, and the noise
+   above half the edge rate folds into the band.
+
+The sources reach the output through the loop, H = G / (z − 1 + G) a reference cycle with
+G = g + K_BB·K_I·δ / (f_ref (z − 1)):
+
+| source | path to CLK_OUT |
+|---|---|
+| ring, ACSC, DCR and P-path, bias into VDDI | 1 − H |
+| divider, PFD and reference buffer | H, in time, so N times their phase in radians inside the band |
+| corrector and driver, bias into the corrector | as it is |
+| level shifter | as it is, which leaves out the loop's hold on its slow part |
+
+Two gains set H. g is the P-path's gain a reference cycle, as the model's phase steps at N = 15
+measure it (`g_step_n15`). K_BB = 4 / (π · dither) is the bang-bang detector's describing-function
+gain for a small error riding on the limit cycle, taken as a sine of the model's peak-to-peak
+dither at N = 15 (`dither_n15_ps`); K_I = 1/16 LSB a cycle is the lock gear at reset and δ one fine
+LSB's share of f at the code. The reference is taken as noiseless. The limit cycle is
+deterministic jitter and is printed beside the estimate, never inside it.
+
+`make budget` runs the budget on the extracted cell at tt, with g and the dither from the
+model's phase steps at N = 15 on the committed tt card, and writes `doc/runs/budget.txt` and the
+plot below. The model bench runs the same budget at tt on its own characterisation and phase
+steps, prints `rj_ps` and writes `phase_noise.csv` (offset, one column of dBc/Hz a source, total)
+into its run folder. At ss and ff it prints no `rj_ps`, as the row holds tt alone.
+
+The model bench at tt on commit 6afff19 (extracted oscillator cell, `signoff sim`, g = 0.336 and
+a 13 ps peak-to-peak dither from its own phase steps at N = 15) reads 6.45 ps:
+
+| source | rms jitter, 10 kHz to 16 MHz | share of the power |
+|---|---|---|
+| ring | 1.00 ps | 2.4 % |
+| ACSC | 6.25 ps | 93.7 % |
+| DCR and P-path | 0.66 ps | 1.0 % |
+| bias | 0.87 ps | 1.8 % |
+| level shifter | 0.25 ps | 0.1 % |
+| divider, PFD and reference buffer | 0.13 ps | 0.0 % |
+| corrector and driver | 0.58 ps | 0.8 % |
+| total, root sum of squares | 6.45 ps | |
+
+Beside it stands the deterministic jitter of the BB limit cycle, 13 ps peak to peak. The ACSC
+sets the estimate near 30 kHz, where the loop holds least, mostly through the 1/f noise of its
+LPF1 resistor and its error amplifier's input pair (`notes/budget-acsc-low-offsets.md`).
+`make budget` on the same commit reads 7.98 ps (ACSC 7.73 ps), with g = 0.326 and a 57 ps
+dither from the model's phase steps on the committed tt card, started from the card's static
+code; the larger dither lowers the BB gain, so the integral path holds less at low offsets.
+The plot below is that run's. The budget adds 256 CPU-s (4.3 CPU-minutes) to the model bench at
+tt, whose run took 22.0 CPU-minutes in all on two decks side by side; `make budget` takes
+4.7 CPU-minutes with its model run.
+
+![phase noise by source](doc/phase_noise.png)
+
 ## Oscillator layout
 
 The oscillator cell is drawn by `layout/dco.py`, a klayout.db script that places the kit's
@@ -302,7 +385,7 @@ fingers of a row only, which leaves the replica fingers' gates open) is caught b
 
 `circuits/` blocks, `layout/` the oscillator cell's layout script and extraction, `rtl/` logic,
 `benches/` block benches and command benches, `model/`
-behavioural model, `doorail/` measurements and run helpers, `tests/` unit tests
+behavioural model, `doorail/` measurements, run helpers and the noise budget, `tests/` unit tests
 (`tests/cases/` own inputs, `tests/faults/` planted faults), `signoff/` configuration, locked
 limits and the pending list, `doc/` design review and recorded runs, `notes/` design failures
 with cause and fix.
