@@ -15,7 +15,7 @@ RUNS ?= 4
 # the Python packages the project imports
 PACKAGES := numpy scipy pytest matplotlib
 
-.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring datasheet
+.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring datasheet budget
 
 all: cosim
 
@@ -59,12 +59,18 @@ relock: deps
 	$(PYTHON) -m model.relock --from $(FROM) --to $(TO) --card $(CARD) --folder $(BUILD)/relock
 
 # fit the ring model at tt through the model bench and keep its card for the logic bench
-# signoff sim exits 1 while random_jitter has no figure, so the card is taken from a run whose
-# bench printed its last figure
+# signoff sim exits 1 while a row of the model bench is unmet, so the card is taken from a run
+# whose bench printed its cold start figure
 model-card: deps layout-view
 	-signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_card
 	grep -q '^coldstart_us = ' $(BUILD)/model_card/spec/model/tt/command.log
 	cp $(BUILD)/model_card/spec/model/tt/ring_tt.sp model/ring_tt.sp
+
+# Random jitter at 480 MHz and tt on the extracted cell, the loop's g and dither from the model on
+# CARD; the phase noise plot and the recorded result go to doc
+budget: deps cosim layout-view
+	$(PYTHON) -m doorail.budget --card $(CARD) --folder $(BUILD)/budget --csv $(BUILD)/budget/phase_noise.csv \
+	  --plot doc/phase_noise.png --record doc/runs/budget.txt
 
 # Verilator model of the logic for d_cosim
 cosim: $(BUILD)/cosim/doorail_cosim.so
