@@ -92,12 +92,13 @@ $(LAYOUT)/dco.gds: layout/dco.py
 	@mkdir -p $(LAYOUT)
 	DCO_GDS=$@ $(KLAYOUT) -r layout/dco.py || { echo "layout: drawing failed"; exit 1; }
 
-$(LAYOUT)/dco.spice: $(LAYOUT)/dco.gds layout/extract.tcl circuits/dco.sp
+$(LAYOUT)/dco.spice: $(LAYOUT)/dco.gds layout/extract.tcl layout/isolated_nodes.py layout/sorted_capacitors.py circuits/dco.sp
 	cd $(LAYOUT) && DCO_GDS=dco.gds DCO_SCHEMATIC=$(abspath circuits/dco.sp) DCO_SPICE=dco.spice.part \
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/extract.tcl) > extract.log 2>&1 \
 	  || { echo "layout: extraction failed (see $(LAYOUT)/extract.log)"; exit 1; }
 	grep -q '^.subckt dco ' $(LAYOUT)/dco.spice.part || { echo "layout: extraction wrote no dco subcircuit"; exit 1; }
 	$(PYTHON) layout/isolated_nodes.py $(LAYOUT)/dco.spice.part || { echo "layout: isolated nodes not merged"; exit 1; }
+	$(PYTHON) layout/sorted_capacitors.py $(LAYOUT)/dco.spice.part || { echo "layout: capacitors not sorted"; exit 1; }
 	mv $(LAYOUT)/dco.spice.part $@
 
 # Draw, check and extract the cell, then close the loop on it at CORNER
