@@ -1,12 +1,6 @@
 * Bias reference bench
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../circuits/bias.sp
-.param vdd=1.2
-.temp 27
 .option method=trap
+.csparam supply_voltage={vdd}
 
 * supplies, the receiving blocks on their own
 VDD vdd 0 {vdd}
@@ -41,7 +35,6 @@ XBIAS2 vdd_bias2 0 vdd_bias2 pin_acsc pin_pp pin_dcc bias
 
 .control
 set num_threads=1
-let supply_voltage = 1.2
 
 * start-up from EN and the three currents
 tran 0.1n 1.4u 0 1n
@@ -76,9 +69,19 @@ end
 let spread = largest - smallest
 let bias_power = -supply*supply_voltage
 let total_power = bias_power + (i_acsc + i_pp + i_dcc)*supply_voltage
-echo "enable_low: i_acsc = $&off_acsc i_pp = $&off_pp i_dcc = $&off_dcc supply = $&off_supply"
-echo "enabled: i_acsc = $&i_acsc i_pp = $&i_pp i_dcc = $&i_dcc spread = $&spread pin_voltage = $&v_pin"
-echo "enabled: settle_1pct = $&settle_pp overshoot = $&overshoot_pp bias_power = $&bias_power total_power = $&total_power"
+echo "off_acsc_a = $&off_acsc"
+echo "off_pp_a = $&off_pp"
+echo "off_dcc_a = $&off_dcc"
+echo "off_supply_a = $&off_supply"
+echo "acsc_a = $&i_acsc"
+echo "pp_a = $&i_pp"
+echo "dcc_a = $&i_dcc"
+echo "spread_a = $&spread"
+echo "pin_v = $&v_pin"
+echo "settle_1pct_s = $&settle_pp"
+echo "overshoot = $&overshoot_pp"
+echo "bias_power_w = $&bias_power"
+echo "total_power_w = $&total_power"
 
 * compliance, 0.3 V to 1.0 V at the pins
 dc VPIN 0.3 1.0 0.05
@@ -87,6 +90,10 @@ meas dc i_mid find i(VPINPP) at=0.6
 meas dc i_high find i(VPINPP) at=1.0
 let droop_low = i_low/i_mid - 1
 let rise_high = i_high/i_mid - 1
-echo "compliance: i_0v3 = $&i_low i_0v6 = $&i_mid i_1v0 = $&i_high change_0v3 = $&droop_low change_1v0 = $&rise_high"
+echo "pp_0v3_a = $&i_low"
+echo "pp_0v6_a = $&i_mid"
+echo "pp_1v0_a = $&i_high"
+echo "change_0v3 = $&droop_low"
+echo "change_1v0 = $&rise_high"
 .endc
 .end

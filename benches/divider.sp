@@ -1,16 +1,10 @@
 * Level shifter and divider bench
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../circuits/lvlshift.sp
-.include ../circuits/div23.sp
-.include ../circuits/divider.sp
-.param vdd=1.2
-.temp 27
 * Shunt every node by 1e15 ohm: at ss and -40 C the operating point with all P bits low
 * does not converge without it.
 .option method=trap rshunt=1e15
+
+* the chain of three 2/3 cells, which is no cell of its own
+.include $ROOT/circuits/divider.sp
 
 * stimulus
 .param f=480e6
@@ -92,10 +86,10 @@ foreach n 8 15
   if delay > 0 & delay <= period
     let latency = $n
   end
-  echo "n_$n ratio = $&ratio"
-  echo "n_$n release_latency_edges = $&latency"
-  echo "n_$n release_delay_s = $&delay"
-  echo "n_$n div_high_s = $&high"
+  echo "ratio_n$n = $&ratio"
+  echo "latency_n$n = $&latency"
+  echo "release_delay_n{$n}_s = $&delay"
+  echo "div_high_n{$n}_s = $&high"
 
   * CLK duty and level shifter delay, one cycle
   meas tran t_in when v(ring_p)=v(ring_n) rise=2 td=t_div1
@@ -104,16 +98,16 @@ foreach n 8 15
   meas tran t_next when v(clk)=half rise=2 td=t_in
   let duty = 100*(t_low - t_rise)/(t_next - t_rise)
   let shift_delay = t_rise - t_in
-  echo "n_$n clk_duty_percent = $&duty"
-  echo "n_$n lvlshift_delay_s = $&shift_delay"
+  echo "clk_duty_n{$n}_pct = $&duty"
+  echo "lvlshift_delay_n{$n}_s = $&shift_delay"
 
   * supply power over the same whole DIV periods
   meas tran i_ls avg i(VLS) from=t_div1 to=t_div5
   meas tran i_div avg i(VDIV) from=t_div1 to=t_div5
   let p_ls = -supply*i_ls
   let p_div = -supply*i_div
-  echo "n_$n lvlshift_power_w = $&p_ls"
-  echo "n_$n divider_power_w = $&p_div"
+  echo "lvlshift_power_n{$n}_w = $&p_ls"
+  echo "divider_power_n{$n}_w = $&p_div"
 end
 .endc
 .end

@@ -1,12 +1,6 @@
 * Phase-frequency detector bench
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../circuits/pfd.sp
-.param vdd=1.2
-.temp 27
 .option method=trap
+.csparam supply_voltage={vdd}
 
 * stimulus timing
 .param tref=31.25n
@@ -49,7 +43,6 @@ XBBLOAD bb_q bb_qn ref bb rstb vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-let supply_voltage = 1.2
 let half = 0.5*supply_voltage
 let low = 0.1*supply_voltage
 let high = 0.9*supply_voltage
@@ -83,12 +76,36 @@ foreach offset -1e-9 -100e-12 -20e-12 0 20e-12 100e-12 1e-9
   meas tran upb_edge trig v(upb) val=$&high fall=2 targ v(upb) val=$&low fall=2
   meas tran bb_final find v(bb) at=$&tstop
   meas tran ipfd avg i(VPFD) from=$&cycle_start to=$&cycle_end
+
+  * name the figures by the offset, lead_20ps for REF 20 ps ahead
+  let picoseconds = abs($offset)*1e12
+  set magnitude = "$&picoseconds"
+  set label = lead_{$magnitude}ps
+  if $offset < 0
+    set label = lag_{$magnitude}ps
+  end
+  if $offset = 0
+    set label = zero
+  end
   let difference = up_width - dn_width
   let power = -ipfd*supply_voltage
-  echo "offset $offset: pin_offset = $&pin up_width = $&up_width dn_width = $&dn_width difference = $&difference"
-  echo "offset $offset: upb_width = $&upb_width dnb_width = $&dnb_width clear_width = $&clear_width"
-  echo "offset $offset: up_dn_rise = $&up_dn_rise upb_dn_on = $&upb_dn_on bb = $&bb_final power = $&power"
-  echo "offset $offset: dn_rise_10_90 = $&dn_edge upb_fall_90_10 = $&upb_edge"
+  let bb_bit = 0
+  if bb_final > half
+    let bb_bit = 1
+  end
+  echo "pin_offset_{$label}_s = $&pin"
+  echo "up_width_{$label}_s = $&up_width"
+  echo "dn_width_{$label}_s = $&dn_width"
+  echo "difference_{$label}_s = $&difference"
+  echo "upb_width_{$label}_s = $&upb_width"
+  echo "dnb_width_{$label}_s = $&dnb_width"
+  echo "clear_width_{$label}_s = $&clear_width"
+  echo "up_dn_rise_{$label}_s = $&up_dn_rise"
+  echo "upb_dn_on_{$label}_s = $&upb_dn_on"
+  echo "dn_rise_10_90_{$label}_s = $&dn_edge"
+  echo "upb_fall_90_10_{$label}_s = $&upb_edge"
+  echo "bb_{$label} = $&bb_bit"
+  echo "power_{$label}_w = $&power"
 end
 
 * hold both flip-flops with RSTB low
@@ -99,6 +116,8 @@ tran 1p $&tstop 0 5p
 meas tran up_held max v(up) from=2n to=$&tstop
 meas tran dn_held max v(dn) from=2n to=$&tstop
 meas tran bb_held max v(bb) from=2n to=$&tstop
-echo "rstb_low: up_held = $&up_held dn_held = $&dn_held bb_held = $&bb_held"
+echo "up_held_v = $&up_held"
+echo "dn_held_v = $&dn_held"
+echo "bb_held_v = $&bb_held"
 .endc
 .end
