@@ -15,7 +15,7 @@ RUNS ?= 4
 # the Python packages the project imports
 PACKAGES := numpy scipy pytest
 
-.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring
+.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring crossings
 
 all: cosim
 
@@ -118,6 +118,12 @@ check: deps cosim test layout-view
 	wait $$cell; \
 	[ "$$(cat $(BUILD)/dco_signoff.status 2>/dev/null)" = 0 ] || { echo "check: the drawn cell's sign-off failed"; status=1; }; \
 	exit $$status
+
+# Once, outside CI: each block's shortest bench at the four crossings of the ranges, CORES at a
+# time, into doc/runs/crossings.md; failed runs stand in the table and do not stop the target
+CORES ?= 3
+crossings: deps layout-view
+	$(PYTHON) -m doorail.crossings --cores $(CORES)
 
 clean:
 	rm -rf $(BUILD)
