@@ -122,11 +122,11 @@ def run(benches, folder, cores):
             free -= bench.decks
             jobs.remove(job)
             print(f"crossings: {bench.name} at {corner} started", flush=True)
-        pid, status, usage = os.wait4(-1, 0)
+        pid, wait_status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
         (bench, corner), process, started = running.pop(pid)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        process.returncode = os.waitstatus_to_exitcode(wait_status)
         free += bench.decks
         minutes = (usage.ru_utime + usage.ru_stime) / 60
         results[f"{bench.name}.{corner}"] = {"exit": process.returncode, "cpu_min": round(minutes, 3),
