@@ -28,9 +28,11 @@ follower's gain, which a lower resistance reduces.
 ## Fix
 
 Drawing XRL, XRH and XRSB longer by the ratio of the wcs to the bcs sheet resistance
-(183 µm, 225 µm and 15.9 µm) brings ss_bcs to 13.04 dB. It also lowers both corners to about
-90 kHz at tt, and XRH with XCH sets how VCTRL settles after each ACSC reset, which the model
-carries as the band-change residual and on which the relock rows rest (LOCK after a hop reads
-1.81 µs at tt and ss against 2 µs). The change therefore needs the osc, psr (with its mismatch
-samples), model and loop benches again at tt, ss and ff, about 230 CPU-minutes, and it was
-not made. The case stands in `signoff/pending` (crossings_supply_rejection).
+(183 µm, 225 µm and 15.9 µm) brings ss_bcs to 13.04 dB, and in scratch runs of the psr bench
+it raises tt from 23.08 to 25.42 dB, ss from 13.29 to 15.03 dB and ff from 28.51 to 32.00 dB.
+It also lowers both corners to about 90 kHz at tt, and XRH with XCH sets how VCTRL settles after
+each ACSC reset, which the model carries as the band-change residual and on which the relock
+rows rest (LOCK after a hop reads 1.81 µs at tt and ss against 2 µs). The change therefore
+needs the psr bench's mismatch samples and window check and the osc, model and loop benches
+again at tt, ss and ff, about 230 CPU-minutes, and it has not been made. The case stands in
+`signoff/pending` (crossings_supply_rejection).
