@@ -321,10 +321,12 @@ ring (the drawn oscillator cell), osc (oscillator, level shifter and 2/3 cells a
 plain decks `benches/bias.sp`, `benches/divider.sp` and `benches/pfd.sp`. `CORES` (default 3)
 bounds the cores, and a bench that runs two decks side by side counts as two. A failed run stands
 in the table as a failure and does not stop the target. The run of commit 2e2d007 took 64.2
-CPU-minutes (1583 s on 3 cores), of which osc took 25.3, the PFD deck 13.8 and psr 11.3. None of it is part of CI.
+CPU-minutes (1583 s on 3 cores), of which osc took 25.3, the PFD deck 13.8 and psr 11.3. None
+of it is part of CI.
 
 No block has been mended at the crossings yet. The divider, the PFD and the drawn oscillator
-cell meet every row and function there. The P-path current a unit, the corrector's duty and
+cell meet every row there, including the divider's ratio and release and the PFD's BB sign,
+which are rows of `benches/crossings.toml`. The P-path current a unit, the corrector's duty and
 settling, and the supply rejection at ss_bcs miss, and the osc and psr benches cannot
 characterise the ring at ss_cold; each case stands in `signoff/pending` under a key that begins
 with `crossings_`, with its cause in `notes/`.
