@@ -15,7 +15,7 @@ RUNS ?= 4
 # the Python packages the project imports
 PACKAGES := numpy scipy pytest matplotlib
 
-.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring datasheet budget
+.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring datasheet budget crossings
 
 all: cosim
 
@@ -137,6 +137,12 @@ RUN ?= $(BUILD)/signoff/doorail
 CELL_RUN ?= $(BUILD)/signoff/dco
 datasheet: deps
 	$(PYTHON) -m doorail.datasheet --run $(RUN) --cell-run $(CELL_RUN) --out doc
+
+# Once, outside CI: each block's shortest bench at the four crossings of the ranges, CORES at a
+# time, into doc/runs/crossings.md; failed runs stand in the table and do not stop the target
+CORES ?= 3
+crossings: deps layout-view
+	$(PYTHON) -m doorail.crossings --cores $(CORES)
 
 clean:
 	rm -rf $(BUILD)
