@@ -15,7 +15,7 @@ RUNS ?= 4
 # the Python packages the project imports
 PACKAGES := numpy scipy pytest
 
-.PHONY: all deps loop osc psr duty pump logic table relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring
+.PHONY: all deps loop osc psr duty pump logic table flow relock model-card bench cosim test check clean psr-window layout layout-view layout-png ring
 
 all: cosim
 
@@ -50,6 +50,10 @@ logic: deps
 # the table hops alone, which judge relock_table
 table: deps
 	signoff sim $(CONFIG) table
+
+# the logic through the kit's stock flow (flow/run.sh), then its figures
+flow: deps
+	$(PYTHON) benches/flow.py
 
 # hop and relock on the loop model, with the committed tt card unless CARD is given
 FROM ?= 8

@@ -1,0 +1,6 @@
+# Global routing layers
+
+# Hold back 30 % of each layer's tracks from the global router, which leaves the detailed
+# router room to mend its violations.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
