@@ -95,6 +95,7 @@ Both first install the Python packages that the project imports (numpy, scipy, p
 make osc CORNER=ff      # one block bench at one corner (osc, psr, duty, pump)
 make logic              # the logic bench around the model, and the reset test
 make table              # the table hops alone (row relock_table)
+make flow               # the logic through the kit's stock OpenROAD flow, then its figures
 make relock FROM=8 TO=15
 make model-card         # refit the committed tt card (model/ring_tt.sp) that the logic bench uses
 make psr-window         # once: the psr window against a run of three tone periods (doc/runs)
@@ -239,6 +240,56 @@ the ring 1.4 to 2.4 times more than the DC current predicts.
 In ngspice the logic runs through d_cosim as `rtl/doorail_cosim.v`, with one 25-bit input vector
 (REF, reset, BB, DIV, the register write strobe, address and data) and three output vectors
 (read data, codes, control), each within 32 bits.
+
+## Logic flow
+
+The logic is placed, routed and timed by the stock OpenROAD flow (ORFS) of the kit's platform
+ihp-sg13g2. `flow/config.mk` holds the settings, `flow/doorail_logic.sdc` the constraints, and
+`flow/run.sh WORK` runs the flow in WORK from synthesis (Yosys reading the SystemVerilog with
+read_slang) to the final report, then reads the power in a second OpenROAD session. `make flow`
+runs it in `build/flow` and prints the figures. In CI the bench `flow` does the same, and signoff
+judges its figures against the rows flow_setup, flow_hold and flow_routed. A missing report or a
+line that does not parse fails the bench.
+
+REF is constrained at 32 MHz (31.25 ns) and DIV as a clock of its own at 7 ns, the ring's top at
+ff (1.10 GHz) over N = 8. Every cell and net delay is derated by 5 %, early and late. The flow
+repairs and times both of the kit's Liberty corners, slow (1.08 V, 125 degC) and fast (1.32 V,
+−40 degC), and the routed layout is timed with the parasitics that OpenRCX extracts. The power is
+read at the typical corner (1.20 V, 25 degC) with DIV taken at 32 MHz, as in lock, and with every
+other net toggling on one REF cycle in ten.
+
+| path | constraint | reason |
+|---|---|---|
+| BB | input delay up to 6 ns after REF's rising edge, sampled on REF's falling edge | the detector's output follows the later of the REF and DIV edges |
+| DIV to REF | at most 7 ns, no hold check | the edge count crosses in Gray code, so a bit late by less than one DIV period leaves the sample one count off |
+| REF to DIV | at most 7 ns, no removal check | only the synchronised reset reaches the DIV registers, and it is released while RSTB holds the divider still |
+| rst_n | at most 10 ns, no removal check | the reset is synchronised to REF |
+
+The kit needs a few settings beyond the defaults: tracks on the cells' grid (0.48 µm in x and
+0.42 µm in y on Metal1 to Metal5), a global routing adjustment of 0.3, clock tree leaf clusters
+of at most 8 (the Liberty's fanout limit), fill cells without decaps, and a fixed router seed.
+The cells are spread at 30 % utilisation, so detailed routing converges in fewer passes
+(notes/flow-route-cost.md).
+
+The figures below come from `signoff sim signoff/doorail.toml flow` at commit 8f1224d, on the
+routed and extracted layout.
+
+| figure | value | row limit |
+|---|---|---|
+| worst setup slack, slow / fast | 5.710 / 6.427 ns | at least 0 |
+| worst hold slack, slow / fast | 0.312 / 0.095 ns | at least 0 |
+| detailed-route DRC violations, antenna violations, unrouted nets | 0, 0, 0 | 0 in all |
+| cell area without fill | 261,989 µm² in a core of 0.76 mm² | (stretch) |
+| flip-flops | 1,134 | |
+| power at the typical corner | 5.23 mW (internal 4.01, switching 1.22, leakage 0.004) | |
+| bench cost on 2 cores | 42.95 CPU-minutes, 1458 s | |
+
+The worst setup slack is that of the reset into the DIV registers against its 7 ns bound. The
+flow's own count shows one net over the Liberty's fanout limit of 8, a net with four gates and
+six antenna diodes. The logic's power is not part of the whole-IP power of the loop bench, where
+the logic runs in d_cosim. Detailed routing takes three quarters of the bench's CPU time, which follows the size of
+the logic: before mapping, the code table and the sequencer hold most of its 16,400 generic
+cells.
 
 ## Model
 
