@@ -368,3 +368,49 @@ still open stands in ``signoff/pending`` under the name given here.
      - The relock runs from entries near either band end, half of them with the true code past
        the tracking threshold, count in row relock_stale: at most 2.25 / 2.96 / 2.02 µs at tt / ss
        / ff (run of 7138a9f), pending with R24.
+   * - R31
+     - A second hop request one REF cycle after the first loads its entry before the drift mover
+       has passed it: the phase is inside 200 ps 0.59 µs after the request, but LOCK rises 3.3 µs
+       after the release (held-out model runs, tt card).
+     - Medium
+     - Load an entry only once the mover has passed its index, or take the snapshot after the move.
+     - Logic bench case with the second request one and two REF cycles after the first.
+     - Open: not repaired yet (review_r31_r36 in ``signoff/pending``).
+   * - R32
+     - The rail-step count survives hops and the exit from CAL_FAIL, so close hops that each rail
+       once end in CAL_FAIL.
+     - Medium
+     - Clear the count at every entry load and when a hop leaves FAIL.
+     - Logic bench case of three hops closer than LOCK, each relock railing once.
+     - Open: not repaired yet (review_r31_r36).
+   * - R33
+     - A BAND_STEP write in lock is later taken as drift and moves every other entry by up to a band.
+     - Medium
+     - Retake the drift snapshot with the new step.
+     - Logic bench case writing BAND_STEP in lock, then hopping to a stored N.
+     - Open: not repaired yet (review_r31_r36).
+   * - R34
+     - The replica copy can change on the last edge of an ACSC reset, one cycle after the ACSC is
+       released, and the held copy then keeps the residual of R21.
+     - Medium
+     - Register the ACSC reset with the codes, or refresh the copy only while more than one reset
+       cycle remains.
+     - Logic bench case of a tracking step landing within two codes of a multiple of 256.
+     - Open: not repaired yet (review_r31_r36).
+   * - R35
+     - A settle field of 255 in START_TIMES is accepted and never enables CLK_OUT.
+     - Low
+     - Compare on a wider count, or refuse 255.
+     - Logic bench case with the largest settle field.
+     - Open: not repaired yet (review_r31_r36).
+   * - R36
+     - The 40-cycle run in lock at tt starts from the committed tt card's code, 82 codes from the
+       code that the same run's fit settles to, so the static phase error reads the P-path holding a
+       frequency error (110.9 ps).
+     - Medium
+     - Start the run in lock from this build's fit, or check its start against it.
+     - Loop bench prints the distance of its start from the fit's settled code.
+     - Open: the extracted netlist is now the same on every build (capacitors sorted and rounded,
+       ``layout/sorted_capacitors.py``), so a card fitted on it matches the build it runs on; the
+       committed tt card has not been refitted and the loop bench does not yet check its start
+       (review_r31_r36).

@@ -266,7 +266,8 @@ def source_of(row, config):
 
     A description that says transistors (or extracted) is extracted where the bench holds a drawn
     cell or the configuration is of kind analog, and schematic otherwise. A bench that runs
-    around the behavioural loop (its no_corners says so) is model. A row whose figure names no
+    around the behavioural loop (its no_corners says so) is model, and one of the logic's stock
+    flow is extracted, from its routed layout. A row whose figure names no
     bench and no drawn cell has no source; any other row that none of these decides fails."""
     about = row.get("about", "")
     bench_name, _, quantity = row["figure"].rpartition(".")
@@ -283,6 +284,10 @@ def source_of(row, config):
     cells = [cells] if isinstance(cells, str) else cells
     drawn = config.get("kind") == "analog" or bool(drawn_cells(config) & set(cells))
     kind = "extracted" if drawn else "schematic"
+
+    # the logic's flow times and measures its routed layout with extracted parasitics
+    if "stock flow" in bench.get("no_corners", ""):
+        return "extracted"
     if transistors and model:
         return f"{kind} and model"
     if transistors:
@@ -444,6 +449,7 @@ def open_items(path, titles):
         name = key.rsplit(":", 1)[-1]
         item = titles.get(name, name.replace("_", " "))
         reason = re.sub(r"\s*\((?:see )?[\w./-]+\.md\)", "", reason)
+        reason = re.sub(r";\s*(?:see )?notes/[\w.-]+\.md(?=\))", "", reason)
         if re.search(r"[\w/-]+\.(?:md|rst|txt|pdf)\b", reason):
             raise DatasheetError(f"{path}, line {number}: the reason names a document by file name")
         reason = re.sub(r"(\d) us\b", "\\1 µs", reason)

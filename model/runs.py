@@ -35,7 +35,10 @@ SWEEP = 4
 
 # phase step in lock: settle from the right entry, then move REF by one output period plus STEP
 # of either sign STEP_AFTER_LOCK after LOCK, and follow it for STEP_RUN
-SETTLE_TIME = 6e-6
+# The settle run starts N from the card's static code, which can lie 60 codes (0.1 %) from the
+# code the loop holds, and at ss N = 15 that relock took 7.9 us to LOCK, so the run holds N for
+# 14 us to read the held code over the last LOCKED_WINDOW.
+SETTLE_TIME = 14e-6
 STEP_AFTER_LOCK = 1.5e-6
 STEP_RUN = 2.5e-6
 LOCKED_WINDOW = 1e-6

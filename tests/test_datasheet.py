@@ -90,7 +90,8 @@ def test_labels_of_the_projects_rows():
                 "duty": "schematic", "duty_settle": "schematic", "lock": "extracted", "power": "extracted",
                 "bandwidth_n15": "model", "cold_start": "model", "relock_table": "model",
                 "model_agreement": "extracted and model", "logic_bench": "model", "logic_reset": "model",
-                "flow_setup": None, "area_dco": "extracted"}
+                "flow_setup": "extracted", "flow_routed": "extracted", "area_logic": "extracted",
+                "area_dco": "extracted"}
     assert {name: datasheet.source_of(row(config, name), config) for name in expected} == expected
     for entry in config["spec"]:
         datasheet.source_of(entry, config)
@@ -283,6 +284,13 @@ def test_open_item_naming_a_document_fails(tmp_path):
 def test_the_projects_pending_list_reads():
     items = datasheet.open_items(ROOT / "signoff" / "pending", {})
     assert items and all(state.endswith(".") for _, state in items)
+
+
+def test_a_note_named_inside_a_reason_is_left_out(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("crossings_case    the bench reads 10 dB (make crossings on abc1234; notes/case-cause.md). "
+                       "More.\n")
+    assert datasheet.open_items(pending, {}) == [("crossings case", "The bench reads 10 dB (make crossings on abc1234).")]
 
 
 # the oscillator bench's tuning file

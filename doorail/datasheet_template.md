@@ -163,10 +163,13 @@ Connect CLK_OUT to the root of the tile's clock tree. The duty and pulse-width f
 only drawn block so far. The other analog blocks are hand-written schematics and must be drawn
 before tape-out.
 
-Synthesise, place and route the logic with the tile's standard cells. It runs entirely on
-ref_clk (31.25 ns), and its only other inputs, div and bb, come from the analog top and are
-sampled by the logic itself. The logic has not yet been through the PDK's stock place-and-route
-flow, so its timing is not signed off (see open items).
+Synthesise, place and route the logic with the tile's standard cells. It runs on ref_clk
+(31.25 ns), with bb sampled on ref_clk's falling edge, and a Gray-coded edge counter runs on div.
+The constraints that the PDK's stock flow uses are in `flow/doorail_logic.sdc`: div is a clock of
+its own, and the count crosses into the ref_clk domain under a bounded delay. The flow's slack,
+routing and area are in the performance table. The power of the whole IP in that table is that of
+the transistor blocks. The logic adds its own, which the flow estimates in the logic's section of
+the README.
 
 Supply VDD from the tile's 1.2 V rail. The ACSC rejects supply noise near 1 MHz, and slow supply
 and temperature drift is followed by the integral path and the band steps while LOCK is high.

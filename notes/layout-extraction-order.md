@@ -14,8 +14,9 @@ the fifth reversal to return to the lock gear that the LOCK windows ask for.
 Fix: `layout/sorted_capacitors.py` runs after the isolated-node merge and writes the capacitors in
 the order of their nodes, rounded to three significant digits, with the zero ones dropped. Six
 builds (five worktrees and one run of Magic with a different environment) then gave one netlist,
-byte for byte. On it the model bench at tt reads LOCK after a hop at 1.81 µs for every restart
-(model, this change's run).
+byte for byte. On it the model bench reads LOCK after a hop at 1.81 µs at tt, ss and ff (model,
+runs on the sorted netlist). At ss that took a longer settle run as well, because the code that
+the loop holds at N = 15 was read from a run that had not yet locked (model-settle-run-length.md).
 
 This makes the figures reproducible from one build to the next. It does not widen the margin:
 the row lock_after_hop still depends on where the loop's equilibrium falls within a fine code in
