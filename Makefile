@@ -74,7 +74,7 @@ model-card: deps layout-view
 # CARD; the phase noise plot and the recorded result go to doc
 budget: deps cosim layout-view
 	$(PYTHON) -m doorail.budget --card $(CARD) --folder $(BUILD)/budget --csv $(BUILD)/budget/phase_noise.csv \
-	  --plot doc/phase_noise.png --record doc/runs/budget.txt
+	  --plot doc/runs/budget_phase_noise.png --record doc/runs/budget.txt
 
 # Verilator model of the logic for d_cosim
 cosim: $(BUILD)/cosim/doorail_cosim.so

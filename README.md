@@ -105,7 +105,9 @@ make psr-window         # once: the psr window against a run of three tone perio
 make layout             # draw, check and extract the oscillator cell, then the loop on it at CORNER
 make ring CORNER=ss     # the drawn oscillator alone at the top of its range
 make layout-png         # the picture of the cell in doc/dco_layout.png
-make budget             # the random-jitter estimate at 480 MHz and tt (doc/runs/budget.txt, doc/phase_noise.png)
+make budget             # the random-jitter estimate at 480 MHz and tt (doc/runs/budget.txt and its plot)
+make crossings          # once: each block's shortest bench at the crossings of the ranges (doc/runs/crossings.md)
+make datasheet          # doc/datasheet.md and its plots from the last make check
 ```
 
 An unknown or empty corner is refused with the corners that the limits define. `make check` runs
@@ -427,7 +429,7 @@ The plot below is that run's. The budget adds 256 CPU-s (4.3 CPU-minutes) to the
 tt, whose run took 22.0 CPU-minutes in all on two decks side by side; `make budget` takes
 4.7 CPU-minutes with its model run.
 
-![phase noise by source](doc/phase_noise.png)
+![phase noise by source, make budget](doc/runs/budget_phase_noise.png)
 
 ## Oscillator layout
 
