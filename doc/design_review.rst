@@ -7,8 +7,8 @@ plan (R14 to R18, with the cases S1 to S3 worked by hand), and once on the calib
 its model (R20 to R25), with a reviewer's findings on the plan as amended by them (R26 to
 R30). Each finding below gives its failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-result at the clean-clone ``.ci/run`` of commit 7138a9f, with the drawn oscillator cell in every
-bench, where the row says so (R1, R2, R10, R20 to R22, R24, R25 and R27 to R30). The other rows
+result at the clean-clone ``.ci/run`` of commit 77968e2, with the drawn oscillator cell in every
+bench and its extraction sorted so that every build simulates the same netlist, where the row says so (R1, R2, R10, R20 to R22, R24, R25 and R27 to R30). The other rows
 give their result at the clean-clone ``.ci/run`` of commit 0336309, with the schematic cell. Figures are schematic unless marked model. A finding
 still open stands in ``signoff/pending`` under the name given here.
 
@@ -32,8 +32,8 @@ still open stands in ``signoff/pending`` under the name given here.
        at every corner; pump bench (rows pump_unit_low and pump_unit_high, the current a unit of
        ip within 25 % of the design's 40 µA).
      - Met at every corner: with ip(N) at 4 to 28 from the cards fitted on the extracted cell the N = 8 and N = 15
-       bandwidths read 1.50 and 1.97 MHz at tt, 1.26 and 1.22 MHz at ss, 1.80 and 2.62 MHz at ff
-       (model bench, the run of 7138a9f), peaking at most 0.95 dB; g at all eight N is
+       bandwidths read 1.52 and 1.95 MHz at tt, 1.25 and 1.22 MHz at ss, 1.66 and 2.65 MHz at ff
+       (model bench, the run of 77968e2), peaking at most 1.27 dB; g at all eight N is
        printed. The current a unit of ip stays within 31.6 to 44.2 µA, UP and DN, over the loop's
        VDDI at every corner (pump bench, schematic).
    * - R2
@@ -44,7 +44,7 @@ still open stands in ``signoff/pending`` under the name given here.
        0.08 % of f in every band.
      - osc bench prints lsb_pct over every band and carry (row fine_lsb).
      - Met at every corner: the worst fine step is 0.022 / 0.029 / 0.019 % of f at tt / ss / ff
-       (osc bench, extracted, the run of 7138a9f). The step of 0.127 % (schematic) and 0.086 %
+       (osc bench, extracted, the run of 77968e2). The step of 0.127 % (schematic) and 0.086 %
        (extracted) at band 0's MSB carry at ss was the replica's copy switching at the carry; with
        the held copy of R21 the osc bench holds it across each carry, as the logic does.
    * - R3
@@ -260,9 +260,10 @@ still open stands in ``signoff/pending`` under the name given here.
      - Loop bench: settling runs from the transistors' first error and from ±(one output period + 1
        ns) at N = 8 and 15, every corner (rows lock_tt and lock); model bench: REF phase step of one
        output period + 1 ns in lock (row step_overshoot).
-     - With the drawn cell (run of 7138a9f) the lock row reads 30.6 / 77.0 / 54.4 ps at tt / ss /
+     - With the drawn cell (run of 77968e2) the lock row reads 31.5 / 83.0 / 84.3 ps at tt / ss /
        ff, the worst of six settling runs (model) behind ten transistor cycles that keep the count
-       and correct the right way. Row step_overshoot: 2 / 17 / 2 LSB, missed at ss and pending.
+       and correct the right way. Row step_overshoot: 2 / 9 / 2 LSB, missed at ss and pending (17 LSB at ss in the run of
+       7138a9f).
        With the schematic cell the lock row read 18.4 / 44.0 / 31.8 ps.
    * - R21
      - N = 15, tt card, ideal code 2047.6: the copied replica bits flip with the dither, the ACSC
@@ -274,10 +275,10 @@ still open stands in ``signoff/pending`` under the name given here.
      - Logic bench case limit_cycle_replica_boundary_n15 (a slow supply rise takes the locked code
        across 2048); model bench at ss, where N = 15 locks at 3326, one code below 13 × 256; the
        osc bench's fine step at every carry.
-     - Met (run of 7138a9f): the case passes with the code from 2041 to 2054 and no change of the
+     - Met (run of 77968e2): the case passes with the code from 2041 to 2054 and no change of the
        copy; on a copy of the logic with a live copy it fails (13 copy changes, phase error −144
        to 117 ps). At ss the loop at N = 15 locks, where it had hunted without LOCK (row lock
-       77.0 ps), and the fine step at ss is met (R2).
+       83.0 ps), and the fine step at ss is met (R2).
    * - R22
      - N = 15, tt card, a 20 mV ramp: at the band step 5 → 4 the band changes one REF edge before the
        accumulator, so one cycle runs 10 % slow and the phase jumps to 2.85 ns with LOCK high.
@@ -285,7 +286,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - Band and accumulator change on the same REF edge at tracking and rail steps.
      - Logic bench cases tracking_step_n8 and tracking_step_n15 (supply ramp through a band step,
        worst single-cycle frequency error, back inside 200 ps within 2 µs with LOCK held).
-     - Both cases pass on the card fitted on the extracted cell (run of 7138a9f). With the
+     - Both cases pass on the card fitted on the extracted cell (run of 77968e2). With the
        schematic cell tracking_step_n15 read one cycle −0.17 % of f at the band step (−10 % before),
        back inside 200 ps 0.29 µs after it, and tracking_step_n8 was a listed miss, hunting by up
        to 250 ps for 3.9 µs under the continuing ramp.
@@ -307,9 +308,9 @@ still open stands in ``signoff/pending`` under the name given here.
        moved from that LOCK.
      - Model bench rows lock_after_hop and relock_stale (0.5 % off); 2 and 3 % printed; logic bench
        case close_hops_supply_move.
-     - Run of 7138a9f: row lock_after_hop 1.81 / 1.81 / 1.06 µs, met, with the code held for up to
+     - Run of 77968e2: row lock_after_hop 1.81 / 1.81 / 1.81 µs, met, with the code held for up to
        12 cycles after a hop (without the hold ff read 1.06 or 2.44 µs from one fit of its card to
-       the next). Row relock_stale 2.25 / 2.96 / 2.02 µs, missed and pending; 2 and 3 % entries
+       the next). Row relock_stale 2.25 / 2.35 / 1.86 µs, missed at tt and ss and pending; 2 and 3 % entries
        read 3.0 to 3.3 µs. Case close_hops_supply_move is a listed miss.
    * - R25
      - The reference spur and the static phase error were read from the last five of ten settling
@@ -317,7 +318,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - Low
      - Read from a whole-IP transistor run already in lock at tt, 40 cycles.
      - Loop bench at tt (stretch rows ref_spur and static_phase).
-     - Spur −44.8 dBc and static phase error 110.9 ps at tt with the drawn cell (run of 7138a9f;
+     - Spur −45.07 dBc and static phase error 109.1 ps at tt with the drawn cell (run of 77968e2;
        −50.7 dBc and 5.6 ps with the schematic cell), from the 40-cycle whole-IP run in lock; ss
        and ff are not measured.
    * - R26
@@ -357,7 +358,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - Short LOCK windows after a hop; the active entry is written under the same condition that
        moves the others, and only a loop-written entry moves them.
      - Model bench row lock_after_hop; logic bench case close_hops_supply_move.
-     - As R24: LOCK 1.81 / 1.81 / 1.06 µs after a hop's release at tt / ss / ff; close hops across
+     - As R24: LOCK 1.81 / 1.81 / 1.81 µs after a hop's release at tt / ss / ff; close hops across
        a 20 mV rise are a listed miss, because the rise comes before LOCK in its stay.
    * - R30
      - tt, after a 20 mV rise, the relock in band 5 walks 743 codes to the rail and steps the band
@@ -366,8 +367,8 @@ still open stands in ``signoff/pending`` under the name given here.
      - During a relock the band steps at a tracking threshold crossing.
      - Model bench row relock_stale (entries near either band end).
      - The relock runs from entries near either band end, half of them with the true code past
-       the tracking threshold, count in row relock_stale: at most 2.25 / 2.96 / 2.02 µs at tt / ss
-       / ff (run of 7138a9f), pending with R24.
+       the tracking threshold, count in row relock_stale: at most 2.25 / 2.35 / 1.86 µs at tt / ss
+       / ff (run of 77968e2), pending with R24.
    * - R31
      - A second hop request one REF cycle after the first loads its entry before the drift mover
        has passed it: the phase is inside 200 ps 0.59 µs after the request, but LOCK rises 3.3 µs
@@ -412,5 +413,6 @@ still open stands in ``signoff/pending`` under the name given here.
      - Loop bench prints the distance of its start from the fit's settled code.
      - Open: the extracted netlist is now the same on every build (capacitors sorted and rounded,
        ``layout/sorted_capacitors.py``), so a card fitted on it matches the build it runs on; the
-       committed tt card has not been refitted and the loop bench does not yet check its start
-       (review_r31_r36).
+       committed tt card has not been refitted and the loop bench does not yet check its start. In
+       the run of 77968e2 the run in lock started from fine 2842 against 2922.4 from the same run's
+       fit, and read 109.1 ps (review_r31_r36).

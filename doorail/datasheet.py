@@ -366,6 +366,27 @@ def corner_cells(row, values):
     return cells
 
 
+def printed_figures(spec, figure):
+    """Return (corner, value, "printed") for each corner whose bench log under SPEC printed FIGURE
+    (BENCH.NAME) as a line 'NAME = number'. A stretch row that signoff reads as not measured,
+    because its bench prints it at fewer corners than the row holds, still shows those figures."""
+    bench, _, name = figure.rpartition(".")
+    found = []
+    for corner in CORNERS:
+        log = pathlib.Path(spec) / bench / corner / "command.log"
+        if not log.is_file():
+            continue
+        lines = [line for line in log.read_text(errors="replace").splitlines()
+                 if re.match(rf"{re.escape(name)}\s*=", line)]
+        if lines:
+            text = lines[-1].split("=", 1)[1].strip()
+            try:
+                found.append((corner, float(text), "printed"))
+            except ValueError:
+                raise DatasheetError(f"{log}: unreadable figure line: {lines[-1]}") from None
+    return found
+
+
 def performance_rows(runs):
     """Return the datasheet's performance rows by section from RUNS, a list of (config, table,
     values, record, path); each row is a dict of the cells it shows."""
@@ -379,6 +400,9 @@ def performance_rows(runs):
             raise DatasheetError(f"{path}: values of rows the configuration does not hold: {', '.join(strangers)}")
         for row, line in match_rows(table, config, path):
             measured = values.get(row["name"], [])
+            partial = not measured and row.get("stretch") and printed_figures(path, row["figure"])
+            if partial:
+                measured = partial
             if line["worst"] and not measured:
                 raise DatasheetError(f"{path}: the table shows {row['name']} measured, the values file holds none")
             source = source_of(row, config)
@@ -386,7 +410,8 @@ def performance_rows(runs):
                 raise DatasheetError(f"row {row['name']}: a figure with no bench to say where it comes from")
             status = line["status"]
             label = f"{source}, {row['figure'].split('.')[0]} bench" if source else "no bench yet"
-            if source and row["figure"].split(".")[1].endswith("_um2"):
+            benches = {bench["name"] for bench in config.get("bench", [])}
+            if source and row["figure"].split(".")[1].endswith("_um2") and row["figure"].split(".")[0] not in benches:
                 label = f"{source}, drawn layout"
             shown = {
                 "name": row["name"],
@@ -394,7 +419,8 @@ def performance_rows(runs):
                 "unit": unit_of(row.get("unit", "")),
                 "limit": " ".join(filter(None, [limit_text(line["limit"], "") or "reported",
                                                 "(stretch)" if row.get("stretch") else ""])),
-                "status": status.replace(" (stretch)", ""),
+                "status": (f"printed at {', '.join(corner for corner, _, _ in measured)} only"
+                           if partial else status.replace(" (stretch)", "")),
                 "source": f"{label}, run {record['commit'][:7]}" if measured else label,
                 **corner_cells(row, measured),
             }

@@ -293,6 +293,18 @@ def test_a_note_named_inside_a_reason_is_left_out(tmp_path):
     assert datasheet.open_items(pending, {}) == [("crossings case", "The bench reads 10 dB (make crossings on abc1234).")]
 
 
+def test_a_stretch_figure_printed_at_some_corners_is_read_from_the_bench_logs(tmp_path):
+    for corner, text in (("tt", "spur_dbc = -45.07\nstatic_phase_ps = 109.1\n"), ("ss", "n8_band = 2\n")):
+        (tmp_path / "loop" / corner).mkdir(parents=True)
+        (tmp_path / "loop" / corner / "command.log").write_text(text)
+    assert datasheet.printed_figures(tmp_path, "loop.static_phase_ps") == [("tt", 109.1, "printed")]
+    assert datasheet.printed_figures(tmp_path, "loop.spur_dbc") == [("tt", -45.07, "printed")]
+    assert datasheet.printed_figures(tmp_path, "loop.lock_error_ps") == []
+    (tmp_path / "loop" / "ss" / "command.log").write_text("static_phase_ps = 1O9.1\n")
+    with pytest.raises(datasheet.DatasheetError, match="unreadable"):
+        datasheet.printed_figures(tmp_path, "loop.static_phase_ps")
+
+
 # the oscillator bench's tuning file
 
 def test_tuning_file_of_the_oscillator_bench_reads_back(tmp_path):

@@ -29,60 +29,63 @@ fitted at the corner to the transistor blocks (the extracted oscillator among th
 same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
-All figures but the random jitter come from the `signoff run` of one `.ci/run` on a clean clone
-of commit 7138a9f, on 8 cores (2972 s for the whole `.ci/run`, verdict SIGNOFF OPEN; the drawn
-cell's own configuration, `signoff/dco.toml`, reads SIGNOFF PASS). Every item that failed stands
-in `signoff/pending`: the three flow rows (the logic has not been through the stock flow), the
-stale-entry relock at every corner and the phase-step overshoot at ss. The random jitter comes
-from the model bench alone at tt (`signoff sim`) on commit 6afff19, which has not yet been
-through a clean-clone `.ci/run`.
+All figures below come from the `signoff run` of one `.ci/run` on a clean clone of commit
+77968e2, on 8 cores (3911 s for the whole `.ci/run`, verdict SIGNOFF OPEN, 43 of 45 rows met;
+the drawn cell's own configuration, `signoff/dco.toml`, reads SIGNOFF PASS). The same run made
+the datasheet, `doc/datasheet.md`, with its plots. The two rows that failed, the stale-entry
+relock at tt and ss and the phase-step overshoot at ss, stand in `signoff/pending`. The
+extraction of the drawn cell is written with its capacitors sorted and rounded, so every build
+of one commit simulates the same netlist and two runs of the commit print the same figures.
 
 | figure | tt / ss / ff | row limit | source |
 |---|---|---|---|
 | transistors of the oscillator cell | 110 | at most 207 (project) | osc bench |
 | drawn oscillator cell, bounding box | 64,809 µm² | (stretch) | signoff, layout |
-| highest band, fastest code, the cell alone | 799.3 / 560.4 / 1095.7 MHz | at least 480 MHz | ring bench, extracted |
+| highest band, fastest code, the cell alone | 799.3 / 560.4 / 1096 MHz | at least 480 MHz | ring bench, extracted |
 | lowest band, slowest code | 139.7 / 80.7 / 216.0 MHz | at most 256 MHz (project: 243.2) | osc bench, extracted |
-| highest band, fastest code | 799.3 / 560.3 / 1095.4 MHz | at least 480 MHz (project: 528) | osc bench, extracted |
-| least band overlap | 22.4 / 22.1 / 22.2 % | at least 15 % | osc bench, extracted |
+| highest band, fastest code | 799.3 / 560.3 / 1095 MHz | at least 480 MHz (project: 528) | osc bench, extracted |
+| least band overlap | 22.4 / 22.1 / 22.5 % | at least 15 % | osc bench, extracted |
 | worst fine step, every band and carry | 0.022 / 0.029 / 0.019 % of f | at most 0.08 % (project) | osc bench, extracted, the replica's copy held across each carry |
-| tracking landing margin beyond 2a + 0.1 | 0.053 / 0.050 / 0.049 of the span | at least 0 (project) | osc bench, extracted |
-| VDD less the highest VDDI | 0.305 / 0.297 / 0.333 V | at least 0.25 V (project) | osc bench, extracted |
+| tracking landing margin beyond 2a + 0.1 | 0.053 / 0.050 / 0.054 of the span | at least 0 (project) | osc bench, extracted |
+| VDD less the highest VDDI | 0.305 / 0.297 / 0.334 V | at least 0.25 V (project) | osc bench, extracted |
 | P-path current a unit of ip, UP and DN, VDDI 0.45 V to VDD − 0.25 V | 33.7–41.8 / 31.6–44.2 / 35.6–41.0 µA | 30 to 50 µA (project) | pump bench, extracted |
 | P-path UP against DN, same VDDI, largest | 21.6 / 33.3 / 14.1 % | | pump bench, extracted, at the top of the VDDI range, where UP runs out of headroom |
-| supply rejection at 1 MHz | 23.08 / 13.29 / 28.51 dB | at least 12 dB | psr bench, extracted |
-| supply rejection, tt mismatch samples | 17.11 to 30.00 dB in ten samples | at least 12 dB | psr bench, extracted |
+| supply rejection at 1 MHz | 23.20 / 13.30 / 28.42 dB | at least 12 dB | psr bench, extracted |
+| supply rejection, tt mismatch samples | 17.11 to 29.82 dB in ten samples | at least 12 dB | psr bench, extracted |
 | duty, 256 and 480 MHz at 42 and 58 % input | 50.50 / 51.66 / 49.57 % | 47 to 53 % | duty bench, schematic |
 | duty, tt mismatch samples | 49.37 to 50.73 % in ten samples | 47 to 53 % | duty bench, schematic |
 | corrector settling from park / low rail / high rail | 0.10 / 0.20 / 0.23, 0.22 / 0.32 / 0.26, 0.12 / 0.21 / 0.22 µs | at most 2 µs (project) | duty bench, schematic |
-| N = 8 bandwidth and peaking | 1.50 / 1.26 / 1.80 MHz, at most 0.95 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted on the extracted cell at the corner |
-| N = 15 bandwidth and peaking | 1.97 / 1.22 / 2.62 MHz, at most 0.02 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
+| N = 8 bandwidth and peaking | 1.52 / 1.25 / 1.66 MHz, at most 1.27 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted on the extracted cell at the corner |
+| N = 15 bandwidth and peaking | 1.95 / 1.22 / 2.65 MHz, at most 0.03 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
 | loop gain g, N = 8 / N = 15 | 0.31 / 0.37, 0.27 / 0.25, 0.37 / 0.48 | | model bench, model |
 | relock 8 to 15 / 15 to 8 | 0.78 / 0.97, 0.84 / 1.00, 0.63 / 0.91 µs | at most 2 µs | model bench, model |
-| LOCK after a hop's release, worse hop | 1.81 / 1.81 / 1.06 µs | at most 2 µs (project) | model bench, model |
-| fine code past its value after a REF step of an output period + 1 ns in lock | 2 / 17 / 2 LSB | at most 2 LSB (project; missed at ss) | model bench, model |
-| relock from an entry 0.5 % off, either band end, either way | 2.25 / 2.96 / 2.02 µs | at most 2 µs (project; missed) | model bench, model |
+| LOCK after a hop's release, worse hop | 1.81 / 1.81 / 1.81 µs | at most 2 µs (project) | model bench, model |
+| fine code past its value after a REF step of an output period + 1 ns in lock | 2 / 9 / 2 LSB | at most 2 LSB (project; missed at ss) | model bench, model |
+| relock from an entry 0.5 % off, either band end, either way | 2.25 / 2.35 / 1.86 µs | at most 2 µs (project; missed at tt and ss) | model bench, model |
 | relock from entries 2 and 3 % off (no row) | 3.06, 3.09 / 3.04, 3.07 / 3.11, 3.28 µs | | model bench, model |
-| cold start, worse of N = 8 and 15 | 18.4 / 16.2 / 24.9 µs | at most 30 µs | model bench, model |
-| lock error, last 20 of 40 cycles, worst of six starts | 30.6 / 77.0 / 54.4 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (extracted oscillator), then the fitted model from their first error and from ±(one output period + 1 ns) |
-| model against transistors, N = 15 step response | 6.5 / 16.4 / 2.4 % | at most 20 % | loop bench, extracted and model |
-| whole-IP power at 480 MHz into 300 fF | 6.13 mW at tt | at most 22 mW (tt) | loop bench, extracted |
-| CLK_OUT duty, last cycles of the whole-IP runs | 50.19 / 50.39 / 49.90 % | 47 to 53 % (project) | loop bench, extracted |
-| CLK_OUT shortest high / low pulse | 881 / 629, 933 / 764, 859 / 583 ps | at least 520 ps (project) | loop bench, extracted |
+| cold start, worse of N = 8 and 15 | 18.4 / 16.2 / 23.9 µs | at most 30 µs | model bench, model |
+| lock error, last 20 of 40 cycles, worst of six starts | 31.5 / 83.0 / 84.3 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (extracted oscillator), then the fitted model from their first error and from ±(one output period + 1 ns) |
+| model against transistors, N = 15 step response | 6.7 / 16.8 / 2.8 % | at most 20 % | loop bench, extracted and model |
+| whole-IP power at 480 MHz into 300 fF | 6.13 mW at tt | at most 22 mW (tt) | loop bench, extracted; the logic is not in it |
+| CLK_OUT duty, last cycles of the whole-IP runs | 50.17 / 50.38 / 49.90 % | 47 to 53 % (project) | loop bench, extracted |
+| CLK_OUT shortest high / low pulse | 882 / 629, 933 / 764, 858 / 583 ps | at least 520 ps (project) | loop bench, extracted |
 | fine code movement in the ten cycles, N = 8 / 15 | 2 / 2, 2 / 2, 2 / 2 codes, the right way | right way (project) | loop bench, extracted, hop gear of 1/4 LSB written by the bench |
-| reference spur and static phase (stretch) | −44.8 dBc, 110.9 ps at tt | −35 dBc, 40 ps | loop bench, extracted: 40 cycles of the whole IP in lock at N = 15, from the committed tt card's settled code; not measured at ss and ff |
+| reference spur and static phase (stretch) | −45.07 dBc, 109.1 ps at tt | −35 dBc, 40 ps | loop bench, extracted: 40 cycles of the whole IP in lock at N = 15, from the committed tt card's settled code (fine 2842, against 2922.4 from this build's fit); not measured at ss and ff |
+| random jitter, 10 kHz to 16 MHz at 480 MHz | 6.38 ps at tt, an estimate | at most 15 ps (tt) | model bench: .noise and the ring's ISF on the extracted cell, through the loop at the bench's own g and dither |
 | logic bench | 29 cases, 2 listed misses, no other failure | no failure | logic bench, model on the tt card fitted on the extracted cell |
 | table hops, worst error 2 µs after each hop | 24.2 ps | at most 200 ps (project) | table bench, model |
-| random jitter, 10 kHz to 16 MHz at 480 MHz | 6.45 ps at tt, an estimate | at most 15 ps (tt) | model bench: .noise and the ring's ISF on the extracted cell, through the loop at the bench's own g and dither |
+| logic setup / hold slack, slow and fast Liberty corners | 5.71 / 0.095 ns | at least 0 | flow bench, routed with OpenRCX parasitics |
+| logic routing violations (DRC, antenna, unrouted) | 0 | none | flow bench |
+| logic area, placed and routed core | 261,988 µm² | (stretch) | flow bench |
+| logic power, typical Liberty corner | 5.23 mW | | flow bench, vectorless (REF, DIV at 32 MHz, one toggle in ten); not inside the whole-IP power |
 
 The logic bench's two listed misses, each in `signoff/pending`, are the close hops across a
 20 mV rise (the rise comes before LOCK in its stay, so no entry follows it) and the relock after a
 supply and temperature move (1510 ps 2 µs after the hop on the card fitted on the extracted cell,
 where the mover's scaled entry leaves N = 15 far from its code). At ss the phase step in lock
-overshoots by up to 17 codes in band 10, where one fine code is 0.0013 % of f. The static phase
-error of about 110 ps at tt has no measured cause yet. A likely one is the difference between the
-P-path's UP and DN switch-on boosts at ip(15) = 28, which the model's held codes follow (they lie
-1 to 60 codes from the static codes, as the boosts predict).
+overshoots by 9 codes (12 to 17 on earlier fits), where one fine code is 0.0013 % of f. The
+static phase error of about 110 ps at tt is measured from a start 80 codes below the code that
+this build's fit settles to, so part of it is the P-path holding that frequency error (R36).
 
 ## Use
 
@@ -405,21 +408,21 @@ plot below. The model bench runs the same budget at tt on its own characterisati
 steps, prints `rj_ps` and writes `phase_noise.csv` (offset, one column of dBc/Hz a source, total)
 into its run folder. At ss and ff it prints no `rj_ps`, as the row holds tt alone.
 
-The model bench at tt on commit 6afff19 (extracted oscillator cell, `signoff sim`, g = 0.336 and
-a 13 ps peak-to-peak dither from its own phase steps at N = 15) reads 6.45 ps:
+The model bench at tt in the clean-clone run of 77968e2 (extracted oscillator cell, g = 0.332
+and an 11.6 ps peak-to-peak dither from its own phase steps at N = 15) reads 6.38 ps:
 
 | source | rms jitter, 10 kHz to 16 MHz | share of the power |
 |---|---|---|
-| ring | 1.00 ps | 2.4 % |
-| ACSC | 6.25 ps | 93.7 % |
-| DCR and P-path | 0.66 ps | 1.0 % |
-| bias | 0.87 ps | 1.8 % |
-| level shifter | 0.25 ps | 0.1 % |
+| ring | 1.01 ps | 2.5 % |
+| ACSC | 6.17 ps | 93.7 % |
+| DCR and P-path | 0.66 ps | 1.1 % |
+| bias | 0.84 ps | 1.7 % |
+| level shifter | 0.25 ps | 0.2 % |
 | divider, PFD and reference buffer | 0.13 ps | 0.0 % |
 | corrector and driver | 0.58 ps | 0.8 % |
-| total, root sum of squares | 6.45 ps | |
+| total, root sum of squares | 6.38 ps | |
 
-Beside it stands the deterministic jitter of the BB limit cycle, 13 ps peak to peak. The ACSC
+Beside it stands the deterministic jitter of the BB limit cycle, 11.6 ps peak to peak. The ACSC
 sets the estimate near 30 kHz, where the loop holds least, mostly through the 1/f noise of its
 LPF1 resistor and its error amplifier's input pair (`notes/budget-acsc-low-offsets.md`).
 `make budget` on the same commit reads 7.98 ps (ACSC 7.73 ps), with g = 0.326 and a 57 ps
