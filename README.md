@@ -35,7 +35,7 @@ the drawn cell's own configuration, `signoff/dco.toml`, reads SIGNOFF PASS). The
 the datasheet, `doc/datasheet.md`, with its plots. The two rows that failed, the stale-entry
 relock at tt and ss and the phase-step overshoot at ss, stand in `signoff/pending`. The
 extraction of the drawn cell is written with its capacitors sorted and rounded, so every build
-of one commit simulates the same netlist and two runs of the commit print the same figures.
+of one commit simulates the same netlist.
 
 | figure | tt / ss / ff | row limit | source |
 |---|---|---|---|
@@ -425,12 +425,13 @@ and an 11.6 ps peak-to-peak dither from its own phase steps at N = 15) reads 6.3
 Beside it stands the deterministic jitter of the BB limit cycle, 11.6 ps peak to peak. The ACSC
 sets the estimate near 30 kHz, where the loop holds least, mostly through the 1/f noise of its
 LPF1 resistor and its error amplifier's input pair (`notes/budget-acsc-low-offsets.md`).
-`make budget` on the same commit reads 7.98 ps (ACSC 7.73 ps), with g = 0.326 and a 57 ps
-dither from the model's phase steps on the committed tt card, started from the card's static
-code; the larger dither lowers the BB gain, so the integral path holds less at low offsets.
-The plot below is that run's. The budget adds 256 CPU-s (4.3 CPU-minutes) to the model bench at
-tt, whose run took 22.0 CPU-minutes in all on two decks side by side; `make budget` takes
-4.7 CPU-minutes with its model run.
+`make budget` on a clean checkout of 63cf97a, which differs from 77968e2 in the docs, the datasheet
+script and the
+budget's record alone, reads 7.99 ps (ACSC 7.73 ps), with g = 0.326 and a 57 ps dither from the
+model's phase steps on the committed tt card, started from the card's static code. The larger
+dither lowers the BB gain, so the integral path holds less at low offsets. The plot below is
+that run's. The budget adds 219 CPU-s (3.7 CPU-minutes) to the model bench at tt, whose run
+took 20.3 CPU-minutes in all, and `make budget` takes 4.9 CPU-minutes with its model run.
 
 ![phase noise by source, make budget](doc/runs/budget_phase_noise.png)
 
