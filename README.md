@@ -425,9 +425,8 @@ and an 11.6 ps peak-to-peak dither from its own phase steps at N = 15) reads 6.3
 Beside it stands the deterministic jitter of the BB limit cycle, 11.6 ps peak to peak. The ACSC
 sets the estimate near 30 kHz, where the loop holds least, mostly through the 1/f noise of its
 LPF1 resistor and its error amplifier's input pair (`notes/budget-acsc-low-offsets.md`).
-`make budget` on a clean checkout of 63cf97a, which differs from 77968e2 in the docs, the datasheet
-script and the
-budget's record alone, reads 7.99 ps (ACSC 7.73 ps), with g = 0.326 and a 57 ps dither from the
+`make budget` on a clean checkout of 63cf97a, which differs from 77968e2 in the docs, the
+datasheet script and the budget's record alone, reads 7.99 ps (ACSC 7.73 ps), with g = 0.326 and a 57 ps dither from the
 model's phase steps on the committed tt card, started from the card's static code. The larger
 dither lowers the BB gain, so the integral path holds less at low offsets. The plot below is
 that run's. The budget adds 219 CPU-s (3.7 CPU-minutes) to the model bench at tt, whose run
