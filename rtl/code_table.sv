@@ -19,6 +19,7 @@ module code_table #(
   output logic [FINE_BITS+FRACTION_BITS-1:0]      read_accumulator,
   output logic [5:0]                              read_ip,
   output logic [5:0]                              read_climb,
+  output logic                                    read_pending,
 
   input  logic [2:0]                              peek_index,
   output logic                                    peek_valid,
@@ -50,9 +51,7 @@ module code_table #(
   input  logic [3:0]                              drift_band,
   input  logic [2:0]                              drift_skip,
   input  logic [2:0]                              drift_first,
-  input  logic [FINE_BITS+FRACTION_BITS-1:0]      band_step,
-  output logic                                    drift_busy,
-  output logic                                    drift_first_done
+  input  logic [FINE_BITS+FRACTION_BITS-1:0]      band_step
 );
 
   localparam int WIDTH = FINE_BITS + FRACTION_BITS;
@@ -94,11 +93,9 @@ module code_table #(
   logic               ratio_valid;
   logic [2:0]         ratio_index;
   logic [16:0]        ratio;
-  logic               ratio_first;
   logic               move_valid;
   logic [2:0]         move_index;
   logic signed [23:0] move;
-  logic               move_first;
   logic [2:0]         visit_index;
   logic [16:0]        ratio_next;
   logic signed [41:0] move_wide;
@@ -108,6 +105,7 @@ module code_table #(
   logic [3:0]         moved_band;
   logic [WIDTH-1:0]   moved_accumulator;
   logic               written_by_port;
+  logic [7:0]         pending;
 
   assign read_valid       = valid[read_index];
   assign read_written     = written[read_index];
@@ -115,6 +113,7 @@ module code_table #(
   assign read_accumulator = accumulator[read_index];
   assign read_ip          = ip[read_index];
   assign read_climb       = climb[read_index];
+  assign read_pending     = pending[read_index];
 
   assign peek_valid       = valid[peek_index];
   assign peek_written     = written[peek_index];
@@ -122,8 +121,6 @@ module code_table #(
   assign peek_accumulator = accumulator[peek_index];
   assign peek_ip          = ip[peek_index];
   assign peek_climb       = climb[peek_index];
-
-  assign drift_busy = moving | ratio_valid | move_valid;
 
   // Scale the locked N's drift to each entry's band: a code is a fraction of the band's
   // conductance, so an entry moves by delta * G(entry band) / G(locked band)
@@ -169,12 +166,10 @@ module code_table #(
       ratio_valid      <= 1'b0;
       ratio_index      <= 3'd0;
       ratio            <= '0;
-      ratio_first      <= 1'b0;
       move_valid       <= 1'b0;
       move_index       <= 3'd0;
       move             <= '0;
-      move_first       <= 1'b0;
-      drift_first_done <= 1'b0;
+      pending          <= 8'd0;
     end else begin
       if (drift_start) begin
         moving           <= 1'b1;
@@ -183,7 +178,6 @@ module code_table #(
         reciprocal       <= RECIPROCAL[16*drift_band +: 16];
         skip             <= drift_skip;
         first            <= drift_first;
-        drift_first_done <= 1'b0;
       end else if (moving) begin
         visit  <= visit + 4'd1;
         moving <= visit != 4'd7;
@@ -192,16 +186,21 @@ module code_table #(
       ratio_valid <= moving && !drift_start && visit_index != skip && valid[visit_index];
       ratio_index <= visit_index;
       ratio       <= ratio_next;
-      ratio_first <= moving && !drift_start && visit == 4'd0;
 
       move_valid <= ratio_valid;
       move_index <= ratio_index;
-      move_first <= ratio_first;
       if (move_shifted > 42'sd4194303)       move <= 24'sd4194303;
       else if (move_shifted < -42'sd4194303) move <= -24'sd4194303;
       else                                   move <= move_shifted[23:0];
 
-      if (move_first) drift_first_done <= 1'b1;
+      // Mark every entry pending from the start of a drift until the mover has passed it: one
+      // it skips is passed at its visit, one it moves once the move is written back
+      if (drift_start)
+        pending <= 8'hFF;
+      else begin
+        if (moving && !(visit_index != skip && valid[visit_index])) pending[visit_index] <= 1'b0;
+        if (move_valid) pending[move_index] <= 1'b0;
+      end
     end
   end
 

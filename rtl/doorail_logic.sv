@@ -100,8 +100,7 @@ module doorail_logic #(
   logic                    drift_start;
   logic signed [23:0]      drift_delta;
   logic [2:0]              drift_skip;
-  logic                    drift_busy;
-  logic                    drift_first_done;
+  logic                    entry_pending;
   logic [WIDTH-1:0]        band_step_size;
 
   // Search, integral path and lock detector
@@ -236,6 +235,7 @@ module doorail_logic #(
     .read_accumulator    (entry_accumulator),
     .read_ip             (entry_ip),
     .read_climb          (entry_climb),
+    .read_pending        (entry_pending),
     .peek_index          (read_index),
     .peek_valid          (peek_valid),
     .peek_written        (peek_written),
@@ -264,9 +264,7 @@ module doorail_logic #(
     .drift_band          (band),
     .drift_skip          (drift_skip),
     .drift_first         (requested),
-    .band_step           (band_step_size),
-    .drift_busy          (drift_busy),
-    .drift_first_done    (drift_first_done)
+    .band_step           (band_step_size)
   );
 
   // Search the band at mid code and estimate the code
@@ -381,8 +379,7 @@ module doorail_logic #(
     .restart           (restart),
     .short_windows     (short_windows),
     .band_step         (band_step),
-    .drift_busy        (drift_busy),
-    .drift_first_done  (drift_first_done),
+    .entry_pending     (entry_pending),
     .write             (table_write),
     .write_index       (write_index),
     .write_band        (write_band),

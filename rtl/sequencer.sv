@@ -59,8 +59,7 @@ module sequencer #(
   output logic                                    short_windows,
   output logic                                    band_step,
 
-  input  logic                                    drift_busy,
-  input  logic                                    drift_first_done,
+  input  logic                                    entry_pending,
   output logic                                    write,
   output logic [2:0]                              write_index,
   output logic [3:0]                              write_band,
@@ -96,7 +95,7 @@ module sequencer #(
 
   state_t                  state;
   logic [7:0]              wait_count;
-  logic [7:0]              settle_count;
+  logic [8:0]              settle_count;
   logic                    settling;
   logic [7:0]              acsc_count;
   logic                    acsc_hold;
@@ -107,10 +106,12 @@ module sequencer #(
   logic                    cross_low;
   logic                    cross_high;
   logic [7:0]              refresh_count;
-  logic signed [25:0]      total;
-  logic signed [25:0]      snapshot;
-  logic signed [25:0]      entry_total;
+  logic [3:0]              snapshot_band;
+  logic [WIDTH-1:0]        snapshot_accumulator;
   logic                    snapshot_valid;
+  logic signed [4:0]       bands_moved;
+  logic signed [25:0]      band_drift;
+  logic signed [25:0]      code_drift;
   logic signed [25:0]      drift;
   logic                    learning;
   logic                    learn_up;
@@ -132,6 +133,8 @@ module sequencer #(
   logic [FINE_BITS:0]      copy_low;
   logic [FINE_BITS:0]      copy_high;
   logic                    copy_stale;
+  logic                    copy_refresh;
+  logic                    entry_load;
 
   assign state_code = 4'(state);
   assign fine       = accumulator[WIDTH-1:FRACTION_BITS];
@@ -143,11 +146,13 @@ module sequencer #(
   assign cross_low  = fine_before >= LOW_THRESHOLD && fine < LOW_THRESHOLD;
   assign cross_high = fine_before <= HIGH_THRESHOLD && fine > HIGH_THRESHOLD;
 
-  // Frequency as DCR conductance in 1/2^FRACTION_BITS fine codes, for the drift of the entries
-  assign total = $signed({2'b00, 24'(band) * 24'(band_step_size)}) + $signed({6'd0, accumulator});
-  assign drift = total - snapshot;
-  assign entry_total = $signed({2'b00, 24'(entry_band) * 24'(band_step_size)})
-                     + $signed({6'd0, entry_accumulator});
+  // Drift of the entries as DCR conductance in 1/2^FRACTION_BITS fine codes. The snapshot keeps
+  // band and code apart and its bands are counted at the present band step, so a BAND_STEP
+  // write never reads as drift.
+  assign bands_moved = $signed({1'b0, band}) - $signed({1'b0, snapshot_band});
+  assign band_drift  = bands_moved * $signed({1'b0, band_step_size});
+  assign code_drift  = $signed({6'd0, accumulator}) - $signed({6'd0, snapshot_accumulator});
+  assign drift       = band_drift + code_drift;
 
   // Judge rails and crossings only on a code the integral path has stepped to itself
   assign quiet = steady && !load && !move && !gear_set;
@@ -164,8 +169,10 @@ module sequencer #(
   // and temperature ramp, which asks up to 6 fine codes a cycle in band 1 and 25 in band 9
   assign locked_top = top_gear(band) + 4'd1;
 
-  // A hop may load its entry once the mover has passed it
-  assign entry_ready = !drift_start && (!drift_busy || drift_first_done);
+  // A hop loads its entry only once the mover has passed it, so a second request that comes
+  // while the mover runs never loads a code that the drift has not moved yet
+  assign entry_ready = !drift_start && !entry_pending;
+  assign entry_load  = enable && state == SWITCH && !hop && entry_ready && entry_valid;
 
   // The ACSC replica copies the rows and a held copy of the upper fine bits, so a hop that
   // changes either leaves a residual on the ACSC and needs its reset, even within one band
@@ -181,10 +188,17 @@ module sequencer #(
                    || (FINE_BITS+1)'(fine) >= copy_high + (FINE_BITS+1)'(COPY_SLACK);
 
   // Refresh the copy from the live code while the ACSC is in reset, which clears the residual
-  // of the step, and without a reset once the code has left the copy's span by COPY_SLACK
+  // of the step, and without a reset once the code has left the copy's span by COPY_SLACK. The
+  // REPB outputs are registered once more, so the copy is taken only while more than one reset
+  // cycle remains: its last change then leaves the logic on the edge on which the reset falls,
+  // never after it. The copy skips the edge that applies a load or a band step, which still sees
+  // the old code, and a hop takes it from the entry it loads, so a short reset still covers it.
+  assign copy_refresh = (acsc_hold || acsc_count > 8'd1) && !load && !move;
+
   always_ff @(posedge clock or negedge reset_n) begin
-    if (!reset_n)                      replica_copy <= MID_SCALE[WIDTH-1 -: REPLICA_BITS];
-    else if (acsc_reset || copy_stale) replica_copy <= fine[FINE_BITS-1 -: REPLICA_BITS];
+    if (!reset_n)                        replica_copy <= MID_SCALE[WIDTH-1 -: REPLICA_BITS];
+    else if (entry_load)                 replica_copy <= entry_accumulator[WIDTH-1 -: REPLICA_BITS];
+    else if (copy_refresh || copy_stale) replica_copy <= fine[FINE_BITS-1 -: REPLICA_BITS];
   end
 
   // Move the learned band step halfway toward what the integral path did after the last step,
@@ -203,17 +217,18 @@ module sequencer #(
   end
 
   // Raise the clock enable once the corrector has settled after its first enable; the count
-  // starts a cycle before DCC_EN reaches its pin, so it runs one cycle past the settle time
+  // starts a cycle before DCC_EN reaches its pin, so it runs one cycle past the settle time. It
+  // is a bit wider than the field, so a settle time of 255 still ends.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      settle_count <= 8'd0;
+      settle_count <= 9'd0;
       clock_enable <= 1'b0;
     end else if (state == OFF) begin
-      settle_count <= 8'd0;
+      settle_count <= 9'd0;
       clock_enable <= 1'b0;
     end else if (settling && !clock_enable) begin
-      if (settle_count > settle_cycles) clock_enable <= 1'b1;
-      else                               settle_count <= settle_count + 8'd1;
+      if (settle_count > {1'b0, settle_cycles}) clock_enable <= 1'b1;
+      else                                       settle_count <= settle_count + 9'd1;
     end
   end
 
@@ -228,7 +243,8 @@ module sequencer #(
       steady            <= 1'b0;
       fine_before       <= '0;
       refresh_count     <= 8'd0;
-      snapshot          <= '0;
+      snapshot_band     <= 4'd0;
+      snapshot_accumulator <= '0;
       snapshot_valid    <= 1'b0;
       learning          <= 1'b0;
       learn_up          <= 1'b0;
@@ -354,12 +370,14 @@ module sequencer #(
                 gear_value <= hop_gear;
                 top_value  <= top_gear(entry_band);
                 known_code <= 1'b1;
+                rail_steps <= 2'd0;
 
                 // Measure the drift of this N from where the loop last stored its entry. A
                 // preloaded entry's error is its own, not drift, so its first lock moves no
                 // other entry.
-                snapshot       <= entry_total;
-                snapshot_valid <= entry_written;
+                snapshot_band        <= entry_band;
+                snapshot_accumulator <= entry_accumulator;
+                snapshot_valid       <= entry_written;
                 if (copy_changes || acsc_reset) begin
                   acsc_hold  <= 1'b0;
                   acsc_count <= acsc_cycles;
@@ -535,8 +553,9 @@ module sequencer #(
               write_index       <= active;
               write_band        <= band;
               write_accumulator <= accumulator;
-              snapshot          <= total;
-              snapshot_valid    <= 1'b1;
+              snapshot_band        <= band;
+              snapshot_accumulator <= accumulator;
+              snapshot_valid       <= 1'b1;
               if (snapshot_valid) begin
                 drift_start <= 1'b1;
                 drift_skip  <= active;
@@ -548,9 +567,9 @@ module sequencer #(
               // than a sixteenth of a step is drift, not step error, and is not learned
               learning <= 1'b0;
               if (plausible) begin
-                band_step_size <= learned[WIDTH-1:0];
-                snapshot       <= $signed({2'b00, 24'(band) * 24'(learned[WIDTH-1:0])})
-                                + $signed({6'd0, accumulator});
+                band_step_size       <= learned[WIDTH-1:0];
+                snapshot_band        <= band;
+                snapshot_accumulator <= accumulator;
               end
             end
           end
@@ -562,6 +581,7 @@ module sequencer #(
               failed      <= 1'b0;
               divider_run <= 1'b0;
               active      <= requested;
+              rail_steps  <= 2'd0;
             end
           end
 
