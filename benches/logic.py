@@ -65,6 +65,34 @@ REPLICA_SPAN = 256
 BOUNDARY_APPROACH = 6
 BOUNDARY_RAMP = 8e-6
 
+# a hop inside a hop: N = 9 locks, then N = 8 locks, VDD and the temperature rise by HOP_DRIFT over
+# DRIFT_TIME, and N = 10 and N = 9 are asked for one or two REF cycles apart. The rise moves the
+# codes of N = 8 and 9 alike (5.6 and 5.5 codes on the card), so the mover's law leaves N = 9 on
+# its code, and slowly enough for the lock gear to follow. At the LOCK of N = 9 every other entry
+# must move by less than SECOND_MOVE of its move at the hop, or by at most SECOND_CODES.
+HOP_DRIFT = (0.001, 1.04)
+DRIFT_TIME = 4e-6
+SECOND_MOVE = 0.5
+SECOND_CODES = 2
+
+# the largest settle time that START_TIMES accepts
+LARGEST_SETTLE = 255
+
+# a BAND_STEP write in lock, a sixteenth of the nominal step long
+WRITTEN_STEP = 3400
+
+# the replica case locks REPLICA_ABOVE codes above the lower threshold and a ramp takes its code
+# down by REPLICA_SWING over REPLICA_RAMP, slower than the lock gear. With BAND_STEP at
+# REPLICA_STEP the tracking step lands on a multiple of 256 (within LANDING_CODES), and the code
+# leaves that 256-code span on the last edge of an ACSC reset of REPLICA_RESET cycles, both
+# written before the ramp (the edge was found on the tt card with a reset of 40 cycles).
+REPLICA_ABOVE = 6.0
+REPLICA_SWING = 10.0
+REPLICA_RAMP = 6e-6
+REPLICA_RESET = 19
+REPLICA_STEP = 3201
+LANDING_CODES = 2
+
 # UP and DN overlap for the model detector's reset delay and its flops' reset, with the bridges'
 # edges; 210 ps puts the held codes of the model bench's settling runs within 2.1 codes of
 # their static codes moved by lock_offset at N = 8 and 15 and every corner
@@ -457,6 +485,40 @@ def supply_at(scenario, time, default):
     return float(np.interp(time, [t for t, _ in points], [v for _, v in points]))
 
 
+def edge_after(scenario, time, count=0):
+    """Return the REF rising edge COUNT edges after the first at or after TIME, within a picosecond."""
+    period = scenario.reference.period
+    edges = scenario.reference.rising_edges(time + (count + 2) * period)
+    return float(edges[np.searchsorted(edges, time - 1e-12) + count])
+
+
+def entry_reads(scenario, start, indices):
+    """Return register accesses that read the entries of N in INDICES from the first REF edge at or
+    after START, two edges an entry, and the edge on which each ENTRY_CODE read is taken."""
+    period = scenario.reference.period
+    accesses, taken = [], {}
+    for k, n in enumerate(indices):
+        select, code = edge_after(scenario, start, 2 * k), edge_after(scenario, start, 2 * k + 1)
+        accesses += [(select - 0.25 * period, *cosim.read_index(n)[0]),
+                     (code - 0.25 * period, cosim.REGISTERS["ENTRY_CODE"], None)]
+        taken[n] = code
+    return accesses, taken
+
+
+def read_entries(result, taken):
+    """Return N -> (band, fine) from the ENTRY_CODE reads taken on the given edges."""
+    entries = {}
+    for n, at in taken.items():
+        code = read_data(result, at + 0.5 * result.scenario.reference.period)
+        entries[n] = (code >> 12, code & card.FINE_FULL)
+    return entries
+
+
+def code_move(before, after):
+    """Return how far an entry moved, in fine codes at the nominal band step."""
+    return (after[0] - before[0]) * spice.BAND_STEP_CODES + after[1] - before[1]
+
+
 def check_supply(points):
     """Raise unless every point of a VDD waveform lies in the supply range."""
     outside = [v for _, v in points if not SUPPLY[0] <= v <= SUPPLY[1]]
@@ -753,7 +815,67 @@ class Bench:
                                  writes=restart, resets=[(8e-6 + 4 * T_REF, release)])
         runs.append(Run("reset_hop", scenario, [
             ("reset_mid_hop", lambda r: self.check_reset(r, 8e-6 + 4 * T_REF, release, restart[-1][0]))]))
+
+        # a second hop request one and two REF cycles after the first
+        runs += [self.hop_inside_hop_run(apart) for apart in (1, 2)]
+
+        # three relocks at N = 15 from an entry below the band's lower threshold, each railing
+        # once, with a hop to N = 8 between them; the settle field at its largest
+        runs.append(self.rail_hops_run())
+
+        # a BAND_STEP write in lock, then a hop to a stored N
+        band_step_at, hop_at = 3.5e-6, 4e-6
+        writes = [(band_step_at, address, data) for address, data in cosim.band_step(WRITTEN_STEP)]
+        scenario = self.scenario(hop_at + 1.1e-6, 15, preload=(8, 15), step=LONG_STEP, writes=writes,
+                                 requests=[(hop_at, 8)])
+        runs.append(Run("band_step_write", scenario, [
+            ("band_step_write_in_lock", lambda r: self.check_band_step_write(r, band_step_at, hop_at, 8))]))
+
+        # a tracking step that lands next to a multiple of 256 codes
+        inside = REPLICA_ABOVE - self.lock_offset(15, 5, THRESHOLD_CODES)
+        rate = REPLICA_SWING / abs(self.code_shift(5, THRESHOLD_CODES)) / REPLICA_RAMP
+        writes = cosim.band_step(REPLICA_STEP) + cosim.acsc_reset(REPLICA_RESET)
+        made = self.tracking_run("replica_step", 15, 5, -1, [
+            ("replica_copy_after_acsc_reset", lambda r: self.check_replica_step(r, in_lock(r)))],
+            writes=[(at, *access) for at, access in zip((2e-6, 4.2e-6), writes)],
+            inside=inside, beyond=REPLICA_SWING - inside, rate=rate, after=0.5e-6)
+        made.scenario.preload[15] = (5, THRESHOLD_CODES + REPLICA_ABOVE)
+        runs.append(made)
         return runs
+
+    def hop_inside_hop_run(self, apart):
+        """N = 9 locks from its preload and writes its entry, N = 8 locks, VDD and the temperature
+        rise by HOP_DRIFT, then N = 10 and N = 9 are asked for APART REF cycles apart. The table is read before the
+        hop, after the mover's pass and after N = 9 has locked."""
+        first_hop, drift_at, stored = 4.8e-6, 8.5e-6, (8, 9, 10, 15)
+        hop_at = drift_at + DRIFT_TIME + 0.5e-6
+        supply = check_supply([(0.0, self.vdd), (drift_at, self.vdd), (drift_at + DRIFT_TIME, self.vdd + HOP_DRIFT[0])])
+        warming = [(0.0, self.temp), (drift_at, self.temp), (drift_at + DRIFT_TIME, self.temp + HOP_DRIFT[1])]
+        scenario = self.scenario(hop_at + 3.7e-6, 9, preload=stored, step=LONG_STEP, vdd=supply, temp=warming,
+                                 record=RECORDED + READ_DATA)
+        hop = edge_after(scenario, hop_at)
+        period = scenario.reference.period
+        scenario.requests = [(first_hop, 8), (hop - 0.25 * period, 10), (hop + (apart - 0.25) * period, 9)]
+        reads = {}
+        for label, start in (("before", hop - 10 * period), ("hop", hop + 16 * period), ("lock", hop + 3.4e-6)):
+            accesses, reads[label] = entry_reads(scenario, start, stored)
+            scenario.writes += accesses
+        return Run(f"hop_in_hop_{apart}", scenario, [
+            (f"hop_inside_hop_{apart}_cycle{'s' if apart > 1 else ''}",
+             lambda r: self.check_hop_inside_hop(r, drift_at, hop, 9, reads))])
+
+    def rail_hops_run(self):
+        """N = 15 starts from an entry 60 codes above band 5's bottom, where the code lies in band 4,
+        and hops to N = 8 and back twice before any LOCK, with START_TIMES' settle field at its
+        largest."""
+        band, _ = self.codes(15)
+        hops = [(3.2e-6, 8), (4.0e-6, 15), (6.4e-6, 8), (7.2e-6, 15)]
+        scenario = self.scenario(9.8e-6, 15, preload=(8, 15), step=LONG_STEP, requests=hops,
+                                 start_times=(1, LARGEST_SETTLE))
+        scenario.preload[15] = (band + 1, THRESHOLD_CODES - 60.0)
+        return Run("rail_hops", scenario, [
+            ("close_hops_each_railing_once", lambda r: self.check_rail_hops(r, hops, band + 1)),
+            ("largest_settle_time", self.check_largest_settle)])
 
     # helpers on the card
 
@@ -780,17 +902,18 @@ class Bench:
         """Return how far an entry's code runs the ring off N f_ref, as a fraction."""
         return self.frequency(band, fine, vdd, temp) / (n * f_ref) - 1
 
-    def tracking_run(self, name, n, band, side, cases, writes=()):
-        """Return a run locked 40 codes inside BAND's upper (SIDE 1) or lower (SIDE -1) threshold,
-        in which VDD ramps from IN_LOCK after LOCK until the code lies 20 codes beyond it."""
-        inside, beyond = 40.0, 20.0
+    def tracking_run(self, name, n, band, side, cases, writes=(), inside=40.0, beyond=20.0, rate=RAMP_RATE,
+                     after=8e-6):
+        """Return a run locked INSIDE codes inside BAND's upper (SIDE 1) or lower (SIDE -1)
+        threshold, in which VDD ramps at RATE from IN_LOCK after LOCK until the code lies BEYOND
+        codes beyond it, and which stops AFTER the ramp."""
         start = card.FINE_FULL - THRESHOLD_CODES - inside if side > 0 else THRESHOLD_CODES + inside
         f_ref = self.frequency(band, start) / n
         swing = side * (inside + beyond) / self.code_shift(band, start)
-        ramp = abs(swing) / RAMP_RATE
+        ramp = abs(swing) / rate
         waves = dict(VDD=check_supply([(IN_LOCK, self.vdd), (IN_LOCK + ramp, self.vdd + swing)]))
         scenario = self.scenario(26e-6 + ramp, n, f_ref=f_ref, preload=(n,), vdd=self.vdd, writes=list(writes),
-                                 stop_after_lock=IN_LOCK + ramp + 8e-6)
+                                 stop_after_lock=IN_LOCK + ramp + after)
         scenario.preload[n] = (band, start)
         return Run(name, scenario, cases, waves)
 
@@ -1076,6 +1199,101 @@ class Bench:
         return outcome(ok, f"unknown nets {bad or 'none'}, outputs at reset after release "
                            f"{'yes' if reset_state else quiet}, LOCK again "
                            f"{f'{1e6 * (lock[0] - enable):.2f} us after the enable' if lock.size else 'never'}")
+
+    def check_hop_inside_hop(self, result, drift_at, hop, second, reads):
+        """The second N loads its entry as the mover left it, LOCK rises within RELOCK_TIME of its
+        release, and no entry but the second N's moves at that LOCK by SECOND_MOVE of its move at
+        the hop or more (SECOND_CODES at least)."""
+        period = result.scenario.reference.period
+        locked = result.level("LOCK", drift_at) == 1 and result.level("LOCK", hop - period) == 1
+        if not locked:
+            return outcome(False, "N = 8 was not locked from the supply move to the hop")
+        release = rises(result, "RSTB", hop)
+        if release.size != 1:
+            return outcome(False, f"the divider was released {release.size} times after the hop")
+        delay = release_to_lock(result, [(hop, second)])[0]
+        entries = {label: read_entries(result, taken) for label, taken in reads.items()}
+        loaded = loaded_entry(result, hop)
+        ok = delay is not None and delay <= RELOCK_TIME and rises(result, "CAL_FAIL").size == 0 \
+            and loaded == entries["hop"][second]
+        moves = []
+        for n in entries["before"]:
+            at_hop = code_move(entries["before"][n], entries["hop"][n])
+            at_lock = code_move(entries["hop"][n], entries["lock"][n])
+            if n != second and abs(at_lock) > max(SECOND_CODES, SECOND_MOVE * abs(at_hop)):
+                ok = False
+            moves.append(f"{n} {at_hop:+d} then {at_lock:+d}")
+        moved = entries["hop"][second]
+        return outcome(ok, f"released {(release[0] - hop) / period:.0f} cycles after the first request with "
+                           f"band {loaded[0]} fine {loaded[1]}, where the mover left N = {second} at band {moved[0]} "
+                           f"fine {moved[1]}; LOCK {delays_text([delay])} us after the release; entry moves in codes at the hop "
+                           f"and at the LOCK of N = {second}: {', '.join(moves)}")
+
+    def check_rail_hops(self, result, hops, band):
+        """Every stay at N = 15 rails once, from BAND to the band below, and CAL_FAIL never rises; the
+        entry loads into BAND are left out."""
+        starts = [result.enable_time()] + [t for t, n in hops if n == 15]
+        ends = [t for t, n in hops if n == 8] + [result.end]
+        steps = [band_changes(result, start) for start in starts]
+        steps = [[step for step in found if step[0] <= end and step[2] != band] for found, end in zip(steps, ends)]
+        failed = rises(result, "CAL_FAIL")
+        ok = all(found == [(found[0][0], band, band - 1)] for found in steps if found) \
+            and all(steps) and failed.size == 0
+        text = "; ".join(f"stay {k + 1} at N = 15: " + (", ".join(f"{b0}->{b1} at {1e6 * t:.2f} us"
+                                                             for t, b0, b1 in found) or "no band step")
+                         for k, found in enumerate(steps))
+        return outcome(ok, text + (f"; CAL_FAIL at {1e6 * failed[0]:.2f} us" if failed.size else "; no CAL_FAIL"))
+
+    def check_largest_settle(self, result):
+        """CLK_EN rises once, LARGEST_SETTLE to three cycles more after DCC_EN, and stays high."""
+        period = result.scenario.reference.period
+        corrector, clock_on = rises(result, "DCC_EN"), rises(result, "CLK_EN")
+        if corrector.size != 1 or clock_on.size != 1:
+            return outcome(False, f"DCC_EN rose {corrector.size} times and CLK_EN {clock_on.size} times")
+        cycles = (clock_on[0] - corrector[0]) / period
+        ok = LARGEST_SETTLE <= cycles <= LARGEST_SETTLE + 3 and falls(result, "CLK_EN").size == 0
+        return outcome(ok, f"settle field {LARGEST_SETTLE}: CLK_EN rose {cycles:.1f} cycles after DCC_EN")
+
+    def check_band_step_write(self, result, write_at, hop, n):
+        """After a BAND_STEP write in lock the entry that a hop to N loads is within NEAR_CODES of
+        its stored code."""
+        if result.level("LOCK", write_at) != 1 or result.level("LOCK", hop) != 1:
+            return outcome(False, "LOCK was not high from the BAND_STEP write to the hop")
+        band, fine = self.codes(n)
+        stored = (band, int(round(fine * 2 ** cosim.FRACTION_BITS)) >> cosim.FRACTION_BITS)
+        loaded = loaded_entry(result, hop)
+        moved = code_move(stored, loaded)
+        return outcome(abs(moved) <= NEAR_CODES,
+                       f"BAND_STEP {WRITTEN_STEP} written in band {result.band(write_at)}; N = {n} stored band "
+                       f"{stored[0]} fine {stored[1]}, loaded band {loaded[0]} fine {loaded[1]}, moved {moved:+d} codes")
+
+    def check_replica_step(self, result, start):
+        """A tracking step that lands within LANDING_CODES of a multiple of 256, whose fine code
+        leaves its 256-code span on the edge on which the ACSC reset falls, and no change of the
+        replica copy after that fall."""
+        lock = result.lock_time()
+        if lock is None or lock > start:
+            return outcome(False, f"LOCK not high when the ramp starts ({lock})")
+        steps = band_changes(result, start)
+        if len(steps) != 1:
+            return outcome(False, f"{len(steps)} band steps during the ramp")
+        at, before, after = steps[0]
+        period = result.scenario.reference.period
+        landing = int(result.fine(at + 0.5 * period))
+        distance = landing - REPLICA_SPAN * round(landing / REPLICA_SPAN)
+        released = falls(result, "ACSC_RST", at)
+        if released.size == 0:
+            return outcome(False, "the ACSC reset never fell after the band step")
+        spans = [int(result.fine(released[0] + side * 0.5 * period)) // REPLICA_SPAN for side in (-1, 1)]
+        copied = changes(result, card.REPLICA_PINS, at - 4 * period)
+        late = copied[copied > released[0]]
+        ok = abs(distance) <= LANDING_CODES and spans[0] != spans[1] and late.size == 0 \
+            and falls(result, "LOCK", lock).size == 0
+        return outcome(ok, f"band {before}->{after}, landing fine {landing} ({distance:+d} from a multiple of "
+                           f"{REPLICA_SPAN}), ACSC reset fell {(released[0] - at) / period:.1f} cycles after the "
+                           f"step with the fine code's span {spans[0]} -> {spans[1]} on that edge; REPB changed at "
+                           f"{', '.join(f'{(t - at) / period:.1f}' for t in copied) or 'no time'} "
+                           f"cycles after the step, {late.size} times after the reset's fall")
 
 
 def step_scenario(bench, stop, requests=()):

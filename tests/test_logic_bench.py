@@ -561,3 +561,111 @@ def test_every_listed_miss_is_a_case_of_the_bench():
     names |= {"hop_after_tracking_step", "relock_after_supply_and_temperature", "acsc_reset_every_band_change"}
     assert logic.LISTED_MISSES and set(logic.LISTED_MISSES) <= names
     assert all(reason.strip() for reason in logic.LISTED_MISSES.values())
+
+
+def fine_nets(changes):
+    """Return FINEB nets for fine codes that change at the given (time, fine) pairs."""
+    return {f"FINEB{k}": [(t, 0 if (fine >> k) & 1 else 1) for t, fine in changes] for k in range(12)}
+
+
+def test_an_edge_is_counted_from_the_first_at_or_after_a_time():
+    logic = bench()
+    scenario = types.SimpleNamespace(reference=deck.Reference())
+    first = deck.Reference().first
+    assert logic.edge_after(scenario, first + 3 * T) == pytest.approx(first + 3 * T)
+    assert logic.edge_after(scenario, first + 3 * T + 1e-12, 2) == pytest.approx(first + 6 * T)
+
+
+def test_entries_are_read_two_edges_apart_and_decoded():
+    logic = bench()
+    scenario = types.SimpleNamespace(reference=deck.Reference())
+    first = deck.Reference().first
+    accesses, taken = logic.entry_reads(scenario, first + 10 * T, (9, 15))
+    registers = logic.cosim.REGISTERS
+    assert [(logic.access_edge(scenario, at), address, data) for at, address, data in accesses] == [
+        (pytest.approx(first + 10 * T), registers["READ_INDEX"], 1),
+        (pytest.approx(first + 11 * T), registers["ENTRY_CODE"], None),
+        (pytest.approx(first + 12 * T), registers["READ_INDEX"], 7),
+        (pytest.approx(first + 13 * T), registers["ENTRY_CODE"], None)]
+    assert taken == {9: pytest.approx(first + 11 * T), 15: pytest.approx(first + 13 * T)}
+
+    # each read is taken half a period after its edge, band in bits 15:12
+    nets = {f"RDATA{k}": [(0.0, 0), (first + 11.2 * T, (0x1ABC >> k) & 1), (first + 13.2 * T, (0x4123 >> k) & 1)]
+            for k in range(16)}
+    assert logic.read_entries(Recorded(nets), taken) == {9: (1, 0xABC), 15: (4, 0x123)}
+    with pytest.raises(ValueError, match="unknown"):
+        logic.read_entries(Recorded({**nets, "RDATA3": [(0.0, -1)]}), taken)
+
+
+def test_an_entry_move_counts_bands_at_the_nominal_step():
+    logic = bench()
+    assert logic.code_move((1, 680), (1, 695)) == 15
+    assert logic.code_move((1, 695), (1, 680)) == -15
+    assert logic.code_move((5, 100), (4, 3310)) == 10
+    assert logic.code_move((4, 3310), (5, 100)) == -10
+
+
+@pytest.mark.parametrize("delay, ok", [(256, True), (255, True), (250, False), (259, False)])
+def test_the_clock_enable_follows_the_largest_settle_time(delay, ok):
+    logic = bench()
+    nets = {"DCC_EN": [(0.0, 0), (10 * T, 1)], "CLK_EN": [(0.0, 0), ((10 + delay) * T, 1)]}
+    passed, text = logic.Bench.check_largest_settle(None, Recorded(nets, end=400 * T))
+    assert passed == ok and f"{delay:.1f} cycles" in text
+
+
+def test_a_clock_enable_that_never_rises_fails():
+    logic = bench()
+    nets = {"DCC_EN": [(0.0, 0), (10 * T, 1)], "CLK_EN": [(0.0, 0)]}
+    assert not logic.Bench.check_largest_settle(None, Recorded(nets, end=400 * T))[0]
+
+
+def rail_run(bands, failed=None):
+    nets = codes(bands)
+    nets["CAL_FAIL"] = [(0.0, 0)] + ([(failed, 1)] if failed else [])
+    result = Recorded(nets, end=200 * T)
+    result.enable_time = lambda: 0.0
+    return result
+
+
+def test_each_stay_must_rail_once_without_calibration_failure():
+    logic = bench()
+    hops = [(50 * T, 8), (70 * T, 15), (120 * T, 8), (140 * T, 15)]
+    loads = [(0.0, 0), (5 * T, 5), (30 * T, 4), (52 * T, 1), (72 * T, 5), (100 * T, 4), (122 * T, 1), (142 * T, 5)]
+    ok, text = logic.Bench.check_rail_hops(None, rail_run(loads + [(170 * T, 4)]), hops, 5)
+    assert ok and text.count("5->4") == 3
+
+    # a stay without its rail, a second step in one stay, or CAL_FAIL fails
+    assert not logic.Bench.check_rail_hops(None, rail_run(loads), hops, 5)[0]
+    assert not logic.Bench.check_rail_hops(None, rail_run(loads + [(170 * T, 4), (180 * T, 3)]), hops, 5)[0]
+    assert not logic.Bench.check_rail_hops(None, rail_run(loads + [(170 * T, 4)], 171 * T), hops, 5)[0]
+
+
+def replica_run(repb_change):
+    """A tracking step at 20 T from band 5 to 4 landing on 3328, the ACSC reset from 18 T to 37 T,
+    and the fine code leaving its span on the reset's last edge."""
+    nets = {**codes([(0.0, 5), (20 * T, 4)]), **fine_nets([(0.0, 130), (20 * T, 3328), (37 * T, 3327)])}
+    nets["LOCK"] = [(0.0, 0), (5 * T, 1)]
+    nets["ACSC_RST"] = [(0.0, 0), (18 * T, 1), (37 * T, 0)]
+    for k, pin in enumerate(logic_pins()):
+        nets[pin] = [(0.0, 0)] + ([(repb_change, 1)] if repb_change and k == 3 else [])
+    return Recorded(nets, end=60 * T)
+
+
+def logic_pins():
+    return bench().card.REPLICA_PINS
+
+
+@pytest.mark.parametrize("change, ok", [(None, True), (21 * T, True), (37 * T, True), (38 * T, False)])
+def test_the_replica_copy_may_not_change_after_the_reset_falls(change, ok):
+    logic = bench()
+    passed, text = logic.Bench.check_replica_step(None, replica_run(change), 10 * T)
+    assert passed == ok
+    assert "landing fine 3328 (+0 from a multiple of 256)" in text and "span 13 -> 12" in text
+
+
+def test_a_replica_case_whose_code_stays_in_its_span_judges_nothing():
+    logic = bench()
+    result = replica_run(None)
+    result.nets.update({net: (np.array([t for t, _ in v]), np.array([x for _, x in v]))
+                        for net, v in fine_nets([(0.0, 130), (20 * T, 3328)]).items()})
+    assert not logic.Bench.check_replica_step(None, result, 10 * T)[0]
