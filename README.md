@@ -198,11 +198,15 @@ CAL_FAIL and parks the sequencer. Every band change (search end, rail step, reco
 step) runs an ACSC reset.
 
 The replica's copy of the upper four fine bits (REPB) is a register of its own. It follows the
-code while the ACSC is in reset, and otherwise holds until the code lies more than 128 codes
-outside the copy's 256-code span, when it is refreshed without a reset. A limit cycle across a
-multiple of 256 codes therefore leaves the replica alone, where a live copy would switch two
-replica units each time and leave an ACSC residual that moves the code for microseconds. A hop
-resets the ACSC when the entry's band or upper bits differ from the copy.
+code while more than one cycle of an ACSC reset remains, and otherwise holds until the code lies
+more than 128 codes outside the copy's 256-code span, when it is refreshed without a reset. A
+limit cycle across a multiple of 256 codes therefore leaves the replica alone, where a live copy
+would switch two replica units each time and leave an ACSC residual that moves the code for
+microseconds. Because REPB is registered once more, the copy's last change in a reset leaves the
+logic on the edge on which ACSC_RST falls, never a cycle after it. A hop takes the copy from the
+entry it loads and resets the ACSC when the entry's band or upper bits differ from the copy. The
+copy skips the edge that applies a load or a band step, so an ACSC_RESET of 1 or 2 cycles leaves
+a band step's copy to the 128-code refresh.
 
 The integral path steps a 20-bit accumulator (the 12-bit fine code and 8 fraction bits) by the
 gear each cycle. A hop starts in the lock gear of 1/16 LSB a cycle, because the P-path needs 12
@@ -222,8 +226,11 @@ the lock gear, a run climbs again after 16 cycles to follow a ramp.
 
 While locked or relocking from a known code, a fine code that crosses outward past 1/32 of its
 span from a rail steps the band one toward that side, and the band and the accumulator change on
-the same REF edge, so the DCR is never a whole band off for a cycle. After a search only a rail
-steps the band, at most twice before CAL_FAIL.
+the same REF edge, so the DCR is never a whole band off for a cycle. Otherwise, as after a search
+or from an entry that starts inside a threshold, the code walks to the rail, which steps the band
+at most twice before CAL_FAIL. The count of these rail steps starts afresh at every entry load,
+search and exit from CAL_FAIL, so CAL_FAIL means that one relock used up its steps, never that
+close hops added theirs up.
 
 After a hop from an entry, LOCK is judged on 16-cycle windows closed every 8 cycles, and two good
 windows in a row declare it, within 2 µs of the release. Each window still needs both BB values,
@@ -238,9 +245,14 @@ at every 256 cycles while locked and settled, and at a hop away from a lock with
 still being learned, the active entry is written and every other entry is moved by the
 fractional drift of the active N's code since its entry was loaded, scaled by its band's
 conductance. Only a relock from an entry that the loop wrote moves the others, so the error of a
-preload or a search result is never passed on. A hop loads the new N's entry, holds the divider
-and PFD in reset together (from REF's falling edge) and releases them on a REF rising edge, so
-the first DIV edge pairs with the next REF edge.
+preload or a search result is never passed on. The drift is measured against a snapshot that
+keeps band and code apart and counts its bands at the present band step, so a BAND_STEP write is
+never taken as drift. A hop loads the new N's entry once the mover has passed it, holds the
+divider and PFD in reset together (from REF's falling edge) and releases them on a REF rising
+edge, so the first DIV edge pairs with the next REF edge. The mover starts at the requested
+entry, so a single hop waits for it a few cycles only. A second request that comes while the
+mover runs waits up to ten cycles, and the entry it then loads is already moved, so its LOCK does
+not count the drift again.
 
 A register write outside its field's range is refused: it changes nothing and sets REFUSED
 (STATUS bit 6), which the next accepted write clears.
@@ -252,9 +264,9 @@ A register write outside its field's range is refused: it changes nothing and se
 | GEARS | 2 | 13, 4, 4, 60 | acquisition, hop and lock gears as powers of two in 1/256 LSB a cycle (32, 1/16 and 1/16 LSB) in bits 3:0, 7:4 and 11:8, with lock ≤ hop ≤ acquisition ≤ 13, and in bits 15:12 the one-sided BB run that loses lock, in 4 cycles (9 to 15) |
 | IP | 3 | | write ip(N): index in bits 10:8, code in 5:0; reads ip of READ_INDEX |
 | PRELOAD_CODE, PRELOAD_COMMIT | 4, 5 | | stage a band and fine code, then commit it to an entry (fraction in 15:8, index in 2:0) |
-| START_TIMES | 6 | 32, 64 | bias and settle times in REF cycles |
+| START_TIMES | 6 | 32, 64 | bias and settle times in REF cycles, each 0 to 255; CLK_EN rises one cycle after the settle time |
 | ACSC_RESET | 7 | 12 | ACSC reset length in REF cycles, 1 to 255 |
-| BAND_STEP | 8 | 3200 | band step in fine codes (1 to 4095), for tracking; reads the learned step |
+| BAND_STEP | 8 | 3200 | band step in fine codes (1 to 4095), for tracking, and never taken as drift; reads the learned step |
 | CLIMB | 9 | 22, 22, 22, 23, 23, 24, 24, 26 | write the climb threshold of N, 1 to 63 REF cycles: index in bits 10:8, threshold in 5:0; reads that of READ_INDEX |
 | READ_INDEX, ENTRY_CODE, ENTRY_FLAGS | 10, 11, 12 | | read a table entry; ENTRY_FLAGS is {valid, written, ip, fraction} |
 | STATUS | 13 | | {state, gear, rail steps, refused, cal_fail, lock, active} |

@@ -103,7 +103,9 @@ the performance table is the time from the enable write to LOCK.
 
 To change frequency, write the new N to N_REQUEST. The logic loads the table entry of that N,
 holds the divider and detector, resets the ACSC where the band or the replica's copy changes, and
-releases them on a reference edge.
+releases them on a reference edge. A second write of N that comes while the table is still being
+moved by the last lock's drift waits until the entry of that N has been moved, up to ten
+reference cycles.
 CLK_OUT keeps running through the hop, and its frequency moves to the stored entry at once. LOCK
 falls at the hop and rises again when the phase error has settled. While LOCK is high the table
 follows supply and temperature drift, so you should let LOCK rise before the next hop.
