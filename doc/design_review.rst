@@ -374,36 +374,55 @@ still open stands in ``signoff/pending`` under the name given here.
        has passed it: the phase is inside 200 ps 0.59 µs after the request, but LOCK rises 3.3 µs
        after the release (held-out model runs, tt card).
      - Medium
-     - Load an entry only once the mover has passed its index, or take the snapshot after the move.
-     - Logic bench case with the second request one and two REF cycles after the first.
-     - Open: not repaired yet (review_r31_r36 in ``signoff/pending``).
+     - Every entry is pending from the start of a drift until the mover has passed it, and a hop
+       loads only an entry that is not pending.
+     - Logic bench cases hop_inside_hop_1_cycle and hop_inside_hop_2_cycles: N = 9 and N = 8 lock,
+       VDD and the temperature rise by 1 mV and 1.04 °C, then N = 10 and N = 9 are requested one
+       and two REF cycles apart.
+     - Met (logic bench, model, tt card, run of 5292aff on the logic branch): N = 9 loads the code
+       the mover left (fine 2010) and LOCK rises 1.81 µs after the release in both cases; every
+       other entry moves by +5 to +12 codes at the hop and by at most one code at that LOCK. On a
+       copy without the repair the two-cycle case loads fine 2004 and has no LOCK 3.2 µs after the
+       release; the one-cycle case passes there too, because the mover starts at the entry
+       requested when it starts (``notes/logic-r31-hop-inside-hop.md``).
    * - R32
      - The rail-step count survives hops and the exit from CAL_FAIL, so close hops that each rail
        once end in CAL_FAIL.
      - Medium
-     - Clear the count at every entry load and when a hop leaves FAIL.
-     - Logic bench case of three hops closer than LOCK, each relock railing once.
-     - Open: not repaired yet (review_r31_r36).
+     - The count is cleared at every entry load and when a hop leaves FAIL.
+     - Logic bench case close_hops_each_railing_once: three stays at N = 15 from an entry below
+       band 5's lower threshold, with hops to N = 8 between them, each shorter than a LOCK.
+     - Met (logic bench, model, run of 5292aff): each stay steps from band 5 to 4 once, at 2.89,
+       5.76 and 8.98 µs, and CAL_FAIL never rises. On a copy without the repair the third stay
+       raises CAL_FAIL at 8.92 µs (``notes/logic-r32-rail-steps-across-hops.md``).
    * - R33
      - A BAND_STEP write in lock is later taken as drift and moves every other entry by up to a band.
      - Medium
-     - Retake the drift snapshot with the new step.
-     - Logic bench case writing BAND_STEP in lock, then hopping to a stored N.
-     - Open: not repaired yet (review_r31_r36).
+     - The snapshot keeps band and code apart and counts its bands at the present band step, so a
+       new step changes both totals alike.
+     - Logic bench case band_step_write_in_lock: BAND_STEP 3400 written while locked at N = 15 in
+       band 4, then a hop to N = 8.
+     - Met (logic bench, model, run of 5292aff): the N = 8 entry loads fine 688 against 687 stored,
+       +1 code. On a copy without the repair it loads 1076, +389 codes
+       (``notes/logic-r33-band-step-write-as-drift.md``).
    * - R34
      - The replica copy can change on the last edge of an ACSC reset, one cycle after the ACSC is
        released, and the held copy then keeps the residual of R21.
      - Medium
-     - Register the ACSC reset with the codes, or refresh the copy only while more than one reset
-       cycle remains.
-     - Logic bench case of a tracking step landing within two codes of a multiple of 256.
-     - Open: not repaired yet (review_r31_r36).
+     - The copy is taken only while more than one reset cycle remains and skips the edge that
+       applies a load or a band step; a hop takes it from the entry it loads.
+     - Logic bench case replica_copy_after_acsc_reset: a tracking step at N = 15 that lands on fine
+       3328, whose code leaves that 256-code span on the last edge of a 19-cycle ACSC reset.
+     - Met (logic bench, model, run of 5292aff): REPB changes only at the step, none after the
+       reset's fall. On a copy without the repair REPB changes one cycle after the fall
+       (``notes/logic-r34-replica-copy-after-reset.md``).
    * - R35
      - A settle field of 255 in START_TIMES is accepted and never enables CLK_OUT.
      - Low
-     - Compare on a wider count, or refuse 255.
-     - Logic bench case with the largest settle field.
-     - Open: not repaired yet (review_r31_r36).
+     - The settle count is nine bits wide.
+     - Logic bench case largest_settle_time, a settle field of 255.
+     - Met (logic bench, model, run of 5292aff): CLK_EN rises 256 cycles after DCC_EN. On a copy
+       without the repair it never rises (``notes/logic-r35-largest-settle-time.md``).
    * - R36
      - The 40-cycle run in lock at tt starts from the committed tt card's code, 82 codes from the
        code that the same run's fit settles to, so the static phase error reads the P-path holding a
