@@ -193,8 +193,8 @@ module code_table #(
       else if (move_shifted < -42'sd4194303) move <= -24'sd4194303;
       else                                   move <= move_shifted[23:0];
 
-      // Mark every entry pending from the start of a drift until the mover has passed it: one
-      // it skips is passed at its visit, one it moves once the move is written back
+      // Mark every entry pending from the start of a drift until the mover has passed it. An
+      // entry it skips is passed at its visit, and one it moves once the move is written back.
       if (drift_start)
         pending <= 8'hFF;
       else begin

@@ -190,7 +190,7 @@ module sequencer #(
   // Refresh the copy from the live code while the ACSC is in reset, which clears the residual
   // of the step, and without a reset once the code has left the copy's span by COPY_SLACK. The
   // REPB outputs are registered once more, so the copy is taken only while more than one reset
-  // cycle remains: its last change then leaves the logic on the edge on which the reset falls,
+  // cycle remains. Its last change then leaves the logic on the edge on which the reset falls,
   // never after it. The copy skips the edge that applies a load or a band step, which still sees
   // the old code, and a hop takes it from the entry it loads, so a short reset still covers it.
   assign copy_refresh = (acsc_hold || acsc_count > 8'd1) && !load && !move;
