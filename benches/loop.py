@@ -45,21 +45,23 @@ DECK_GEARS = (13, 6, 4)
 # plus the step
 STARTS = ("transistors", "late", "early")
 
-# The run in lock, at tt alone, starts from the settled model's codes in the lock gear at N = 15,
-# and its figures are read over its last LAST_CYCLES cycles, after the restart's transient. It
-# costs about a fifth of this bench's CPU time over the three corners. It takes its codes from
-# the committed tt card (model/ring_tt.sp, fitted on the same cell), not from this run's fit, so
-# it runs beside the transistor decks instead of about 40 minutes after them. The model's
-# code is still on its way after 40 cycles (in the hop gear of 1/16 LSB a cycle it climbs only
-# after some 30 cycles, and overshoots by tens of codes for a few cycles), so the settled codes
-# come from a longer model run after the 1 ns step: the mean fine code over its last LAST_CYCLES
-# cycles, whose halves may differ by at most SETTLED_DRIFT codes.
+# The run in lock, at tt alone, starts from the code that this run's fit settles to at N = 15 in
+# the lock gear, and its figures are read over its last LAST_CYCLES cycles, after the restart's
+# transient. It costs about a fifth of this bench's CPU time over the three corners, so at tt the
+# fit's decks run first on LOCK_DECKS_AT_ONCE cores and the run in lock then takes the third core
+# beside the transistor decks. The model's code is still on its way after 40 cycles (in the hop
+# gear of 1/16 LSB a cycle it climbs only after some 30 cycles, and overshoots by tens of codes for
+# a few cycles), so the settled code comes from a longer model run after the 1 ns step: the mean
+# fine code over its last LAST_CYCLES cycles, whose halves may differ by at most SETTLED_DRIFT
+# codes. A start further from that code than the BB walk of the run's cycles in the lock gear
+# fails the bench.
 LOCK_N = 15
 LOCK_CORNER = "tt"
 PRESET_CYCLES = 100
 SETTLED_DRIFT = 1
 LOCK_GEARS = (13, 4, 4)
 LOCK_CYCLES = SETTLE_CYCLES
+LOCK_DECKS_AT_ONCE = spice.DECKS_AT_ONCE + 1
 
 # Logic start-up: the reset is released on REF edge 1 and the writes go on consecutive edges from
 # edge 3. REF runs at FAST_PERIOD until two edges before the release, so the logic's count-based
@@ -420,6 +422,11 @@ def analyse_lock(path, start, vdd):
     current = -np.trapezoid(wave["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
     outside = np.flatnonzero(np.abs(error) > LOCK_LIMIT)
     settle = int(outside[-1]) + 1 if outside.size else 0
+
+    # the fine code at the release and at the end, read half a period after the REF edge
+    fine_bits = [wave[f"v(fineb{k})"] for k in range(FINE_BITS - 1, -1, -1)]
+    fine_start, fine_end = measure.code_samples(t, fine_bits, level, [start.release_time() + T_REF / 2,
+                                                                       ref[-1] + T_REF / 2])
     figures = {
         "initial_ps": float(error[0]) * 1e12,
         "settle_cycles": settle,
@@ -431,6 +438,8 @@ def analyse_lock(path, start, vdd):
         "count_min": int(counts.min()),
         "count_max": int(counts.max()),
         "power_mw": current * vdd * 1e3,
+        "fine_start": int(fine_start),
+        "fine_end": int(fine_end),
     }
     failures = []
     if settle > first:
@@ -499,11 +508,10 @@ def model_presets(card_path, found, folder, built):
 
 def settling_runs(card_path, found, ip, fine, results, folder, built):
     """Run the model at each N from its own preset code FINE: from the transistors' first error
-    and from the worst restart of each sign in the logic's reset gears, at N = 15 from the
-    transistors' first error in DECK_GEARS for the comparison, and at N = 15 for PRESET_CYCLES
-    after the 1 ns step for the run in lock. Return the runs by (N, start), the comparison run
-    and the preset run."""
-    jobs = {(LOCK_N, "preset"): dict(cycles=PRESET_CYCLES, folder=folder / f"n{LOCK_N}_preset")}
+    and from the worst restart of each sign in the logic's reset gears, and at N = 15 from the
+    transistors' first error in DECK_GEARS for the comparison. Return the runs by (N, start) and
+    the comparison run."""
+    jobs = {}
     for n in NS:
         late = runs.step_error(n, PHASE_STEP)
         errors = {"transistors": results[n]["errors"][0], "late": late, "early": -late}
@@ -518,8 +526,7 @@ def settling_runs(card_path, found, ip, fine, results, folder, built):
                    for key, options in jobs.items()}
         done = {key: future.result() for key, future in futures.items()}
     comparison = done.pop((LOCK_N, "comparison"))
-    preset = done.pop((LOCK_N, "preset"))
-    return done, comparison, preset
+    return done, comparison
 
 
 def print_runs(results):
@@ -574,14 +581,17 @@ def report(results, models, comparison, unlocked=()):
           f"{measure.response_difference(comparison, transistor, transistor[0], TRANSISTOR_CYCLES):.4g}")
 
 
-def lock_preset(found, model_fine, run):
-    """Return the band, fine code, fraction and VDDI that start the transistors in lock.
+def lock_preset(found, model_static, run):
+    """Return the band, fine code, fraction and VDDI that start the transistors in lock, and the
+    fit's settled code on the transistors' own code.
 
-    The model settles about its own code, which lies the fit's frequency error (tens of codes)
-    from the transistors' code, so the transistors start from their own code (FOUND) moved by as
-    much as the model's settled code lies from its preset MODEL_FINE, half an LSB up as every
-    entry here. The settled code is the mean fine code over RUN's last LAST_CYCLES cycles; the
-    logic shows no fraction, so that mean gives it."""
+    The model's code for N x 32 MHz lies the fit's frequency error (tens of codes) from the
+    transistors' code, and in lock both loops hold their code some codes from it, because the
+    P-path's UP and DN charges differ. So the settled code is the transistors' own code for
+    N x 32 MHz (FOUND) moved by as much as the model's settled code lies from its own code for
+    N x 32 MHz (MODEL_STATIC), half an LSB up as every entry here. The model's settled code is the
+    mean fine code over RUN's last LAST_CYCLES cycles; the logic shows no fraction, so that mean
+    gives it."""
     if run["band"] != found.band:
         raise ValueError(f"the model's settling run ended in band {run['band']}, not {found.band}")
     last = np.asarray(run["fine"][-LAST_CYCLES:], dtype=float)
@@ -592,11 +602,31 @@ def lock_preset(found, model_fine, run):
         raise ValueError(f"the model's fine code moved by {halves:+.1f} codes between the halves of its last "
                          f"{LAST_CYCLES} cycles: it has not settled")
     settled = float(np.mean(last))
-    code = int(round((found.fine + 0.5 + settled - model_fine) * FRACTION))
+    target = found.fine + 0.5 + settled - model_static
+    code = int(round(target * FRACTION))
     if not 0 <= code < (1 << FINE_BITS) * FRACTION:
         raise ValueError(f"the settled code {code / FRACTION:.2f} lies outside the fine span")
     return {"band": found.band, "fine": code // FRACTION, "fraction": code % FRACTION,
-            "vddi": run["vddi"], "model_settled": settled}
+            "vddi": run["vddi"], "model_settled": settled, "model_static": model_static,
+            "settled_code": target}
+
+
+def start_distance(start, settled, cycles=LOCK_CYCLES, gear=LOCK_GEARS[2]):
+    """Return how far the code START lies above the settled code SETTLED, both in fine codes
+    with their fraction. A distance beyond the BB walk of CYCLES cycles in GEAR (a power of two
+    in 1/256 LSB a cycle) fails, as such a start leaves the P-path holding a frequency error."""
+    try:
+        start, settled = float(start), float(settled)
+    except (TypeError, ValueError):
+        start = settled = float("nan")
+    if not (np.isfinite(start) and np.isfinite(settled)):
+        raise ValueError(f"a start of {start} and a settled code of {settled} give no distance")
+    distance = start - settled
+    walk = cycles * 2 ** gear / FRACTION
+    if abs(distance) > walk:
+        raise ValueError(f"the run in lock starts {distance:+.2f} codes from the fit's settled code "
+                         f"{settled:.2f}, beyond the BB walk of {walk:g} codes in its {cycles} cycles")
+    return distance
 
 
 def main():
@@ -622,58 +652,70 @@ def main():
     built = deck.build(folder / "build")
     starts = {n: find_release(startup(n, found[n].band, found[n].fine, ip[n]), built[1], vdd, folder / f"release{n}")
               for n in NS}
-    lock = None
-    if corner == LOCK_CORNER:
-        beside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        lock = beside.submit(run_in_lock, fit.TT_CARD, found, ip, integrator[LOCK_N], header, netlist, built,
-                             vdd, folder)
-        beside.shutdown(wait=False)
     fit_jobs = fit.characterisation_jobs(header, netlist, folder / "fit", start)
+
+    # run in lock: at its corner fit first, then start it beside the transistor decks
+    lock = card_path = None
+    if corner == LOCK_CORNER:
+        spice.run_all(fit_jobs, LOCK_DECKS_AT_ONCE)
+        fit_jobs = []
+        _, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner, fit.collected(folder / "fit", start))
+        fine, unlocked = model_presets(card_path, found, folder / "model", built)
+        beside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        lock = beside.submit(run_in_lock, card_path, found[LOCK_N], fine[LOCK_N], ip[LOCK_N], integrator[LOCK_N],
+                             header, netlist, built, vdd, folder)
+        beside.shutdown(wait=False)
+
     results = transistor_runs(starts, integrator, header, netlist, built[1], vdd, folder, fit_jobs)
-    _, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner, fit.collected(folder / "fit", start))
+    if card_path is None:
+        _, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner, fit.collected(folder / "fit", start))
+        fine, unlocked = model_presets(card_path, found, folder / "model", built)
     print_runs(results)
 
     # settle on the model from the transistors' first error and from the worst restarts
-    fine, unlocked = model_presets(card_path, found, folder / "model", built)
     for n in NS:
         print(f"model_n{n}_fine = {fine[n]:.5g}")
-    models, comparison, settled = settling_runs(card_path, found, ip, fine, results, folder / "model", built)
+    models, comparison = settling_runs(card_path, found, ip, fine, results, folder / "model", built)
     report(results, {key: run["errors"] for key, run in models.items()}, comparison["errors"], unlocked)
-
-    # Print the settled model's codes, which start a run in lock from this fit
-    try:
-        preset = lock_preset(found[LOCK_N], fine[LOCK_N], settled)
-    except ValueError as error:
-        print(f"loop: no codes for a run in lock from this fit: {error}", file=sys.stderr)
-    else:
-        for name, value in preset.items():
-            print(f"lock_start_{name} = {value:.6g}")
     if lock is None:
         return
 
     # report the whole IP in lock, for the reference spur and the static phase
-    outcome = lock.result()
+    preset, outcome = lock.result()
+    for name, value in (preset or {}).items():
+        print(f"lock_start_{name} = {value:.6g}")
     if outcome is not None:
         report_lock(*outcome)
 
 
-def run_in_lock(card_path, found, ip, integrator, header, netlist, built, vdd, folder):
-    """Settle the model of CARD_PATH at LOCK_N, start the whole IP from its codes and return the
-    run in lock's figures, or None where the model gave no codes. No binding row rests on this
-    run, so a model that has not settled is reported and leaves the stretch rows without figures."""
-    fine, _ = model_presets(card_path, found, folder / "lock_model", built)
-    settled = runs.transistor_conditions(card_path, LOCK_N, found[LOCK_N].band, fine[LOCK_N], ip[LOCK_N],
-                                         built=built, phase_step=PHASE_STEP, start_times=START_TIMES,
-                                         cycles=PRESET_CYCLES, folder=folder / "lock_model" / "preset")
+def run_in_lock(card_path, found, model_fine, ip, integrator, header, netlist, built, vdd, folder):
+    """Settle the model of CARD_PATH at LOCK_N from its held code MODEL_FINE, start the whole IP
+    in FOUND's band from the code that the model settles to and return that start and the run
+    in lock's figures, or no figures where the model did not settle. No binding row rests on
+    this run, so a model that has not settled is reported and leaves the stretch rows without
+    figures; a start beyond the run's BB walk from the settled code fails."""
+    settled = runs.transistor_conditions(card_path, LOCK_N, found.band, model_fine, ip, built=built,
+                                         phase_step=PHASE_STEP, start_times=START_TIMES, cycles=PRESET_CYCLES,
+                                         folder=folder / "model" / f"n{LOCK_N}_preset")
+    static = card.fine_for(card.read_card(card_path), found.band, LOCK_N * F_REF)
     try:
-        preset = lock_preset(found[LOCK_N], fine[LOCK_N], settled)
+        preset = lock_preset(found, static, settled)
     except ValueError as error:
         print(f"loop: no codes for the run in lock: {error}", file=sys.stderr)
-        return None
-    for name, value in preset.items():
-        print(f"lock_card_start_{name} = {value:.6g}")
-    locked = startup(LOCK_N, preset["band"], preset["fine"], ip[LOCK_N], LOCK_GEARS, preset["fraction"], LOCK_CYCLES)
-    return lock_run(locked, integrator, preset["vddi"], header, netlist, built[1], vdd, folder / "lock")
+        return None, None
+    written = preset["fine"] + preset["fraction"] / FRACTION
+    start_distance(written, preset["settled_code"])
+    print(f"loop: N = {LOCK_N} in lock: the model settles {preset['model_settled'] - static:+.1f} codes from its "
+          f"code for {LOCK_N * F_REF / 1e6:.0f} MHz, so the transistors start at fine {written:.2f}", file=sys.stderr)
+
+    locked = startup(LOCK_N, preset["band"], preset["fine"], ip, LOCK_GEARS, preset["fraction"], LOCK_CYCLES)
+    figures, failures, cost = lock_run(locked, integrator, preset["vddi"], header, netlist, built[1], vdd,
+                                       folder / "lock")
+
+    # the start as the logic drove it at the release, against the settled code
+    figures["start_distance_codes"] = start_distance(figures["fine_start"] + preset["fraction"] / FRACTION,
+                                                     preset["settled_code"])
+    return preset, (figures, failures, cost)
 
 
 def lock_run(start, integrator, vddi, header, netlist, library, vdd, folder):

@@ -391,8 +391,8 @@ def test_settling_runs_start_late_and_early_by_one_output_period_and_the_step(mo
     monkeypatch.setattr(loop.runs, "transistor_conditions", conditions)
     found = {8: Found(1, 1128), 15: Found(5, 676)}
     results = {8: {"errors": np.array([893e-12, 1e-12])}, 15: {"errors": np.array([-2288e-12, 1e-12])}}
-    models, comparison, preset = loop.settling_runs("card.sp", found, {8: 3, 15: 12}, {8: 1101.6, 15: 743.08},
-                                                    results, tmp_path, None)
+    models, comparison = loop.settling_runs("card.sp", found, {8: 3, 15: 12}, {8: 1101.6, 15: 743.08},
+                                            results, tmp_path, None)
     print(sorted(calls))
     # 1 / 256 MHz + 1 ns and 1 / 480 MHz + 1 ns
     assert calls["n8_late"]["initial_error"] == pytest.approx(4.90625e-9, abs=1e-15)
@@ -404,10 +404,9 @@ def test_settling_runs_start_late_and_early_by_one_output_period_and_the_step(mo
     assert calls["n15_comparison"]["initial_error"] == -2288e-12
     assert calls["n15_comparison"]["gears"] == loop.DECK_GEARS
     assert all("gears" not in options for name, options in calls.items() if name != "n15_comparison")
-    assert all(options["cycles"] == 40 for name, options in calls.items() if name != "n15_preset")
-    # the preset run follows the 1 ns step for 100 cycles in the reset gears
-    assert calls["n15_preset"]["cycles"] == 100 and "initial_error" not in calls["n15_preset"]
-    assert "gears" not in calls["n15_preset"] and calls["n15_preset"]["phase_step"] == 1e-9
+    assert all(options["cycles"] == 40 for options in calls.values())
+    # the run in lock's preset run is its own, at tt alone
+    assert "n15_preset" not in calls and len(calls) == 7
     assert calls["n15_late"]["fine"] == 743.08 and calls["n15_late"]["band"] == 5
     assert sorted(models) == sorted((n, start) for n in (8, 15) for start in loop.STARTS)
     assert comparison["errors"][0] == pytest.approx(15e-12)
@@ -418,17 +417,29 @@ def settled_run(codes, band=5, vddi=0.6689):
 
 
 def test_lock_preset_moves_the_transistors_code_as_the_model_settled():
-    # the model settles 1.5 codes above its preset over its last twenty cycles
+    # the model settles 1.5 codes above its own code for 480 MHz over its last twenty cycles
     run = settled_run([776, 760, 700] + [745, 744] * 10)
     preset = loop.lock_preset(Found(5, 676), 743.0, run)
     print(preset)
     assert preset["model_settled"] == pytest.approx(744.5)
+    assert preset["model_static"] == 743.0
     # 676 + 0.5 + 1.5 = 678.0
     assert (preset["band"], preset["fine"], preset["fraction"]) == (5, 678, 0)
+    assert preset["settled_code"] == pytest.approx(678.0)
     assert preset["vddi"] == 0.6689
     lower = loop.lock_preset(Found(5, 676), 744.25, run)
     # 676 + 0.5 + 0.25 = 676.75
     assert (lower["fine"], lower["fraction"]) == (676, 192)
+    assert lower["settled_code"] == pytest.approx(676.75)
+
+
+def test_lock_preset_keeps_the_models_lock_offset():
+    # The model's code for 480 MHz is 2901.4 and its loop holds 2923 in lock, 21.6 codes up,
+    # while the transistors' code for 480 MHz is 2841: they start 21.6 codes up too, half an
+    # LSB into the code, at 2841 + 0.5 + 21.6 = 2863.1.
+    preset = loop.lock_preset(Found(4, 2841), 2901.4, settled_run([2923] * 20, band=4))
+    assert preset["settled_code"] == pytest.approx(2863.1)
+    assert (preset["fine"], preset["fraction"]) == (2863, 26)
 
 
 def test_lock_preset_refuses_a_band_change_or_a_code_off_the_span():
@@ -470,9 +481,9 @@ def lock_start():
     return start
 
 
-def lock_known(tmp_path, errors, tone=0.0):
+def lock_known(tmp_path, errors, tone=0.0, codes=None):
     start = lock_start()
-    codes = [677] * (len(errors) + 1)
+    codes = [677] * (len(errors) + 1) if codes is None else codes
     path = known_run(tmp_path / "loop.txt", start, errors, 50, 4e-3, codes, step=0.0, tone=tone, sample=20e-12)
     return path, start
 
@@ -493,6 +504,15 @@ def test_analyse_lock_reads_static_phase_and_spur_over_the_last_cycles(tmp_path,
     assert figures["count_min"] == figures["count_max"] == 15
     assert figures["initial_ps"] == pytest.approx(errors[0] * 1e12, abs=0.5)
     assert figures["power_mw"] == pytest.approx(4.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, last", [(677, 679), (679, 676)])
+def test_analyse_lock_reads_the_fine_code_at_the_release_and_at_the_end(tmp_path, first, last):
+    errors = lock_errors(10e-12)
+    codes = [first] * 21 + [last] * 20
+    path, start = lock_known(tmp_path, errors, codes=codes)
+    figures, failures = loop.analyse_lock(path, start, 1.2)
+    assert (figures["fine_start"], figures["fine_end"]) == (first, last)
 
 
 def test_analyse_lock_spur_grows_with_the_tone(tmp_path):
@@ -623,31 +643,74 @@ def test_model_start_that_never_reaches_its_error_fails(monkeypatch, tmp_path):
     assert len(made) == 1 + loop.runs.STEP_TRIES
 
 
-def test_run_in_lock_starts_from_the_given_card_and_its_settled_code(monkeypatch, tmp_path):
+# the run in lock's start
+
+@pytest.mark.parametrize("start, settled, distance", [(2862.1, 2861.0, 1.1), (2861.0, 2862.1, -1.1),
+                                                      (678.0, 678.0, 0.0)])
+def test_start_distance_known(start, settled, distance):
+    assert loop.start_distance(start, settled) == pytest.approx(distance, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, settled", [(2864.6, 2862.0), (2862.0, 2864.6), (2841.0, 2922.4)])
+def test_start_distance_fails_beyond_the_walk_of_the_run(start, settled):
+    # 40 cycles at 1/16 LSB a cycle walk 2.5 codes
+    with pytest.raises(ValueError, match="beyond the BB walk of 2.5 codes"):
+        loop.start_distance(start, settled)
+    assert loop.start_distance(start, settled, cycles=2000) == pytest.approx(start - settled)
+
+
+@pytest.mark.parametrize("start, settled", [(float("nan"), 678.0), (678.0, float("inf")), (678.0, None),
+                                            ("2862..1", 2862.0)])
+def test_start_distance_refuses_a_garbled_code(start, settled):
+    with pytest.raises(ValueError, match="no distance"):
+        loop.start_distance(start, settled)
+
+
+def fake_lock(monkeypatch, codes, fine_start):
     calls = {}
-    monkeypatch.setattr(loop, "model_presets", lambda card_path, found, folder, built: ({15: 743.0, 8: 500.0}, set()))
 
     def conditions(card_path, n, band, fine, ip, **options):
-        calls["conditions"] = (card_path, n, band, fine, ip, options["cycles"])
-        return settled_run([776, 760, 700] + [745, 744] * 10)
+        calls["conditions"] = (card_path, n, band, fine, ip, options["cycles"], options["phase_step"])
+        calls["gears"] = options.get("gears")
+        return settled_run(codes)
 
     def lock_run(start, integrator, vddi, *rest):
         calls["lock"] = (start.n, start.band, start.fine, start.cycles, integrator, vddi)
-        return "figures"
+        return {"fine_start": fine_start, "static_phase_ps": 3.0}, [], {"time_points": 1}
 
     monkeypatch.setattr(loop.runs, "transistor_conditions", conditions)
+    monkeypatch.setattr(loop.card, "read_card", lambda path: {"path": path})
+    monkeypatch.setattr(loop.card, "fine_for", lambda parameters, band, target: 743.0)
     monkeypatch.setattr(loop, "lock_run", lock_run)
-    found = {8: Found(1, 300), 15: Found(5, 676)}
-    out = loop.run_in_lock("card.sp", found, {8: 4, 15: 28}, 0.61, "h", "n", ("osdi", "lib"), 1.2, tmp_path)
-    assert out == "figures"
-    assert calls["conditions"] == ("card.sp", 15, 5, 743.0, 28, loop.PRESET_CYCLES)
+    return calls
+
+
+def run_lock(tmp_path):
+    return loop.run_in_lock("card.sp", Found(5, 676), 744.0, 28, 0.61, "h", "n", ("osdi", "lib"), 1.2, tmp_path)
+
+
+def test_run_in_lock_starts_from_the_settled_code_of_the_fit(monkeypatch, tmp_path):
+    calls = fake_lock(monkeypatch, [776, 760, 700] + [745, 744] * 10, 678)
+    preset, (figures, failures, cost) = run_lock(tmp_path)
+    print(calls, preset, figures)
+    # the preset run starts from the model's held code and follows the 1 ns step in the reset gears
+    assert calls["conditions"] == ("card.sp", 15, 5, 744.0, 28, loop.PRESET_CYCLES, 1e-9)
+    assert calls["gears"] is None
     # 676 + 0.5 + (744.5 - 743.0) = 678.0, in the lock gears over the run in lock's cycles
     assert calls["lock"] == (15, 5, 678, loop.LOCK_CYCLES, 0.61, 0.6689)
+    assert preset["settled_code"] == pytest.approx(678.0) and preset["model_static"] == 743.0
+    assert figures["start_distance_codes"] == pytest.approx(0.0)
+    assert failures == [] and figures["static_phase_ps"] == 3.0
+
+
+@pytest.mark.parametrize("fine_start", [675, 681])
+def test_run_in_lock_fails_where_the_deck_started_off_the_settled_code(monkeypatch, tmp_path, fine_start):
+    fake_lock(monkeypatch, [745, 744] * 10, fine_start)
+    with pytest.raises(ValueError, match="beyond the BB walk"):
+        run_lock(tmp_path)
 
 
 def test_run_in_lock_gives_nothing_where_the_model_has_not_settled(monkeypatch, tmp_path):
-    monkeypatch.setattr(loop, "model_presets", lambda card_path, found, folder, built: ({15: 743.0, 8: 500.0}, set()))
-    monkeypatch.setattr(loop.runs, "transistor_conditions", lambda *a, **k: settled_run([744] * 10 + [760] * 10))
+    fake_lock(monkeypatch, [744] * 10 + [760] * 10, 678)
     monkeypatch.setattr(loop, "lock_run", lambda *a: pytest.fail("no run in lock without codes"))
-    found = {8: Found(1, 300), 15: Found(5, 676)}
-    assert loop.run_in_lock("card.sp", found, {8: 4, 15: 28}, 0.61, "h", "n", ("o", "l"), 1.2, tmp_path) is None
+    assert run_lock(tmp_path) == (None, None)
