@@ -46,7 +46,8 @@ DECK_GEARS = (13, 6, 4)
 STARTS = ("transistors", "late", "early")
 
 # The run in lock, at tt alone, starts from the code that this run's fit settles to at N = 15 in
-# the lock gear, and its figures are read over its last LAST_CYCLES cycles, after the restart's
+# the lock gear, carried onto the transistors' code through the frequency at which they run at
+# the characterisation's code in the fit's own pulse deck, and its figures are read over its last LAST_CYCLES cycles, after the restart's
 # transient. It costs about a fifth of this bench's CPU time over the three corners, so at tt the
 # fit's decks run first on LOCK_DECKS_AT_ONCE cores and the run in lock then takes the third core
 # beside the transistor decks. The model's code is still on its way after 40 cycles (in the hop
@@ -585,13 +586,13 @@ def lock_preset(found, model_static, run):
     """Return the band, fine code, fraction and VDDI that start the transistors in lock, and the
     fit's settled code on the transistors' own code.
 
-    The model's code for N x 32 MHz lies the fit's frequency error (tens of codes) from the
-    transistors' code, and in lock both loops hold their code some codes from it, because the
-    P-path's UP and DN charges differ. So the settled code is the transistors' own code for
-    N x 32 MHz (FOUND) moved by as much as the model's settled code lies from its own code for
-    N x 32 MHz (MODEL_STATIC), half an LSB up as every entry here. The model's settled code is the
-    mean fine code over RUN's last LAST_CYCLES cycles; the logic shows no fraction, so that mean
-    gives it."""
+    The model's code for a frequency lies the fit's frequency error (tens of codes) from the
+    transistors' code, and in lock both loops hold their code some codes from their code for
+    N x 32 MHz, because the P-path's UP and DN charges differ. So the settled code is the
+    transistors' code FOUND moved by as much as the model's settled code lies from MODEL_STATIC,
+    the model's code for the frequency at which the transistors run at FOUND, half an LSB up as
+    every entry here. The model's settled code is the mean fine code over RUN's last LAST_CYCLES
+    cycles; the logic shows no fraction, so that mean gives it."""
     if run["band"] != found.band:
         raise ValueError(f"the model's settling run ended in band {run['band']}, not {found.band}")
     last = np.asarray(run["fine"][-LAST_CYCLES:], dtype=float)
@@ -629,6 +630,37 @@ def start_distance(start, settled, cycles=LOCK_CYCLES, gear=LOCK_GEARS[2]):
     return distance
 
 
+def quiet_frequency(edges, windows):
+    """Return the frequency of rising EDGES inside the quiet WINDOWS (start, stop), fitted as one
+    period with an offset of its own in each window, so the phase may jump between windows."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("the edge times are not a finite series")
+    rows, times = [], []
+    for k, (low, high) in enumerate(windows):
+        inside = np.flatnonzero((edges > low) & (edges < high))
+        if inside.size < 2:
+            raise ValueError(f"quiet window {k} ({low:.3e} to {high:.3e} s) holds {inside.size} edges")
+        for index in inside:
+            rows.append([float(index)] + [1.0 if j == k else 0.0 for j in range(len(windows))])
+            times.append(edges[index])
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)
+    if not solution[0] > 0:
+        raise ValueError(f"the edges give a period of {solution[0]:.4g} s")
+    return 1 / float(solution[0])
+
+
+def found_frequency(folder, vdd):
+    """Return the frequency at which the ring runs at N = 15's code in the fit's own P-path pulse
+    deck in FOLDER, over its quiet windows: before the first pulse, and from QUIET of the spacing
+    after each pulse to the next."""
+    data = measure.read_wrdata(pathlib.Path(folder) / "pulses_high" / "pulses_high.txt")
+    spacing = fit.PULSE_SPACING[LOCK_N]
+    starts = [fit.FIRST_PULSE + k * spacing for k in range(len(fit.PULSES_HIGH))]
+    windows = [(fit.SETTLE, starts[0])] + [(at + fit.QUIET * spacing, at + spacing) for at in starts]
+    return quiet_frequency(measure.crossings(data["time"], data["v(ck)"], 0.5 * vdd), windows)
+
+
 def main():
     header, netlist, folder, vdd, temp = fit.corner()
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
@@ -662,8 +694,9 @@ def main():
         _, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner, fit.collected(folder / "fit", start))
         fine, unlocked = model_presets(card_path, found, folder / "model", built)
         beside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        lock = beside.submit(run_in_lock, card_path, found[LOCK_N], fine[LOCK_N], ip[LOCK_N], integrator[LOCK_N],
-                             header, netlist, built, vdd, folder)
+        frequency = found_frequency(folder / "fit", vdd)
+        lock = beside.submit(run_in_lock, card_path, found[LOCK_N], frequency, fine[LOCK_N], ip[LOCK_N],
+                             integrator[LOCK_N], header, netlist, built, vdd, folder)
         beside.shutdown(wait=False)
 
     results = transistor_runs(starts, integrator, header, netlist, built[1], vdd, folder, fit_jobs)
@@ -688,25 +721,29 @@ def main():
         report_lock(*outcome)
 
 
-def run_in_lock(card_path, found, model_fine, ip, integrator, header, netlist, built, vdd, folder):
+def run_in_lock(card_path, found, frequency, model_fine, ip, integrator, header, netlist, built, vdd, folder):
     """Settle the model of CARD_PATH at LOCK_N from its held code MODEL_FINE, start the whole IP
     in FOUND's band from the code that the model settles to and return that start and the run
-    in lock's figures, or no figures where the model did not settle. No binding row rests on
-    this run, so a model that has not settled is reported and leaves the stretch rows without
+    in lock's figures, or no figures where the model did not settle. FREQUENCY is what the
+    transistors run at FOUND's code in the fit's own transient, and the model's code for that
+    frequency carries the model's settled code onto the transistors' code. No binding row rests
+    on this run, so a model that has not settled is reported and leaves the stretch rows without
     figures; a start beyond the run's BB walk from the settled code fails."""
     settled = runs.transistor_conditions(card_path, LOCK_N, found.band, model_fine, ip, built=built,
                                          phase_step=PHASE_STEP, start_times=START_TIMES, cycles=PRESET_CYCLES,
                                          folder=folder / "model" / f"n{LOCK_N}_preset")
-    static = card.fine_for(card.read_card(card_path), found.band, LOCK_N * F_REF)
+    static = card.fine_for(card.read_card(card_path), found.band, frequency)
     try:
         preset = lock_preset(found, static, settled)
     except ValueError as error:
         print(f"loop: no codes for the run in lock: {error}", file=sys.stderr)
         return None, None
+    preset["found_mhz"] = frequency / 1e6
     written = preset["fine"] + preset["fraction"] / FRACTION
     start_distance(written, preset["settled_code"])
-    print(f"loop: N = {LOCK_N} in lock: the model settles {preset['model_settled'] - static:+.1f} codes from its "
-          f"code for {LOCK_N * F_REF / 1e6:.0f} MHz, so the transistors start at fine {written:.2f}", file=sys.stderr)
+    print(f"loop: N = {LOCK_N} in lock: fine {found.fine} runs at {frequency / 1e6:.3f} MHz and the model settles "
+          f"{preset['model_settled'] - static:+.1f} codes from its code for that, so the transistors start at fine "
+          f"{written:.2f}", file=sys.stderr)
 
     locked = startup(LOCK_N, preset["band"], preset["fine"], ip, LOCK_GEARS, preset["fraction"], LOCK_CYCLES)
     figures, failures, cost = lock_run(locked, integrator, preset["vddi"], header, netlist, built[1], vdd,

@@ -666,8 +666,37 @@ def test_start_distance_refuses_a_garbled_code(start, settled):
         loop.start_distance(start, settled)
 
 
+def quiet_clock(period, windows, jumps, order=1):
+    """Return rising edges of PERIOD inside WINDOWS, each window's phase moved by its JUMP, in
+    time order or reversed."""
+    edges = []
+    for (low, high), jump in zip(windows, jumps):
+        start = np.ceil((low - jump) / period) * period + jump
+        edges.extend(np.arange(start, high, period))
+    return np.asarray(edges)[::order], windows[::order]
+
+
+@pytest.mark.parametrize("period", [1 / 479.66e6, 1 / 480.4e6])
+@pytest.mark.parametrize("order", [1, -1])
+def test_quiet_frequency_known_across_phase_jumps(period, order):
+    windows = [(15e-9, 30e-9), (48e-9, 60e-9), (78e-9, 90e-9)]
+    edges, windows = quiet_clock(period, windows, [0.0, 310e-12, -95e-12], order)
+    # the pulses between windows move the phase, which a fit over the whole span would take for a
+    # frequency error of 0.1 % or more
+    assert loop.quiet_frequency(np.sort(edges), windows) == pytest.approx(1 / period, rel=1e-7)
+
+
+def test_quiet_frequency_refuses_an_empty_window_or_garbled_edges():
+    windows = [(15e-9, 30e-9), (48e-9, 60e-9)]
+    edges, _ = quiet_clock(1 / 480e6, windows, [0.0, 0.0])
+    with pytest.raises(ValueError, match="window 1"):
+        loop.quiet_frequency(edges[edges < 40e-9], windows)
+    with pytest.raises(ValueError, match="finite"):
+        loop.quiet_frequency(np.r_[edges, np.nan], windows)
+
+
 def fake_lock(monkeypatch, codes, fine_start):
-    calls = {}
+    calls = {"fine_for": []}
 
     def conditions(card_path, n, band, fine, ip, **options):
         calls["conditions"] = (card_path, n, band, fine, ip, options["cycles"], options["phase_step"])
@@ -680,13 +709,15 @@ def fake_lock(monkeypatch, codes, fine_start):
 
     monkeypatch.setattr(loop.runs, "transistor_conditions", conditions)
     monkeypatch.setattr(loop.card, "read_card", lambda path: {"path": path})
-    monkeypatch.setattr(loop.card, "fine_for", lambda parameters, band, target: 743.0)
+    monkeypatch.setattr(loop.card, "fine_for", lambda parameters, band, target: calls["fine_for"].append(target)
+                        or 743.0)
     monkeypatch.setattr(loop, "lock_run", lock_run)
     return calls
 
 
 def run_lock(tmp_path):
-    return loop.run_in_lock("card.sp", Found(5, 676), 744.0, 28, 0.61, "h", "n", ("osdi", "lib"), 1.2, tmp_path)
+    return loop.run_in_lock("card.sp", Found(5, 676), 479.6e6, 744.0, 28, 0.61, "h", "n", ("osdi", "lib"), 1.2,
+                            tmp_path)
 
 
 def test_run_in_lock_starts_from_the_settled_code_of_the_fit(monkeypatch, tmp_path):
@@ -699,6 +730,8 @@ def test_run_in_lock_starts_from_the_settled_code_of_the_fit(monkeypatch, tmp_pa
     # 676 + 0.5 + (744.5 - 743.0) = 678.0, in the lock gears over the run in lock's cycles
     assert calls["lock"] == (15, 5, 678, loop.LOCK_CYCLES, 0.61, 0.6689)
     assert preset["settled_code"] == pytest.approx(678.0) and preset["model_static"] == 743.0
+    # the model's code is taken for the frequency the transistors run at their own code
+    assert calls["fine_for"] == [479.6e6] and preset["found_mhz"] == pytest.approx(479.6)
     assert figures["start_distance_codes"] == pytest.approx(0.0)
     assert failures == [] and figures["static_phase_ps"] == 3.0
 
