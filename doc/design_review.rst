@@ -318,9 +318,9 @@ still open stands in ``signoff/pending`` under the name given here.
      - Low
      - Read from a whole-IP transistor run already in lock at tt, 40 cycles.
      - Loop bench at tt (stretch rows ref_spur and static_phase).
-     - Spur −45.07 dBc and static phase error 109.1 ps at tt with the drawn cell (run of 77968e2;
-       −50.7 dBc and 5.6 ps with the schematic cell), from the 40-cycle whole-IP run in lock; ss
-       and ff are not measured.
+     - Spur −37.06 dBc and static phase error 22.78 ps at tt with the drawn cell (loop bench at
+       a385bcf, extracted; −50.7 dBc and 5.6 ps with the schematic cell), from the 40-cycle
+       whole-IP run in lock started from this build's fit (R36); ss and ff are not measured.
    * - R26
      - N = 15, a 50 mV step: a one-sided run counted only in the lock gear never completes, because
        the gear climbs first.
@@ -409,10 +409,16 @@ still open stands in ``signoff/pending`` under the name given here.
        code that the same run's fit settles to, so the static phase error reads the P-path holding a
        frequency error (110.9 ps).
      - Medium
-     - Start the run in lock from this build's fit, or check its start against it.
-     - Loop bench prints the distance of its start from the fit's settled code.
-     - Open: the extracted netlist is now the same on every build (capacitors sorted and rounded,
-       ``layout/sorted_capacitors.py``), so a card fitted on it matches the build it runs on; the
-       committed tt card has not been refitted and the loop bench does not yet check its start. In
-       the run of 77968e2 the run in lock started from fine 2842 against 2922.4 from the same run's
-       fit, and read 109.1 ps (review_r31_r36).
+     - Start the run in lock from the code that this build's fit settles to, carried onto the
+       transistors' code through the model's code for the frequency at which the transistors run at
+       the characterisation's code in the fit's own pulse deck. The 82 codes compared the model's
+       own code with the transistors'; the card and this build's fit settle within a code of each
+       other. The start lacked the P-path's lock offset (21 codes) and the characterisation code's
+       error in transient (23 codes).
+     - Loop bench prints ``lock_start_distance_codes`` and fails beyond the 2.5 codes that BB walks
+       in the run's 40 cycles; unit tests of the distance, the quiet-window frequency and the carry.
+     - Repaired at a385bcf (loop bench at tt, extracted): the run started at fine 2886.83, 0.002
+       codes from the settled code, the code held 2886 and 2887 for all 40 cycles, and the rows read
+       22.78 ps and −37.06 dBc. With the lock offset alone (cdeb040) it started 23 codes low, held
+       +55.6 ps until the gear climbed at cycle 31, and read 39.72 ps and −45.99 dBc
+       (``notes/loop-run-in-lock-start.md``).

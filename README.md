@@ -36,6 +36,8 @@ the datasheet, `doc/datasheet.md`, with its plots. The two rows that failed, the
 relock at tt and ss and the phase-step overshoot at ss, stand in `signoff/pending`. The
 extraction of the drawn cell is written with its capacitors sorted and rounded, so every build
 of one commit simulates the same netlist and two runs of the commit print the same figures.
+The reference spur and static phase come instead from `signoff sim signoff/doorail.toml loop
+--corner tt` at commit a385bcf, whose other loop figures equal those of 77968e2.
 
 | figure | tt / ss / ff | row limit | source |
 |---|---|---|---|
@@ -70,7 +72,7 @@ of one commit simulates the same netlist and two runs of the commit print the sa
 | CLK_OUT duty, last cycles of the whole-IP runs | 50.17 / 50.38 / 49.90 % | 47 to 53 % (project) | loop bench, extracted |
 | CLK_OUT shortest high / low pulse | 882 / 629, 933 / 764, 858 / 583 ps | at least 520 ps (project) | loop bench, extracted |
 | fine code movement in the ten cycles, N = 8 / 15 | 2 / 2, 2 / 2, 2 / 2 codes, the right way | right way (project) | loop bench, extracted, hop gear of 1/4 LSB written by the bench |
-| reference spur and static phase (stretch) | −45.07 dBc, 109.1 ps at tt | −35 dBc, 40 ps | loop bench, extracted: 40 cycles of the whole IP in lock at N = 15, from the committed tt card's settled code (fine 2842, against 2922.4 from this build's fit); not measured at ss and ff |
+| reference spur and static phase (stretch) | −37.06 dBc, 22.78 ps at tt | −35 dBc, 40 ps | loop bench at a385bcf, extracted: 40 cycles of the whole IP in lock at N = 15, from the code that the same run's fit settles to (fine 2886.83, started 0.002 codes from it); not measured at ss and ff |
 | random jitter, 10 kHz to 16 MHz at 480 MHz | 6.38 ps at tt, an estimate | at most 15 ps (tt) | model bench: .noise and the ring's ISF on the extracted cell, through the loop at the bench's own g and dither |
 | logic bench | 29 cases, 2 listed misses, no other failure | no failure | logic bench, model on the tt card fitted on the extracted cell |
 | table hops, worst error 2 µs after each hop | 24.2 ps | at most 200 ps (project) | table bench, model |
@@ -83,9 +85,11 @@ The logic bench's two listed misses, each in `signoff/pending`, are the close ho
 20 mV rise (the rise comes before LOCK in its stay, so no entry follows it) and the relock after a
 supply and temperature move (1510 ps 2 µs after the hop on the card fitted on the extracted cell,
 where the mover's scaled entry leaves N = 15 far from its code). At ss the phase step in lock
-overshoots by 9 codes (12 to 17 on earlier fits), where one fine code is 0.0013 % of f. The
-static phase error of about 110 ps at tt is measured from a start 80 codes below the code that
-this build's fit settles to, so part of it is the P-path holding that frequency error (R36).
+overshoots by 9 codes (12 to 17 on earlier fits), where one fine code is 0.0013 % of f. In the
+run in lock the fine code holds 2886 and 2887 and the phase error −18 to −27 ps, so the static
+phase is where BB flips in the whole IP. The spur comes from the P-path's charge of about
+160 fC a cycle there, because UP's and DN's charges cancel only at +64.5 ps
+(`notes/loop-run-in-lock-start.md`).
 
 ## Use
 
@@ -349,11 +353,26 @@ the fine code's direction; the model's comparison with that run uses the same ge
 own decks queue behind the two whole-IP decks, so the core that the shorter one frees runs them.
 The lock figure is the worst of six settling runs on the fitted model in the reset gears, at N =
 8 and 15, from the transistors' first phase error and from one output period plus 1 ns of either
-sign. At tt the bench also runs the whole IP in lock at N = 15 for 40 cycles, from the
-transistors' code moved by what the settled model moved, and reads the reference spur and the
-static phase error there. That run takes its model from the committed tt card
-(`model/ring_tt.sp`, fitted on the same cell), so it runs beside the transistor decks instead of
-after the fit.
+sign.
+
+At tt the bench also runs the whole IP in lock at N = 15 for 40 cycles and reads the reference
+spur and the static phase error over the last 20. It starts from the code that the fitted model
+settles to over 100 cycles after a 1 ns step, carried onto the transistors' code through the
+model's code for the frequency at which the transistors run at the characterisation's code in the
+fit's own pulse deck. That carries the fit's frequency error away and keeps the offset at which
+the P-path's UP and DN charges leave the loop. The bench prints the start's distance from that
+code (`lock_start_distance_codes`), and a start further than the 2.5 codes that BB can walk in 40
+cycles in the lock gear fails the bench. At tt the fit's decks therefore run first, three at a
+time, and the run in lock then takes the third core beside the two ten-cycle decks; elsewhere the
+fit's decks queue behind the ten-cycle decks as above. The run in lock costs about 33
+CPU-minutes (31.5 and 37.1 in the two runs of cdeb040 and a385bcf), half of the tt bench, and CI
+is already over its CPU budget, so ss and ff are not measured and their stretch rows read "not
+measured".
+
+`benches/pfd_charge.sp` drives the detector, with its kit buffers and loads, into the P-path of
+the oscillator cell at tt with VDDI held at N = 15's level, and prints the P-path's charge and BB
+for each phase at the detector's inputs. It runs outside CI with `signoff sim
+benches/pfd_charge.toml pfd_charge --corner tt` (about 12 CPU-minutes).
 
 ## Random jitter budget
 
