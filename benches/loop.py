@@ -693,8 +693,8 @@ def main():
         fit_jobs = []
         _, card_path = fit.fitted_card(header, netlist, folder, vdd, temp, corner, fit.collected(folder / "fit", start))
         fine, unlocked = model_presets(card_path, found, folder / "model", built)
-        beside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
         frequency = found_frequency(folder / "fit", vdd)
+        beside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
         lock = beside.submit(run_in_lock, card_path, found[LOCK_N], frequency, fine[LOCK_N], ip[LOCK_N],
                              integrator[LOCK_N], header, netlist, built, vdd, folder)
         beside.shutdown(wait=False)
