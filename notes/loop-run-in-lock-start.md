@@ -61,10 +61,13 @@ in lock. The last 20 cycles read a mean of −22.78 ps (at most 26.8 ps) and a r
 −37.06 dBc.
 
 ## What the locked run shows
-In lock the error sits at −18 to −27 ps with the code stepping both ways, so in the whole IP BB
-flips near −22 ps, not at the −5 ps of the detector deck. The difference is not explained yet.
-The deck drives DIV from an and2_2 fed by a source and holds VDD ideal, where the whole IP has
-the divider's own output gate and 0.1 Ω of supply. The static phase figure is that flip point.
+In lock the error sits at −18 to −27 ps with the code stepping both ways. The first step, up at
+cycle 17, ends the 12-cycle code hold after the hop, so BB still read DIV late at −17 to −19 ps.
+In the whole IP BB therefore flips near −22 ps, not at the −5 ps of the detector deck. The
+difference is not explained yet. DIV's high time is not the cause: with DIV high for 2.06 ns, as
+in the whole IP, instead of 1 ns, the deck still reads BB = 0 from −24 to −8 ps (scratch run). The
+deck drives DIV's and2_2 from a source and holds VDD ideal, where the whole IP has the divider
+behind that gate and 0.1 Ω of supply. The static phase figure is that flip point.
 At −22 ps the P-path takes about 160 fC a cycle, 27 codes, so the two parts of the start add up
 to 50 codes above 2842, where the loop held 44 to 45. The rest lies within the spread of the
 pulse deck's frequency. From 2863 to 2886.5 the standing error moved by 78 ps, 3.3 ps a code.
