@@ -359,12 +359,12 @@ At tt the bench also runs the whole IP in lock at N = 15 for 40 cycles and reads
 spur and the static phase error over the last 20. It starts from the code that the fitted model
 settles to over 100 cycles after a 1 ns step, carried onto the transistors' code through the
 model's code for the frequency at which the transistors run at the characterisation's code in the
-fit's own pulse deck. That carries the fit's frequency error away and keeps the offset at which
-the P-path's UP and DN charges leave the loop. The bench prints the start's distance from that
+fit's own pulse deck. That takes the fit's frequency error out of the start and keeps the offset
+at which the loop holds its code, which the P-path's unequal UP and DN charges set. The bench prints the start's distance from that
 code (`lock_start_distance_codes`), and a start further than the 2.5 codes that BB can walk in 40
 cycles in the lock gear fails the bench. At tt the fit's decks therefore run first, three at a
-time, and the run in lock then takes the third core beside the two ten-cycle decks; elsewhere the
-fit's decks queue behind the ten-cycle decks as above. The run in lock costs about 33
+time, and the run in lock then takes the third core beside the two ten-cycle decks. At ss and ff
+the fit's decks queue behind the ten-cycle decks as above. The run in lock costs about 33
 CPU-minutes (31.5 and 37.1 in the two runs of cdeb040 and a385bcf), half of the tt bench, and CI
 is already over its CPU budget, so ss and ff are not measured and their stretch rows read "not
 measured".
