@@ -27,9 +27,12 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
 # Floorplan and placement
-# Spread the cells at 30 %, where detailed routing converges in fewer passes than at 40 %.
+# Spread the cells at 30 %, where detailed routing converges in fewer passes than at 40 %, and
+# pad them by one site in global placement as in detailed placement, which cuts the detailed
+# router's CPU time by about a quarter (notes/ci-flow-placement-padding.md).
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.40
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 
