@@ -122,7 +122,8 @@ An unknown or empty corner is refused with the corners that the limits define. `
 through four workers, and each bench runs two ngspice decks side by side, one thread each, so
 eight cores are used. The drawn cell's configuration runs beside it on one worker and prints
 its report when it has finished. Every command bench prints its CPU minutes (`cpu_min`) last, and `.ci/run`
-prints them for each bench, their sum and its own wall time.
+prints them for each bench, their sum, and its own wall time and CPU time in minutes, with every
+child process counted.
 
 The project needs `signoff`, the sign-off command installed on these machines. Its last line is
 the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed
@@ -316,8 +317,9 @@ other net toggling on one REF cycle in ten.
 The kit needs a few settings beyond the defaults: tracks on the cells' grid (0.48 µm in x and
 0.42 µm in y on Metal1 to Metal5), a global routing adjustment of 0.3, clock tree leaf clusters
 of at most 8 (the Liberty's fanout limit), fill cells without decaps, and a fixed router seed.
-The cells are spread at 30 % utilisation, so detailed routing converges in fewer passes
-(notes/flow-route-cost.md).
+The cells are spread at 30 % utilisation and padded by one site in global and detailed
+placement, so detailed routing converges in fewer passes (notes/flow-route-cost.md,
+notes/ci-flow-placement-padding.md).
 
 The figures below come from `signoff sim signoff/doorail.toml flow` at commit 8f1224d, on the
 routed and extracted layout.
