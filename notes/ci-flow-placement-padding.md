@@ -39,3 +39,11 @@ on two threads. The core area stays 0.76 mm², because the utilisation sets it. 
 the same figures as the clean-clone `.ci/run` of 77968e2, so the flow gives one answer for one
 setting, and the differences above come from the padding. The hold slack at the fast corner, the
 tightest figure, lost 37 ps and keeps 58 ps.
+
+With the logic repaired for R31 to R35 (cb96595) the flow bench read, on one machine on two cores,
+detailed routing 1,660 CPU-s with the old padding and 1,436 CPU-s with the cells padded in global
+placement as well, with violations after the passes of 4,678; 1,410; 1,255 against 4,913; 1,235;
+1,036. The whole bench took 37.2 CPU-minutes both times, because the machine's other load
+differed between the runs. With the padding it reads setup 5.826 / 6.414 ns, hold 0.265 / 0.080
+ns (slow / fast), area 252,655 µm² and 5.27 mW, every flow row met; without it, hold 0.212 /
+0.059 ns.
