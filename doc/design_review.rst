@@ -7,7 +7,7 @@ plan (R14 to R18, with the cases S1 to S3 worked by hand), and once on the calib
 its model (R20 to R25), with a reviewer's findings on the plan as amended by them (R26 to
 R30). Each finding below gives its failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-result at the clean-clone ``.ci/run`` of commit 77968e2, with the drawn oscillator cell in every
+result at the clean-clone ``.ci/run`` of commit aeab557, with the drawn oscillator cell in every
 bench and its extraction sorted so that every build simulates the same netlist, where the row says so (R1, R2, R10, R20 to R22, R24, R25 and R27 to R30). The other rows
 give their result at the clean-clone ``.ci/run`` of commit 0336309, with the schematic cell. Figures are schematic unless marked model. A finding
 still open stands in ``signoff/pending`` under the name given here.
@@ -32,8 +32,8 @@ still open stands in ``signoff/pending`` under the name given here.
        at every corner; pump bench (rows pump_unit_low and pump_unit_high, the current a unit of
        ip within 25 % of the design's 40 µA).
      - Met at every corner: with ip(N) at 4 to 28 from the cards fitted on the extracted cell the N = 8 and N = 15
-       bandwidths read 1.52 and 1.95 MHz at tt, 1.25 and 1.22 MHz at ss, 1.66 and 2.65 MHz at ff
-       (model bench, the run of 77968e2), peaking at most 1.27 dB; g at all eight N is
+       bandwidths read 1.60 and 1.94 MHz at tt, 1.19 and 1.15 MHz at ss, 1.92 and 2.64 MHz at ff
+       (model bench, the run of aeab557), peaking at most 0.90 dB; g at all eight N is
        printed. The current a unit of ip stays within 31.6 to 44.2 µA, UP and DN, over the loop's
        VDDI at every corner (pump bench, schematic).
    * - R2
@@ -44,7 +44,7 @@ still open stands in ``signoff/pending`` under the name given here.
        0.08 % of f in every band.
      - osc bench prints lsb_pct over every band and carry (row fine_lsb).
      - Met at every corner: the worst fine step is 0.022 / 0.029 / 0.019 % of f at tt / ss / ff
-       (osc bench, extracted, the run of 77968e2). The step of 0.127 % (schematic) and 0.086 %
+       (osc bench, extracted, the run of aeab557). The step of 0.127 % (schematic) and 0.086 %
        (extracted) at band 0's MSB carry at ss was the replica's copy switching at the carry; with
        the held copy of R21 the osc bench holds it across each carry, as the logic does.
    * - R3
@@ -102,8 +102,10 @@ still open stands in ``signoff/pending`` under the name given here.
      - Medium
      - Transients from preset operating points, long sweeps as make targets, CI prints its wall
        time.
-     - ``.ci/run`` prints its wall time and each bench's CPU minutes.
-     - See R9 and R17.
+     - ``.ci/run`` prints its wall time, its whole CPU time with every child process counted, and
+       each bench's CPU minutes.
+     - Open: the clean-clone ``.ci/run`` of aeab557 took 3417 s and 358.0 CPU-minutes on 8 cores,
+       against 180 CPU-minutes (ci_time in ``signoff/pending``). See R9 and R17.
    * - R9
      - The first loop's CI took 97 of its 120 minutes (about 750 CPU-minutes) with the transistor
        loop at tt only; the oscillator cell held 414 of the IP's 1,070 transistors.
@@ -260,10 +262,10 @@ still open stands in ``signoff/pending`` under the name given here.
      - Loop bench: settling runs from the transistors' first error and from ±(one output period + 1
        ns) at N = 8 and 15, every corner (rows lock_tt and lock); model bench: REF phase step of one
        output period + 1 ns in lock (row step_overshoot).
-     - With the drawn cell (run of 77968e2) the lock row reads 31.5 / 83.0 / 84.3 ps at tt / ss /
+     - With the drawn cell (run of aeab557) the lock row reads 29.0 / 78.4 / 84.3 ps at tt / ss /
        ff, the worst of six settling runs (model) behind ten transistor cycles that keep the count
-       and correct the right way. Row step_overshoot: 2 / 9 / 2 LSB, missed at ss and pending (17 LSB at ss in the run of
-       7138a9f).
+       and correct the right way. Row step_overshoot: 2 / 4 / 2 LSB, missed at ss and pending (9 LSB at ss in the run of
+       77968e2 and 17 in that of 7138a9f).
        With the schematic cell the lock row read 18.4 / 44.0 / 31.8 ps.
    * - R21
      - N = 15, tt card, ideal code 2047.6: the copied replica bits flip with the dither, the ACSC
@@ -275,10 +277,10 @@ still open stands in ``signoff/pending`` under the name given here.
      - Logic bench case limit_cycle_replica_boundary_n15 (a slow supply rise takes the locked code
        across 2048); model bench at ss, where N = 15 locks at 3326, one code below 13 × 256; the
        osc bench's fine step at every carry.
-     - Met (run of 77968e2): the case passes with the code from 2041 to 2054 and no change of the
+     - Met (run of aeab557): the case passes with the code from 2041 to 2054 and no change of the
        copy; on a copy of the logic with a live copy it fails (13 copy changes, phase error −144
        to 117 ps). At ss the loop at N = 15 locks, where it had hunted without LOCK (row lock
-       83.0 ps), and the fine step at ss is met (R2).
+       78.4 ps), and the fine step at ss is met (R2).
    * - R22
      - N = 15, tt card, a 20 mV ramp: at the band step 5 → 4 the band changes one REF edge before the
        accumulator, so one cycle runs 10 % slow and the phase jumps to 2.85 ns with LOCK high.
@@ -286,7 +288,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - Band and accumulator change on the same REF edge at tracking and rail steps.
      - Logic bench cases tracking_step_n8 and tracking_step_n15 (supply ramp through a band step,
        worst single-cycle frequency error, back inside 200 ps within 2 µs with LOCK held).
-     - Both cases pass on the card fitted on the extracted cell (run of 77968e2). With the
+     - Both cases pass on the card fitted on the extracted cell (run of aeab557). With the
        schematic cell tracking_step_n15 read one cycle −0.17 % of f at the band step (−10 % before),
        back inside 200 ps 0.29 µs after it, and tracking_step_n8 was a listed miss, hunting by up
        to 250 ps for 3.9 µs under the continuing ramp.
@@ -308,9 +310,9 @@ still open stands in ``signoff/pending`` under the name given here.
        moved from that LOCK.
      - Model bench rows lock_after_hop and relock_stale (0.5 % off); 2 and 3 % printed; logic bench
        case close_hops_supply_move.
-     - Run of 77968e2: row lock_after_hop 1.81 / 1.81 / 1.81 µs, met, with the code held for up to
+     - Run of aeab557: row lock_after_hop 1.81 / 1.81 / 1.81 µs, met, with the code held for up to
        12 cycles after a hop (without the hold ff read 1.06 or 2.44 µs from one fit of its card to
-       the next). Row relock_stale 2.25 / 2.35 / 1.86 µs, missed at tt and ss and pending; 2 and 3 % entries
+       the next). Row relock_stale 2.25 / 2.35 / 1.93 µs, missed at tt and ss and pending; 2 and 3 % entries
        read 3.0 to 3.3 µs. Case close_hops_supply_move is a listed miss.
    * - R25
      - The reference spur and the static phase error were read from the last five of ten settling
@@ -318,8 +320,8 @@ still open stands in ``signoff/pending`` under the name given here.
      - Low
      - Read from a whole-IP transistor run already in lock at tt, 40 cycles.
      - Loop bench at tt (stretch rows ref_spur and static_phase).
-     - Spur −37.06 dBc and static phase error 22.78 ps at tt with the drawn cell (loop bench at
-       a385bcf, extracted; −50.7 dBc and 5.6 ps with the schematic cell), from the 40-cycle
+     - Spur −36.86 dBc and static phase error 21.98 ps at tt with the drawn cell (run of aeab557,
+       extracted; −50.7 dBc and 5.6 ps with the schematic cell), from the 40-cycle
        whole-IP run in lock started from this build's fit (R36); ss and ff are not measured.
    * - R26
      - N = 15, a 50 mV step: a one-sided run counted only in the lock gear never completes, because
@@ -367,8 +369,8 @@ still open stands in ``signoff/pending`` under the name given here.
      - During a relock the band steps at a tracking threshold crossing.
      - Model bench row relock_stale (entries near either band end).
      - The relock runs from entries near either band end, half of them with the true code past
-       the tracking threshold, count in row relock_stale: at most 2.25 / 2.35 / 1.86 µs at tt / ss
-       / ff (run of 77968e2), pending with R24.
+       the tracking threshold, count in row relock_stale: at most 2.25 / 2.35 / 1.93 µs at tt / ss
+       / ff (run of aeab557), pending with R24.
    * - R31
      - A second hop request one REF cycle after the first loads its entry before the drift mover
        has passed it: the phase is inside 200 ps 0.59 µs after the request, but LOCK rises 3.3 µs
@@ -379,7 +381,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - Logic bench cases hop_inside_hop_1_cycle and hop_inside_hop_2_cycles: N = 9 and N = 8 lock,
        VDD and the temperature rise by 1 mV and 1.04 °C, then N = 10 and N = 9 are requested one
        and two REF cycles apart.
-     - Met (logic bench, model, tt card, run of 5292aff on the logic branch): N = 9 loads the code
+     - Met (logic bench, model, tt card, run of 5292aff on the logic branch, and the same in the run of aeab557): N = 9 loads the code
        the mover left (fine 2010) and LOCK rises 1.81 µs after the release in both cases; every
        other entry moves by +5 to +12 codes at the hop and by at most one code at that LOCK. On a
        copy without the repair the two-cycle case loads fine 2004 and has no LOCK 3.2 µs after the
@@ -392,7 +394,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - The count is cleared at every entry load and when a hop leaves FAIL.
      - Logic bench case close_hops_each_railing_once: three stays at N = 15 from an entry below
        band 5's lower threshold, with hops to N = 8 between them, each shorter than a LOCK.
-     - Met (logic bench, model, run of 5292aff): each stay steps from band 5 to 4 once, at 2.89,
+     - Met (logic bench, model, runs of 5292aff and aeab557): each stay steps from band 5 to 4 once, at 2.89,
        5.76 and 8.98 µs, and CAL_FAIL never rises. On a copy without the repair the third stay
        raises CAL_FAIL at 8.92 µs (``notes/logic-r32-rail-steps-across-hops.md``).
    * - R33
@@ -402,7 +404,7 @@ still open stands in ``signoff/pending`` under the name given here.
        new step changes both totals alike.
      - Logic bench case band_step_write_in_lock: BAND_STEP 3400 written while locked at N = 15 in
        band 4, then a hop to N = 8.
-     - Met (logic bench, model, run of 5292aff): the N = 8 entry loads fine 688 against 687 stored,
+     - Met (logic bench, model, runs of 5292aff and aeab557): the N = 8 entry loads fine 688 against 687 stored,
        +1 code. On a copy without the repair it loads 1076, +389 codes
        (``notes/logic-r33-band-step-write-as-drift.md``).
    * - R34
@@ -413,7 +415,7 @@ still open stands in ``signoff/pending`` under the name given here.
        applies a load or a band step; a hop takes it from the entry it loads.
      - Logic bench case replica_copy_after_acsc_reset: a tracking step at N = 15 that lands on fine
        3328, whose code leaves that 256-code span on the last edge of a 19-cycle ACSC reset.
-     - Met (logic bench, model, run of 5292aff): REPB changes only at the step, none after the
+     - Met (logic bench, model, runs of 5292aff and aeab557): REPB changes only at the step, none after the
        reset's fall. On a copy without the repair REPB changes one cycle after the fall
        (``notes/logic-r34-replica-copy-after-reset.md``).
    * - R35
@@ -421,7 +423,7 @@ still open stands in ``signoff/pending`` under the name given here.
      - Low
      - The settle count is nine bits wide.
      - Logic bench case largest_settle_time, a settle field of 255.
-     - Met (logic bench, model, run of 5292aff): CLK_EN rises 256 cycles after DCC_EN. On a copy
+     - Met (logic bench, model, runs of 5292aff and aeab557): CLK_EN rises 256 cycles after DCC_EN. On a copy
        without the repair it never rises (``notes/logic-r35-largest-settle-time.md``).
    * - R36
      - The 40-cycle run in lock at tt starts from the committed tt card's code, 82 codes from the
@@ -438,6 +440,8 @@ still open stands in ``signoff/pending`` under the name given here.
        in the run's 40 cycles; unit tests of the distance, the quiet-window frequency and the carry.
      - Repaired at a385bcf (loop bench at tt, extracted): the run started at fine 2886.83, 0.002
        codes from the settled code, the code held 2886 and 2887 for all 40 cycles, and the rows read
-       22.78 ps and −37.06 dBc. With the lock offset alone (cdeb040) it started 23 codes low, held
+       22.78 ps and −37.06 dBc. In the clean-clone run of aeab557 it started 0.001 codes from the
+       settled code, the code ran from 2886 to 2887, and the rows read 21.98 ps and −36.86 dBc.
+       With the lock offset alone (cdeb040) it started 23 codes low, held
        +55.6 ps until the gear climbed at cycle 31, and read 39.72 ps and −45.99 dBc
        (``notes/loop-run-in-lock-start.md``).

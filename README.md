@@ -30,14 +30,12 @@ same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
 All figures below come from the `signoff run` of one `.ci/run` on a clean clone of commit
-77968e2, on 8 cores (3911 s for the whole `.ci/run`, verdict SIGNOFF OPEN, 43 of 45 rows met;
-the drawn cell's own configuration, `signoff/dco.toml`, reads SIGNOFF PASS). The same run made
-the datasheet, `doc/datasheet.md`, with its plots. The two rows that failed, the stale-entry
-relock at tt and ss and the phase-step overshoot at ss, stand in `signoff/pending`. The
-extraction of the drawn cell is written with its capacitors sorted and rounded, so every build
-of one commit simulates the same netlist.
-The reference spur and static phase come instead from `signoff sim signoff/doorail.toml loop
---corner tt` at commit a385bcf, whose other loop figures equal those of 77968e2.
+aeab557, on 8 cores (3417 s and 358.0 CPU-minutes for the whole `.ci/run`, verdict SIGNOFF OPEN,
+43 of 45 spec items met; the drawn cell's own configuration, `signoff/dco.toml`, reads SIGNOFF
+PASS). The same run made the datasheet, `doc/datasheet.md`, with its plots. The two rows that
+failed, the stale-entry relock at tt and ss and the phase-step overshoot at ss, stand in
+`signoff/pending`. The extraction of the drawn cell is written with its capacitors sorted and
+rounded, so every build of one commit simulates the same netlist.
 
 | figure | tt / ss / ff | row limit | source |
 |---|---|---|---|
@@ -57,37 +55,37 @@ The reference spur and static phase come instead from `signoff sim signoff/doora
 | duty, 256 and 480 MHz at 42 and 58 % input | 50.50 / 51.66 / 49.57 % | 47 to 53 % | duty bench, schematic |
 | duty, tt mismatch samples | 49.37 to 50.73 % in ten samples | 47 to 53 % | duty bench, schematic |
 | corrector settling from park / low rail / high rail | 0.10 / 0.20 / 0.23, 0.22 / 0.32 / 0.26, 0.12 / 0.21 / 0.22 µs | at most 2 µs (project) | duty bench, schematic |
-| N = 8 bandwidth and peaking | 1.52 / 1.25 / 1.66 MHz, at most 1.27 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted on the extracted cell at the corner |
-| N = 15 bandwidth and peaking | 1.95 / 1.22 / 2.65 MHz, at most 0.03 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
+| N = 8 bandwidth and peaking | 1.60 / 1.19 / 1.92 MHz, at most 0.90 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted on the extracted cell at the corner |
+| N = 15 bandwidth and peaking | 1.94 / 1.15 / 2.64 MHz, at most 0.01 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
 | loop gain g, N = 8 / N = 15 | 0.31 / 0.37, 0.27 / 0.25, 0.37 / 0.48 | | model bench, model |
 | relock 8 to 15 / 15 to 8 | 0.78 / 0.97, 0.84 / 1.00, 0.63 / 0.91 µs | at most 2 µs | model bench, model |
 | LOCK after a hop's release, worse hop | 1.81 / 1.81 / 1.81 µs | at most 2 µs (project) | model bench, model |
-| fine code past its value after a REF step of an output period + 1 ns in lock | 2 / 9 / 2 LSB | at most 2 LSB (project; missed at ss) | model bench, model |
-| relock from an entry 0.5 % off, either band end, either way | 2.25 / 2.35 / 1.86 µs | at most 2 µs (project; missed at tt and ss) | model bench, model |
+| fine code past its value after a REF step of an output period + 1 ns in lock | 2 / 4 / 2 LSB | at most 2 LSB (project; missed at ss) | model bench, model |
+| relock from an entry 0.5 % off, either band end, either way | 2.25 / 2.35 / 1.93 µs | at most 2 µs (project; missed at tt and ss) | model bench, model |
 | relock from entries 2 and 3 % off (no row) | 3.06, 3.09 / 3.04, 3.07 / 3.11, 3.28 µs | | model bench, model |
 | cold start, worse of N = 8 and 15 | 18.4 / 16.2 / 23.9 µs | at most 30 µs | model bench, model |
-| lock error, last 20 of 40 cycles, worst of six starts | 31.5 / 83.0 / 84.3 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (extracted oscillator), then the fitted model from their first error and from ±(one output period + 1 ns) |
-| model against transistors, N = 15 step response | 6.7 / 16.8 / 2.8 % | at most 20 % | loop bench, extracted and model |
+| lock error, last 20 of 40 cycles, worst of six starts | 29.0 / 78.4 / 84.3 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (extracted oscillator), then the fitted model from their first error and from ±(one output period + 1 ns) |
+| model against transistors, N = 15 step response | 6.7 / 16.8 / 2.3 % | at most 20 % | loop bench, extracted and model |
 | whole-IP power at 480 MHz into 300 fF | 6.13 mW at tt | at most 22 mW (tt) | loop bench, extracted; the logic is not in it |
 | CLK_OUT duty, last cycles of the whole-IP runs | 50.17 / 50.38 / 49.90 % | 47 to 53 % (project) | loop bench, extracted |
 | CLK_OUT shortest high / low pulse | 882 / 629, 933 / 764, 858 / 583 ps | at least 520 ps (project) | loop bench, extracted |
 | fine code movement in the ten cycles, N = 8 / 15 | 2 / 2, 2 / 2, 2 / 2 codes, the right way | right way (project) | loop bench, extracted, hop gear of 1/4 LSB written by the bench |
-| reference spur and static phase (stretch) | −37.06 dBc, 22.78 ps at tt | −35 dBc, 40 ps | loop bench at a385bcf, extracted: 40 cycles of the whole IP in lock at N = 15, from the code that the same run's fit settles to (fine 2886.83, started 0.002 codes from it); not measured at ss and ff |
+| reference spur and static phase (stretch) | −36.86 dBc, 21.98 ps at tt | −35 dBc, 40 ps | loop bench, extracted: 40 cycles of the whole IP in lock at N = 15, from the code that the same run's fit settles to, carried onto the transistors' code (started 0.001 codes from it); not measured at ss and ff |
 | random jitter, 10 kHz to 16 MHz at 480 MHz | 6.38 ps at tt, an estimate | at most 15 ps (tt) | model bench: .noise and the ring's ISF on the extracted cell, through the loop at the bench's own g and dither |
-| logic bench | 29 cases, 2 listed misses, no other failure | no failure | logic bench, model on the tt card fitted on the extracted cell |
-| table hops, worst error 2 µs after each hop | 24.2 ps | at most 200 ps (project) | table bench, model |
-| logic setup / hold slack, slow and fast Liberty corners | 5.71 / 0.095 ns | at least 0 | flow bench, routed with OpenRCX parasitics |
+| logic bench | 35 cases, 2 listed misses, no other failure | no failure | logic bench, model on the tt card fitted on the extracted cell |
+| table hops, worst error 2 µs after each hop | 66.2 ps | at most 200 ps (project) | table bench, model |
+| logic setup / hold slack, slow and fast Liberty corners | 5.83 / 0.080 ns | at least 0 | flow bench, routed with OpenRCX parasitics |
 | logic routing violations (DRC, antenna, unrouted) | 0 | none | flow bench |
-| logic area, placed and routed core | 261,988 µm² | (stretch) | flow bench |
-| logic power, typical Liberty corner | 5.23 mW | | flow bench, vectorless (REF, DIV at 32 MHz, one toggle in ten); not inside the whole-IP power |
+| logic area, placed and routed core | 252,655 µm² | (stretch) | flow bench |
+| logic power, typical Liberty corner | 5.27 mW | | flow bench, vectorless (REF, DIV at 32 MHz, one toggle in ten); not inside the whole-IP power |
 
 The logic bench's two listed misses, each in `signoff/pending`, are the close hops across a
 20 mV rise (the rise comes before LOCK in its stay, so no entry follows it) and the relock after a
 supply and temperature move (1510 ps 2 µs after the hop on the card fitted on the extracted cell,
 where the mover's scaled entry leaves N = 15 far from its code). At ss the phase step in lock
-overshoots by 9 codes (12 to 17 on earlier fits), where one fine code is 0.0013 % of f. In the
-run in lock the fine code holds 2886 and 2887 and the phase error −18 to −27 ps, so the static
-phase is where BB flips in the whole IP. The spur comes from the P-path's charge of about
+overshoots by 4 codes (9 at 77968e2 and 12 to 17 on earlier fits), where one fine code is
+0.0013 % of f. In the run in lock the fine code runs from 2886 to 2887, the mean phase error is
+−21.98 ps and the largest 31.68 ps, so the static phase is where BB flips in the whole IP. The spur comes from the P-path's charge of about
 160 fC a cycle there, because UP's and DN's charges cancel only at +64.5 ps
 (`notes/loop-run-in-lock-start.md`).
 
@@ -321,24 +319,24 @@ The cells are spread at 30 % utilisation and padded by one site in global and de
 placement, so detailed routing converges in fewer passes (notes/flow-route-cost.md,
 notes/ci-flow-placement-padding.md).
 
-The figures below come from `signoff sim signoff/doorail.toml flow` at commit 8f1224d, on the
+The figures below come from the flow bench in the clean-clone `.ci/run` of aeab557, on the
 routed and extracted layout.
 
 | figure | value | row limit |
 |---|---|---|
-| worst setup slack, slow / fast | 5.710 / 6.427 ns | at least 0 |
-| worst hold slack, slow / fast | 0.312 / 0.095 ns | at least 0 |
+| worst setup slack, slow / fast | 5.826 / 6.414 ns | at least 0 |
+| worst hold slack, slow / fast | 0.265 / 0.080 ns | at least 0 |
 | detailed-route DRC violations, antenna violations, unrouted nets | 0, 0, 0 | 0 in all |
-| cell area without fill | 261,989 µm² in a core of 0.76 mm² | (stretch) |
-| flip-flops | 1,134 | |
-| power at the typical corner | 5.23 mW (internal 4.01, switching 1.22, leakage 0.004) | |
-| bench cost on 2 cores | 42.95 CPU-minutes, 1458 s | |
+| cell area without fill | 252,655 µm² in a core of 0.76 mm² | (stretch) |
+| flip-flops | 1,139 | |
+| power at the typical corner | 5.27 mW (internal 4.04, switching 1.23, leakage 0.003) | |
+| bench cost in that run | 35.8 CPU-minutes | |
 
 The worst setup slack is that of the reset into the DIV registers against its 7 ns bound. The
 flow's own count shows one net over the Liberty's fanout limit of 8, a net with four gates and
 six antenna diodes. The logic's power is not part of the whole-IP power of the loop bench, where
-the logic runs in d_cosim. Detailed routing takes three quarters of the bench's CPU time, which follows the size of
-the logic: before mapping, the code table and the sequencer hold most of its 16,400 generic
+the logic runs in d_cosim. Detailed routing takes about two thirds of the bench's CPU time, which
+follows the size of the logic: before mapping, the code table and the sequencer hold most of its 16,400 generic
 cells.
 
 ## Model
@@ -378,9 +376,9 @@ at which the loop holds its code, which the P-path's unequal UP and DN charges s
 code (`lock_start_distance_codes`), and a start further than the 2.5 codes that BB can walk in 40
 cycles in the lock gear fails the bench. At tt the fit's decks therefore run first, three at a
 time, and the run in lock then takes the third core beside the two ten-cycle decks. At ss and ff
-the fit's decks queue behind the ten-cycle decks as above. The run in lock costs about 33
-CPU-minutes (31.5 and 37.1 in the two runs of cdeb040 and a385bcf), half of the tt bench, and CI
-is already over its CPU budget, so ss and ff are not measured and their stretch rows read "not
+the fit's decks queue behind the ten-cycle decks as above. The run in lock costs 31.5 to
+37.1 CPU-minutes (36.0 minutes on its own core in the clean-clone `.ci/run` of aeab557), half of
+the tt bench, and CI is already over its CPU budget, so ss and ff are not measured and their stretch rows read "not
 measured".
 
 `benches/pfd_charge.sp` drives the detector, with its kit buffers and loads, into the P-path of

@@ -93,3 +93,10 @@ again at tt, ss and ff, about the whole CI run of 300 CPU-minutes. It has not be
 
 The detector deck took 12 minutes on one core for its thirteen runs. It is not part of CI and
 runs with `signoff sim benches/pfd_charge.toml pfd_charge --corner tt`.
+
+The change also drops runs. The run in lock no longer needs the committed card, so the two model
+runs on it at tt and the 100-cycle preset runs at ss and ff are gone, about 3 to 4 CPU-minutes by
+timing those runs alone. The loop bench at tt still read 71.7 CPU-minutes in the clean-clone
+`.ci/run` of aeab557 against 60.6 at 77968e2, because its run in lock now sits at the right code
+for all 40 cycles and the machine carried more load (the psr, osc and duty benches, which did not
+change, read 17 to 28 % more there).
