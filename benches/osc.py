@@ -107,6 +107,7 @@ def estimate(characterisation, band, fine):
         excess = characterisation.dcr_current(band, fine, vddi) - (i[0] + slope * (vddi - v[0]))
         vddi += excess / (slope + characterisation.dcr_conductance(band, fine, vddi))
         vddi = min(max(vddi, 0.25), characterisation.vdd - 0.05)
+    characterisation.require_running(vddi, f"band {band}, fine {fine}")
     predicted = f[0] + (f[1] - f[0]) / (v[1] - v[0]) * (vddi - v[0])
     return max(predicted, 20e6), VDDI_CAPACITANCE / (slope + characterisation.dcr_conductance(band, fine, vddi))
 
@@ -543,6 +544,8 @@ def main():
         miscounts = counted if counted is not None else miscounts
     if miscounts is None:
         raise ValueError("no deck ran the divider")
+    for band, fine, _, vddi, _ in windows:
+        characterisation.require_running(vddi, f"the measured band {band}, fine {fine}")
     results, carries = collect(windows)
     write_tuning(results, folder / "tuning.csv")
     print(f"divider_miscounts = {miscounts}")

@@ -3,6 +3,7 @@
 import dataclasses
 import pathlib
 import re
+import sys
 
 import numpy as np
 from scipy import interpolate, optimize
@@ -38,6 +39,17 @@ PERIODS = 3
 MIN_WINDOW = 8e-9
 GUESS_VDDI = (0.30, 0.34, 0.37, 0.40, 0.43, 0.46, 0.50, 0.55, 0.65)
 GUESS_HZ = (3e6, 9e6, 24e6, 46e6, 74e6, 100e6, 140e6, 200e6, 340e6)
+# A level whose window holds too few edges is held again in a second deck: for RETRY_PERIODS
+# periods of the rate its first window showed, or for PERIODS periods of STOPPED_HZ when it
+# showed less than one period. A level that still gives no frequency there is left out, as
+# the ring runs below STOPPED_HZ or not at all. The slowest code at any corner or crossing runs
+# above 60 MHz, so such a level lies well below every code.
+RETRY_PERIODS = 4
+STOPPED_HZ = 20e6
+# Every code solved from a characterisation that left levels out must sit this far above the
+# highest of them, so that it lies at least one level step inside the levels that run.
+STOP_MARGIN = 0.05
+RETRY_FOLDER = "codes_ring_again"
 RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 RAMP = 0.3e-9
 MAX_STEP = 20e-12
@@ -353,21 +365,26 @@ def ring_frequency(t, waves, start, end, minimum=2):
     return float(np.mean(estimates))
 
 
-def ring_schedule(levels=LEVELS):
-    """Return (level, window start, window end) for each held VDDI level."""
+def ring_schedule(levels=LEVELS, windows=None):
+    """Return (level, window start, window end) for each held VDDI level, each held for its
+    entry in WINDOWS or else for window_of(level)."""
+    if windows is None:
+        windows = [window_of(level) for level in levels]
+    if len(windows) != len(levels):
+        raise ValueError(f"{len(windows)} windows for {len(levels)} levels")
     schedule = []
     time = FIRST_SETTLE
-    for level in levels:
+    for level, window in zip(levels, windows):
         start = time
-        end = start + window_of(level)
+        end = start + window
         schedule.append((float(level), start, end))
         time = end + SETTLE
     return schedule
 
 
-def ring_deck(header, netlist, levels=LEVELS):
+def ring_deck(header, netlist, levels=LEVELS, windows=None):
     """Return the deck that holds VDDI at each level, the ring running with its real loads."""
-    schedule = ring_schedule(levels)
+    schedule = ring_schedule(levels, windows)
     points = [(0.0, schedule[0][0])]
     for (level, _, end), (next_level, _, _) in zip(schedule, schedule[1:]):
         points += [(end, level), (end + RAMP, next_level)]
@@ -428,26 +445,104 @@ wrdata ring.data v(p0) v(p1) v(p2) v(p3) v(n0) v(n1) v(n2) v(n3) v(vctrl) v(vrdd
     return spice.deck("Ring against held VDDI", header, netlist, body)
 
 
-def read_ring(path, schedule):
-    """Return frequency, current drawn from VDDI, VCTRL and VRDDI at each held level."""
+def read_levels(path, schedule):
+    """Return what each held level of a ring deck gave, as a dict: vddi, window, rises (of
+    output 0 in the window) and rate (from those rises, None below two), with frequency,
+    current, vctrl and vrddi, or else error, which says why the level gave no frequency, and
+    crossings, the zero crossings of every output in the window."""
     waves = measure.read_wrdata(path)
     t = waves["time"]
     rises = measure.crossings(t, waves["v(p0)"] - waves["v(n0)"], 0.0, "rise")
-    result = {"vddi": [], "frequency": [], "current": [], "vctrl": [], "vrddi": []}
+    every = None
+    levels = []
     for level, start, end in schedule:
         edges = rises[(rises >= start) & (rises <= end)]
-        if edges.size < 2:
-            raise ValueError(f"VDDI {level:.3f} V: {edges.size} ring edges in the window")
+        entry = {"vddi": level, "window": end - start, "rises": int(edges.size), "rate": None}
+        if edges.size >= 2:
+            entry["rate"] = float((edges.size - 1) / (edges[-1] - edges[0]))
+        levels.append(entry)
+        try:
+            if edges.size < 2:
+                raise ValueError(f"{edges.size} ring edges in the window")
+            entry["frequency"] = ring_frequency(t, waves, start, end)
+        except ValueError as error:
+            entry["error"] = str(error)
+            if every is None:
+                every = [measure.crossings(t, waves[f"v(p{k})"] - waves[f"v(n{k})"], 0.0, edge)
+                         for k in range(4) for edge in measure.EDGES]
+            entry["crossings"] = int(sum(np.count_nonzero((times >= start) & (times <= end)) for times in every))
+            continue
+
         # average the current over whole periods
         inside = (t >= edges[0]) & (t <= edges[-1])
         span = t[inside][-1] - t[inside][0]
-        result["vddi"].append(level)
-        result["frequency"].append(ring_frequency(t, waves, start, end))
         # the source delivers the ring's current, so its own current is negative
-        result["current"].append(-float(np.trapezoid(waves["i(vi)"][inside], t[inside]) / span))
-        result["vctrl"].append(float(np.mean(waves["v(vctrl)"][inside])))
-        result["vrddi"].append(float(np.mean(waves["v(vrddi)"][inside])))
-    return {name: np.array(values) for name, values in result.items()}
+        entry["current"] = -float(np.trapezoid(waves["i(vi)"][inside], t[inside]) / span)
+        entry["vctrl"] = float(np.mean(waves["v(vctrl)"][inside]))
+        entry["vrddi"] = float(np.mean(waves["v(vrddi)"][inside]))
+    return levels
+
+
+def retry_levels(first):
+    """Return the levels and windows to hold again, from the entries of read_levels that gave
+    no frequency."""
+    levels, windows = [], []
+    for entry in first:
+        if "error" not in entry:
+            continue
+        if entry["rate"] is not None and entry["rate"] >= STOPPED_HZ:
+            window = RETRY_PERIODS / entry["rate"]
+        else:
+            window = PERIODS / STOPPED_HZ
+        levels.append(entry["vddi"])
+        windows.append(max(MIN_WINDOW, window))
+    return levels, windows
+
+
+def ring_curves(first, again=()):
+    """Return the ring's curves (vddi, frequency, current, vctrl, vrddi) over the levels that
+    gave a frequency in the first deck (FIRST) or the second (AGAIN), and the levels left out
+    as (level, reason).
+
+    A level left out must give no frequency in the second deck, show no rate at or above
+    STOPPED_HZ in either and lie below every level kept; anything else raises a ValueError."""
+    retried = {entry["vddi"]: entry for entry in again}
+    missing = [entry["vddi"] for entry in first if "error" in entry and entry["vddi"] not in retried]
+    if missing:
+        raise ValueError(f"VDDI {missing[0]:.3f} V gave no frequency and was not held again")
+    kept, dropped = [], []
+    for entry in first:
+        level = entry["vddi"]
+        if "error" not in entry:
+            kept.append(entry)
+            continue
+        second = retried[level]
+        if "error" not in second:
+            kept.append(second)
+            continue
+        rates = [e["rate"] for e in (entry, second) if e["rate"] is not None]
+        if rates and max(rates) >= STOPPED_HZ:
+            raise ValueError(f"VDDI {level:.3f} V: the ring runs at about {max(rates) / 1e6:.1f} MHz, but held "
+                             f"again it gave {second['error']}")
+        if second["crossings"] == 0:
+            reason = f"no output crosses zero in {second['window'] * 1e9:.1f} ns, so the ring is stopped"
+        elif second["rate"] is not None:
+            reason = (f"the ring runs at about {second['rate'] / 1e6:.1f} MHz, below {STOPPED_HZ / 1e6:g} MHz, "
+                      f"and gave {second['error']}")
+        else:
+            reason = (f"{second['rises']} ring edges in {second['window'] * 1e9:.1f} ns, so the ring runs below "
+                      f"{STOPPED_HZ / 1e6:g} MHz or not at all")
+        dropped.append((level, reason))
+    if dropped and kept and max(level for level, _ in dropped) > min(entry["vddi"] for entry in kept):
+        high = max(level for level, _ in dropped)
+        low = min(entry["vddi"] for entry in kept)
+        raise ValueError(f"the ring stops at VDDI {high:.3f} V but runs at {low:.3f} V")
+    if len(kept) < 2:
+        raise ValueError(f"the ring gives a frequency at {len(kept)} held levels; at least 2 are needed")
+    kept.sort(key=lambda entry: entry["vddi"])
+    names = ("vddi", "frequency", "current", "vctrl", "vrddi")
+    return {name: np.array([entry[name] for entry in kept]) for name in names}, dropped
+
 
 
 @dataclasses.dataclass
@@ -475,6 +570,7 @@ class Characterisation:
     pump_vddi, up_current, down_current: the P-path's current into VDDI (UP) and out of it
     (DN) for each ip in PUMP_CODES against VDDI.
     The raised, replica and P-path curves are None where characterise() was asked to skip them.
+    stopped: the highest held level left out because the ring gave no frequency there, or None.
     """
     vdd: float
     dcr_vddi: np.ndarray
@@ -500,6 +596,7 @@ class Characterisation:
     pump_vddi: np.ndarray = None
     up_current: np.ndarray = None
     down_current: np.ndarray = None
+    stopped: float = None
 
     def __post_init__(self):
         self._dcr = interpolate.CubicSpline(self.dcr_vddi, self._stack(self.base, self.rows, self.fine), axis=1)
@@ -589,7 +686,14 @@ class Characterisation:
         point = self.operating_point(band, fine)
         if point is None:
             raise ValueError(f"band {band}, fine {fine} runs outside the measured VDDI levels")
+        self.require_running(point[1], f"band {band}, fine {fine}")
         return point
+
+    def require_running(self, vddi, what):
+        """Raise a ValueError when VDDI lies less than STOP_MARGIN above a level left out."""
+        if self.stopped is not None and vddi < self.stopped + STOP_MARGIN:
+            raise ValueError(f"{what} sits at VDDI {vddi:.3f} V, less than {STOP_MARGIN:g} V above "
+                             f"{self.stopped:.3f} V, where the ring gave no frequency")
 
     def code_for(self, frequency):
         """Return the Code that gives FREQUENCY, in the band that puts the fine code nearest mid."""
@@ -625,8 +729,8 @@ class Characterisation:
             if field.name not in curves:
                 raise ValueError(f"the curves lack {field.name}")
             value = curves[field.name]
-            if field.name == "vdd":
-                values[field.name] = float(value)
+            if field.name in ("vdd", "stopped"):
+                values[field.name] = None if value is None else float(value)
             elif value is not None:
                 values[field.name] = np.asarray(value, dtype=float)
         return cls(**values)
@@ -648,20 +752,39 @@ def characterise(header, netlist, folder, levels=LEVELS, workers=2, supply=True,
     require_cells(netlist, ("dco", "bias", "acsc", "lvlshift"))
     vdd = supply_level(header)
     folder = pathlib.Path(folder)
-    schedule = ring_schedule(levels)
     dc = single_dc_deck(header, netlist, vdd, supply) if single else dc_deck(header, netlist, vdd, supply)
     jobs = [(ring_deck(header, netlist, levels), folder / "codes_ring", "ring"),
             (dc, folder / "codes_dc", "dcr")]
     if pump:
         jobs.append((pump_deck(header, netlist, vdd), folder / "codes_pump", "pump"))
     spice.run_all(jobs, workers)
-    return read_characterisation(vdd, folder, levels, supply, pump, single)
+
+    # hold again the levels whose windows held too few edges
+    first = read_levels(folder / "codes_ring" / "ring.data", ring_schedule(levels))
+    again, windows = retry_levels(first)
+    if again:
+        for entry in first:
+            if "error" in entry:
+                print(f"ring: VDDI {entry['vddi']:.3f} V gave {entry['error']} of "
+                      f"{entry['window'] * 1e9:.1f} ns", file=sys.stderr)
+        print(f"ring: holding {len(again)} levels again, for "
+              f"{', '.join(f'{window * 1e9:.1f}' for window in windows)} ns", file=sys.stderr)
+        spice.run(ring_deck(header, netlist, again, windows), folder / RETRY_FOLDER, "ring")
+    return read_characterisation(vdd, folder, levels, supply, pump, single, first)
 
 
-def read_characterisation(vdd, folder, levels=LEVELS, supply=True, pump=True, single=False):
-    """Return the Characterisation from the decks that characterise() ran in FOLDER."""
+def read_characterisation(vdd, folder, levels=LEVELS, supply=True, pump=True, single=False, first=None):
+    """Return the Characterisation from the decks that characterise() ran in FOLDER; FIRST is
+    what read_levels gave for its first ring deck, read again when None."""
     folder = pathlib.Path(folder)
-    schedule = ring_schedule(levels)
+    if first is None:
+        first = read_levels(folder / "codes_ring" / "ring.data", ring_schedule(levels))
+    again, windows = retry_levels(first)
+    held = read_levels(folder / RETRY_FOLDER / "ring.data", ring_schedule(again, windows)) if again else []
+    ring, dropped = ring_curves(first, held)
+    for level, reason in dropped:
+        print(f"ring: VDDI {level:.3f} V left out: {reason}", file=sys.stderr)
+    stopped = max(level for level, _ in dropped) if dropped else None
 
     def read(stem, sign):
         if single:
@@ -676,7 +799,6 @@ def read_characterisation(vdd, folder, levels=LEVELS, supply=True, pump=True, si
     dc = folder / "codes_dc"
     dcr_vddi, dcr = read("dcr", 1.0)
     base, rows, fine = split(dcr)
-    ring = read_ring(folder / "codes_ring" / "ring.data", schedule)
     base_at_levels = interpolate.CubicSpline(dcr_vddi, base)(ring["vddi"])
     extra = {}
     if supply:
@@ -694,4 +816,5 @@ def read_characterisation(vdd, folder, levels=LEVELS, supply=True, pump=True, si
     return Characterisation(
         vdd=vdd, dcr_vddi=dcr_vddi, base=base, rows=rows, fine=fine,
         ring_vddi=ring["vddi"], ring_frequency=ring["frequency"], ring_current=ring["current"],
-        load_current=ring["current"] + base_at_levels, vctrl=ring["vctrl"], vrddi=ring["vrddi"], **extra)
+        load_current=ring["current"] + base_at_levels, vctrl=ring["vctrl"], vrddi=ring["vrddi"], stopped=stopped,
+        **extra)

@@ -172,23 +172,178 @@ def ring_table(t, phase, extra):
     return names, np.column_stack([t] + list(columns.values()))
 
 
-def test_read_ring_gives_each_level_its_frequency_and_current(tmp_path):
-    levels = (0.5, 0.6, 0.7)
-    schedule = codes.ring_schedule(levels)
+def write_ring(path, schedule, rates, latched=()):
+    """Write a ring deck's wrdata with the ring at RATES[i] from half a settle before window i,
+    drawing (1 + i) mA, and stopped in each window whose index is in LATCHED."""
     t = np.arange(0, schedule[-1][2] + 1e-9, 5e-12)
     frequency = np.full(t.size, 100e6)
     current = np.zeros(t.size)
     for index, (level, start, end) in enumerate(schedule):
         inside = t >= start - codes.SETTLE / 2
-        frequency[inside] = (200 + 100 * index) * 1e6
+        frequency[inside] = 0.0 if index in latched else rates[index]
         current[inside] = -(1 + index) * 1e-3
     phase = np.cumsum(frequency) * 5e-12
+    # a stopped ring rests between two crossings
+    for index in latched:
+        level, start, end = schedule[index]
+        inside = t >= start - codes.SETTLE / 2
+        phase[inside] = np.floor(phase[inside][0]) + 0.3 + (phase[inside] - phase[inside][0])
     names, table = ring_table(t, phase, {"v(vctrl)": t * 0 + 0.45, "v(vrddi)": t * 0 + 1.1, "i(vi)": current})
-    path = tmp_path / "ring.data"
     np.savetxt(path, table, header=" ".join(names), comments="")
-    ring = codes.read_ring(path, schedule)
+
+
+def test_read_levels_gives_each_level_its_frequency_and_current(tmp_path):
+    levels = (0.5, 0.6, 0.7)
+    schedule = codes.ring_schedule(levels)
+    write_ring(tmp_path / "ring.data", schedule, (200e6, 300e6, 400e6))
+    read = codes.read_levels(tmp_path / "ring.data", schedule)
+    assert [entry["frequency"] for entry in read] == pytest.approx([200e6, 300e6, 400e6], rel=1e-4)
+    assert [entry["current"] for entry in read] == pytest.approx([1e-3, 2e-3, 3e-3], rel=1e-6)
+    assert not any("error" in entry for entry in read)
+    ring, dropped = codes.ring_curves(read)
+    assert ring["vddi"] == pytest.approx(levels)
     assert ring["frequency"] == pytest.approx([200e6, 300e6, 400e6], rel=1e-4)
-    assert ring["current"] == pytest.approx([1e-3, 2e-3, 3e-3], rel=1e-6)
+    assert dropped == []
+    assert codes.retry_levels(read) == ([], [])
+
+
+def test_a_slow_level_reads_its_rate_and_is_held_again_for_it(tmp_path):
+    # 80 MHz in a 20 ns window: two rises of output 0 but one fall
+    levels = (0.5, 0.6, 0.7)
+    schedule = codes.ring_schedule(levels, (20e-9, 10e-9, 10e-9))
+    write_ring(tmp_path / "ring.data", schedule, (80e6, 300e6, 400e6))
+    read = codes.read_levels(tmp_path / "ring.data", schedule)
+    slow = read[0]
+    assert "frequency" not in slow and "fall edges of output 0" in slow["error"]
+    assert slow["rises"] == 2
+    assert slow["rate"] == pytest.approx(80e6, rel=1e-4)
+    assert slow["crossings"] == 13
+    assert [entry["frequency"] for entry in read[1:]] == pytest.approx([300e6, 400e6], rel=1e-4)
+    assert codes.retry_levels(read) == ([0.5], pytest.approx([codes.RETRY_PERIODS / 80e6], rel=1e-4))
+
+    # at 30 MHz the window holds one rise and no rate, so the level is held at the stopped rate
+    write_ring(tmp_path / "ring.data", schedule, (30e6, 300e6, 400e6))
+    read = codes.read_levels(tmp_path / "ring.data", schedule)
+    assert (read[0]["rises"], read[0]["rate"]) == (1, None)
+    assert codes.retry_levels(read) == ([0.5], pytest.approx([codes.PERIODS / codes.STOPPED_HZ]))
+
+
+def entry(vddi, frequency=None, rate=None, rises=0, crossings=0, window=10e-9):
+    """Return a read_levels entry that gave FREQUENCY, or else no frequency."""
+    out = {"vddi": vddi, "window": window, "rises": rises, "rate": rate}
+    if frequency is None:
+        out.update(error=f"{rises} ring edges in the window", crossings=crossings)
+    else:
+        out.update(frequency=frequency, current=frequency * 1e-11, vctrl=0.45, vrddi=1.1)
+    return out
+
+
+def test_retry_windows_follow_the_rate_or_the_stopped_rate():
+    first = [entry(0.40), entry(0.45, rate=5e6, rises=2), entry(0.50, rate=80e6, rises=2),
+             entry(0.55, rate=1e9, rises=9), entry(0.60, 300e6)]
+    again, windows = codes.retry_levels(first)
+    assert again == [0.40, 0.45, 0.50, 0.55]
+    stopped = codes.PERIODS / codes.STOPPED_HZ
+    assert windows == pytest.approx([stopped, stopped, codes.RETRY_PERIODS / 80e6, codes.MIN_WINDOW])
+
+
+def test_ring_curves_keep_a_level_that_ran_when_held_again_and_leave_out_a_stopped_one():
+    first = [entry(0.60, 300e6), entry(0.40), entry(0.50, rises=1, crossings=5), entry(0.55, rate=80e6, rises=2)]
+    again = [entry(0.40, window=150e-9), entry(0.50, 60e6), entry(0.55, 90e6)]
+    ring, dropped = codes.ring_curves(first, again)
+    assert ring["vddi"] == pytest.approx([0.50, 0.55, 0.60])
+    assert ring["frequency"] == pytest.approx([60e6, 90e6, 300e6])
+    assert [level for level, _ in dropped] == [0.40]
+    assert "stopped" in dropped[0][1]
+
+    # the same level running slowly, with crossings but no frequency, is left out with its rate
+    slow = [entry(0.40, rate=8e6, rises=2, crossings=20, window=150e-9), entry(0.50, 60e6), entry(0.55, 90e6)]
+    _, dropped = codes.ring_curves(first, slow)
+    assert "8.0 MHz" in dropped[0][1]
+    nothing = [entry(0.40, rises=1, crossings=3, window=150e-9), entry(0.50, 60e6), entry(0.55, 90e6)]
+    _, dropped = codes.ring_curves(first, nothing)
+    assert "below 20 MHz or not at all" in dropped[0][1]
+
+
+def test_ring_curves_refuse_to_leave_out_a_level_that_runs_or_lies_above_one_that_does():
+    first = [entry(0.40), entry(0.50, rate=80e6, rises=2), entry(0.60, 300e6), entry(0.70, 400e6)]
+    # it ran at 80 MHz and held again it still gives no frequency
+    with pytest.raises(ValueError, match="runs at about 80.0 MHz"):
+        codes.ring_curves(first, [entry(0.40, 50e6), entry(0.50, rises=1, crossings=2)])
+    # stopped above a level that runs
+    first[1] = entry(0.50)
+    with pytest.raises(ValueError, match="stops at VDDI 0.500 V but runs at 0.400 V"):
+        codes.ring_curves(first, [entry(0.40, 50e6), entry(0.50)])
+    # a level that gave nothing and was not held again
+    with pytest.raises(ValueError, match="not held again"):
+        codes.ring_curves(first, [entry(0.40, 50e6)])
+    # too few levels left
+    with pytest.raises(ValueError, match="at least 2"):
+        codes.ring_curves([entry(0.40), entry(0.50)], [entry(0.40), entry(0.50)])
+    with pytest.raises(ValueError, match="at least 2"):
+        codes.ring_curves([entry(0.40), entry(0.50, 60e6)], [entry(0.40)])
+
+
+def test_a_code_near_a_level_left_out_is_refused():
+    band, fine = 1, 0
+    vddi = exact_point(band, fine)[1]
+    clear = synthetic()
+    clear.stopped = vddi - codes.STOP_MARGIN - 0.01
+    assert clear.gain(band, fine) > 0
+    close = synthetic()
+    close.stopped = vddi - codes.STOP_MARGIN + 0.01
+    with pytest.raises(ValueError, match="where the ring gave no frequency"):
+        close.gain(band, fine)
+    with pytest.raises(ValueError, match="where the ring gave no frequency"):
+        close.require_running(vddi, "a code")
+    close.require_running(close.stopped + codes.STOP_MARGIN + 1e-3, "a code")
+    # a characterisation that left nothing out refuses nothing
+    synthetic().require_running(0.3, "a code")
+
+
+def test_curves_carry_the_level_left_out():
+    cell = synthetic()
+    cell.stopped = 0.435
+    assert codes.Characterisation.from_curves(cell.curves()).stopped == pytest.approx(0.435)
+    assert codes.Characterisation.from_curves(synthetic().curves()).stopped is None
+
+
+def test_the_second_ring_deck_holds_the_given_windows_and_the_first_is_unchanged():
+    levels = (0.46, 0.56, 0.66)
+    default = codes.ring_deck("h.spice", "c.spice", levels)
+    assert default == codes.ring_deck("h.spice", "c.spice", levels, [codes.window_of(v) for v in levels])
+    again = codes.ring_deck("h.spice", "c.spice", (0.46, 0.56), (150e-9, 40e-9))
+    stop = codes.FIRST_SETTLE + 150e-9 + codes.SETTLE + 40e-9
+    assert f"tran {codes.SAMPLE:.3e} {stop:.6e} " in again
+    with pytest.raises(ValueError, match="2 windows for 3 levels"):
+        codes.ring_schedule(levels, (1e-8, 1e-8))
+
+
+def test_characterisation_refuses_a_missing_or_garbled_second_deck(tmp_path, capsys):
+    # the first deck's 0.40 V window is too short for a 50 MHz ring, so a second deck is read
+    levels = (0.40, 0.50, 0.60)
+    first = codes.ring_schedule(levels)
+    (tmp_path / "codes_ring").mkdir()
+    write_ring(tmp_path / "codes_ring" / "ring.data", first, (3e6, 300e6, 400e6))
+    read = codes.read_levels(tmp_path / "codes_ring" / "ring.data", first)
+    again, windows = codes.retry_levels(read)
+    assert again == [0.40]
+    with pytest.raises(ValueError, match="no such file"):
+        codes.ring_curves(read, codes.read_levels(tmp_path / codes.RETRY_FOLDER / "ring.data",
+                                                  codes.ring_schedule(again, windows)))
+    (tmp_path / codes.RETRY_FOLDER).mkdir()
+    garbled = tmp_path / codes.RETRY_FOLDER / "ring.data"
+    garbled.write_text("time v(p0) v(n0)\n0 0.1 0.2\n1e-9 garbage 0.2\n")
+    with pytest.raises(ValueError):
+        codes.read_levels(garbled, codes.ring_schedule(again, windows))
+
+    # held again, the ring at 0.40 V stays stopped and the level is left out with its reason
+    write_ring(garbled, codes.ring_schedule(again, windows), (0.0,), latched=(0,))
+    second = codes.read_levels(garbled, codes.ring_schedule(again, windows))
+    assert second[0]["crossings"] == 0
+    ring, dropped = codes.ring_curves(read, second)
+    assert ring["vddi"] == pytest.approx([0.50, 0.60])
+    assert dropped[0][0] == 0.40 and "stopped" in dropped[0][1]
 
 
 def test_ring_frequency_of_eight_phases_and_too_short_a_window():
