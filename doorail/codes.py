@@ -544,7 +544,6 @@ def ring_curves(first, again=()):
     return {name: np.array([entry[name] for entry in kept]) for name in names}, dropped
 
 
-
 @dataclasses.dataclass
 class Code:
     """A band and fine code with the frequency and VDDI it is predicted to give."""
@@ -765,8 +764,8 @@ def characterise(header, netlist, folder, levels=LEVELS, workers=2, supply=True,
     if again:
         for entry in first:
             if "error" in entry:
-                print(f"ring: VDDI {entry['vddi']:.3f} V gave {entry['error']} of "
-                      f"{entry['window'] * 1e9:.1f} ns", file=sys.stderr)
+                print(f"ring: VDDI {entry['vddi']:.3f} V, window of {entry['window'] * 1e9:.1f} ns: "
+                      f"{entry['error']}", file=sys.stderr)
         print(f"ring: holding {len(again)} levels again, for "
               f"{', '.join(f'{window * 1e9:.1f}' for window in windows)} ns", file=sys.stderr)
         spice.run(ring_deck(header, netlist, again, windows), folder / RETRY_FOLDER, "ring")
