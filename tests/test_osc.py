@@ -209,3 +209,18 @@ def test_replica_copy_holds_across_a_carry_and_follows_a_jump():
     # the copy holds the code before, not the one after, whichever way the carry goes
     down = [(0, 2047, 0.0, 0.0, 1e-9), (0, 2048, 1e-9, 1e-9, 2e-9), (0, 2047, 2e-9, 2e-9, 3e-9)]
     assert [fine for _, fine, *_ in osc.replica_copies(down)] == [2047, 2047, 2047]
+
+
+def test_estimate_refuses_a_code_extrapolated_near_a_level_left_out():
+    from test_codes import exact_point, synthetic
+
+    # band 0 at fine 0 solves below the lowest level, so its VDDI is extrapolated
+    vddi = exact_point(0, 0)[1]
+    cell = synthetic()
+    assert vddi < cell.ring_vddi[0]
+    cell.stopped = vddi - osc.codes.STOP_MARGIN - 0.01
+    frequency, _ = osc.estimate(cell, 0, 0)
+    assert frequency == pytest.approx(exact_point(0, 0)[0], rel=1e-3)
+    cell.stopped = vddi - osc.codes.STOP_MARGIN + 0.01
+    with pytest.raises(ValueError, match="band 0, fine 0 sits at VDDI"):
+        osc.estimate(cell, 0, 0)
