@@ -163,7 +163,9 @@ def read_run(data_path, stop):
     missing = [name for name in VECTORS if name not in waves]
     if missing:
         raise ValueError(f"{data_path}: no vector {missing[0]}")
-    if waves["time"][-1] < stop * (1 - 1e-6):
+    # An early-stopping run's end comes from its log to six digits, which can round it up by
+    # half a unit in the sixth digit, so only a shortfall beyond that is refused.
+    if waves["time"][-1] < stop * (1 - 1e-5):
         raise ValueError(f"{data_path}: the run stopped at {waves['time'][-1]:.4e} s of {stop:.4e} s")
     return waves
 

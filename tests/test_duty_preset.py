@@ -54,6 +54,15 @@ def test_settled_vst_refuses_a_short_run_or_a_missing_vector(tmp_path, monkeypat
         duty_preset.settled_vst("h", "c", tmp_path, 480e6)
 
 
+def test_read_run_takes_an_end_rounded_up_in_the_log_and_refuses_a_short_one(tmp_path):
+    # a run that ended at 317.1916 ns, which its log prints as 3.17192E-07
+    write_run(tmp_path / "run.data", lambda t: 0.7 + 0 * t, stop=3.171916e-7)
+    waves = duty_preset.read_run(tmp_path / "run.data", 3.17192e-7)
+    assert waves["time"][-1] == pytest.approx(3.171916e-7, rel=1e-9)
+    with pytest.raises(ValueError, match="stopped"):
+        duty_preset.read_run(tmp_path / "run.data", 3.1722e-7)
+
+
 # decks
 
 def test_deck_starts_the_integrator_where_asked():
