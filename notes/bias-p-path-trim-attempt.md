@@ -122,17 +122,47 @@ the model bench missed a row.
 
 ## Outcome
 
-The block is not kept. LOCK after a hop at ff, met at 1.812 µs with the constant-gm bias on the
-same build, reads 2.063 µs, eight reference cycles later. The first attempt read 2.062 µs there
-with ip(15) lowered. The N = 15
-bandwidth at ss also falls to 1.004 MHz against its floor of 1. The mix cannot come closer to
-the constant-gm values with these three currents.
+The P-path's sum is not kept. LOCK after a hop at ff, met at 1.812 µs with the constant-gm bias
+on the same build, reads 2.063 µs, eight reference cycles later. The first attempt read 2.062 µs
+there with ip(15) lowered. The N = 15 bandwidth at ss also falls to 1.004 MHz against its floor
+of 1. The mix cannot come closer to the constant-gm values with these three currents.
 
-The corrector's sum met every duty row at every corner and crossing. A bias with IB_PP and
-IB_ACSC left on the constant-gm core and only IB_DCC moved to the PTAT and threshold sum would
-close the corrector's crossings alone, and the P-path's crossings would stay open. That split
-needs the loop, psr and osc benches at tt, ss and ff before it can be kept. Holding the P-path
-itself at the crossings needs a current whose resistor spread stays below 1.23 while it rises
-at ss by 1.23 or more at a fixed temperature and by at most 1.34 from −40 to 125 °C. The other
-route is a DN current a unit that falls less with heat at ss and ff. A flatter UP alone does not
-give enough room.
+Holding the P-path at the crossings needs a current whose resistor spread stays below 1.23 while
+it rises at ss by 1.23 or more at a fixed temperature and by at most 1.34 from −40 to 125 °C.
+The other route is a DN current a unit that falls less with heat at ss and ff. A flatter UP alone
+does not give enough room.
+
+## The split on the branch
+
+The corrector's sum met every duty row at every corner and crossing, so commit b3498a2 puts
+IB_PP back on the constant-gm core beside IB_ACSC and leaves only IB_DCC on the PTAT and
+threshold sum. Commit cea3882 returns XMS2 to gate_n, so the constant-gm core is drawn exactly
+as before. IB_ACSC and IB_PP then read the constant-gm values to four digits at every corner
+and crossing (bias deck), and the pump bench reads 33.66 to 41.79, 31.59 to 44.20 and 35.62 to
+41.03 µA at tt, ss and ff, as before (0.24, 0.22 and 0.26 CPU-minutes). The planted fault,
+applied to a copy of b3498a2, reads 103 µA at tt and misses pump_unit_high. The bias draws 99 to
+188 µW (131 µW at tt), and IB_PP settles within 1 % in 0.06 to 0.24 µs from EN (0.19 µs at
+ss_cold with the constant-gm bias alone on the same deck).
+
+Loop bench on cea3882 (extracted cell, the bias and the other blocks on the schematic), against
+the clean-clone run of aeab557 on the constant-gm bias:
+
+| figure | tt | ff | aeab557 tt / ff | row |
+|---|---|---|---|---|
+| lock error, last 20 of 40 cycles | 64.81 ps | 82.59 ps | 29.0 / 84.3 ps | at most 200 ps, met |
+| model against transistors | 6.224 % | 2.317 % | 6.65 / 2.334 % | at most 20 %, met |
+| whole-IP power at 480 MHz | 6.197 mW | 6.213 mW | 6.13 mW at tt | at most 22 mW, met |
+| CLK_OUT duty | 50.20 % | 49.94 % | 50.17 / 49.90 % | 47 to 53 %, met |
+| shortest high / low pulse | 882 / 654.4 ps | 858.3 / 617.5 ps | 882 / 629, 858 / 583 ps | at least 520 ps, met |
+| integral path sign | right way | right way | right way | met |
+| reference spur, static phase | −36.73 dBc, 24.41 ps | not measured | −36.86 dBc, 21.98 ps | −35 dBc, 40 ps, met |
+| CPU-minutes | 64.68 | 32.01 | | |
+
+The lock error at tt rose from 29.0 to 64.81 ps. The run was not repeated on the constant-gm
+bias on this build, so how much of that comes from the fit of this build of the cell is not
+known. The loop bench at ss was started and had not finished when this note was written.
+
+The split closes the corrector's crossings and leaves the P-path's crossings open, because
+IB_PP is the constant-gm bias's again. The duty figures above were run on 2a16e21, whose corrector
+sum, cascode line and IB_DCC sink are the same devices as on cea3882. The duty, model, psr and
+osc benches were not run again on cea3882.

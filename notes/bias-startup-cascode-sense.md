@@ -15,3 +15,7 @@ The fix puts XMS2's gate on the cascode line, which comes up last, as the PTAT c
 already does. On commit 2a16e21 the bias deck reads 0.08 to 0.14 µs from EN and at most 1.8 %
 overshoot at every corner and crossing (schematic). The kick node sits at 0.1 to 2.9 mV in the
 operating point, so the injector stays off and the output currents do not move.
+
+Commit cea3882 takes the P-path's copy off the core again, and with it XMS2 senses gate_n as
+before, so the constant-gm core is drawn exactly as it was. The bias deck there reads 0.24 µs
+from EN at ss_cold and 0.06 to 0.10 µs elsewhere (schematic).
