@@ -160,7 +160,9 @@ the clean-clone run of aeab557 on the constant-gm bias:
 
 The lock error at tt rose from 29.0 to 64.81 ps. The run was not repeated on the constant-gm
 bias on this build, so how much of that comes from the fit of this build of the cell is not
-known. The loop bench at ss was started and had not finished when this note was written.
+known. At ss (24.08 CPU-minutes) every row is met: lock error 75.54 ps (78.4 in aeab557), model
+against transistors 17.01 % (16.84), power 6.332 mW, CLK_OUT duty 50.37 % (50.38), shortest high
+and low pulse 933.4 and 746.1 ps (933 and 764), integral path the right way.
 
 The split closes the corrector's crossings and leaves the P-path's crossings open, because
 IB_PP is the constant-gm bias's again. The duty figures above were run on 2a16e21, whose corrector
