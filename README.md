@@ -517,12 +517,20 @@ in the table as a failure and does not stop the target. The run of commit 2e2d00
 CPU-minutes (1583 s on 3 cores), of which osc took 25.3, the PFD deck 13.8 and psr 11.3. None
 of it is part of CI.
 
-No block has been mended at the crossings yet. The divider, the PFD and the drawn oscillator
-cell meet every row there, including the divider's ratio and release and the PFD's BB sign,
-which are rows of `benches/crossings.toml`. The P-path current a unit, the corrector's duty and
-settling, and the supply rejection at ss_bcs miss, and the osc and psr benches cannot
-characterise the ring at ss_cold; each case stands in `signoff/pending` under a key that begins
-with `crossings_`, with its cause in `notes/`.
+The divider, the PFD and the drawn oscillator cell meet every row there, including the
+divider's ratio and release and the PFD's BB sign, which are rows of `benches/crossings.toml`.
+The P-path current a unit, the corrector's duty and settling, and the supply rejection at ss_bcs
+miss in that run, and the osc and psr benches could not characterise the ring at ss_cold. Each
+case stands in `signoff/pending` under a key that begins with `crossings_`, with its cause, its
+attempts and their figures in `notes/`.
+
+The ring characterisation now holds again, for longer, every VDDI level whose window held too
+few ring edges, and leaves out a level where the ring still gives no frequency, provided every
+code it solves sits 0.05 V above that level. At tt, ss and ff no level is held again, so the decks
+of CI are unchanged. At ss_cold the psr bench then meets supply rejection at 18.8 dB, and the osc
+bench meets every row but the VDDI headroom of the top codes (0.2339 V against 0.25 V), which
+needs DCR paths that gain less conductance at cold (psr and osc benches at ss_cold on bafa060,
+extracted cell). `doc/runs/crossings.md` has not been generated again since.
 
 ## Layout of the project
 

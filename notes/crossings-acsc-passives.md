@@ -44,7 +44,7 @@ its corner and with temperature than rhigh (see the note on LOCK after a hop at 
 | psr, tt mismatch samples | 17.11 to 29.82 dB | 17.93 to 37.27 dB | not run |
 | psr, ss | 13.30 dB | 15.03 dB | 14.57 dB |
 | psr, ss mismatch samples | not run | 12.81 to 16.54 dB | not run |
-| psr, ff | 28.42 dB | 31.80 dB | see below |
+| psr, ff | 28.42 dB | 31.80 dB | 29.89 dB |
 | psr window at tt, CI against three tone periods | −0.01 dB | −0.12 dB | not run |
 | model, LOCK after a hop, tt / ss / ff | 1.81 / 1.81 / 1.81 µs | 1.812 / 1.813 / 2.063 µs | not run / 1.813 / 1.812 µs |
 | model, stale-entry relock, tt / ss / ff | 2.245 / 2.345 / 1.928 µs | 2.245 / 2.328 / 2.018 µs | not run / 2.963 / 2.018 µs |
