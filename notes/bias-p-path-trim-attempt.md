@@ -103,7 +103,7 @@ with 0.88 dB of peaking at N = 15 (1.192 / 1.147 MHz and 0 dB in the clean-clone
 g 0.256 / 0.238, the phase-step overshoot 9 LSB (4), the relock from an entry 0.5 % off 2.345 µs
 (2.345), LOCK after a hop 1.813 µs (1.813) and the cold start 17.19 µs (16.19).
 
-Duty bench (2a16e21 with the bench fix of cc0b7d7, no mismatch samples): every row is met at
+Duty bench (2a16e21 with the bench fix of 903bab4, no mismatch samples): every row is met at
 every corner and crossing.
 
 | corner | duty, worst run | settling from park / low / high | CPU-min |

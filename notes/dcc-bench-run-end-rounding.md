@@ -9,7 +9,7 @@ digits can round an end up by as much as 1.6e-6 of it. The run itself was whole 
 The fix refuses the data only when it stops more than 1e-5 short of the printed end, which is
 still 3 ps on a 0.3 µs run. A unit test reads a run that ends at 317.1916 ns against the printed
 3.17192E-07 and refuses the same data against 317.22 ns. With it the duty bench at ff reads
-49.63 % and settles in 0.084 / 0.163 / 0.189 µs from park, low and high (commit cc0b7d7,
+49.63 % and settles in 0.084 / 0.163 / 0.189 µs from park, low and high (branch commit cc0b7d7, with the bias of the P-path trim attempt,
 schematic).
 
 The run-end check in `benches/duty.py` (`run_stop`) holds the printed end within 1e-6 of the
