@@ -1,0 +1,162 @@
+# Oscillator cell: the DCR with an rppd share, schematic only
+
+The DCR and its replica were rebuilt in circuits/dco.sp with the rppd share that the screening
+recommended (notes/crossings-ss-cold-dcr-temperature.md). Every path is the unit PMOS at W 0.25 µm
+and L 1.4 µm in series at its drain with 98.9 kΩ of rppd a unit. The top code then gains 1.25
+times its current from 125 to −40 °C, and the osc bench on the schematic meets vddi_headroom at
+ss_cold. It misses fine_lsb at ss_cold and at tt, though, because bits 0 to 3 keep driving VDDI
+for up to a few hundred ns after they turn off. The cell was not drawn, so no extracted bench ran.
+The redraw stands on branch dcr5 and is not in the design.
+
+## What was built
+
+A path of k units is k unit PMOS in parallel and 1/k of the unit's resistance. That resistance is
+made of copies of a few drawn pieces of rppd, all of L 11.9 µm (11.93 µm for the replica row's
+piece), so that the heads scale with the path:
+
+| path | PMOS | rppd |
+|---|---|---|
+| base, 240 units | m=240 | 8 pieces of w 0.95 µm in parallel (412 Ω) |
+| band row, 200 units | m=200 | 8 pieces of w 0.79 µm in parallel (495 Ω) |
+| fine bits 11 to 8 | m=128 to 16 | 8, 4, 2 and 1 pieces of w 0.5 µm (6.18 kΩ each) in parallel |
+| fine bits 7 to 4 | m=8 to 1 | 2, 4, 8 and 16 of the w 0.5 µm piece in series |
+| fine bits 3 to 0 | one PMOS of L 2.8, 5.6, 11.2 and 22.4 µm | w 0.5 µm, L 389.39 to 3116.65 µm (0.198 to 1.58 MΩ) |
+| replica base, rows, REPB11 | m=30, 25, 16 | one piece of the base, the row and the fine bits |
+| replica REPB10 to REPB8 | m=8, 4, 2 | 2, 4 and 8 of the w 0.5 µm piece in series |
+
+The widths and lengths were solved with the kit's rppd model at tt and 27 °C, to within 0.03 % of
+their share. Every replica path is exactly 1/8 of its DCR path in pieces as well as in units, so
+the replica follows the DCR over temperature by construction. The pieces in the array's rows take
+the n-well (VDD) as their bulk node and the long resistors of bits 3 to 0 the substrate, as a
+layout with the pieces between the rows of fingers would give. The transistor count stays at 110
+(cell_transistors counts instances).
+
+## Runs
+
+All runs are on the schematic cell, through `signoff sim`, one at a time. The commit that follows
+186ecf8 changes comments only.
+
+| run | commit | netlist | CPU minutes |
+|---|---|---|---|
+| osc at ss_cold (`benches/crossings.toml`, `--samples 0 --schematic`) | 246e142 | every block schematic | 9.96 |
+| osc at ss_cold, same command | bde8cb2 (main) | schematic | 14.56 |
+| osc at ss_cold, same command | 186ecf8 | schematic | 12.50 |
+| osc at tt (`signoff/doorail.toml`, `--samples 0 --schematic`) | 186ecf8 | schematic | 10.10 |
+| DC deck of the DCR paths, seven corners and crossings | 246e142, 186ecf8 | schematic | not recorded, under 10 s each |
+| fine-array settling deck at ss_cold, seven versions | 186ecf8 and bde8cb2 | schematic | not recorded, under 1 min each |
+
+246e142 is the first version, with one wide resistor a path (w 7.665 µm for the base, 6.385 µm a
+band row) and single long resistors for bits 7 to 4. 186ecf8 replaced them with the pieces above.
+Their DC currents agree within 0.03 %. The DC and settling decks were scratch decks made from
+circuits/dco.sp and were not kept. The DC deck stood in for benches/dcr_temperature.sp, which
+holds the screening's candidate paths rather than the cell's, and was not run again.
+
+### osc bench at ss_cold and tt
+
+| row | limit | main at ss_cold | 246e142 at ss_cold | 186ecf8 at ss_cold | 186ecf8 at tt |
+|---|---|---|---|---|---|
+| band_low (MHz) | at most 256 | 168.77 | 174.29 | 174.48 | 209.23 |
+| band_high (MHz) | at least 480 | 944.67 | 839.80 | 839.92 | 932.95 |
+| band_overlap (%) | at least 15 | 22.46 | 22.01 | 21.86 | 21.81 |
+| cell_transistors | at most 207 | 110 | 110 | 110 | 110 |
+| range_low_margin (MHz) | at most 243.2 | 168.77 | 174.29 | 174.48 | 209.23 |
+| range_high_margin (MHz) | at least 528 | 944.67 | 839.80 | 839.92 | 932.95 |
+| vddi_headroom (V) | at least 0.25 | 0.2335, missed | 0.2731 | 0.2729 | 0.3323 |
+| fine_lsb (%) | at most 0.08 | 0.0211 | 0.0887, missed | 0.0885, missed | 0.0878, missed |
+| landing_margin | at least 0 | 0.0517 | 0.0494 | 0.0490 | 0.0508 |
+
+Note that these are schematic figures. The extracted cell runs slower, and main's extracted
+figures in doc/runs/crossings.md and the README are not comparable with them. Main's schematic
+misses vddi_headroom at ss_cold by the same amount as its extracted cell (0.2339 V on bafa060).
+
+fine_lsb is set by the steps measured at the carries, in % of f:
+
+| carry | main at ss_cold | 246e142 at ss_cold | 186ecf8 at ss_cold | 186ecf8 at tt |
+|---|---|---|---|---|
+| band 0, fine 15 to 16 | +0.0186 | +0.0887 | +0.0885 | +0.0878 |
+| band 0, fine 2047 to 2048 | +0.0101 | +0.0619 | +0.0606 | +0.0600 |
+| band 7, fine 15 to 16 | +0.0009 | +0.0135 | +0.0152 | +0.0144 |
+| band 7, fine 2047 to 2048 | −0.0035 | +0.0155 | +0.0149 | +0.0107 |
+| band 15, fine 15 to 16 | −0.0022 | +0.0102 | +0.0096 | −0.0004 |
+| band 15, fine 2047 to 2048 | −0.0064 | +0.0000 | +0.0035 | +0.0068 |
+
+The mean LSB of band 0 is 0.0126 % at ss_cold and 0.0121 % at tt, so the carries read 5 to 7 LSB
+where the DC currents give 1. The characterised LSB over all codes (lsb_all_codes_pct) is only
+0.0176 % at ss_cold and 0.0166 % at tt (186ecf8).
+
+### DC currents of the paths
+
+The DC deck holds VDDI and sums the currents of the paths. On 186ecf8:
+
+| corner | top code at VDDI 0.84 V (mA) | at 0.89 V (mA) | worst carry, bits 4 to 11 (LSB) |
+|---|---|---|---|
+| ss_cold | 6.331 | 5.304 | −0.23 |
+| ss | 5.076 | 4.268 | −0.11 |
+| tt | 7.658 | 6.632 | −0.16 |
+| ff | 10.72 | 9.478 | −0.16 |
+| ff_hot | 6.092 | 5.114 | −0.04 |
+| ss_bcs | 5.575 | 4.699 | −0.16 |
+| ff_wcs | 9.436 | 8.335 | −0.10 |
+
+The top code gains 1.247 times its current from ss to ss_cold at 0.84 V and 1.243 at 0.89 V,
+against 1.249 and 1.245 in the screening, whose currents these match within 0.3 %. The fine span
+exceeds a band row by 895 codes at every corner, the overlap as designed. On 246e142 the carries
+into bits 8 to 11 read −0.55 LSB at ff and +0.30 LSB at ss, because a wide single resistor carries
+a smaller share of head resistance than the pieces of the lower bits. The pieces of 186ecf8 remove
+that.
+
+### Settling of the lower bits
+
+A transient deck of the fine array alone, VDDI held at 0.84 V, switches the code from 2047 to 2048
+with 50 ps edges through 100 Ω at ss_cold. The current into VDDI, above its final value, in LSB
+(0.113 µA):
+
+| time after the switch | main | rppd, long resistors (186ecf8) | rppd, bits 3 to 0 strung from 97 µm pieces |
+|---|---|---|---|
+| 5 ns | 0.0 | 14.0 | 13.5 |
+| 10 ns | 0.0 | 9.0 | 8.7 |
+| 20 ns | 0.0 | 5.7 | 5.7 |
+| 40 ns | 0.0 | 3.4 | 3.5 |
+| 80 ns | 0.0 | 1.8 | 2.1 |
+| 180 ns | 0.0 | 0.7 | 0.8 |
+
+The reverse step, 2048 to 2047, reads −8.1, −4.9, −3.1, −1.8, −0.9 and −0.3 LSB at the same
+times on 186ecf8, so the bits lag as they turn on as well.
+
+Measured bit by bit, 5 ns after the switch, bits 3, 2, 1 and 0 still deliver 0.53, 0.66, 0.24 and
+0.11 µA, bit 0 still 0.04 µA after 380 ns, and bits 4 to 10 under 0.03 µA. When a lower bit turns
+off, its drain node holds the PMOS's channel charge and the resistor's substrate capacitance (296
+fF for bit 0's resistor) behind 0.2 to 1.6 MΩ, and that charge drains into VDDI with time
+constants of about 4 to 270 ns. Because a resistor of minimum width has its capacitance in
+proportion to its resistance, the time constant grows with the square of the resistance, and
+stringing bit 0 to 3 from pieces changed nothing. The osc bench's carry windows are timed for
+VDDI's own settling, so they read the tail as a larger step.
+
+## What is left
+
+- The lower bits need another construction before the cell is drawn. Plain PMOS for bits 0 to 2
+  (L 12.24, 24.5 and 49 µm, matched to the law at tt) was tried in the DC deck and gave carry
+  errors into bit 4 of −2.2 to +2.8 LSB over the corners, so it was not kept. Options not yet
+  tried are a smaller resistor share for bits 0 to 3 with a longer PMOS, rhigh for bits 0 to 3
+  (about a fifth of rppd's capacitance per ohm), or resistors at the PMOS source for those bits.
+  Each one trades the settling against the carry error over temperature, and needs the DC deck
+  and the osc bench at ss_cold and tt again. Note that bit 2 delivered more than its on-current
+  5 ns after it turned off, so the PMOS's channel charge, and not only the resistor's capacitance,
+  sits behind the resistor. With the resistors of bits 0 to 3 moved to the PMOS source in the
+  settling deck (scratch, on 186ecf8, not committed), the step to 2048 settles within 5 ns
+  (0.3 LSB), and the step to 2047 reads +3.4, +2.2, +1.3, +0.7, +0.35 and +0.1 LSB at 5 to 180 ns.
+  The static current of code 2047 also rose by about 2 LSB, so those bits would need resizing
+  before their carries and the osc bench can judge it.
+- The layout (layout/dco.py) was not changed. The plan is a slot of one row pitch above each code
+  group's rows, holding the group's pieces laid flat with their PMOS-side heads on a Metal1 bus
+  and their VDDI heads stacked to a Metal3 bus that runs left to the VDDI trunk. The replica's
+  piece sits at the right end of the same slot and runs on Metal3 to the VRDDI trunk. Each row's
+  Metal2 drain rail then stops at a tie bar left of the array instead of the VDDI trunk. At L 1.4
+  µm the finger pitch is 1.84 µm (3.04 µm now), so the array narrows by about 90 µm. The 25
+  slots add about 50 µm of height. Bits 0 to 3 need about 5,800 µm of rppd at w 0.5 µm, about
+  4,000 µm² as serpentines, which the free corner above the ring cannot take whole.
+- Then `make layout-view`, `signoff run -j 1 signoff/dco.toml`, the osc bench on the extracted
+  cell at ss_cold, tt, ss and ff, and psr at tt. None of these ran, and dco.area_um2 was not
+  measured (64809 µm² on main).
+- The frequency per charge falls by 10 to 13 % (screening), so the loop's ip(N) defaults and
+  every bench that holds the cell need their runs again after the layout.
