@@ -23,6 +23,6 @@ XRL and XRH are drawn in rppd (176 and 216 kΩ, 685 µm and 841 µm at 1 µm wid
 29.9 kHz and the residual decays in 5.32 µs. LOCK after a hop reads 1.812 µs there again, and
 ss_bcs reads 13.04 dB (commit 6bd1757, model and psr benches, extracted oscillator cell, other
 blocks schematic). The same cell moved the stale-entry relock at ss from 2.328 to 2.963 µs
-(N = 15, top of its band, entry above), a row that was already unmet, so the rppd cell is not
-yet a fix. Its model bench at tt, the loop and osc benches and the psr mismatch runs have not
-been run on it.
+(N = 15, top of its band, entry above), a row that was already unmet. With XRH drawn at 176 kΩ
+instead (commit 09d5646) that case reads 2.345 µs again, LOCK after a hop 1.812 µs at ff and
+ss_bcs 12.66 dB (see the note on the stale-entry relock at ss).
