@@ -106,6 +106,18 @@ def test_psr_window_check_refuses_a_folder_without_a_tt_run(tmp_path):
         psr.window_check(tmp_path, tmp_path / "report.txt")
 
 
+def test_psr_window_report_names_the_netlist_kind(tmp_path):
+    psr = bench("psr")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench psr\n* dco, extracted by the project\n* dco\n.subckt dco VDD VSS\n.ends\n")
+    assert psr.netlist_kind(cells) == "oscillator cell extracted, other blocks schematic"
+    cells.write_text("* The cells of bench psr\n* dco\n.subckt dco VDD VSS\n.ends\n* acsc\n")
+    assert psr.netlist_kind(cells) == "schematic"
+    cells.write_text("* The cells of bench psr\n* acsc\n.subckt acsc VDD VSS\n.ends\n")
+    with pytest.raises(ValueError, match="no dco block"):
+        psr.netlist_kind(cells)
+
+
 def test_psr_deviation_reads_a_known_frequency_modulation(tmp_path):
     psr = bench("psr")
     dt = 40e-12
