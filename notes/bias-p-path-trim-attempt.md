@@ -168,3 +168,6 @@ The split closes the corrector's crossings and leaves the P-path's crossings ope
 IB_PP is the constant-gm bias's again. The duty figures above were run on 2a16e21, whose corrector
 sum, cascode line and IB_DCC sink are the same devices as on cea3882. The duty, model, psr and
 osc benches were not run again on cea3882.
+
+The split's own commit on branch dcc4 ran the duty bench at every corner and crossing, and the
+loop bench at tt beside a control on main: `notes/bias-corrector-split.md`.
