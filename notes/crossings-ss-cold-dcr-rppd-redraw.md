@@ -4,9 +4,11 @@ The DCR and its replica were rebuilt in circuits/dco.sp with the rppd share that
 recommended (notes/crossings-ss-cold-dcr-temperature.md). Every path is the unit PMOS at W 0.25 µm
 and L 1.4 µm in series at its drain with 98.9 kΩ of rppd a unit. The top code then gains 1.25
 times its current from 125 to −40 °C, and the osc bench on the schematic meets vddi_headroom at
-ss_cold. It misses fine_lsb at ss_cold and at tt, though, because bits 0 to 3 keep driving VDDI
-for up to a few hundred ns after they turn off. The cell was not drawn, so no extracted bench ran.
-The redraw stands on branch dcr5 and is not in the design.
+ss_cold. In the first attempt (branch dcr5) it missed fine_lsb at ss_cold and at tt, because bits
+0 to 3 kept driving VDDI for up to a few hundred ns after they turned off. The second attempt
+(branch dcr6, section Second attempt below) adds a short PMOS switch at VDDI to each of bits 0 to 3,
+and the osc bench on the schematic then meets every row at ss_cold and at tt. The cell was not
+drawn, so no extracted bench ran, and neither branch is in the design.
 
 ## What was built
 
@@ -145,7 +147,8 @@ VDDI's own settling, so they read the tail as a larger step.
   sits behind the resistor. With the resistors of bits 0 to 3 moved to the PMOS source in the
   settling deck (scratch, on 186ecf8, not committed), the step to 2048 settles within 5 ns
   (0.3 LSB), and the step to 2047 reads +3.4, +2.2, +1.3, +0.7, +0.35 and +0.1 LSB at 5 to 180 ns.
-  The static current of code 2047 also rose by about 2 LSB, so those bits would need resizing
+  The static current of code 2047 also moved by about 2 LSB (a later DC deck on the same lengths
+  read bits 0 to 3 12.8 % below their share, the opposite sign), so those bits would need resizing
   before their carries and the osc bench can judge it.
 - The layout (layout/dco.py) was not changed. The plan is a slot of one row pitch above each code
   group's rows, holding the group's pieces laid flat with their PMOS-side heads on a Metal1 bus
@@ -160,3 +163,121 @@ VDDI's own settling, so they read the tail as a larger step.
   measured (64809 µm² on main).
 - The frequency per charge falls by 10 to 13 % (screening), so the loop's ip(N) defaults and
   every bench that holds the cell need their runs again after the layout.
+
+## Second attempt
+
+Bits 0 to 3 keep the PMOS and rppd of 186ecf8 and gain a short PMOS between the resistor and
+VDDI, on the same gate line as the bit's own PMOS. When the bit turns off, both devices open and
+the resistor, its substrate capacitance and the long PMOS's drain are left floating, so their
+charge stays where it was instead of draining into VDDI. Every other path is as on 186ecf8. The
+cell has 114 transistors.
+
+| bit | PMOS at VDD | rppd, w 0.5 µm | switch at VDDI, L 0.13 µm |
+|---|---|---|---|
+| 3 | L 2.8 µm | L 389.39 µm | W 8 µm |
+| 2 | L 5.6 µm | L 778.965 µm | W 4 µm |
+| 1 | L 11.2 µm | L 1558.32 µm | W 2 µm |
+| 0 | L 22.4 µm | L 3116.65 µm | W 2 µm |
+
+The switch's source sits just above VDDI and its bulk on the DCR's n-well at VDD, so at low VDDI
+its body effect and small gate drive make it a visible part of bit 3's path. At W 1 µm for every
+bit, the carry into bit 4 read +1.05 LSB at VDDI 0.6 V at ss_cold. The widths above bring that to
++0.14 LSB. Switches on a well at VDDI did as well at W 2, 1, 1 and 1 µm (+0.16 LSB) but left a
+0.1 LSB tail on the turn-off edge and need a well of their own, so they were not kept.
+
+### Screening
+
+Every candidate was run in two scratch decks built from circuits/dco.sp, outside the repository.
+The DC deck holds VDDI at 0.5 to 0.9 V with all fine bits on and reads each bit's current against
+bit 4's LSB. The settling deck holds VDDI at 0.84 V, drives the gate lines through 100 Ω with 50 ps
+edges and switches the code from 16 to 15, back to 16 and, for the later candidates, to 15 again,
+at 400 ns intervals at ss_cold. Lengths of the PMOS and resistor are scaled together by the
+factor s where the table gives one.
+
+| candidate | carry into bit 4, LSB | code 15 after 5, 40 and 180 ns at turn-on, LSB above final | code 16 after 5 ns at turn-off | verdict |
+|---|---|---|---|---|
+| rppd at the PMOS source, s 0.87 (option a) | +3.11 at 0.6 V and −0.65 at 0.9 V, ss_cold | +3.64, +0.70, +0.08 | 0.00 | rejected, carry moves with VDDI |
+| same, PMOS bulk at its source | +2.20 at 0.6 V, ss_cold | not run | not run | rejected |
+| rppd at the source, half share, PMOS 1.5 times longer, s 0.87 | +1.82 at 0.6 V and −3.11 at 0.9 V, ss_cold | not run | not run | rejected |
+| rppd at the source, 1.6 times the share, PMOS 0.3 times as long, s 0.87 | +2.86 at 0.6 V, ss_cold, −2.45 at 0.9 V, ss_bcs | not run | not run | rejected |
+| rppd at the drain, half share, PMOS 1.6 times longer (option b) | −1.52 at 0.84 V, ss_cold | −13.43, −2.46, −0.20 | +18.54 | rejected, tail longer than 186ecf8's |
+| rhigh at the source, s 0.87 (option c) | +3.23 at 0.84 V, ss_cold | −3.85, −0.54, −0.01 | 0.01 | rejected, temperature law |
+| rhigh at the drain (option c) | +3.31 at 0.84 V, ss_cold | −5.51, −0.73, −0.01 | +12.87 | rejected |
+| rppd split, half at the source and half at the drain, s 0.93 | +1.11 at 0.6 V, ss_cold | −9.25, −1.75, −0.18 | +11.60 | rejected |
+| switch at VDDI, W 1 µm, bulk VDD | +1.05 at 0.6 V, ss_cold | −2.82, −0.83, −0.13 | 0.00 | rejected, carry at low VDDI |
+| switch at VDDI, W 8, 4, 2 and 2 µm, bulk VDD | see below | −3.09, −0.81, −0.13 | 0.00 | kept |
+
+With the resistor at the source, the resistor's drop comes off the PMOS's gate drive, so the bits
+go from 3.5 % above their share at VDDI 0.9 V to 24 % below it at 0.5 V at tt. No share of
+resistor and PMOS length at the source removed that. rhigh does not follow rppd over temperature
+and corner. Bits 0 to 3 on rhigh were 4.9 % below their share at tt and gave 11.8 LSB instead of
+15 at ss_cold. Any resistance left between the long PMOS and VDDI carries the PMOS's channel
+charge into VDDI at turn-off, which the split and option (b) show. Note that with the resistors
+of 186ecf8 moved to the source unchanged, bits 0 to 3 gave 12.8 % less than their share at tt and
+0.84 V (1.9 LSB at code 15).
+
+The turn-on figures of the switched bits are for the second turn-on, 400 ns after they turned
+off. The first turn-on from the operating point reads −1.00, −0.27 and −0.04 LSB at the same
+times. The remaining lag at turn-on was not traced to its cause. It is less than half of the lag
+that 186ecf8 showed on the step to 2047, with similar time constants.
+
+Carries of the kept circuit in the DC deck, in LSB, and the currents of bits 0 to 3 against their
+binary share:
+
+| corner | into bit 4 at VDDI 0.6 to 0.9 V | at VDDI 0.5 V | bits 0 to 3 at 0.6 to 0.9 V |
+|---|---|---|---|
+| ss_cold | −0.15 to +0.14 | +1.55 | −1.21 to +1.39 % |
+| ss | −0.05 to −0.02 | +0.12 | +0.02 to +0.42 % |
+| tt | −0.09 to −0.05 | +0.21 | +0.16 to +0.81 % |
+| ff | −0.11 to −0.06 | +0.21 | +0.27 to +0.89 % |
+| ff_hot | 0.00 | +0.02 | −0.50 to +0.07 % |
+| ss_bcs | −0.09 to −0.06 | +0.07 | +0.29 to +0.69 % |
+| ff_wcs | −0.06 to −0.01 | +0.24 | −0.06 to +0.48 % |
+
+The carries into bits 5 and 11 equal the carry into bit 4 to within 0.001 LSB, and the carries
+into bits 1 to 3 stay within 0.15 LSB. Band 0 runs at VDDI 0.59 V at ss_cold, the lowest VDDI
+of the osc bench there.
+
+### Runs
+
+| run | commit | netlist | CPU minutes |
+|---|---|---|---|
+| osc at ss_cold (`benches/crossings.toml`, `--samples 0 --schematic`) | 2059b5d | schematic | 10.94 |
+| osc at tt (`signoff/doorail.toml`, `--samples 0 --schematic`) | 2059b5d | schematic | 8.48 |
+| DC deck of the fine array, seven corners | 2059b5d | schematic | 0.05 |
+| settling deck of the fine array at ss_cold | 2059b5d | schematic | 0.11 |
+| DC and settling decks of the other candidates | scratch on 186ecf8 | schematic | not recorded, each under 10 s |
+
+| row | limit | 186ecf8 at ss_cold | 2059b5d at ss_cold | 186ecf8 at tt | 2059b5d at tt |
+|---|---|---|---|---|---|
+| band_low (MHz) | at most 256 | 174.48 | 174.48 | 209.23 | 209.23 |
+| band_high (MHz) | at least 480 | 839.92 | 839.93 | 932.95 | 932.95 |
+| band_overlap (%) | at least 15 | 21.86 | 22.02 | 21.81 | 22.00 |
+| cell_transistors | at most 207 | 110 | 114 | 110 | 114 |
+| range_low_margin (MHz) | at most 243.2 | 174.48 | 174.48 | 209.23 | 209.23 |
+| range_high_margin (MHz) | at least 528 | 839.92 | 839.93 | 932.95 | 932.95 |
+| vddi_headroom (V) | at least 0.25 | 0.2729 | 0.2729 | 0.3323 | 0.3329 |
+| fine_lsb (%) | at most 0.08 | 0.0885, missed | 0.0282 | 0.0878, missed | 0.0296 |
+| landing_margin | at least 0 | 0.0490 | 0.0503 | 0.0508 | 0.0519 |
+
+The steps at the carries, in % of f:
+
+| carry | 2059b5d at ss_cold | 2059b5d at tt |
+|---|---|---|
+| band 0, fine 15 to 16 | +0.0203 | +0.0241 |
+| band 0, fine 2047 to 2048 | +0.0282 | +0.0296 |
+| band 7, fine 15 to 16 | +0.0014 | +0.0043 |
+| band 7, fine 2047 to 2048 | −0.0082 | +0.0034 |
+| band 15, fine 15 to 16 | +0.0029 | +0.0015 |
+| band 15, fine 2047 to 2048 | −0.0005 | +0.0022 |
+
+lsb_all_codes_pct is 0.0175 % at ss_cold and 0.0165 % at tt. The band 0 carries read 1.6 and 2.2
+times the mean LSB of band 0 at ss_cold (0.0126 %), where main read 1.5 and 0.8. The MSB carry of
+band 7 at ss_cold reads −0.0082 %, about 5 of that band's mean LSB (0.0017 %) and below main's
+−0.0035 %. It is inside fine_lsb, and its cause was not looked into.
+
+### Outcome
+
+On the schematic, the osc bench at ss_cold and at tt meets every row, vddi_headroom and fine_lsb
+included. The cell is still not drawn, so no extracted bench ran. The layout now also needs the
+four switches on the DCR's n-well, and every run listed under "What is left" is still to do.
