@@ -532,6 +532,14 @@ bench meets every row but the VDDI headroom of the top codes (0.2339 V against 0
 needs DCR paths that gain less conductance at cold (psr and osc benches at ss_cold on bafa060,
 extracted cell). `doc/runs/crossings.md` has not been generated again since.
 
+Three designs were tried for each of the P-path current a unit, the corrector at the crossings and
+the supply rejection at ss_bcs. Each met its own block's rows at the crossings, and each moved a
+row of the model bench: the N = 15 bandwidth at ff, LOCK after a hop at ff or tt, or the overshoot
+or the stale-entry relock at ss, both already open. None is in the design, and the figures stand in the `crossings_` rows of `signoff/pending` and in `notes/`. The
+DCR rebuilt with a share of rppd in every path, and a short switch at VDDI on the four lowest fine
+bits, meets every oscillator row at ss_cold and tt on the schematic (osc bench on branch commit
+2059b5d). The drawn cell does not carry it yet, so the headroom at ss_cold stays open.
+
 ## Layout of the project
 
 `circuits/` blocks, `layout/` the oscillator cell's layout script and extraction, `rtl/` logic,
