@@ -313,7 +313,10 @@ still open stands in ``signoff/pending`` under the name given here.
      - Run of aeab557: row lock_after_hop 1.81 / 1.81 / 1.81 µs, met, with the code held for up to
        12 cycles after a hop (without the hold ff read 1.06 or 2.44 µs from one fit of its card to
        the next). Row relock_stale 2.25 / 2.35 / 1.93 µs, missed at tt and ss and pending; 2 and 3 % entries
-       read 3.0 to 3.3 µs. Case close_hops_supply_move is a listed miss.
+       read 3.0 to 3.3 µs. Case close_hops_supply_move is a listed miss. At tt the 1.81 µs stands
+       on an edge: a 0.1 % change in the tt card's supply gain moves the stored N = 8 entry by a few
+       codes and reads 2.06 to 2.44 µs, because the one-sided run after the hop, counted through the
+       hold, passes the climb threshold (behavioural card; pending item lock_after_hop_margin).
    * - R25
      - The reference spur and the static phase error were read from the last five of ten settling
        cycles.
