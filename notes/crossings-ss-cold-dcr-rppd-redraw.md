@@ -1,4 +1,4 @@
-# Oscillator cell: the DCR with an rppd share, schematic only
+# Oscillator cell: the DCR with an rppd share
 
 The DCR and its replica were rebuilt in circuits/dco.sp with the rppd share that the screening
 recommended (notes/crossings-ss-cold-dcr-temperature.md). Every path is the unit PMOS at W 0.25 µm
@@ -7,8 +7,10 @@ times its current from 125 to −40 °C, and the osc bench on the schematic meet
 ss_cold. In the first attempt (branch dcr5) it missed fine_lsb at ss_cold and at tt, because bits
 0 to 3 kept driving VDDI for up to a few hundred ns after they turned off. The second attempt
 (branch dcr6, section Second attempt below) adds a short PMOS switch at VDDI to each of bits 0 to 3,
-and the osc bench on the schematic then meets every row at ss_cold and at tt. The cell was not
-drawn, so no extracted bench ran, and neither branch is in the design.
+and the osc bench on the schematic then meets every row at ss_cold and at tt. Branch dcr7 draws
+that cell (section Layout below). It reads SIGNOFF PASS on signoff/dco.toml, and the osc bench on
+the extracted cell meets every row at ss_cold. The other benches have not run on it, so it is not
+in the design yet.
 
 ## What was built
 
@@ -281,3 +283,113 @@ band 7 at ss_cold reads −0.0082 %, about 5 of that band's mean LSB (0.0017 %) 
 On the schematic, the osc bench at ss_cold and at tt meets every row, vddi_headroom and fine_lsb
 included. The cell is still not drawn, so no extracted bench ran. The layout now also needs the
 four switches on the DCR's n-well, and every run listed under "What is left" is still to do.
+
+## Layout
+
+layout/dco.py now draws the DCR and replica of 2059b5d device for device. The ring and the
+P-path part are unchanged. Every row holds unit fingers of W 0.25 µm and L 1.4 µm at a finger
+pitch of 1.84 µm, up to 75 DCR fingers and a few replica fingers a row, so the array is 149 µm
+wide instead of 245 µm. Above each code group's rows a slot of 3 µm holds the group's rppd pieces
+laid flat and end to end, inside the array's n-well:
+
+| group | rows | pieces in the slot |
+|---|---|---|
+| base | 4 | 8 of w 0.95 µm in parallel, then the replica's one |
+| band row | 3 | 8 of w 0.79 µm in parallel, then the replica's one |
+| fine bit 11 | 2 | 8 of w 0.5 µm in parallel, then the replica's one |
+| fine bits 10 to 8 | 1 each | 4, 2 and 1 in parallel, then the replica's chain of 2, 4 and 8 |
+| fine bits 7 to 4 | 1 each | a chain of 2, 4, 8 and 16 (bit 4 folds back on a second line) |
+
+The first head of every DCR chain sits on a Metal1 bus that meets a Metal2 tie bar left of the
+array, where the group's drain rails end. The last head stacks to Metal3 and runs left to the
+VDDI trunk. Replica chains start above the replica's drain rail, which is extended under them,
+and end on Metal3 at the VRDDI trunk.
+
+Bits 3 to 0 sit in four rows of 4 µm at the top of the array. Each holds the long PMOS and, on the
+same poly bar, its switch at VDDI. The switch is drawn as fingers of W 2 µm (4, 2, 1 and 1 of them),
+which LVS merges into the schematic's single W 8, 4, 2 and 2 µm devices. Their resistors are
+upright pieces of w 0.5 µm strung head to head in a serpentine right of the code trunks, outside
+the well: 4, 8, 16 and 32 pieces of 97.345 to 97.405 µm whose lengths add up to the schematic's
+389.39, 778.965, 1558.32 and 3116.65 µm. LVS merges the series pieces. Each chain's two end heads
+reach the rows on Metal4. Note that each extracted piece brings its own two heads, so bits 3 to 0
+may simulate slightly above the schematic's single resistors. That difference was not measured.
+
+Magic's extraction gives every rppd piece the substrate (VSS) as its bulk, also the pieces over
+the n-well, which the schematic ties to VDD. LVS does not compare resistor bodies, so this passes,
+and the extracted benches see those pieces' capacitance to VSS rather than VDD.
+
+The cell measures 288.08 by 293.20 µm, dco.area_um2 = 84,465 µm² against 64,809 µm² on main. The
+DCR cell alone is 246.4 by 244.6 µm. The 24 slots take 73.6 µm of its height and the serpentine
+54 µm of its width.
+
+### Sign-off runs
+
+One run at a time, the first two on working versions of aa77b8a's layout that were not
+committed. The times are the shell's user time for the drawing, the extraction and signoff
+together.
+
+| run | result | time |
+|---|---|---|
+| `make layout-view`, then `signoff run -j 1 signoff/dco.toml --only drc,lvs,pex` | lvs and pex pass; drc fails Sal.d (7, serpentine pieces 0.85 µm apart where their lengths differ) and Cnt.g (4, the last switch gate's contact past the poly bar) | 2.5 CPU minutes |
+| same, serpentine pitch 0.9 µm, poly bar carried 0.1 µm past the switch | drc fails EXTB.b (125 notches where the pieces' lengths differ) | 2.1 CPU minutes |
+| same, one pSD and one EXTBlock box over the serpentine | drc, lvs and pex pass | 2.1 CPU minutes |
+| `signoff run -j 1 signoff/dco.toml` on aa77b8a | SIGNOFF PASS (lock, pex, lvs, drc, spec, faults; lef, rebuilt and goals not applicable) | 3.3 CPU minutes |
+
+The fault tests/faults/dco_replica_poly_bar.patch was rewritten for the new drain rails and still
+makes LVS fail. The ring bench in that run, extracted cell:
+
+| corner | fmax_mhz (aa77b8a) | fmax_mhz (main, doc/runs/crossings.md) | VDDI (V) | CPU minutes |
+|---|---|---|---|---|
+| tt | 747.1 | 746.8 | 0.8675 | 0.355 |
+| ss | 556.5 | 557.2 | 0.8409 | 0.330 |
+| ff | 979.9 | 1097 | 0.8774 | 0.412 |
+
+dco_fmax (at least 480 MHz) reads 556.5 MHz, met.
+
+### osc bench at ss_cold, extracted cell
+
+`signoff sim benches/crossings.toml osc --corner ss_cold --samples 0 -j 1 --out build/osc_ss_cold`
+on a9031ea (layout of aa77b8a), the oscillator cell extracted and the other blocks schematic, took
+17.36 CPU minutes (11.2 minutes of wall time). Every row is met:
+
+| row | limit | 2059b5d, schematic | a9031ea, extracted |
+|---|---|---|---|
+| band_low (MHz) | at most 256 | 174.48 | 131.02 |
+| band_high (MHz) | at least 480 | 839.93 | 661.46 |
+| band_overlap (%) | at least 15 | 22.02 | 22.35 |
+| cell_transistors | at most 207 | 114 | 114 |
+| range_low_margin (MHz) | at most 243.2 | 174.48 | 131.02 |
+| range_high_margin (MHz) | at least 528 | 839.93 | 661.46 |
+| vddi_headroom (V) | at least 0.25 | 0.2729 | 0.2738 |
+| fine_lsb (%) | at most 0.08 | 0.0282 | 0.0475 |
+| landing_margin | at least 0 | 0.0503 | 0.0502 |
+
+Main's extracted cell read vddi_headroom 0.2339 V here (bafa060), a miss.
+
+The steps at the carries, in % of f, on a9031ea:
+
+| carry | step |
+|---|---|
+| band 0, fine 15 to 16 | −0.0475 |
+| band 0, fine 2047 to 2048 | −0.0076 |
+| band 7, fine 15 to 16 | −0.0174 |
+| band 7, fine 2047 to 2048 | −0.0112 |
+| band 15, fine 15 to 16 | −0.0030 |
+| band 15, fine 2047 to 2048 | −0.0044 |
+
+The mean LSB of band 0 is 0.0129 %, so the carry from 15 to 16 in band 0 reads about −3.7 LSB,
+where the schematic read +1.6. Its sign says that code 15 runs faster than code 16 on the
+extracted cell. The cause was not looked into. The extra heads of the strung pieces would push
+the other way. The prediction error over 53 settings is −0.131 to +0.119 % of f and
+lsb_all_codes_pct is 0.0186 %.
+
+### What is left after the layout
+
+- The osc bench on the extracted cell at tt, ss and ff, and psr at tt, have not run, nor the
+  other benches that hold the cell. The carry from 15 to 16 at ss_cold needs its cause. The
+  extracted cell's frequency per code has changed, so the loop's ip(N) defaults and every bench
+  that holds the cell need their runs again.
+- The cell grew by 19,656 µm². The serpentine of bits 3 to 0 sets the cell's right edge, and
+  folding it into two tiers of 30 pieces would take about 27 µm off the width. This was not tried.
+- doc/datasheet.md still gives 64,809 µm² from run aeab557, and doc/dco_layout.png still shows
+  the old array (make layout-png was not run).
