@@ -535,9 +535,9 @@ extracted cell). `doc/runs/crossings.md` has not been generated again since.
 Three designs were tried for each of the P-path current a unit, the corrector at the crossings and
 the supply rejection at ss_bcs. Each met its own block's rows at the crossings, and each moved a
 row of the model bench: the N = 15 bandwidth at ff, LOCK after a hop at ff or tt, or the overshoot
-or the stale-entry relock at ss, both already open. None is in the design, and the figures stand in the `crossings_` rows of `signoff/pending` and in `notes/`. The
-DCR rebuilt with a share of rppd in every path, and a short switch at VDDI on the four lowest fine
-bits, meets every oscillator row at ss_cold and tt on the schematic (osc bench on branch commit
+or the stale-entry relock at ss, both already open. None is in the design, and the figures stand
+in the `crossings_` rows of `signoff/pending` and in `notes/`. The DCR rebuilt with a share of
+rppd in every path, and a short switch at VDDI on the four lowest fine bits, meets every oscillator row at ss_cold and tt on the schematic (osc bench on branch commit
 2059b5d). Drawn on branch commit aa77b8a, the cell reads SIGNOFF PASS on `signoff/dco.toml` at
 84,465 µm² (64,809 µm² now), and the osc bench at ss_cold on that extracted cell meets every row,
 with a VDDI headroom of 0.2738 V. The other benches have not run on it, and the loop's ip(N)
