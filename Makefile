@@ -142,11 +142,12 @@ CELL_RUN ?= $(BUILD)/signoff/dco
 datasheet: deps
 	$(PYTHON) -m doorail.datasheet --run $(RUN) --cell-run $(CELL_RUN) --out doc
 
-# Once, outside CI: each block's shortest bench at the four crossings of the ranges, CORES at a
-# time, into doc/runs/crossings.md; failed runs stand in the table and do not stop the target
+# Once, outside CI: each block's shortest bench at the five crossings of the ranges, CORES at a
+# time, into doc/runs/crossings.md; failed runs stand in the table and do not stop the target.
+# ONLY=transfer,pump reruns those benches and keeps the others' runs.
 CORES ?= 3
-crossings: deps layout-view
-	$(PYTHON) -m doorail.crossings --cores $(CORES)
+crossings: deps cosim layout-view
+	$(PYTHON) -m doorail.crossings --cores $(CORES) $(if $(ONLY),--only $(ONLY))
 
 clean:
 	rm -rf $(BUILD)

@@ -101,17 +101,19 @@ class Start:
     writes: list
     release_edge: int = None
     cycles: int = TRANSISTOR_CYCLES
+    tones: tuple = ()
 
     def reference(self, step=0.0):
         """Return REF: fast through the start-up, then 32 MHz, moved by STEP from the first edge
-        after the release."""
+        after the release and modulated from the release edge by each (peak, frequency) of TONES."""
         if self.release_edge is None:
             return deck.Reference(period=FAST_PERIOD, first=FIRST_REF)
         slow_from = FIRST_REF + (self.release_edge - SLOW_BEFORE_RELEASE) * FAST_PERIOD
         release = slow_from + SLOW_BEFORE_RELEASE * T_REF
         steps = [(release + 0.75 * T_REF, -step)] if step else []
+        modulation = tuple((peak, frequency, release) for peak, frequency in self.tones)
         return deck.Reference(period=FAST_PERIOD, first=FIRST_REF, periods=[(slow_from - 1e-12, T_REF)],
-                              steps=steps)
+                              steps=steps, modulation=modulation)
 
     def release_time(self):
         return self.reference().rising_edges(self.handover() + T_REF)[self.release_edge]
@@ -142,14 +144,18 @@ def accumulator(fine, fraction=FRACTION // 2):
     return fine * FRACTION + fraction
 
 
-def startup(n, band, fine, ip, gears=DECK_GEARS, fraction=FRACTION // 2, cycles=TRANSISTOR_CYCLES):
-    """Return the Start of N with the entry preloaded at BAND, FINE and FRACTION, GEARS written
-    and CYCLES to run after the release."""
+def startup(n, band, fine, ip, gears=DECK_GEARS, fraction=FRACTION // 2, cycles=TRANSISTOR_CYCLES, climb=None,
+            tones=()):
+    """Return the Start of N with the entry preloaded at BAND, FINE and FRACTION, GEARS written,
+    N's climb threshold set to CLIMB when given, CYCLES to run after the release and REF
+    modulated by TONES."""
     writes = (cosim.preload(n, band, accumulator(fine, fraction)) + cosim.gears(*gears)
+              + (cosim.climb(n, climb) if climb else [])
               + cosim.start_times(*START_TIMES) + cosim.request(n) + cosim.control(enable=True, acsc=True, dcc=True))
     edges = deck.Reference(period=FAST_PERIOD, first=FIRST_REF).rising_edges(
         FIRST_REF + (FIRST_WRITE + len(writes) + 1) * FAST_PERIOD)
-    return Start(n, band, fine, ip, cosim.schedule(writes, edges[FIRST_WRITE], FAST_PERIOD), cycles=cycles)
+    return Start(n, band, fine, ip, cosim.schedule(writes, edges[FIRST_WRITE], FAST_PERIOD), cycles=cycles,
+                 tones=tuple(tones))
 
 
 def logic_block(library, vdd, start, ref_net, bb_net, div_net, handover):
@@ -650,13 +656,16 @@ def quiet_frequency(edges, windows):
     return 1 / float(solution[0])
 
 
-def found_frequency(folder, vdd):
-    """Return the frequency at which the ring runs at N = 15's code in the fit's own P-path pulse
-    deck in FOLDER, over its quiet windows: before the first pulse, and from QUIET of the spacing
-    after each pulse to the next."""
-    data = measure.read_wrdata(pathlib.Path(folder) / "pulses_high" / "pulses_high.txt")
-    spacing = fit.PULSE_SPACING[LOCK_N]
-    starts = [fit.FIRST_PULSE + k * spacing for k in range(len(fit.PULSES_HIGH))]
+def found_frequency(folder, vdd, n=LOCK_N):
+    """Return the frequency at which the ring runs at N's code (8 or 15) in the fit's own P-path
+    pulse deck in FOLDER, over its quiet windows: before the first pulse, and from QUIET of the
+    spacing after each pulse to the next."""
+    if n not in NS:
+        raise ValueError(f"the fit's pulse decks run at N = {NS}, not {n}")
+    name, pulses = ("pulses_high", fit.PULSES_HIGH) if n == 15 else ("pulses_low", fit.PULSES_LOW)
+    data = measure.read_wrdata(pathlib.Path(folder) / name / f"{name}.txt")
+    spacing = fit.PULSE_SPACING[n]
+    starts = [fit.FIRST_PULSE + k * spacing for k in range(len(pulses))]
     windows = [(fit.SETTLE, starts[0])] + [(at + fit.QUIET * spacing, at + spacing) for at in starts]
     return quiet_frequency(measure.crossings(data["time"], data["v(ck)"], 0.5 * vdd), windows)
 

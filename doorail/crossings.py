@@ -18,6 +18,7 @@ GENERATOR = "make crossings (doorail/crossings.py)"
 CROSSINGS = {
     "ss_cold": "slow and cold",
     "ff_hot": "fast and hot at low supply",
+    "ff_hot_high": "fast and hot at high supply",
     "ss_bcs": "slow transistors, fast passives",
     "ff_wcs": "fast transistors, slow passives",
 }
@@ -34,6 +35,8 @@ class Bench:
 
 # Longest first, so the short single-deck runs fill the cores beside the long ones.
 BENCHES = [
+    Bench("transfer", "benches/crossings.toml", 2, ("bias", "dco", "pfd"),
+          "oscillator cell extracted, other blocks schematic"),
     Bench("osc", "benches/crossings.toml", 2, ("dco", "lvlshift", "div23"), "oscillator cell extracted, other blocks schematic"),
     Bench("psr", "benches/crossings.toml", 2, ("acsc",), "oscillator cell extracted, other blocks schematic"),
     Bench("duty", "benches/crossings.toml", 2, ("dcc",), "schematic"),

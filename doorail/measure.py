@@ -244,6 +244,88 @@ def spur_dbc(edges, f_carrier, f_offset):
     return 20 * math.log10(beta / 2)
 
 
+def tone_transfer(ref_edges, div_edges, f_ref, tones, harmonics=6):
+    """Return {tone: complex gain} of DIV's edge times against REF's at each of TONES (Hz), and
+    the rms of what the fit leaves of DIV's edges, in seconds.
+
+    Each REF edge is paired with its nearest DIV edge, and both deviations from REF's mean grid
+    are fitted with an offset, a drift and a sine and cosine at every multiple of the lowest
+    tone up to HARMONICS of it. Every tone must be one of those multiples. The extra multiples
+    take up the harmonics that a detector with unequal UP and DN gains adds to DIV, which the
+    drift would otherwise take in part and pass on to the tones. The edges must span whole
+    periods of the lowest tone, because only there are the multiples orthogonal to each other.
+    A gain below 1 at a tone means DIV follows REF's modulation there less than fully; a phase
+    below zero means DIV lags it. A residual that is not small against the tones means that DIV
+    moved for another reason, such as a restart that has not settled."""
+    ref = _increasing("REF edges", ref_edges, minimum=8)
+    div = _increasing("DIV edges", div_edges, minimum=8)
+    f_ref = _positive("reference frequency", f_ref)
+    tones = _series("tones", tones, minimum=1)
+    if np.any(tones <= 0) or np.unique(tones).size != tones.size:
+        raise ValueError(f"tones {tones.tolist()} must be distinct and above zero")
+    if isinstance(harmonics, bool) or not isinstance(harmonics, (int, np.integer)) or harmonics < 1:
+        raise ValueError(f"harmonics must be a whole number above zero, not {harmonics!r}")
+    lowest = tones.min()
+    multiples = tones / lowest
+    if np.any(np.abs(multiples - np.round(multiples)) > 1e-9) or multiples.max() > harmonics + 1e-9:
+        raise ValueError(f"tones {tones.tolist()} are not multiples of {lowest:.4g} Hz up to {harmonics} of it")
+    fitted = lowest * np.arange(1, harmonics + 1)
+    if fitted[-1] >= 0.5 * f_ref:
+        raise ValueError(f"{harmonics} multiples of {lowest:.4g} Hz reach half the reference")
+    period = 1 / f_ref
+    cycles = ref.size
+    whole = cycles * period * lowest
+    if whole < 1 - 1e-6 or abs(whole - round(whole)) > 1e-3:
+        raise ValueError(f"{cycles} REF edges span {whole:.3f} periods of {lowest:.4g} Hz, not whole periods")
+
+    # pair each REF edge with its DIV edge
+    after = np.clip(np.searchsorted(div, ref), 1, div.size - 1)
+    nearest = np.where(np.abs(div[after] - ref) < np.abs(div[after - 1] - ref), after, after - 1)
+    paired = div[nearest]
+    far = np.flatnonzero(np.abs(paired - ref) > 0.5 * period)
+    if far.size:
+        raise ValueError(f"REF edge {far[0]} at {ref[far[0]]:.6e} s has no DIV edge within half a period")
+
+    # fit both deviations from the grid
+    k = np.arange(cycles)
+    grid = ref[0] + k * period
+    grid += np.mean(ref - grid)
+    centred = (k - 0.5 * (cycles - 1)) / cycles
+    columns = [np.ones(cycles), centred]
+    for frequency in fitted:
+        angle = 2 * np.pi * frequency * (grid - grid[0])
+        columns += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack(columns)
+    if 2 + 2 * harmonics > cycles:
+        raise ValueError(f"{cycles} REF edges are too few for {harmonics} multiples of the lowest tone")
+    fit_ref, *_ = np.linalg.lstsq(basis, ref - grid, rcond=None)
+    fit_div, *_ = np.linalg.lstsq(basis, paired - grid, rcond=None)
+
+    # a tone's phasor is cos - j sin, so a delay reads as a negative phase
+    gains = {}
+    for tone, multiple in zip(tones, np.round(multiples).astype(int)):
+        c, s = 2 * multiple, 2 * multiple + 1
+        source = complex(fit_ref[c], -fit_ref[s])
+        if abs(source) <= max(1e-3 * np.ptp(ref - grid), 1e-15):
+            raise ValueError(f"REF carries no tone at {tone:.4g} Hz")
+        gains[float(tone)] = complex(fit_div[c], -fit_div[s]) / source
+    residual = float(np.sqrt(np.mean((paired - grid - basis @ fit_div) ** 2)))
+    return gains, residual
+
+
+def first_order_bandwidth(gain, tone):
+    """Return the bandwidth of the first-order loop 1 / (1 + j f / f_bw) whose gain at TONE has
+    the magnitude of GAIN."""
+    tone = _positive("tone", tone)
+    try:
+        magnitude = abs(complex(gain))
+    except (TypeError, ValueError):
+        raise ValueError(f"gain {gain!r} is not a number") from None
+    if not math.isfinite(magnitude) or not 0 < magnitude < 1:
+        raise ValueError(f"a gain of {magnitude} has no first-order bandwidth")
+    return tone * magnitude / math.sqrt(1 - magnitude ** 2)
+
+
 # worst of several runs
 
 def worst(values, target):

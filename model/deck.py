@@ -45,13 +45,13 @@ RING_CODES = ([f"BANDB{k}" for k in range(card.BANDS - 2, -1, -1)]
 
 @dataclasses.dataclass
 class Reference:
-    """REF's edges: a period that can change, phase steps and a sinusoidal phase modulation."""
+    """REF's edges: a period that can change, phase steps and sinusoidal phase modulations."""
 
     period: float = T_REF
     first: float = 10e-9
     steps: list = dataclasses.field(default_factory=list)      # (time, s): later edges move by s
     periods: list = dataclasses.field(default_factory=list)    # (time, period) from that time on
-    modulation: tuple = None                                    # (peak s, frequency Hz, start s)
+    modulation: tuple = ()                                      # tones of (peak s, frequency Hz, start s)
 
     def rising_edges(self, stop):
         """Return the 50 % crossings of REF's rising edges up to STOP."""
@@ -66,8 +66,7 @@ class Reference:
         shifted = edges.copy()
         for at, amount in self.steps:
             shifted[edges >= at] += amount
-        if self.modulation:
-            peak, frequency, start = self.modulation
+        for peak, frequency, start in self.modulation:
             on = edges >= start
             shifted[on] += peak * np.sin(2 * np.pi * frequency * (edges[on] - start))
         if np.any(np.diff(shifted) < 4 * REF_RISE):

@@ -446,14 +446,15 @@ def slow_pole(path):
 RESET_CYCLES = 12   # the logic's reset value of its ACSC_RESET register
 
 
-def characterise_cell(header, netlist, folder, vdd, temp):
-    """Run the cell's short characterisation and return what the fit's own decks start from:
-    the cell, the codes of N = 8 and 15, their ip and the moved supply and temperature."""
+def characterise_cell(header, netlist, folder, vdd, temp, levels=codes.LEVELS):
+    """Run the cell's short characterisation, the ring held at LEVELS of VDDI, and return what
+    the fit's own decks start from: the cell, the codes of N = 8 and 15, their ip and the moved
+    supply and temperature."""
     from model import runs
 
     folder = pathlib.Path(folder)
     print(f"fit: cell characterisation at VDD {vdd} V, {temp} C", file=sys.stderr)
-    cell = codes.characterise(header, netlist, folder)
+    cell = codes.characterise(header, netlist, folder, levels)
     code = {n: cell.code_for(n * card.F_REF) for n in (8, 15)}
     for n, found in code.items():
         print(f"fit: N = {n}: band {found.band}, fine {found.fine}, {found.frequency / 1e6:.2f} MHz, "

@@ -329,6 +329,149 @@ def test_tone_amplitude_bad_input(times, values, tone):
         measure.tone_amplitude(times, values, tone)
 
 
+
+# tone transfer of a loop
+
+F_REF = 32e6
+
+
+def toned_edges(cycles, tones, start=1e-6):
+    """Return REF edges at 32 MHz from START, moved by each (peak, frequency, phase) tone."""
+    grid = start + np.arange(cycles) / F_REF
+    return grid + sum(peak * np.sin(2 * np.pi * f * (grid - start) + phase) for peak, f, phase in tones)
+
+
+def loop_follows(ref, gain, offset=20e-12, first=0.0):
+    """Return DIV edges of a loop that takes GAIN of each cycle's error away in the next."""
+    grid = ref[0] + np.arange(ref.size) / F_REF
+    reference = ref - grid
+    div = np.empty_like(reference)
+    div[0] = first
+    for k in range(1, ref.size):
+        div[k] = div[k - 1] - gain * (div[k - 1] - reference[k - 1])
+    return grid + div + offset
+
+
+def first_order_loop(gain, tone):
+    """Return the gain at TONE of that loop: g z^-1 / (1 - (1 - g) z^-1)."""
+    z = np.exp(2j * np.pi * tone / F_REF)
+    return gain / z / (1 - (1 - gain) / z)
+
+
+def test_tone_transfer_of_a_delay_is_one_with_a_lagging_phase():
+    ref = toned_edges(64, [(100e-12, 1e6, 0.0), (100e-12, 3e6, 0.3)])
+    delay = 5e-9
+    div = ref + 30e-12 + 100e-12 * (np.sin(2 * np.pi * 1e6 * (ref - 1e-6 - delay))
+                                    - np.sin(2 * np.pi * 1e6 * (ref - 1e-6)))
+    gains, residual = measure.tone_transfer(ref, div, F_REF, [1e6, 3e6])
+    assert abs(gains[1e6]) == pytest.approx(1.0, abs=0.01)
+    assert np.angle(gains[1e6]) == pytest.approx(-2 * np.pi * 1e6 * delay, abs=0.01)
+    assert gains[3e6] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain", [0.17, 0.45])
+def test_tone_transfer_of_a_first_order_loop(gain):
+    ref = toned_edges(32 * 12, [(100e-12, 1e6, 0.0), (100e-12, 3e6, 1.1)])
+    div = loop_follows(ref, gain)
+    window = slice(32 * 10, 32 * 12)
+    gains, residual = measure.tone_transfer(ref[window], div[window], F_REF, [1e6, 3e6])
+    for tone in (1e6, 3e6):
+        assert gains[tone] == pytest.approx(first_order_loop(gain, tone), abs=1e-4)
+    assert residual < 0.01e-12
+
+
+def test_tone_transfer_residual_reads_what_no_tone_explains():
+    ref = toned_edges(32, [(100e-12, 1e6, 0.0)])
+    # above the fitted multiples and even about the window's middle, so the fit's drift takes none of it
+    middle = 1e-6 + 15.5 / F_REF
+    other = 10e-12 * np.cos(2 * np.pi * 8e6 * (1e-6 + np.arange(32) / F_REF - middle))
+    gains, residual = measure.tone_transfer(ref, ref + other, F_REF, [1e6])
+    assert gains[1e6] == pytest.approx(1.0, abs=1e-6)
+    assert residual == pytest.approx(10e-12 / math.sqrt(2), rel=0.01)
+
+
+def test_tone_transfer_takes_up_a_detector_harmonic():
+    ref = toned_edges(32 * 12, [(100e-12, 1e6, 0.0), (100e-12, 3e6, 1.1)])
+    window = slice(32 * 10, 32 * 11)
+    div = loop_follows(ref, 0.25)
+    harmonic = div + 15e-12 * np.sin(2 * np.pi * 2e6 * (ref - 1e-6) + 0.7)
+    clean, _ = measure.tone_transfer(ref[window], div[window], F_REF, [1e6, 3e6])
+    gains, residual = measure.tone_transfer(ref[window], harmonic[window], F_REF, [1e6, 3e6])
+    assert gains[1e6] == pytest.approx(clean[1e6], abs=1e-4)
+    assert residual < 0.01e-12
+
+
+def test_tone_transfer_half_the_tone_and_its_inverse():
+    ref = toned_edges(32, [(100e-12, 1e6, 0.0)])
+    div = ref - 0.5 * 100e-12 * np.sin(2 * np.pi * 1e6 * (ref - 1e-6))
+    assert abs(measure.tone_transfer(ref, div, F_REF, [1e6])[0][1e6]) == pytest.approx(0.5, rel=1e-3)
+    assert abs(measure.tone_transfer(div, ref, F_REF, [1e6])[0][1e6]) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_tone_transfer_ignores_a_slow_drift_and_a_standing_error():
+    ref = toned_edges(64, [(100e-12, 1e6, 0.0)])
+    div = loop_follows(ref, 0.3, offset=-80e-12) + np.linspace(0, 15e-12, ref.size)
+    plain = loop_follows(ref, 0.3)
+    window = slice(32, 64)
+    drifted = measure.tone_transfer(ref[window], div[window], F_REF, [1e6])[0][1e6]
+    clean = measure.tone_transfer(ref[window], plain[window], F_REF, [1e6])[0][1e6]
+    assert drifted == pytest.approx(clean, abs=2e-3)
+
+
+def test_first_order_bandwidth_reads_its_corner():
+    for corner in (0.75e6, 2.3e6):
+        gain = 1 / (1 + 1j * 1e6 / corner)
+        assert measure.first_order_bandwidth(gain, 1e6) == pytest.approx(corner, rel=1e-9)
+    assert measure.first_order_bandwidth(0.600, 1e6) == pytest.approx(0.75e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain, tone", [(1.0, 1e6), (1.2, 1e6), (0.0, 1e6), (np.nan, 1e6), ("x", 1e6),
+                                        (0.5, 0.0), (0.5, -1e6)])
+def test_first_order_bandwidth_bad_input(gain, tone):
+    with pytest.raises(ValueError):
+        measure.first_order_bandwidth(gain, tone)
+
+
+def tone_case(name):
+    ref = toned_edges(32, [(100e-12, 1e6, 0.0)])
+    div = ref + 10e-12
+    tones = [1e6]
+    if name == "nan":
+        ref = ref.copy()
+        ref[5] = np.nan
+    elif name == "backwards":
+        ref, div = ref[::-1], div[::-1]
+    elif name == "short":
+        ref, div = ref[:20], div[:20]
+    elif name == "part period":
+        ref, div = toned_edges(40, [(100e-12, 1e6, 0.0)]), toned_edges(40, [(100e-12, 1e6, 0.0)])
+    elif name == "missing div":
+        div = np.delete(div, 10)
+    elif name == "no tone":
+        ref = toned_edges(32, [])
+        div = ref + 10e-12
+    elif name == "tone too high":
+        tones = [20e6]
+    elif name == "repeated tone":
+        tones = [1e6, 1e6]
+    elif name == "no tones":
+        tones = []
+    elif name == "not a multiple":
+        tones = [1e6, 2.5e6]
+    elif name == "past the harmonics":
+        tones = [1e6, 7e6]
+    return ref, div, tones
+
+
+@pytest.mark.parametrize("name", ["nan", "backwards", "short", "part period", "missing div", "no tone",
+                                  "tone too high", "repeated tone", "no tones", "not a multiple",
+                                  "past the harmonics"])
+def test_tone_transfer_bad_input(name):
+    ref, div, tones = tone_case(name)
+    with pytest.raises(ValueError):
+        measure.tone_transfer(ref, div, F_REF, tones)
+
+
 def test_instantaneous_frequency_step():
     edges = np.concatenate([np.arange(5) / 256e6, 4 / 256e6 + np.arange(1, 6) / 480e6])
     mid, freq = measure.instantaneous_frequency(edges)

@@ -114,13 +114,22 @@ def test_reference_edges_with_a_step_and_a_period_change():
 
 
 def test_reference_modulation_moves_edges_by_its_peak():
-    ref = deck.Reference(first=10e-9, modulation=(0.5e-9, 1e6, 10e-9))
+    ref = deck.Reference(first=10e-9, modulation=((0.5e-9, 1e6, 10e-9),))
     edges = ref.rising_edges(2e-6)
     ideal = 10e-9 + np.arange(edges.size) * T_REF
     shift = edges - ideal
     assert shift.max() == pytest.approx(0.5e-9, rel=0.02)
     assert shift.min() == pytest.approx(-0.5e-9, rel=0.02)
     assert shift[0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_reference_tones_add_from_their_own_starts():
+    ref = deck.Reference(first=10e-9, modulation=((0.1e-9, 1e6, 10e-9), (0.2e-9, 3e6, 510e-9)))
+    edges = ref.rising_edges(2e-6)
+    ideal = 10e-9 + np.arange(edges.size) * T_REF
+    expected = (0.1e-9 * np.sin(2 * np.pi * 1e6 * (ideal - 10e-9))
+                + np.where(ideal >= 510e-9, 0.2e-9 * np.sin(2 * np.pi * 3e6 * (ideal - 510e-9)), 0.0))
+    assert edges - ideal == pytest.approx(expected, abs=1e-16)
 
 
 def test_reference_pwl_has_a_corner_past_mid_swing_at_each_edge():
