@@ -47,6 +47,14 @@ LISTED_MISSES = {
                                            "moves about 1570 codes in band 1 under the 20 mV and "
                                            "50 degC move, and the entry that the mover scales from it "
                                            "leaves N = 15 far from its code after the hop",
+    "limit_cycle_replica_boundary_n15": "on the tt card fitted with the P-path's ratio-leg bias and "
+                                        "ip(15) = 30 the code climbs in lock as it crosses fine 2048 "
+                                        "and swings from 2024 to 2072 for about 0.5 us, past the "
+                                        "case's 20-code span; the replica copy holds",
+    "replica_copy_after_acsc_reset": "on the tt card fitted with the P-path's ratio-leg bias the "
+                                     "fine code's 256-code span no longer changes on the edge on "
+                                     "which the ACSC reset falls, so the tracking step does not set "
+                                     "up the case it judges",
 }
 
 # nets the checks read beyond those the deck always records

@@ -33,14 +33,34 @@ XMOFFC cascode en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * output sinks, copies of the XMN1 stack
 XMACSC stack_acsc gate_n VSS VSS sg13_lv_nmos w=6u l=1u ng=1
 XMACSCC IB_ACSC cascode stack_acsc VSS sg13_lv_nmos w=6u l=0.5u ng=1
-XMPP stack_pp gate_n VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+XMPP stack_pp gate_r VSS VSS sg13_lv_nmos w=6u l=1u ng=1 $ from the ratio leg, not the core
 XMPPC IB_PP cascode stack_pp VSS sg13_lv_nmos w=6u l=0.5u ng=1
 XMDCC stack_dcc gate_n VSS VSS sg13_lv_nmos w=6u l=1u ng=1
 XMDCCC IB_DCC cascode stack_dcc VSS sg13_lv_nmos w=6u l=0.5u ng=1
+
+* P-path ratio leg
+* The loop gain per unit of core current falls 1.3 to 1.7 times from -40 to 125 degC and is
+* 2.6 times lower with slow transistors than fast ones, so IB_PP is the core current scaled by
+* an rhigh and rppd sum over rppd, a ratio that falls with heat, and the pair's narrow input
+* fingers hold a higher threshold than its output's with slow transistors, which lifts ss
+* against ff.
+XMRS stack_rs gate_n VSS VSS sg13_lv_nmos w=6u l=1u ng=1 $ a copy of the core current, cascoded
+XMRSC ratio_in cascode stack_rs VSS sg13_lv_nmos w=6u l=0.5u ng=1
+XMRI ratio_in ratio_in deg_in VDD sg13_lv_pmos w=120u l=1u ng=800 $ 0.15 um fingers
+XRHH VDD deg_mid VSS rhigh w=0.5u l=3.5u $ its share sets the temperature law
+XRHP deg_mid deg_in VSS rppd w=0.5u l=5u $ and this share the resistor-corner spread
+XMRO gate_r ratio_in deg_out VDD sg13_lv_pmos w=100u l=1u ng=4 $ 25 um fingers
+XRP VDD deg_out VSS rppd w=1u l=36u $ IB_PP 22.6 uA at tt
+XMRD stack_rd gate_r VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+XMRDC gate_r cascode stack_rd VSS sg13_lv_nmos w=6u l=0.5u ng=1
+XROFFP ratio_in EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XROFFN gate_r en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * wire loads
 XWIREGATEN gate_n VSS cparasitic c=5f
 XWIRECASCODE cascode VSS cparasitic c=5f
 XWIREGATEP gate_p VSS cparasitic c=3f
+XWIREGATER gate_r VSS cparasitic c=5f
+XWIRERATIO ratio_in VSS cparasitic c=3f
 
 .ends bias

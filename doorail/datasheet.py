@@ -44,7 +44,8 @@ SECTIONS = [
         ("peaking_n15", "Peaking, N = 15"),
         ("relock_up", "Relock from the stored code, N = 8 to 15"),
         ("relock_down", "Relock from the stored code, N = 15 to 8"),
-        ("lock_after_hop", "LOCK after a hop's divider release"),
+        ("lock_after_hop", "LOCK after a hop's divider release, on this run's fits; fits differing in the "
+                           "fifth digit read 2.06 to 2.44 µs, so it is not held within 2 µs (open items)"),
         ("relock_table", "Phase error 2 µs after each table hop"),
         ("relock_stale", "Relock from an entry 0.5 % off"),
         ("step_overshoot", "Fine-code overshoot after a phase step in lock"),

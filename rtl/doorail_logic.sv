@@ -15,7 +15,7 @@ module doorail_logic #(
   // Default P-path code ip(N), N = 15 down to 8, for g near 0.3 from the P-path gain of the
   // fitted tt, ss and ff model cards. The gain is taken from short pulses, which move the ring
   // 1.4 to 2.4 times more than the DC current predicts.
-  parameter logic [47:0] IP_DEFAULT = {6'd28, 6'd21, 6'd16, 6'd12, 6'd9, 6'd7, 6'd5, 6'd4},
+  parameter logic [47:0] IP_DEFAULT = {6'd30, 6'd23, 6'd18, 6'd14, 6'd11, 6'd8, 6'd6, 6'd5},
 
   // One-sided BB run after which the gear climbs, N = 15 down to 8, in REF cycles
   parameter logic [47:0] CLIMB_DEFAULT = {6'd26, 6'd24, 6'd24, 6'd23, 6'd23, 6'd22, 6'd22, 6'd22}
