@@ -256,9 +256,10 @@ def find_release(start, library, vdd, folder):
     return start
 
 
-def write_deck(start, integrator, header, netlist, library, vdd, step=PHASE_STEP, vddi=None):
+def write_deck(start, integrator, header, netlist, library, vdd, step=PHASE_STEP, vddi=None, options=""):
     """Return the whole transistor loop's deck from START, REF moved by STEP after the release,
-    the corrector preset at INTEGRATOR and VDDI, when given, at that level."""
+    the corrector preset at INTEGRATOR and VDDI, when given, at that level, with OPTIONS added
+    to the simulator's."""
     stop = start.stop()
     reference = start.reference(step)
     supply = f" v(xtop.vddi)={vddi:.4f}" if vddi is not None else ""
@@ -290,7 +291,7 @@ Xtree clk_out vss cparasitic c={TREE}
 + v(xtop.ring_p2)=0 v(xtop.ring_n2)={vdd / 2:.3f} v(xtop.ring_p3)={vdd / 2:.3f} v(xtop.ring_n3)=0
 + v(xtop.xdcc.vst)={integrator:.4f}{supply}
 
-.options method=trap klu
+.options method=trap klu{' ' + options if options else ''}
 .control
 set num_threads=1
 save {saved}

@@ -29,10 +29,11 @@ NS = loop.NS
 
 # REF carries both tones from the release. The gains are read over the WINDOW_CYCLES after
 # SETTLE_CYCLES, one period of the lower tone. The tones' own start decays with the loop's time
-# constant, about 7 cycles at the slowest corner, and read 2 % high at 1 MHz after 24 cycles.
+# constant, about 7 cycles at the slowest corner: windows from cycle 28 and from cycle 40 of the
+# runs at ss, ss_bcs and ff_hot_high read within 1.5 % of each other at both tones.
 # The tones are well above the tens of ps of a limit cycle, and with the code held there is none.
 TONES = ((100e-12, 1e6), (100e-12, 3e6))
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 28
 WINDOW_CYCLES = 32
 
 # A restart error of nanoseconds moves VDDI and the ACSC far enough that the gains still drift by
@@ -48,8 +49,16 @@ LEVELS = tuple(np.round(np.arange(0.36, 0.8601, 0.025), 4))
 
 # The integral path steps 1/256 LSB a cycle from half an LSB, so the code cannot change within
 # the run and the P-path alone closes the loop, and the gear never climbs.
+# A held code leaves a static phase error of up to about 150 ps, which keeps BB one-sided, so the
+# run must end before the climb threshold's 63 cycles lets the gear climb.
 GEARS = (13, 0, 0)
 CLIMB = 63
+if SETTLE_CYCLES + WINDOW_CYCLES >= CLIMB:
+    raise ValueError("the transfer run outlasts the climb threshold, so the code would move in it")
+
+# At ss_cold the N = 15 deck's operating point with VDDI at its locked level converges only with
+# 1 TOhm from every node to ground, 1 pA a node at 1.2 V against the bias's microamps.
+OPTIONS = "rshunt=1e12"
 
 
 def preset(card_path, found, model_fine, ip, n, built, vdd, folder):
@@ -76,7 +85,8 @@ def preset(card_path, found, model_fine, ip, n, built, vdd, folder):
 def restart_error(start, step, integrator, vddi, header, netlist, library, vdd, folder):
     """Return t_div - t_ref at the first REF edge after the release, REF moved earlier by STEP
     from that edge on, from a run of START's first cycles."""
-    spice.run(loop.write_deck(start, integrator, header, netlist, library, vdd, step=step, vddi=vddi), folder, "loop")
+    spice.run(loop.write_deck(start, integrator, header, netlist, library, vdd, step=step, vddi=vddi, options=OPTIONS),
+              folder, "loop")
     path = pathlib.Path(folder) / "loop.txt"
     _, _, errors, _ = loop.released_cycles(path, measure.read_wrdata(path), start, vdd / 2)
     return float(errors[0])
@@ -180,7 +190,7 @@ def main():
         print(f"transfer: N = {n}: ip {ip[n]}, release after REF edge {starts[n].release_edge}, REF moved "
               f"{steps[n] * 1e12:.0f} ps, {starts[n].cycles} cycles to {starts[n].stop() * 1e9:.0f} ns", file=sys.stderr)
         text = loop.write_deck(starts[n], integrator[n], header, netlist, built[1], vdd, step=steps[n],
-                               vddi=presets[n]["vddi"])
+                               vddi=presets[n]["vddi"], options=OPTIONS)
         jobs.append((text, folder / f"n{n}", "loop"))
     logs = spice.run_all(jobs)
 
