@@ -9,7 +9,8 @@ R30). Each finding below gives its failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
 result at the clean-clone ``.ci/run`` of commit aeab557, with the drawn oscillator cell in every
 bench and its extraction sorted so that every build simulates the same netlist, where the row says so (R1, R2, R10, R20 to R22, R24, R25 and R27 to R30). The other rows
-give their result at the clean-clone ``.ci/run`` of commit 0336309, with the schematic cell. Figures are schematic unless marked model. A finding
+give their result at the clean-clone ``.ci/run`` of commit 0336309, with the schematic cell. Figures are schematic unless marked model. C1 is the
+project's own finding from the jitter transfer runs at the crossings. A finding
 still open stands in ``signoff/pending`` under the name given here.
 
 .. list-table::
@@ -31,11 +32,11 @@ still open stands in ``signoff/pending`` under the name given here.
      - pgain script and model bench (g at all eight N); rows bandwidth and peaking at N = 8 and 15
        at every corner; pump bench (rows pump_unit_low and pump_unit_high, the current a unit of
        ip within 25 % of the design's 40 µA).
-     - Met at every corner: with ip(N) at 4 to 28 from the cards fitted on the extracted cell the N = 8 and N = 15
-       bandwidths read 1.60 and 1.94 MHz at tt, 1.19 and 1.15 MHz at ss, 1.92 and 2.64 MHz at ff
-       (model bench, the run of aeab557), peaking at most 0.90 dB; g at all eight N is
-       printed. The current a unit of ip stays within 31.6 to 44.2 µA, UP and DN, over the loop's
-       VDDI at every corner (pump bench, schematic).
+     - Met at every corner: with ip(N) at 5 to 30 from the cards fitted on the extracted cell the N = 8 and N = 15
+       bandwidths read 1.98 and 2.28 MHz at tt, 1.72 and 1.33 MHz at ss, 2.15 and 2.68 MHz at ff
+       (model bench, the run of aa35ab1), peaking at most 0.16 dB; g at all eight N is
+       printed. The current a unit of ip stays within 32.9 to 47.2 µA, UP and DN, over the loop's
+       VDDI at every corner (pump bench, extracted cell). On transistors see C1.
    * - R2
      - ff, N = 8, lowest band: an 8-bit fine array that spans the top band's step gives one LSB of
        0.25 to 0.7 % of f, which holds 210 to 700 ps of dither.
@@ -312,7 +313,8 @@ still open stands in ``signoff/pending`` under the name given here.
        case close_hops_supply_move.
      - Run of aeab557: row lock_after_hop 1.81 / 1.81 / 1.81 µs, met, with the code held for up to
        12 cycles after a hop (without the hold ff read 1.06 or 2.44 µs from one fit of its card to
-       the next). Row relock_stale 2.25 / 2.35 / 1.93 µs, missed at tt and ss and pending; 2 and 3 % entries
+       the next; 1.06 / 1.06 / 1.81 µs in the run of aa35ab1, with the ratio-leg bias). Row relock_stale 2.25 / 2.35 / 1.93 µs
+       (2.15 / 2.35 / 1.86 µs at aa35ab1), missed at tt and ss and pending; 2 and 3 % entries
        read 3.0 to 3.3 µs. Case close_hops_supply_move is a listed miss. At tt the 1.81 µs stands
        on an edge: a 0.1 % change in the tt card's supply gain moves the stored N = 8 entry by a few
        codes and reads 2.06 to 2.44 µs, because the one-sided run after the hop, counted through the
@@ -363,7 +365,8 @@ still open stands in ``signoff/pending`` under the name given here.
      - Short LOCK windows after a hop; the active entry is written under the same condition that
        moves the others, and only a loop-written entry moves them.
      - Model bench row lock_after_hop; logic bench case close_hops_supply_move.
-     - As R24: LOCK 1.81 / 1.81 / 1.81 µs after a hop's release at tt / ss / ff; close hops across
+     - As R24: LOCK 1.81 / 1.81 / 1.81 µs after a hop's release at tt / ss / ff (1.06 / 1.06 / 1.81 µs at
+       aa35ab1, not held within 2 µs over fits: lock_after_hop_margin); close hops across
        a 20 mV rise are a listed miss, because the rise comes before LOCK in its stay.
    * - R30
      - tt, after a 20 mV rise, the relock in band 5 walks 743 codes to the rail and steps the band
@@ -420,7 +423,9 @@ still open stands in ``signoff/pending`` under the name given here.
        3328, whose code leaves that 256-code span on the last edge of a 19-cycle ACSC reset.
      - Met (logic bench, model, runs of 5292aff and aeab557): REPB changes only at the step, none after the
        reset's fall. On a copy without the repair REPB changes one cycle after the fall
-       (``notes/logic-r34-replica-copy-after-reset.md``).
+       (``notes/logic-r34-replica-copy-after-reset.md``). On the tt card fitted with the ratio-leg
+       bias (run of aa35ab1) the step no longer sets up the case, a listed miss
+       (logic_case_replica_copy_reset).
    * - R35
      - A settle field of 255 in START_TIMES is accepted and never enables CLK_OUT.
      - Low
@@ -448,3 +453,9 @@ still open stands in ``signoff/pending`` under the name given here.
        With the lock offset alone (cdeb040) it started 23 codes low, held
        +55.6 ps until the gear climbed at cycle 31, and read 39.72 ps and −45.99 dBc
        (``notes/loop-run-in-lock-start.md``).
+   * - C1
+     - Constant-gm bias: bandwidth 0.67 MHz at ss_cold, 3.13 at ff_hot_high.
+     - High
+     - IB_PP from a resistor-ratio leg; ip(N) 5 and 30.
+     - Transfer bench at the crossings.
+     - Met where run: 1.09 to 2.79 MHz (aa35ab1); ff, ff_wcs not run.

@@ -30,11 +30,11 @@ same bench. The rows that are not met stand in
 `signoff/pending` with their best figure and the attempts made.
 
 All figures below come from the `signoff run` of one `.ci/run` on a clean clone of commit
-aeab557, on 8 cores (3417 s and 358.0 CPU-minutes for the whole `.ci/run`, verdict SIGNOFF OPEN,
-43 of 45 spec items met; the drawn cell's own configuration, `signoff/dco.toml`, reads SIGNOFF
-PASS). The same run made the datasheet, `doc/datasheet.md`, with its plots. The two rows that
-failed, the stale-entry relock at tt and ss and the phase-step overshoot at ss, stand in
-`signoff/pending`. The extraction of the drawn cell is written with its capacitors sorted and
+aa35ab1, on 8 cores that it shared with two to six threads of jitter transfer runs (5493 s and
+452.4 CPU-minutes for the whole `.ci/run`, verdict SIGNOFF OPEN, 44 of 45 spec items met; the
+drawn cell's own configuration, `signoff/dco.toml`, reads SIGNOFF PASS). The same run made the
+datasheet, `doc/datasheet.md`, with its plots. The row that failed, the stale-entry relock at tt
+and ss, stands in `signoff/pending`. The extraction of the drawn cell is written with its capacitors sorted and
 rounded, so every build of one commit simulates the same netlist.
 
 | figure | tt / ss / ff | row limit | source |
@@ -44,50 +44,53 @@ rounded, so every build of one commit simulates the same netlist.
 | highest band, fastest code, the cell alone | 799.3 / 560.4 / 1096 MHz | at least 480 MHz | ring bench, extracted |
 | lowest band, slowest code | 139.7 / 80.7 / 216.0 MHz | at most 256 MHz (project: 243.2) | osc bench, extracted |
 | highest band, fastest code | 799.3 / 560.3 / 1095 MHz | at least 480 MHz (project: 528) | osc bench, extracted |
-| least band overlap | 22.4 / 22.1 / 22.5 % | at least 15 % | osc bench, extracted |
+| least band overlap | 22.4 / 22.1 / 22.4 % | at least 15 % | osc bench, extracted |
 | worst fine step, every band and carry | 0.022 / 0.029 / 0.019 % of f | at most 0.08 % (project) | osc bench, extracted, the replica's copy held across each carry |
 | tracking landing margin beyond 2a + 0.1 | 0.053 / 0.050 / 0.054 of the span | at least 0 (project) | osc bench, extracted |
 | VDD less the highest VDDI | 0.305 / 0.297 / 0.334 V | at least 0.25 V (project) | osc bench, extracted |
-| P-path current a unit of ip, UP and DN, VDDI 0.45 V to VDD − 0.25 V | 33.7–41.8 / 31.6–44.2 / 35.6–41.0 µA | 30 to 50 µA (project) | pump bench, extracted |
-| P-path UP against DN, same VDDI, largest | 21.6 / 33.3 / 14.1 % | | pump bench, extracted, at the top of the VDDI range, where UP runs out of headroom |
-| supply rejection at 1 MHz | 23.20 / 13.30 / 28.42 dB | at least 12 dB | psr bench, extracted |
-| supply rejection, tt mismatch samples | 17.11 to 29.82 dB in ten samples | at least 12 dB | psr bench, extracted |
+| P-path current a unit of ip, UP and DN, VDDI 0.45 V to VDD − 0.25 V | 36.6–47.0 / 32.9–47.2 / 34.3–39.2 µA | 30 to 50 µA (project) | pump bench, extracted |
+| P-path UP against DN, same VDDI, largest | 25.0 / 35.6 / 13.3 % | | pump bench, extracted, at the top of the VDDI range, where UP runs out of headroom |
+| supply rejection at 1 MHz | 23.15 / 13.29 / 28.35 dB | at least 12 dB | psr bench, extracted |
+| supply rejection, tt mismatch samples | 15.82 to 21.96 dB in ten samples | at least 12 dB | psr bench, extracted |
 | duty, 256 and 480 MHz at 42 and 58 % input | 50.50 / 51.66 / 49.57 % | 47 to 53 % | duty bench, schematic |
-| duty, tt mismatch samples | 49.37 to 50.73 % in ten samples | 47 to 53 % | duty bench, schematic |
+| duty, tt mismatch samples | 49.42 to 50.95 % in ten samples | 47 to 53 % | duty bench, schematic |
 | corrector settling from park / low rail / high rail | 0.10 / 0.20 / 0.23, 0.22 / 0.32 / 0.26, 0.12 / 0.21 / 0.22 µs | at most 2 µs (project) | duty bench, schematic |
-| N = 8 bandwidth and peaking | 1.60 / 1.19 / 1.92 MHz, at most 0.90 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted on the extracted cell at the corner |
-| N = 15 bandwidth and peaking | 1.94 / 1.15 / 2.64 MHz, at most 0.01 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
-| loop gain g, N = 8 / N = 15 | 0.31 / 0.37, 0.27 / 0.25, 0.37 / 0.48 | | model bench, model |
-| relock 8 to 15 / 15 to 8 | 0.78 / 0.97, 0.84 / 1.00, 0.63 / 0.91 µs | at most 2 µs | model bench, model |
-| LOCK after a hop's release, worse hop | 1.81 / 1.81 / 1.81 µs | at most 2 µs (project) | model bench, model |
-| fine code past its value after a REF step of an output period + 1 ns in lock | 2 / 4 / 2 LSB | at most 2 LSB (project; missed at ss) | model bench, model |
-| relock from an entry 0.5 % off, either band end, either way | 2.25 / 2.35 / 1.93 µs | at most 2 µs (project; missed at tt and ss) | model bench, model |
+| N = 8 bandwidth and peaking | 1.98 / 1.72 / 2.15 MHz, at most 0.04 dB | 1 to 3 MHz, at most 2 dB | model bench, model fitted on the extracted cell at the corner |
+| N = 15 bandwidth and peaking | 2.28 / 1.33 / 2.68 MHz, at most 0.16 dB | 1 to 3 MHz, at most 2 dB | model bench, model |
+| loop gain g, N = 8 / N = 15 | 0.37 / 0.42, 0.33 / 0.26, 0.41 / 0.49 | | model bench, model |
+| relock 8 to 15 / 15 to 8 | 0.75 / 0.88, 0.81 / 0.91, 0.63 / 0.88 µs | at most 2 µs | model bench, model |
+| LOCK after a hop's release, worse hop | 1.06 / 1.06 / 1.81 µs on this run's fits; fits differing in the fifth digit read 2.06 to 2.44 µs, so it is not held within 2 µs | at most 2 µs (project) | model bench, model; open as lock_after_hop_margin |
+| fine code past its value after a REF step of an output period + 1 ns in lock | 1 / 2 / 2 LSB | at most 2 LSB (project) | model bench, model |
+| relock from an entry 0.5 % off, either band end, either way | 2.15 / 2.35 / 1.86 µs | at most 2 µs (project; missed at tt and ss) | model bench, model |
 | relock from entries 2 and 3 % off (no row) | 3.06, 3.09 / 3.04, 3.07 / 3.11, 3.28 µs | | model bench, model |
-| cold start, worse of N = 8 and 15 | 18.4 / 16.2 / 23.9 µs | at most 30 µs | model bench, model |
-| lock error, last 20 of 40 cycles, worst of six starts | 29.0 / 78.4 / 84.3 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (extracted oscillator), then the fitted model from their first error and from ±(one output period + 1 ns) |
-| model against transistors, N = 15 step response | 6.7 / 16.8 / 2.3 % | at most 20 % | loop bench, extracted and model |
-| whole-IP power at 480 MHz into 300 fF | 6.13 mW at tt | at most 22 mW (tt) | loop bench, extracted; the logic is not in it |
-| CLK_OUT duty, last cycles of the whole-IP runs | 50.17 / 50.38 / 49.90 % | 47 to 53 % (project) | loop bench, extracted |
-| CLK_OUT shortest high / low pulse | 882 / 629, 933 / 764, 858 / 583 ps | at least 520 ps (project) | loop bench, extracted |
-| fine code movement in the ten cycles, N = 8 / 15 | 2 / 2, 2 / 2, 2 / 2 codes, the right way | right way (project) | loop bench, extracted, hop gear of 1/4 LSB written by the bench |
-| reference spur and static phase (stretch) | −36.86 dBc, 21.98 ps at tt | −35 dBc, 40 ps | loop bench, extracted: 40 cycles of the whole IP in lock at N = 15, from the code that the same run's fit settles to, carried onto the transistors' code (started 0.001 codes from it); not measured at ss and ff |
-| random jitter, 10 kHz to 16 MHz at 480 MHz | 6.38 ps at tt, an estimate | at most 15 ps (tt) | model bench: .noise and the ring's ISF on the extracted cell, through the loop at the bench's own g and dither |
-| logic bench | 35 cases, 2 listed misses, no other failure | no failure | logic bench, model on the tt card fitted on the extracted cell |
-| table hops, worst error 2 µs after each hop | 66.2 ps | at most 200 ps (project) | table bench, model |
-| logic setup / hold slack, slow and fast Liberty corners | 5.83 / 0.080 ns | at least 0 | flow bench, routed with OpenRCX parasitics |
+| cold start, worse of N = 8 and 15 | 19.4 / 16.2 / 25.9 µs | at most 30 µs | model bench, model |
+| lock error, last 20 of 40 cycles, worst of six starts | 35.8 / 55.2 / 79.9 ps | at most 200 ps | loop bench: ten whole-IP cycles on transistors (extracted oscillator), then the fitted model from their first error and from ±(one output period + 1 ns) |
+| model against transistors, N = 15 step response | 7.5 / 16.7 / 2.3 % | at most 20 % | loop bench, extracted and model |
+| whole-IP power at 480 MHz into 300 fF | 6.22 mW at tt | at most 22 mW (tt) | loop bench, extracted; the logic is not in it |
+| CLK_OUT duty, last cycles of the whole-IP runs | 50.19 / 50.38 / 49.90 % | 47 to 53 % (project) | loop bench, extracted |
+| CLK_OUT shortest high / low pulse | 862 / 629, 927 / 764, 854 / 584 ps | at least 520 ps (project) | loop bench, extracted |
+| fine code movement in the ten cycles, N = 8 / 15 | 1 / 2, 2 / 2, 2 / 2 codes, the right way | right way (project) | loop bench, extracted, hop gear of 1/4 LSB written by the bench |
+| reference spur and static phase (stretch) | −34.83 dBc (missed), 14.32 ps at tt | −35 dBc, 40 ps | loop bench, extracted: 40 cycles of the whole IP in lock at N = 15, from the code that the same run's fit settles to, carried onto the transistors' code (started 0.001 codes from it); not measured at ss and ff |
+| random jitter, 10 kHz to 16 MHz at 480 MHz | 5.95 ps at tt, an estimate | at most 15 ps (tt) | model bench: .noise and the ring's ISF on the extracted cell, through the loop at the bench's own g and dither |
+| logic bench | 35 cases, 4 listed misses, no other failure | no failure | logic bench, model on the tt card fitted on the extracted cell |
+| table hops, worst error 2 µs after each hop | 29.0 ps | at most 200 ps (project) | table bench, model |
+| logic setup / hold slack, slow and fast Liberty corners | 5.87 / 0.089 ns | at least 0 | flow bench, routed with OpenRCX parasitics |
 | logic routing violations (DRC, antenna, unrouted) | 0 | none | flow bench |
-| logic area, placed and routed core | 252,655 µm² | (stretch) | flow bench |
-| logic power, typical Liberty corner | 5.27 mW | | flow bench, vectorless (REF, DIV at 32 MHz, one toggle in ten); not inside the whole-IP power |
+| logic area, placed and routed core | 252,247 µm² | (stretch) | flow bench |
+| logic power, typical Liberty corner | 5.22 mW | | flow bench, vectorless (REF, DIV at 32 MHz, one toggle in ten); not inside the whole-IP power |
 
-The logic bench's two listed misses, each in `signoff/pending`, are the close hops across a
-20 mV rise (the rise comes before LOCK in its stay, so no entry follows it) and the relock after a
+The logic bench's four listed misses, each in `signoff/pending`, are the close hops across a
+20 mV rise (the rise comes before LOCK in its stay, so no entry follows it), the relock after a
 supply and temperature move (1510 ps 2 µs after the hop on the card fitted on the extracted cell,
-where the mover's scaled entry leaves N = 15 far from its code). At ss the phase step in lock
-overshoots by 4 codes (9 at 77968e2 and 12 to 17 on earlier fits), where one fine code is
-0.0013 % of f. In the run in lock the fine code runs from 2886 to 2887, the mean phase error is
-−21.98 ps and the largest 31.68 ps, so the static phase is where BB flips in the whole IP. The spur comes from the P-path's charge of about
-160 fC a cycle there, because UP's and DN's charges cancel only at +64.5 ps
-(`notes/loop-run-in-lock-start.md`).
+where the mover's scaled entry leaves N = 15 far from its code), and, on the tt card fitted with
+the ratio-leg bias, limit_cycle_replica_boundary_n15 (the code swings from fine 2024 to 2072 as it
+crosses 2048 after LOCK) and replica_copy_after_acsc_reset (its tracking step no longer lands
+where the case needs it). In the run in lock the fine code runs from 2891 to 2895, the mean phase
+error is −14.32 ps and the largest 72.55 ps. The reference spur there, −34.83 dBc, misses the
+−35 dBc stretch figure (−36.86 dBc with the constant-gm bias and ip(15) = 28, whose code held
+2886 to 2887); it stands in `signoff/pending` as ref_spur_stretch. The spur comes from the P-path's
+charge in each cycle (`notes/loop-run-in-lock-start.md`); the higher ip(15) and IB_PP raise that
+charge, the likely cause, but no run has yet told it apart from the code's walk of four codes.
 
 ## Use
 
@@ -189,7 +192,7 @@ degenerated by an rhigh and rppd sum on its input and by rppd on its output, so 
 core current times that resistor ratio. The loop gain for each µA of IB_PP falls 1.3 to 1.7 times
 from −40 to 125 °C and is 1.5 to 2.6 times lower with slow transistors than with fast ones. The
 ratio falls with heat, and the pair's narrow input fingers raise IB_PP with slow transistors,
-so the bandwidth stays inside 1 to 3 MHz at the crossings (see Crossings). IB_PP reads 22.6,
+so the bandwidth stays inside 1 to 3 MHz at every corner and crossing run (see Crossings). IB_PP reads 22.6,
 27.1 and 17.2 µA at tt, ss and ff (bias deck, schematic).
 
 The corrector steers a bounded current between the limiters of two starved stages, one for each
@@ -290,7 +293,7 @@ to the dither, ln(φ0/φd)/g + 2 cycles, before the gear climbs.
 
 The ip(N) defaults are 5, 6, 8, 11, 14, 18, 23 and 30 for N = 8 to 15. Those of N = 8 and 15 hold
 the bandwidth that the jitter transfer bench measures on transistors inside 1 to 3 MHz at the
-corners and crossings (see Crossings). The others scale the earlier defaults, which came from the
+corners and crossings it has run (see Crossings). The others scale the earlier defaults, which came from the
 model's gain, by factors interpolated between those of N = 8 and 15, because the transistors were
 measured at N = 8 and 15 alone.
 
@@ -504,14 +507,15 @@ fingers of a row only, which leaves the replica fingers' gates open) is caught b
 ## Crossings
 
 The corners of CI pair heat with slow transistors and cold with fast ones. `make crossings`
-runs each block's shortest bench once, outside CI, at the four crossings that the ranges
-also allow, and writes `doc/runs/crossings.md`, a table generated by the target that names the
-commit it ran on and the CPU-minutes of each run.
+runs each block's shortest bench once, outside CI, at the crossings that the ranges also allow,
+and writes `doc/runs/crossings.md`, a table generated by the target that names the commit it ran
+on and the CPU-minutes of each run.
 
 | crossing | transistors | supply | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|
 | ss_cold | ss | 1.14 V | −40 °C | wcs |
 | ff_hot | ff | 1.14 V | 125 °C | bcs |
+| ff_hot_high | ff | 1.26 V | 125 °C | bcs |
 | ss_bcs | ss | 1.14 V | 125 °C | bcs |
 | ff_wcs | ff | 1.26 V | −40 °C | wcs |
 
@@ -520,8 +524,9 @@ defined in `benches/crossings_corners.toml`, which `benches/crossings.toml` (the
 configuration and the plain decks of the bias, divider and PFD) and `benches/crossings_dco.toml`
 (the drawn cell's) include. Both stay out of `signoff/`, which CI runs whole. The benches are
 ring (the drawn oscillator cell), osc (oscillator, level shifter and 2/3 cells as its load), pump
-(the P-path and the bias), psr (ACSC), duty (corrector), each without mismatch samples, and the
-plain decks `benches/bias.sp`, `benches/divider.sp` and `benches/pfd.sp`. `CORES` (default 3)
+(the P-path and the bias), psr (ACSC), duty (corrector), each without mismatch samples, the
+plain decks `benches/bias.sp`, `benches/divider.sp` and `benches/pfd.sp`, and transfer (jitter
+transfer of the whole IP on transistors, below). `ONLY=transfer,pump` reruns the benches named. `CORES` (default 3)
 bounds the cores, and a bench that runs two decks side by side counts as two. A failed run stands
 in the table as a failure and does not stop the target. The run of commit 2e2d007 took 64.2
 CPU-minutes (1583 s on 3 cores), of which osc took 25.3, the PFD deck 13.8 and psr 11.3. None
@@ -552,6 +557,41 @@ rppd in every path, and a short switch at VDDI on the four lowest fine bits, mee
 84,465 µm² (64,809 µm² now), and the osc bench at ss_cold on that extracted cell meets every row,
 with a VDDI headroom of 0.2738 V. The other benches have not run on it, and the loop's ip(N)
 defaults need a new fit, so the design keeps the present cell and the headroom at ss_cold stays open.
+
+### Loop bandwidth on transistors
+
+The bandwidth rows are judged on the model at tt, ss and ff. The transfer bench
+(`benches/transfer.py`) measures the loop on transistors: the whole IP, with the extracted
+oscillator cell and every other block as its schematic, REF through 50 Ω with 150 ps edges and
+phase-modulated by 100 ps tones at 1 and 3 MHz, CLK_OUT into 300 fF. It fits the model at the
+corner, holds the fine code where that fit's loop settles, carried onto the transistors' code,
+so the P-path alone closes the loop, nulls the restart error with short runs of the first
+cycles, and reads the gain from REF to DIV at each tone over cycles 28 to 59 after the release.
+Its rows ask |H(1 MHz)| ≥ 0.707 and |H(3 MHz)| ≤ 0.707 at N = 8 and 15, which put the −3 dB
+point between 1 and 3 MHz wherever |H| falls with offset; the figure below is the bandwidth of
+the first-order loop with the 3 MHz gain. Peaking is not measured there, since
+|H| is read only at 1 and 3 MHz.
+
+| corner | N = 8 before | N = 15 before | N = 8 now | N = 15 now |
+|---|---|---|---|---|
+| tt | 1.08 MHz | 1.77 MHz | 1.50 MHz | 2.13 MHz |
+| ss | 0.99 | 1.06 | 1.32 | 1.13 |
+| ff | 1.40 | 2.47 | not run | not run |
+| ss_cold | 0.67 | 0.98 | 1.09 | 1.39 |
+| ff_hot | 1.72 | 2.47 | 1.77 | 2.23 |
+| ff_hot_high | 1.86 | 3.13 | 1.87 | 2.79 |
+| ss_bcs | 1.27 | 1.17 | 1.44 | 1.14 |
+| ff_wcs | 1.14 | 1.89 | not run | not run |
+
+"Before" is the constant-gm bias with ip(N) of 4 and 28 (bench in the working tree beside
+bd3a200); "now" is the P-path bias's ratio leg with ip(N) of 5 and 30 (runs of aa35ab1, ss of
+d903ead, whose bench read cycles 40 to 71), schematic with the extracted oscillator cell.
+Each corner's run takes 120 to 180 CPU-minutes. Every corner run since the fix meets all four
+rows, the nearest edges being 1.09 MHz at ss_cold (N = 8) and 2.79 MHz at ff_hot_high (N = 15);
+ff and ff_wcs have not run since the fix (pending item crossings_transfer). With the constant-gm bias the bandwidth fell to
+0.67 MHz at ss_cold and rose to 3.13 MHz at ff_hot_high: its current rises 1.86 times with heat
+while the loop gain a µA falls 1.3 to 1.7 times, and the project's corners, which pair heat with
+slow transistors, hid the sum. `notes/crossings-loop-bandwidth.md` has the analysis and runs.
 
 ## Layout of the project
 

@@ -82,6 +82,28 @@ alone. IB_PP settles within 1 % 0.08 to 0.32 µs after EN, and the bias draws 81
 
 ## Runs after the fix
 
+Jitter transfer bench (extracted cell, every other block schematic), bandwidth of the first-order
+loop with the gain at 3 MHz, and the gains at 1 and 3 MHz:
+
+| corner | N = 8 | N = 15 | \|H(1 MHz)\| N = 8 / 15 | \|H(3 MHz)\| N = 8 / 15 | run |
+|---|---|---|---|---|---|
+| tt | 1.50 MHz | 2.13 MHz | 0.827 / 0.907 | 0.447 / 0.579 | aa35ab1 |
+| ss | 1.32 | 1.13 | 0.794 / 0.742 | 0.403 / 0.353 | d903ead |
+| ss_cold | 1.09 | 1.39 | 0.740 / 0.812 | 0.343 / 0.421 | aa35ab1 |
+| ff_hot_high | 1.87 | 2.79 | 0.888 / 0.941 | 0.529 / 0.681 | aa35ab1 |
+| ss_bcs | 1.44 | 1.14 | 0.812 / 0.755 | 0.433 / 0.355 | aa35ab1 |
+| ff_hot | 1.77 | 2.23 | 0.868 / 0.910 | 0.507 / 0.597 | aa35ab1 |
+
+ff and ff_wcs have not run since the fix.
+Each corner's run took 150 to 180 CPU-minutes on aa35ab1 (121 at ss on d903ead). On d903ead the
+bench read its gains over cycles 40 to 71. At ss_bcs, N = 15, the held code leaves a static phase
+error of about 150 ps, larger than the tones, so BB stayed one-sided, the gear climbed at the
+63-cycle threshold and the fine code moved on the last cycle, which the bench refused. The window
+now ends at cycle 59: windows from cycles 28 and 40 of the runs at ss, ss_bcs and ff_hot_high
+read within 1.5 % of each other. At ss_cold the N = 15 deck's operating point with VDDI at its
+locked level did not converge (gmin and source stepping failed), so the bench's decks carry
+1 TOhm from every node to ground. The ss run is the d903ead one, made before either change.
+
 Pump bench (extracted cell, schematic bias): the current a unit reads 36.6 to 47.0, 32.9 to 47.2
 and 34.3 to 39.2 µA at tt, ss and ff, and 31.2 to 38.1, 33.9 to 49.3 and 35.3 to 40.6 µA at
 ss_cold, ss_bcs and ff_wcs, inside 30 to 50 µA. DN reads 54.3 µA at ff_hot and 58.8 µA at
