@@ -313,7 +313,7 @@ still open stands in ``signoff/pending`` under the name given here.
        case close_hops_supply_move.
      - Run of aeab557: row lock_after_hop 1.81 / 1.81 / 1.81 µs, met, with the code held for up to
        12 cycles after a hop (without the hold ff read 1.06 or 2.44 µs from one fit of its card to
-       the next; 1.06 / 1.06 / 1.81 µs in the run of aa35ab1, with the ratio-leg bias). Row relock_stale 2.25 / 2.35 / 1.93 µs
+       the next); 1.06 / 1.06 / 1.81 µs in the run of aa35ab1, with the ratio-leg bias. Row relock_stale 2.25 / 2.35 / 1.93 µs
        (2.15 / 2.35 / 1.86 µs at aa35ab1), missed at tt and ss and pending; 2 and 3 % entries
        read 3.0 to 3.3 µs. Case close_hops_supply_move is a listed miss. At tt the 1.81 µs stands
        on an edge: a 0.1 % change in the tt card's supply gain moves the stored N = 8 entry by a few

@@ -47,7 +47,7 @@ rounded, so every build of one commit simulates the same netlist.
 | least band overlap | 22.4 / 22.1 / 22.4 % | at least 15 % | osc bench, extracted |
 | worst fine step, every band and carry | 0.022 / 0.029 / 0.019 % of f | at most 0.08 % (project) | osc bench, extracted, the replica's copy held across each carry |
 | tracking landing margin beyond 2a + 0.1 | 0.053 / 0.050 / 0.054 of the span | at least 0 (project) | osc bench, extracted |
-| VDD less the highest VDDI | 0.305 / 0.297 / 0.334 V | at least 0.25 V (project) | osc bench, extracted |
+| VDD less the highest VDDI | 0.305 / 0.297 / 0.333 V | at least 0.25 V (project) | osc bench, extracted |
 | P-path current a unit of ip, UP and DN, VDDI 0.45 V to VDD − 0.25 V | 36.6–47.0 / 32.9–47.2 / 34.3–39.2 µA | 30 to 50 µA (project) | pump bench, extracted |
 | P-path UP against DN, same VDDI, largest | 25.0 / 35.6 / 13.3 % | | pump bench, extracted, at the top of the VDDI range, where UP runs out of headroom |
 | supply rejection at 1 MHz | 23.15 / 13.29 / 28.35 dB | at least 12 dB | psr bench, extracted |
@@ -572,26 +572,21 @@ point between 1 and 3 MHz wherever |H| falls with offset; the figure below is th
 the first-order loop with the 3 MHz gain. Peaking is not measured there, since
 |H| is read only at 1 and 3 MHz.
 
-| corner | N = 8 before | N = 15 before | N = 8 now | N = 15 now |
-|---|---|---|---|---|
-| tt | 1.08 MHz | 1.77 MHz | 1.50 MHz | 2.13 MHz |
-| ss | 0.99 | 1.06 | 1.32 | 1.13 |
-| ff | 1.40 | 2.47 | not run | not run |
-| ss_cold | 0.67 | 0.98 | 1.09 | 1.39 |
-| ff_hot | 1.72 | 2.47 | 1.77 | 2.23 |
-| ff_hot_high | 1.86 | 3.13 | 1.87 | 2.79 |
-| ss_bcs | 1.27 | 1.17 | 1.44 | 1.14 |
-| ff_wcs | 1.14 | 1.89 | not run | not run |
+| corner | N = 8 | N = 15 | run |
+|---|---|---|---|
+| tt | 1.50 MHz | 2.13 MHz | aa35ab1 |
+| ss | 1.32 | 1.13 | d903ead, gains read over cycles 40 to 71, no node shunts |
+| ss_cold | 1.09 | 1.39 | aa35ab1 |
+| ff_hot | 1.77 | 2.23 | aa35ab1 |
+| ff_hot_high | 1.87 | 2.79 | aa35ab1 |
+| ss_bcs | 1.44 | 1.14 | aa35ab1 |
+| ff, ff_wcs | not run | not run | pending item crossings_transfer |
 
-"Before" is the constant-gm bias with ip(N) of 4 and 28 (bench in the working tree beside
-bd3a200); "now" is the P-path bias's ratio leg with ip(N) of 5 and 30 (runs of aa35ab1, ss of
-d903ead, whose bench read cycles 40 to 71), schematic with the extracted oscillator cell.
-Each corner's run takes 120 to 180 CPU-minutes. Every corner run since the fix meets all four
-rows, the nearest edges being 1.09 MHz at ss_cold (N = 8) and 2.79 MHz at ff_hot_high (N = 15);
-ff and ff_wcs have not run since the fix (pending item crossings_transfer). With the constant-gm bias the bandwidth fell to
-0.67 MHz at ss_cold and rose to 3.13 MHz at ff_hot_high: its current rises 1.86 times with heat
-while the loop gain a µA falls 1.3 to 1.7 times, and the project's corners, which pair heat with
-slow transistors, hid the sum. `notes/crossings-loop-bandwidth.md` has the analysis and runs.
+The runs are schematic with the extracted oscillator cell, with the P-path bias's ratio leg and
+ip(N) of 5 and 30 (d903ead's design is aa35ab1's; only the bench changed), and each took 120 to
+180 CPU-minutes. Every corner run meets all four rows. `notes/crossings-loop-bandwidth.md` has the
+constant-gm bias's figures that the leg replaced (0.67 MHz at ss_cold and 3.13 MHz at
+ff_hot_high), the analysis and the runs.
 
 ## Layout of the project
 

@@ -260,7 +260,7 @@ until it is closed.
 | Relock from an entry 0.5 % off | A hop onto an entry 0.5 % off takes 2.146 / 2.345 / 1.861 µs at tt / ss / ff to bring the phase inside 200 ps in the clean-clone .ci/run of aa35ab1, on the cards fitted with the P-path's ratio-leg bias and ip(N) defaults 5 and 30 at N = 8 and 15 (model bench, extracted cell), met at ff and missed at tt and ss; the constant-gm bias read 2.245 / 2.345 / 1.928 µs in the clean-clone .ci/run of aeab557, and up to 2.25 / 2.96 / 2.02 µs on earlier fits (model, cards fitted on the extracted cell, held replica copy and the 12-cycle code hold after a hop, which adds about 0.16 µs at ff, 1.86 µs without it); the hold and the P-path's settling of the restart error before the gear may climb use 1.2 µs of the 2 µs. |
 | lock after hop margin | LOCK after a hop is met only on an edge: on the committed fits it reads 1.063 / 1.063 / 1.812 µs at tt / ss / ff (model bench in the clean-clone .ci/run of aa35ab1, on the cards fitted with the P-path's ratio-leg bias), but fits differing in the fifth to seventh digit read 2.06 to 2.44 µs, so it is not held within 2 µs. |
 | crossings pump unit | The P-path current a unit leaves 30 to 50 uA at ff_hot (DN 54.28 uA) and ff_hot_high (58.84 uA) and is met at ss_cold (31.21 to 38.11), ss_bcs (33.85 to 49.30) and ff_wcs (35.29 to 40.57 uA), with IB_PP from the ratio leg (pump bench, extracted cell, schematic bias). |
-| crossings transfer | The jitter transfer bench has not run at ff and ff_wcs since the P-path bias's ratio leg and the ip(N) defaults 5 and 30 went in; with the constant-gm bias they read 1.40 / 2.47 and 1.14 / 1.89 MHz at N = 8 / 15. |
+| crossings transfer | The jitter transfer bench has not run at ff and ff_wcs since the P-path bias's ratio leg and the ip(N) defaults 5 and 30 went in. |
 | crossings duty | The corrector reads 54.24 % at ff_hot and 53.02 % at ss_bcs (256 MHz, 58 % input) against 47 to 53 %, and at ss_cold and ff_wcs a 480 MHz rail run settles only at 0.36 to 0.38 µs, after the last check of the bench's 0.4 µs run, so duty_settle_low (both) and duty_settle_high (ss_cold) read no figure (make crossings on 2e2d007, duty bench, schematic). |
 | crossings supply rejection | Supply rejection at ss_bcs reads 10.38 dB against 12 dB (make crossings on 2e2d007, psr bench, extracted cell; ss with wcs passives reads 13.29 dB). |
 | crossings osc ss cold | The osc bench at ss_cold reads vddi_headroom 0.2339 V against at least 0.25 V (osc bench at ss_cold on bafa060, extracted cell), and every other row there is met. |
